@@ -1,0 +1,30 @@
+CXX = g++
+CXXFLAGS = -std=c++17 -O2 -Wall -Wextra
+
+objects = build/meas/wave.o build/meas/figures.o
+
+all: build/bin/yanvel-meas
+
+build/bin/yanvel-meas: build/meas/main.o $(objects)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+build/bin/yanvel-meas-tests: build/meas/tests/test_meas.o $(objects)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+build/meas/%.o: meas/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imeas -MMD -MP -c -o $@ $<
+
+# the tests also run the program itself, to check its exit codes
+test: build/bin/yanvel-meas-tests build/bin/yanvel-meas
+	build/bin/yanvel-meas-tests build/bin/yanvel-meas
+
+# build/sim holds simulation runs, so only the program's own outputs go
+clean:
+	rm -rf build/meas build/bin/yanvel-meas build/bin/yanvel-meas-tests
+
+.PHONY: all test clean
+
+-include $(wildcard build/meas/*.d build/meas/tests/*.d)

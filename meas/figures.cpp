@@ -1,0 +1,243 @@
+#include "figures.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace meas {
+
+namespace {
+
+constexpr double to_ps = 1e12;
+
+std::string ns_text(double time)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4f ns", time * 1e9);
+    return text;
+}
+
+// samples strictly inside (start, end) with the interpolated values at both ends
+std::vector<std::pair<double, double>> slice(const std::vector<double>& time,
+                                             const std::vector<double>& value,
+                                             double start, double end)
+{
+    std::vector<std::pair<double, double>> points{{start, interpolate(time, value, start)}};
+    for (auto it = std::upper_bound(time.begin(), time.end(), start); it != time.end() && *it < end; ++it)
+        points.emplace_back(*it, value[it - time.begin()]);
+    points.emplace_back(end, interpolate(time, value, end));
+    return points;
+}
+
+}
+
+std::vector<std::pair<double, double>> whole_cycles(const std::vector<double>& reference,
+                                                    double from, double to)
+{
+    std::vector<std::pair<double, double>> cycles;
+    for (std::size_t i = 0; i + 1 < reference.size(); ++i)
+        if (reference[i] >= from && reference[i + 1] <= to)
+            cycles.emplace_back(reference[i], reference[i + 1]);
+    return cycles;
+}
+
+Lock lock_error(const std::vector<double>& a_rising, const std::vector<double>& b_rising,
+                std::size_t hold)
+{
+    if (hold == 0)
+        throw Error("lock: hold must be at least one cycle");
+    if (a_rising.size() < 2)
+        throw Error("lock: fewer than two a edges");
+
+    // past either end of the a edges the nearest one can be a whole period away,
+    // so such a b edge is paired only within half a period
+    Lock lock{{}, 0, 0};
+    for (double b : b_rising) {
+        const auto after = std::lower_bound(a_rising.begin(), a_rising.end(), b);
+        double a;
+        if (after == a_rising.begin()) {
+            a = a_rising[0];
+            if (a - b > (a_rising[1] - a_rising[0]) / 2)
+                continue;
+        } else if (after == a_rising.end()) {
+            a = a_rising.back();
+            if (b - a > (a - a_rising[a_rising.size() - 2]) / 2)
+                continue;
+        } else {
+            a = (b - *(after - 1) < *after - b) ? *(after - 1) : *after;
+        }
+        lock.cycles.push_back({b, (b - a) * to_ps});
+    }
+    if (lock.cycles.size() < hold)
+        throw Error("lock: " + std::to_string(lock.cycles.size()) + " paired cycles, hold needs " +
+                    std::to_string(hold));
+
+    double low = lock.cycles.back().error_ps, high = low;
+    for (std::size_t i = lock.cycles.size() - hold; i < lock.cycles.size(); ++i) {
+        low = std::min(low, lock.cycles[i].error_ps);
+        high = std::max(high, lock.cycles[i].error_ps);
+    }
+    lock.error_ps = std::max(std::fabs(low), std::fabs(high));
+    lock.drift_ps = high - low;
+    return lock;
+}
+
+double ripple_pp_ps(const std::vector<double>& time, const std::vector<Term>& terms,
+                    const std::vector<double>& reference, double from, double to)
+{
+    const auto cycles = whole_cycles(reference, from, to);
+    if (cycles.empty())
+        throw Error("ripple: no whole reference cycle in the window");
+    if (terms.empty())
+        throw Error("ripple: no wave to weigh");
+
+    std::vector<double> value(time.size(), 0.0);
+    for (const Term& term : terms) {
+        if (term.value.size() != time.size())
+            throw Error("ripple: a wave is not on the time axis");
+        for (std::size_t i = 0; i < value.size(); ++i)
+            value[i] += term.weight * term.value[i];
+    }
+
+    double worst = 0;
+    for (const auto& [start, end] : cycles) {
+        const auto points = slice(time, value, start, end);
+        const auto [low, high] = std::minmax_element(
+            points.begin(), points.end(),
+            [](const auto& x, const auto& y) { return x.second < y.second; });
+        worst = std::max(worst, high->second - low->second);
+    }
+    return worst;
+}
+
+Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
+                     const std::vector<std::string>& names, double from, double to)
+{
+    const std::size_t count = phases.size();
+    if (count < 2 || names.size() != count)
+        throw Error("phases: need at least two phases, each with a name");
+    std::vector<std::vector<double>> times;
+    for (bool rising : {true, false})
+        for (const auto& edges : phases)
+            times.push_back(edge_times(edges, rising));
+    const auto cycles = whole_cycles(times[0], from, to);
+    if (cycles.empty())
+        throw Error("phases: no whole cycle of " + names[0] + " in the window");
+
+    Phases result{cycles.size(), 0, 0, 0, 0};
+    for (const auto& [start, end] : cycles) {
+
+        // one rising and one falling edge of every phase, in line order
+        std::vector<double> order;
+        for (std::size_t k = 0; k < times.size(); ++k) {
+            const auto first = std::lower_bound(times[k].begin(), times[k].end(), start);
+            const auto last = std::lower_bound(first, times[k].end(), end);
+            if (last - first != 1)
+                throw Error("phases: " + names[k % count] + " has " + std::to_string(last - first) +
+                            (k < count ? " rising" : " falling") + " edges in the cycle at " +
+                            ns_text(start));
+            order.push_back(*first);
+        }
+        for (std::size_t k = 1; k < order.size(); ++k)
+            if (!(order[k] > order[k - 1]))
+                throw Error("phases: edge order wrong in the cycle at " + ns_text(start) + ": " +
+                            names[k % count] + (k < count ? " rising" : " falling") +
+                            " is not after " + names[(k - 1) % count] +
+                            (k - 1 < count ? " rising" : " falling"));
+
+        std::vector<double> gaps;
+        for (std::size_t j = 0; j + 1 < count; ++j) {
+            gaps.push_back((order[j + 1] - order[j]) * to_ps);
+            gaps.push_back((order[count + j + 1] - order[count + j]) * to_ps);
+        }
+        double mean = 0;
+        for (double gap : gaps)
+            mean += gap;
+        mean /= gaps.size();
+
+        result.stage_gap_ps += mean / cycles.size();
+        result.seam_error_ps =
+            std::max(result.seam_error_ps, std::fabs((end - order.back()) * to_ps - mean));
+        result.launch_gap_ps =
+            std::max(result.launch_gap_ps, std::fabs((order[count] - order[count - 1]) * to_ps - mean));
+        for (double gap : gaps)
+            result.spacing_error_ps = std::max(result.spacing_error_ps, std::fabs(gap - mean));
+    }
+    return result;
+}
+
+double power_mw(const std::vector<double>& time, const std::vector<double>& current,
+                const std::vector<double>& reference, double vdd, double from, double to)
+{
+    const auto cycles = whole_cycles(reference, from, to);
+    if (cycles.empty())
+        throw Error("power: no whole reference cycle in the window");
+
+    const double start = cycles.front().first, end = cycles.back().second;
+    const auto points = slice(time, current, start, end);
+    double charge = 0;
+    for (std::size_t i = 1; i < points.size(); ++i)
+        charge += 0.5 * (points[i].second + points[i - 1].second) * (points[i].first - points[i - 1].first);
+
+    // ngspice gives a source's branch current as negative while it delivers power
+    return vdd * std::fabs(charge / (end - start)) * 1e3;
+}
+
+double fout_mhz(double d_ps, double r_ps)
+{
+    return 10 / (20 * d_ps + r_ps) * 1e6;
+}
+
+double loop_delay_ps(const std::vector<double>& a_rising, const std::vector<double>& b_rising,
+                     double from)
+{
+    const auto a = std::lower_bound(a_rising.begin(), a_rising.end(), from);
+    if (a == a_rising.end())
+        throw Error("delay: no rising a after the start of the window");
+    const auto b = std::upper_bound(b_rising.begin(), b_rising.end(), *a);
+    if (b == b_rising.end())
+        throw Error("delay: no rising b after the launch's a");
+    return (*b - *a) * 1e12;
+}
+
+Range band_range(const std::vector<BandSpan>& bands)
+{
+    if (bands.size() < 2)
+        throw Error("bands: at least two bands are needed");
+    Range range{1e300, 0, 1e300};
+    for (const auto& band : bands) {
+        if (!(band.fast_ps > 0 && band.slow_ps > band.fast_ps))
+            throw Error("bands: a band's slow end must be longer than its fast end");
+        range.fout_min_mhz = std::min(range.fout_min_mhz, 1e7 / band.slow_ps);
+        range.fout_max_mhz = std::max(range.fout_max_mhz, 1e7 / band.fast_ps);
+    }
+    for (std::size_t i = 0; i + 1 < bands.size(); ++i) {
+        const double low = std::max(1e7 / bands[i].slow_ps, 1e7 / bands[i + 1].slow_ps);
+        const double high = std::min(1e7 / bands[i].fast_ps, 1e7 / bands[i + 1].fast_ps);
+        const double narrower = std::min(1e7 / bands[i].fast_ps - 1e7 / bands[i].slow_ps,
+                                         1e7 / bands[i + 1].fast_ps - 1e7 / bands[i + 1].slow_ps);
+        range.overlap_min_pct = std::min(range.overlap_min_pct, 100 * (high - low) / narrower);
+    }
+    return range;
+}
+
+std::vector<BandSpan> read_bands(std::istream& in, const std::string& source)
+{
+    std::vector<BandSpan> bands;
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        std::string band, fast, slow, extra;
+        if (!(fields >> band >> fast >> slow) || (fields >> extra))
+            throw Error(source + ":" + std::to_string(number) + ": want band, fast_ps, slow_ps");
+        if (parse_number(band) != static_cast<double>(bands.size()))
+            throw Error(source + ":" + std::to_string(number) + ": bands must run 0, 1, 2 ... in order");
+        bands.push_back({parse_number(fast), parse_number(slow)});
+    }
+    return bands;
+}
+
+}

@@ -1,0 +1,75 @@
+#pragma once
+
+#include "wave.hpp"
+
+#include <cstddef>
+#include <istream>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace meas {
+
+// consecutive reference rising edges (start, end) with from <= start and end <= to
+std::vector<std::pair<double, double>> whole_cycles(const std::vector<double>& reference,
+                                                    double from, double to);
+
+struct LockCycle {
+    double time;      // b edge, s
+    double error_ps;  // b edge less the nearest a edge
+};
+
+struct Lock {
+    std::vector<LockCycle> cycles;
+    double error_ps;  // largest |error| over the hold cycles
+    double drift_ps;  // max less min error over the hold cycles
+};
+
+Lock lock_error(const std::vector<double>& a_rising, const std::vector<double>& b_rising,
+                std::size_t hold);
+
+struct Term {
+    std::vector<double> value;  // V
+    double weight;              // ps/V
+};
+
+double ripple_pp_ps(const std::vector<double>& time, const std::vector<Term>& terms,
+                    const std::vector<double>& reference, double from, double to);
+
+struct Phases {
+    std::size_t cycles;
+    double stage_gap_ps;
+    double seam_error_ps;
+    double launch_gap_ps;
+    double spacing_error_ps;
+};
+
+Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
+                     const std::vector<std::string>& names, double from, double to);
+
+double power_mw(const std::vector<double>& time, const std::vector<double>& current,
+                const std::vector<double>& reference, double vdd, double from, double to);
+
+// ten output cycles in one reference period of 20 stage delays and the launcher's reset path
+double fout_mhz(double d_ps, double r_ps);
+
+// one launch through the open loop: the first rising a at or after from, to the next rising b
+double loop_delay_ps(const std::vector<double>& a_rising, const std::vector<double>& b_rising,
+                     double from);
+
+// loop delay 20 d + r of a band at both ends of the control range, fastest band first
+struct BandSpan {
+    double fast_ps;
+    double slow_ps;
+};
+
+struct Range {
+    double fout_min_mhz;
+    double fout_max_mhz;
+    double overlap_min_pct;  // of the narrower band's span, least over adjacent pairs
+};
+
+Range band_range(const std::vector<BandSpan>& bands);
+std::vector<BandSpan> read_bands(std::istream& in, const std::string& source);
+
+}

@@ -1,0 +1,42 @@
+# Waveform measurements
+
+`build/bin/yanvel-meas` reads the ASCII output of an ngspice transient and prints figures as `name = value` lines. The file is written by `wrdata` with `set wr_singlescale` and `set wr_vecnames`, so it has one header line of vector names starting with `time` and one row of numbers per time point. Column names are matched without regard to case, and a node voltage can be named with or without `v()`. Times on the command line are in seconds and take spice suffixes (`200n`).
+
+Every CMOS signal is cut at `vdd/2`. A crossing becomes an edge only after the signal has gone on to `vdd/10` past the threshold, so a wiggle at mid-rail counts once, and the edge time is interpolated linearly between the two samples around the crossing.
+
+## Commands
+
+| Command | Figures |
+|---|---|
+| `edges FILE COLUMN --vdd V [--rise\|--fall] [--threshold V]` | edge times in seconds, one per line |
+| `lock FILE --a COLUMN --b COLUMN --vdd V [--hold 16] [--out FILE]` | `lock_error_ps`, `lock_drift_ps` |
+| `ripple FILE --ref COLUMN --vdd V --wave COLUMN:PS_PER_V [--wave ...] [--from T] [--to T]` | `ripple_pp_ps` |
+| `phases FILE --vdd V --ph PH1,...,PH10 [--from T] [--to T]` | `stage_gap_ps`, `seam_error_ps`, `launch_gap_ps`, `spacing_error_ps` |
+| `power FILE --vdd V --current COLUMN --ref COLUMN [--from T] [--to T]` | `power_mw` |
+| `fout --r PS --d PS [--d PS ...]` | `fout_min_mhz`, `fout_max_mhz` |
+
+The window defaults to the whole record. Only whole reference cycles inside it are used, a cycle running from one rising edge of the reference (or of `ph1`) to the next.
+
+## Definitions
+
+| Figure | Definition |
+|---|---|
+| `lock_error_ps` | largest `|e|` over the last `hold` cycles, where `e` is a rising edge of `b` less the nearest rising edge of `a` |
+| `lock_drift_ps` | largest less smallest `e` over the same cycles |
+| `ripple_pp_ps` | largest peak-to-peak, within one reference cycle, of the weighted sum of the `--wave` columns |
+| `stage_gap_ps` | mean over the cycles of the mean of the 18 gaps from one phase to the next, rising and falling |
+| `spacing_error_ps` | largest distance of one of those gaps from its cycle's mean |
+| `launch_gap_ps` | largest distance of the gap from `ph10` rising to `ph1` falling from the cycle's mean |
+| `seam_error_ps` | largest distance of the gap from `ph10` falling to the next `ph1` rising from the cycle's mean |
+| `power_mw` | `vdd` times the magnitude of the mean supply current over the whole cycles |
+| `fout_min_mhz`, `fout_max_mhz` | `10 / (20 d + r)` for the slowest and fastest `d` given |
+
+A `b` edge is paired with an end `a` edge of the record only within half a reference period of it. The `--out` file of `lock` lists every paired cycle as its index, the `b` edge time in ns and `e` in ps. `phases` fails unless each cycle holds exactly one rising and one falling edge of every phase, in the order `ph1` to `ph10` rising and then `ph1` to `ph10` falling. The current of a supply source is negative in ngspice while the source delivers power, so `power` takes its magnitude.
+
+## Failures
+
+The program exits with status 1 and a message on stderr for a file that is missing or empty, a header that does not start with `time` or repeats it, a row with the wrong number of fields, a field that is not a finite number, a time that does not increase, a column that is not in the file, and a window with too few edges or cycles for the figure. It exits with status 2 and prints its usage for an unknown command.
+
+## Tests
+
+`make test` builds `build/bin/yanvel-meas-tests` and runs it on the program. The tests build their own waveforms on an irregular time grid (square waves with known edges, ramps, sines of known peak-to-peak, supply currents of known charge), check each worst-case figure with the worst cycle first and last, and check that every garbled input above fails. Files the tests write go to a temporary folder that is removed afterwards.
