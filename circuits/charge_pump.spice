@@ -1,13 +1,13 @@
 .subckt charge_pump vdd vss en up upb dn dnb vbn b0 b1 b2 vs idle
 
 * tail width of the delay cell, its ratio to the reference leg, and the leg weights in units
-.param wtail=12 ratio=26 kref=8 kbase=10 k1=1 k2=2 k4=4
+.param wtail=12 ratio=5 kref=8 kbase=10 k1=1 k2=2 k4=4
 
-* reference from the stage bias, about 9.6 ua at a 250 ua tail
+* reference from the stage bias, about 9 ua at a 62 ua tail (800 mhz at ss); ratio sets beta near 0.17 at tt
 xref pref vbn vss vss sky130_fd_pr__nfet_01v8 w={wtail/ratio} l=0.5 nf=1 ad={0.29*wtail/ratio} as={0.29*wtail/ratio} pd={2*(wtail/ratio+0.29)} ps={2*(wtail/ratio+0.29)} $ same l as the tail so the ratio holds
-xpdio pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult={kref} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kref units, long for match and output resistance
-xpmir nref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult={kref} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndio nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult={kref} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdio pref pref vdd vdd sky130_fd_pr__pfet_01v8 w={2*kref} l=2 nf={kref} ad={0.145*2*(kref+1)} as={0.145*2*(kref+1)} pd={(kref+1)*(2+0.29)} ps={(kref+1)*(2+0.29)} $ kref units of 2/2, long for match and output resistance
+xpmir nref pref vdd vdd sky130_fd_pr__pfet_01v8 w={2*kref} l=2 nf={kref} ad={0.145*2*(kref+1)} as={0.145*2*(kref+1)} pd={(kref+1)*(2+0.29)} ps={(kref+1)*(2+0.29)}
+xndio nref nref vss vss sky130_fd_pr__nfet_01v8 w={2*kref} l=4 nf={kref} ad={0.145*2*(kref+1)} as={0.145*2*(kref+1)} pd={(kref+1)*(2+0.29)} ps={(kref+1)*(2+0.29)} $ kref units of 2/4, same area as a pmos unit so both leg nodes carry the same capacitance
 
 * leg enables, a leg is on when its band bit is low
 xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -60,16 +60,16 @@ xh4p gp4 e4b pref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xh4o gp4 e4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sink legs
-xsn0 nx gn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult={kbase} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn1 nx gn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult={k1} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn2 nx gn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult={k2} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn4 nx gn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult={k4} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn0 nx gn0 vss vss sky130_fd_pr__nfet_01v8 w={2*kbase} l=4 nf={kbase} ad={0.145*2*(kbase+1)} as={0.145*2*(kbase+1)} pd={(kbase+1)*(2+0.29)} ps={(kbase+1)*(2+0.29)}
+xsn1 nx gn1 vss vss sky130_fd_pr__nfet_01v8 w={2*k1} l=4 nf={k1} ad={0.145*2*(k1+1)} as={0.145*2*(k1+1)} pd={(k1+1)*(2+0.29)} ps={(k1+1)*(2+0.29)}
+xsn2 nx gn2 vss vss sky130_fd_pr__nfet_01v8 w={2*k2} l=4 nf={k2} ad={0.145*2*(k2+1)} as={0.145*2*(k2+1)} pd={(k2+1)*(2+0.29)} ps={(k2+1)*(2+0.29)}
+xsn4 nx gn4 vss vss sky130_fd_pr__nfet_01v8 w={2*k4} l=4 nf={k4} ad={0.145*2*(k4+1)} as={0.145*2*(k4+1)} pd={(k4+1)*(2+0.29)} ps={(k4+1)*(2+0.29)}
 
 * source legs
-xsp0 px gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult={kbase} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp1 px gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult={k1} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp2 px gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult={k2} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp4 px gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult={k4} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp0 px gp0 vdd vdd sky130_fd_pr__pfet_01v8 w={2*kbase} l=2 nf={kbase} ad={0.145*2*(kbase+1)} as={0.145*2*(kbase+1)} pd={(kbase+1)*(2+0.29)} ps={(kbase+1)*(2+0.29)}
+xsp1 px gp1 vdd vdd sky130_fd_pr__pfet_01v8 w={2*k1} l=2 nf={k1} ad={0.145*2*(k1+1)} as={0.145*2*(k1+1)} pd={(k1+1)*(2+0.29)} ps={(k1+1)*(2+0.29)}
+xsp2 px gp2 vdd vdd sky130_fd_pr__pfet_01v8 w={2*k2} l=2 nf={k2} ad={0.145*2*(k2+1)} as={0.145*2*(k2+1)} pd={(k2+1)*(2+0.29)} ps={(k2+1)*(2+0.29)}
+xsp4 px gp4 vdd vdd sky130_fd_pr__pfet_01v8 w={2*k4} l=2 nf={k4} ad={0.145*2*(k4+1)} as={0.145*2*(k4+1)} pd={(k4+1)*(2+0.29)} ps={(k4+1)*(2+0.29)}
 
 * steering switches, the idle side is held at vs so the leg drains never move
 xupn nx up vs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gates so either half conducts over 0.3 to 1.3 v
@@ -81,8 +81,14 @@ xdnp px dnb vs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 xdin px dnb idle vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdip px dn idle vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* dummies on vs, half the channel of a switch, take back the charge it releases
+xupnd vs upb vs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xuppd vs up vs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdnnd vs dnb vs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdnpd vs dn vs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * idle reservoir, also the buffer's load capacitance
-xcidle idle vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf holds idle during a pump pulse
+xcidle idle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf holds idle through a pump pulse and sets the buffer bandwidth
 
 * estimated wire load
 cw_nx nx vss 3f

@@ -12,7 +12,7 @@ xp3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=2.61 pd=22
 xn4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xp4 out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=12 ad=7.83 as=7.83 pd=56.49 ps=56.49
 
-* estimated wire load
+* estimated wire load, the output one the strap to the tree root
 cw_a3 a3 vss 5f
 cw_out out vss 10f
 .ends clk_buf

@@ -1,41 +1,40 @@
 .subckt edge_det vdd vss in inb pulse
 
-* delayed copies of in and inb
-* the poly rc sets most of the pulse width, because its spread over the corners is less than
-* that of gate delay (xhigh_po falls with temperature while the devices slow)
-xn1a m1a in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1a m1a in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xra m1a m2a vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-xca m2a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xn2a din m2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2a din m2a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* delayed copies, falling a set time after each rising input
+* the rc discharge through high_po reaches the stack threshold sooner where that threshold is
+* higher, which offsets the slow devices at ss
+xnda x in sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrda sa vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* about 290 kohm: only restores x within the half period, at 6 uA while in is high
+xrua vdd x vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+xndb xb inb sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrdb sb vss vss sky130_fd_pr__res_high_po_0p35 l=4
+xrub vdd xb vss sky130_fd_pr__res_xhigh_po_0p35 l=50
 
-xn1b m1b inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1b m1b inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrb m1b m2b vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
-xcb m2b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xn2b dinb m2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2b dinb m2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* rising edge of in: low while in is high and dinb not yet low
-xnra nr in ra vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnrb ra dinb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpra nr in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xprb nr dinb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* falling edge of in, the same gate on inb and din
-xnfa nf inb fa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnfb fa din vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpfa nf inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpfb nf din vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* one low-going pulse per side
+* wide low-threshold stacks, so pa and pb go low before x and xb sag, and the stacks keep
+* conducting down to a low x at ss -40 c, where the pulse otherwise ends before it is full height
+xnia pa in ma vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnxa ma x vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* about 19 kohm: weak enough that the stack takes pa close to vss
+xrka vdd pa vss sky130_fd_pr__res_high_po_0p35 l=20
+xnib pb inb mb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnxb mb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xrkb vdd pb vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * output nand
-* 2x min pull-up: drives one 1 um set or reset device and its wire
-xnoa pulse nr oa vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnob oa nf vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xpoa pulse nr vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xpob pulse nf vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* the rising edge goes through the parallel pull-ups alone, and the pull-down is split into two
+* stacks of opposite order, so a pulse from either side starts after the same delay
+* 3.4 um pull-ups: at 1.26 um the pulse reached only 1.3 V at ss -40 c before x cut it short
+xpoa pulse pa vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.99 as=0.99 pd=7.38 ps=7.38
+xpob pulse pb vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.99 as=0.99 pd=7.38 ps=7.38
+xnoa pulse pa moa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnob moa pb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnoc pulse pb mob vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnod mob pa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * estimated wire load
+cw_x x vss 1f
+cw_xb xb vss 1f
 cw_pulse pulse vss 3f
 .ends edge_det

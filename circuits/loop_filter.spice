@@ -1,6 +1,8 @@
 .subckt loop_filter vdd vss vs vctrl share shareb preset presethi
 
 * sampling and main capacitors
+* beta = 2 kd icp / (cs + cp) is about 0.09 with kd 10 ns/v and 20 ua. cs is kept small against cp so that a
+* whole period of pump current moves vs by at most 0.5 v, and a share moves an eighth of the sampled error
 xcs vs vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
 xcp1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ four 1 pf plates, 4 pf
 xcp2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -15,24 +17,25 @@ xdsp vs share vs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 xdcn vctrl shareb vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdcp vctrl share vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preset levels, 0.25 and 0.65 of vdd from twenty equal poly segments
-xr1 vdd pd19 vss sky130_fd_pr__res_xhigh_po_0p35 l=1 $ twenty of these, about 120 kohm in all
+* preset levels, 0.2 and 0.4 of vdd
+* the divider is twenty equal segments so that the contact heads do not skew the ratio
+xr1 vdd pd19 vss sky130_fd_pr__res_xhigh_po_0p35 l=1 $ twenty of these, about 130 kohm in all
 xr2 pd19 pd18 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr3 pd18 pd17 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr4 pd17 pd16 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr5 pd16 pd15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr6 pd15 pd14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr7 pd14 phigh vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr8 phigh pd12 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
+xr7 pd14 pd13 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
+xr8 pd13 pd12 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr9 pd12 pd11 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr10 pd11 pd10 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr11 pd10 pd9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr12 pd9 pd8 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr13 pd8 pd7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
+xr12 pd9 phigh vss sky130_fd_pr__res_xhigh_po_0p35 l=1
+xr13 phigh pd7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr14 pd7 pd6 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr15 pd6 plow vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr16 plow pd4 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr17 pd4 pd3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
+xr15 pd6 pd5 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
+xr16 pd5 plow vss sky130_fd_pr__res_xhigh_po_0p35 l=1
+xr17 plow pd3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr18 pd3 pd2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr19 pd2 pd1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 xr20 pd1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1
@@ -67,11 +70,11 @@ xhcp vctrl gohighb phigh vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0
 
 * clamp references, a diode on a poly divider for each end
 xcla vdd glow vss sky130_fd_pr__res_xhigh_po_0p35 l=180 $ about 1.2 mohm, 1 ua
-xcld glow glow clow vss sky130_fd_pr__nfet_01v8 w=1 l=1 mult=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclb clow vss vss sky130_fd_pr__res_xhigh_po_0p35 l=45 $ clow near 0.3 v
+xcld glow glow clow vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ four clamp units
+xclb clow vss vss sky130_fd_pr__res_xhigh_po_0p35 l=45 $ knee near 0.26 v at tt
 xchb ghigh vss vss sky130_fd_pr__res_xhigh_po_0p35 l=130
-xchd ghigh ghigh chigh vdd sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcha vdd chigh vss sky130_fd_pr__res_xhigh_po_0p35 l=70 $ chigh near 1.3 v
+xchd ghigh ghigh chigh vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xcha vdd chigh vss sky130_fd_pr__res_xhigh_po_0p35 l=70 $ knee near 1.45 v at tt
 
 * clamps on vs, a quarter of the reference device, so 0.25 ua at the reference voltage
 xclamplo vdd glow vs vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -42,13 +42,15 @@ xlf vdd vss vs vctrl share shareb preset presethi loop_filter
 xvw vdd vss ref vctrl low high vc_window
 xlw vdd vss a p10b up dn early late lock_window
 
-* gate loads that stand in for the taps a converter does not drive, so every converter carries
-* its edge detector and two gates: a and p10b feed the detector and the lock window
+* gate loads standing in for the taps a converter does not drive: every converter output carries
+* its edge detector and about 10 fF of gates (the launcher's ret input alone is about 10 fF, and
+* the detector and lock window inputs about 2 fF each)
+xta1 vdd vss a tap_gate
 xtab1 vdd vss ab tap_gate
 xtab2 vdd vss ab tap_gate
+xtp10b1 vdd vss p10b tap_gate
 xtp10a vdd vss p10 tap_gate
 xtp10b vdd vss p10 tap_gate
-xtp9 vdd vss p9 tap_gate
 xtp9b1 vdd vss p9b tap_gate
 xtp9b2 vdd vss p9b tap_gate
 xtp5 vdd vss p5 tap_gate

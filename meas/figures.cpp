@@ -167,6 +167,19 @@ Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
     return result;
 }
 
+std::vector<Edge> paired_edges(const std::vector<Edge>& true_output, const std::vector<Edge>& complement)
+{
+    std::vector<Edge> edges;
+    for (const Edge& edge : true_output)
+        if (edge.rising)
+            edges.push_back({edge.time, true});
+    for (const Edge& edge : complement)
+        if (edge.rising)
+            edges.push_back({edge.time, false});
+    std::sort(edges.begin(), edges.end(), [](const Edge& a, const Edge& b) { return a.time < b.time; });
+    return edges;
+}
+
 double power_mw(const std::vector<double>& time, const std::vector<double>& current,
                 const std::vector<double>& reference, double vdd, double from, double to)
 {
@@ -187,6 +200,17 @@ double power_mw(const std::vector<double>& time, const std::vector<double>& curr
 double fout_mhz(double d_ps, double r_ps)
 {
     return 10 / (20 * d_ps + r_ps) * 1e6;
+}
+
+double mean_value(const std::vector<double>& time, const std::vector<double>& value, double from, double to)
+{
+    if (!(from < to) || from < time.front() || to > time.back())
+        throw Error("mean: the window is not inside the run");
+    const auto points = slice(time, value, from, to);
+    double area = 0;
+    for (std::size_t i = 1; i < points.size(); ++i)
+        area += 0.5 * (points[i].second + points[i - 1].second) * (points[i].first - points[i - 1].first);
+    return area / (to - from);
 }
 
 double loop_delay_ps(const std::vector<double>& a_rising, const std::vector<double>& b_rising,

@@ -44,6 +44,10 @@ struct Phases {
     double spacing_error_ps;
 };
 
+// a phase taken from two outputs: its rising edges are the true output's rising edges and its
+// falling edges are the complement's rising edges, for converters whose falling edges are slow
+std::vector<Edge> paired_edges(const std::vector<Edge>& true_output, const std::vector<Edge>& complement);
+
 Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
                      const std::vector<std::string>& names, double from, double to);
 
@@ -56,6 +60,9 @@ double fout_mhz(double d_ps, double r_ps);
 // one launch through the open loop: the first rising a at or after from, to the next rising b
 double loop_delay_ps(const std::vector<double>& a_rising, const std::vector<double>& b_rising,
                      double from);
+
+// time average of a waveform over [from, to]
+double mean_value(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
 
 // loop delay 20 d + r of a band at both ends of the control range, fastest band first
 struct BandSpan {

@@ -17,14 +17,15 @@ namespace {
 const char* usage =
     "usage: yanvel-meas COMMAND ...\n"
     "  edges FILE COLUMN --vdd V [--rise|--fall] [--threshold V]\n"
-    "  lock FILE --a COLUMN --b COLUMN --vdd V [--hold 16] [--out FILE]\n"
+    "  lock FILE --a COLUMN --b COLUMN --vdd V [--hold 16] [--to T] [--out FILE]\n"
     "  ripple FILE --ref COLUMN --vdd V --wave COLUMN:PS_PER_V [--wave ...] [--from T] [--to T]\n"
-    "  phases FILE --vdd V --ph COLUMN1,...,COLUMN10 [--from T] [--to T]\n"
+    "  phases FILE --vdd V --ph COLUMN1,...,COLUMN10 [--phb COLUMN1B,...] [--from T] [--to T]\n"
     "  power FILE --vdd V --current COLUMN --ref COLUMN [--from T] [--to T]\n"
     "  fout --r PS --d PS [--d PS ...]\n"
     "  delay FILE --a COLUMN --b COLUMN --vdd V --from T\n"
     "  bands FILE   (lines: band fast_ps slow_ps)\n"
     "  level FILE COLUMN --vdd V --at T\n"
+    "  mean FILE COLUMN --from T --to T\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
     "Times are in seconds and take spice suffixes (200n). Edge times print in seconds.\n";
 
@@ -134,7 +135,7 @@ void edges(int argc, char** argv)
 
 void lock(int argc, char** argv)
 {
-    const Args args = parse(argc, argv, 1, {"a", "b", "vdd", "hold", "out"});
+    const Args args = parse(argc, argv, 1, {"a", "b", "vdd", "hold", "out", "to"});
     const Table table = read_table(args.positional[0]);
     const double vdd = vdd_of(args);
     const double hold = args.number("hold", 16);
@@ -142,7 +143,11 @@ void lock(int argc, char** argv)
         throw Error("--hold must be a whole number of cycles");
 
     const auto a = edge_times(logic_edges(table.time(), table.column(args.text("a")), vdd), true);
-    const auto b = edge_times(logic_edges(table.time(), table.column(args.text("b")), vdd), true);
+    auto b = edge_times(logic_edges(table.time(), table.column(args.text("b")), vdd), true);
+    if (args.has("to")) {
+        const double to = args.number("to");
+        b.erase(std::upper_bound(b.begin(), b.end(), to), b.end());
+    }
     const Lock result = lock_error(a, b, static_cast<std::size_t>(hold));
 
     if (args.has("out")) {
@@ -183,7 +188,7 @@ void ripple(int argc, char** argv)
 
 void phases(int argc, char** argv)
 {
-    const Args args = parse(argc, argv, 1, {"vdd", "ph", "from", "to"});
+    const Args args = parse(argc, argv, 1, {"vdd", "ph", "phb", "from", "to"});
     const Table table = read_table(args.positional[0]);
     const double vdd = vdd_of(args);
     const auto [from, to] = window(args, table);
@@ -192,6 +197,13 @@ void phases(int argc, char** argv)
     std::vector<std::vector<Edge>> edges;
     for (const auto& name : names)
         edges.push_back(logic_edges(table.time(), table.column(name), vdd));
+    if (args.has("phb")) {
+        const auto complements = split_list(args.text("phb"));
+        if (complements.size() != names.size())
+            throw Error("--phb must name as many columns as --ph");
+        for (std::size_t i = 0; i < names.size(); ++i)
+            edges[i] = paired_edges(edges[i], logic_edges(table.time(), table.column(complements[i]), vdd));
+    }
     const Phases result = phase_spacing(edges, names, from, to);
     print("stage_gap_ps", result.stage_gap_ps);
     print("seam_error_ps", result.seam_error_ps);
@@ -259,6 +271,14 @@ void level(int argc, char** argv)
     std::printf("%d\n", value >= 0.9 * vdd ? 1 : 0);
 }
 
+void mean(int argc, char** argv)
+{
+    const Args args = parse(argc, argv, 2, {"from", "to"});
+    const Table table = read_table(args.positional[0]);
+    std::printf("%.6f\n", mean_value(table.time(), table.column(args.positional[1]),
+                                       args.number("from"), args.number("to")));
+}
+
 }
 
 int main(int argc, char** argv)
@@ -266,7 +286,7 @@ int main(int argc, char** argv)
     const std::map<std::string, void (*)(int, char**)> commands{
         {"edges", edges}, {"lock", lock}, {"ripple", ripple},
         {"phases", phases}, {"power", power}, {"fout", fout},
-        {"delay", delay}, {"bands", bands}, {"level", level}};
+        {"delay", delay}, {"bands", bands}, {"level", level}, {"mean", mean}};
 
     if (argc < 2 || !commands.count(argv[1])) {
         std::cerr << usage;

@@ -16,18 +16,39 @@ xrn1 rstb1 rstsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 xrp2 rst rstb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xrn2 rst rstb1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* line stand-in: a lossless line per tap, driven and received by inverters
+* line stand-in: an lc ladder per tap, driven and received by inverters
 * delays are from x rising to the tap, so lock puts ph10 at half a period
+.subckt section in out step=100p
+lsec in out {10k*step}
+csec out 0 {step/10k}
+.ends section
+.subckt eight in out step=100p
+x1 in n1 section step={step}
+x2 n1 n2 section step={step}
+x3 n2 n3 section step={step}
+x4 n3 n4 section step={step}
+x5 n4 n5 section step={step}
+x6 n5 n6 section step={step}
+x7 n6 n7 section step={step}
+x8 n7 out section step={step}
+.ends eight
 .subckt tap vdd in out delay=1n
-xp1 inb in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn1 inb in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-rs inb near 2k
-tline near 0 far 0 z0=2k td={delay-80p}
+* ladder driven through its own impedance, so the first arrival is a full step
+xp1 inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xn1 inb in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+rs inb near 9k
+xl1 near m1 eight step={(delay-300p)/40}
+xl2 m1 m2 eight step={(delay-300p)/40}
+xl3 m2 m3 eight step={(delay-300p)/40}
+xl4 m3 m4 eight step={(delay-300p)/40}
+xl5 m4 far eight step={(delay-300p)/40}
 xp2 farb far vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn2 farb far 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp4 fb2 farb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn4 fb2 farb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * converter output stage
-xp3 out farb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xn3 out farb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xp3 out fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xn3 out fb2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 .ends tap
 
 * one launcher with the line at half a period (lock), one at 0.75 of a period (harmonic)
@@ -56,7 +77,7 @@ xhn2 h2b harmonic2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.
 * power-up state: x and every phase high
 .ic v(x1)={vdd} v(xb1)=0 v(x2)={vdd} v(xb2)=0
 
-.tran 2p 112.5n uic
+.tran 2p 112.5n
 
 .control
 run

@@ -152,8 +152,10 @@ let per = tb - ta
 let t0 = 2*per
 let t1 = 3*per
 
-* converters: delay from the input crossing to out at vdd/2, rising and falling
+* converters: delay from the input crossing to the rising edge of out, or of outb, at vdd/2
+* only rising edges are timed downstream, so the falling edges are not measured
 let mism = 0
+let msigned = 0
 let dmax = 0
 let dmin = 1
 let pwmin = 1
@@ -165,11 +167,13 @@ while k <= 10
   meas tran xr when v(ip$kk)=v(in$kk) rise=1 td=$&t0
   meas tran xf when v(ip$kk)=v(in$kk) fall=1 td=$&t0
   meas tran orr when v(p$kk)=$&vh rise=1 td=$&xr
-  meas tran off when v(p$kk)=$&vh fall=1 td=$&xf
+  set bnode = "p{$kk}b"
+  meas tran off when v($bnode)=$&vh rise=1 td=$&xf
   let dr = orr - xr
   let df = off - xf
   if abs(dr - df) > mism
     let mism = abs(dr - df)
+    let msigned = dr - df
   end
   if dr > dmax
     let dmax = dr
@@ -253,6 +257,7 @@ meas tran iedge avg i(vedge) from=$&t0 to=$&t1
 meas tran ibuf avg i(vbuf) from=$&t0 to=$&t1
 
 let conv_mismatch_ps = mism*1e12
+let conv_out_minus_outb_ps = msigned*1e12
 let conv_delay_min_ps = dmin*1e12
 let conv_delay_max_ps = dmax*1e12
 let pulse_width_min_ps = pwmin*1e12
@@ -267,6 +272,7 @@ let conv_power_mw = -iconv*vsupply*1e3
 let edge_comb_power_mw = -iedge*vsupply*1e3
 let buf_power_mw = -ibuf*vsupply*1e3
 echo "conv_mismatch_ps = $&conv_mismatch_ps"
+echo "conv_out_minus_outb_ps = $&conv_out_minus_outb_ps"
 echo "conv_delay_min_ps = $&conv_delay_min_ps"
 echo "conv_delay_max_ps = $&conv_delay_max_ps"
 echo "pulse_width_min_ps = $&pulse_width_min_ps"

@@ -15,7 +15,7 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 .ends drive
 
 * one detector, pump and filter with its own drivers
-.subckt slice vdd vss refin ain bin rst vbn vs vctrl a b up dn share
+.subckt slice vdd vss refin ain bin rst vbn vs vctrl idle a b up dn share
 xdref vdd vss refin ref drive
 xda vdd vss ain a drive
 xdb vdd vss bin b drive
@@ -32,54 +32,46 @@ vdd vdd 0 {vdd}
 itail vdd vbn 250u
 xtail vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 
-* reference, a and b at 80 mhz: b on a for five cycles, then 3 ns late, then 3 ns early
+* reference, a and b at 80 mhz. the first a is narrow and b trails it by 2.5 ns to check the arming,
+* then b is on a for three cycles, 3 ns late in the fifth and 3 ns early in the sixth
 vref refin 0 pulse(0 {vdd} 2n 50p 50p 6.2n 12.5n)
-va ain 0 pulse(0 {vdd} 3n 50p 50p 6.2n 12.5n)
-vb bin 0 pwl(0 0 3n 0 3.05n {vdd} 8n {vdd} 8.05n 0
+va ain 0 pwl(0 0 3n 0 3.05n {vdd} 4.2n {vdd} 4.25n 0
++ 15.5n 0 15.55n {vdd} 21.7n {vdd} 21.75n 0
++ 28n 0 28.05n {vdd} 34.2n {vdd} 34.25n 0
++ 40.5n 0 40.55n {vdd} 46.7n {vdd} 46.75n 0
++ 53n 0 53.05n {vdd} 59.2n {vdd} 59.25n 0
++ 65.5n 0 65.55n {vdd})
+vb bin 0 pwl(0 0 5.5n 0 5.55n {vdd} 10.5n {vdd} 10.55n 0
 + 15.5n 0 15.55n {vdd} 20.5n {vdd} 20.55n 0
 + 28n 0 28.05n {vdd} 33n {vdd} 33.05n 0
 + 40.5n 0 40.55n {vdd} 45.5n {vdd} 45.55n 0
-+ 53n 0 53.05n {vdd} 58n {vdd} 58.05n 0
-+ 68.5n 0 68.55n {vdd} 73.5n {vdd} 73.55n 0
-+ 75n 0 75.05n {vdd} 80n {vdd})
++ 56n 0 56.05n {vdd} 61n {vdd} 61.05n 0
++ 62.5n 0 62.55n {vdd})
 vrst rstin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xdrst vdd 0 rstin rst drive
 
 * control voltage held across the range
 vs1 vs1 0 0.4
-vs2 vs2 0 0.6
-vs3 vs3 0 0.8
-vs4 vs4 0 1.0
-vs5 vs5 0 1.2
-x1 vdd 0 refin ain bin rst vbn vs1 vc1 a1 b1 up1 dn1 sh1 slice
-x2 vdd 0 refin ain bin rst vbn vs2 vc2 a2 b2 up2 dn2 sh2 slice
-x3 vdd 0 refin ain bin rst vbn vs3 vc3 a3 b3 up3 dn3 sh3 slice
-x4 vdd 0 refin ain bin rst vbn vs4 vc4 a4 b4 up4 dn4 sh4 slice
-x5 vdd 0 refin ain bin rst vbn vs5 vc5 a5 b5 up5 dn5 sh5 slice
-.ic v(vc1)=0.4 v(vc2)=0.6 v(vc3)=0.8 v(vc4)=1.0 v(vc5)=1.2
+vs2 vs2 0 0.8
+vs3 vs3 0 1.2
+x1 vdd 0 refin ain bin rst vbn vs1 vc1 idle1 a1 b1 up1 dn1 sh1 slice
+x2 vdd 0 refin ain bin rst vbn vs2 vc2 idle2 a2 b2 up2 dn2 sh2 slice
+x3 vdd 0 refin ain bin rst vbn vs3 vc3 idle3 a3 b3 up3 dn3 sh3 slice
+.ic v(vc1)=0.4 v(vc2)=0.8 v(vc3)=1.2
 
-* arming from idle: a narrow, b 2.5 ns behind a, vs free
-vaarm aarmin 0 pulse(0 {vdd} 3n 50p 50p 1.2n 12.5n)
-vbarm barmin 0 pulse(0 {vdd} 5.5n 50p 50p 5n 12.5n)
-x6 vdd 0 refin aarmin barmin rst vbn vs6 vc6 a6 b6 up6 dn6 sh6 slice
-.ic v(vs6)=0.8 v(vc6)=0.8
-
-.tran 5p 80n 0 20p
+.tran 5p 66n
 
 .control
 run
 let half = v(vdd)[0]/2
-let tq1 = 52n
-let tq2 = 64.5n
 let worst = 0
-let iupmin = 1
-let iupmax = 0
-foreach k 1 2 3 4 5
-  meas tran q$k integ i(vs$k) from=$&tq1 to=$&tq2
-  meas tran iu$k avg i(vs$k) from=66.3n to=68n
-  meas tran id$k avg i(vs$k) from=75.8n to=77.5n
-  meas tran ta$k when v(a$k)=$&half rise=5
-  meas tran tb$k when v(b$k)=$&half rise=5
+foreach k 1 2 3
+  meas tran q$k integ i(vs$k) from=39.5n to=52n
+  meas tran iu$k avg i(vs$k) from=53.8n to=55.5n
+  meas tran id$k avg i(vs$k) from=63.3n to=65n
+  meas tran ta$k when v(a$k)=$&half rise=4
+  meas tran tb$k when v(b$k)=$&half rise=4
+  meas tran off$k avg v(idle$k) from=39.5n to=52n
   let iup = -iu$k
   let idn = id$k
   if q$k > 0
@@ -88,36 +80,41 @@ foreach k 1 2 3 4 5
     let ieff = idn
   end
   let err = (q$k/ieff + tb$k - ta$k)*1e12
-  echo "vs_$k = $&v(vs$k)[0]"
-  echo "iup_ua_$k = $&iup" 
-  echo "idn_ua_$k = $&idn"
+  let iup_ua = iup*1e6
+  let idn_ua = idn*1e6
+  let q_fc = q$k*1e15
+  let skew_ps = (tb$k - ta$k)*1e12
+  let idle_mv = (off$k - v(vs$k)[0])*1e3
+  echo "iup_ua_$k = $&iup_ua"
+  echo "idn_ua_$k = $&idn_ua"
   echo "error_ps_$k = $&err"
+  echo "q_fc_$k = $&q_fc"
+  echo "skew_ps_$k = $&skew_ps"
+  echo "idle_mv_$k = $&idle_mv"
   if abs(err) > abs(worst)
     let worst = err
   end
 end
-meas tran wup when v(up3)=$&half rise=5
-meas tran wup2 when v(up3)=$&half fall=5
-meas tran wdn when v(dn3)=$&half rise=5
-meas tran wdn2 when v(dn3)=$&half fall=5
-meas tran tref when v(x3.ref)=$&half rise=5
-meas tran tsh when v(sh3)=$&half rise=3
-meas tran tsh2 when v(sh3)=$&half fall=3
-let reset_up_ps = (wup2 - wup)*1e12
-let reset_dn_ps = (wdn2 - wdn)*1e12
-let share_start_ns = (tsh - tref)*1e9
-let share_width_ns = (tsh2 - tsh)*1e9
+meas tran tu1 when v(up2)=$&half rise=1 from=39.5n
+meas tran tu2 when v(up2)=$&half fall=1 from=39.5n
+meas tran td1 when v(dn2)=$&half rise=1 from=39.5n
+meas tran td2 when v(dn2)=$&half fall=1 from=39.5n
+meas tran tref when v(x2.ref)=$&half rise=1 from=39n
+meas tran tsh1 when v(sh2)=$&half rise=1 from=39.5n
+meas tran tsh2 when v(sh2)=$&half fall=1 from=39.5n
+meas tran tdn0 when v(dn2)=$&half rise=1
+meas tran tup0 when v(up2)=$&half rise=1
+let reset_up_ps = (tu2 - tu1)*1e12
+let reset_dn_ps = (td2 - td1)*1e12
+let share_start_ns = (tsh1 - tref)*1e9
+let share_width_ns = (tsh2 - tsh1)*1e9
+let arm_lead_ns = (tup0 - tdn0)*1e9
 echo "static_error_ps = $&worst"
 echo "reset_up_ps = $&reset_up_ps"
 echo "reset_dn_ps = $&reset_dn_ps"
 echo "share_start_ns = $&share_start_ns"
 echo "share_width_ns = $&share_width_ns"
-meas tran tdn6 when v(dn6)=$&half rise=1
-meas tran tup6 when v(up6)=$&half rise=1
-let arm_first_dn = tdn6 < tup6
-let arm_dn_ns = (tup6 - tdn6)*1e9
-echo "arm_first_dn = $&arm_first_dn"
-echo "arm_dn_ns = $&arm_dn_ns"
-wrdata tb.txt v(a3) v(b3) v(up3) v(dn3) v(sh3) v(x3.ref) i(vs3) v(vc3) v(x3.idle) v(up6) v(dn6) v(vs6)
+echo "arm_lead_ns = $&arm_lead_ns"
+wrdata tb.txt v(a2) v(b2) v(up2) v(dn2) v(sh2) v(x2.ref) i(vs2) v(vc2) v(idle2)
 .endc
 .end

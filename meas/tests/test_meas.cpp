@@ -521,6 +521,38 @@ void test_phases_known()
     near(single.spacing_error_ps, 13.777778, 0.01, "spacing of cycle a");
 }
 
+void test_phases_paired()
+{
+    // complement outputs that rise at the phase's falling edges and fall 400 ps late and slow:
+    // the paired phase is the known one, the complement's own falling edges would move the seam
+    std::vector<std::vector<double>> rises;
+    const auto edges = phase_edges({cycle_a}, &rises);
+    std::vector<std::vector<Edge>> paired;
+    for (const auto& phase : edges) {
+        std::vector<Edge> truth, complement;
+        for (const Edge& edge : phase) {
+            truth.push_back({edge.rising ? edge.time : edge.time + 400 * ps, edge.rising});
+            complement.push_back({edge.rising ? edge.time + 400 * ps : edge.time, !edge.rising});
+        }
+        std::sort(complement.begin(), complement.end(),
+                  [](const Edge& a, const Edge& b) { return a.time < b.time; });
+        paired.push_back(paired_edges(truth, complement));
+    }
+    const Phases result = phase_spacing(paired, phase_names, 0, 1);
+    near(result.seam_error_ps, 40.222222, 0.01, "seam of cycle a from the paired edges");
+    near(result.launch_gap_ps, 120.222222, 0.01, "launch of cycle a from the paired edges");
+
+    std::vector<std::vector<Edge>> late;
+    for (const auto& phase : edges) {
+        std::vector<Edge> truth;
+        for (const Edge& edge : phase)
+            truth.push_back({edge.rising ? edge.time : edge.time + 400 * ps, edge.rising});
+        late.push_back(truth);
+    }
+    expect(std::fabs(phase_spacing(late, phase_names, 0, 1).seam_error_ps - 40.222222) > 100,
+           "late falling edges of the true output move the seam");
+}
+
 void test_phases_window()
 {
     const auto wild = gaps({{19, 2600}, {9, 100}, {2, 900}});
@@ -564,6 +596,19 @@ void test_loop_delay()
     near(loop_delay_ps({5 * ns}, {4 * ns, 17 * ns}, 0), 12000, 1e-6, "earlier b skipped");
     fails([&] { loop_delay_ps(a, b, 50 * ns); }, "no rising a");
     fails([&] { loop_delay_ps(a, {13.5 * ns}, 30 * ns); }, "no rising b");
+}
+
+void test_mean_value()
+{
+    // a ramp from 0 to 1.8 V over 10 ns: 0.9 V over the whole run, 0.45 V over its first half
+    const auto time = grid(10 * ns);
+    const Wave ramp = sample(time, [](double t) { return vdd * t / (10 * ns); });
+    const double end = time.back();
+    near(mean_value(ramp.time, ramp.value, 0, end), vdd * end / (20 * ns), 1e-9, "whole ramp");
+    near(mean_value(ramp.time, ramp.value, 0, 5 * ns), 0.45, 1e-9, "first half");
+    near(mean_value(ramp.time, ramp.value, 5 * ns, 10 * ns), 1.35, 1e-9, "second half");
+    fails([&] { mean_value(ramp.time, ramp.value, 5 * ns, 2 * ns); }, "not inside the run");
+    fails([&] { mean_value(ramp.time, ramp.value, 0, 2 * end); }, "not inside the run");
 }
 
 void test_band_range()
@@ -634,6 +679,12 @@ void test_program_figures()
         lines.push_back(line);
     expect(lines.size() == 6 && lines[1] == "0 22.800000 300.000", "cycle file: " + (lines.size() > 1 ? lines[1] : ""));
 
+    // the window ends after the fourth b edge: errors 300, 1, -6, 2, of which the last three hold
+    const double fourth_ns = std::stod(lines[4].substr(lines[4].find(' ') + 1));
+    expect(run("lock " + file + " --a 'v(a)' --b 'v(b)' --vdd 1.8 --hold 3 --to " +
+               std::to_string(fourth_ns + 1) + "n", output) == 0, "lock with --to runs: " + output);
+    expect(output == "lock_error_ps = 6.000\nlock_drift_ps = 8.000\n", "lock figures up to --to: " + output);
+
     expect(run("edges " + file + " 'v(b)' --vdd 1.8 --fall", output) == 0, "edges runs");
     expect(std::count(output.begin(), output.end(), '\n') == 5, "five falling edges: " + output);
     expect(output.rfind("2.5925000000e-08\n", 0) == 0, "first falling edge: " + output);
@@ -702,10 +753,12 @@ int main(int argc, char** argv)
         {"power_pulses", test_power_pulses},
         {"phases_known", test_phases_known},
         {"phases_window", test_phases_window},
+        {"phases_paired", test_phases_paired},
         {"phases_bad_order", test_phases_bad_order},
         {"fout", test_fout},
         {"loop_delay", test_loop_delay},
         {"band_range", test_band_range},
+        {"mean_value", test_mean_value},
         {"read_bands", test_read_bands},
     };
     // the program is checked only when its path is given

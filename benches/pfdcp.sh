@@ -1,0 +1,98 @@
+#!/usr/bin/env bash
+# detector, pump and sampled filter at vs held across the stated control range, with vbn from the
+# replica at the same control voltage. The static error is the net pump charge of a cycle with
+# coincident a and b over the pump current, plus the a to b skew at the detector's pins.
+set -euo pipefail
+. benches/lib.sh
+cd "$run"
+
+mid=$(calc "($vctrl_min + $vctrl_max) / 2")
+points="$vctrl_min $mid $vctrl_max"
+
+{
+  cat <<END
+pfdcp: detector, pump and sampled loop filter at fixed control voltages
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* cmos edge driver, the same for every clock input
+.subckt drive vdd vss in out
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends drive
+
+* one detector, pump and filter with its own drivers and its own replica bias
+.subckt slice vdd vss refin ain bin rst vs vctrl idle a b up dn share
+xdref vdd vss refin ref drive
+xda vdd vss ain a drive
+xdb vdd vss bin b drive
+xrep vdd vss vdd vs vbp vbn replica_bias
+xpfd vdd vss a b rst up upb dn dnb pfd
+xcp vdd vss vdd up upb dn dnb vbn vss vss vss vs idle charge_pump
+xbuf vdd vss vs idle ugb
+xsg vdd vss ref up dn share shareb share_gen
+xlf vdd vss vs vctrl share shareb vss vss loop_filter
+.ends slice
+
+vdd vdd 0 {vdd}
+
+* 80 MHz: the first a is narrow and b trails it by 2.5 ns (arming), then b is on a for three
+* cycles, 3 ns late in the fifth (dn alone) and 3 ns early in the sixth (up alone)
+vref refin 0 pulse(0 {vdd} 2n 50p 50p 6.2n 12.5n)
+va ain 0 pwl(0 0 3n 0 3.05n {vdd} 4.2n {vdd} 4.25n 0
++ 15.5n 0 15.55n {vdd} 21.7n {vdd} 21.75n 0
++ 28n 0 28.05n {vdd} 34.2n {vdd} 34.25n 0
++ 40.5n 0 40.55n {vdd} 46.7n {vdd} 46.75n 0
++ 53n 0 53.05n {vdd} 59.2n {vdd} 59.25n 0
++ 65.5n 0 65.55n {vdd})
+vb bin 0 pwl(0 0 5.5n 0 5.55n {vdd} 10.5n {vdd} 10.55n 0
++ 15.5n 0 15.55n {vdd} 20.5n {vdd} 20.55n 0
++ 28n 0 28.05n {vdd} 33n {vdd} 33.05n 0
++ 40.5n 0 40.55n {vdd} 45.5n {vdd} 45.55n 0
++ 56n 0 56.05n {vdd} 61n {vdd} 61.05n 0
++ 62.5n 0 62.55n {vdd})
+vrst rstin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+xdrst vdd 0 rstin rst drive
+END
+  k=1
+  for v in $points; do
+    echo "vs$k vs$k 0 $v"
+    echo "x$k vdd 0 refin ain bin rst vs$k vc$k idle$k a$k b$k up$k dn$k sh$k slice"
+    echo ".ic v(vc$k)=$v"
+    k=$((k + 1))
+  done
+  cat <<END
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 66n
+wrdata pfdcp.txt i(vs1) i(vs2) i(vs3) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(up2) v(dn2) v(sh2) v(x2.ref)
+.endc
+.end
+END
+} > pfdcp.sp
+spice pfdcp.sp
+
+# windows: coincident cycle, dn alone, up alone
+worst=0
+k=1
+for v in $points; do
+  q=$(calc "$("$meas" mean pfdcp.txt "i(vs$k)" --from 39.5n --to 52n) * 12.5e-9")
+  i_up=$(calc "-($("$meas" mean pfdcp.txt "i(vs$k)" --from 53.8n --to 55.5n))")
+  i_dn=$("$meas" mean pfdcp.txt "i(vs$k)" --from 63.3n --to 65n)
+  ta=$("$meas" edges pfdcp.txt "v(a$k)" --vdd "$vdd" | sed -n 4p)
+  tb=$("$meas" edges pfdcp.txt "v(b$k)" --vdd "$vdd" | sed -n 4p)
+  # a net gain of charge on vs is cancelled in lock by a longer up pulse, and a loss by dn
+  i_eff=$(calc "($q > 0) ? $i_up : $i_dn")
+  error=$(calc "($q / $i_eff + $tb - $ta) * 1e12")
+  echo "vs_${k}_v = $v"
+  echo "up_ua_$k = $(calc "$i_up * 1e6")"
+  echo "dn_ua_$k = $(calc "$i_dn * 1e6")"
+  echo "error_ps_$k = $error"
+  worst=$(calc "(($error < 0 ? -$error : $error) > ($worst < 0 ? -$worst : $worst)) ? $error : $worst")
+  k=$((k + 1))
+done
+echo "static_error_ps = $(calc "$worst < 0 ? -$worst : $worst")"
+echo "static_error_signed_ps = $worst"

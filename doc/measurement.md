@@ -9,11 +9,15 @@ Every CMOS signal is cut at `vdd/2`. A crossing becomes an edge only after the s
 | Command | Figures |
 |---|---|
 | `edges FILE COLUMN --vdd V [--rise\|--fall] [--threshold V]` | edge times in seconds, one per line |
-| `lock FILE --a COLUMN --b COLUMN --vdd V [--hold 16] [--out FILE]` | `lock_error_ps`, `lock_drift_ps` |
+| `lock FILE --a COLUMN --b COLUMN --vdd V [--hold 16] [--to T] [--out FILE]` | `lock_error_ps`, `lock_drift_ps` |
 | `ripple FILE --ref COLUMN --vdd V --wave COLUMN:PS_PER_V [--wave ...] [--from T] [--to T]` | `ripple_pp_ps` |
 | `phases FILE --vdd V --ph PH1,...,PH10 [--from T] [--to T]` | `stage_gap_ps`, `seam_error_ps`, `launch_gap_ps`, `spacing_error_ps` |
 | `power FILE --vdd V --current COLUMN --ref COLUMN [--from T] [--to T]` | `power_mw` |
 | `fout --r PS --d PS [--d PS ...]` | `fout_min_mhz`, `fout_max_mhz` |
+| `delay FILE --a COLUMN --b COLUMN --vdd V --from T` | `loop_delay_ps` |
+| `bands FILE` | `fout_min_mhz`, `fout_max_mhz`, `overlap_min_pct` |
+| `level FILE COLUMN --vdd V --at T` | 0 or 1 |
+| `mean FILE COLUMN --from T --to T` | the time average in the column's unit |
 
 The window defaults to the whole record. Only whole reference cycles inside it are used, a cycle running from one rising edge of the reference (or of `ph1`) to the next.
 
@@ -27,6 +31,9 @@ The window defaults to the whole record. Only whole reference cycles inside it a
 | `stage_gap_ps` | mean over the cycles of the mean of the 18 gaps from one phase to the next, rising and falling |
 | `spacing_error_ps` | largest distance of one of those gaps from its cycle's mean |
 | `launch_gap_ps` | largest distance of the gap from `ph10` rising to `ph1` falling from the cycle's mean |
+| `loop_delay_ps` | from the first rising `a` at or after `--from` to the next rising `b`, which is `20 d + r` for one launch in open loop |
+| `fout_min_mhz`, `fout_max_mhz` | `10 / (20 d + r)` at the slow end of the slowest band and the fast end of the fastest band; `bands` reads lines of `band fast_ps slow_ps` with the loop delay at both ends of the control range, fastest band first |
+| `overlap_min_pct` | least overlap in frequency of two adjacent bands, as a share of the narrower band's span (negative for a gap) |
 | `seam_error_ps` | largest distance of the gap from `ph10` falling to the next `ph1` rising from the cycle's mean |
 | `power_mw` | `vdd` times the magnitude of the mean supply current over the whole cycles |
 | `fout_min_mhz`, `fout_max_mhz` | `10 / (20 d + r)` for the slowest and fastest `d` given |

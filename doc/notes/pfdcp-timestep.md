@@ -1,0 +1,3 @@
+# pfdcp: charge integral depends on the time step
+
+The static error comes from the integral of the current in the source that holds vs, and with trap and a 20 ps maximum step it read -57 ps at 0.8 V at tt. Trap with 5 ps and 2 ps steps gave -39.5 and -39.8 ps, and gear with 20 ps gave -33 ps. The held node rings from step to step under trap at the coarse step. The bench runs with a 5 ps maximum step, which makes a corner take about four minutes.
