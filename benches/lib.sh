@@ -13,6 +13,15 @@ make -s -C "$root" build/bin/yanvel-meas > /dev/null || die "cannot build the me
 [ -r "$SIGNOFF_HEADER" ] || die "no corner header"
 [ -r "$SIGNOFF_NETLIST" ] || die "no cell netlist"
 
+# one thread a run, and the same settings as sign-off's own decks
+cat > "$run/.spiceinit" <<END
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+END
+
 # stated control range of this corner: vctrl_min vctrl_max
 range=$(awk -v c="$corner" '$1 == c { print $2, $3 }' "$root/benches/control_range.txt")
 read -r vctrl_min vctrl_max <<< "$range"
@@ -62,27 +71,47 @@ calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 band_codes() { code b0 $(($1 & 1)); code b1 $(($1 >> 1 & 1)); code b2 $(($1 >> 2 & 1)); }
 
-phase_columns="v(xtop.p1) v(xtop.p2) v(xtop.p3) v(xtop.p4) v(xtop.p5) v(xtop.p6) v(xtop.p7) v(xtop.p8) v(xtop.p9) v(xtop.p10)"
-phase_list=$(echo "$phase_columns" | tr ' ' ',')
+# converter outputs of the ten phases under a hierarchy prefix: the true outputs rise on the
+# line's rising edges and the complements on its falling edges
+phase_columns() { local k; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'v(%sp%d) ' "$1" $k; done; }
+# usage: complement_columns PREFIX PREFIX_OF_P10B (p10b is a port of the clock core)
+complement_columns() { local k; for k in 1 2 3 4 5 6 7 8 9; do printf 'v(%sp%db) ' "$1" $k; done; printf 'v(%sp10b)' "$2"; }
+as_list() { echo $1 | tr ' ' ','; }
 
-# one open-loop run: the IP with the pump off, the detector held and vctrl forced
-# usage: open_loop NAME BAND VCTRL PERIOD_NS LAUNCHES [EXTRA_LINES]
+# one open-loop run: reference buffer, launcher, line and edge detectors with the detector and the
+# lock window as the loads of a and b, the detector held in reset and vctrl forced
+# usage: open_loop NAME BAND VCTRL PERIOD_NS STOP_NS [EXTRA_LINES], first reference edge at 2 ns
 open_loop() {
-  local name=$1 band=$2 vc=$3 period=$4 launches=$5 extra=${6:-}
+  local name=$1 band=$2 vc=$3 period=$4 stop=$5 extra=${6:-}
   {
-    deck_start "open loop, band $band, vctrl $vc"
-    top_instance "$period" 2
-    code en 1; code pump_en 0; code pfd_rst 1; code launch_rst 0; code preset 0; code presethi 0
+    cat <<END
+open loop, band $band, vctrl $vc
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/circuits/delay_line.spice
+.include $root/circuits/yanvel.spice
+vdd vdd 0 {vdd}
+vref refsrc 0 pulse(0 {vdd} 2n 200p 200p {${period}n/2-200p} ${period}n)
+xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
+xrb vdd 0 ref_in ref ref_buf
+cwref ref 0 15f
+xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a p10b harmonic
++ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 clock_core
+xpfd vdd 0 a p10b pfd_rst up upb dn dnb pfd
+xlw vdd 0 a p10b up dn early late lock_window
+vvc vctrl 0 $vc
+.option klu
+END
+    code en 1; code pfd_rst 1; code launch_rst 0
     band_codes "$band"
-    echo "vvc vctrl 0 $vc"
     [ -z "$extra" ] || echo "$extra"
     cat <<END
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p $(calc "2 + ($launches - 0.2) * $period")n
-wrdata $name.txt v(xtop.a) v(xtop.p10b) v(ref) v(harmonic) v(xtop.vbp) v(xtop.vbn)
-+ $phase_columns
+tran 20p ${stop}n
+wrdata $name.txt v(a) v(p10b) v(ref) v(harmonic) v(vbp) v(vbn)
++ $(phase_columns xcore.) $(complement_columns xcore. "")
 .endc
 .end
 END
@@ -90,8 +119,23 @@ END
   spice "$name.sp"
 }
 
-# loop delay a -> b of the launch at the second reference edge, ps
+# loop delay a -> b of the first launch, ps, or nothing where its b is not in the run
 launch_delay() {
-  "$meas" delay "$1.txt" --a 'v(xtop.a)' --b 'v(xtop.p10b)' --vdd "$vdd" --from "$(calc "2 + $2 - 0.5")e-9" > "$1.delay"
+  "$meas" delay "$1.txt" --a 'v(a)' --b 'v(p10b)' --vdd "$vdd" --from 0 > "$1.delay" 2> /dev/null || return 0
   figure loop_delay_ps "$1.delay"
+}
+
+# one launch at a band and vctrl, run until its b has arrived: the loop delay in ps
+# usage: one_launch NAME BAND VCTRL ESTIMATE_NS [EXTRA_LINES]
+one_launch() {
+  local name=$1 band=$2 vc=$3 stop delay=""
+  stop=$(calc "2 + 1.25 * $4 + 3")
+  while true; do
+    open_loop "$name" "$band" "$vc" 1000 "$stop" "${5:-}"
+    delay=$(launch_delay "$name")
+    [ -z "$delay" ] || break
+    awk -v s="$stop" 'BEGIN { exit !(s < 400) }' || die "no b within 400 ns at band $band, vctrl $vc"
+    stop=$(calc "1.6 * $stop")
+  done
+  echo "$delay"
 }

@@ -5,53 +5,46 @@ set -euo pipefail
 . benches/lib.sh
 cd "$run"
 
-# one launch at a band and vctrl; prints the loop delay and the stage gap in ps
-point() {
-  local band=$1 vc=$2 period=$3 name=p_$1_$2_$3
-  local delay
-  open_loop "$name" "$band" "$vc" "$period" 3
-  delay=$(launch_delay "$name" "$period")
-  "$meas" phases "$name.txt" --vdd "$vdd" --from "$(calc "2 + $period - 0.5")e-9" --ph "$phase_list" > "$name.phases"
-  echo "$delay $(figure stage_gap_ps "$name.phases")"
-}
-
-# a launch must clear the line before the next reference edge
-measure() {
-  local band=$1 vc=$2 period=$3 result
-  while true; do
-    result=$(point "$band" "$vc" "$period")
-    set -- $band $vc $period $result
-    if awk -v d="$4" -v t="$3" 'BEGIN { exit !(d < 0.8 * t * 1000) }'; then
-      echo "$4 $5"; return
-    fi
-    period=$(calc "2.2 * $4 / 1000")
-  done
-}
-
+# each point is one launch run until its b has arrived; the stage delay is the mean of the
+# launch's 18 phase-to-phase gaps, rising on the true converter outputs and falling on the
+# complements, whose own falling edges are slow
 echo "# band fast_ps slow_ps" > bands.txt
 echo "# band vctrl loop_delay_ps stage_ps r_ps" > points.txt
-period=20
+estimate=10
+ratio=3.2
 r_max=-1e9
 for band in 0 1 2 3 4 5 6 7; do
   spans=""
   for vc in "$vctrl_min" "$vctrl_max"; do
-    result=$(measure $band "$vc" $period)
-    read -r loop stage <<< "$result"
+    name=p_${band}_$vc
+    loop=$(one_launch "$name" "$band" "$vc" "$estimate")
+    "$meas" stages "$name.txt" --vdd "$vdd" --from 0 --ph "$(as_list "$(phase_columns xcore.)")" \
+      --phb "$(as_list "$(complement_columns xcore. "")")" > "$name.stages"
+    stage=$(figure stage_gap_ps "$name.stages")
     r=$(calc "$loop - 20 * $stage")
     echo "$band $vc $loop $stage $r" >> points.txt
-    r_max=$(calc "($r > $r_max) ? $r : $r_max")
+    [ "$vc" != "$vctrl_min" ] || r_max=$(calc "($r > $r_max) ? $r : $r_max")
     spans="$spans $loop"
-    period=$(calc "(1.5 * $loop / 1000 > 20) ? 1.5 * $loop / 1000 : 20")
+    if [ "$vc" = "$vctrl_min" ]; then
+      fast=$loop
+      estimate=$(calc "$ratio * $loop / 1000")
+    else
+      ratio=$(calc "$loop / $fast")
+      estimate=$(calc "$loop / 1000")
+    fi
   done
   echo "$band$spans" >> bands.txt
 done
 cat points.txt
 "$meas" bands bands.txt
 
-# stage delay of the fastest band at the fast end, and the worst reset path
+# stage delay of the fastest band at the fast end, and the worst reset path at the fast ends of
+# the bands, where the high end of the output range lies; at a band's slow end the line's slow
+# edges add to the ph9 converter's delay, which only lowers the band's lowest frequency
 read -r _ _ loop0 stage0 r0 <<< "$(awk '$1 == 0 { print; exit }' points.txt)"
 echo "d_fast_ps = $stage0"
 echo "r_ps = $r_max"
+echo "r_slow_ps = $(awk -v hi="$vctrl_max" '$2 == hi && (m == "" || $5 > m) { m = $5 } END { print m }' points.txt)"
 echo "vctrl_min_v = $vctrl_min"
 echo "vctrl_max_v = $vctrl_max"
 
@@ -59,6 +52,6 @@ echo "vctrl_max_v = $vctrl_max"
 for share in half:2 three_quarter:1.3333333; do
   label=${share%%:*}
   period=$(calc "10 * $stage0 * ${share##*:} / 1000")
-  open_loop "h_$label" 0 "$vctrl_min" "$period" 7
-  echo "harmonic_${label} = $("$meas" level "h_$label.txt" 'v(harmonic)' --vdd "$vdd" --at "$(calc "2 + 6.4 * $period")e-9")"
+  open_loop "h_$label" 0 "$vctrl_min" "$period" "$(calc "2 + 6 * $period + 2")"
+  echo "harmonic_${label} = $("$meas" level "h_$label.txt" 'v(harmonic)' --vdd "$vdd" --at "$(calc "2 + 6 * $period + 1.5")e-9")"
 done

@@ -11,11 +11,8 @@ preset=$(awk -v c="$corner" '$1 == c { print $2, $3 }' "$root/benches/loop_prese
 read -r band settle <<< "$preset"
 [ -n "${settle:-}" ] || die "no preset band and settling count for $corner in benches/loop_presets.txt"
 
-# open-loop delay at a vctrl, with an optional forced bias
-delay_at() {
-  open_loop "$1" "$band" "$2" 20 2 "${3:-}"
-  launch_delay "$1" 20
-}
+# open-loop delay of one launch at a vctrl, with an optional forced bias
+delay_at() { one_launch "$1" "$band" "$2" 12.5 "${3:-}"; }
 
 # lock point by the secant method on the open-loop delay
 v0=$vctrl_min; d0=$(delay_at ol_lo "$v0")
@@ -41,9 +38,8 @@ echo "kd_vctrl_ps_per_v = $(calc "$slope / 2")"
 
 # delay sensitivity to each bias, for the ten phase stages (half the twenty passes of a launch)
 # vbp follows vctrl, so it moves with the forced vctrl while vbn is forced at its own point
-window="--from $(calc "2 + 20 + 1")e-9 --to $(calc "2 + 20 + 10")e-9"
-vbn=$("$meas" mean ol_s$step.txt 'v(xtop.vbn)' $window)
-force() { echo "vfn xtop.vbn 0 $1"; }
+vbn=$("$meas" mean ol_s$step.txt 'v(vbn)' --from 0.5n --to 1.5n)
+force() { echo "vfn vbn 0 $1"; }
 dp_hi=$(delay_at ol_vbp_hi "$(calc "$vlock + 0.01")" "$(force "$vbn")")
 dp_lo=$(delay_at ol_vbp_lo "$(calc "$vlock - 0.01")" "$(force "$vbn")")
 dn_hi=$(delay_at ol_vbn_hi "$vlock" "$(force "$(calc "$vbn + 0.01")")")
@@ -76,12 +72,13 @@ ref_pwl() {
   echo "vpfd_rst pfd_rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)"
   echo ".ic v(vctrl)=$vstart v(xtop.vs)=$vstart"
   cat <<END
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20p $(calc "2 + $cycles * $period + 2")n
 wrdata closed.txt v(xtop.a) v(xtop.p10b) v(ref) v(xtop.vbp) v(xtop.vbn) v(vctrl) v(xtop.vs)
-+ v(harmonic) v(early) v(late) i(vdd) $phase_columns
++ v(harmonic) v(early) v(late) i(vdd) $(phase_columns xtop.xcore.) $(complement_columns xtop.xcore. xtop.)
 .endc
 .end
 END
@@ -98,7 +95,8 @@ lock_args=(closed.txt --a 'v(xtop.a)' --b 'v(xtop.p10b)' --vdd "$vdd" --hold $ho
 waves=(--wave "v(xtop.vbp):$kp" --wave "v(xtop.vbn):$kn")
 "$meas" ripple closed.txt --ref 'v(ref)' --vdd "$vdd" "${waves[@]}" $hold2
 "$meas" ripple closed.txt --ref 'v(ref)' --vdd "$vdd" "${waves[@]}" $hold1 | sed 's/_ps =/_early_ps =/'
-"$meas" phases closed.txt --vdd "$vdd" --ph "$phase_list" $hold2 | grep -E '^(seam_error|launch_gap|stage_gap)_ps'
+"$meas" phases closed.txt --vdd "$vdd" --ph "$(as_list "$(phase_columns xtop.xcore.)")" \
+  --phb "$(as_list "$(complement_columns xtop.xcore. xtop.)")" $hold2 | grep -E '^(seam_error|launch_gap|stage_gap)_ps'
 "$meas" power closed.txt --vdd "$vdd" --current 'i(vdd)' --ref 'v(ref)' $hold2
 echo "harmonic_hold = $("$meas" level closed.txt 'v(harmonic)' --vdd "$vdd" --at "$(calc "$t_step - 0.3")e-9")"
 

@@ -64,6 +64,7 @@ END
     k=$((k + 1))
   done
   cat <<END
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -91,8 +92,8 @@ for v in $points; do
   echo "up_ua_$k = $(calc "$i_up * 1e6")"
   echo "dn_ua_$k = $(calc "$i_dn * 1e6")"
   echo "error_ps_$k = $error"
-  worst=$(calc "(($error < 0 ? -$error : $error) > ($worst < 0 ? -$worst : $worst)) ? $error : $worst")
+  worst=$(awk -v e="$error" -v w="$worst" 'BEGIN { print ((e < 0 ? -e : e) > (w < 0 ? -w : w)) ? e : w }')
   k=$((k + 1))
 done
-echo "static_error_ps = $(calc "$worst < 0 ? -$worst : $worst")"
+echo "static_error_ps = $(awk -v w="$worst" 'BEGIN { print w < 0 ? -w : w }')"
 echo "static_error_signed_ps = $worst"

@@ -5,7 +5,12 @@
 + p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p1b p2b p3b p4b p5b p6b p7b p8b p9b p10b
 
 * input stage, driven rail to rail by the launcher
-xs0 vdd vss x xb s0p s0n vbp vbn delay_cell
+* Its tail node swings with the full x edges, and through the tail's gate overlap that kicked
+* vbn by 6 mV at every launch and clear, which moves every other stage's delay. Its tail gate
+* is fed through an rc of about 25 ns, so the kick stays on its own gate.
+xs0 vdd vss x xb s0p s0n vbp vbn0 delay_cell
+xrvbn0 vbn vbn0 vss sky130_fd_pr__res_xhigh_po_0p35 l=8
+xcvbn0 vbn0 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * phase stages
 xs1 vdd vss s0p s0n l1p l1n vbp vbn delay_cell
@@ -22,31 +27,36 @@ xs10 vdd vss l9p l9n l10p l10n vbp vbn delay_cell
 * dummy load stage, so ph10 sees the same load as every other phase
 xs11 vdd vss l10p l10n l11p l11n vbp vbn delay_cell
 
+* band selects, active low, shared by every band load
+xsel0 vdd vss b0 sel0 band_select
+xsel1 vdd vss b1 sel1 band_select
+xsel2 vdd vss b2 sel2 band_select
+
 * band loads, two a stage
-xb0p vdd vss s0p b0 b1 b2 band_load
-xb0n vdd vss s0n b0 b1 b2 band_load
-xb1p vdd vss l1p b0 b1 b2 band_load
-xb1n vdd vss l1n b0 b1 b2 band_load
-xb2p vdd vss l2p b0 b1 b2 band_load
-xb2n vdd vss l2n b0 b1 b2 band_load
-xb3p vdd vss l3p b0 b1 b2 band_load
-xb3n vdd vss l3n b0 b1 b2 band_load
-xb4p vdd vss l4p b0 b1 b2 band_load
-xb4n vdd vss l4n b0 b1 b2 band_load
-xb5p vdd vss l5p b0 b1 b2 band_load
-xb5n vdd vss l5n b0 b1 b2 band_load
-xb6p vdd vss l6p b0 b1 b2 band_load
-xb6n vdd vss l6n b0 b1 b2 band_load
-xb7p vdd vss l7p b0 b1 b2 band_load
-xb7n vdd vss l7n b0 b1 b2 band_load
-xb8p vdd vss l8p b0 b1 b2 band_load
-xb8n vdd vss l8n b0 b1 b2 band_load
-xb9p vdd vss l9p b0 b1 b2 band_load
-xb9n vdd vss l9n b0 b1 b2 band_load
-xb10p vdd vss l10p b0 b1 b2 band_load
-xb10n vdd vss l10n b0 b1 b2 band_load
-xb11p vdd vss l11p b0 b1 b2 band_load
-xb11n vdd vss l11n b0 b1 b2 band_load
+xb0p vdd vss s0p sel0 sel1 sel2 band_load
+xb0n vdd vss s0n sel0 sel1 sel2 band_load
+xb1p vdd vss l1p sel0 sel1 sel2 band_load
+xb1n vdd vss l1n sel0 sel1 sel2 band_load
+xb2p vdd vss l2p sel0 sel1 sel2 band_load
+xb2n vdd vss l2n sel0 sel1 sel2 band_load
+xb3p vdd vss l3p sel0 sel1 sel2 band_load
+xb3n vdd vss l3n sel0 sel1 sel2 band_load
+xb4p vdd vss l4p sel0 sel1 sel2 band_load
+xb4n vdd vss l4n sel0 sel1 sel2 band_load
+xb5p vdd vss l5p sel0 sel1 sel2 band_load
+xb5n vdd vss l5n sel0 sel1 sel2 band_load
+xb6p vdd vss l6p sel0 sel1 sel2 band_load
+xb6n vdd vss l6n sel0 sel1 sel2 band_load
+xb7p vdd vss l7p sel0 sel1 sel2 band_load
+xb7n vdd vss l7n sel0 sel1 sel2 band_load
+xb8p vdd vss l8p sel0 sel1 sel2 band_load
+xb8n vdd vss l8n sel0 sel1 sel2 band_load
+xb9p vdd vss l9p sel0 sel1 sel2 band_load
+xb9n vdd vss l9n sel0 sel1 sel2 band_load
+xb10p vdd vss l10p sel0 sel1 sel2 band_load
+xb10n vdd vss l10n sel0 sel1 sel2 band_load
+xb11p vdd vss l11p sel0 sel1 sel2 band_load
+xb11n vdd vss l11n sel0 sel1 sel2 band_load
 
 * phase converters, the input stage's one gives the detector's a
 xc0 vdd vss s0p s0n a ab phase_conv
@@ -87,3 +97,9 @@ cw10n l10n vss 4f
 cw11p l11p vss 4f
 cw11n l11n vss 4f
 .ends delay_line
+
+* inverter for a band bit, driving 24 switch gates of up to 8 um (about 0.5 pF)
+.subckt band_select vdd vss bit select
+xp select bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn select bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends band_select

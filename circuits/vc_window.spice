@@ -11,6 +11,13 @@ xrb vlow vss vss sky130_fd_pr__res_xhigh_po_0p35 l={total*low_fraction}
 xch vhigh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcl vlow vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
+* sense node
+* The strongarm input gates change their charge between precharge and evaluation. Straight on
+* vctrl that kickback stepped the control by 1.5 mV at every reference edge, so the comparators
+* look at vctrl through an rc of about 50 ns, which keeps the kickback on the sense capacitor.
+xriso vctrl vsense vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ about 53 kohm
+xciso vsense vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pf, kickback of a few fc moves it by a few mv
+
 * clock buffers
 xpk1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnk1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -20,7 +27,7 @@ xnk2 clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 * high comparator, n-input strongarm, evaluates while clk is high
 * hout falls when vctrl is above vhigh
 xnh0 htail clkp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnh1 hp1 vctrl htail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnh1 hp1 vsense htail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnh2 hp2 vhigh htail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnh3 hout hrefout hp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnh4 hrefout hout hp2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,7 +59,7 @@ xno1 high hqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 * low comparator, p-input strongarm for the low common mode, evaluates while clk is high
 * lout rises when vctrl is below vlow
 xpl0 ltail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xpl1 lp1 vctrl ltail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpl1 lp1 vsense ltail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xpl2 lp2 vlow ltail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xpl3 lout lrefout lp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpl4 lrefout lout lp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -180,6 +180,33 @@ std::vector<Edge> paired_edges(const std::vector<Edge>& true_output, const std::
     return edges;
 }
 
+double launch_stage_gap_ps(const std::vector<std::vector<Edge>>& phases,
+                           const std::vector<std::string>& names, double from)
+{
+    if (phases.size() < 2)
+        throw Error("stages: at least two phases are needed");
+    std::vector<double> rises, falls;
+    for (std::size_t k = 0; k < phases.size(); ++k) {
+        const auto& edges = phases[k];
+        const auto rise = std::find_if(edges.begin(), edges.end(),
+                                       [&](const Edge& e) { return e.rising && e.time >= from; });
+        if (rise == edges.end())
+            throw Error("stages: " + names[k] + " has no rising edge after the start");
+        const auto fall = std::find_if(rise, edges.end(), [](const Edge& e) { return !e.rising; });
+        if (fall == edges.end())
+            throw Error("stages: " + names[k] + " has no falling edge after its rising one");
+        rises.push_back(rise->time);
+        falls.push_back(fall->time);
+    }
+    double sum = 0;
+    for (std::size_t k = 0; k + 1 < phases.size(); ++k) {
+        if (!(rises[k + 1] > rises[k] && falls[k + 1] > falls[k]))
+            throw Error("stages: edge order wrong at " + names[k + 1]);
+        sum += (rises[k + 1] - rises[k]) + (falls[k + 1] - falls[k]);
+    }
+    return sum / (2 * (phases.size() - 1)) * to_ps;
+}
+
 double power_mw(const std::vector<double>& time, const std::vector<double>& current,
                 const std::vector<double>& reference, double vdd, double from, double to)
 {

@@ -48,6 +48,11 @@ struct Phases {
 // falling edges are the complement's rising edges, for converters whose falling edges are slow
 std::vector<Edge> paired_edges(const std::vector<Edge>& true_output, const std::vector<Edge>& complement);
 
+// mean stage gap of one launch: the first rising edge of each phase at or after from, and the
+// first falling edge of each phase after its rising one, 18 gaps in all
+double launch_stage_gap_ps(const std::vector<std::vector<Edge>>& phases,
+                           const std::vector<std::string>& names, double from);
+
 Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
                      const std::vector<std::string>& names, double from, double to);
 

@@ -24,6 +24,7 @@ const char* usage =
     "  fout --r PS --d PS [--d PS ...]\n"
     "  delay FILE --a COLUMN --b COLUMN --vdd V --from T\n"
     "  bands FILE   (lines: band fast_ps slow_ps)\n"
+    "  stages FILE --vdd V --ph COLUMN1,... [--phb COLUMN1B,...] --from T\n"
     "  level FILE COLUMN --vdd V --at T\n"
     "  mean FILE COLUMN --from T --to T\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
@@ -186,14 +187,9 @@ void ripple(int argc, char** argv)
     print("ripple_pp_ps", ripple_pp_ps(table.time(), terms, reference, from, to));
 }
 
-void phases(int argc, char** argv)
+std::vector<std::vector<Edge>> phase_edges(const Args& args, const Table& table, double vdd,
+                                           const std::vector<std::string>& names)
 {
-    const Args args = parse(argc, argv, 1, {"vdd", "ph", "phb", "from", "to"});
-    const Table table = read_table(args.positional[0]);
-    const double vdd = vdd_of(args);
-    const auto [from, to] = window(args, table);
-
-    const auto names = split_list(args.text("ph"));
     std::vector<std::vector<Edge>> edges;
     for (const auto& name : names)
         edges.push_back(logic_edges(table.time(), table.column(name), vdd));
@@ -204,11 +200,31 @@ void phases(int argc, char** argv)
         for (std::size_t i = 0; i < names.size(); ++i)
             edges[i] = paired_edges(edges[i], logic_edges(table.time(), table.column(complements[i]), vdd));
     }
+    return edges;
+}
+
+void phases(int argc, char** argv)
+{
+    const Args args = parse(argc, argv, 1, {"vdd", "ph", "phb", "from", "to"});
+    const Table table = read_table(args.positional[0]);
+    const double vdd = vdd_of(args);
+    const auto [from, to] = window(args, table);
+    const auto names = split_list(args.text("ph"));
+    const auto edges = phase_edges(args, table, vdd, names);
     const Phases result = phase_spacing(edges, names, from, to);
     print("stage_gap_ps", result.stage_gap_ps);
     print("seam_error_ps", result.seam_error_ps);
     print("launch_gap_ps", result.launch_gap_ps);
     print("spacing_error_ps", result.spacing_error_ps);
+}
+
+void stages(int argc, char** argv)
+{
+    const Args args = parse(argc, argv, 1, {"vdd", "ph", "phb", "from"});
+    const Table table = read_table(args.positional[0]);
+    const auto names = split_list(args.text("ph"));
+    const auto edges = phase_edges(args, table, vdd_of(args), names);
+    print("stage_gap_ps", launch_stage_gap_ps(edges, names, args.number("from")));
 }
 
 void power(int argc, char** argv)
@@ -275,7 +291,7 @@ void mean(int argc, char** argv)
 {
     const Args args = parse(argc, argv, 2, {"from", "to"});
     const Table table = read_table(args.positional[0]);
-    std::printf("%.6f\n", mean_value(table.time(), table.column(args.positional[1]),
+    std::printf("%.9e\n", mean_value(table.time(), table.column(args.positional[1]),
                                        args.number("from"), args.number("to")));
 }
 
@@ -286,7 +302,7 @@ int main(int argc, char** argv)
     const std::map<std::string, void (*)(int, char**)> commands{
         {"edges", edges}, {"lock", lock}, {"ripple", ripple},
         {"phases", phases}, {"power", power}, {"fout", fout},
-        {"delay", delay}, {"bands", bands}, {"level", level}, {"mean", mean}};
+        {"delay", delay}, {"bands", bands}, {"stages", stages}, {"level", level}, {"mean", mean}};
 
     if (argc < 2 || !commands.count(argv[1])) {
         std::cerr << usage;

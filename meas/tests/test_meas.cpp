@@ -553,6 +553,21 @@ void test_phases_paired()
            "late falling edges of the true output move the seam");
 }
 
+void test_launch_stage_gap()
+{
+    // cycle a's first launch: the mean of its 18 phase-to-phase gaps, from either phase order
+    const auto edges = phase_edges({cycle_a});
+    near(launch_stage_gap_ps(edges, phase_names, 0), 599.777778, 0.01, "launch gap of cycle a");
+    auto swapped = edges;
+    std::swap(swapped[3], swapped[4]);
+    fails([&] { launch_stage_gap_ps(swapped, phase_names, 0); }, "edge order wrong");
+    fails([&] { launch_stage_gap_ps(edges, phase_names, 1); }, "no rising edge");
+    std::vector<std::vector<Edge>> rising_only;
+    for (const auto& phase : edges)
+        rising_only.push_back({phase.front()});
+    fails([&] { launch_stage_gap_ps(rising_only, phase_names, 0); }, "no falling edge");
+}
+
 void test_phases_window()
 {
     const auto wild = gaps({{19, 2600}, {9, 100}, {2, 900}});
@@ -754,6 +769,7 @@ int main(int argc, char** argv)
         {"phases_known", test_phases_known},
         {"phases_window", test_phases_window},
         {"phases_paired", test_phases_paired},
+        {"launch_stage_gap", test_launch_stage_gap},
         {"phases_bad_order", test_phases_bad_order},
         {"fout", test_fout},
         {"loop_delay", test_loop_delay},
