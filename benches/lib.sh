@@ -80,7 +80,8 @@ as_list() { echo $1 | tr ' ' ','; }
 
 # one open-loop run: reference buffer, launcher, line and edge detectors with the detector and the
 # lock window as the loads of a and b, the detector held in reset and vctrl forced
-# usage: open_loop NAME BAND VCTRL PERIOD_NS STOP_NS [EXTRA_LINES], first reference edge at 2 ns
+# usage: open_loop NAME BAND VCTRL PERIOD_NS STOP_NS [EXTRA_LINES], first reference edge at 2 ns;
+# the largest time step is $tran_step, 20 ps unless the bench sets it
 open_loop() {
   local name=$1 band=$2 vc=$3 period=$4 stop=$5 extra=${6:-}
   {
@@ -100,7 +101,7 @@ xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a p10b harmonic
 xpfd vdd 0 a p10b pfd_rst up upb dn dnb pfd
 xlw vdd 0 a p10b up dn early late lock_window
 vvc vctrl 0 $vc
-.option klu
+.option klu noopiter
 END
     code en 1; code pfd_rst 1; code launch_rst 0
     band_codes "$band"
@@ -109,7 +110,7 @@ END
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p ${stop}n
+tran ${tran_step:-20p} ${stop}n
 wrdata $name.txt v(a) v(p10b) v(ref) v(harmonic) v(vbp) v(vbn)
 + $(phase_columns xcore.) $(complement_columns xcore. "")
 .endc

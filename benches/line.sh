@@ -5,6 +5,10 @@ set -euo pipefail
 . benches/lib.sh
 cd "$run"
 
+# band ends and overlaps need the loop delay to 0.5%, which a 50 ps step gives (about 0.3%
+# longer than with 20 ps at tt), at less than half the run time
+tran_step=50p
+
 # each point is one launch run until its b has arrived; the stage delay is the mean of the
 # launch's 18 phase-to-phase gaps, rising on the true converter outputs and falling on the
 # complements, whose own falling edges are slow
@@ -48,10 +52,12 @@ echo "r_slow_ps = $(awk -v hi="$vctrl_max" '$2 == hi && (m == "" || $5 > m) { m 
 echo "vctrl_min_v = $vctrl_min"
 echo "vctrl_max_v = $vctrl_max"
 
-# harmonic flag with the line at half a period and at 0.75 of a period, fastest band, fast end
+# harmonic flag with the line at half a period and at 0.75 of a period, at the band end whose
+# loop delay is nearest the 80 MHz reference period, so the periods lie in the reference range
+read -r hband hvc hstage <<< "$(awk '!/^#/ { e = $3 - 12500; if (e < 0) e = -e; if (best == "" || e < best) { best = e; line = $1 " " $2 " " $4 } } END { print line }' points.txt)"
 for share in half:2 three_quarter:1.3333333; do
   label=${share%%:*}
-  period=$(calc "10 * $stage0 * ${share##*:} / 1000")
-  open_loop "h_$label" 0 "$vctrl_min" "$period" "$(calc "2 + 6 * $period + 2")"
+  period=$(calc "10 * $hstage * ${share##*:} / 1000")
+  open_loop "h_$label" "$hband" "$hvc" "$period" "$(calc "2 + 6 * $period + 2")"
   echo "harmonic_${label} = $("$meas" level "h_$label.txt" 'v(harmonic)' --vdd "$vdd" --at "$(calc "2 + 6 * $period + 1.5")e-9")"
 done

@@ -52,7 +52,7 @@ echo "kd_vbn_ps_per_v = $kn"
 # closed loop: reference as a list of edges, 200 ps later from cycle step_at on
 hold=16
 step_at=$((settle + 2 * hold))
-cycles=$((step_at + 24))
+cycles=$((step_at + 16))
 ref_pwl() {
   awk -v n="$cycles" -v t="$period" -v at="$step_at" -v v="$vdd" 'BEGIN {
     printf "vref refsrc 0 pwl(0 0"
@@ -72,7 +72,7 @@ ref_pwl() {
   echo "vpfd_rst pfd_rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)"
   echo ".ic v(vctrl)=$vstart v(xtop.vs)=$vstart"
   cat <<END
-.option klu
+.option klu noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,12 +23,27 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends drive
 
-* one detector, pump and filter with its own drivers and its own replica bias
+* one detector, pump and filter with its own drivers and its own replica bias, whose loop takes
+* its dominant pole from the line's tail gates: twelve stages at rest load vbp and vbn as in the
+* line, without which the replica rings and its input returns charge into vs
 .subckt slice vdd vss refin ain bin rst vs vctrl idle a b up dn share
 xdref vdd vss refin ref drive
 xda vdd vss ain a drive
 xdb vdd vss bin b drive
 xrep vdd vss vdd vs vbp vbn replica_bias
+xline0 vdd vss vdd vss o0p o0n vbp vbn delay_cell
+xline1 vdd vss vdd vss o1p o1n vbp vbn delay_cell
+xline2 vdd vss vdd vss o2p o2n vbp vbn delay_cell
+xline3 vdd vss vdd vss o3p o3n vbp vbn delay_cell
+xline4 vdd vss vdd vss o4p o4n vbp vbn delay_cell
+xline5 vdd vss vdd vss o5p o5n vbp vbn delay_cell
+xline6 vdd vss vdd vss o6p o6n vbp vbn delay_cell
+xline7 vdd vss vdd vss o7p o7n vbp vbn delay_cell
+xline8 vdd vss vdd vss o8p o8n vbp vbn delay_cell
+xline9 vdd vss vdd vss o9p o9n vbp vbn delay_cell
+xline10 vdd vss vdd vss o10p o10n vbp vbn delay_cell
+xline11 vdd vss vdd vss o11p o11n vbp vbn delay_cell
+
 xpfd vdd vss a b rst up upb dn dnb pfd
 xcp vdd vss vdd up upb dn dnb vbn vss vss vss vs idle charge_pump
 xbuf vdd vss vs idle ugb
@@ -64,7 +79,7 @@ END
     k=$((k + 1))
   done
   cat <<END
-.option klu
+.option klu noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,7 @@
 pfdcp static: one detector, pump and filter slice at a held vs, with the vs current split by block
 .include header.spice
 .include $ROOT/circuits/replica_bias.spice
+.include $ROOT/circuits/delay_cell.spice
 .include $ROOT/circuits/pfd.spice
 .include $ROOT/circuits/charge_pump.spice
 .include $ROOT/circuits/ugb.spice
@@ -35,6 +36,18 @@ xbuf vdd 0 vsbuf idle ugb
 xsg vdd 0 ref up dn share shareb share_gen
 xlf vdd 0 vslf vctrl share shareb 0 0 loop_filter
 .ic v(vctrl)={vhold}
+
+* ten line stages as the load on vbn and vbp, inputs static
+xs0 vdd 0 vdd 0 s0p s0n vbp vbn delay_cell
+xs1 vdd 0 s0p s0n s1p s1n vbp vbn delay_cell
+xs2 vdd 0 s1p s1n s2p s2n vbp vbn delay_cell
+xs3 vdd 0 s2p s2n s3p s3n vbp vbn delay_cell
+xs4 vdd 0 s3p s3n s4p s4n vbp vbn delay_cell
+xs5 vdd 0 s4p s4n s5p s5n vbp vbn delay_cell
+xs6 vdd 0 s5p s5n s6p s6n vbp vbn delay_cell
+xs7 vdd 0 s6p s6n s7p s7n vbp vbn delay_cell
+xs8 vdd 0 s7p s7n s8p s8n vbp vbn delay_cell
+xs9 vdd 0 s8p s8n s9p s9n vbp vbn delay_cell
 
 vref refin 0 pulse(0 {vdd} 2n 50p 50p 6.2n 12.5n)
 va ain 0 pwl(0 0 3n 0 3.05n {vdd} 4.2n {vdd} 4.25n 0
