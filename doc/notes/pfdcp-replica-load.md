@@ -4,4 +4,4 @@ At 0.9 V at tt the pfdcp bench gave -110 ps, with the current into vs swinging b
 
 The replica loop takes its dominant pole from the line's tail gates behind its 350 ohm isolation resistor. In this bench vbn carries only the pump's reference gate, so the loop has no compensation. With ten delay cells on vbn and vbp, as in the line, the replica settles (vbn 0.747 V at 0.9 V), the replica input draws no charge and the same pump gave -33.5 ps at 0.9 V and -17.7 ps at 0.6625 V.
 
-The pfdcp bench must load vbn as the line does, or the replica bias must be compensated so that it is stable with a light load. Neither file belongs to the detector and pump. Note that the pump current the bench reads at the top of the range also changes (26.3 and 28.7 uA with the oscillation, 18.9 and 18.4 uA without it).
+The pfdcp bench now loads vbp and vbn with twelve line stages at rest. The replica bias is still stable only with the line on vbn, so any other bench that takes vbn from it needs the same load. Note that the pump current the bench reads at the top of the range also changes (26.3 and 28.7 uA with the oscillation, 18.9 and 18.4 uA without it).
