@@ -51,6 +51,11 @@ cload clk_out 0 0.3p
 END
 }
 
+# the launcher held in reset until just before the first reference edge, so that the operating
+# point has x low and the line empty; it can otherwise settle with x and every phase high,
+# where the launcher never clears
+launch_reset() { echo "vlaunch_rst launch_rst 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)"; }
+
 # digital input held at a code: name value(0 or 1)
 code() { echo "v$1 $1 0 $(awk -v v="$2" -v s="$vdd" 'BEGIN { print v * s }')"; }
 
@@ -103,7 +108,8 @@ xlw vdd 0 a p10b up dn early late lock_window
 vvc vctrl 0 $vc
 .option klu noopiter
 END
-    code en 1; code pfd_rst 1; code launch_rst 0
+    code en 1; code pfd_rst 1
+    launch_reset
     band_codes "$band"
     [ -z "$extra" ] || echo "$extra"
     cat <<END
@@ -135,7 +141,7 @@ one_launch() {
     open_loop "$name" "$band" "$vc" 1000 "$stop" "${5:-}"
     delay=$(launch_delay "$name")
     [ -z "$delay" ] || break
-    awk -v s="$stop" 'BEGIN { exit !(s < 400) }' || die "no b within 400 ns at band $band, vctrl $vc"
+    awk -v s="$stop" 'BEGIN { exit !(s < 150) }' || die "no b within 150 ns at band $band, vctrl $vc"
     stop=$(calc "1.6 * $stop")
   done
   echo "$delay"

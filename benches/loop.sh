@@ -52,7 +52,7 @@ echo "kd_vbn_ps_per_v = $kn"
 # closed loop: reference as a list of edges, 200 ps later from cycle step_at on
 hold=16
 step_at=$((settle + 2 * hold))
-cycles=$((step_at + 16))
+cycles=$((step_at + 12))
 ref_pwl() {
   awk -v n="$cycles" -v t="$period" -v at="$step_at" -v v="$vdd" 'BEGIN {
     printf "vref refsrc 0 pwl(0 0"
@@ -67,7 +67,8 @@ ref_pwl() {
   deck_start "closed loop at 800 MHz, band $band"
   top_instance "$period" 2 | grep -v '^vref '
   ref_pwl
-  code en 1; code pump_en 1; code launch_rst 0; code preset 0; code presethi 0
+  code en 1; code pump_en 1; code preset 0; code presethi 0
+  launch_reset
   band_codes "$band"
   echo "vpfd_rst pfd_rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)"
   echo ".ic v(vctrl)=$vstart v(xtop.vs)=$vstart"
@@ -76,7 +77,7 @@ ref_pwl() {
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p $(calc "2 + $cycles * $period + 2")n
+tran 25p $(calc "2 + $cycles * $period + 2")n
 wrdata closed.txt v(xtop.a) v(xtop.p10b) v(ref) v(xtop.vbp) v(xtop.vbn) v(vctrl) v(xtop.vs)
 + v(harmonic) v(early) v(late) i(vdd) $(phase_columns xtop.xcore.) $(complement_columns xtop.xcore. xtop.)
 .endc

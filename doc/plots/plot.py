@@ -39,11 +39,11 @@ if line is not None and (line / "points.txt").exists():
     for band in range(8):
         ends = [row for row in points if int(row[0]) == band]
         if len(ends) == 2:
-            axes.plot([row[1] for row in ends], [1e7 / row[2] for row in ends], "o-", label=f"band {band}")
+            axes.plot([row[1] for row in ends], [1e7 / row[2] for row in ends], "o--", label=f"band {band}")
     axes.axhspan(400, 800, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("fout = 10 / (20 d + r) (MHz)")
-    axes.set_title(f"line tuning at both ends of the control range, {corner}, schematic")
+    axes.set_title(f"band ends of the line, {corner}, schematic")
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(here / f"tuning_{corner}.png")
@@ -56,6 +56,6 @@ if loop is not None and (loop / "cycles.txt").exists():
     axes.axhline(0, color="0.6", linewidth=0.8)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("detector phase error b - a (ps)")
-    axes.set_title(f"lock from 200 ps short at 800 MHz, {corner}, schematic")
+    axes.set_title(f"lock at 800 MHz, {corner}, schematic")
     figure.tight_layout()
     figure.savefig(here / f"lock_{corner}.png")
