@@ -90,12 +90,8 @@ as_list() { echo $1 | tr ' ' ','; }
 open_loop() {
   local name=$1 band=$2 vc=$3 period=$4 stop=$5 extra=${6:-}
   {
+    deck_start "open loop, band $band, vctrl $vc"
     cat <<END
-open loop, band $band, vctrl $vc
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/circuits/delay_line.spice
-.include $root/circuits/yanvel.spice
 vdd vdd 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} 2n 200p 200p {${period}n/2-200p} ${period}n)
 xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
