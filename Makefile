@@ -30,4 +30,7 @@ clean:
 
 .PHONY: all test clean
 
+# the model, the logic and the longer sweeps, one fragment each
+include $(sort $(wildcard make/*.mk))
+
 -include $(wildcard build/meas/*.d build/meas/tests/*.d)
