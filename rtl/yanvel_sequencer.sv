@@ -1,0 +1,335 @@
+`timescale 1ns / 1ps
+
+module yanvel_sequencer #(
+  parameter int PRESET_CYCLES = 64,
+  parameter int LAUNCH_CYCLES = 2,
+  parameter int BLANK_CYCLES = 8,
+  parameter int LOST_CYCLES = 8
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        hold,
+  input  logic        lost_cycle,
+  input  logic        run,
+  input  logic        force_band,
+  input  logic        manual,
+  input  logic [2:0]  start_band,
+  input  logic [2:0]  band_override,
+  input  logic        early,
+  input  logic        late,
+  input  logic        low,
+  input  logic        high,
+  input  logic        harmonic,
+  input  logic        lock,
+  input  logic        loss,
+  output logic [2:0]  band,
+  output logic        en,
+  output logic        pump_en,
+  output logic        preset,
+  output logic        presethi,
+  output logic        pfd_rst,
+  output logic        launch_rst,
+  output logic        cal_fail,
+  output logic        live,
+  output logic        abort,
+  output logic [15:0] count
+);
+
+  typedef enum logic [2:0] {
+    HOLD,
+    PRESET,
+    LAUNCH,
+    ARM,
+    TRACK,
+    FAIL,
+    MANUAL
+  } state_t;
+
+  localparam logic [2:0] FASTEST = 3'd0;
+  localparam logic [2:0] SLOWEST = 3'd7;
+  localparam logic [6:0] PRESET_LAST = 7'(PRESET_CYCLES - 1);
+  localparam logic [6:0] LAUNCH_LAST = 7'(LAUNCH_CYCLES - 1);
+  localparam logic [3:0] BLANK_DONE = 4'(BLANK_CYCLES);
+  localparam logic [3:0] LOST_LAST = 4'(LOST_CYCLES - 1);
+
+  state_t      state;
+  state_t      state_next;
+  logic [6:0]  timer;
+  logic [6:0]  timer_next;
+  logic [3:0]  blank;
+  logic [3:0]  losses;
+  logic [2:0]  band_next;
+  logic        maximum_delay;
+  logic        maximum_delay_next;
+  logic        from_start;
+  logic        from_start_next;
+  logic        cal_fail_next;
+  logic        restart;
+  logic        restart_maximum;
+  logic [2:0]  restart_band;
+  logic        fail;
+  logic        calibration_start;
+  logic        count_start;
+  logic        counting;
+  logic        en_next;
+  logic        pump_en_next;
+  logic        preset_next;
+  logic        presethi_next;
+  logic        pfd_rst_next;
+  logic        launch_rst_next;
+
+  // decisions
+  always_comb begin
+    state_next = state;
+    timer_next = '0;
+    restart = 1'b0;
+    restart_maximum = 1'b0;
+    restart_band = band;
+    fail = 1'b0;
+    calibration_start = 1'b0;
+    count_start = 1'b0;
+
+    if (hold) begin
+      if (state != HOLD && state != FAIL) begin
+        if (manual)
+          state_next = MANUAL;
+        else if (!run)
+          state_next = HOLD;
+        else if (lost_cycle && losses == LOST_LAST)
+          fail = 1'b1;
+        else begin
+          restart = 1'b1;
+          calibration_start = 1'b1;
+        end
+      end
+    end else if (manual) begin
+      if (state != MANUAL) begin
+        state_next = MANUAL;
+        count_start = !lock;
+      end
+    end else if (!run) begin
+      state_next = HOLD;
+    end else begin
+      case (state)
+        HOLD: begin
+          restart = 1'b1;
+          restart_band = start_band;
+          calibration_start = 1'b1;
+        end
+
+        PRESET: begin
+          timer_next = timer + 7'd1;
+          if (timer == PRESET_LAST) begin
+            state_next = LAUNCH;
+            timer_next = '0;
+          end
+        end
+
+        LAUNCH: begin
+          timer_next = timer + 7'd1;
+          if (timer == LAUNCH_LAST) begin
+            state_next = ARM;
+            timer_next = '0;
+          end
+        end
+
+        ARM:
+          state_next = TRACK;
+
+        TRACK:
+          if (live) begin
+            if (lock) begin
+              if (loss || harmonic) begin
+                restart = 1'b1;
+                calibration_start = 1'b1;
+              end
+            end else if (harmonic) begin
+              if (low && !force_band && band == FASTEST)
+                fail = 1'b1;
+              else begin
+                restart = 1'b1;
+
+                // at the minimum-delay end a harmonic means the band is too slow
+                if (low && !force_band)
+                  restart_band = band - 3'd1;
+              end
+            end else if (!force_band && high && !late) begin
+              if (band == SLOWEST)
+                fail = 1'b1;
+              else begin
+                restart = 1'b1;
+                restart_band = band + 3'd1;
+              end
+            end else if (!force_band && low && !early) begin
+              if (band == FASTEST)
+                fail = 1'b1;
+              else begin
+                restart = 1'b1;
+                restart_band = band - 3'd1;
+                restart_maximum = 1'b1;
+              end
+            end
+          end
+
+        FAIL: ;
+
+        MANUAL:
+          if (lock)
+            state_next = TRACK;
+          else begin
+            restart = 1'b1;
+            calibration_start = 1'b1;
+          end
+
+        default:
+          state_next = HOLD;
+      endcase
+    end
+
+    if (restart)
+      state_next = PRESET;
+    if (fail)
+      state_next = FAIL;
+  end
+
+  // band, preset end and failure flag
+  always_comb begin
+    band_next = band;
+    maximum_delay_next = maximum_delay;
+    from_start_next = from_start;
+    cal_fail_next = cal_fail;
+
+    if (restart) begin
+      band_next = restart_band;
+      maximum_delay_next = restart_maximum;
+      from_start_next = state == HOLD;
+    end else if (state_next != PRESET)
+      from_start_next = 1'b0;
+
+    // start_band written during the first preset still takes effect
+    if (state == PRESET && from_start)
+      band_next = start_band;
+
+    if (force_band)
+      band_next = band_override;
+
+    if (fail)
+      cal_fail_next = 1'b1;
+    else if (calibration_start)
+      cal_fail_next = 1'b0;
+  end
+
+  // outputs of the next state
+  always_comb begin
+    en_next = 1'b1;
+    pump_en_next = 1'b0;
+    preset_next = 1'b1;
+    presethi_next = 1'b0;
+    pfd_rst_next = 1'b1;
+    launch_rst_next = 1'b0;
+
+    case (state_next)
+      HOLD: begin
+        en_next = 1'b0;
+        launch_rst_next = 1'b1;
+      end
+
+      PRESET: begin
+        presethi_next = maximum_delay_next;
+        launch_rst_next = 1'b1;
+      end
+
+      LAUNCH:
+        presethi_next = maximum_delay_next;
+
+      ARM: begin
+        preset_next = 1'b0;
+        pump_en_next = 1'b1;
+      end
+
+      TRACK, MANUAL: begin
+        preset_next = 1'b0;
+        pump_en_next = 1'b1;
+        pfd_rst_next = 1'b0;
+      end
+
+      FAIL: ;
+
+      default: begin
+        en_next = 1'b0;
+        launch_rst_next = 1'b1;
+      end
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= HOLD;
+      timer <= '0;
+      band <= '0;
+      maximum_delay <= 1'b0;
+      from_start <= 1'b0;
+      cal_fail <= 1'b0;
+      en <= 1'b0;
+      pump_en <= 1'b0;
+      preset <= 1'b1;
+      presethi <= 1'b0;
+      pfd_rst <= 1'b1;
+      launch_rst <= 1'b1;
+    end else begin
+      state <= state_next;
+      timer <= timer_next;
+      band <= band_next;
+      maximum_delay <= maximum_delay_next;
+      from_start <= from_start_next;
+      cal_fail <= cal_fail_next;
+      en <= en_next;
+      pump_en <= pump_en_next;
+      preset <= preset_next;
+      presethi <= presethi_next;
+      pfd_rst <= pfd_rst_next;
+      launch_rst <= launch_rst_next;
+    end
+  end
+
+  // flags are ignored until the detector has run for BLANK_CYCLES out of reset
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      blank <= '0;
+    else if (pfd_rst || hold)
+      blank <= '0;
+    else if (blank != BLANK_DONE)
+      blank <= blank + 4'd1;
+  end
+
+  assign live = blank == BLANK_DONE && !hold;
+  assign abort = live && state_next != TRACK && state_next != MANUAL;
+
+  // a reference slower than the monitor allows raises lost in every cycle, so too many cycles
+  // with lost and no lock fail the calibration rather than restart it for ever
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      losses <= '0;
+    else if (lock || state == HOLD)
+      losses <= '0;
+    else if (lost_cycle && losses != LOST_LAST)
+      losses <= losses + 4'd1;
+  end
+
+  // cycles to lock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count <= '0;
+      counting <= 1'b0;
+    end else if (calibration_start || count_start) begin
+      count <= '0;
+      counting <= 1'b1;
+    end else if (counting) begin
+      if (lock || state_next == HOLD || state_next == FAIL)
+        counting <= 1'b0;
+      else if (count != 16'hffff)
+        count <= count + 16'd1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,670 @@
+`timescale 1ns / 1ps
+
+module yanvel_ctrl_tb;
+
+  localparam real HALF_PERIOD = 6.25;
+
+  // edges after reset release, from the sequencer's stated counts
+  localparam int START_EDGE = 3;
+  localparam int PRESET_CYCLES = 64;
+  localparam int LAUNCH_CYCLES = 2;
+  localparam int BLANK_CYCLES = 8;
+  localparam int LAUNCH_EDGE = START_EDGE + PRESET_CYCLES;
+  localparam int PUMP_EDGE = LAUNCH_EDGE + LAUNCH_CYCLES;
+  localparam int DETECTOR_EDGE = PUMP_EDGE + 1;
+  localparam int FIRST_DECISION = DETECTOR_EDGE + BLANK_CYCLES + 1;
+  localparam int LOCK_COUNT = 32;
+
+  // from a restart edge to the first edge that acts on a flag
+  localparam int RESTART_TO_LIVE = FIRST_DECISION - START_EDGE;
+
+  logic       clk;
+  logic       rst_n;
+  logic       early;
+  logic       late;
+  logic       low;
+  logic       high;
+  logic       harmonic;
+  logic       lost;
+  logic       reg_we;
+  logic       reg_re;
+  logic [2:0] reg_addr;
+  logic [7:0] reg_wdata;
+  logic [7:0] reg_rdata;
+  logic [2:0] band;
+  logic       en;
+  logic       pump_en;
+  logic       preset;
+  logic       presethi;
+  logic       pfd_rst;
+  logic       launch_rst;
+  logic       lock;
+  logic       cal_fail;
+
+  int passed = 0;
+  int failed = 0;
+  int edges = 0;
+  string current = "";
+
+  yanvel_ctrl dut (.*);
+
+  // checking
+  task automatic check(input bit ok, input string what);
+    if (ok)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s: %s (edge %0d)", current, what, edges);
+    end
+  endtask
+
+  task automatic begin_case(input string name);
+    current = name;
+    $display("case %s", name);
+  endtask
+
+  // stimulus
+  task automatic tick(input int n = 1);
+    repeat (n) begin
+      #(HALF_PERIOD) clk = 1'b1;
+      edges++;
+      #(HALF_PERIOD) clk = 1'b0;
+    end
+  endtask
+
+  task automatic flags(input logic e, input logic l, input logic lo, input logic hi, input logic h);
+    early = e;
+    late = l;
+    low = lo;
+    high = hi;
+    harmonic = h;
+  endtask
+
+  task automatic reset();
+    clk = 1'b0;
+    rst_n = 1'b0;
+    flags(0, 0, 0, 0, 0);
+    lost = 1'b0;
+    reg_we = 1'b0;
+    reg_re = 1'b0;
+    reg_addr = '0;
+    reg_wdata = '0;
+    #(HALF_PERIOD);
+    rst_n = 1'b1;
+    #(HALF_PERIOD);
+    edges = 0;
+  endtask
+
+  task automatic write(input logic [2:0] address, input logic [7:0] data);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    tick();
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read(input logic [2:0] address, output logic [7:0] data);
+    reg_addr = address;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  // a read with the strobe, which clears the sticky status bits
+  task automatic read_clear(input logic [2:0] address, output logic [7:0] data);
+    read(address, data);
+    reg_re = 1'b1;
+    tick();
+    reg_re = 1'b0;
+  endtask
+
+  task automatic run_to(input int edge_number);
+    while (edges < edge_number)
+      tick();
+  endtask
+
+  task automatic wait_lock(input int limit, output int at);
+    at = -1;
+    repeat (limit) begin
+      tick();
+      if (lock) begin
+        at = edges;
+        break;
+      end
+    end
+  endtask
+
+  // edges until preset rises, or -1
+  task automatic wait_preset(input int limit, output int at);
+    at = -1;
+    repeat (limit) begin
+      tick();
+      if (preset) begin
+        at = edges;
+        break;
+      end
+    end
+  endtask
+
+  function automatic bit restarting(input logic maximum);
+    return preset && presethi == maximum && launch_rst && pfd_rst && !pump_en;
+  endfunction
+
+  function automatic bit tracking();
+    return en && pump_en && !preset && !presethi && !pfd_rst && !launch_rst;
+  endfunction
+
+  task automatic read_count(output int value);
+    logic [7:0] low_byte;
+    logic [7:0] high_byte;
+    read(3'd5, low_byte);
+    read(3'd6, high_byte);
+    value = {high_byte, low_byte};
+  endtask
+
+  // start from reset at a band, to the first edge that acts on a flag
+  task automatic start_at(input logic [2:0] start);
+    reset();
+    write(3'd1, {5'd0, start});
+    run_to(FIRST_DECISION - 1);
+  endtask
+
+  // start-up order
+  task automatic case_startup();
+    int en_edge = -1;
+    int launch_edge = -1;
+    int preset_edge = -1;
+    int pump_edge = -1;
+    int detector_edge = -1;
+    bit presethi_seen = 0;
+    bit preset_early = 0;
+
+    begin_case("startup");
+    reset();
+    check(!en && launch_rst && pfd_rst && preset && !presethi && !pump_en, "reset state");
+    check(!lock && !cal_fail && band == 3'd0, "reset lock, failure and band");
+
+    while (edges < DETECTOR_EDGE + 4) begin
+      tick();
+      if (en && en_edge < 0) en_edge = edges;
+      if (!launch_rst && launch_edge < 0) launch_edge = edges;
+      if (!preset && preset_edge < 0) preset_edge = edges;
+      if (pump_en && pump_edge < 0) pump_edge = edges;
+      if (!pfd_rst && detector_edge < 0) detector_edge = edges;
+      if (presethi) presethi_seen = 1;
+      if (!preset && launch_rst) preset_early = 1;
+    end
+
+    check(en_edge == START_EDGE, $sformatf("en rises at edge %0d", en_edge));
+    check(launch_edge == LAUNCH_EDGE, $sformatf("launch_rst falls at edge %0d", launch_edge));
+    check(preset_edge == PUMP_EDGE, $sformatf("preset falls at edge %0d", preset_edge));
+    check(pump_edge == PUMP_EDGE, $sformatf("pump_en rises at edge %0d", pump_edge));
+    check(detector_edge == DETECTOR_EDGE, $sformatf("pfd_rst falls at edge %0d", detector_edge));
+    check(!presethi_seen, "presethi stays low at start-up");
+    check(!preset_early, "preset held while the launcher is in reset");
+    check(tracking(), "tracking after start-up");
+  endtask
+
+  // lock after the count, and the count register
+  task automatic case_lock();
+    int at;
+    int count;
+
+    begin_case("lock");
+    reset();
+    run_to(FIRST_DECISION + LOCK_COUNT - 2);
+    check(!lock, "no lock one cycle early");
+    tick();
+    check(lock, "lock after the 32nd clean cycle");
+    check(edges == FIRST_DECISION + LOCK_COUNT - 1, $sformatf("lock at edge %0d", edges));
+    read_count(count);
+    check(count == FIRST_DECISION + LOCK_COUNT - 1 - START_EDGE, $sformatf("count register %0d", count));
+    tick(10);
+    read_count(count);
+    check(count == FIRST_DECISION + LOCK_COUNT - 1 - START_EDGE, "count frozen in lock");
+
+    // a bad cycle restarts the run
+    reset();
+    run_to(FIRST_DECISION + 9);
+    early = 1'b1;
+    tick();
+    early = 1'b0;
+    wait_lock(200, at);
+    check(at == FIRST_DECISION + 10 + 2 + LOCK_COUNT, $sformatf("lock after an early cycle at edge %0d", at));
+
+    // programmed count, and 0 acting as 1
+    reset();
+    write(3'd3, 8'd5);
+    wait_lock(200, at);
+    check(at == FIRST_DECISION + 4, $sformatf("lock_count 5 locks at edge %0d", at));
+    reset();
+    write(3'd3, 8'd0);
+    wait_lock(200, at);
+    check(at == FIRST_DECISION, $sformatf("lock_count 0 locks at edge %0d", at));
+  endtask
+
+  // loss after 4 bad cycles
+  task automatic case_loss();
+    int at;
+    int count;
+    logic [7:0] status;
+
+    begin_case("loss");
+    start_at(3'd4);
+    wait_lock(100, at);
+    check(lock, "locked");
+    read_clear(3'd4, status);
+    read(3'd4, status);
+    check(status[1] == 1'b0, "no loss of lock before the bad cycles");
+
+    // three late cycles are tolerated
+    late = 1'b1;
+    tick(3);
+    late = 1'b0;
+    tick(6);
+    check(lock, "lock held through 3 late cycles");
+
+    // three early and one late in a row are not
+    early = 1'b1;
+    tick(3);
+    early = 1'b0;
+    late = 1'b1;
+    tick(2);
+    check(lock, "lock held before the fourth bad cycle takes effect");
+    tick();
+    check(!lock, "lock lost on the fourth bad cycle");
+    check(restarting(1'b0), "restart at the minimum-delay end");
+    check(band == 3'd4, "search restarts from the band in use");
+    read(3'd4, status);
+    check(status[1] && !status[0], "status shows loss of lock");
+    read_count(count);
+    check(count == 0, "count restarts with the calibration");
+    late = 1'b0;
+
+    // the sticky bit clears on a strobed read only
+    tick();
+    read(3'd4, status);
+    check(status[1], "plain read keeps loss of lock");
+    read_clear(3'd4, status);
+    read(3'd4, status);
+    check(!status[1], "strobed read clears loss of lock");
+
+    wait_lock(RESTART_TO_LIVE + LOCK_COUNT + 10, at);
+    check(at > 0 && band == 3'd4, "relock in the same band");
+  endtask
+
+  // band moves on the window flags
+  task automatic case_band_high();
+    begin_case("band_high");
+    start_at(3'd3);
+
+    // high while the detector asks for less delay is left alone
+    flags(0, 1, 0, 1, 0);
+    tick(6);
+    check(band == 3'd3 && tracking(), "high with late keeps the band");
+
+    flags(1, 0, 0, 1, 0);
+    tick(2);
+    check(band == 3'd3, "no move before the synchroniser");
+    tick();
+    check(band == 3'd4, "high with early moves one band slower");
+    check(restarting(1'b0), "preset to the minimum-delay end");
+    flags(0, 0, 0, 0, 0);
+    tick(PRESET_CYCLES - 1);
+    check(restarting(1'b0), "preset held for the whole preset time");
+    tick();
+    check(preset && !launch_rst && !presethi, "launcher released first");
+    tick(LAUNCH_CYCLES);
+    check(!preset && pump_en && pfd_rst, "pump before the detector");
+    tick();
+    check(tracking() && band == 3'd4, "tracking in the slower band");
+  endtask
+
+  task automatic case_band_low();
+    begin_case("band_low");
+    start_at(3'd3);
+
+    flags(1, 0, 1, 0, 0);
+    tick(6);
+    check(band == 3'd3 && tracking(), "low with early keeps the band");
+
+    flags(0, 1, 1, 0, 0);
+    tick(3);
+    check(band == 3'd2, "low with late moves one band faster");
+    check(restarting(1'b1), "preset to the maximum-delay end");
+    flags(0, 0, 0, 0, 0);
+    tick(PRESET_CYCLES);
+    check(preset && presethi && !launch_rst, "maximum-delay preset held while the launcher starts");
+    tick(LAUNCH_CYCLES);
+    check(!preset && !presethi && pump_en, "both presets released together");
+  endtask
+
+  // the window flags before lock with a quiet detector, and in lock
+  task automatic case_window_edges();
+    int at;
+
+    begin_case("window_edges");
+    start_at(3'd3);
+    flags(0, 0, 0, 1, 0);
+    tick(3);
+    check(band == 3'd4 && restarting(1'b0), "high with a quiet detector before lock moves slower");
+    flags(0, 0, 1, 0, 0);
+    tick(RESTART_TO_LIVE + 2);
+    check(band == 3'd3 && restarting(1'b1), "low with a quiet detector before lock moves faster");
+
+    flags(0, 0, 0, 0, 0);
+    wait_lock(RESTART_TO_LIVE + LOCK_COUNT + 10, at);
+    check(lock, "locked");
+    flags(0, 0, 0, 1, 0);
+    tick(10);
+    flags(0, 0, 1, 0, 0);
+    tick(10);
+    check(lock && band == 3'd3 && tracking(), "window flags are not acted on in lock");
+  endtask
+
+  // calibration failure at both ends
+  task automatic case_fail_slowest();
+    logic [7:0] status;
+
+    begin_case("fail_slowest");
+    start_at(3'd7);
+    flags(1, 0, 0, 1, 0);
+    tick(3);
+    check(cal_fail, "high in the slowest band fails");
+    check(band == 3'd7, "band stays at the slowest");
+    check(en && preset && !presethi && pfd_rst && !pump_en && !launch_rst, "parked at the minimum-delay end");
+    flags(0, 1, 1, 0, 1);
+    tick(200);
+    check(cal_fail && !lock && band == 3'd7 && !pump_en, "failure holds");
+    read(3'd4, status);
+    check(status[3] && status[7:5] == 3'd7, "status shows the failure and the band");
+  endtask
+
+  task automatic case_fail_fastest();
+    begin_case("fail_fastest");
+    start_at(3'd0);
+    flags(0, 1, 1, 0, 0);
+    tick(3);
+    check(cal_fail && band == 3'd0, "low in the fastest band fails");
+  endtask
+
+  // a reference no band reaches walks the search to the slowest band
+  task automatic case_sweep();
+    bit order = 1;
+    int count;
+
+    begin_case("sweep");
+    start_at(3'd0);
+    flags(1, 0, 0, 1, 0);
+    for (int expected = 1; expected < 8; expected++) begin
+      tick(3);
+      if (band != 3'(expected) || !restarting(1'b0))
+        order = 0;
+      tick(RESTART_TO_LIVE - 3);
+    end
+    tick(3);
+    check(order, "bands 1 to 7 in order, each from the minimum-delay end");
+    check(cal_fail && band == 3'd7, "failure after the slowest band");
+    read_count(count);
+    check(count == FIRST_DECISION + 2 + 7 * RESTART_TO_LIVE - 1 - START_EDGE,
+          $sformatf("count runs across band moves (%0d)", count));
+  endtask
+
+  // harmonic protection
+  task automatic case_harmonic();
+    logic [7:0] status;
+
+    begin_case("harmonic");
+    start_at(3'd3);
+    flags(1, 0, 1, 0, 1);
+    tick(3);
+    check(band == 3'd2 && restarting(1'b0), "harmonic at the minimum-delay end moves faster");
+    read(3'd4, status);
+    check(status[2], "harmonic seen");
+    flags(0, 0, 0, 0, 0);
+
+    start_at(3'd3);
+    flags(1, 0, 0, 0, 1);
+    tick(3);
+    check(band == 3'd3 && restarting(1'b0), "harmonic elsewhere restarts in the same band");
+    check(!cal_fail, "no failure");
+
+    start_at(3'd0);
+    flags(1, 0, 1, 0, 1);
+    tick(3);
+    check(cal_fail && band == 3'd0, "harmonic in the fastest band fails");
+
+    // not acted on, nor recorded, while the detector is in reset
+    reset();
+    flags(0, 0, 1, 0, 1);
+    run_to(FIRST_DECISION - 1);
+    read(3'd4, status);
+    check(!status[2] && band == 3'd0 && tracking(), "harmonic ignored until the flags are live");
+  endtask
+
+  // reference lost and back
+  task automatic case_lost();
+    int at;
+    logic [7:0] status;
+
+    begin_case("lost");
+    start_at(3'd5);
+    wait_lock(100, at);
+    check(lock, "locked in band 5");
+    write(3'd1, 8'd1);
+
+    // reference stops, then the monitor trips
+    #(40 * HALF_PERIOD);
+    lost = 1'b1;
+    #1;
+    check(!lock, "lock cleared without a clock");
+    check(preset && !presethi && !pump_en && pfd_rst && launch_rst, "preset without a clock");
+    read(3'd4, status);
+    check(status[1] && status[4] && !status[0], "status shows the loss without a clock");
+    #(200 * HALF_PERIOD);
+
+    // reference returns and clears the monitor just after its first edge
+    #(HALF_PERIOD) clk = 1'b1;
+    edges++;
+    #0.5 lost = 1'b0;
+    #(HALF_PERIOD - 0.5) clk = 1'b0;
+    check(preset && launch_rst && !pump_en, "held through the first returning edge");
+
+    // the first edge still saw lost, so the preset counts from the third
+    tick(2);
+    check(restarting(1'b0) && en, "held through the third");
+    tick(PRESET_CYCLES - 1);
+    check(preset && launch_rst, "full preset after the return");
+    tick(LAUNCH_CYCLES + 2);
+    check(tracking(), "tracking after the return");
+    check(band == 3'd5, "restart from the band in use, not start_band");
+    read_clear(3'd4, status);
+    check(status[1] && status[4], "loss and reference lost kept after the return");
+    read(3'd4, status);
+    check(!status[1] && !status[4], "cleared by the strobed read");
+    wait_lock(100, at);
+    check(lock, "relock after the return");
+
+    // lost during the search
+    start_at(3'd2);
+    lost = 1'b1;
+    #1;
+    check(preset && !pump_en && !lock, "lost during the search presets");
+    tick(3);
+    lost = 1'b0;
+    tick(3);
+    check(restarting(1'b0) && band == 3'd2, "search restarts after lost");
+  endtask
+
+  // a reference slower than the monitor allows raises lost in every cycle
+  task automatic case_lost_repeated();
+    int fail_cycle = -1;
+
+    begin_case("lost_repeated");
+    start_at(3'd3);
+    for (int cycle = 1; cycle <= 12; cycle++) begin
+      #1 lost = 1'b1;
+      #1 lost = 1'b0;
+      tick();
+      if (cal_fail && fail_cycle < 0)
+        fail_cycle = cycle;
+    end
+    check(fail_cycle == 8, $sformatf("failure on the 8th cycle with lost (%0d)", fail_cycle));
+    check(!lock && preset && !pump_en && band == 3'd3, "parked in the band in use");
+
+    // a failure outlasts a stopped reference, and run starts again
+    lost = 1'b1;
+    #100 lost = 1'b0;
+    tick(10);
+    check(cal_fail && preset && !pump_en, "failure kept after a stopped reference");
+    write(3'd0, 8'h00);
+    tick();
+    write(3'd0, 8'h01);
+    tick();
+    check(!cal_fail && restarting(1'b0), "run cleared and set starts a new calibration");
+  endtask
+
+  // force and manual modes
+  task automatic case_force();
+    int at;
+
+    begin_case("force");
+    reset();
+    write(3'd2, 8'd6);
+    write(3'd0, 8'h03);
+    tick();
+    check(band == 3'd6, "band from band_override");
+    run_to(FIRST_DECISION - 1);
+    flags(1, 0, 0, 1, 0);
+    tick(5);
+    check(band == 3'd6 && tracking(), "no band move on high");
+    flags(0, 1, 1, 0, 0);
+    tick(5);
+    check(band == 3'd6 && tracking(), "no band move on low");
+    flags(1, 0, 1, 0, 1);
+    tick(3);
+    check(band == 3'd6 && restarting(1'b0) && !cal_fail, "harmonic restarts in the forced band");
+    flags(0, 0, 0, 0, 0);
+    wait_lock(RESTART_TO_LIVE + LOCK_COUNT + 10, at);
+    check(lock && band == 3'd6, "lock detection in force mode");
+    write(3'd2, 8'd1);
+    tick();
+    check(band == 3'd1, "band follows band_override");
+  endtask
+
+  task automatic case_manual();
+    int at;
+    int preset_at;
+    logic [7:0] status;
+
+    begin_case("manual");
+    reset();
+    write(3'd0, 8'h05);
+    tick(2);
+    check(tracking(), "manual: pump on, no preset, detector and launcher running");
+    flags(1, 0, 1, 0, 1);
+    tick(20);
+    check(tracking() && band == 3'd0 && !cal_fail, "sequencer held");
+    flags(0, 0, 0, 0, 0);
+    wait_lock(BLANK_CYCLES + LOCK_COUNT + 10, at);
+    check(lock, "lock detection live");
+    late = 1'b1;
+    tick(6);
+    check(!lock && tracking(), "loss without a restart");
+    read(3'd4, status);
+    check(status[1], "loss recorded");
+    late = 1'b0;
+    wait_lock(LOCK_COUNT + 10, at);
+    check(lock, "relock in manual");
+
+    // leaving manual in lock keeps tracking, and out of lock restarts
+    write(3'd0, 8'h01);
+    tick(3);
+    check(lock && tracking(), "lock kept when manual is cleared");
+    write(3'd0, 8'h05);
+    late = 1'b1;
+    tick(6);
+    late = 1'b0;
+    write(3'd0, 8'h01);
+    wait_preset(3, preset_at);
+    check(preset_at > 0 && !lock, "restart when manual is cleared out of lock");
+  endtask
+
+  // registers
+  task automatic case_registers();
+    logic [7:0] value;
+    logic [7:0] previous;
+    logic [7:0] expected [8];
+
+    begin_case("registers");
+    reset();
+    expected = '{8'h01, 8'h00, 8'h00, 8'h20, 8'h00, 8'h00, 8'h00, 8'h00};
+    for (int address = 0; address < 8; address++) begin
+      read(3'(address), value);
+      check(value === expected[address], $sformatf("reset value at %0d is %h", address, value));
+    end
+
+    write(3'd1, 8'hfd);
+    write(3'd2, 8'hfa);
+    write(3'd3, 8'h81);
+    read(3'd1, value);
+    check(value == 8'h05, "start_band keeps bits 2:0");
+    read(3'd2, value);
+    check(value == 8'h02, "band_override keeps bits 2:0");
+    read(3'd3, value);
+    check(value == 8'h81, "lock_count keeps 8 bits");
+    write(3'd0, 8'hf8);
+    read(3'd0, value);
+    check(value == 8'h00, "ctrl keeps bits 2:0");
+    tick();
+    check(!en && launch_rst && preset, "run cleared parks the sequencer");
+
+    for (int address = 4; address < 8; address++) begin
+      read(3'(address), previous);
+      write(3'(address), 8'hff);
+      read(3'(address), value);
+      check(value === previous, $sformatf("address %0d is read-only", address));
+    end
+
+    // run set again starts from the new start band
+    write(3'd1, 8'd6);
+    write(3'd0, 8'h01);
+    tick();
+    check(en && band == 3'd6 && restarting(1'b0), "run starts from start_band");
+  endtask
+
+  // the count register saturates
+  task automatic case_count_saturation();
+    int count;
+
+    begin_case("count_saturation");
+    reset();
+    write(3'd0, 8'h05);
+    late = 1'b1;
+    tick(70000);
+    read_count(count);
+    check(count == 16'hffff, $sformatf("count saturates (%h)", count));
+    late = 1'b0;
+  endtask
+
+  initial begin
+    case_startup();
+    case_lock();
+    case_loss();
+    case_band_high();
+    case_band_low();
+    case_window_edges();
+    case_fail_slowest();
+    case_fail_fastest();
+    case_sweep();
+    case_harmonic();
+    case_lost();
+    case_lost_repeated();
+    case_force();
+    case_manual();
+    case_registers();
+    case_count_saturation();
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,139 @@
+# Control logic
+
+The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `yanvel_ctrl` as the top. Every flop is clocked by the rising edge of the buffered reference `ref` and has an asynchronous reset, so the outputs are known in reset with the reference stopped. The logic starts the loop at minimum delay, searches the bands on the `vc_window` flags, guards against harmonic lock, declares lock and loss of lock from the `lock_window` flags, and holds the register block. There are no delays and no initial blocks, so the same sources serve Verilator, Icarus and Yosys.
+
+| module | contents |
+|---|---|
+| `yanvel_ctrl` | top, output gating by the hold |
+| `yanvel_sync` | two-flop synchroniser for the analog flags |
+| `yanvel_hold` | reset and lost-reference hold, released through two flops |
+| `yanvel_sequencer` | start-up sequencer, band search, harmonic protection, cycle count |
+| `yanvel_lock_detect` | lock and loss-of-lock counters |
+| `yanvel_regs` | register block |
+
+## Ports
+
+| port | direction | width | description |
+|---|---|---|---|
+| `clk` | in | 1 | buffered reference `ref` |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `early` | in | 1 | `dn` outlasted the window after `b` in `lock_window`, so the line is short and the detector asks for more delay |
+| `late` | in | 1 | `up` outlasted the window after `a` in `lock_window`, so the line is long and the detector asks for less delay |
+| `low` | in | 1 | `vctrl` below 0.25 `vdd` in `vc_window`, near the minimum-delay end |
+| `high` | in | 1 | `vctrl` above 0.39 `vdd` in `vc_window`, near the maximum-delay end |
+| `harmonic` | in | 1 | `ph5` high at the reference edge in the launcher, the line longer than about two thirds of a period |
+| `lost` | in | 1 | no reference edge for 60 to 150 ns in `ref_monitor`, acts asynchronously |
+| `reg_we` | in | 1 | register write on the rising `clk` edge |
+| `reg_re` | in | 1 | read strobe, clears the sticky status bits when the status is read |
+| `reg_addr` | in | 3 | register address |
+| `reg_wdata` | in | 8 | write data |
+| `reg_rdata` | out | 8 | combinational read of `reg_addr` |
+| `band` | out | 3 | band bits `b2..b0`, 0 is the fastest band |
+| `en` | out | 1 | replica bias enable |
+| `pump_en` | out | 1 | charge pump enable |
+| `preset` | out | 1 | loop filter preset |
+| `presethi` | out | 1 | preset level select, maximum-delay end |
+| `pfd_rst` | out | 1 | detector held in reset |
+| `launch_rst` | out | 1 | launcher held in reset |
+| `lock` | out | 1 | lock declared |
+| `cal_fail` | out | 1 | calibration failed |
+
+The loop filter decodes its two preset inputs as below, so `presethi` acts only together with `preset`. The logic raises `presethi` only while `preset` is high.
+
+| `preset` | `presethi` | `vctrl` and `vs` |
+|---|---|---|
+| 0 | either | not preset |
+| 1 | 0 | 0.2 `vdd`, minimum delay |
+| 1 | 1 | 0.4 `vdd`, maximum delay |
+
+## Registers
+
+| address | name | access | reset | bits |
+|---|---|---|---|---|
+| 0 | `ctrl` | RW | 0x01 | 0 `run`, 1 `force`, 2 `manual` |
+| 1 | `start_band` | RW | 0x00 | 2:0 band at which calibration starts |
+| 2 | `band_override` | RW | 0x00 | 2:0 band while `force` is set |
+| 3 | `lock_count` | RW | 0x20 | 7:0 clean cycles before lock is declared, 0 acts as 1 |
+| 4 | `status` | RO | 0x00 | 0 lock, 1 loss of lock since read, 2 harmonic seen, 3 calibration failed, 4 reference lost since read, 7:5 band in use |
+| 5 | `count_lo` | RO | 0x00 | 7:0 of the cycle count |
+| 6 | `count_hi` | RO | 0x00 | 15:8 of the cycle count |
+| 7 | none | RO | 0x00 | reads 0 |
+
+Unused bits read 0 and writes to read-only addresses are ignored. Status bits 1, 2 and 4 are sticky and are cleared by a rising `clk` edge with `reg_re` high and `reg_addr` at 4. An event in the same cycle as the clear wins. While `lost` is high, status bits 1 and 4 read 1 without a clock.
+
+The cycle count is the number of reference edges from the edge that starts a calibration to the edge that declares lock. It saturates at 0xffff and stays frozen in lock. It restarts at every new calibration (from `HOLD`, after loss of lock, after the reference returns, on leaving manual mode out of lock) and on entering manual mode out of lock. Band moves and harmonic restarts within one calibration do not restart it.
+
+## Sequencer
+
+The sequencer runs the states below in order. Every output is registered from the next state, so it changes on a clock edge without glitches.
+
+| state | `en` | `launch_rst` | `pfd_rst` | `preset` | `presethi` | `pump_en` | length |
+|---|---|---|---|---|---|---|---|
+| `HOLD` | 0 | 1 | 1 | 1 | 0 | 0 | reset state, left when `run` is set |
+| `PRESET` | 1 | 1 | 1 | 1 | end | 0 | 64 cycles |
+| `LAUNCH` | 1 | 0 | 1 | 1 | end | 0 | 2 cycles |
+| `ARM` | 1 | 0 | 1 | 0 | 0 | 1 | 1 cycle |
+| `TRACK` | 1 | 0 | 0 | 0 | 0 | 1 | until a restart, flags ignored for the first 8 cycles |
+| `FAIL` | 1 | 0 | 1 | 1 | 0 | 0 | until reset, `run` cleared or `manual` set |
+| `MANUAL` | 1 | 0 | 0 | 0 | 0 | 1 | while `manual` is set |
+
+The release order is therefore launcher first, then filter preset and pump together, then the detector. A restart (band move, harmonic, loss of lock, reference return, leaving manual out of lock) enters `PRESET` on the edge that decides it and runs the same sequence, with `presethi` set only for a move to the maximum-delay end. The timeline from reset, with edge 1 the first rising `clk` edge after `rst_n` rises, is:
+
+| edge | event |
+|---|---|
+| 1, 2 | reset released through two flops, outputs as in reset |
+| 3 | `en` rises, `PRESET` at the minimum-delay end, count starts |
+| 67 | `launch_rst` falls |
+| 69 | `preset` falls, `pump_en` rises |
+| 70 | `pfd_rst` falls |
+| 79 | first edge that acts on a flag |
+| 110 | earliest lock with `lock_count` at 32, count 107 |
+
+The 64 cycles of `PRESET` are sized from the filter's preset path. The divider taps have a source resistance of about 21 kohm at 0.2 `vdd` and 31 kohm at 0.4 `vdd`, and with the preset switch they charge the 4 pF of `Cp` with a time constant of about 100 ns at the minimum-delay end and 140 ns at the maximum-delay end at tt. 64 cycles are 800 ns at 80 MHz, in which the slower end settles to 0.3% of the step at tt, and to about 2% with a time constant half as long again at the slow corners. This is a hand estimate from the netlist. The `loop_filter` testbench's preset settling figures have not been run for it. The launcher reset is held through the whole preset, far longer than the line takes to empty (under 6 ns for twelve stages at the slowest band), and the replica bias, enabled on the same edge, has the same time to start. `LAUNCH` lets two launches pass with `vctrl` still held, so that the detector leaves reset on a running line. The pump is enabled one cycle before the detector leaves reset so that no detector pulse is lost. The detector is armed by the first falling edge of `a` and makes its first compare in the next cycle. `lock_window` latches its flags after the window, and two synchroniser flops follow, about five cycles in all. The sequencer therefore ignores every flag for 8 cycles after the detector leaves reset.
+
+`run` cleared parks the sequencer in `HOLD` from any state except `MANUAL`. Setting it starts a calibration from `start_band`. After reset `run` is already set, and the band follows `start_band` until `launch_rst` falls, so a `start_band` written during the first preset still takes effect.
+
+## Band search and harmonic protection
+
+In `TRACK`, before lock and after the 8 ignored cycles, the synchronised flags are examined in the order of the table, and the first that applies acts on that edge.
+
+| condition | action |
+|---|---|
+| `harmonic` and `low` | one band faster and preset to the minimum-delay end, or calibration failure in band 0 |
+| `harmonic` without `low` | preset to the minimum-delay end in the same band |
+| `high` and not `late` | one band slower and preset to the minimum-delay end, or calibration failure in band 7 |
+| `low` and not `early` | one band faster and preset to the maximum-delay end, or calibration failure in band 0 |
+| otherwise | count clean cycles towards lock |
+
+`high` while the detector asks for more delay (`early`) is the basic band move. The move is also taken with a quiet detector, because a loop that settles past a window threshold has no room left for drift, and the band must change before lock is declared there. `high` while the detector asks for less delay (`late`) is the normal state just after a preset to the maximum-delay end and is left alone, and `low` with `early` likewise after a preset to the minimum-delay end. After a calibration failure the sequencer parks in `FAIL` with the band at the end reached and raises `cal_fail`, which stays set until the next calibration starts. A lost reference does not leave `FAIL`.
+
+In lock the window flags are not examined, and `harmonic` presets and restarts the search in the band in use. With `force` set the band follows `band_override` one cycle after the write, the window flags cause no band move and no failure, and `harmonic` presets and restarts in the forced band.
+
+## Lock
+
+A clean cycle is one with neither `early` nor `late`. Lock is declared on the edge of the `lock_count`-th consecutive clean cycle, so any bad cycle before lock starts the run again. In lock, 4 consecutive cycles with `early` or `late` clear lock, set status bit 1 and restart the search from the band in use at the minimum-delay end. Fewer than 4 bad cycles are tolerated, and a clean cycle ends the run. Any other fall of lock (a harmonic, `run` cleared, `lost`) also sets status bit 1.
+
+In manual mode the pump is on, there is no preset, the detector and launcher run and the sequencer is held, but lock detection stays live and loss of lock is recorded without a restart. Clearing `manual` in lock continues in `TRACK` with lock kept. Clearing it out of lock restarts calibration from the band in use.
+
+## Lost reference
+
+`lost` sets the hold flops asynchronously, and they are released by two `clk` edges after `lost` falls. While the hold is set, `preset` is forced high, `presethi` and `pump_en` low, and `pfd_rst` and `launch_rst` high, all without a clock. `lost` also clears the lock flop asynchronously and makes status bits 1 and 4 read 1. When the reference returns, `ref_monitor` drops `lost` just after the first returning edge, so the hold covers the first three edges and the preset counts from the third. The sequencer then calibrates again from the band in use (not from `start_band`), and status bits 1 and 4 stay set until read. Reset uses the same hold flops, so the reset release is also synchronised by two flops. A separate two-flop chain that is cleared only by reset tells the two causes apart.
+
+A reference slower than the monitor allows raises `lost` between its edges, and the restarts would never let the search end. The sequencer therefore counts the reference edges that find `lost` raised since the previous edge, and the 8th such edge without a lock in between is a calibration failure. A stop and return counts one or two, so up to four stops are tolerated before a lock.
+
+Each flop has one asynchronous control, because the synthesis front end does not accept a flop with both an asynchronous set and reset. The sticky status bits are therefore ordinary flops set on the edges of the hold, with `lost` added in the read path.
+
+## Synchronised flags
+
+`early`, `late`, `low`, `high` and `harmonic` each pass a two-flop synchroniser, so the sequencer acts on edge n on the level sampled at edge n-2. `lost` is not synchronised, since the reference that would clock a synchroniser has stopped. `rst_n` is asserted asynchronously and released through the hold flops. The register inputs are synchronous to `clk`.
+
+## Verification
+
+`make logic-test` runs the checks below, and `make test` includes it. The directed testbench `tests/logic/yanvel_ctrl_tb.sv` drives the flags by hand at 80 MHz and checks start-up order and edge counts, lock after the count, loss after 4 cycles, band moves on `high` and on `low` in both detector directions, the window flags with a quiet detector and in lock, calibration failure at both ends, a search from band 0 to failure, harmonic at the minimum-delay end, elsewhere and in the fastest band, `lost` with the clock stopped and its return, `lost` in every cycle, force and manual modes, the registers and the count's saturation. The reset test `tests/logic/yanvel_ctrl_reset_tb.sv`, run by `benches/logic_reset.sh`, asserts and releases reset with the clock never toggling, with `lost` low and with `lost` high, and counts the unknown bits of every output and of `reg_rdata` at every address.
+
+| check | command | result |
+|---|---|---|
+| lint | `verilator --lint-only -Wall --top-module yanvel_ctrl rtl/*.sv` | clean, no waivers |
+| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top yanvel_ctrl"` | 92 flops, no latches |
+| directed testbench | `make logic-directed` | 16 cases, 113 passed, 0 failed |
+| reset test | `bash benches/logic_reset.sh` | `unknown_outputs = 0` |
