@@ -1,0 +1,218 @@
+#include "closed.hpp"
+
+#include "Vyanvel_ctrl.h"
+#include "verilated.h"
+
+#include <cmath>
+
+namespace model {
+
+struct Logic::Model {
+    VerilatedContext context;
+    Vyanvel_ctrl top{&context};
+};
+
+Logic::Logic() : top(std::make_unique<Model>()) {}
+
+Logic::~Logic()
+{
+    top->top.final();
+}
+
+void Logic::reset()
+{
+    auto& t = top->top;
+    t.clk = 0;
+    t.rst_n = 0;
+    t.early = t.late = t.low = t.high = t.harmonic = t.lost = 0;
+    t.reg_we = t.reg_re = 0;
+    t.reg_addr = 0;
+    t.reg_wdata = 0;
+    t.eval();
+}
+
+void Logic::release()
+{
+    top->top.rst_n = 1;
+    top->top.eval();
+}
+
+Controls Logic::outputs() const
+{
+    const auto& t = top->top;
+    Controls controls;
+    controls.band = t.band;
+    controls.en = t.en;
+    controls.pump_en = t.pump_en;
+    controls.preset = t.preset;
+    controls.presethi = t.presethi;
+    controls.pfd_rst = t.pfd_rst;
+    controls.launch_rst = t.launch_rst;
+    return controls;
+}
+
+Controls Logic::clock(const Flags& flags, bool lost)
+{
+    auto& t = top->top;
+    t.early = flags.early;
+    t.late = flags.late;
+    t.low = flags.low;
+    t.high = flags.high;
+    t.harmonic = flags.harmonic;
+    t.lost = lost;
+    t.reg_we = 0;
+    if (!writes.empty() && t.rst_n) {
+        t.reg_we = 1;
+        t.reg_addr = writes.front().address;
+        t.reg_wdata = writes.front().data;
+        writes.erase(writes.begin());
+    }
+    t.eval();
+    t.clk = 1;
+    t.eval();
+
+    // the edge recharges the monitor just after the logic has been clocked
+    t.clk = 0;
+    t.reg_we = 0;
+    t.lost = 0;
+    t.eval();
+    return outputs();
+}
+
+Controls Logic::lose(bool lost)
+{
+    top->top.lost = lost;
+    top->top.eval();
+    return outputs();
+}
+
+int Logic::read(int address)
+{
+    top->top.reg_addr = address;
+    top->top.eval();
+    return top->top.reg_rdata;
+}
+
+bool Logic::lock() const
+{
+    return top->top.lock;
+}
+
+bool Logic::cal_fail() const
+{
+    return top->top.cal_fail;
+}
+
+namespace {
+
+double period_at(const Scenario& scenario, double time)
+{
+    return 1 / (time >= scenario.change_at ? scenario.fref_after : scenario.fref);
+}
+
+// the reference's next rising edge after one at previous
+double next_edge(const Scenario& scenario, double previous)
+{
+    double next = previous + period_at(scenario, previous);
+    if (next >= scenario.stop_at && next < scenario.stop_at + scenario.stop_for)
+        next = scenario.stop_at + scenario.stop_for;
+    return next;
+}
+
+}
+
+// Reset is held over the first two reference edges and released a quarter period after the
+// second, which is time zero; the register writes go in on the edges that follow.
+Run run_closed(const Fit& fit, const Scenario& scenario)
+{
+    Loop loop(fit);
+    loop.start(scenario.start_vctrl);
+    loop.delay_scale = [&](double t) {
+        return t > scenario.drift_at ? 1 + scenario.drift_rate * (std::min(t, scenario.drift_until) - scenario.drift_at)
+                                     : 1.0;
+    };
+
+    Run run;
+    Logic logic;
+    logic.reset();
+    loop.controls = Controls{};
+    loop.controls.pump_en = false;
+    loop.controls.pfd_rst = true;
+    loop.controls.launch_rst = true;
+
+    const double period = 1 / scenario.fref;
+    double edge = -2 * period - period / 4;
+    for (int n = 0; n < 2; ++n) {
+        edge += period;
+        loop.advance(edge);
+        loop.controls = logic.clock(loop.flags(edge), false);
+        loop.reference_edge(edge);
+    }
+    loop.advance(0);
+    logic.release();
+
+    if (scenario.force_band >= 0) {
+        logic.write(2, scenario.force_band);
+        logic.write(0, 0x03);
+    }
+    if (scenario.start_band >= 0)
+        logic.write(1, scenario.start_band);
+
+    bool lost = false;
+    while (true) {
+        const double next = next_edge(scenario, edge);
+        if (next > scenario.end)
+            break;
+
+        // reference monitor, recharged by both edges of a 50% reference
+        const double fall = edge + period_at(scenario, edge) / 2;
+        for (const auto& [from, to] : {std::pair{edge, std::min(fall, next)}, std::pair{fall, next}}) {
+            if (from >= next || to - from <= fit.monitor_lost)
+                continue;
+            loop.advance(from + fit.monitor_lost);
+            const bool locked = logic.lock();
+            loop.controls = logic.lose(true);
+            run.lost_at.push_back(loop.time);
+            if (locked && !logic.lock())
+                run.dropped.push_back(loop.time);
+            lost = true;
+            if (to < next) {
+                loop.advance(to);
+                loop.controls = logic.lose(false);
+                lost = false;
+            }
+        }
+        loop.advance(next);
+        const Flags flags = loop.flags(next);
+        const bool locked = logic.lock();
+        loop.controls = logic.clock(flags, lost);
+        loop.reference_edge(next);
+        edge = next;
+        if (locked && !logic.lock())
+            run.dropped.push_back(edge);
+
+        Sample sample;
+        sample.time = edge;
+        sample.band = loop.controls.band;
+        sample.lock = logic.lock();
+        sample.cal_fail = logic.cal_fail();
+        sample.preset = loop.controls.preset;
+        sample.presethi = loop.controls.presethi;
+        sample.pump_en = loop.controls.pump_en;
+        sample.lost = lost;
+        sample.vctrl = loop.vctrl;
+        sample.error = loop.compares.empty() ? NAN : loop.compares.back().error;
+        sample.status = logic.read(4);
+        run.trace.push_back(sample);
+        lost = false;
+
+        if (sample.lock && run.lock_time == never) {
+            run.lock_time = edge;
+            if (scenario.stop_at_lock)
+                break;
+        }
+    }
+    return run;
+}
+
+}

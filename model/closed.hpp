@@ -1,0 +1,74 @@
+#pragma once
+
+#include "fit.hpp"
+#include "loop.hpp"
+
+#include <limits>
+#include <memory>
+#include <vector>
+
+namespace model {
+
+constexpr double never = std::numeric_limits<double>::infinity();
+
+struct Scenario {
+    double fref = 80e6;
+    double end = 20e-6;     // run length after reset release, s
+    int start_band = -1;    // written to start_band after reset when set
+    int force_band = -1;    // written to band_override, with force, when set
+    double change_at = never;
+    double fref_after = 0;
+    double stop_at = never;  // reference stopped from here
+    double stop_for = 0;
+    double drift_at = never; // line delay grows from here by drift_rate a second
+    double drift_rate = 0;
+    double drift_until = never;
+    double start_vctrl = 0;  // filter nodes at power-up
+    bool stop_at_lock = false;
+};
+
+// one reference edge, after the logic has been clocked
+struct Sample {
+    double time;
+    int band;
+    bool lock, cal_fail, preset, presethi, pump_en, lost;
+    double vctrl, error;
+    int status;
+};
+
+struct Run {
+    std::vector<Sample> trace;
+    double lock_time = never;     // first lock after reset release, s
+    std::vector<double> lost_at;  // times at which the monitor raised lost
+    std::vector<double> dropped;  // times at which lock fell, between edges included
+};
+
+// the Verilated control logic, clocked by the model's reference edges
+class Logic {
+public:
+    Logic();
+    ~Logic();
+
+    void reset();
+    void release();
+    void write(int address, int data) { writes.push_back({address, data}); }
+    Controls clock(const Flags& flags, bool lost);
+    Controls lose(bool lost);
+    int read(int address);
+    bool lock() const;
+    bool cal_fail() const;
+
+private:
+    Controls outputs() const;
+
+    struct Write {
+        int address, data;
+    };
+    struct Model;
+    std::unique_ptr<Model> top;
+    std::vector<Write> writes;
+};
+
+Run run_closed(const Fit& fit, const Scenario& scenario);
+
+}

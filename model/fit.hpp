@@ -1,0 +1,66 @@
+#pragma once
+
+#include <array>
+#include <istream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace model {
+
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+constexpr int bands = 8;
+
+// piecewise linear in vctrl, held at the end values outside the table
+struct Curve {
+    std::vector<double> vctrl, value;
+
+    double at(double v) const;
+    double slope(double v) const;
+};
+
+struct Noise {
+    enum class Shape { direct, line, control };
+
+    std::string name;
+    Shape shape;
+    double white;    // s^2/Hz
+    double flicker;  // s^2
+};
+
+struct Fit {
+    std::string corner;
+    double vdd = 0;
+    double vmin = 0, vmax = 0;
+    double cs = 0, cp = 0;
+    std::array<Curve, bands> delay;
+    std::array<double, bands> reset_path{};
+    std::array<Curve, bands> pump_up, pump_down;
+    double pump_offset = 0;
+    double share_delay = 0, share_width = 0;
+    double replica_tau = 0;
+    double window_low = 0, window_high = 0;
+    double lock_window = 0;
+    double harmonic_share = 0;
+    double monitor_lost = 0;
+    std::vector<Noise> noise;
+
+    // preset levels, the range ends unless the fit gives the filter's own
+    double preset_low = 0, preset_high = 0;
+
+    double loop_delay(int band, double v) const { return delay.at(band).at(v); }
+    double kd(int band, double v) const { return delay.at(band).slope(v); }
+};
+
+Fit read_fit(const std::string& path);
+Fit parse_fit(std::istream& in, const std::string& source);
+
+// strict decimal or exponent form, finite, the whole word
+double parse_number(const std::string& text);
+
+const char* shape_name(Noise::Shape shape);
+
+}

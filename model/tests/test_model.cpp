@@ -1,0 +1,225 @@
+#include "analysis.hpp"
+#include "fit.hpp"
+#include "loop.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+constexpr double ps = 1e-12;
+const std::string cases = "tests/cases/";
+
+struct Failure {
+    std::string what;
+};
+
+void expect(bool ok, const std::string& what)
+{
+    if (!ok)
+        throw Failure{what};
+}
+
+void near(double got, double want, double tolerance, const std::string& what)
+{
+    if (!(std::fabs(got - want) <= tolerance)) {
+        std::ostringstream text;
+        text << what << ": got " << got << ", want " << want;
+        throw Failure{text.str()};
+    }
+}
+
+void fails(const std::function<void()>& action, const std::string& fragment)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        const std::string message = error.what();
+        expect(message.find(fragment) != std::string::npos,
+               "error '" + message + "' does not mention '" + fragment + "'");
+        return;
+    }
+    throw Failure{"no error, expected one about '" + fragment + "'"};
+}
+
+std::string text_of(const std::string& path)
+{
+    std::ifstream in(path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+Fit edited(const std::string& from, const std::string& to)
+{
+    std::string text = text_of(cases + "model_linear.fit");
+    const auto at = text.find(from);
+    if (at == std::string::npos)
+        throw Failure{"the linear fit has no '" + from + "'"};
+    text.replace(at, from.size(), to);
+    std::istringstream in(text);
+    return parse_fit(in, "edited");
+}
+
+// tests
+
+void first_order_decay()
+{
+    const Fit fit = read_fit(cases + "model_linear.fit");
+    const LockPoint lock = lock_point(fit, 80e6, 2);
+    near(lock.vctrl, 0.525, 1e-9, "lock point");
+    near(lock.kd, 20e-9, 1e-15, "delay slope");
+    near(lock.beta, 0.25, 1e-9, "beta");
+
+    const auto errors = offset_response(fit, 80e6, 2, -100 * ps, 12);
+    near(errors[0], -100 * ps, 1e-6 * ps, "error of the first cycle");
+    for (std::size_t n = 1; n < errors.size(); ++n)
+        near(errors[n] / errors[n - 1], 0.75, 1e-9, "decay of cycle " + std::to_string(n));
+    expect(settle_cycles(fit, 80e6, 2) == 19, "100 ps falls under 0.5 ps in 19 cycles at beta 0.25");
+}
+
+// the stepped edge ends a period that is longer by the step, and the cycles after it see only
+// the correction that the loop made
+void phase_step()
+{
+    const Fit fit = read_fit(cases + "model_linear.fit");
+    const auto errors = step_response(fit, 80e6, 2, 100 * ps, 8);
+    near(errors[0], -100 * ps, 1e-3 * ps, "error of the stepped cycle");
+    near(errors[1], 25 * ps, 0.05 * ps, "error of the cycle after the step");
+    for (std::size_t n = 2; n < errors.size(); ++n)
+        near(errors[n] / errors[n - 1], 0.75, 1e-3, "decay of cycle " + std::to_string(n));
+}
+
+void bandwidth()
+{
+    near(bandwidth_ratio(0.268), 0.050, 0.0005, "bandwidth at beta 0.268");
+    near(bandwidth_ratio(0.31), 0.060, 0.0005, "bandwidth at beta 0.31");
+    fails([] { bandwidth_ratio(-0.1); }, "outside");
+}
+
+void loop_spread_of_linear_fit()
+{
+    const Spread spread = loop_spread(read_fit(cases + "model_linear.fit"));
+    near(spread.beta_min, 0.25, 1e-9, "beta_min");
+    near(spread.beta_max, 0.25, 1e-9, "beta_max");
+    near(spread.bw_ratio_max, bandwidth_ratio(0.25), 1e-12, "bw_ratio_max");
+}
+
+void share_keeps_charge()
+{
+    const Fit fit = read_fit(cases + "model_linear.fit");
+    Loop loop(fit);
+    loop.controls.launch_rst = true;
+    loop.controls.pump_en = false;
+    loop.start(0.5);
+    loop.vs = 0.7;
+    const double charge = fit.cs * loop.vs + fit.cp * loop.vctrl;
+    loop.reference_edge(0);
+    loop.advance(1e-9);
+    near(loop.vs, loop.vctrl, 1e-12, "vs and vctrl after the share");
+    near(fit.cs * loop.vs + fit.cp * loop.vctrl, charge, 1e-24, "charge after the share");
+    near(loop.vctrl, (0.5e-12 * 0.7 + 4e-12 * 0.5) / 4.5e-12, 1e-12, "vctrl after the share");
+}
+
+void white_jitter_direct()
+{
+    const Noise white{"white", Noise::Shape::direct, 1e-30, 0};
+    near(integrated_jitter(white, 0.2, 80e6, 10e3, 40e6), std::sqrt(1e-30 * (40e6 - 10e3)), 1e-3 * 6.3 * ps,
+         "white jitter");
+    const Noise flicker{"flicker", Noise::Shape::direct, 0, 1e-24};
+    near(integrated_jitter(flicker, 0.2, 80e6, 10e3, 40e6), std::sqrt(1e-24 * std::log(4000.0)), 1e-3 * 2.9 * ps,
+         "flicker jitter");
+}
+
+void loop_shapes()
+{
+    expect(shape_gain(Noise::Shape::line, 0.25, 1e3, 80e6) < 1e-4, "the line shape passes low offsets");
+    near(shape_gain(Noise::Shape::control, 0.25, 1e3, 80e6), 1, 1e-4, "control shape at a low offset");
+    near(shape_gain(Noise::Shape::line, 0.25, 40e6, 80e6), 4 / (1.75 * 1.75), 1e-9,
+         "line shape at half the reference");
+}
+
+void reader_missing_file()
+{
+    fails([] { read_fit(cases + "model_no_such_file.fit"); }, "cannot read");
+}
+
+void reader_missing_record()
+{
+    fails([] { read_fit(cases + "model_missing_record.fit"); }, "no replica record");
+}
+
+void reader_garbled_number()
+{
+    fails([] { read_fit(cases + "model_garbled_number.fit"); }, "'4e-1.2' is not a number");
+}
+
+void reader_repeated_and_short()
+{
+    fails([] { edited("replica 0\n", "replica 0\nreplica 1e-9\n"); }, "replica is repeated");
+    fails([] { edited("delay 3 0.9 ", "delay 3 0.85 "); }, "band 3: delay points do not span");
+    fails([] { edited("pump 5 0.65 56.25e-6 56.25e-6\n", ""); }, "band 5: pump needs at least 3 points");
+}
+
+void worst_pick_both_orders()
+{
+    expect(worst_index({1.0, 3.0}) == 1, "largest last");
+    expect(worst_index({3.0, 1.0}) == 0, "largest first");
+    expect(worst_index({1.0, 3.0}, false) == 0, "smallest first");
+    expect(worst_index({3.0, 1.0}, false) == 1, "smallest last");
+    fails([] { worst_index({}); }, "no values");
+}
+
+void fit_change()
+{
+    const Fit base = read_fit(cases + "model_linear.fit");
+    const Fit larger = edited("cap 0.5e-12 4e-12", "cap 0.5e-12 4.4e-12");
+    near(compare_fits(base, base).worst_pct(), 0, 1e-12, "a fit against itself");
+    near(compare_fits(larger, base).worst_pct(), 10, 1e-9, "main capacitance 10% up");
+    near(compare_fits(base, larger).worst_pct(), 100.0 * 0.4 / 4.4, 1e-9, "main capacitance against the larger");
+    fails([&] { compare_fits(edited("corner tt_25C_1v80", "corner ff_m40C_1v89"), base); }, "different corners");
+}
+
+}
+
+int main()
+{
+    const std::vector<std::pair<const char*, void (*)()>> tests{
+        {"first_order_decay", first_order_decay},
+        {"phase_step", phase_step},
+        {"bandwidth", bandwidth},
+        {"loop_spread_of_linear_fit", loop_spread_of_linear_fit},
+        {"share_keeps_charge", share_keeps_charge},
+        {"white_jitter_direct", white_jitter_direct},
+        {"loop_shapes", loop_shapes},
+        {"reader_missing_file", reader_missing_file},
+        {"reader_missing_record", reader_missing_record},
+        {"reader_garbled_number", reader_garbled_number},
+        {"reader_repeated_and_short", reader_repeated_and_short},
+        {"worst_pick_both_orders", worst_pick_both_orders},
+        {"fit_change", fit_change},
+    };
+    int passed = 0, failed = 0;
+    for (const auto& [name, test] : tests) {
+        try {
+            test();
+            ++passed;
+        } catch (const Failure& failure) {
+            ++failed;
+            std::cout << "FAIL " << name << ": " << failure.what << "\n";
+        } catch (const Error& error) {
+            ++failed;
+            std::cout << "FAIL " << name << ": unexpected error: " << error.what() << "\n";
+        }
+    }
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed ? 1 : 0;
+}
