@@ -111,8 +111,8 @@ double ripple_pp_ps(const std::vector<double>& time, const std::vector<Term>& te
     return worst;
 }
 
-Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
-                     const std::vector<std::string>& names, double from, double to)
+std::vector<std::vector<double>> line_cycles(const std::vector<std::vector<Edge>>& phases,
+                                             const std::vector<std::string>& names, double from, double to)
 {
     const std::size_t count = phases.size();
     if (count < 2 || names.size() != count)
@@ -125,7 +125,7 @@ Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
     if (cycles.empty())
         throw Error("phases: no whole cycle of " + names[0] + " in the window");
 
-    Phases result{cycles.size(), 0, 0, 0, 0};
+    std::vector<std::vector<double>> result;
     for (const auto& [start, end] : cycles) {
 
         // one rising and one falling edge of every phase, in line order
@@ -145,11 +145,24 @@ Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
                             names[k % count] + (k < count ? " rising" : " falling") +
                             " is not after " + names[(k - 1) % count] +
                             (k - 1 < count ? " rising" : " falling"));
+        order.push_back(end);
+        result.push_back(order);
+    }
+    return result;
+}
 
+Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
+                     const std::vector<std::string>& names, double from, double to)
+{
+    const auto cycles = line_cycles(phases, names, from, to);
+    const std::size_t count = phases.size();
+
+    Phases result{cycles.size(), 0, 0, 0, 0};
+    for (const auto& edges : cycles) {
         std::vector<double> gaps;
         for (std::size_t j = 0; j + 1 < count; ++j) {
-            gaps.push_back((order[j + 1] - order[j]) * to_ps);
-            gaps.push_back((order[count + j + 1] - order[count + j]) * to_ps);
+            gaps.push_back((edges[j + 1] - edges[j]) * to_ps);
+            gaps.push_back((edges[count + j + 1] - edges[count + j]) * to_ps);
         }
         double mean = 0;
         for (double gap : gaps)
@@ -158,13 +171,49 @@ Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
 
         result.stage_gap_ps += mean / cycles.size();
         result.seam_error_ps =
-            std::max(result.seam_error_ps, std::fabs((end - order.back()) * to_ps - mean));
+            std::max(result.seam_error_ps, std::fabs((edges[2 * count] - edges[2 * count - 1]) * to_ps - mean));
         result.launch_gap_ps =
-            std::max(result.launch_gap_ps, std::fabs((order[count] - order[count - 1]) * to_ps - mean));
+            std::max(result.launch_gap_ps, std::fabs((edges[count] - edges[count - 1]) * to_ps - mean));
         for (double gap : gaps)
             result.spacing_error_ps = std::max(result.spacing_error_ps, std::fabs(gap - mean));
     }
     return result;
+}
+
+Modulation delay_modulation(const std::vector<std::vector<double>>& locked,
+                            const std::vector<std::vector<double>>& held)
+{
+    if (locked.empty() || held.empty())
+        throw Error("modulation: both runs need a whole cycle");
+    const std::size_t count = locked[0].size();
+    if (count < 3)
+        throw Error("modulation: a cycle needs at least two gaps");
+    for (const auto* run : {&locked, &held})
+        for (const auto& cycle : *run)
+            if (cycle.size() != count)
+                throw Error("modulation: the two runs do not have the same edges a cycle");
+
+    // each edge's place in its cycle, from the first edge, in the held run
+    std::vector<double> place(count - 1, 0.0);
+    for (const auto& cycle : held)
+        for (std::size_t j = 0; j + 1 < count; ++j)
+            place[j] += (cycle[j] - cycle[0]) / held.size();
+
+    // the closing edge is the next cycle's first, which the reference pins in both runs, so it
+    // takes no part; a gap shift common to a whole cycle is a delay offset or the loop still
+    // settling, not a modulation, so each cycle's mean shift over the other gaps is removed
+    const std::size_t last = count - 2;
+    double offset = 0, low = 0, high = 0;
+    for (const auto& cycle : locked) {
+        const double shift = ((cycle[last] - cycle[0]) - place[last]) / last;
+        offset += shift / locked.size();
+        for (std::size_t j = 0; j <= last; ++j) {
+            const double displacement = (cycle[j] - cycle[0]) - place[j] - j * shift;
+            low = std::min(low, displacement);
+            high = std::max(high, displacement);
+        }
+    }
+    return {locked.size(), (high - low) * to_ps, offset * to_ps};
 }
 
 std::vector<Edge> paired_edges(const std::vector<Edge>& true_output, const std::vector<Edge>& complement)

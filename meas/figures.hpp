@@ -56,6 +56,22 @@ double launch_stage_gap_ps(const std::vector<std::vector<Edge>>& phases,
 Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
                      const std::vector<std::string>& names, double from, double to);
 
+// the twenty edges of each whole cycle of the first phase inside [from, to]: every phase's rising
+// edge in line order, then every falling edge
+std::vector<std::vector<double>> line_cycles(const std::vector<std::vector<Edge>>& phases,
+                                             const std::vector<std::string>& names, double from, double to);
+
+struct Modulation {
+    std::size_t cycles;
+    double pp_ps;      // peak-to-peak edge displacement over every cycle and edge
+    double offset_ps;  // mean gap shift between the two runs, removed cycle by cycle
+};
+
+// edge displacement of a line in lock against the same line with its bias held, from the cycles
+// of line_cycles; the held cycles are averaged
+Modulation delay_modulation(const std::vector<std::vector<double>>& locked,
+                            const std::vector<std::vector<double>>& held);
+
 double power_mw(const std::vector<double>& time, const std::vector<double>& current,
                 const std::vector<double>& reference, double vdd, double from, double to);
 

@@ -2,6 +2,7 @@
 #include "wave.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -20,6 +21,8 @@ const char* usage =
     "  lock FILE --a COLUMN --b COLUMN --vdd V [--hold 16] [--to T] [--out FILE]\n"
     "  ripple FILE --ref COLUMN --vdd V --wave COLUMN:PS_PER_V [--wave ...] [--from T] [--to T]\n"
     "  phases FILE --vdd V --ph COLUMN1,...,COLUMN10 [--phb COLUMN1B,...] [--from T] [--to T]\n"
+    "  modulation LOCKED HELD --vdd V --ph COLUMN1,... [--phb COLUMN1B,...] [--from T] [--to T]\n"
+    "             [--held-from T] [--held-to T]\n"
     "  power FILE --vdd V --current COLUMN --ref COLUMN [--from T] [--to T]\n"
     "  fout --r PS --d PS [--d PS ...]\n"
     "  delay FILE --a COLUMN --b COLUMN --vdd V --from T\n"
@@ -83,6 +86,9 @@ Args parse(int argc, char** argv, std::size_t positional, const std::set<std::st
 
 void print(const std::string& name, double value)
 {
+    // a figure that rounds to zero prints without a sign
+    if (std::fabs(value) < 5e-4)
+        value = 0;
     std::printf("%s = %.3f\n", name.c_str(), value);
 }
 
@@ -218,6 +224,27 @@ void phases(int argc, char** argv)
     print("spacing_error_ps", result.spacing_error_ps);
 }
 
+void modulation(int argc, char** argv)
+{
+    const Args args = parse(argc, argv, 2, {"vdd", "ph", "phb", "from", "to", "held-from", "held-to"});
+    const Table locked = read_table(args.positional[0]);
+    const Table held = read_table(args.positional[1]);
+    const double vdd = vdd_of(args);
+    const auto names = split_list(args.text("ph"));
+    const auto [from, to] = window(args, locked);
+    const double held_from = args.number("held-from", held.time().front());
+    const double held_to = args.number("held-to", held.time().back());
+    if (!(held_from < held_to))
+        throw Error("--held-from must be before --held-to");
+
+    const auto locked_cycles = line_cycles(phase_edges(args, locked, vdd, names), names, from, to);
+    const auto held_cycles = line_cycles(phase_edges(args, held, vdd, names), names, held_from, held_to);
+    const Modulation result = delay_modulation(locked_cycles, held_cycles);
+    print("ripple_pp_ps", result.pp_ps);
+    print("ripple_offset_ps", result.offset_ps);
+    std::printf("ripple_cycles = %zu\n", result.cycles);
+}
+
 void stages(int argc, char** argv)
 {
     const Args args = parse(argc, argv, 1, {"vdd", "ph", "phb", "from"});
@@ -301,7 +328,7 @@ int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)(int, char**)> commands{
         {"edges", edges}, {"lock", lock}, {"ripple", ripple},
-        {"phases", phases}, {"power", power}, {"fout", fout},
+        {"phases", phases}, {"modulation", modulation}, {"power", power}, {"fout", fout},
         {"delay", delay}, {"bands", bands}, {"stages", stages}, {"level", level}, {"mean", mean}};
 
     if (argc < 2 || !commands.count(argv[1])) {

@@ -478,8 +478,8 @@ const std::vector<double> cycle_a = gaps({{3, 610}, {14, 586}, {9, 720}, {19, 64
 const std::vector<double> cycle_b = gaps({{9, 750}, {19, 540}});
 const std::vector<double> cycle_c = gaps({{5, 625}});
 
-std::vector<std::vector<Edge>> phase_edges(const std::vector<std::vector<double>>& cycles,
-                                           std::vector<std::vector<double>>* rises_out = nullptr)
+std::vector<Wave> phase_waves(const std::vector<std::vector<double>>& cycles,
+                              std::vector<std::vector<double>>* rises_out = nullptr)
 {
     std::vector<std::vector<double>> rises(10), falls(10);
     double t = 2 * ns;
@@ -493,11 +493,18 @@ std::vector<std::vector<Edge>> phase_edges(const std::vector<std::vector<double>
         *rises_out = rises;
 
     const auto time = grid(t + 1 * ns);
+    std::vector<Wave> waves;
+    for (int j = 0; j < 10; ++j)
+        waves.push_back(logic(time, rises[j], falls[j]));
+    return waves;
+}
+
+std::vector<std::vector<Edge>> phase_edges(const std::vector<std::vector<double>>& cycles,
+                                           std::vector<std::vector<double>>* rises_out = nullptr)
+{
     std::vector<std::vector<Edge>> edges;
-    for (int j = 0; j < 10; ++j) {
-        const Wave wave = logic(time, rises[j], falls[j]);
+    for (const Wave& wave : phase_waves(cycles, rises_out))
         edges.push_back(logic_edges(wave.time, wave.value, vdd));
-    }
     return edges;
 }
 
@@ -594,6 +601,84 @@ void test_phases_bad_order()
     edges = phase_edges({cycle_a, cycle_b});
     std::swap(edges[1], edges[9]);
     fails([&] { phase_spacing(edges, phase_names, 0, 1); }, "edge order wrong");
+}
+
+// delay modulation
+
+// gaps of the held line: a launch gap of 680 ps, every other gap 600 ps
+const std::vector<double> held_cycle = gaps({{9, 680}});
+
+// the held line with a shift added to gaps first to last
+std::vector<double> shifted(double shift, int first, int last, std::vector<double> cycle = held_cycle)
+{
+    for (int i = first; i <= last; ++i)
+        cycle[i] += shift;
+    return cycle;
+}
+
+Modulation measure_modulation(const std::vector<std::vector<double>>& locked,
+                              const std::vector<std::vector<double>>& held)
+{
+    return delay_modulation(line_cycles(phase_edges(locked), phase_names, 0, 1),
+                            line_cycles(phase_edges(held), phase_names, 0, 1));
+}
+
+// rising half 2 ps a gap slow and falling half 2 ps fast, so ph10 rising sits 18 ps late;
+// the same at 1 ps; and 3 ps fast over three gaps, then 3 ps slow, so ph4 rising sits 9 ps early
+const std::vector<double> kick_large = shifted(-2, 10, 18, shifted(2, 0, 8));
+const std::vector<double> kick_small = shifted(-1, 10, 18, shifted(1, 0, 8));
+const std::vector<double> kick_early = shifted(3, 3, 5, shifted(-3, 0, 2));
+
+void test_modulation_known()
+{
+    std::vector<std::vector<double>> cycles{kick_large, kick_small, kick_early};
+    std::sort(cycles.begin(), cycles.end());
+    do {
+        const Modulation result = measure_modulation(cycles, {held_cycle, held_cycle});
+        expect(result.cycles == 3, "three cycles");
+        near(result.pp_ps, 27, 0.01, "18 ps late and 9 ps early");
+        near(result.offset_ps, 0, 0.01, "no offset");
+    } while (std::next_permutation(cycles.begin(), cycles.end()));
+
+    near(measure_modulation({kick_small}, {held_cycle}).pp_ps, 9, 0.01, "1 ps a gap");
+    near(measure_modulation({kick_early, kick_small}, {held_cycle}).pp_ps, 18, 0.01, "9 ps each way");
+}
+
+void test_modulation_offset()
+{
+    // every gap 0.5 ps longer is an offset, not a modulation, in either order of the runs
+    const auto slow = shifted(0.5, 0, 18, kick_large);
+    const Modulation result = measure_modulation({slow, slow}, {held_cycle});
+    near(result.pp_ps, 18, 0.01, "pattern on a slow line");
+    near(result.offset_ps, 0.5, 0.001, "locked line slower");
+    const Modulation swapped = measure_modulation({held_cycle}, {shifted(0.5, 0, 18)});
+    near(swapped.pp_ps, 0, 0.01, "uniform shift alone");
+    near(swapped.offset_ps, -0.5, 0.001, "locked line faster");
+
+    // a loop still settling moves whole cycles, which is no modulation either
+    const Modulation settling = measure_modulation({shifted(0.3, 0, 18, kick_small), shifted(-0.1, 0, 18)},
+                                                   {held_cycle});
+    near(settling.pp_ps, 9, 0.01, "settling cycles");
+    near(settling.offset_ps, 0.1, 0.001, "mean of the two cycles' shifts");
+}
+
+void test_modulation_floor()
+{
+    const Modulation same = measure_modulation({held_cycle, held_cycle, held_cycle}, {held_cycle});
+    near(same.pp_ps, 0, 1e-3, "identical runs");
+    expect(same.cycles == 3, "three cycles");
+    near(measure_modulation({held_cycle}, {kick_large, kick_small}).pp_ps, 13.5, 0.01,
+         "held cycles averaged");
+}
+
+void test_modulation_bad_input()
+{
+    const auto locked = line_cycles(phase_edges({kick_large}), phase_names, 0, 1);
+    fails([&] { delay_modulation(locked, {}); }, "both runs need");
+    fails([&] { delay_modulation({}, locked); }, "both runs need");
+    std::vector<std::vector<double>> short_cycle{std::vector<double>(locked[0].begin(), locked[0].begin() + 11)};
+    fails([&] { delay_modulation(locked, short_cycle); }, "same edges");
+    fails([&] { delay_modulation({{1e-9, 2e-9}}, {{1e-9, 2e-9}}); }, "at least two gaps");
 }
 
 void test_fout()
@@ -704,6 +789,25 @@ void test_program_figures()
     expect(std::count(output.begin(), output.end(), '\n') == 5, "five falling edges: " + output);
     expect(output.rfind("2.5925000000e-08\n", 0) == 0, "first falling edge: " + output);
 
+    const auto columns = [](const std::vector<Wave>& waves) {
+        std::vector<const Wave*> pointers;
+        for (const Wave& wave : waves)
+            pointers.push_back(&wave);
+        return pointers;
+    };
+    const auto locked_waves = phase_waves({kick_small, kick_large});
+    const auto held_waves = phase_waves({held_cycle, held_cycle, held_cycle});
+    const std::string locked = write_file("locked.txt", wrdata(phase_names, columns(locked_waves)));
+    const std::string held = write_file("held.txt", wrdata(phase_names, columns(held_waves)));
+    const std::string ph = "--ph ph1,ph2,ph3,ph4,ph5,ph6,ph7,ph8,ph9,ph10";
+    expect(run("modulation " + locked + " " + held + " --vdd 1.8 " + ph, output) == 0,
+           "modulation runs: " + output);
+    expect(output == "ripple_pp_ps = 18.000\nripple_offset_ps = 0.000\nripple_cycles = 2\n",
+           "modulation figures: " + output);
+    expect(run("modulation " + locked + " " + held + " --vdd 1.8 " + ph + " --to 15n", output) == 0,
+           "modulation over the first cycle runs: " + output);
+    expect(output.rfind("ripple_pp_ps = 9.000\n", 0) == 0, "first cycle alone: " + output);
+
     expect(run("fout --r 500 --d 600 --d 1200", output) == 0, "fout runs");
     expect(output == "fout_min_mhz = 408.163\nfout_max_mhz = 800.000\n", "fout figures: " + output);
 }
@@ -723,6 +827,12 @@ void test_program_failures()
         {"edges " + file + " 'v(a)' --vdd 1.8 --threshold 2.5", "no rising edge"},
         {"phases " + file + " --vdd 1.8 --ph 'v(a),v(b)' --from 20n --to 10n", "--from must be before --to"},
         {"ripple " + file + " --ref 'v(a)' --vdd 1.8 --wave 'v(b)'", "COLUMN:WEIGHT"},
+        {"modulation " + file + " " + folder + "/absent.txt --vdd 1.8 --ph 'v(a),v(b)'", "cannot open"},
+        {"modulation " + file + " " + garbled + " --vdd 1.8 --ph 'v(a),v(b)'", "not a number"},
+        {"modulation " + file + " " + file + " --vdd 1.8 --ph 'v(a),v(c)'", "no column 'v(c)'"},
+        {"modulation " + file + " --vdd 1.8 --ph 'v(a),v(b)'", "takes 2 positional"},
+        {"modulation " + file + " " + file + " --vdd 1.8 --ph 'v(a),v(b)' --held-from 30n --held-to 20n",
+         "--held-from must be before"},
         {"", "usage"},
     };
     for (const auto& [arguments, fragment] : cases) {
@@ -771,6 +881,10 @@ int main(int argc, char** argv)
         {"phases_paired", test_phases_paired},
         {"launch_stage_gap", test_launch_stage_gap},
         {"phases_bad_order", test_phases_bad_order},
+        {"modulation_known", test_modulation_known},
+        {"modulation_offset", test_modulation_offset},
+        {"modulation_floor", test_modulation_floor},
+        {"modulation_bad_input", test_modulation_bad_input},
         {"fout", test_fout},
         {"loop_delay", test_loop_delay},
         {"band_range", test_band_range},
