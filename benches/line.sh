@@ -9,6 +9,10 @@ cd "$run"
 # longer than with 20 ps at tt), at less than half the run time
 tran_step=50p
 
+# the ph10 complement is read at its converter inside the clock core, ahead of the tap buffer
+# that carries it to the detector as b
+complement_columns() { local k; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'v(%sp%db) ' "$1" $k; done; }
+
 # each point is one launch run until its b has arrived; the stage delay is the mean of the
 # launch's 18 phase-to-phase gaps, rising on the true converter outputs and falling on the
 # complements, whose own falling edges are slow
@@ -23,7 +27,7 @@ for band in 0 1 2 3 4 5 6 7; do
     name=p_${band}_$vc
     loop=$(one_launch "$name" "$band" "$vc" "$estimate")
     "$meas" stages "$name.txt" --vdd "$vdd" --from 0 --ph "$(as_list "$(phase_columns xcore.)")" \
-      --phb "$(as_list "$(complement_columns xcore. "")")" > "$name.stages"
+      --phb "$(as_list "$(complement_columns xcore.)")" > "$name.stages"
     stage=$(figure stage_gap_ps "$name.stages")
     r=$(calc "$loop - 20 * $stage")
     echo "$band $vc $loop $stage $r" >> points.txt

@@ -24,8 +24,8 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 .ends drive
 
 * one detector, pump and filter with its own drivers and its own replica bias, whose loop takes
-* its dominant pole from the line's tail gates: twelve stages at rest load vbp and vbn as in the
-* line, without which the replica rings and its input returns charge into vs
+* its dominant pole from the line's load on vbn: twelve stages at rest and the line's four
+* decoupling plates, without which the replica rings and its input returns charge into vs
 .subckt slice vdd vss refin ain bin rst vs vctrl idle a b up dn share
 xdref vdd vss refin ref drive
 xda vdd vss ain a drive
@@ -43,6 +43,10 @@ xline8 vdd vss vdd vss o8p o8n vbp vbn delay_cell
 xline9 vdd vss vdd vss o9p o9n vbp vbn delay_cell
 xline10 vdd vss vdd vss o10p o10n vbp vbn delay_cell
 xline11 vdd vss vdd vss o11p o11n vbp vbn delay_cell
+xdvbn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvbn2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvbn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvbn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 xpfd vdd vss a b rst up upb dn dnb pfd
 xcp vdd vss vdd up upb dn dnb vbn vss vss vss vs idle charge_pump

@@ -12,6 +12,15 @@ xs0 vdd vss x xb s0p s0n vbp vbn0 delay_cell
 xrvbn0 vbn vbn0 vss sky130_fd_pr__res_xhigh_po_0p35 l=8
 xcvbn0 vbn0 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
+* bias decoupling
+* The stages' own switching kicks vbn through the tail overlap at every launch and clear, faster
+* than the replica loop can answer. Four MIM plates of about 1 pf to vss take the charge of the
+* kick, and they are also the replica amplifier's compensating load.
+xdvbn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvbn2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvbn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvbn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * phase stages
 xs1 vdd vss s0p s0n l1p l1n vbp vbn delay_cell
 xs2 vdd vss l1p l1n l2p l2n vbp vbn delay_cell

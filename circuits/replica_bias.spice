@@ -14,9 +14,10 @@ xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.5
 xrpair rep vdd rtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the cell pair device, fully on
 xrtail rtail vbnamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of the cell tail
 
-* The line tails hang behind a resistor, so the replica loop drives only the replica tail and the
-* resistor with the line's gate capacitance gives the loop a zero near 300 mhz.
-xriso vbnamp vbn vss sky130_fd_pr__res_high_po_0p69 l=0.7 $ about 350 ohm: 0.3 ns with the line's 0.8 pf
+* The line's vbn plates and tail gates (about 4.7 pf) are the amplifier's compensating load. They
+* reach it through about 100 ohm of poly, which puts a zero near 340 mhz in the loop and holds the
+* phase margin where the nmos half adds its gain at the top of the control range.
+xriso vbnamp vbn sky130_fd_pr__res_generic_po w=1 l=2 $ about 100 ohm
 
 * amplifier bias, about 17 ua from a poly resistor
 xbsw bres enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drops under 50 mv
@@ -31,18 +32,18 @@ xbpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as
 * The mirror supply is switched because with vbn pulled low the input pair conducts backwards
 * from the mirror into vbn, and the tail switch alone does not stop it.
 xampsw vamp enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mv drop at 70 ua
-xntail ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4x bias current sets the replica loop bandwidth
+xntail ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4x bias: more gain here costs phase margin at the top of the range
 xnin1 nmir rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for input range, near weak inversion for gm
 xnin2 vbnamp vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
 xnmir1 nmir nmir vamp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance, sets the amplifier offset
 xnmir2 vbnamp nmir vamp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
 
 * pmos-input half, active for vctrl below about 1.1 v
-xptail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ same
-xpin1 pmir rep ptail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for input range, near weak inversion for gm
-xpin2 vbnamp vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same
-xpmir1 pmir pmir vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for a low diode voltage, long for output resistance
-xpmir2 vbnamp pmir vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xptail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16x bias: this half alone charges the plates at the low end of vctrl
+xpin1 pmir rep ptail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ lvt for input range, near weak inversion for gm
+xpin2 vbnamp vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same
+xpmir1 pmir pmir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide for a low diode voltage, long for output resistance
+xpmir2 vbnamp pmir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same
 
 * start-up
 * The sense device copies the tail current density, so the weak pull-up wins only when the line

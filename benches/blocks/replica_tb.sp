@@ -22,7 +22,7 @@ xen2 en enb1 vdd 0 bench_inv
 
 xbias vdl 0 en vctrl vbp vbn replica_bias
 
-* twelve line stages as the load on vbn and vbp, inputs static
+* twelve line stages and the line's four decoupling plates as the load on vbn and vbp, inputs static
 xs0 vdl 0 vdd 0 s0p s0n vbp vbn delay_cell
 xs1 vdl 0 s0p s0n s1p s1n vbp vbn delay_cell
 xs2 vdl 0 s1p s1n s2p s2n vbp vbn delay_cell
@@ -35,6 +35,10 @@ xs8 vdl 0 s7p s7n s8p s8n vbp vbn delay_cell
 xs9 vdl 0 s8p s8n s9p s9n vbp vbn delay_cell
 xs10 vdl 0 s9p s9n s10p s10n vbp vbn delay_cell
 xs11 vdl 0 s10p s10n s11p s11n vbp vbn delay_cell
+xdvbn1 vbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvbn2 vbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvbn3 vbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvbn4 vbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .option klu
 
