@@ -1,0 +1,28 @@
+# Stage spacing under mismatch
+
+The spacing testbench (`benches/spacing.sh`) was run at ss_125C_1v71 in band 1 for the twenty mismatch samples of the row (seeds 1 to 20), with the line at its 800 MHz operating point (vctrl 0.61 to 0.63 V, 609 to 613 ps a stage). The figure ranged from 51.9 to 104.5 ps, against the 25 ps of the specification, so every sample fails. Each sample found its lock point in three runs and took 2.0 to 3.0 minutes on one core.
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error_ps | 91.6 | 80.3 | 84.4 | 66.6 | 66.4 | 90.3 | 89.7 | 82.0 | 52.3 | 63.0 |
+
+| seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error_ps | 79.4 | 60.9 | 87.4 | 86.9 | 51.9 | 104.5 | 63.8 | 58.9 | 73.1 | 56.5 |
+
+The sources were found on the netlist as it stood before the replica amplifier was resized, where sample 1 gave 97.0 ps and sample 2 gave 57.1 ps. A change in the netlist can change the draw of every device, so these seeds need not be the same samples as above. The lock point of that sample 1 (vctrl 0.626 V) was run again with the mismatch of one block removed. A device loses its mismatch when its instance is given `mult=1e8`, because in the kit's models `mult` scales only the mismatch term. This was done in a copy of the cell netlist, and the other devices keep their own draws. These runs measured the third launch with a 20 ps step, which gives 95.8 ps where the bench now gives 97.0 ps.
+
+| run | largest deviation, ps | rms of the 20 gaps, ps |
+|---|---|---|
+| no mismatch | 16.4 | 4.4 |
+| sample 1 | 95.8 | 46.8 |
+| sample 1, converters without mismatch | 49.4 | 28.4 |
+| sample 1, delay cells without mismatch | 58.8 | 27.7 |
+| sample 1, neither | 17.4 | 7.7 |
+| sample 2 | 55.9 | 28.9 |
+
+The phase converters and the delay cells contribute about equally, near 28 ps rms a gap each, against a budget of 5 ps sigma a stage. In the converter the cross-coupled pull-ups are minimum size (0.42 by 0.15 um) and the input pair is 2 by 0.15 um, and its offset is turned into time by the line's slow differential edges at 612 ps a stage. How the delay cell's share divides between its tail, its loads and its pair was not measured.
+
+Without mismatch the gap from `a` to `p1` is 10 to 16 ps short of the mean, while every other gap is within 3 ps. The first phase stage is the only one driven by the input stage, which the launcher drives rail to rail. This alone takes 16 ps of the 25 ps.
+
+No fix has been made. By the usual area law, bringing each block from 28 ps to 5 ps rms needs about 30 times the gate area in the devices that set it, so the converter and the stage sizing must both be revisited, and the first stage's systematic error must be removed as well. The row stays open.

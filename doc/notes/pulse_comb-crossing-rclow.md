@@ -1,0 +1,7 @@
+# Output path at ss 125 C with low passives
+
+The output path testbench (`benches/blocks/outpath_tb.sp`) gives no output clock at ss_125C_1v71_rclow, the crossing of slow devices at 125 C and 1.71 V with low resistor and capacitor values. The converters and edge detectors still switch, with edge pulses of 150 to 174 ps against 235 to 262 ps at the other crossings. After the first two reference periods the set pulses (`s0`, `s1`) peak at 1.28 V and the reset pulses at 1.49 V, and the combiner's latch node `x` only falls to 0.88 V. `comb` stays below 0.36 V and `clk_out` stays at 0 V, so the testbench's edge and duty measurements find nothing.
+
+The set side reaches `x` through an always-on pass gate into a 1.7 um pull-down, and a pulse that is both narrower and lower at this crossing no longer overcomes the reset side's pull-up and the keeper. The edge detector's pulse is timed by its poly resistors, which are at their low end here.
+
+No fix has been made. The case is listed in the crossings document with its figures.
