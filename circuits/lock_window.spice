@@ -1,14 +1,15 @@
 .subckt lock_window vdd vss a b up dn early late
 
-* window delay after a, about 350 ps at tt, set by the channel length of the middle stages
+* window delay after a, about 610 ps at tt, set by the channel length of the middle stages
+* behind the detector a flag sets beyond 137 ps of error at tt, 87 ps at ff -40 c and 187 ps at ss 125 c
 xpa1 a1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xna1 a1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.38 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xna2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.38 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xna3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa4 a4 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.38 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xna4 a4 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpa2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xna2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpa3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xna3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpa4 a4 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xna4 a4 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpa5 ackb a4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xna5 ackb a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpa6 ack ackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -39,12 +40,12 @@ xno1 late ls2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 * window delay after b
 xpb1 b1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnb1 b1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.38 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb3 b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.38 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb3 b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb4 b4 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.38 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb4 b4 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnb2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb3 b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnb3 b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb4 b4 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnb4 b4 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpb5 bckb b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnb5 bckb b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpb6 bck bckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
