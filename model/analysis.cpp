@@ -79,6 +79,8 @@ LockPoint lock_point(const Fit& fit, double fref, int band)
 {
     if (band < 0 || band >= bands)
         throw Error("band " + std::to_string(band) + " is not 0 to 7");
+    if (!fit.holds(band))
+        throw Error("band " + std::to_string(band) + " is not in the fit");
     if (!(fref > 0))
         throw Error("the reference frequency must be positive");
     if (!has_lock_point(fit, fref, band))
@@ -94,7 +96,7 @@ int preset_band(const Fit& fit, double fref)
     int best = -1;
     double distance = 0;
     for (int band = 0; band < bands; ++band) {
-        if (!has_lock_point(fit, fref, band))
+        if (!fit.holds(band) || !has_lock_point(fit, fref, band))
             continue;
         const double d = std::fabs(lock_point(fit, fref, band).vctrl - middle);
         if (best < 0 || d < distance) {
@@ -120,6 +122,7 @@ std::size_t worst_index(const std::vector<double>& values, bool largest)
 
 Spread loop_spread(const Fit& fit)
 {
+    need_full(fit, "the loop spread");
     std::vector<double> betas, ratios;
     std::vector<std::pair<int, double>> places;
     for (int band = 0; band < bands; ++band)
@@ -247,6 +250,8 @@ FitChange compare_fits(const Fit& fresh, const Fit& committed)
 {
     if (fresh.corner != committed.corner)
         throw Error("the fits are of different corners, " + fresh.corner + " and " + committed.corner);
+    need_full(fresh, "a comparison of fits");
+    need_full(committed, "a comparison of fits");
     FitChange change{0, 0, 0, 0, 0};
     for (int band = 0; band < bands; ++band) {
         change.delay_pct = std::max(change.delay_pct, curve_change(fresh.delay[band], committed.delay[band]));

@@ -125,6 +125,7 @@ double next_edge(const Scenario& scenario, double previous)
 // second, which is time zero; the register writes go in on the edges that follow.
 Run run_closed(const Fit& fit, const Scenario& scenario)
 {
+    need_full(fit, "a run with the logic");
     Loop loop(fit);
     loop.start(scenario.start_vctrl);
     loop.delay_scale = [&](double t) {

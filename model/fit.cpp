@@ -32,6 +32,72 @@ std::vector<Row> sorted(std::vector<Row> rows)
     return rows;
 }
 
+// log of the value on segment i, and its slope
+double spline_log(const Curve& curve, std::size_t i, double v, double* slope)
+{
+    const double h = curve.vctrl[i + 1] - curve.vctrl[i];
+    const double a = (curve.vctrl[i + 1] - v) / h, b = (v - curve.vctrl[i]) / h;
+    const double y0 = std::log(curve.value[i]), y1 = std::log(curve.value[i + 1]);
+    const double m0 = curve.curvature[i], m1 = curve.curvature[i + 1];
+    if (slope)
+        *slope = (y1 - y0) / h - (3 * a * a - 1) * h * m0 / 6 + (3 * b * b - 1) * h * m1 / 6;
+    return a * y0 + b * y1 + ((a * a * a - a) * m0 + (b * b * b - b) * m1) * h * h / 6;
+}
+
+}
+
+// The second derivatives solve the usual continuity rows, and the third derivative is continuous at
+// the second and the second-last point (not-a-knot), so four points give one cubic.
+void Curve::prepare()
+{
+    curvature.clear();
+    if (form == Form::linear)
+        return;
+    const std::size_t n = vctrl.size();
+    if (n < 4)
+        throw Error("a log spline needs at least 4 points, has " + std::to_string(n));
+    std::vector<double> h(n - 1), s(n - 1);
+    for (std::size_t i = 0; i + 1 < n; ++i) {
+        h[i] = vctrl[i + 1] - vctrl[i];
+        s[i] = (std::log(value[i + 1]) - std::log(value[i])) / h[i];
+    }
+
+    std::vector<std::vector<double>> rows(n, std::vector<double>(n + 1, 0));
+    rows[0][0] = h[1];
+    rows[0][1] = -(h[0] + h[1]);
+    rows[0][2] = h[0];
+    for (std::size_t i = 1; i + 1 < n; ++i) {
+        rows[i][i - 1] = h[i - 1];
+        rows[i][i] = 2 * (h[i - 1] + h[i]);
+        rows[i][i + 1] = h[i];
+        rows[i][n] = 6 * (s[i] - s[i - 1]);
+    }
+    rows[n - 1][n - 3] = h[n - 2];
+    rows[n - 1][n - 2] = -(h[n - 3] + h[n - 2]);
+    rows[n - 1][n - 1] = h[n - 3];
+
+    // elimination with partial pivoting
+    for (std::size_t k = 0; k < n; ++k) {
+        std::size_t pivot = k;
+        for (std::size_t i = k + 1; i < n; ++i)
+            if (std::fabs(rows[i][k]) > std::fabs(rows[pivot][k]))
+                pivot = i;
+        std::swap(rows[k], rows[pivot]);
+        if (rows[k][k] == 0)
+            throw Error("the log spline has no solution");
+        for (std::size_t i = k + 1; i < n; ++i) {
+            const double factor = rows[i][k] / rows[k][k];
+            for (std::size_t j = k; j <= n; ++j)
+                rows[i][j] -= factor * rows[k][j];
+        }
+    }
+    curvature.assign(n, 0);
+    for (std::size_t k = n; k-- > 0;) {
+        double sum = rows[k][n];
+        for (std::size_t j = k + 1; j < n; ++j)
+            sum -= rows[k][j] * curvature[j];
+        curvature[k] = sum / rows[k][k];
+    }
 }
 
 double Curve::at(double v) const
@@ -41,14 +107,21 @@ double Curve::at(double v) const
     if (v >= vctrl.back())
         return value.back();
     const std::size_t i = segment(vctrl, v);
+    if (form == Form::log_spline)
+        return std::exp(spline_log(*this, i, v, nullptr));
     const double share = (v - vctrl[i]) / (vctrl[i + 1] - vctrl[i]);
     return value[i] + share * (value[i + 1] - value[i]);
 }
 
-// the end segments carry on to the range ends, so a slope at the edge of the table is its last segment's
+// the end segments carry on to the range ends, so a slope at the edge of the table is the table end's
 double Curve::slope(double v) const
 {
     const std::size_t i = segment(vctrl, v);
+    if (form == Form::log_spline) {
+        double log_slope = 0;
+        const double y = spline_log(*this, i, std::clamp(v, vctrl.front(), vctrl.back()), &log_slope);
+        return std::exp(y) * log_slope;
+    }
     return (value[i + 1] - value[i]) / (vctrl[i + 1] - vctrl[i]);
 }
 
@@ -87,6 +160,7 @@ Fit parse_fit(std::istream& in, const std::string& source)
     std::array<std::vector<Row>, bands> delay_rows, pump_rows;
     std::array<int, bands> reset_rows{};
     std::set<std::string> noise_names;
+    Curve::Form delay_form = Curve::Form::linear;
 
     std::string line;
     int number = 0;
@@ -204,6 +278,19 @@ Fit parse_fit(std::istream& in, const std::string& source)
             once();
             expect(1);
             fit.monitor_lost = positive(0);
+        } else if (record == "delay_form") {
+            once();
+            expect(1);
+            if (fields[0] == "linear")
+                delay_form = Curve::Form::linear;
+            else if (fields[0] == "log_spline")
+                delay_form = Curve::Form::log_spline;
+            else
+                throw Error(where + "delay form " + fields[0] + " is not linear or log_spline");
+        } else if (record == "loop_band") {
+            once();
+            expect(1);
+            fit.loop_band = band();
         } else if (record == "preset") {
             once();
             expect(2);
@@ -239,9 +326,13 @@ Fit parse_fit(std::istream& in, const std::string& source)
     }
 
     for (const char* record : {"corner", "vdd", "range", "cap", "delay", "reset_path", "pump", "pump_offset",
-                               "share", "replica", "window", "lock_window", "harmonic", "monitor", "noise"})
+                               "share", "replica"})
         if (!seen.count(record))
             throw Error(source + ": no " + record + " record");
+    if (fit.loop_band < 0)
+        for (const char* record : {"window", "lock_window", "harmonic", "monitor", "noise"})
+            if (!seen.count(record))
+                throw Error(source + ": no " + record + " record");
 
     if (!seen.count("preset")) {
         fit.preset_low = fit.vmin;
@@ -250,11 +341,18 @@ Fit parse_fit(std::istream& in, const std::string& source)
 
     // tables, band by band
     constexpr double slack = 1e-6;
+    const std::size_t least = delay_form == Curve::Form::log_spline ? 4 : 6;
     for (int b = 0; b < bands; ++b) {
         const std::string label = source + ": band " + std::to_string(b) + ": ";
+        if (!fit.holds(b)) {
+            if (!delay_rows[b].empty() || !pump_rows[b].empty() || reset_rows[b])
+                throw Error(label + "a loop fit holds band " + std::to_string(fit.loop_band) + " alone");
+            continue;
+        }
         const auto rows = sorted(delay_rows[b]);
-        if (rows.size() < 6)
-            throw Error(label + "delay needs at least 6 points, has " + std::to_string(rows.size()));
+        if (rows.size() < least)
+            throw Error(label + "delay needs at least " + std::to_string(least) + " points, has " +
+                        std::to_string(rows.size()));
         if (rows.front().vctrl > fit.vmin + slack || rows.back().vctrl < fit.vmax - slack)
             throw Error(label + "delay points do not span the control range");
         for (std::size_t i = 0; i < rows.size(); ++i) {
@@ -265,6 +363,17 @@ Fit parse_fit(std::istream& in, const std::string& source)
             fit.delay[b].vctrl.push_back(rows[i].vctrl);
             fit.delay[b].value.push_back(rows[i].values[0]);
         }
+        fit.delay[b].form = delay_form;
+        fit.delay[b].prepare();
+
+        // the spline can bend down between its points, which the loop model must never see
+        for (std::size_t i = 0; i + 1 < rows.size(); ++i)
+            for (int k = 0; k <= 16; ++k) {
+                const double v = rows[i].vctrl + (rows[i + 1].vctrl - rows[i].vctrl) * k / 16;
+                if (!(fit.delay[b].slope(v) > 0))
+                    throw Error(label + "the delay interpolation does not grow with vctrl at " + std::to_string(v) +
+                                " V");
+            }
 
         if (!reset_rows[b])
             throw Error(label + "no reset_path");
@@ -282,6 +391,12 @@ Fit parse_fit(std::istream& in, const std::string& source)
         }
     }
     return fit;
+}
+
+void need_full(const Fit& fit, const std::string& use)
+{
+    if (fit.loop_band >= 0)
+        throw Error(use + ": a full fit is needed, and this one holds band " + std::to_string(fit.loop_band) + " alone");
 }
 
 Fit read_fit(const std::string& path)

@@ -14,10 +14,17 @@ struct Error : std::runtime_error {
 
 constexpr int bands = 8;
 
-// piecewise linear in vctrl, held at the end values outside the table
+// piecewise linear in vctrl, or a not-a-knot cubic spline of the log of the value; held at the end
+// values outside the table, with the slope of the table's end
 struct Curve {
-    std::vector<double> vctrl, value;
+    enum class Form { linear, log_spline };
 
+    std::vector<double> vctrl, value;
+    Form form = Form::linear;
+    std::vector<double> curvature;  // second derivative of the log at each point, log_spline only
+
+    // call once the points are in, sorted by vctrl
+    void prepare();
     double at(double v) const;
     double slope(double v) const;
 };
@@ -51,11 +58,18 @@ struct Fit {
     // preset levels, the range ends unless the fit gives the filter's own
     double preset_low = 0, preset_high = 0;
 
+    // the loop bench's reduced fit holds one band and no logic or noise records; -1 for a full fit
+    int loop_band = -1;
+    bool holds(int band) const { return loop_band < 0 || band == loop_band; }
+
     double loop_delay(int band, double v) const { return delay.at(band).at(v); }
     double kd(int band, double v) const { return delay.at(band).slope(v); }
 };
 
 Fit read_fit(const std::string& path);
+
+// refuses a reduced fit where every band or the logic's records are needed
+void need_full(const Fit& fit, const std::string& use);
 Fit parse_fit(std::istream& in, const std::string& source);
 
 // strict decimal or exponent form, finite, the whole word

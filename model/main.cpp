@@ -106,6 +106,7 @@ int figures(int argc, char** argv)
 {
     const Args args = parse(argc, argv, 1, {});
     const Fit fit = read_fit(args.positional[0]);
+    need_full(fit, "the model figures");
     bool missing = false;
 
     const std::vector<double> frequencies{40e6, 80e6};
@@ -192,6 +193,7 @@ int noise_table(int argc, char** argv)
 {
     const Args args = parse(argc, argv, 1, {"fref-mhz"});
     const Fit fit = read_fit(args.positional[0]);
+    need_full(fit, "the phase noise");
     const double fref = fref_of(args, 80);
     const LockPoint lock = lock_point(fit, fref, preset_band(fit, fref));
 

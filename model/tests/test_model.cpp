@@ -188,6 +188,107 @@ void fit_change()
     fails([&] { compare_fits(edited("corner tt_25C_1v80", "corner ff_m40C_1v89"), base); }, "different corners");
 }
 
+// ln D = ln 10 ns + 2 u + 1.5 u^2 + 0.8 u^3 with u = v - 0.4: a not-a-knot spline holds a cubic exactly
+void log_spline_known_values()
+{
+    auto exact = [](double v) {
+        const double u = v - 0.4;
+        return 10e-9 * std::exp(2 * u + 1.5 * u * u + 0.8 * u * u * u);
+    };
+    auto exact_slope = [&](double v) {
+        const double u = v - 0.4;
+        return exact(v) * (2 + 3 * u + 2.4 * u * u);
+    };
+    for (const std::vector<double>& points : {std::vector<double>{0.4, 0.55, 0.75, 0.9},
+                                             std::vector<double>{0.4, 0.5, 0.6, 0.7, 0.9}}) {
+        Curve curve;
+        curve.form = Curve::Form::log_spline;
+        for (double v : points) {
+            curve.vctrl.push_back(v);
+            curve.value.push_back(exact(v));
+        }
+        curve.prepare();
+        const std::string count = std::to_string(points.size()) + " points";
+        for (double v : {0.41, 0.5, 0.65, 0.83, 0.9}) {
+            near(curve.at(v) / exact(v), 1, 1e-12, "delay at " + std::to_string(v) + " V from " + count);
+            near(curve.slope(v) / exact_slope(v), 1, 1e-9, "slope at " + std::to_string(v) + " V from " + count);
+        }
+        near(curve.at(0.3), exact(0.4), 1e-21, "held below the table");
+        near(curve.at(1.0), exact(0.9), 1e-21, "held above the table");
+        near(curve.slope(1.0) / exact_slope(0.9), 1, 1e-9, "slope above the table");
+    }
+
+    Curve short_curve;
+    short_curve.form = Curve::Form::log_spline;
+    short_curve.vctrl = {0.4, 0.6, 0.9};
+    short_curve.value = {1e-8, 2e-8, 4e-8};
+    fails([&] { short_curve.prepare(); }, "at least 4 points");
+}
+
+// the linear fit read as a log spline, with one more replacement
+Fit spline_fit(const std::string& from, const std::string& to)
+{
+    std::string text = text_of(cases + "model_linear.fit");
+    text.replace(text.find("vdd 1.8\n"), 8, "vdd 1.8\ndelay_form log_spline\n");
+    const auto at = text.find(from);
+    if (at == std::string::npos)
+        throw Failure{"the linear fit has no '" + from + "'"};
+    text.replace(at, from.size(), to);
+    std::istringstream in(text);
+    return parse_fit(in, "spline");
+}
+
+// a straight table stays close to straight, and one that bends back between its points is refused
+void log_spline_must_grow()
+{
+    const Fit fit = spline_fit("range", "range");
+    near(fit.loop_delay(2, 0.55), 13e-9, 0.05e-9, "spline of a straight table");
+    fails([] { spline_fit("delay 4 0.7 2.000000e-08", "delay 4 0.7 2.190000e-08"); },
+          "band 4: the delay interpolation does not grow");
+    fails([] { spline_fit("delay_form log_spline", "delay_form cubic"); }, "not linear or log_spline");
+}
+
+// the loop bench's fit: band 2 alone, without the logic's and the noise records
+std::string loop_fit_text(int extra_band)
+{
+    std::istringstream in(text_of(cases + "model_linear.fit"));
+    std::string text = "loop_band 2\n";
+    for (std::string line; std::getline(in, line);) {
+        std::istringstream words(line);
+        std::string record, band;
+        words >> record >> band;
+        if ((record == "delay" || record == "pump" || record == "reset_path") && band != "2" &&
+            band != std::to_string(extra_band))
+            continue;
+        if (record == "window" || record == "lock_window" || record == "harmonic" || record == "monitor" ||
+            record == "noise")
+            continue;
+        text += line + "\n";
+    }
+    return text;
+}
+
+void loop_fit()
+{
+    std::istringstream in(loop_fit_text(2));
+    const Fit fit = parse_fit(in, "loop");
+    const LockPoint lock = lock_point(fit, 80e6, 2);
+    near(lock.vctrl, 0.525, 1e-9, "lock point of the loop fit");
+    near(lock.beta, 0.25, 1e-9, "beta of the loop fit");
+    expect(preset_band(fit, 80e6) == 2, "the loop fit's own band is the preset");
+    expect(step_response(fit, 80e6, 2, 100 * ps, 4).size() == 4, "step response from the loop fit");
+    fails([&] { lock_point(fit, 80e6, 1); }, "band 1 is not in the fit");
+    fails([&] { loop_spread(fit); }, "a full fit is needed");
+    fails([&] { compare_fits(fit, read_fit(cases + "model_linear.fit")); }, "a full fit is needed");
+
+    std::istringstream extra(loop_fit_text(3));
+    fails([&] { parse_fit(extra, "extra"); }, "band 3: a loop fit holds band 2 alone");
+    std::string without = loop_fit_text(2);
+    without.replace(without.find("loop_band 2\n"), 12, "");
+    std::istringstream full(without);
+    fails([&] { parse_fit(full, "without"); }, "no window record");
+}
+
 }
 
 int main()
@@ -206,6 +307,9 @@ int main()
         {"reader_repeated_and_short", reader_repeated_and_short},
         {"worst_pick_both_orders", worst_pick_both_orders},
         {"fit_change", fit_change},
+        {"log_spline_known_values", log_spline_known_values},
+        {"log_spline_must_grow", log_spline_must_grow},
+        {"loop_fit", loop_fit},
     };
     int passed = 0, failed = 0;
     for (const auto& [name, test] : tests) {

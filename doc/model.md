@@ -8,7 +8,7 @@ A launch starts at a rising reference edge and reaches `b` when its progress thr
 
     integral from t_launch to t_b of dt / (s(t) D(band, v_line(t))) = 1
 
-`D` is the fitted open-loop delay `20 d + r`, interpolated linearly in `vctrl`, and `s(t)` is 1 except in the drift case of the logic bench. With `v_line` constant, `t_b = t_launch + D`. The detector compares `b` of launch `n` with `a` of launch `n + 1`, and all times are taken at `a`, so the reference-to-`a` delay drops out:
+`D` is the fitted open-loop delay `20 d + r`, interpolated in `vctrl` as the fit's `delay_form` says, and `s(t)` is 1 except in the drift case of the logic bench. With `v_line` constant, `t_b = t_launch + D`. The detector compares `b` of launch `n` with `a` of launch `n + 1`, and all times are taken at `a`, so the reference-to-`a` delay drops out:
 
     e = t_b - t_a = D - T
 
@@ -64,7 +64,7 @@ At power-up both filter nodes start at 0 V. Reset is held over two reference edg
 
 ## Fit file
 
-A fit is plain text, one record a line, fields separated by spaces, in SI units. Lines starting with `#` are comments, and the first line of a committed fit names the make target that wrote it. Every record is required. A scalar record may appear once, and a table row once for each band or point. An unknown record, a wrong field count, a field that is not a finite number, a band outside 0 to 7, a missing record, a table that is short or does not grow with `vctrl`, or a file that cannot be read stops the program with a message and status 1.
+A fit is plain text, one record a line, fields separated by spaces, in SI units. Lines starting with `#` are comments, and the first line of a committed fit names the make target that wrote it. Every record is required except `delay_form`, `loop_band` and `preset`. A scalar record may appear once, and a table row once for each band or point. An unknown record, a wrong field count, a field that is not a finite number, a band outside 0 to 7, a missing record, a table that is short or does not grow with `vctrl`, or a file that cannot be read stops the program with a message and status 1.
 
 | record | fields | meaning |
 |---|---|---|
@@ -72,7 +72,9 @@ A fit is plain text, one record a line, fields separated by spaces, in SI units.
 | `vdd` | V | supply |
 | `range` | VMIN VMAX | stated control range, minimum-delay end first |
 | `cap` | CS CP | sampling and main capacitance, F |
-| `delay` | BAND VCTRL D | open-loop loop delay `20 d + r` of one launch, s; at least 6 points a band, spanning the range, rising with `vctrl` |
+| `delay_form` | FORM | `linear` (the default) or `log_spline`, the interpolation of the delay tables |
+| `loop_band` | BAND | the fit is the loop bench's reduced fit and holds this band alone |
+| `delay` | BAND VCTRL D | open-loop loop delay `20 d + r` of one launch, s; at least 6 points a band (4 with `log_spline`), spanning the range, rising with `vctrl` |
 | `reset_path` | BAND R | launcher reset path `r` at the band's fast end, s; one row a band |
 | `pump` | BAND VCTRL IUP IDN | pump currents, A; at least 3 points a band |
 | `pump_offset` | E | `e` at which the pump's net charge in a cycle is zero, s |
@@ -84,7 +86,49 @@ A fit is plain text, one record a line, fields separated by spaces, in SI units.
 | `monitor` | LOST | time from the last reference edge to `lost`, s |
 | `noise` | NAME SHAPE WHITE FLICKER | one-sided timing PSD `S(f) = WHITE + FLICKER / f` of the worst output edge, in s^2/Hz and s^2; SHAPE is `direct`, `line` or `control`; names unique |
 
-Tables are interpolated linearly in `vctrl` and held at their end values outside. A slope at a range end is that of the table's end segment.
+Tables are interpolated linearly in `vctrl` and held at their end values outside. A slope at a range end is that of the table's end segment. With `delay_form log_spline` the delay tables are instead a not-a-knot cubic spline of `ln D` through the points, which holds a cubic exactly, so four points give one cubic. The reader checks the spline's slope at 17 places in every segment and refuses a table whose interpolation does not grow with `vctrl`. Outside the table the delay is held and its slope is the spline's slope at the end.
+
+A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` only, and it may leave out `window`, `lock_window`, `harmonic`, `monitor` and `noise`. A row of another band is refused. `lockpoint` and `step` accept such a fit for band `B`. `figures`, `compare`, `phase-noise`, `benchmark` and every run with the logic refuse it.
+
+## Fitting benches
+
+`benches/fit.sh` makes a fit at one corner, with the sign-off bench environment (`SIGNOFF_DIR`, `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), and writes `$SIGNOFF_DIR/fit.txt`. Every deck holds the transistor cells of the corner, and each deck covers all of its points. `benches/noise.sh` then appends the noise records. A record that cannot be made, or a field that is not a finite number, fails the run.
+
+| record | deck and method |
+|---|---|
+| `delay`, `reset_path` | reference buffer, clock core, detector and lock window, with the detector held in reset and `vctrl` forced. One ngspice run holds four points, equally spaced across the control range, for each of the eight bands; each point is a transient from its own operating point that stops once `b` has arrived. The fit's `delay_form` is `log_spline`. `D` is `a` to `b` at the tap buffers' outputs. `r` is `D` less twenty times the mean stage gap of the converter outputs at the band's fast end. |
+| `harmonic` | the same waves, `D` over the time from the reference edge to the fall of `ph5`, averaged over the 32 points; two short runs at the fastest point check the flop's decision 4% either side of it |
+| `pump` | operating points of the pump with `up` or `dn` held on, `vs` at `vctrl`, and `vbn` from the replica loaded by twelve line stages, for every band at three control voltages |
+| `pump_offset` | detector, pump, share generator and filter at the preset band and mid-range, `vs` held by a source. After an arming compare, `b` trails `a` by 250 ps, leads it by 250 ps, and then shares its edge. The net charge of each cycle against the error at the pins gives the up and down gains and the error at which the charge is zero. The gains over the steady currents at that point scale the whole pump table. |
+| `cap` | the filter's small-signal current at 1 MHz into `vs` and `vctrl`, with the share switch open |
+| `share` | share generator and filter from the buffered reference; start after the reference edge and width at half supply |
+| `replica` | a 10 mV step on `vctrl` through about 300 ohm of poly into the replica and the whole line at rest; the time to 63% of the `vbn` move |
+| `window` | each `vc_window` comparator on a slow ramp up and down across its own tap; the mean of the two trips |
+| `lock_window` | detector and lock window with `e` stepped by 25 ps from 0 to 600 ps each way, one compare every 5 ns. Both flags must be clear at zero error. The record is the smaller of the two switching points. |
+| `monitor` | `ref_monitor` after a 40 MHz reference that stops high in one instance and low in the other; the mean time from the last edge to `lost` |
+| `noise` | see below |
+
+The noise records come from the preset band at its 800 MHz lock point. `.noise` at the bias points of the cycle (a stage at its switching point and at rest, the replica's `vbn`, the pump with both switches on, the reference buffer at its trip point, the launcher while it sets and clears `x`) gives each group's density, fitted as white plus flicker. Small charge kicks in one open-loop transient give the impulse sensitivity of the worst output edge to each node. The integral of the density times the square of the sensitivity gives each source's timing PSD. The share's record is the kT/C noise of the share on `vctrl`, turned into delay by `K_D`.
+
+With the argument `loop`, `benches/fit.sh` makes the reduced fit that the loop bench reads. It holds the preset band of `benches/loop_presets.txt` (`loop_band`), with its four delay points, its reset path and its three pump points, and the pump offset, capacitors, share and replica records, which come from the same decks as in the full fit. It leaves out the harmonic, window, lock window, monitor and noise decks.
+
+The fit's run time is set by the delay deck, in which every launch of the whole clock core (4116 circuit equations) takes 10 to 30 s on one core. The choices below keep the records within 0.5% of a tighter or denser run.
+
+| choice | comparison |
+|---|---|
+| four delay points a band, `log_spline` | Four of the six points of the earlier six-point fits (0, 0.4, 0.6 and 1 of the range), as a cubic in `ln D`, give the other two within 0.17% at ff_m40C_1v89, 0.24% at ss_125C_1v71 and 0.38% at ss_m40C_1v71, against 5.2%, 4.5% and 7.0% when interpolated linearly. The same cubic in `D` is off by up to 1.1%, and a monotone cubic in `1 / D` by up to 0.63%. At tt_25C_1v80 and at ss_m40C_1v71 the new four-point fit lies within 0.23% of all 48 points of the six-point fit, whose shared end points it repeats within 0.08%. The `harmonic` record, now a mean over 32 points, moved by 0.03%. |
+| `trtol=1`, `reltol=3e-3`, 200 ps largest step kept | In band 0 at the range's low end, `trtol=7` cut the Newton iterations from 1648 to 468 and moved `D` by 3.2%. With `reltol=1e-2` as well, `D` moved by 0.05% there but by 0.58% in band 3 at the high end, so neither is taken. A 20 ps largest step moved `D` by 0.12%. |
+| pump offset deck at an 8 ps largest step, from 5 ps | At tt_25C_1v80 an 8 ps step moved the up gain by 0.06%, the down gain by 0.004% and the offset by 0.09%, and took the deck from 2.0 to 1.5 minutes. A 10 ps step moved the offset by 0.6% (0.14 ps), so it is not taken. |
+| replica deck length kept | Taking the settled `vbn` from 22 to 28 ns instead of 50 to 58 ns, so that the deck could stop at 30 ns, left `tau` unchanged at tt_25C_1v80 and moved it by one 10 ps time point (0.6%) at ss_m40C_1v71. |
+| whole control range kept | The top of the range costs the longest launches, but the window's high level is within 0.04 V of the top at ss_m40C_1v71, the slowest corner, and `beta` and `bw_ratio_max` are taken at both range ends. |
+
+The spline also changes the slope at the range ends, which `beta_min`, `beta_max` and `bw_ratio_max` use. A linear table gives there the secant of its end segment, which is low for a convex curve at the top of the range. In band 7 at tt_25C_1v80 and 0.9 V the six-point fit's end secant is 130.6 ns/V, a cubic in `ln D` through its last four points gives 161.5 ns/V, and the four-point spline gives 161.1 ns/V. With a 100 ps `lock_window` record added to both fits for the comparison (both runs stopped at that record, see doc/notes/lock_window-detector-delay.md), `bw_ratio_max` reads 0.1036 (band 7 at 0.9 V) from the four-point fit against 0.0867 (band 7 at 0.425 V) from the six-point fit, and `rj_800_ps` 3.47 against 3.54. `compare` of the two gives `delay_change_pct` 1.06, which is the linear table's own error at the four-point fit's inner points.
+
+`make fits` runs the fit at every corner of the locked limits, two corners at a time, with the corner header of `tools/header` and the cells listed in `signoff/yanvel.toml`, in `build/fit/CORNER/`. It writes `model/fits/CORNER.fit`, whose first line says that it is generated. The committed fits feed the logic bench and serve as the reference of `fit_change_pct`.
+
+## Model bench
+
+`bash benches/model.sh` is the sign-off bench `model`. It runs `benches/fit.sh` (log in `$SIGNOFF_DIR/fit.log`), then prints `lock_400_us`, `lock_800_us`, `cold_lock_us`, `bw_ratio_max` and `rj_800_ps` from `figures`, and `fit_change_pct` from `compare` against the committed fit of the corner. A missing committed fit fails the bench. Comment lines give the band and `vctrl` of the widest bandwidth, the range of `beta`, the jitter of each source and the bench's run time. `rj_800_ps` is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. With the argument `loop` (the sign-off bench `loop`), the bench makes the reduced fit instead and goes on with `benches/loop.sh`, with `fit` set to it. It then prints no model figures and no `fit_change_pct`, which the `model` bench prints.
 
 ## Figures
 
@@ -97,7 +141,7 @@ Tables are interpolated linearly in `vctrl` and held at their end values outside
 | `rj_800_SOURCE_ps` | `sqrt(integral of S(f) abs(G(f))^2 df)` from 10 kHz to 40 MHz at an 80 MHz reference, in the preset band at its lock point |
 | `rj_800_ps` | root sum of squares over the sources |
 
-The preset band of a frequency is the band whose lock point lies nearest the middle of the control range. The lock point is where `D(band, vctrl) = T + e0`. The noise shapes are `G = 1` for `direct` (reference buffer, launcher), `G = 1 - H` for `line` (delay noise of the line and its bias, which the loop corrects) and `G = H` for `control` (charge noise of the pump and the share). The single-sideband phase noise of the output at `fout = 10 fref` is `10 log10((2 pi fout)^2 S(f) abs(G(f))^2 / 2)`. If a lock does not come within 200 us, the program prints the other figures and exits with status 1.
+The preset band of a frequency is the band whose lock point lies nearest the middle of the control range. The lock point is where `D(band, vctrl) = T + e0`. The noise shapes are `G = 1` for `direct` (reference buffer, launcher), `G = 1 - H` for `line` (delay noise of the line and its bias, and the share's kT/C noise on `vctrl`, which the loop corrects) and `G = H` for `control` (charge noise of the pump). The single-sideband phase noise of the output at `fout = 10 fref` is `10 log10((2 pi fout)^2 S(f) abs(G(f))^2 / 2)`. If a lock does not come within 200 us, the program prints the other figures and exits with status 1.
 
 ## Program
 
@@ -148,7 +192,21 @@ A 5 MHz reference has 100 ns between its edges, and the monitor trips 69 to 133 
 | `reader_missing_file`, `reader_missing_record`, `reader_garbled_number`, `reader_repeated_and_short` | each fails with its message |
 | `worst_pick_both_orders` | the largest and the smallest of two unequal values, in both orders |
 | `fit_change` | 10% for a main capacitance 10% larger, 9.09% the other way round, fits of two corners refused |
+| `log_spline_known_values` | with `ln D` a cubic in `vctrl`, the spline through 4 and through 5 of its points gives `D` to 1e-12 and its slope to 1e-9 relative; held values outside the table; 3 points refused |
+| `log_spline_must_grow` | a straight table read as a spline stays within 0.05 ns of straight; a table that bends back between its points and an unknown form are refused |
+| `loop_fit` | band 2 alone without the logic and noise records: lock point 0.525 V, `beta` 0.25, preset band 2, a step response; another band, the loop spread and a comparison are refused, as is a row of a second band, and the same file without `loop_band` |
 
 ## Run time
 
-`make model-benchmark` runs `benchmark` on `tests/cases/model_typical.fit`. It printed `cpu_ms` of 33 to 35 on this machine, for 1600 reference cycles. The integration step is 50 ps, or a quarter of the replica's time constant where that is shorter.
+`make model-benchmark` runs `benchmark` on `tests/cases/model_typical.fit`, a 20 us cold start at 80 MHz with the logic (1600 reference cycles). Three runs on this machine, shared with other simulations, printed `cpu_ms` of 33.7, 34.0 and 23.8. The integration step is 50 ps, or a quarter of the replica's time constant where that is shorter.
+
+The fit is the long part of the model bench. Each form was run at one corner on one core, with the corner header of `tools/header`, the cells of `signoff/yanvel.toml` and the bench's environment as `make fits` sets them, on this machine shared with other simulations (load average 4 to 7 of 8 cores).
+
+| run | tt_25C_1v80 | ss_m40C_1v71 |
+|---|---|---|
+| full fit, minutes | 22.7 | not finished |
+| its delay deck, 32 launches | 11.6 | 18.6 |
+| its noise decks | 5.0 | not finished |
+| reduced fit (`fit.sh loop`), minutes | 3.8 | 4.4 |
+
+The six-point fit took 28.8 minutes at tt_25C_1v80 and 36.9 at ss_m40C_1v71, with 18 and 27 minutes in the delay deck. The full fit's remaining time is shared by the pump offset (2.0 minutes at tt_25C_1v80 before the 8 ps step), the window and lock window decks (1.3 each), the replica (0.6), the harmonic check (0.5) and the noise. Both full fits ran with the pump offset deck at its earlier 5 ps step. In the reduced fit the delay deck took 1.5 and 1.9 minutes, the pump offset deck 1.5 and 1.6 and the replica 0.7.
