@@ -1,0 +1,86 @@
+# Whole-loop bench
+
+The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generator as transistors at one corner, at 800 MHz from the preset band of `benches/loop_presets.txt`, with the control logic of `rtl/` acting in the loop through d_cosim and Icarus. Every `loop.*` figure comes from one closed run and from one short run of the same circuit with the line's bias held. The bench follows the block fit of the same corner, whose file is named by the shell variable `fit` (the bench runs `benches/fit.sh` itself when `fit` is not set), and the fitted model gives the lock point, the loop gain and the step response that the transistors are compared with.
+
+## Start and length
+
+`yanvel-model lockpoint` gives the lock point `vctrl_lock`, the loop gain `beta` and the loop-delay gain `kd` of the preset band. The fit's delays are single launches from an idle line, and a line that launches every reference cycle runs shorter. An open-loop run of five launches at the reference rate with `vctrl` at `vctrl_lock` therefore gives the running loop delay of the third and fourth launches, and its distance from `T + e0` (with `e0` the fit's pump offset) is printed as `fit_lock_error_ps`. `vctrl` and `vs` start at `vctrl_lock - (fit_lock_error + 75 ps) / kd`, so the running line starts 75 ps short of lock. The settling count is the number of cycles in which the model's error falls by `1 - beta` a cycle from 75 ps to 5 ps, `ceil(ln(15) / -ln(1 - beta))`, and never fewer than 8. A residue of 5 ps leaves a drift of about 4 ps over the 16 hold cycles, under half of the `lock_hold` limit.
+
+| reference edges | what happens |
+|---|---|
+| 0 to 2 | the logic is reset and programmed, launcher and detector in reset |
+| 3 | the logic enters manual mode and releases the launcher |
+| 4 | first launch, from the idle line |
+| 5 | the bench releases the detector 2 ns before this edge |
+| 6 | first compare, the start error |
+| 6 to 5 + n | settling, n cycles |
+| 6 + n to 21 + n | the 16 hold cycles |
+| 22 + n | reference 200 ps later from here on |
+| 22 + n to 29 + n | 8 compares of the step response |
+
+The closed transient runs with a largest step of 25 ps and saves only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
+
+## Logic in the loop
+
+The logic drives the band and `launch_rst`, and reads `early`, `late`, `low`, `high`, `harmonic` and `lost` from the circuit. Its `lock` output is printed as `lock_flag` at the end of the hold. The bench holds `en` and `pump_en` high and the filter's `preset` and `presethi` low from the operating point on, holds `pfd_rst` high until 2 ns before edge 5, and checks that the logic's own `en`, `pump_en`, `preset`, `presethi` and `pfd_rst` are 1, 1, 0, 0 and 0 at the end of the hold. Each of these would otherwise move the filter before the first compare. The logic raises `preset` in reset. With `en` from the logic the replica needs about 20 ns to bring `vbn` up and kicks `vctrl` by about 4 mV as it starts, and with `pump_en` from the logic the pump raises `vs` by about 14 mV in the cycle after it is enabled, which put the start 140 ps off at tt_25C_1v80. The first launch from the idle line is slower than the rest (by 190 ps at tt_25C_1v80 and 500 ps at ss_125C_1v71), and its compare moved the start at ss_125C_1v71 from the 75 ps that had been set to 7 ps. The detector therefore leaves reset after it, as in the sequencer's own `LAUNCH` state, which the manual mode skips (see the note "Filter kicks at the start of the loop bench").
+
+The registers are written on the first three reference edges, before the line runs, so that the writes neither preset nor disturb the filter. The reference monitor holds `lost` high at the operating point and drops it after edge 0, so the logic's hold ends on edge 2 and manual mode starts on edge 3. The bench checks that the launcher is released on edge 3 and not before, and that the first launch reaches `b` after edge 5.
+
+| edge | address | register | data |
+|---|---|---|---|
+| 0 | 2 | `band_override` | preset band |
+| 1 | 0 | `ctrl` | 0x07 (`run`, `force`, `manual`) |
+| 2 | 3 | `lock_count` | 16, so that lock can be declared within the hold |
+
+Reset is asserted by a falling edge at 0.4 ns and released at 1.1 ns. A reset level held from time zero gives Icarus no event, and every flop then stays unknown. The operating point is taken with `launch_rst` and `pfd_rst` high, as the logic's reset holds them from 0.5 ns, because the bridges give no level before the logic's first event. ngspice lowers `trtol` to 1 wherever there are XSPICE devices, which made the closed run half again as long. The bench sets `xtrtol=7`, the default, because the logic takes its inputs on reference edges.
+
+## Figures
+
+| figure | definition | run and window |
+|---|---|---|
+| `lock_error_ps`, `lock_drift_ps` | largest `abs(e)` and the spread of `e` over the 16 hold compares, `e = b - a` | closed run |
+| `start_offset_ps` | first compare less the mean of the hold compares, which must lie 50 to 100 ps from lock; the first launch's error, which the detector does not see, is printed as `first_launch_error_ps` | closed run |
+| `lock_flag` | the logic's `lock` at the end of the hold | closed run |
+| `seam_error_ps`, `launch_gap_ps`, `stage_gap_ps` | `yanvel-meas phases` on the converter outputs `p1` to `p10` and `p1b` to `p10b` | closed run, hold |
+| `power_mw` | supply power of the IP, without the logic's own input gates | closed run, hold |
+| `ripple_pp_ps` | `yanvel-meas modulation` of the hold cycles against the held run | closed and held runs |
+| `bias_ripple_bound_ps` | whole-line gain of `vbp` and of `vbn` times each one's peak-to-peak within a cycle, an upper bound | closed run, hold, and four single launches |
+| `model_error_pct` | largest difference over the 8 step compares between the transistors and `yanvel-model step`, each taken from its own lock error (the hold mean, and the fit's pump offset), as a share of the 200 ps step | closed run, model |
+
+The held run repeats the circuit for fourteen reference edges with `vbp` and `vbn` held by the bench at their means over the hold, and every control at its manual-mode level. Its line cycles from the eighth launch give each edge's place in the cycle. A line started from rest needs about six cycles before its falling gaps settle. In a held run of six edges at ss_125C_1v71 the mean falling gap of the cycles from the second launch on was 606.7, 611.0, 612.4 and 613.0 ps, while the rising gaps had settled at 613 ps. The gains for the bound come from single launches with `vbp` or `vbn` 10 mV either side of the same means, half of the change of the twenty passes of a launch. The per-cycle step response is written to `step_compare.txt` and the error of every compare to `cycles.txt` and `response.txt`.
+
+## Results
+
+The runs below were made with the bench's environment set up as `make/loop.mk` does it (corner header from `tools/header`, the cells' schematics), in the run folders named, with the fit of the same corner from `benches/fit.sh`. That fit stopped at its lock-window record at every corner, so the loop runs took the lock point and the step response from the fit's records up to the window comparators, with the `lock_window`, `monitor` and `noise` records of `tests/cases/model_typical.fit`, which neither `lockpoint` nor `step` reads. The runs differ from the bench as it stands in the held runs of six edges, and all but `tt_run3` in the controls of the last row. `tt_run3` is the bench as it stands except for its held run.
+
+| figure | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|---|
+| run folder (`build/loop/`) | `tt_run` / `tt_run3` | `ss125_run2` | `ssm40_run` | `ff_run` |
+| band, `beta`, settling cycles | 2, 0.240, 10 | 1, 0.139, 19 | 1, 0.265, 9 | 4, 0.321, 8 |
+| `fit_lock_error_ps` | -277.5 / -272.6 | -686.9 | -167.9 | -158.5 |
+| `start_offset_ps` | 63.5 / -86.1 | 6.8 | -103.3 | -65.8 |
+| `lock_error_ps` | 10.13 / 10.71 | 11.59 | 14.68 | 15.23 |
+| `lock_drift_ps` | 4.28 / 3.86 | 2.52 | 5.99 | 6.63 |
+| `lock_flag` | 0 / 0 | 0 | 0 | 0 |
+| `seam_error_ps` | 20.13 / 20.67 | 22.34 | 48.02 | 22.06 |
+| `launch_gap_ps` | 140.08 / 139.64 | 267.99 | 386.38 | 50.68 |
+| `power_mw` | 6.276 / 6.146 | 5.073 | 5.152 | 8.130 |
+| `bias_ripple_bound_ps` | 9.37 / 7.26 | 4.94 | 9.81 | 10.31 |
+| `ripple_pp_ps`, six-edge held run | 4.86 / 4.68 | 19.90 | 15.27 | 1.74 |
+| `ripple_pp_ps`, fourteen-edge held run (`held14.txt`) | not run | 0.93 | 1.99 | not run |
+| `model_error_pct` | 7.99 / 8.16 | 3.26 | 9.51 | 7.42 |
+| closed run, minutes | 19.7 / 16.6 | 19.1 | 18.0 | 27.0 |
+| whole bench without the fit, minutes | 24.6 / 20.9 | 22.8 | 22.6 | 33.8 |
+| `pump_en`, `pfd_rst` | logic, logic / bench, bench | bench, logic | bench, logic | bench, logic |
+
+`lock_flag` is 0 at every corner because `lock_window` holds `early` and `late` high whatever the error (see the note "Lock flag stays low in a settled loop"). The start offset missed the 50 to 100 ps at ss_125C_1v71, where the compare of the slow first launch moved the start (see the note "Filter kicks at the start of the loop bench"), and at ss_m40C_1v71 by 3 ps. At tt_25C_1v80 the pump's enable moved the start from -75 ps to +72 ps. With the detector held in reset through the first launch and `pump_en` high from the bench (`tt_run3`), the start read -77.0 ps against the -75 ps that had been set. The fit at every corner took 35 to 37 minutes, so no corner meets the 25 minutes of fit and loop together.
+
+The fourteen-edge held runs were made from the same held decks with only the reference edges and the stop changed, and compared from the eighth launch. The closed run at ff_m40C_1v89 took 27 minutes and the whole bench 34, over the 30 minutes that the specification allows a corner before the two-run form, which has not been built. The ripple figures against six-edge held runs are not valid. The held line had not settled, and at ss_125C_1v71 every rising gap of the locked line was about 1.2 ps shorter than the held line's and every falling gap about 3.5 ps longer, the same in every cycle. At ss_m40C_1v71 the launch gap alone was 10 ps longer in the locked run.
+
+## Delay modulation checks
+
+`make loop-floor` and `make loop-square` (at `loop_corner`, ss_125C_1v71 unless set, with `loop_fit` naming a fit) hold `vbp` and `vbn` at the replica's output at the fitted lock point. `loop-floor` compares two held runs of different length and must read near zero. `loop-square` adds a 1 mV square wave to `vbn` at the reference rate, high over the rising edges of `p1` to `p10` and low over the falling ones, and compares it with a held run at the middle level. Its expected modulation is built from each edge's mean place in held runs at the high and at the low level, and the target fails when the measured figure is more than 20% from it.
+
+With held runs of six and eight edges compared from the second launch (`build/loop/ss_125C_1v71/floor`), the floor read 43.5 ps over 6 cycles, the settling of the held line described above. The fourteen-edge held run of ss_125C_1v71 (`build/loop/ss125_run2/held14.txt`), its cycles from the eleventh launch against the places of those from the eighth to the tenth, read 1.06 ps, which is the floor that the present window leaves. The square-wave case was stopped before it finished, so it has no result, and neither target has been run as it now stands.
+
+`make loop-400` runs the whole loop once at 40 MHz at tt_25C_1v80 in the band that the fit gives, with the same comparison against the model. It has not been run.
