@@ -17,9 +17,10 @@ build/meas/%.o: meas/%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Imeas -MMD -MP -c -o $@ $<
 
-# the tests also run the program itself, to check its exit codes; the circuit check must pass on
+# everything is built first, so that benches running side by side never build at once; the tests
+# also run the program itself, to check its exit codes; the circuit check must pass on
 # the blocks and find all five faults of the case that breaks each of its rules once
-test: build/bin/yanvel-meas-tests build/bin/yanvel-meas
+test: all build/bin/yanvel-meas-tests build/bin/yanvel-meas
 	bash tests/check_circuits.sh
 	bash tests/check_circuits.sh tests/cases/bad_block.spice | grep -qx 'circuit check: 1 files, 5 faults'
 	build/bin/yanvel-meas-tests build/bin/yanvel-meas
