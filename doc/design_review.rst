@@ -49,7 +49,7 @@ First review
      - ``ref_monitor`` raises ``lost`` within 60 to 150 ns without the reference as a clock.
      - Block bench ``benches/blocks/ref_monitor_tb.sp`` at the four corners and the four crossings
        (design runs, ``doc/crossings.md``). Logic-bench case ``stopped_reference`` at every corner's
-       fit, and the planted fault ``lock_kept_on_lost``, which that case catches.
+       fit.
    * - R5
      - Band search on a saturation count took about 22 us at 400 MHz from the default band.
      - serious for cold start
@@ -197,5 +197,5 @@ Review after the first transistor loop
      - minor
      - ``lost`` clears lock and sets the hold flops asynchronously, and is released through two
        flops on the returning reference.
-     - Logic-bench case ``stopped_reference``, the Icarus reset test, and the planted fault
-       ``lock_kept_on_lost``.
+     - Logic-bench case ``stopped_reference`` and the Icarus reset test (row ``logic_reset``),
+       which the planted fault ``cal_fail_reset_missing`` must fail.
