@@ -137,3 +137,9 @@ Each flop has one asynchronous control, because the synthesis front end does not
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top yanvel_ctrl"` | 92 flops, no latches |
 | directed testbench | `make logic-directed` | 16 cases, 113 passed, 0 failed |
 | reset test | `bash benches/logic_reset.sh` | `unknown_outputs = 0` |
+
+## Logic bench
+
+The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilated logic around the event-driven model at the committed fit of every corner (`model/fits/`) and runs seven cases at each: cold start at 800 and at 400 MHz, a change from 40 to 80 MHz with a harmonic in a slow band, a reference out of reach (5 and 10 MHz must end in calibration failure, 35 and 85 MHz must lock), a stopped reference and its return, a temperature and supply drift after lock that moves `vctrl` toward a window edge, and a forced band. It prints every check, `failures`, `cases` and the reset test's `unknown_outputs`. A failing check stays in the bench and is listed in `signoff/pending`.
+
+On the committed fits, 7 checks fail. At ff -40 C nothing locks at 400 MHz or at 35 MHz, because the slowest band's lock point lies above the `vc_window` high trip there (`doc/notes/vc_window-ff-400mhz.md`), so `cold_400`, `frequency_change` and `reach/locks_at_35mhz` fail at that corner. At tt and ff the 5 MHz reference keeps `lost` rising, since the monitor's trip time is shorter than its half period, so no calibration failure is reported (`doc/notes/ref_monitor-slow-reference.md`). The 10 MHz reference ends in calibration failure at every corner.

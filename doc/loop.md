@@ -84,3 +84,19 @@ The fourteen-edge held runs were made from the same held decks with only the ref
 With held runs of six and eight edges compared from the second launch (`build/loop/ss_125C_1v71/floor`), the floor read 43.5 ps over 6 cycles, the settling of the held line described above. The fourteen-edge held run of ss_125C_1v71 (`build/loop/ss125_run2/held14.txt`), its cycles from the eleventh launch against the places of those from the eighth to the tenth, read 1.06 ps, which is the floor that the present window leaves. The square-wave case was stopped before it finished, so it has no result, and neither target has been run as it now stands.
 
 `make loop-400` runs the whole loop once at 40 MHz at tt_25C_1v80 in the band that the fit gives, with the same comparison against the model. It has not been run.
+
+## Runs on the final circuits
+
+After the lock window was mended, the bench was run at tt_25C_1v80 and ff_m40C_1v89 with the fits `build/loop/tt_run3/fit_loop.txt` and `build/loop/ff_run/fit_loop.txt` (run folders `build/coord/loop_CORNER`). The logic declared lock in both, which it never did before the mend.
+
+| figure | tt_25C_1v80 | ff_m40C_1v89 |
+|---|---|---|
+| `beta`, settling cycles | 0.240, 10 | 0.321, 8 |
+| `start_offset_ps` | -85.8 | -81.7 |
+| `lock_error_ps`, `lock_drift_ps` | 11.14, 4.40 | 15.26, 8.31 |
+| `lock_flag` | 1 | 1 |
+| `seam_error_ps`, `launch_gap_ps` | 21.0, 139.6 | 22.0, 50.7 |
+| `power_mw` | 6.147 | 8.133 |
+| closed run, minutes | 20.9 | 32.8 |
+
+The numerical floor and the square-wave case were run at ss_125C_1v71 with the fit `build/loop/ss125_run2/fit_loop.txt` (`make loop-floor loop-square loop_corner=ss_125C_1v71 loop_fit=...`, run folders `build/loop/ss_125C_1v71/floor` and `square`). Both runs held gave a floor of 1.19 ps peak-to-peak over 8 cycles. A 1 mV square wave on `vbn` at the reference rate read 13.96 ps against the 13.82 ps expected from the measured gain, 1.0% off. The sign-off figures of every corner are those of the CI run in the README.
