@@ -2,7 +2,7 @@
 
 Yanvel is a multiplying delay-locked clock generator on SKY130 (sky130A, 1.8 V devices). It takes a 40 to 80 MHz reference and gives ten times that frequency, 400 to 800 MHz, into a 0.3 pF clock tree, at 1.8 V ±5% from -40 to 125 C. Because it is a delay-locked loop, the line's noise is reset by every reference edge and does not accumulate.
 
-A launcher starts a 50% clock into a ten-stage differential line on each reference edge and clears it when the ninth phase rises. A phase-frequency detector compares the input stage's next rising output (`a`) with the falling edge of the tenth phase (`b`), so in lock `20 d + r = T`, with `d` one stage delay and `r` the launcher's reset path. An edge combiner sets the output on both edges of the even phases and clears it on both edges of the odd phases, which gives ten output periods a reference period. The loop filter is sampled: the pump only charges a sampling capacitor `Cs`, and once a reference cycle, after both detector outputs have reset, a non-overlapping share pulse connects `Cs` to the main capacitor `Cp`. In lock the net pump charge is zero, so the line never sees the pump pulse.
+A launcher starts a 50% clock into a ten-stage differential line on each reference edge and clears it when the ninth phase rises. A phase-frequency detector compares the input stage's next rising output (`a`) with the falling edge of the tenth phase (`b`), so in lock `20 d + r = T`, with `d` one stage delay and `r` the launcher's reset path. An edge combiner sets the output on both edges of the even phases and clears it on both edges of the odd phases, which gives ten output periods a reference period. The loop filter is sampled: the pump only charges a sampling capacitor `Cs`, and once a reference cycle, after both detector outputs have reset, a non-overlapping share pulse connects `Cs` to the main capacitor `Cp`. In lock the net pump charge is zero, so the line never sees the pump pulse. Every phase converter output drives its edge detector and one tap buffer and nothing else, so the detector, the launcher's reset and the harmonic flop load no phase more than another. The control logic (`rtl/`, clocked by the reference) starts the loop at minimum delay, searches the bands on the window flags, guards against harmonic lock, declares lock and holds the registers (`doc/logic.md`).
 
 ```
  ref_in ─► ref_buf ─ref─┬─► launcher ─x,xb─► in stage ─► ph1 … ph10 ─► dummy stage
@@ -15,31 +15,47 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
                              ▼
       charge_pump (band-weighted legs) + ugb ─vs─► loop_filter (Cs ─share─ Cp) ─vctrl─► replica_bias ─vbp,vbn─► line
       vc_window (vctrl against the range)      lock_window (a, b, up, dn)
+
+      yanvel_ctrl (rtl/) ◄─ early, late, low, high, harmonic, lost
+                         ─► band, en, pump_en, preset, presethi, pfd_rst, launch_rst, lock, registers
 ```
 
 ## Results
 
-Every figure below comes from the CI run of this release (`bash .ci/run` on a clean clone, which runs `signoff run signoff/yanvel.toml`; its last line was SIGNOFF FAIL only because `output_seam` was not yet on the open list, which it now is), on the schematic: transistor netlists of the kit with junction areas and estimated wire loads, at the corner of each column. No figure here comes from a model or an extracted layout, because neither exists yet. The rows that are still open are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from one CI run of this release, `bash .ci/run` on a clean clone of commit de1e055 (started 2026-12-21 at 03:20 UTC), which runs `signoff run signoff/yanvel.toml` at the four corners of each column. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. A cell that reads "not finished" had no result from that run when this table was written (04:18 UTC), because the run was still going. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
 
-| row (bench) | figure | limit | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
-|---|---|---|---|---|---|---|
-| range_low (line) | lowest fout, MHz | at most 400 | 190.0 | 133.7 | 123.0 | 305.9 |
-| range_high (line) | highest fout, MHz | at least 800 | 2252 | 1462 | 1816 | 3340 |
-| band_overlap (line) | least overlap of adjacent bands, % | at least 10 | 59.9 | 48.7 | 63.9 | 63.2 |
-| reset_path (line) | r at the bands' fast ends, ps | at most 300 | 26.5 | -0.8 | 78.2 | 54.3 |
-| fast_band_margin (line) | d of the fastest band, ps | at most 390 at ss | 220.8 | 346.8 | 271.5 | 147.0 |
-| harmonic_clear, harmonic_set (line) | flag at half and 0.75 of a period | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
-| static_phase (pfdcp) | static phase error, ps | at most 80 | 26.7 | 43.4 | 32.5 | 19.4 |
-| lock_tt, lock_corners (loop) | detector error over the last 16 cycles, ps | at most 80 | 9.2 | 8.0 | 16.4 | 13.1 |
-| lock_hold (loop) | change of that error over the 16 cycles, ps | at most 10 | 0.8 | 2.7 | 5.7 | 0.6 |
-| ripple (loop) | within-cycle delay modulation from vbp and vbn, ps | at most 5 at ss | 33.2 | 19.7 | 65.9 | 35.3 |
-| output_seam (loop) | seam gap less the mean stage gap, ps | at most 80 | 99.6 | 99.8 | 147.0 | 105.6 |
-| launch_gap (loop, stretch) | launch gap less the mean stage gap, ps | at most 150 | 92.7 | 204.9 | 330.9 | 20.6 |
-| power (loop) | supply power at 800 MHz into 0.3 pF, mW | at most 12 at tt | 5.75 | 4.66 | 4.85 | 7.64 |
+| row (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
+|---|---|---|---|---|---|---|---|
+| range_low (line) | lowest fout, MHz | at most 400 | schematic | 189.8 | 133.6 | 123.0 | 305.8 |
+| range_high (line) | highest fout, MHz | at least 800 | schematic | 2224 | 1450 | 1792 | 3325 |
+| band_overlap (line) | least overlap of adjacent bands, % | at least 10 | schematic | 60.0 | 48.6 | 63.8 | 63.0 |
+| reset_path (line) | r at the bands' fast ends, ps | at most 300 | schematic | 154.7 | 164.8 | 209.6 | 143.2 |
+| fast_band_margin (line) | d of the fastest band, ps | at most 390 at ss | schematic | 217.8 | 343.6 | 268.6 | 143.9 |
+| static_phase (pfdcp) | static phase error, ps | at most 80 | schematic | 26.6 | 43.4 | 32.5 | 19.4 |
+| lock_tt, lock_corners (loop) | detector error over the 16 hold cycles, ps | at most 80 | schematic | 10.6 | 10.8 | 15.4 | not finished |
+| lock_hold (loop) | change of that error over the hold, ps | at most 10 | schematic | 3.4 | 2.3 | 8.8 | not finished |
+| lock_flag (loop) | logic's lock output at the end of the hold | 1 | schematic and logic | 1 | 1 | 1 | not finished |
+| ripple (loop) | line delay modulation from control ripple, edge-timed, ps | at most 5 at ss | schematic | 3.84 | 0.70 | 1.92 | not finished |
+| (loop, bound) | bias_ripple_bound_ps, the whole-line gain times the bias peak-to-peak | printed | schematic | 7.2 | 3.7 | 9.1 | not finished |
+| output_seam (loop) | seam gap less the mean stage gap, ps | at most 80 | schematic | 20.6 | 21.9 | 49.2 | not finished |
+| launch_gap (loop, stretch) | launch gap less the mean stage gap, ps | at most 150 | schematic | 139.6 | 267.4 | 385.0 | not finished |
+| power (loop) | supply power at 800 MHz into 0.3 pF, mW | at most 12 at tt | schematic | 6.15 | 4.99 | 5.15 | not finished |
+| model_agreement (loop) | model against transistors on a 200 ps reference step, % | at most 20 | model and schematic | 4.9 | 2.9 | 7.8 | not finished |
+| (loop) | beta of the preset band at the lock point | printed | model | 0.238 | 0.155 | 0.245 | 0.337 |
+| lock_time_400 (model) | lock from the preset band at 400 MHz, us | at most 20 | model | 2.84 | 4.79 | 2.82 | not finished |
+| lock_time_800 (model) | lock from the preset band at 800 MHz, us | at most 20 | model | 1.46 | 1.50 | 1.45 | not finished |
+| cold_start (model, stretch) | reset to lock, worst of 400 and 800 MHz, us | at most 20 | model | 14.42 | 10.49 | 7.52 | not finished |
+| loop_bandwidth (model) | bandwidth over reference, worst band and range end | at most 0.05 | model | 0.103 | 0.084 | 0.214 | not finished |
+| random_jitter (model) | estimate, 10 kHz to 40 MHz at 800 MHz, ps rms | at most 10 | model estimate | 3.47 | 3.67 | 4.04 | not finished |
+| fit_change (model) | fresh fit against the committed fit, % | at most 2 | schematic fits | 0.00 | 0.00 | 0.00 | not finished |
+| spacing (spacing) | largest stage deviation over 20 mismatch samples, ps | at most 25 at ss 125 C | schematic |  | 51.9 to 104.5 |  |  |
+| logic_bench (logic) | failed checks | 0 | logic and model | 7 | | | |
+| logic_cases (logic) | cases | at least 6 | logic and model | 7 | | | |
+| logic_reset (logic) | unknown outputs after reset | 0 | logic and model | 0 | | | |
 
-The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`). The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). Random jitter, lock time, loop bandwidth, the model's agreement with the transistors, stage spacing under mismatch, the logic and its flow are not built yet.
+The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`). The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff), and its method is in `doc/loop.md`. Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The numerical floor of the ripple figure (1.19 ps) and its square-wave check (1.0% off) are recorded in `doc/loop.md`. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench) are on the open list.
 
-Plots, made by `doc/plots/plot.py` from the same run: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`) and the lock transient at tt (`doc/plots/lock_tt_25C_1v80.png`).
+Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, from the previous release's CI run), the lock transient at tt (`doc/plots/lock_tt_25C_1v80.png`, from the previous release's CI run, before the tap buffers) and phase noise by source at tt (`doc/plots/phase_noise_tt_25C_1v80.png`, from a design run of the fit at tt, `doc/plots/phase_noise.py`).
 
 ## Use
 
@@ -48,20 +64,24 @@ Run the typical-corner loop (about half an hour on one core):
     make
     signoff sim signoff/yanvel.toml loop --corner tt_25C_1v80
 
-Run the tests, which are what CI runs (the unit tests of the measurement code, then the whole sign-off at every corner):
+Run the tests, which are what CI runs (the unit tests of the measurement code, the model and the logic, then the whole sign-off at every corner):
 
     make test && signoff run signoff/yanvel.toml
 
-The project needs the sign-off command `signoff`, ngspice 45, the SKY130 kit under `$PDK_ROOT`, g++ and make. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
+The project needs the sign-off command `signoff`, ngspice 45 with its d_cosim code model, the SKY130 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, g++ and make. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE; `delay_line.spice` and `yanvel.spice` are the levels above |
-| `benches/` | the sign-off benches (`line.sh`, `pfdcp.sh`, `loop.sh`) and their shared `lib.sh`; `blocks/` holds the block design benches |
+| `benches/` | the sign-off benches (`line.sh`, `pfdcp.sh`, `model.sh` with `fit.sh` and `noise.sh`, `loop.sh`, `spacing.sh`, `logic.sh`) and their shared `lib.sh`; `blocks/` holds the block design benches, `cosim/` the logic's d_cosim wrapper |
+| `rtl/` | the control logic, synthesisable SystemVerilog (`doc/logic.md`) |
+| `model/` | the event-driven C++ loop model around the Verilated logic, its unit tests, and the committed fits of every corner in `model/fits/` (made by `make fits`) |
+| `make/` | one Makefile fragment a part: logic tests, model, loop cases outside CI, crossings |
+| `tests/` | the logic's testbenches, test inputs in `cases/`, and the planted faults in `faults/` |
 | `meas/` | the C++ measurement program `yanvel-meas` and its unit tests |
 | `char/` | the scripts that make the gm/ID and delay tables in `doc/tables/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the design review, measurement definitions, block notes and plots |
+| `doc/` | the design review, measurement definitions, the model, the loop bench, the logic, the crossings, bench minutes, block notes and plots |
 | `tools/` | `header` and `sim`, for design runs of a block bench at one corner |
