@@ -22,7 +22,7 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
 
 ## Results
 
-Every figure below comes from one CI run of this release, `bash .ci/run` on a clean clone of commit de1e055 (started 2026-12-21 at 03:20 UTC), which runs `signoff run signoff/yanvel.toml` at the four corners of each column. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. A cell that reads "not finished" had no result from that run when this table was written (04:18 UTC), because the run was still going. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
+Every figure below comes from one CI run of this release, `bash .ci/run` on a clean clone of commit de1e055 (started 2026-12-21 at 03:20 UTC), which runs `signoff run signoff/yanvel.toml` at the four corners of each column. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. A cell that reads "not finished" had no result from that run when this table was written (04:26 UTC), because the run was still going. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
 
 | row (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
 |---|---|---|---|---|---|---|---|
@@ -32,14 +32,14 @@ Every figure below comes from one CI run of this release, `bash .ci/run` on a cl
 | reset_path (line) | r at the bands' fast ends, ps | at most 300 | schematic | 154.7 | 164.8 | 209.6 | 143.2 |
 | fast_band_margin (line) | d of the fastest band, ps | at most 390 at ss | schematic | 217.8 | 343.6 | 268.6 | 143.9 |
 | static_phase (pfdcp) | static phase error, ps | at most 80 | schematic | 26.6 | 43.4 | 32.5 | 19.4 |
-| lock_tt, lock_corners (loop) | detector error over the 16 hold cycles, ps | at most 80 | schematic | 10.6 | 10.8 | 15.4 | not finished |
-| lock_hold (loop) | change of that error over the hold, ps | at most 10 | schematic | 3.4 | 2.3 | 8.8 | not finished |
-| lock_flag (loop) | logic's lock output at the end of the hold | 1 | schematic and logic | 1 | 1 | 1 | not finished |
+| lock_tt, lock_corners (loop) | detector error over the 16 hold cycles, ps | at most 80 | schematic | 10.6 | 10.8 | 15.4 | 15.2 |
+| lock_hold (loop) | change of that error over the hold, ps | at most 10 | schematic | 3.4 | 2.3 | 8.8 | 5.0 |
+| lock_flag (loop) | logic's lock output at the end of the hold | 1 | schematic and logic | 1 | 1 | 1 | 1 |
 | ripple (loop) | line delay modulation from control ripple, edge-timed, ps | at most 5 at ss | schematic | 3.84 | 0.70 | 1.92 | not finished |
 | (loop, bound) | bias_ripple_bound_ps, the whole-line gain times the bias peak-to-peak | printed | schematic | 7.2 | 3.7 | 9.1 | not finished |
-| output_seam (loop) | seam gap less the mean stage gap, ps | at most 80 | schematic | 20.6 | 21.9 | 49.2 | not finished |
-| launch_gap (loop, stretch) | launch gap less the mean stage gap, ps | at most 150 | schematic | 139.6 | 267.4 | 385.0 | not finished |
-| power (loop) | supply power at 800 MHz into 0.3 pF, mW | at most 12 at tt | schematic | 6.15 | 4.99 | 5.15 | not finished |
+| output_seam (loop) | seam gap less the mean stage gap, ps | at most 80 | schematic | 20.6 | 21.9 | 49.2 | 22.1 |
+| launch_gap (loop, stretch) | launch gap less the mean stage gap, ps | at most 150 | schematic | 139.6 | 267.4 | 385.0 | 50.8 |
+| power (loop) | supply power at 800 MHz into 0.3 pF, mW | at most 12 at tt | schematic | 6.15 | 4.99 | 5.15 | 8.13 |
 | model_agreement (loop) | model against transistors on a 200 ps reference step, % | at most 20 | model and schematic | 4.9 | 2.9 | 7.8 | not finished |
 | (loop) | beta of the preset band at the lock point | printed | model | 0.238 | 0.155 | 0.245 | 0.337 |
 | lock_time_400 (model) | lock from the preset band at 400 MHz, us | at most 20 | model | 2.84 | 4.79 | 2.82 | not finished |
