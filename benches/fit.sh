@@ -17,7 +17,6 @@ span=$(calc "$vctrl_max - $vctrl_min")
 preset=$(awk -v c="$corner" '$1 == c { print $2 }' "$root/benches/loop_presets.txt")
 [ -n "$preset" ] || die "no preset band for $corner in benches/loop_presets.txt"
 if [ "$mode" = loop ]; then fit_bands=$preset; else fit_bands="0 1 2 3 4 5 6 7"; fi
-delay_points=4
 
 # every field after the name is a finite number, except the corner's name and the delay form
 record() {
@@ -26,18 +25,6 @@ record() {
     [[ $field =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || die "garbled $1 record: ${*:2}"
   done
   echo "$*" >> "$fit"
-}
-
-# cmos edge driver for clock and logic inputs
-driver() {
-  cat <<END
-.subckt drive vdd vss in out
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends drive
-END
 }
 
 # replica bias with the twelve line stages at rest on vbp and vbn, as in the line
@@ -56,109 +43,14 @@ record range "$vctrl_min" "$vctrl_max"
 record delay_form log_spline
 [ "$mode" = full ] || record loop_band "$preset"
 
-# line delay
-
-# One ngspice run holds every point: each tran starts from its own operating point with the
-# line empty and the replica settled at the new vctrl and band, and stops once b has arrived.
-# The stop is estimated from the band's previous points, whose inverse delay is close to linear
-# in vctrl, and stretched when b is missing. trtol=1 with a 200 ps largest step puts the loop
-# delay within 0.1% of a 20 ps run, at a third of the time points of the line bench's 50 ps step.
-# Four points a band are enough for the model's spline of log D (doc/model.md, Fitting benches).
-# converter outputs inside the core; a and p10b outside it are the tap buffers' outputs
-phases=$(phase_columns xcore.)
-complements=$(for k in 1 2 3 4 5 6 7 8 9 10; do printf 'v(xcore.p%db) ' $k; done)
-columns="v(a) v(p10b) v(ref) v(harmonic) v(xcore.ph5) $phases $complements"
-{
-  deck_start "fit: open-loop line delay, every band across the control range"
-  cat <<END
-vdd vdd 0 {vdd}
-vref refsrc 0 pulse(0 {vdd} 2n 200p 200p 500n 1000n)
-xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
-xrb vdd 0 ref_in ref ref_buf
-cwref ref 0 15f
-xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a p10b harmonic
-+ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 clock_core
-xpfd vdd 0 a p10b pfd_rst up upb dn dnb pfd
-xlw vdd 0 a p10b up dn early late lock_window
-vvc vctrl 0 $vctrl_min
-.option klu noopiter trtol=1 reltol=3e-3
-END
-  code en 1; code pfd_rst 1
-  launch_reset
-  band_codes 0
-  echo ".control"
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "save $columns"
-  previous=""
-  for band in $fit_bands; do
-    for k in $(seq 0 $((delay_points - 1))); do
-      vc=$(calc "$vctrl_min + $k * $span / ($delay_points - 1)")
-      if [ "$k" -gt 1 ]; then guess="1 / (2 / \$d_${band}_$((k - 1)) - 1 / \$d_${band}_$((k - 2)))"
-      elif [ "$k" = 1 ]; then guess="\$d_${band}_0 * 1.4"
-      elif [ -n "$previous" ]; then guess="\$d_${previous}_0 * 1.3"
-      else guess="$(calc "6e-9 * (1 + $band / 3)")"; fi
-      cat <<END
-alter vvc dc = $vc
-alter vb0 dc = $(calc "($band % 2) * $vdd")
-alter vb1 dc = $(calc "(int($band / 2) % 2) * $vdd")
-alter vb2 dc = $(calc "int($band / 4) * $vdd")
-let stop = 3.5e-9 + 1.1 * $guess
-set stop = "\$&stop"
-repeat 4
-  tran 200p \$stop
-  let last = v(p10b)[length(v(p10b)) - 1]
-  let arrived = (last gt $half) * (vecmin(v(p10b)) lt $half)
-  if arrived gt 0.5
-    break
-  end
-  let longer = \$stop * 1.6
-  set stop = "\$&longer"
-end
-meas tran ta when v(a)=$half rise=1
-meas tran tb when v(p10b)=$half rise=1
-let delay = tb - ta
-set d_${band}_$k = "\$&delay"
-wrdata delay_${band}_$k.txt $columns
-destroy all
-END
-    done
-    previous=$band
-  done
-  echo ".endc"
-  echo ".end"
-} > delay.sp
-spice delay.sp
-
-# D from the written waves; r at the fast end from the launch's mean stage gap
-lines_fast=""
-for band in $fit_bands; do
-  for k in $(seq 0 $((delay_points - 1))); do
-    name=delay_${band}_$k
-    vc=$(calc "$vctrl_min + $k * $span / ($delay_points - 1)")
-    [ -s "$name.txt" ] || die "no waves for band $band at vctrl $vc"
-    "$meas" delay "$name.txt" --a 'v(a)' --b 'v(p10b)' --vdd "$vdd" --from 0 > "$name.delay" ||
-      die "no loop delay at band $band, vctrl $vc"
-    loop=$(figure loop_delay_ps "$name.delay")
-    record delay "$band" "$vc" "$(calc "$loop * 1e-12")"
-    if [ "$k" = 0 ]; then
-      "$meas" stages "$name.txt" --vdd "$vdd" --from 0 --ph "$(as_list "$phases")" \
-        --phb "$(as_list "$complements")" > "$name.stages"
-      stage=$(figure stage_gap_ps "$name.stages")
-      r=$(calc "$loop - 20 * $stage")
-      record reset_path "$band" "$(calc "$r * 1e-12")"
-      echo "r_band${band}_ps = $r"
-      lines_fast="$lines_fast$band $loop $stage"$'\n'
-    fi
-  done
-done
-awk '$1 == "delay"' "$fit" | awk '
-  { if ($2 == b && $4 <= d) bad = 1; b = $2; d = $4 }
-  END { exit bad }' || die "the loop delay does not grow with vctrl in every band"
-read -r _ loop0 stage0 <<< "$(echo "$lines_fast" | sed -n 1p)"
-echo "d_fast_ps = $stage0"
-echo "loop_delay_fast_ns = $(calc "$loop0 / 1000")"
-echo "loop_delay_slow_ns = $(awk '$1 == "delay" { d = $4 } END { printf "%.4f", d * 1e9 }' "$fit")"
+# line delay, the line bench's table, four points a band (enough for the model's spline of log D,
+# doc/model.md, Fitting benches); it runs beside the pump and filter decks, which do not read it,
+# and its records go ahead of theirs once it has ended
+delay_table "$fit_bands" &
+delay_job=$!
+fit_main=$fit
+fit=$run/fit_blocks.txt
+: > "$fit"
 
 # pump currents
 
@@ -169,7 +61,7 @@ echo "loop_delay_slow_ns = $(awk '$1 == "delay" { d = $4 } END { printf "%.4f", 
   echo "fit: charge pump currents, every band at three control voltages"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  driver
+  edge_driver
   cat <<END
 vdd vdd 0 {vdd}
 vvc vctrl 0 $mid
@@ -243,7 +135,7 @@ echo "pump_mismatch_max_pct = $(awk '{ m = 200 * ($3 - $4) / ($3 + $4); if (m < 
   echo "fit: detector and pump charge against phase error at the preset band"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  driver
+  edge_driver
   cat <<END
 vdd vdd 0 {vdd}
 vref refin 0 pulse(0 {vdd} 2n 50p 50p 6.2n 12.5n)
@@ -434,6 +326,45 @@ tau=$(awk -v a="$before" -v b="$after" '
 record replica "$tau"
 echo "replica_tau_ns = $(calc "$tau * 1e9")"
 
+# delay records
+wait "$delay_job" || die "the delay table failed, see $run/delay.log"
+blocks=$fit
+fit=$fit_main
+phases=$(phase_columns xcore.)
+complements=$(complement_columns xcore. xcore.)
+
+# D from the written waves; r at the fast end from the launch's mean stage gap
+lines_fast=""
+for band in $fit_bands; do
+  for k in $(seq 0 $((delay_points - 1))); do
+    name=delay_${band}_$k
+    vc=$(delay_vctrl "$k")
+    [ -s "$name.txt" ] || die "no waves for band $band at vctrl $vc"
+    "$meas" delay "$name.txt" --a 'v(a)' --b 'v(p10b)' --vdd "$vdd" --from 0 > "$name.delay" ||
+      die "no loop delay at band $band, vctrl $vc"
+    loop=$(figure loop_delay_ps "$name.delay")
+    record delay "$band" "$vc" "$(calc "$loop * 1e-12")"
+    if [ "$k" = 0 ]; then
+      "$meas" stages "$name.txt" --vdd "$vdd" --from 0 --ph "$(as_list "$phases")" \
+        --phb "$(as_list "$complements")" > "$name.stages"
+      stage=$(figure stage_gap_ps "$name.stages")
+      r=$(calc "$loop - 20 * $stage")
+      record reset_path "$band" "$(calc "$r * 1e-12")"
+      echo "r_band${band}_ps = $r"
+      lines_fast="$lines_fast$band $loop $stage"$'\n'
+    fi
+  done
+done
+awk '$1 == "delay"' "$fit" | awk '
+  { if ($2 == b && $4 <= d) bad = 1; b = $2; d = $4 }
+  END { exit bad }' || die "the loop delay does not grow with vctrl in every band"
+read -r _ loop0 stage0 <<< "$(echo "$lines_fast" | sed -n 1p)"
+echo "d_fast_ps = $stage0"
+echo "loop_delay_fast_ns = $(calc "$loop0 / 1000")"
+echo "loop_delay_slow_ns = $(awk '$1 == "delay" { d = $4 } END { printf "%.4f", d * 1e9 }' "$fit")"
+
+cat "$blocks" >> "$fit"
+
 if [ "$mode" = loop ]; then
   echo "fit_minutes = $(calc "($(date +%s) - $started) / 60")"
   exit 0
@@ -485,7 +416,7 @@ ramp_ns=$(calc "2 * $ramp_span / $ramp * 1000")
   echo "fit: vc_window trip levels"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  driver
+  edge_driver
   cat <<END
 vdd vdd 0 {vdd}
 vclk clkin 0 pulse(0 {vdd} 3.03n 100p 100p 6.15n 12.5n)
@@ -569,7 +500,7 @@ pair_pwl() {
   echo "fit: lock window width"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  driver
+  edge_driver
   echo "vdd vdd 0 {vdd}"
   pair_pwl a
   pair_pwl b
@@ -631,7 +562,7 @@ fi
   echo "fit: ref_monitor lost time"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  driver
+  edge_driver
   cat <<END
 vdd vdd 0 {vdd}
 vhi hiin 0 pwl(0 0 10n 0 10.1n {vdd} 22.5n {vdd} 22.6n 0 35n 0 35.1n {vdd} 47.5n {vdd} 47.6n 0

@@ -27,6 +27,18 @@ range=$(awk -v c="$corner" '$1 == c { print $2, $3 }' "$root/benches/control_ran
 read -r vctrl_min vctrl_max <<< "$range"
 [ -n "${vctrl_max:-}" ] || die "no control range for $corner in benches/control_range.txt"
 
+# cmos edge driver for clock and logic inputs
+edge_driver() {
+  cat <<END
+.subckt drive vdd vss in out
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends drive
+END
+}
+
 # title, kit, cells and the levels above them
 deck_start() {
   cat <<END
@@ -59,13 +71,63 @@ launch_reset() { echo "vlaunch_rst launch_rst 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)";
 # digital input held at a code: name value(0 or 1)
 code() { echo "v$1 $1 0 $(awk -v v="$2" -v s="$vdd" 'BEGIN { print v * s }')"; }
 
-# run a deck; any ngspice error or a missing output voids the run
-spice() {
+# Runs are kept in build/spice under a hash of everything that they read: the deck with this
+# run's folder taken out, the contents of every included file, the settings and the ngspice
+# version. A bench that runs the same deck as another at the same corner (the line bench's band
+# table and the model's delay fit, the loop's and the model's pump and filter records) copies
+# the files that the first run wrote, and a bench that comes second waits for the first to end.
+# Decks that call the logic through d_cosim read a compiled file, so they always run.
+spice_cache=$root/build/spice
+ngspice_version=$(ngspice -v 2>&1 | grep -m1 -o 'ngspice-[0-9][0-9a-z.+-]*') || die "cannot run ngspice"
+
+deck_key() {
+  local deck=$1 path
+  {
+    echo "$ngspice_version"
+    cat "$run/.spiceinit"
+    sed "s#$run/##g; s#$run#.#g" "$deck"
+    while read -r path; do
+      [ -r "$path" ] || path=$run/$path
+      [ -r "$path" ] || die "$deck includes $path, which cannot be read"
+      sha256sum < "$path"
+    done < <(awk 'tolower($1) == ".include" { print $2 }' "$deck")
+  } | sha256sum | cut -c1-32
+}
+
+run_spice() {
   local deck=$1 log=${1%.sp}.log
   ngspice -b "$deck" > "$log" 2>&1 || die "ngspice failed on $deck, see $log"
   if grep -E -q '^(Error|ERROR)|[Ee]rror:|[Tt]imestep too small|simulation\(s\) aborted' "$log"; then
     die "ngspice reported an error on $deck, see $log"
   fi
+}
+
+# run a deck; any ngspice error or a missing output voids the run
+spice() {
+  local deck=$1 key kept stamp name lockfd
+  if grep -q -i 'd_cosim' "$deck" $(awk 'tolower($1) == ".include" { print $2 }' "$deck"); then
+    run_spice "$deck"
+    return
+  fi
+  key=$(deck_key "$deck")
+  kept=$spice_cache/$key
+  mkdir -p "$spice_cache"
+  exec {lockfd}> "$kept.lock"
+  flock "$lockfd"
+  if [ -f "$kept/files" ]; then
+    while read -r name; do cp -p "$kept/$name" "$run/$name"; done < "$kept/files"
+    echo "$deck: copied from the run kept under $key" >&2
+  else
+    stamp=$(mktemp "$run/.stamp.XXXXXX")
+    run_spice "$deck"
+    rm -rf "$kept.new"
+    mkdir "$kept.new"
+    find "$run" -maxdepth 1 -type f -newer "$stamp" ! -name '.stamp.*' -printf '%f\n' | sort > "$kept.new/files"
+    while read -r name; do cp -p "$run/$name" "$kept.new/$name"; done < "$kept.new/files"
+    mv "$kept.new" "$kept"
+    rm -f "$stamp"
+  fi
+  exec {lockfd}>&-
 }
 
 # first value of a figure printed as name = value
@@ -83,27 +145,33 @@ phase_columns() { local k; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'v(%sp%d) ' 
 complement_columns() { local k; for k in 1 2 3 4 5 6 7 8 9; do printf 'v(%sp%db) ' "$1" $k; done; printf 'v(%sp10b)' "$2"; }
 as_list() { echo $1 | tr ' ' ','; }
 
-# one open-loop run: reference buffer, launcher, line and edge detectors with the detector and the
-# lock window as the loads of a and b, the detector held in reset and vctrl forced
+# the IP's clock core in the open loop: reference buffer, launcher, line and edge detectors, with
+# the detector and the lock window as the loads of a and b, and vctrl forced
+# usage: line_netlist B_NET VCTRL PERIOD_NS, first reference edge at 2 ns
+line_netlist() {
+  cat <<END
+vdd vdd 0 {vdd}
+vref refsrc 0 pulse(0 {vdd} 2n 200p 200p {${3}n/2-200p} ${3}n)
+xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
+xrb vdd 0 ref_in ref ref_buf
+cwref ref 0 15f
+xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a $1 harmonic
++ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 clock_core
+xpfd vdd 0 a $1 pfd_rst up upb dn dnb pfd
+xlw vdd 0 a $1 up dn early late lock_window
+vvc vctrl 0 $2
+END
+}
+
+# one open-loop run with the detector held in reset
 # usage: open_loop NAME BAND VCTRL PERIOD_NS STOP_NS [EXTRA_LINES], first reference edge at 2 ns;
 # the largest time step is $tran_step, 20 ps unless the bench sets it
 open_loop() {
   local name=$1 band=$2 vc=$3 period=$4 stop=$5 extra=${6:-}
   {
     deck_start "open loop, band $band, vctrl $vc"
-    cat <<END
-vdd vdd 0 {vdd}
-vref refsrc 0 pulse(0 {vdd} 2n 200p 200p {${period}n/2-200p} ${period}n)
-xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
-xrb vdd 0 ref_in ref ref_buf
-cwref ref 0 15f
-xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a p10b harmonic
-+ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 clock_core
-xpfd vdd 0 a p10b pfd_rst up upb dn dnb pfd
-xlw vdd 0 a p10b up dn early late lock_window
-vvc vctrl 0 $vc
-.option klu noopiter
-END
+    line_netlist p10b "$vc" "$period"
+    echo ".option klu noopiter"
     code en 1; code pfd_rst 1
     launch_reset
     band_codes "$band"
@@ -120,6 +188,71 @@ wrdata $name.txt v(a) v(p10b) v(ref) v(harmonic) v(vbp) v(vbn)
 END
   } > "$name.sp"
   spice "$name.sp"
+}
+
+# Line delay of every listed band at four points across the control range, one launch a point,
+# each written to delay_BAND_POINT.txt with the converter outputs; the line bench and the model's
+# fit run the same deck, so a corner's table is simulated once.
+# One ngspice run holds every point: each tran starts from its own operating point with the
+# line empty and the replica settled at the new vctrl and band, and stops once b has arrived.
+# The stop is estimated from the band's previous points, whose inverse delay is close to linear
+# in vctrl, and stretched when b is missing. trtol=1 with a 200 ps largest step puts the loop
+# delay within 0.1% of a 20 ps run, at a third of the time points of a 50 ps step.
+# usage: delay_table BANDS
+delay_points=4
+delay_vctrl() { calc "$vctrl_min + $1 * ($vctrl_max - $vctrl_min) / ($delay_points - 1)"; }
+delay_columns="v(a) v(p10b) v(ref) v(harmonic) v(xcore.ph5) $(phase_columns xcore.) $(complement_columns xcore. xcore.)"
+delay_table() {
+  local half band k guess previous=""
+  half=$(calc "$vdd / 2")
+  {
+    deck_start "open-loop line delay across the control range, bands $1"
+    line_netlist p10b "$vctrl_min" 1000
+    echo ".option klu noopiter trtol=1 reltol=3e-3"
+    code en 1; code pfd_rst 1
+    launch_reset
+    band_codes 0
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "save $delay_columns"
+    for band in $1; do
+      for k in $(seq 0 $((delay_points - 1))); do
+        if [ "$k" -gt 1 ]; then guess="1 / (2 / \$d_${band}_$((k - 1)) - 1 / \$d_${band}_$((k - 2)))"
+        elif [ "$k" = 1 ]; then guess="\$d_${band}_0 * 1.4"
+        elif [ -n "$previous" ]; then guess="\$d_${previous}_0 * 1.3"
+        else guess="$(calc "6e-9 * (1 + $band / 3)")"; fi
+        cat <<END
+alter vvc dc = $(delay_vctrl "$k")
+alter vb0 dc = $(calc "($band % 2) * $vdd")
+alter vb1 dc = $(calc "(int($band / 2) % 2) * $vdd")
+alter vb2 dc = $(calc "int($band / 4) * $vdd")
+let stop = 3.5e-9 + 1.1 * $guess
+set stop = "\$&stop"
+repeat 4
+  tran 200p \$stop
+  let last = v(p10b)[length(v(p10b)) - 1]
+  let arrived = (last gt $half) * (vecmin(v(p10b)) lt $half)
+  if arrived gt 0.5
+    break
+  end
+  let longer = \$stop * 1.6
+  set stop = "\$&longer"
+end
+meas tran ta when v(a)=$half rise=1
+meas tran tb when v(p10b)=$half rise=1
+let delay = tb - ta
+set d_${band}_$k = "\$&delay"
+wrdata delay_${band}_$k.txt $delay_columns
+destroy all
+END
+      done
+      previous=$band
+    done
+    echo ".endc"
+    echo ".end"
+  } > delay.sp
+  spice delay.sp
 }
 
 # loop delay a -> b of the first launch, ps, or nothing where its b is not in the run

@@ -5,41 +5,28 @@ set -euo pipefail
 . benches/lib.sh
 cd "$run"
 
-# band ends and overlaps need the loop delay to 0.5%, which a 50 ps step gives (about 0.3%
-# longer than with 20 ps at tt), at less than half the run time
-tran_step=50p
-
-# the ph10 complement is read at its converter inside the clock core, ahead of the tap buffer
-# that carries it to the detector as b
-complement_columns() { local k; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'v(%sp%db) ' "$1" $k; done; }
-
-# each point is one launch run until its b has arrived; the stage delay is the mean of the
-# launch's 18 phase-to-phase gaps, rising on the true converter outputs and falling on the
-# complements, whose own falling edges are slow
+# every band at four points across the control range, the model's delay table; the stage delay
+# of a point is the mean of its launch's 18 phase-to-phase gaps, rising on the true converter
+# outputs and falling on the complements, whose own falling edges are slow
+delay_table "0 1 2 3 4 5 6 7"
 echo "# band fast_ps slow_ps" > bands.txt
 echo "# band vctrl loop_delay_ps stage_ps r_ps" > points.txt
-estimate=10
-ratio=3.2
 r_max=-1e9
 for band in 0 1 2 3 4 5 6 7; do
   spans=""
-  for vc in "$vctrl_min" "$vctrl_max"; do
-    name=p_${band}_$vc
-    loop=$(one_launch "$name" "$band" "$vc" "$estimate")
+  for k in 0 $((delay_points - 1)); do
+    name=delay_${band}_$k
+    vc=$(delay_vctrl "$k")
+    "$meas" delay "$name.txt" --a 'v(a)' --b 'v(p10b)' --vdd "$vdd" --from 0 > "$name.delay" ||
+      die "no loop delay at band $band, vctrl $vc"
+    loop=$(figure loop_delay_ps "$name.delay")
     "$meas" stages "$name.txt" --vdd "$vdd" --from 0 --ph "$(as_list "$(phase_columns xcore.)")" \
-      --phb "$(as_list "$(complement_columns xcore.)")" > "$name.stages"
+      --phb "$(as_list "$(complement_columns xcore. xcore.)")" > "$name.stages"
     stage=$(figure stage_gap_ps "$name.stages")
     r=$(calc "$loop - 20 * $stage")
     echo "$band $vc $loop $stage $r" >> points.txt
-    [ "$vc" != "$vctrl_min" ] || r_max=$(calc "($r > $r_max) ? $r : $r_max")
+    [ "$k" != 0 ] || r_max=$(calc "($r > $r_max) ? $r : $r_max")
     spans="$spans $loop"
-    if [ "$vc" = "$vctrl_min" ]; then
-      fast=$loop
-      estimate=$(calc "$ratio * $loop / 1000")
-    else
-      ratio=$(calc "$loop / $fast")
-      estimate=$(calc "$loop / 1000")
-    fi
   done
   echo "$band$spans" >> bands.txt
 done
@@ -55,6 +42,9 @@ echo "r_ps = $r_max"
 echo "r_slow_ps = $(awk -v hi="$vctrl_max" '$2 == hi && (m == "" || $5 > m) { m = $5 } END { print m }' points.txt)"
 echo "vctrl_min_v = $vctrl_min"
 echo "vctrl_max_v = $vctrl_max"
+
+# the harmonic runs need the flag's level only, which a 50 ps step gives
+tran_step=50p
 
 # harmonic flag with the line at half a period and at 0.75 of a period, at the band end whose
 # loop delay is nearest the 80 MHz reference period, so the periods lie in the reference range

@@ -382,10 +382,12 @@ vbp0=$("$meas" mean closed.txt 'v(vbp)' "${window[@]}")
 vbn0=$("$meas" mean closed.txt 'v(vbn)' "${window[@]}")
 echo "vbp_mean_v = $vbp0"
 echo "vbn_mean_v = $vbn0"
-held held $held_edges "$vbp0" "$vbn0"
+held held $held_edges "$vbp0" "$vbn0" &
+held_job=$!
 
 # the bound: whole-line gain of each bias times its ripple within a cycle, gains from single
-# launches with the bias forced 10 mV either side of its mean (half of the twenty passes)
+# launches with the bias forced 10 mV either side of its mean (half of the twenty passes), run
+# beside the held run
 delay_at() { one_launch "$1" "$band" "$vlock" "$period" "vfp vbp 0 $2
 vfn vbn 0 $3"; }
 dp_hi=$(delay_at gain_p_hi "$(calc "$vbp0 + 0.01")" "$vbn0")
@@ -398,6 +400,7 @@ echo "kd_vbp_ps_per_v = $kp"
 echo "kd_vbn_ps_per_v = $kn"
 "$meas" ripple closed.txt --ref 'v(ref)' --vdd "$vdd" --wave "v(vbp):$kp" --wave "v(vbn):$kn" "${window[@]}" |
   sed 's/^ripple_pp_ps/bias_ripple_bound_ps/'
+wait "$held_job" || die "the held run failed, see held.log"
 "$meas" modulation closed.txt held.txt --vdd "$vdd" "${ph_args[@]}" "${window[@]}" "${held_window[@]}"
 
 # reference phase step against the model, each as its change from its own lock error

@@ -123,19 +123,8 @@ open_deck() {
   local name=$1 stop=$2 extra=${3:-}
   {
     deck_start "open loop for the impulse sensitivity, band $band, vctrl $vlock"
-    cat <<END
-vdd vdd 0 {vdd}
-vref refsrc 0 pulse(0 {vdd} 2n 200p 200p {${period}n/2-200p} ${period}n)
-xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
-xrb vdd 0 ref_in ref ref_buf
-cwref ref 0 15f
-xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a p10b harmonic
-+ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 clock_core
-xpfd vdd 0 a p10b pfd_rst up upb dn dnb pfd
-xlw vdd 0 a p10b up dn early late lock_window
-vvc vctrl 0 $vlock
-.option klu noopiter
-END
+    line_netlist p10b "$vlock" "$period"
+    echo ".option klu noopiter"
     code en 1; code pfd_rst 0
     launch_reset
     band_codes "$band"

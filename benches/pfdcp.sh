@@ -15,13 +15,9 @@ pfdcp: detector, pump and sampled loop filter at fixed control voltages
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-* cmos edge driver, the same for every clock input
-.subckt drive vdd vss in out
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends drive
+END
+  edge_driver
+  cat <<END
 
 * one detector, pump and filter with its own drivers and its own replica bias, whose loop takes
 * its dominant pole from the line's load on vbn: twelve stages at rest and the line's four
@@ -87,12 +83,15 @@ END
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 66n
+tran 10p 66n
 wrdata pfdcp.txt i(vs1) i(vs2) i(vs3) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(up2) v(dn2) v(sh2) v(x2.ref)
 .endc
 .end
 END
 } > pfdcp.sp
+
+# a 10 ps largest step moved no slice's static error by more than 0.4 ps against 5 ps at
+# tt_25C_1v80, at 0.56 of the run time; 20 ps moved one by 3.4 ps
 spice pfdcp.sp
 
 # windows: coincident cycle, dn alone, up alone

@@ -31,19 +31,8 @@ run_line() {
   local name=$1 vc=$2
   {
     deck_start "spacing, band $band, vctrl $vc"
-    cat <<END
-vdd vdd 0 {vdd}
-vref refsrc 0 pulse(0 {vdd} 2n 200p 200p {${period}n/2-200p} ${period}n)
-xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
-xrb vdd 0 ref_in ref ref_buf
-cwref ref 0 15f
-xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a b harmonic
-+ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 clock_core
-xpfd vdd 0 a b pfd_rst up upb dn dnb pfd
-xlw vdd 0 a b up dn early late lock_window
-vvc vctrl 0 $vc
-.option klu noopiter
-END
+    line_netlist b "$vc" "$period"
+    echo ".option klu noopiter"
     code en 1; code pfd_rst 1
     launch_reset
     band_codes "$band"
@@ -67,12 +56,22 @@ END
     die "no cycles in $name.cycles"
 }
 
-# lock point by the secant method on the inverse loop delay, which is nearly linear in vctrl
+# Lock point by the secant method on the inverse loop delay, which is nearly linear in vctrl.
+# It starts at the lock point of the committed fit of this corner and one step of the fit's
+# gain from there. The fit's delays are single launches from an idle line, about 600 ps longer
+# here than the fifth launch, and the running gain is about 15% above the fit's, so the second
+# run lands some 90 ps long and the third within 20 ps.
 inverse() { calc "1e6 / $1"; }
 near() { awk -v d="$1" -v t="$target_ps" 'BEGIN { exit !(d - t < 20 && t - d < 20) }'; }
 target=$(inverse $target_ps)
-v0=$(calc "$vctrl_min + 0.25 * ($vctrl_max - $vctrl_min)"); d0=$(run_line run0 "$v0")
-v1=$(calc "$vctrl_min + 0.5 * ($vctrl_max - $vctrl_min)"); d1=$(run_line run1 "$v1")
+make -s -C "$root" build/bin/yanvel-model > /dev/null || die "cannot build the model program"
+"$root/build/bin/yanvel-model" lockpoint "$root/model/fits/$corner.fit" --fref-mhz 80 --band "$band" \
+  > lockpoint.txt || die "no lock point in band $band of model/fits/$corner.fit"
+v0=$(figure vctrl_lock_v lockpoint.txt)
+kd=$(figure kd_s_per_v lockpoint.txt)
+d0=$(run_line run0 "$v0")
+v1=$(calc "$v0 + ($target_ps - $d0) * 1e-12 / $kd")
+d1=$(run_line run1 "$v1")
 runs=2
 while ! near "$d1"; do
   [ $runs -lt 6 ] || die "no lock point within 20 ps after $runs runs (last $d1 ps at $v1 V)"

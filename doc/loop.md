@@ -47,7 +47,7 @@ Reset is asserted by a falling edge at 0.4 ns and released at 1.1 ns. A reset le
 | `bias_ripple_bound_ps` | whole-line gain of `vbp` and of `vbn` times each one's peak-to-peak within a cycle, an upper bound | closed run, hold, and four single launches |
 | `model_error_pct` | largest difference over the 8 step compares between the transistors and `yanvel-model step`, each taken from its own lock error (the hold mean, and the fit's pump offset), as a share of the 200 ps step | closed run, model |
 
-The held run repeats the circuit for fourteen reference edges with `vbp` and `vbn` held by the bench at their means over the hold, and every control at its manual-mode level. Its line cycles from the eighth launch give each edge's place in the cycle. A line started from rest needs about six cycles before its falling gaps settle. In a held run of six edges at ss_125C_1v71 the mean falling gap of the cycles from the second launch on was 606.7, 611.0, 612.4 and 613.0 ps, while the rising gaps had settled at 613 ps. The gains for the bound come from single launches with `vbp` or `vbn` 10 mV either side of the same means, half of the change of the twenty passes of a launch. The per-cycle step response is written to `step_compare.txt` and the error of every compare to `cycles.txt` and `response.txt`.
+The held run repeats the circuit for fourteen reference edges with `vbp` and `vbn` held by the bench at their means over the hold, and every control at its manual-mode level. Its line cycles from the eighth launch give each edge's place in the cycle. A line started from rest needs about six cycles before its falling gaps settle. In a held run of six edges at ss_125C_1v71 the mean falling gap of the cycles from the second launch on was 606.7, 611.0, 612.4 and 613.0 ps, while the rising gaps had settled at 613 ps. The gains for the bound come from single launches with `vbp` or `vbn` 10 mV either side of the same means, half of the change of the twenty passes of a launch. These four launches run beside the held run, and in the reduced fit the delay table runs beside the pump and filter decks, each as its own single-threaded ngspice. The per-cycle step response is written to `step_compare.txt` and the error of every compare to `cycles.txt` and `response.txt`.
 
 ## Results
 
@@ -83,7 +83,21 @@ The fourteen-edge held runs were made from the same held decks with only the ref
 
 With held runs of six and eight edges compared from the second launch (`build/loop/ss_125C_1v71/floor`), the floor read 43.5 ps over 6 cycles, the settling of the held line described above. The fourteen-edge held run of ss_125C_1v71 (`build/loop/ss125_run2/held14.txt`), its cycles from the eleventh launch against the places of those from the eighth to the tenth, read 1.06 ps, which is the floor that the present window leaves. The square-wave case was stopped before it finished, so it has no result, and neither target has been run as it now stands.
 
-`make loop-400` runs the whole loop once at 40 MHz at tt_25C_1v80 in the band that the fit gives, with the same comparison against the model. It has not been run.
+`make loop-400` runs the whole loop once at 40 MHz at tt_25C_1v80 in the band that the fit gives, with the same comparison against the model. It was run once with the circuits of this release before the `vc_window` change, which the bench's manual mode does not read (`build/loop/tt_25C_1v80/400`, with the full fit of `build/loop/tt_25C_1v80/fit`). The fit gives band 6 at `vctrl` 0.651 V with `beta` 0.379, so the settling count is the floor of 8 cycles. The run took 41 minutes on one core while other runs shared the machine, 31 of them in the closed run of 931 ns.
+
+| figure | 400 MHz, tt_25C_1v80 | 800 MHz, tt_25C_1v80 (CI run of de1e055) |
+|---|---|---|
+| `lock_error_ps` | 16.8 | 10.6 |
+| `lock_drift_ps` | 3.0 | 3.4 |
+| `lock_flag` | 1 | 1 |
+| `seam_error_ps` | 32.3 | 20.6 |
+| `launch_gap_ps` | 90.4 | 139.6 |
+| `ripple_pp_ps` | 2.47 | 3.84 |
+| `bias_ripple_bound_ps` | 17.8 | 7.2 |
+| `power_mw` | 5.20 | 6.15 |
+| `model_error_pct` | 6.1 | 4.9 |
+
+The step response at 400 MHz, transistors against the model, each less its own lock error, in ps: -194.5 against -200.0 on the step's compare, then 46.5 against 58.8, 50.3 against 55.3, 33.0 against 34.1, 25.3 against 19.5, 15.5 against 11.0, 12.2 against 6.2 and 4.3 against 3.5.
 
 ## Runs on the final circuits
 

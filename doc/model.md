@@ -96,7 +96,7 @@ A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` o
 
 | record | deck and method |
 |---|---|
-| `delay`, `reset_path` | reference buffer, clock core, detector and lock window, with the detector held in reset and `vctrl` forced. One ngspice run holds four points, equally spaced across the control range, for each of the eight bands; each point is a transient from its own operating point that stops once `b` has arrived. The fit's `delay_form` is `log_spline`. `D` is `a` to `b` at the tap buffers' outputs. `r` is `D` less twenty times the mean stage gap of the converter outputs at the band's fast end. |
+| `delay`, `reset_path` | reference buffer, clock core, detector and lock window, with the detector held in reset and `vctrl` forced. The line bench runs the same deck (`delay_table` in `benches/lib.sh`). One ngspice run holds four points, equally spaced across the control range, for each of the eight bands; each point is a transient from its own operating point that stops once `b` has arrived. The fit's `delay_form` is `log_spline`. `D` is `a` to `b` at the tap buffers' outputs. `r` is `D` less twenty times the mean stage gap of the converter outputs at the band's fast end. |
 | `harmonic` | the same waves, `D` over the time from the reference edge to the fall of `ph5`, averaged over the 32 points; two short runs at the fastest point check the flop's decision 4% either side of it |
 | `pump` | operating points of the pump with `up` or `dn` held on, `vs` at `vctrl`, and `vbn` from the replica loaded by twelve line stages, for every band at three control voltages |
 | `pump_offset` | detector, pump, share generator and filter at the preset band and mid-range, `vs` held by a source. After an arming compare, `b` trails `a` by 250 ps, leads it by 250 ps, and then shares its edge. The net charge of each cycle against the error at the pins gives the up and down gains and the error at which the charge is zero. The gains over the steady currents at that point scale the whole pump table. |
@@ -111,6 +111,8 @@ A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` o
 The noise records come from the preset band at its 800 MHz lock point. `.noise` at the bias points of the cycle (a stage at its switching point and at rest, the replica's `vbn`, the pump with both switches on, the reference buffer at its trip point, the launcher while it sets and clears `x`) gives each group's density, fitted as white plus flicker. Small charge kicks in one open-loop transient give the impulse sensitivity of the worst output edge to each node. The integral of the density times the square of the sensitivity gives each source's timing PSD. The share's record is the kT/C noise of the share on `vctrl`, turned into delay by `K_D`.
 
 With the argument `loop`, `benches/fit.sh` makes the reduced fit that the loop bench reads. It holds the preset band of `benches/loop_presets.txt` (`loop_band`), with its four delay points, its reset path and its three pump points, and the pump offset, capacitors, share and replica records, which come from the same decks as in the full fit. It leaves out the harmonic, window, lock window, monitor and noise decks.
+
+Every bench keeps its ngspice runs in `build/spice`, under a hash of the deck (less its run folder), the contents of every file that it includes, the `.spiceinit` settings and the ngspice version. A run whose hash is already kept is not simulated again: its output files are copied into the bench's folder, and a bench that asks while the first run is still going waits for it. So at one corner the delay table is simulated once, by whichever of the line bench and the model bench comes first, and the pump offset, capacitor, share and replica decks once for the loop bench's reduced fit and the model's full fit. Decks that run the logic through d_cosim are always simulated, because they read a compiled file.
 
 The fit's run time is set by the delay deck, in which every launch of the whole clock core (4116 circuit equations) takes 10 to 30 s on one core. The choices below keep the records within 0.5% of a tighter or denser run.
 
