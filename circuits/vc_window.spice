@@ -1,12 +1,19 @@
 .subckt vc_window vdd vss clk vctrl low high
 
-* thresholds as fractions of vdd, 0.45 V and 0.70 V at 1.8 V, inside every corner's control range
-.param total=72 low_fraction=0.25 high_fraction=0.39
+* The low threshold is a quarter of vdd. The high threshold is the gate of a copy of the line's
+* load device, run as a diode at a little more than the current that a load carries at the top
+* of the control range, so it follows that top over process, supply and temperature (0.66 V at
+* ss -40 C to 0.87 V at ff -40 C, 45 to 165 mV under the top) where a share of vdd cannot.
+.param total=72 low_fraction=0.25
 
-* threshold divider, about 4 uA
-xrt vdd vhigh vss sky130_fd_pr__res_xhigh_po_0p35 l={total*(1-high_fraction)}
-xrm vhigh vlow vss sky130_fd_pr__res_xhigh_po_0p35 l={total*(high_fraction-low_fraction)}
+* low threshold divider, about 4 uA
+xrt vdd vlow vss sky130_fd_pr__res_xhigh_po_0p35 l={total*(1-low_fraction)}
 xrb vlow vss vss sky130_fd_pr__res_xhigh_po_0p35 l={total*low_fraction}
+
+* high threshold, about 22 uA
+xdh vhigh vhigh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load's length, half its width
+xrh vhigh vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ about 29 kohm, sets the diode's current
+
 * tap decoupling keeps the comparator kickback off the taps
 xch vhigh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcl vlow vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25

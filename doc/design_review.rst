@@ -37,7 +37,9 @@ First review
      - The logic could not see either end of the control range.
      - serious
      - ``vctrl`` and ``vs`` clamped, ``vc_window`` just inside the range, band moves both ways,
-       calibration failure at either end.
+       calibration failure at either end. The high threshold is a diode-connected copy of the
+       line's load, so it follows the top of the range over the corners
+       (``doc/notes/vc_window-ff-400mhz.md``).
      - Line bench measures both ends of the stated range at every corner. Logic bench
        (``benches/logic.sh``, row ``logic_bench``) around the committed fit of every corner: cases
        ``cold_400``, ``frequency_change``, ``reach`` (5 and 10 MHz fail, 35 and 85 MHz lock) and
@@ -85,7 +87,9 @@ First review
    * - R10
      - The CI time budget left out the faults and the drawn line.
      - minor
-     - Both configurations and the faults are budgeted, loop runs start first.
+     - Both configurations and the faults are budgeted. Sign-off starts the benches in the order
+       of the limits' rows, so the loop bench starts after the line, spacing and pfdcp runs, and
+       runs that two benches share are simulated once (``build/spice``, see ``doc/model.md``).
      - Each bench's minutes per corner from the CI run are in ``doc/ci_minutes.md``, with the
        faults. The drawn line's configuration is listed in ``signoff/pending``.
    * - R11

@@ -20,7 +20,7 @@ The sign-off corners move process, supply, temperature and passives together: sl
 
 ## Results
 
-The figures are from the schematic, with the circuits of commit 7b92390. A figure that misses its budget is marked "missed".
+The figures are from the schematic, with the circuits of commit 7b92390, except the vc_window rows, which were run again (`bash benches/crossings.sh run build/crossings vc_window`) with the high threshold that follows the control range and with the testbench's slow ramp over the whole range (doc/notes/vc_window-bench-ramp.md). The earlier high thresholds, 0.753 to 0.769 V, were read on the fast part of the old ramp. A figure that misses its budget is marked "missed".
 
 | block (testbench) | figure | budget | ss_m40C_1v89 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_m40C_1v89_rchigh |
 |---|---|---|---|---|---|---|
@@ -58,8 +58,8 @@ The figures are from the schematic, with the circuits of commit 7b92390. A figur
 | loop_filter | preset_low_v | at least the range's low end | 0.378 | 0.343 missed | 0.342 missed | 0.378 missed |
 | loop_filter | preset_high_v | at most the range's high end | 0.756 | 0.684 | 0.684 | 0.756 |
 | loop_filter | leak_na_at_0v4, leak_na_at_1v2 | recorded | -0.60, 0.006 | -4.75, 3.43 | -3.30, 2.73 | -1.01, 0.006 |
-| vc_window | low_threshold_v | at least the range's low end | 0.470 | 0.427 missed | 0.427 | 0.470 missed |
-| vc_window | high_threshold_v | at most the range's high end | 0.769 | 0.753 | 0.755 | 0.768 |
+| vc_window | low_threshold_v | at least the range's low end | 0.472 | 0.427 missed | 0.427 | 0.472 missed |
+| vc_window | high_threshold_v | at most the range's high end | 0.790 | 0.787 | 0.665 | 0.930 |
 | vc_window | low_ends, high_ends | at least 0.5 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | lock_window | late_flagged, early_flagged | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | lock_window | late_monotonic, early_monotonic | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
@@ -77,7 +77,7 @@ At ss_125C_1v71_rclow the detector's reset pulses are 217 ps, and the static pha
 
 The reference buffer is slower than its 150 ps budget at every crossing, up to 294 ps on the rising edge at ss_125C_1v71_rclow.
 
-The loop filter presets its low end to 0.342 to 0.378 V, below the line's control range at ff_125C_1v71, ss_125C_1v71_rclow and ff_m40C_1v89_rchigh. The vc_window low threshold sits below the range at ff_125C_1v71 (0.427 V against 0.525 V) and ff_m40C_1v89_rchigh (0.470 V against 0.475 V), so `low` would not be asserted before the replica loses its swing there.
+The loop filter presets its low end to 0.342 to 0.378 V, below the line's control range at ff_125C_1v71, ss_125C_1v71_rclow and ff_m40C_1v89_rchigh. The vc_window low threshold sits below the range at ff_125C_1v71 (0.427 V against 0.525 V) and ff_m40C_1v89_rchigh (0.472 V against 0.475 V), so `low` would not be asserted before the replica loses its swing there.
 
 The replica testbench times start-up only until its window closes at 23.9 ns, so a start-up that has not ended reads just under that value. Its budget is held at 23 ns for that reason. The start-up reads 23.5 ns at ss_m40C_1v89 and ff_m40C_1v89_rchigh.
 
@@ -89,7 +89,7 @@ Every case ran to completion, one simulation a core. One run took these times at
 |---|---|
 | pfdcp | 479, 427, 450, 462 |
 | launcher | 162, 220, 238, 209 |
-| vc_window | 122, 140, 129, 117 |
+| vc_window | 356, 360, 357, 349 (rerun with the slow ramp, four at a time) |
 | lock_window | 61, 52, 55, 55 |
 | outpath | 36, 31, 26, 45 |
 | line | 40, 37, 35, 41 |
