@@ -101,7 +101,8 @@ module yanvel_sequencer #(
           restart = 1'b1;
           calibration_start = 1'b1;
         end
-      end
+      end else if (state == HOLD && run && !manual && lost_cycle && losses == LOST_LAST)
+        fail = 1'b1;
     end else if (manual) begin
       if (state != MANUAL) begin
         state_next = MANUAL;
@@ -305,12 +306,13 @@ module yanvel_sequencer #(
   assign live = blank == BLANK_DONE && !hold;
   assign abort = live && state_next != TRACK && state_next != MANUAL;
 
-  // a reference slower than the monitor allows raises lost in every cycle, so too many cycles
-  // with lost and no lock fail the calibration rather than restart it for ever
+  // A reference slower than the monitor allows raises lost in every cycle, so too many cycles
+  // with lost and no lock fail the calibration rather than restart it for ever. From reset such
+  // a reference never releases hold, so the cycles are counted in HOLD too once run is set.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       losses <= '0;
-    else if (lock || state == HOLD)
+    else if (lock || !run || manual || (state == HOLD && !hold))
       losses <= '0;
     else if (lost_cycle && losses != LOST_LAST)
       losses <= losses + 4'd1;

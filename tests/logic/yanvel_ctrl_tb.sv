@@ -161,6 +161,15 @@ module yanvel_ctrl_tb;
     value = {high_byte, low_byte};
   endtask
 
+  // run cleared and set after a calibration failure
+  task automatic rerun();
+    write(3'd0, 8'h00);
+    tick();
+    write(3'd0, 8'h01);
+    tick();
+    check(!cal_fail && restarting(1'b0), "run cleared and set starts a new calibration");
+  endtask
+
   // start from reset at a band, to the first edge that acts on a flag
   task automatic start_at(input logic [2:0] start);
     reset();
@@ -516,11 +525,30 @@ module yanvel_ctrl_tb;
     #100 lost = 1'b0;
     tick(10);
     check(cal_fail && preset && !pump_en, "failure kept after a stopped reference");
-    write(3'd0, 8'h00);
-    tick();
-    write(3'd0, 8'h01);
-    tick();
-    check(!cal_fail && restarting(1'b0), "run cleared and set starts a new calibration");
+    rerun();
+  endtask
+
+  // a reference slower than the monitor from the start, so hold is never released
+  task automatic case_slow_reference();
+    int fail_cycle = -1;
+
+    begin_case("slow_reference");
+    reset();
+    write(3'd1, 8'd3);
+    for (int cycle = 1; cycle <= 12; cycle++) begin
+      lost = 1'b1;
+      tick();
+      #1 lost = 1'b0;
+      if (cal_fail && fail_cycle < 0)
+        fail_cycle = cycle;
+    end
+    check(fail_cycle == 9, $sformatf("failure on the 9th cycle with lost, the first coming before ready (%0d)", fail_cycle));
+    check(!lock && preset && !pump_en, "parked with the calibration failed");
+
+    // a steady reference keeps the failure until run is cleared and set
+    tick(10);
+    check(cal_fail && preset, "failure kept with a steady reference");
+    rerun();
   endtask
 
   // force and manual modes
@@ -659,6 +687,7 @@ module yanvel_ctrl_tb;
     case_harmonic();
     case_lost();
     case_lost_repeated();
+    case_slow_reference();
     case_force();
     case_manual();
     case_registers();

@@ -20,7 +20,7 @@ The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, w
 | `early` | in | 1 | `dn` outlasted the window after `b` in `lock_window`, so the line is short and the detector asks for more delay |
 | `late` | in | 1 | `up` outlasted the window after `a` in `lock_window`, so the line is long and the detector asks for less delay |
 | `low` | in | 1 | `vctrl` below 0.25 `vdd` in `vc_window`, near the minimum-delay end |
-| `high` | in | 1 | `vctrl` above 0.39 `vdd` in `vc_window`, near the maximum-delay end |
+| `high` | in | 1 | `vctrl` above the gate of a diode-connected copy of the line's load in `vc_window`, which follows the top of the control range (0.66 to 0.87 V over the corners), near the maximum-delay end |
 | `harmonic` | in | 1 | `ph5` high at the reference edge in the launcher, the line longer than about two thirds of a period |
 | `lost` | in | 1 | no reference edge for 60 to 150 ns in `ref_monitor`, acts asynchronously |
 | `reg_we` | in | 1 | register write on the rising `clk` edge |
@@ -119,7 +119,7 @@ In manual mode the pump is on, there is no preset, the detector and launcher run
 
 `lost` sets the hold flops asynchronously, and they are released by two `clk` edges after `lost` falls. While the hold is set, `preset` is forced high, `presethi` and `pump_en` low, and `pfd_rst` and `launch_rst` high, all without a clock. `lost` also clears the lock flop asynchronously and makes status bits 1 and 4 read 1. When the reference returns, `ref_monitor` drops `lost` just after the first returning edge, so the hold covers the first three edges and the preset counts from the third. The sequencer then calibrates again from the band in use (not from `start_band`), and status bits 1 and 4 stay set until read. Reset uses the same hold flops, so the reset release is also synchronised by two flops. A separate two-flop chain that is cleared only by reset tells the two causes apart.
 
-A reference slower than the monitor allows raises `lost` between its edges, and the restarts would never let the search end. The sequencer therefore counts the reference edges that find `lost` raised since the previous edge, and the 8th such edge without a lock in between is a calibration failure. A stop and return counts one or two, so up to four stops are tolerated before a lock.
+A reference slower than the monitor allows raises `lost` between its edges, and the restarts would never let the search end. The sequencer therefore counts the reference edges that find `lost` raised since the previous edge, and the 8th such edge without a lock in between is a calibration failure. A stop and return counts one or two, so up to four stops are tolerated before a lock. Such a reference present from reset never releases the hold, so with `run` set the count also runs in `HOLD`, and the failure is raised from there. The count is cleared by a lock, by `run` low, in manual mode and when the hold is released in `HOLD`.
 
 Each flop has one asynchronous control, because the synthesis front end does not accept a flop with both an asynchronous set and reset. The sticky status bits are therefore ordinary flops set on the edges of the hold, with `lost` added in the read path.
 
@@ -129,7 +129,7 @@ Each flop has one asynchronous control, because the synthesis front end does not
 
 ## Verification
 
-`make logic-test` runs the checks below, and `make test` includes it. The directed testbench `tests/logic/yanvel_ctrl_tb.sv` drives the flags by hand at 80 MHz and checks start-up order and edge counts, lock after the count, loss after 4 cycles, band moves on `high` and on `low` in both detector directions, the window flags with a quiet detector and in lock, calibration failure at both ends, a search from band 0 to failure, harmonic at the minimum-delay end, elsewhere and in the fastest band, `lost` with the clock stopped and its return, `lost` in every cycle, force and manual modes, the registers and the count's saturation. The reset test `tests/logic/yanvel_ctrl_reset_tb.sv`, run by `benches/logic_reset.sh`, asserts and releases reset with the clock never toggling, with `lost` low and with `lost` high, and counts the unknown bits of every output and of `reg_rdata` at every address.
+`make logic-test` runs the checks below, and `make test` includes it. The directed testbench `tests/logic/yanvel_ctrl_tb.sv` drives the flags by hand at 80 MHz and checks start-up order and edge counts, lock after the count, loss after 4 cycles, band moves on `high` and on `low` in both detector directions, the window flags with a quiet detector and in lock, calibration failure at both ends, a search from band 0 to failure, harmonic at the minimum-delay end, elsewhere and in the fastest band, `lost` with the clock stopped and its return, `lost` in every cycle during the search and from reset, force and manual modes, the registers and the count's saturation. The reset test `tests/logic/yanvel_ctrl_reset_tb.sv`, run by `benches/logic_reset.sh`, asserts and releases reset with the clock never toggling, with `lost` low and with `lost` high, and counts the unknown bits of every output and of `reg_rdata` at every address.
 
 | check | command | result |
 |---|---|---|
@@ -142,4 +142,4 @@ Each flop has one asynchronous control, because the synthesis front end does not
 
 The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilated logic around the event-driven model at the committed fit of every corner (`model/fits/`) and runs seven cases at each: cold start at 800 and at 400 MHz, a change from 40 to 80 MHz with a harmonic in a slow band, a reference out of reach (5 and 10 MHz must end in calibration failure, 35 and 85 MHz must lock), a stopped reference and its return, a temperature and supply drift after lock that moves `vctrl` toward a window edge, and a forced band. It prints every check, `failures`, `cases` and the reset test's `unknown_outputs`. A failing check stays in the bench and is listed in `signoff/pending`.
 
-On the committed fits, 7 checks fail. At ff -40 C nothing locks at 400 MHz or at 35 MHz, because the slowest band's lock point lies above the `vc_window` high trip there (`doc/notes/vc_window-ff-400mhz.md`), so `cold_400`, `frequency_change` and `reach/locks_at_35mhz` fail at that corner. At tt and ff the 5 MHz reference keeps `lost` rising, since the monitor's trip time is shorter than its half period, so no calibration failure is reported (`doc/notes/ref_monitor-slow-reference.md`). The 10 MHz reference ends in calibration failure at every corner.
+On the committed fits, 1 check fails: `reach/locks_at_35mhz` at ff -40 C. A 35 MHz reference needs `vctrl` of about 0.88 V in band 7 there, above the `vc_window` high threshold of 0.866 V, which follows the top of the control range 60 mV under it (`doc/notes/vc_window-ff-400mhz.md`). The 5 MHz reference, which keeps `lost` rising at tt and ff, and the 10 MHz reference end in calibration failure at every corner (`doc/notes/ref_monitor-slow-reference.md`). These figures are from `bash benches/logic.sh` run on this release's committed fits outside sign-off. Before the high threshold followed the range, nothing locked at ff -40 C at 400 MHz either, and `cold_400` and `frequency_change` failed there too.
