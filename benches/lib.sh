@@ -72,8 +72,8 @@ launch_reset() { echo "vlaunch_rst launch_rst 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)";
 code() { echo "v$1 $1 0 $(awk -v v="$2" -v s="$vdd" 'BEGIN { print v * s }')"; }
 
 # Runs are kept in build/spice under a hash of everything that they read: the deck with this
-# run's folder taken out, the contents of every included file, the settings and the ngspice
-# version. A bench that runs the same deck as another at the same corner (the line bench's band
+# run's folder taken out, the contents of every included file less its comment lines (sign-off
+# heads each bench's cell netlist with the bench's name), the settings and the ngspice version. A bench that runs the same deck as another at the same corner (the line bench's band
 # table and the model's delay fit, the loop's and the model's pump and filter records) copies
 # the files that the first run wrote, and a bench that comes second waits for the first to end.
 # Decks that call the logic through d_cosim read a compiled file, so they always run.
@@ -89,7 +89,7 @@ deck_key() {
     while read -r path; do
       [ -r "$path" ] || path=$run/$path
       [ -r "$path" ] || die "$deck includes $path, which cannot be read"
-      sha256sum < "$path"
+      grep -v -E '^[[:space:]]*(\*|$)' "$path" | sha256sum
     done < <(awk 'tolower($1) == ".include" { print $2 }' "$deck")
   } | sha256sum | cut -c1-32
 }

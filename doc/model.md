@@ -112,7 +112,7 @@ The noise records come from the preset band at its 800 MHz lock point. `.noise` 
 
 With the argument `loop`, `benches/fit.sh` makes the reduced fit that the loop bench reads. It holds the preset band of `benches/loop_presets.txt` (`loop_band`), with its four delay points, its reset path and its three pump points, and the pump offset, capacitors, share and replica records, which come from the same decks as in the full fit. It leaves out the harmonic, window, lock window, monitor and noise decks.
 
-Every bench keeps its ngspice runs in `build/spice`, under a hash of the deck (less its run folder), the contents of every file that it includes, the `.spiceinit` settings and the ngspice version. A run whose hash is already kept is not simulated again: its output files are copied into the bench's folder, and a bench that asks while the first run is still going waits for it. So at one corner the delay table is simulated once, by whichever of the line bench and the model bench comes first, and the pump offset, capacitor, share and replica decks once for the loop bench's reduced fit and the model's full fit. Decks that run the logic through d_cosim are always simulated, because they read a compiled file.
+Every bench keeps its ngspice runs in `build/spice`, under a hash of the deck (less its run folder), the contents of every file that it includes (less their comment lines, since sign-off heads each bench's cell netlist with the bench's name), the `.spiceinit` settings and the ngspice version. A run whose hash is already kept is not simulated again: its output files are copied into the bench's folder, and a bench that asks while the first run is still going waits for it. So at one corner the delay table is simulated once, by whichever of the line bench and the model bench comes first, and the pump offset, capacitor, share and replica decks once for the loop bench's reduced fit and the model's full fit. Decks that run the logic through d_cosim are always simulated, because they read a compiled file.
 
 The fit's run time is set by the delay deck, in which every launch of the whole clock core (4116 circuit equations) takes 10 to 30 s on one core. The choices below keep the records within 0.5% of a tighter or denser run.
 
