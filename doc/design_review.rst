@@ -182,8 +182,10 @@ Review after the first transistor loop
      - serious
      - The loop starts 75 ps short of the running lock point, settles for a count from the
        corner's own ``beta``, holds once for 16 cycles and then steps the reference phase. Its fit
-       is the reduced fit of the preset band.
-     - Bench minutes per corner from the CI run, in ``doc/loop.md``.
+       is the reduced fit of the preset band, whose decks run side by side, and the gain
+       launches run beside the held run.
+     - Bench minutes per corner from the CI run, in ``doc/ci_minutes.md``: 24.9 to 25.9 minutes
+       under load with the fit, 39.3 at ff -40 C (open item ``loop_two_run_form``).
    * - T3
      - A logic bench on committed fits goes stale when the line changes, and CI stays green.
      - serious
