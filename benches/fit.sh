@@ -13,7 +13,6 @@ started=$(date +%s)
 fit=$run/fit.txt
 half=$(calc "$vdd / 2")
 mid=$(calc "($vctrl_min + $vctrl_max) / 2")
-span=$(calc "$vctrl_max - $vctrl_min")
 preset=$(awk -v c="$corner" '$1 == c { print $2 }' "$root/benches/loop_presets.txt")
 [ -n "$preset" ] || die "no preset band for $corner in benches/loop_presets.txt"
 if [ "$mode" = loop ]; then fit_bands=$preset; else fit_bands="0 1 2 3 4 5 6 7"; fi
@@ -330,24 +329,17 @@ echo "replica_tau_ns = $(calc "$tau * 1e9")"
 wait "$delay_job" || die "the delay table failed, see $run/delay.log"
 blocks=$fit
 fit=$fit_main
-phases=$(phase_columns xcore.)
-complements=$(complement_columns xcore. xcore.)
 
 # D from the written waves; r at the fast end from the launch's mean stage gap
 lines_fast=""
 for band in $fit_bands; do
   for k in $(seq 0 $((delay_points - 1))); do
-    name=delay_${band}_$k
     vc=$(delay_vctrl "$k")
-    [ -s "$name.txt" ] || die "no waves for band $band at vctrl $vc"
-    "$meas" delay "$name.txt" --a 'v(a)' --b 'v(p10b)' --vdd "$vdd" --from 0 > "$name.delay" ||
-      die "no loop delay at band $band, vctrl $vc"
-    loop=$(figure loop_delay_ps "$name.delay")
+    [ -s "delay_${band}_$k.txt" ] || die "no waves for band $band at vctrl $vc"
+    loop=$(table_delay "$band" "$k")
     record delay "$band" "$vc" "$(calc "$loop * 1e-12")"
     if [ "$k" = 0 ]; then
-      "$meas" stages "$name.txt" --vdd "$vdd" --from 0 --ph "$(as_list "$phases")" \
-        --phb "$(as_list "$complements")" > "$name.stages"
-      stage=$(figure stage_gap_ps "$name.stages")
+      stage=$(table_stage "$band" "$k")
       r=$(calc "$loop - 20 * $stage")
       record reset_path "$band" "$(calc "$r * 1e-12")"
       echo "r_band${band}_ps = $r"

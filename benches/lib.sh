@@ -73,9 +73,10 @@ code() { echo "v$1 $1 0 $(awk -v v="$2" -v s="$vdd" 'BEGIN { print v * s }')"; }
 
 # Runs are kept in build/spice under a hash of everything that they read: the deck with this
 # run's folder taken out, the contents of every included file less its comment lines (sign-off
-# heads each bench's cell netlist with the bench's name), the settings and the ngspice version. A bench that runs the same deck as another at the same corner (the line bench's band
-# table and the model's delay fit, the loop's and the model's pump and filter records) copies
-# the files that the first run wrote, and a bench that comes second waits for the first to end.
+# heads each bench's cell netlist with the bench's name), the settings and the ngspice version.
+# A bench that runs the same deck as another at the same corner (the line bench's band table and
+# the model's delay fit, the loop's and the model's pump and filter records) copies the files
+# that the first run wrote, and a bench that comes second waits for the first to end.
 # Decks that call the logic through d_cosim read a compiled file, so they always run.
 spice_cache=$root/build/spice
 ngspice_version=$(ngspice -v 2>&1 | grep -m1 -o 'ngspice-[0-9][0-9a-z.+-]*') || die "cannot run ngspice"
@@ -253,6 +254,21 @@ END
     echo ".end"
   } > delay.sp
   spice delay.sp
+}
+
+# loop delay a -> b of a point of the delay table, ps
+table_delay() {
+  "$meas" delay "delay_$1_$2.txt" --a 'v(a)' --b 'v(p10b)' --vdd "$vdd" --from 0 > "delay_$1_$2.delay" ||
+    die "no loop delay at band $1, vctrl $(delay_vctrl "$2")"
+  figure loop_delay_ps "delay_$1_$2.delay"
+}
+
+# mean stage gap of a point of the delay table, ps: the launch's 18 phase-to-phase gaps, rising
+# on the true converter outputs and falling on the complements, whose own falling edges are slow
+table_stage() {
+  "$meas" stages "delay_$1_$2.txt" --vdd "$vdd" --from 0 --ph "$(as_list "$(phase_columns xcore.)")" \
+    --phb "$(as_list "$(complement_columns xcore. xcore.)")" > "delay_$1_$2.stages"
+  figure stage_gap_ps "delay_$1_$2.stages"
 }
 
 # loop delay a -> b of the first launch, ps, or nothing where its b is not in the run

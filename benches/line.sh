@@ -5,9 +5,7 @@ set -euo pipefail
 . benches/lib.sh
 cd "$run"
 
-# every band at four points across the control range, the model's delay table; the stage delay
-# of a point is the mean of its launch's 18 phase-to-phase gaps, rising on the true converter
-# outputs and falling on the complements, whose own falling edges are slow
+# every band at four points across the control range, the model's delay table
 delay_table "0 1 2 3 4 5 6 7"
 echo "# band fast_ps slow_ps" > bands.txt
 echo "# band vctrl loop_delay_ps stage_ps r_ps" > points.txt
@@ -15,14 +13,9 @@ r_max=-1e9
 for band in 0 1 2 3 4 5 6 7; do
   spans=""
   for k in 0 $((delay_points - 1)); do
-    name=delay_${band}_$k
     vc=$(delay_vctrl "$k")
-    "$meas" delay "$name.txt" --a 'v(a)' --b 'v(p10b)' --vdd "$vdd" --from 0 > "$name.delay" ||
-      die "no loop delay at band $band, vctrl $vc"
-    loop=$(figure loop_delay_ps "$name.delay")
-    "$meas" stages "$name.txt" --vdd "$vdd" --from 0 --ph "$(as_list "$(phase_columns xcore.)")" \
-      --phb "$(as_list "$(complement_columns xcore. xcore.)")" > "$name.stages"
-    stage=$(figure stage_gap_ps "$name.stages")
+    loop=$(table_delay "$band" "$k")
+    stage=$(table_stage "$band" "$k")
     r=$(calc "$loop - 20 * $stage")
     echo "$band $vc $loop $stage $r" >> points.txt
     [ "$k" != 0 ] || r_max=$(calc "($r > $r_max) ? $r : $r_max")
