@@ -42,10 +42,23 @@ record range "$vctrl_min" "$vctrl_max"
 record delay_form log_spline
 [ "$mode" = full ] || record loop_band "$preset"
 
-# line delay, the line bench's table, four points a band (enough for the model's spline of log D,
-# doc/model.md, Fitting benches); it runs beside the pump and filter decks, which do not read it,
-# and its records go ahead of theirs once it has ended
-delay_table "$fit_bands" &
+# line delay, four points a band (enough for the model's spline of log D, doc/model.md, Fitting
+# benches): the line bench's deck of the bands' two ends, then the two inner points, whose stops
+# are estimated from the ends; the reduced fit runs its one band's four points in one deck. The
+# table runs beside the pump and filter decks, which do not read it, and its records go ahead of
+# theirs once it has ended.
+if [ "$mode" = loop ]; then
+  delay_table "$fit_bands" &
+else
+  {
+    delay_table "$fit_bands" "0 $((delay_points - 1))"
+    for band in $fit_bands; do
+      table_delay "$band" 0 > /dev/null
+      table_delay "$band" $((delay_points - 1)) > /dev/null
+    done
+    delay_table "$fit_bands" "$(seq -s ' ' 1 $((delay_points - 2)))" delay_inner
+  } &
+fi
 delay_job=$!
 fit_main=$fit
 fit=$run/fit_blocks.txt
@@ -326,7 +339,7 @@ record replica "$tau"
 echo "replica_tau_ns = $(calc "$tau * 1e9")"
 
 # delay records
-wait "$delay_job" || die "the delay table failed, see $run/delay.log"
+wait "$delay_job" || die "the delay table failed, see $run/delay.log and $run/delay_inner.log"
 blocks=$fit
 fit=$fit_main
 

@@ -13,14 +13,16 @@ make -s -C "$root" build/bin/yanvel-meas > /dev/null || die "cannot build the me
 [ -r "$SIGNOFF_HEADER" ] || die "no corner header"
 [ -r "$SIGNOFF_NETLIST" ] || die "no cell netlist"
 
-# one thread a run, and the same settings as sign-off's own decks
-cat > "$run/.spiceinit" <<END
+# one thread a run, and the same settings as sign-off's own decks; written by a rename, since a
+# bench may start a second script in the same folder while its own runs read the file
+cat > "$run/.spiceinit.$$" <<END
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 END
+mv -f "$run/.spiceinit.$$" "$run/.spiceinit"
 
 # stated control range of this corner: vctrl_min vctrl_max
 range=$(awk -v c="$corner" '$1 == c { print $2, $3 }' "$root/benches/control_range.txt")
@@ -82,17 +84,63 @@ spice_cache=$root/build/spice
 ngspice_version=$(ngspice -v 2>&1 | grep -m1 -o 'ngspice-[0-9][0-9a-z.+-]*') || die "cannot run ngspice"
 
 deck_key() {
-  local deck=$1 path
+  local deck=$1 path files=()
+  while read -r path; do
+    [ -r "$path" ] || path=$run/$path
+    [ -r "$path" ] || die "$deck includes $path, which cannot be read"
+    files+=("$path")
+  done < <(awk 'tolower($1) == ".include" { print $2 }' "$deck")
   {
     echo "$ngspice_version"
     cat "$run/.spiceinit"
-    sed "s#$run/##g; s#$run#.#g" "$deck"
-    while read -r path; do
-      [ -r "$path" ] || path=$run/$path
-      [ -r "$path" ] || die "$deck includes $path, which cannot be read"
-      grep -v -E '^[[:space:]]*(\*|$)' "$path" | sha256sum
-    done < <(awk 'tolower($1) == ".include" { print $2 }' "$deck")
+    sed "s#$run/##g; s#$run#.#g; s#$root/##g" "$deck"
+    reachable_netlist "$deck" "${files[@]}"
   } | sha256sum | cut -c1-32
+}
+
+# What a deck reads of its included netlists: every line outside a subcircuit, and the
+# subcircuits that its instances reach, each once and in name order, less comment lines. A change
+# to a cell that a deck does not instantiate leaves the deck's key alone, so a fault's run (a
+# patched copy of the project and its build) simulates again only the decks that reach the cell.
+# usage: reachable_netlist DECK FILE...
+reachable_netlist() {
+  awk -v deck="$1" '
+    function take(text,   low, n, w, i, name) {
+      low = tolower(text); n = split(low, w, /[ \t]+/)
+      if (w[1] == ".subckt") { current = w[2]; body[current] = body[current] text "\n"; return }
+      if (w[1] == ".ends") { if (current != "") body[current] = body[current] text "\n"; current = ""; return }
+      if (substr(w[1], 1, 1) == "x") {
+        name = ""
+        for (i = n; i > 1; i--) if (w[i] !~ /=/ && w[i] != "") { name = w[i]; break }
+        if (current != "") uses[current] = uses[current] " " name
+        else roots = roots " " name
+      }
+      if (current != "") body[current] = body[current] text "\n"
+      else if (FILENAME != deck) top = top text "\n"
+    }
+    FNR == 1 && pending != "" { take(pending); pending = "" }
+    FNR == 1 { current = "" }
+    /^[ \t]*(\*|$)/ { next }
+    /^\+/ { pending = pending " " $0; next }
+    { if (pending != "") take(pending); pending = $0 }
+    END {
+      if (pending != "") take(pending)
+      printf "%s", top
+      n = split(roots, queue, " ")
+      for (i = 1; i <= n; i++) {
+        name = queue[i]
+        if (name in seen) continue
+        seen[name] = 1
+        if (!(name in body)) continue
+        m = split(uses[name], more, " ")
+        for (j = 1; j <= m; j++) queue[++n] = more[j]
+      }
+      count = 0
+      for (name in seen) if (name in body) list[++count] = name
+      for (i = 2; i <= count; i++) for (j = i; j > 1 && list[j - 1] > list[j]; j--) {
+        t = list[j]; list[j] = list[j - 1]; list[j - 1] = t }
+      for (i = 1; i <= count; i++) printf "%s", body[list[i]]
+    }' "$@"
 }
 
 run_spice() {
@@ -191,23 +239,25 @@ END
   spice "$name.sp"
 }
 
-# Line delay of every listed band at four points across the control range, one launch a point,
-# each written to delay_BAND_POINT.txt with the converter outputs; the line bench and the model's
-# fit run the same deck, so a corner's table is simulated once.
-# One ngspice run holds every point: each tran starts from its own operating point with the
-# line empty and the replica settled at the new vctrl and band, and stops once b has arrived.
-# The stop is estimated from the band's previous points, whose inverse delay is close to linear
-# in vctrl, and stretched when b is missing. trtol=1 with a 200 ps largest step puts the loop
+# Line delay of every listed band at points of the control range, one launch a point, each
+# written to delay_BAND_POINT.txt with the converter outputs. The line bench runs the two ends of
+# every band, and the model's fit runs the same deck, so its ends are simulated once a corner,
+# and a second deck for the two inner points.
+# One ngspice run holds every point of a deck: each tran starts from its own operating point with
+# the line empty and the replica settled at the new vctrl and band, and stops once b has arrived.
+# The stop is estimated from the points before it, since the inverse delay is close to linear in
+# vctrl, and stretched when b is missing. trtol=1 with a 200 ps largest step puts the loop
 # delay within 0.1% of a 20 ps run, at a third of the time points of a 50 ps step.
-# usage: delay_table BANDS
+# usage: delay_table BANDS [POINTS] [NAME], points 0 to 3 (all four unless given), deck NAME.sp
 delay_points=4
 delay_vctrl() { calc "$vctrl_min + $1 * ($vctrl_max - $vctrl_min) / ($delay_points - 1)"; }
 delay_columns="v(a) v(p10b) v(ref) v(harmonic) v(xcore.ph5) $(phase_columns xcore.) $(complement_columns xcore. xcore.)"
 delay_table() {
-  local half band k guess previous=""
+  local points=${2:-0 1 2 3} name=${3:-delay} half band k guess previous="" done_here top d0 d3
+  top=$((delay_points - 1))
   half=$(calc "$vdd / 2")
   {
-    deck_start "open-loop line delay across the control range, bands $1"
+    deck_start "open-loop line delay across the control range, bands $1, points $points"
     line_netlist p10b "$vctrl_min" 1000
     echo ".option klu noopiter trtol=1 reltol=3e-3"
     code en 1; code pfd_rst 1
@@ -218,11 +268,22 @@ delay_table() {
     echo "set wr_vecnames"
     echo "save $delay_columns"
     for band in $1; do
-      for k in $(seq 0 $((delay_points - 1))); do
-        if [ "$k" -gt 1 ]; then guess="1 / (2 / \$d_${band}_$((k - 1)) - 1 / \$d_${band}_$((k - 2)))"
-        elif [ "$k" = 1 ]; then guess="\$d_${band}_0 * 1.4"
-        elif [ -n "$previous" ]; then guess="\$d_${previous}_0 * 1.3"
-        else guess="$(calc "6e-9 * (1 + $band / 3)")"; fi
+      done_here=" "
+      for k in $points; do
+
+        # the stop's estimate: from the band's points before this one in the deck, from the
+        # band's two ends where an earlier deck has run them, or from the band before
+        if [[ $done_here == *" $((k - 1)) "* && $done_here == *" $((k - 2)) "* ]]; then
+          guess="1 / (2 / \$d_${band}_$((k - 1)) - 1 / \$d_${band}_$((k - 2)))"
+        elif [[ $done_here == *" $((k - 1)) "* ]]; then guess="\$d_${band}_$((k - 1)) * 1.4"
+        elif [[ $done_here == *" 0 "* ]]; then guess="\$d_${band}_0 * (1 + 1.8 * $k / $top)"
+        elif [ "$k" -gt 0 ] && [ "$k" -lt "$top" ] && [ -s "delay_${band}_0.delay" ] &&
+          [ -s "delay_${band}_$top.delay" ]; then
+          d0=$(figure loop_delay_ps "delay_${band}_0.delay")
+          d3=$(figure loop_delay_ps "delay_${band}_$top.delay")
+          guess=$(calc "1e-12 / (1 / $d0 + $k * (1 / $d3 - 1 / $d0) / $top)")
+        elif [ "$k" = 0 ] && [ -n "$previous" ]; then guess="\$d_${previous}_0 * 1.3"
+        else guess="$(calc "6e-9 * (1 + $band / 3) * (1 + 1.8 * $k / $top)")"; fi
         cat <<END
 alter vvc dc = $(delay_vctrl "$k")
 alter vb0 dc = $(calc "($band % 2) * $vdd")
@@ -247,13 +308,14 @@ set d_${band}_$k = "\$&delay"
 wrdata delay_${band}_$k.txt $delay_columns
 destroy all
 END
+        done_here="$done_here$k "
       done
-      previous=$band
+      [[ $done_here != *" 0 "* ]] || previous=$band
     done
     echo ".endc"
     echo ".end"
-  } > delay.sp
-  spice delay.sp
+  } > "$name.sp"
+  spice "$name.sp"
 }
 
 # loop delay a -> b of a point of the delay table, ps

@@ -5,8 +5,8 @@ set -euo pipefail
 . benches/lib.sh
 cd "$run"
 
-# every band at four points across the control range, the model's delay table
-delay_table "0 1 2 3 4 5 6 7"
+# every band at both ends of the control range, the ends of the model's delay table
+delay_table "0 1 2 3 4 5 6 7" "0 $((delay_points - 1))"
 echo "# band fast_ps slow_ps" > bands.txt
 echo "# band vctrl loop_delay_ps stage_ps r_ps" > points.txt
 r_max=-1e9

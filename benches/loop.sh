@@ -16,41 +16,49 @@ case $run_case in
   *) die "unknown LOOP_CASE $run_case" ;;
 esac
 period=$(calc "1000 / $fref_mhz")
-start_ps=75
+start_ps=50
 residual_ps=5
 hold=16
 step_ps=200
 response=8
+pre_step=4
 
-# fit of this corner's blocks, made here when the caller has not made one
+# The start (lock point, gain, pump offset and settling count) comes from the committed fit of
+# this corner, so that the transistor runs need not wait for the fresh fit, which the model bench
+# holds to the committed one (fit_change) and which the step comparison below reads. Where the
+# caller has not made a fresh fit, the reduced fit runs beside the transistor runs at a lower
+# priority.
+start_fit=$root/model/fits/$corner.fit
+[ -s "$start_fit" ] || die "no committed fit $start_fit"
+fit_job=""
 if [ -z "${fit:-}" ]; then
-  (cd "$root" && bash benches/fit.sh loop) > fit.out || die "benches/fit.sh failed, see $run/fit.out"
+  (cd "$root" && nice -n 10 bash benches/fit.sh loop) > fit.out 2>&1 &
+  fit_job=$!
   fit=$run/fit.txt
 fi
-[ -s "$fit" ] || die "no fit file $fit"
 
 # band: the preset at 80 MHz, the fit's own choice at 40 MHz
 if [ "$fref_mhz" = 80 ]; then
   band=$(awk -v c="$corner" '$1 == c { print $2 }' "$root/benches/loop_presets.txt")
   [ -n "$band" ] || die "no preset band for $corner in benches/loop_presets.txt"
-  "$model" lockpoint "$fit" --fref-mhz "$fref_mhz" --band "$band" > lockpoint.txt || die "no lock point in band $band"
+  "$model" lockpoint "$start_fit" --fref-mhz "$fref_mhz" --band "$band" > start.txt || die "no lock point in band $band"
 else
-  "$model" lockpoint "$fit" --fref-mhz "$fref_mhz" > lockpoint.txt || die "no lock point at $fref_mhz MHz"
-  band=$(figure band lockpoint.txt)
+  "$model" lockpoint "$start_fit" --fref-mhz "$fref_mhz" > start.txt || die "no lock point at $fref_mhz MHz"
+  band=$(figure band start.txt)
 fi
-vlock=$(figure vctrl_lock_v lockpoint.txt)
-beta=$(figure beta lockpoint.txt)
-kd=$(figure kd_s_per_v lockpoint.txt)
+vlock=$(figure vctrl_lock_v start.txt)
+start_beta=$(figure beta start.txt)
+kd=$(figure kd_s_per_v start.txt)
 
 # settling: the model's error falls by 1 - beta a cycle, from the start to the residual
-settle=$(awk -v b="$beta" -v s="$start_ps" -v r="$residual_ps" 'BEGIN {
+settle=$(awk -v b="$start_beta" -v s="$start_ps" -v r="$residual_ps" 'BEGIN {
   if (!(b > 0 && b < 2)) exit 1
   n = (b >= 1) ? 1 : log(s / r) / -log(1 - b); c = int(n); if (c < n) c++
-  print (c < 8) ? 8 : c }') || die "loop gain beta $beta is out of range"
-offset_ps=$(awk '$1 == "pump_offset" { printf "%.6g", $2 * 1e12; found = 1 } END { exit !found }' "$fit") ||
-  die "no pump_offset in $fit"
+  print (c < 6) ? 6 : c }') || die "loop gain beta $start_beta is out of range"
+offset_ps=$(awk '$1 == "pump_offset" { printf "%.6g", $2 * 1e12; found = 1 } END { exit !found }' "$start_fit") ||
+  die "no pump_offset in $start_fit"
 echo "band = $band"
-echo "beta = $beta"
+echo "start_beta = $start_beta"
 echo "settle_cycles = $settle"
 echo "vctrl_lock_v = $vlock"
 
@@ -80,10 +88,16 @@ echo "vctrl_start_v = $vstart"
 # starts on edge 3. The first launch is on edge 4. The bench keeps the detector in reset until
 # 2 ns before edge 5, because the first launch from the idle line is slow (by 500 ps at
 # ss_125C_1v71) and its compare would kick the filter, so the first compare is on edge 6.
+# The closed run settles and holds: its hold is the compares on edges hold_at to hold_end - 1.
+# The step run is the same deck up to its step, which comes pre_step cycles into the hold, and
+# runs beside it, so a run of the whole loop is the settling and the hold, not the response too.
 first=6
-step_at=$((first + settle + hold))
-last=$((step_at + response - 1))
+hold_at=$((first + settle))
+hold_end=$((hold_at + hold))
+step_at=$((hold_at + pre_step))
+step_last=$((step_at + response - 1))
 edge_ns() { calc "2 + $1 * $period"; }
+t_end=$(edge_ns $hold_end)
 t_step=$(edge_ns $step_at)
 
 ref_pwl() {
@@ -155,8 +169,9 @@ END
 }
 
 # the held runs' window: whole cycles of the line from the eighth launch, because the falling
-# gaps of a line started from rest take six cycles to settle (by 6 ps a gap at ss_125C_1v71)
-held_edges=14
+# gaps of a line started from rest take six cycles to settle (by 6 ps a gap at ss_125C_1v71);
+# eleven edges give three cycles for each edge's place, as in the recorded floor (doc/loop.md)
+held_edges=11
 held_window=(--held-from "$(calc "$(edge_ns 7) - 0.3")e-9")
 
 # vbp and vbn of the replica with the line's stages on it, at a vctrl
@@ -174,10 +189,10 @@ replica_point() {
     echo "echo \"replica_point \$&v(vbp) \$&v(vbn)\""
     echo ".endc"
     echo ".end"
-  } > replica.sp
-  spice replica.sp
-  awk '$1 == "replica_point" { print $2, $3; found = 1 } END { exit !found }' replica.log ||
-    die "no replica point in replica.log"
+  } > bias_point.sp
+  spice bias_point.sp
+  awk '$1 == "replica_point" { print $2, $3; found = 1 } END { exit !found }' bias_point.log ||
+    die "no replica point in bias_point.log"
 }
 
 if [ "$run_case" = floor ] || [ "$run_case" = square ]; then
@@ -306,12 +321,13 @@ registers() {
 
 closed_vectors="v(ref) v(xtop.a) v(xtop.b) v(vbp) v(vbn) v(vctrl) v(xtop.vs) v(harmonic) v(early) v(late)
 + v(lock) v(cal_fail) v(logic_en) v(logic_pump_en) v(logic_preset) v(logic_presethi) v(logic_pfd_rst) v(launch_rst) i(vdd) $phases $complements"
-{
+# usage: closed_deck NAME EDGES STOP_NS [STEP_EDGE]
+closed_deck() {
   deck_start "closed loop at $((10 * fref_mhz)) MHz with the control logic, band $band"
   echo ".include $root/benches/cosim/yanvel_ctrl.spice"
   bias_top
   ip
-  ref_pwl $((last + 1)) $step_at
+  ref_pwl "$2" "${4:-}"
   code en 1; code pump_en 1; code preset 0; code presethi 0
   echo "vpfd_rst pfd_rst 0 pwl(0 {vdd} $(calc "$(edge_ns 5) - 2")n {vdd} $(calc "$(edge_ns 5) - 1.9")n 0)"
   echo "vlogic vlogic 0 {vdd}"
@@ -335,18 +351,26 @@ END
 set wr_singlescale
 set wr_vecnames
 save $(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
-tran 25p $(calc "$(edge_ns $last) + 4")n
-wrdata closed.txt $(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
+tran 25p ${3}n
+wrdata $1.txt $(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
 .endc
 .end
 END
-} > closed.sp
+}
+
+# The two decks have the same reference edges and time step up to the step, so the step run
+# follows the closed run's trajectory until then. The step run takes a lower priority, since it
+# ends pre_step + response - hold cycles before the closed run, which the held run then follows.
+closed_deck step $((step_last + 1)) "$(calc "$(edge_ns $step_last) + 4")" $step_at > step.sp
+closed_deck closed $((hold_end + 1)) "$(calc "$t_end + 0.5")" > closed.sp
+(renice -n 5 -p $BASHPID > /dev/null; spice step.sp) &
+step_job=$!
 spice closed.sp
 echo "closed_minutes = $(calc "($(date +%s) - $started) / 60")"
 
 level_at() { "$meas" level closed.txt "$1" --vdd "$vdd" --at "$2"; }
-t_hold=$(edge_ns $((step_at - hold)))
-end_of_hold=$(calc "$t_step - 0.3")e-9
+t_hold=$(edge_ns $hold_at)
+end_of_hold=$(calc "$t_end - 0.3")e-9
 [ "$(level_at 'v(launch_rst)' "$(calc "$(edge_ns 3) + 1")e-9")" = 0 ] || die "the logic did not release the launcher on edge 3"
 [ "$(level_at 'v(launch_rst)' "$(calc "$(edge_ns 2) + 1")e-9")" = 1 ] || die "the logic released the launcher before edge 3"
 [ "$(level_at 'v(logic_en)' "$end_of_hold")" = 1 ] || die "the logic does not enable the bias in manual mode"
@@ -358,7 +382,7 @@ end_of_hold=$(calc "$t_step - 0.3")e-9
 
 # lock over the hold, and the start as the first compare
 lock_args=(closed.txt --a 'v(xtop.a)' --b 'v(xtop.b)' --vdd "$vdd")
-"$meas" lock "${lock_args[@]}" --hold $hold --to "$(calc "$t_step - 0.5 * $period")e-9" --out cycles.txt
+"$meas" lock "${lock_args[@]}" --hold $hold --to "$(calc "$t_end - 0.5 * $period")e-9" --out cycles.txt
 # the first launch's b, which the detector does not see, follows edge 5
 first_b=$(awk 'NR == 2 { print $2 }' cycles.txt)
 awk -v b="$first_b" -v lo="$(edge_ns $((first - 1)))" -v hi="$(edge_ns $first)" 'BEGIN { exit !(b > lo && b < hi) }' ||
@@ -403,13 +427,28 @@ echo "kd_vbn_ps_per_v = $kn"
 wait "$held_job" || die "the held run failed, see held.log"
 "$meas" modulation closed.txt held.txt --vdd "$vdd" "${ph_args[@]}" "${window[@]}" "${held_window[@]}"
 
-# reference phase step against the model, each as its change from its own lock error
-"$meas" lock "${lock_args[@]}" --hold 1 --out response.txt > /dev/null
+# reference phase step against the model of the fresh fit, each as its change from its own lock
+# error: the transistors' from the closed run's mean over the hold, since the step run is the
+# closed run until its step
+wait "$step_job" || die "the step run failed, see step.log"
+if [ -n "$fit_job" ]; then
+  wait "$fit_job" || die "benches/fit.sh loop failed, see $run/fit.out"
+  echo "# reduced fit of the preset band took $(figure fit_minutes fit.out) minutes, beside the transistor runs"
+fi
+[ -s "$fit" ] || die "no fit file $fit"
+"$model" lockpoint "$fit" --fref-mhz "$fref_mhz" --band "$band" > lockpoint.txt || die "no lock point in band $band of $fit"
+echo "beta = $(figure beta lockpoint.txt)"
+model_offset_ps=$(awk '$1 == "pump_offset" { printf "%.6g", $2 * 1e12; found = 1 } END { exit !found }' "$fit") ||
+  die "no pump_offset in $fit"
+step_args=(step.txt --a 'v(xtop.a)' --b 'v(xtop.b)' --vdd "$vdd")
+"$meas" lock "${step_args[@]}" --hold 1 --out response.txt > /dev/null
+echo "step_residual_ps = $(awk -v t="$(calc "$t_step - 0.5 * $period")" -v m="$lock_mean" '
+  NR > 1 && $2 < t { e = $3 } END { printf "%.3f", e - m }' response.txt)"
 awk -v t="$(calc "$t_step - 0.5 * $period")" 'NR > 1 && $2 > t { print $3 }' response.txt | head -n $response > step_transistors.txt
 [ "$(wc -l < step_transistors.txt)" = "$response" ] || die "fewer than $response compares after the step"
 "$model" step "$fit" --fref-mhz "$fref_mhz" --band "$band" --step-ps "$step_ps" --cycles $response > step_model.txt
 [ "$(wc -l < step_model.txt)" = "$response" ] || die "the model gave no step response"
-paste step_transistors.txt step_model.txt | awk -v m="$lock_mean" -v o="$offset_ps" -v s="$step_ps" '
+paste step_transistors.txt step_model.txt | awk -v m="$lock_mean" -v o="$model_offset_ps" -v s="$step_ps" '
   BEGIN { print "cycle transistors_ps model_ps" }
   { t = $1 - m; d = $3 - o; printf "%d %.3f %.3f\n", $2, t, d; x = t - d; if (x < 0) x = -x; if (x > w) w = x }
   END { printf "model_error_pct = %.4f\n", 100 * w / s > "/dev/stderr" }' > step_compare.txt 2> model_error.txt

@@ -14,12 +14,10 @@ make -s -C "$root" build/bin/yanvel-model > /dev/null || die "cannot build the m
 committed=$root/model/fits/$corner.fit
 
 # The loop bench reads only the preset band's lock point and step response, so it takes the
-# reduced fit, and the model's figures and the comparison stay with the model bench.
+# reduced fit, which benches/loop.sh runs beside its transistor runs, and the model's figures
+# stay with the model bench.
 if [ "$mode" = loop ]; then
-  bash benches/fit.sh loop > "$run/fit.log" 2>&1 || die "benches/fit.sh loop failed, see $run/fit.log"
-  fit=$run/fit.txt
-  [ -s "$fit" ] || die "no fit file $fit"
-  echo "# reduced fit of the preset band took $(figure fit_minutes "$run/fit.log") minutes"
+  unset fit
   cd "$root"
   . benches/loop.sh
   exit 0

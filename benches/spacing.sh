@@ -56,13 +56,16 @@ END
     die "no cycles in $name.cycles"
 }
 
-# Lock point by the secant method on the inverse loop delay, which is nearly linear in vctrl.
-# It starts at the lock point of the committed fit of this corner and one step of the fit's
-# gain from there. The fit's delays are single launches from an idle line, about 600 ps longer
-# here than the fifth launch, and the running gain is about 15% above the fit's, so the second
-# run lands some 90 ps long and the third within 20 ps.
+# The figure is taken at the lock point from two runs, each stage gap linearly in the loop delay
+# between them. The first runs at the lock point of the committed fit of this corner. The fit's
+# delays are single launches from an idle line, about 600 ps longer here than the fifth launch, and
+# the running gain is about 15% above the fit's, so the second run, one step of 1.15 times the
+# fit's gain from the first, lands within about 30 ps of the lock point. Over the 20 samples of
+# the CI run of 894985b, which ran a third step of the secant, the mix of the first two runs was
+# within 0.9 ps of the third run's figure at every sample. A second run more than 150 ps from the
+# lock point takes further secant steps, and the mix is of the last two.
 inverse() { calc "1e6 / $1"; }
-near() { awk -v d="$1" -v t="$target_ps" 'BEGIN { exit !(d - t < 20 && t - d < 20) }'; }
+near() { awk -v d="$1" -v t="$target_ps" 'BEGIN { exit !(d - t < 150 && t - d < 150) }'; }
 target=$(inverse $target_ps)
 make -s -C "$root" build/bin/yanvel-model > /dev/null || die "cannot build the model program"
 "$root/build/bin/yanvel-model" lockpoint "$root/model/fits/$corner.fit" --fref-mhz 80 --band "$band" \
@@ -70,11 +73,11 @@ make -s -C "$root" build/bin/yanvel-model > /dev/null || die "cannot build the m
 v0=$(figure vctrl_lock_v lockpoint.txt)
 kd=$(figure kd_s_per_v lockpoint.txt)
 d0=$(run_line run0 "$v0")
-v1=$(calc "$v0 + ($target_ps - $d0) * 1e-12 / $kd")
+v1=$(calc "$v0 + ($target_ps - $d0) * 1e-12 / (1.15 * $kd)")
 d1=$(run_line run1 "$v1")
 runs=2
 while ! near "$d1"; do
-  [ $runs -lt 6 ] || die "no lock point within 20 ps after $runs runs (last $d1 ps at $v1 V)"
+  [ $runs -lt 5 ] || die "no run within 150 ps of the lock point after $runs runs (last $d1 ps at $v1 V)"
   v2=$(calc "$v1 + ($target - $(inverse "$d1")) * ($v1 - $v0) / ($(inverse "$d1") - $(inverse "$d0"))")
   awk -v v="$v2" -v lo="$vctrl_min" -v hi="$vctrl_max" 'BEGIN { exit !(lo <= v && v <= hi) }' ||
     die "band $band needs vctrl $v2 V for $target_ps ps, outside $vctrl_min to $vctrl_max V"
@@ -85,10 +88,12 @@ done
 
 # the input stage's converter leads the ten phases, so the twenty gaps of the measured cycle are
 # the rising and the falling delay of each phase stage
-"$meas" phases run$((runs - 1)).txt --vdd "$vdd" --from "${measured_from}e-9" \
+"$meas" spacing run$((runs - 2)).txt run$((runs - 1)).txt --delay-a "$d0" --delay-b "$d1" \
+  --target "$target_ps" --vdd "$vdd" --from "${measured_from}e-9" \
   --ph "$(as_list "$columns")" --phb "$(as_list "$complements")" > spacing.txt
 echo "error_ps = $(figure spacing_error_ps spacing.txt)"
 echo "stage_ps = $(figure stage_gap_ps spacing.txt)"
-echo "vctrl_lock_v = $v1"
-echo "loop_delay_ps = $d1"
+echo "weight_last = $(figure weight_b spacing.txt)"
+echo "vctrl_last_v = $v1"
+echo "loop_delay_last_ps = $d1"
 echo "runs = $runs"

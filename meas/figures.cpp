@@ -151,6 +151,40 @@ std::vector<std::vector<double>> line_cycles(const std::vector<std::vector<Edge>
     return result;
 }
 
+std::vector<double> cycle_gaps_ps(const std::vector<double>& edges)
+{
+    // a cycle holds every phase's rising edge, every falling edge and the closing edge
+    if (edges.size() < 5 || edges.size() % 2 == 0)
+        throw Error("gaps: a line cycle needs two edges of at least two phases and its end");
+    const std::size_t count = edges.size() / 2;
+    std::vector<double> gaps;
+    for (std::size_t j = 0; j + 1 < count; ++j) {
+        gaps.push_back((edges[j + 1] - edges[j]) * to_ps);
+        gaps.push_back((edges[count + j + 1] - edges[count + j]) * to_ps);
+    }
+    return gaps;
+}
+
+Spacing interpolated_spacing(const std::vector<double>& gaps_a, double delay_a_ps,
+                             const std::vector<double>& gaps_b, double delay_b_ps, double target_ps)
+{
+    if (gaps_a.empty() || gaps_a.size() != gaps_b.size())
+        throw Error("spacing: the two runs need the same number of gaps");
+    if (!(std::fabs(delay_b_ps - delay_a_ps) > 1))
+        throw Error("spacing: the two runs' loop delays must differ");
+    const double weight = (target_ps - delay_a_ps) / (delay_b_ps - delay_a_ps);
+    std::vector<double> gaps;
+    double mean = 0;
+    for (std::size_t j = 0; j < gaps_a.size(); ++j) {
+        gaps.push_back(gaps_a[j] + weight * (gaps_b[j] - gaps_a[j]));
+        mean += gaps.back() / gaps_a.size();
+    }
+    double error = 0;
+    for (double gap : gaps)
+        error = std::max(error, std::fabs(gap - mean));
+    return {error, mean, weight};
+}
+
 Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
                      const std::vector<std::string>& names, double from, double to)
 {
@@ -159,11 +193,7 @@ Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
 
     Phases result{cycles.size(), 0, 0, 0, 0};
     for (const auto& edges : cycles) {
-        std::vector<double> gaps;
-        for (std::size_t j = 0; j + 1 < count; ++j) {
-            gaps.push_back((edges[j + 1] - edges[j]) * to_ps);
-            gaps.push_back((edges[count + j + 1] - edges[count + j]) * to_ps);
-        }
+        const std::vector<double> gaps = cycle_gaps_ps(edges);
         double mean = 0;
         for (double gap : gaps)
             mean += gap;

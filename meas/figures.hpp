@@ -61,6 +61,20 @@ Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
 std::vector<std::vector<double>> line_cycles(const std::vector<std::vector<Edge>>& phases,
                                              const std::vector<std::string>& names, double from, double to);
 
+// the twenty stage gaps of one cycle of line_cycles, ps: the rising and then the falling gap of
+// each phase stage, in line order
+std::vector<double> cycle_gaps_ps(const std::vector<double>& edges);
+
+// largest deviation of a stage gap from the mean gap at a target loop delay, each gap taken
+// linearly in the loop delay between two runs of the same line at two control voltages
+struct Spacing {
+    double spacing_error_ps;
+    double stage_gap_ps;
+    double weight;  // share of run b in the mix, 0 at run a's delay and 1 at run b's
+};
+Spacing interpolated_spacing(const std::vector<double>& gaps_a, double delay_a_ps,
+                             const std::vector<double>& gaps_b, double delay_b_ps, double target_ps);
+
 struct Modulation {
     std::size_t cycles;
     double pp_ps;      // peak-to-peak edge displacement over every cycle and edge

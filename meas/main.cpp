@@ -21,6 +21,8 @@ const char* usage =
     "  lock FILE --a COLUMN --b COLUMN --vdd V [--hold 16] [--to T] [--out FILE]\n"
     "  ripple FILE --ref COLUMN --vdd V --wave COLUMN:PS_PER_V [--wave ...] [--from T] [--to T]\n"
     "  phases FILE --vdd V --ph COLUMN1,...,COLUMN10 [--phb COLUMN1B,...] [--from T] [--to T]\n"
+    "  spacing RUN_A RUN_B --delay-a PS --delay-b PS --target PS --vdd V --ph COLUMN1,...\n"
+    "          [--phb COLUMN1B,...] --from T   (first whole cycle from T in each run)\n"
     "  modulation LOCKED HELD --vdd V --ph COLUMN1,... [--phb COLUMN1B,...] [--from T] [--to T]\n"
     "             [--held-from T] [--held-to T]\n"
     "  power FILE --vdd V --current COLUMN --ref COLUMN [--from T] [--to T]\n"
@@ -224,6 +226,26 @@ void phases(int argc, char** argv)
     print("spacing_error_ps", result.spacing_error_ps);
 }
 
+void spacing(int argc, char** argv)
+{
+    const Args args = parse(argc, argv, 2, {"delay-a", "delay-b", "target", "vdd", "ph", "phb", "from"});
+    const double vdd = vdd_of(args);
+    const auto names = split_list(args.text("ph"));
+    const double from = args.number("from");
+    std::vector<std::vector<double>> gaps;
+    for (std::size_t run = 0; run < 2; ++run) {
+        const Table table = read_table(args.positional[run]);
+        const auto cycles =
+            line_cycles(phase_edges(args, table, vdd, names), names, from, table.time().back());
+        gaps.push_back(cycle_gaps_ps(cycles.front()));
+    }
+    const Spacing result = interpolated_spacing(gaps[0], args.number("delay-a"), gaps[1],
+                                                args.number("delay-b"), args.number("target"));
+    print("spacing_error_ps", result.spacing_error_ps);
+    print("stage_gap_ps", result.stage_gap_ps);
+    print("weight_b", result.weight);
+}
+
 void modulation(int argc, char** argv)
 {
     const Args args = parse(argc, argv, 2, {"vdd", "ph", "phb", "from", "to", "held-from", "held-to"});
@@ -328,7 +350,7 @@ int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)(int, char**)> commands{
         {"edges", edges}, {"lock", lock}, {"ripple", ripple},
-        {"phases", phases}, {"modulation", modulation}, {"power", power}, {"fout", fout},
+        {"phases", phases}, {"spacing", spacing}, {"modulation", modulation}, {"power", power}, {"fout", fout},
         {"delay", delay}, {"bands", bands}, {"stages", stages}, {"level", level}, {"mean", mean}};
 
     if (argc < 2 || !commands.count(argv[1])) {

@@ -560,6 +560,37 @@ void test_phases_paired()
            "late falling edges of the true output move the seam");
 }
 
+void test_spacing_interpolated()
+{
+    // gaps that move linearly with the loop delay: the mix at the target is the gaps there
+    std::vector<double> at_a, at_b, at_target;
+    for (int j = 0; j < 20; ++j) {
+        const double spread = (j % 5) - 2;
+        at_a.push_back(600 + 10 * spread);
+        at_b.push_back(640 + 12 * spread);
+        at_target.push_back(610 + 10.5 * spread);
+    }
+    const Spacing mixed = interpolated_spacing(at_a, 12000, at_b, 12800, 12200);
+    near(mixed.weight, 0.25, 1e-9, "weight of run b");
+    near(mixed.stage_gap_ps, 610, 1e-9, "mean gap at the target");
+    near(mixed.spacing_error_ps, 21, 1e-9, "spacing at the target");
+    const Spacing beyond = interpolated_spacing(at_a, 12000, at_b, 12400, 12600);
+    near(beyond.weight, 1.5, 1e-9, "a target past run b extrapolates");
+    near(beyond.spacing_error_ps, 26, 1e-9, "spacing past run b");
+    fails([&] { interpolated_spacing(at_a, 12000, at_b, 12000, 12200); }, "delays must differ");
+    fails([&] { interpolated_spacing(at_a, 12000, {600, 610}, 12800, 12200); }, "same number of gaps");
+
+    // the gaps of a line cycle are the rising and falling gaps of each stage in line order
+    const std::vector<double> cycle{0, 1e-9, 3e-9, 5e-9, 7e-9, 10e-9, 12e-9};
+    const auto gaps = cycle_gaps_ps(cycle);
+    expect(gaps.size() == 4, "four gaps of three phases");
+    near(gaps[0], 1000, 1e-6, "first rising gap");
+    near(gaps[1], 2000, 1e-6, "first falling gap");
+    near(gaps[2], 2000, 1e-6, "second rising gap");
+    near(gaps[3], 3000, 1e-6, "second falling gap");
+    fails([&] { cycle_gaps_ps({0, 1e-9, 2e-9, 3e-9}); }, "a line cycle needs");
+}
+
 void test_launch_stage_gap()
 {
     // cycle a's first launch: the mean of its 18 phase-to-phase gaps, from either phase order
@@ -880,6 +911,7 @@ int main(int argc, char** argv)
         {"phases_window", test_phases_window},
         {"phases_paired", test_phases_paired},
         {"launch_stage_gap", test_launch_stage_gap},
+        {"spacing_interpolated", test_spacing_interpolated},
         {"phases_bad_order", test_phases_bad_order},
         {"modulation_known", test_modulation_known},
         {"modulation_offset", test_modulation_offset},

@@ -1,10 +1,10 @@
 # Whole-loop bench
 
-The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generator as transistors at one corner, at 800 MHz from the preset band of `benches/loop_presets.txt`, with the control logic of `rtl/` acting in the loop through d_cosim and Icarus. Every `loop.*` figure comes from one closed run and from one short run of the same circuit with the line's bias held. The bench follows the block fit of the same corner, whose file is named by the shell variable `fit` (the bench runs `benches/fit.sh` itself when `fit` is not set), and the fitted model gives the lock point, the loop gain and the step response that the transistors are compared with.
+The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generator as transistors at one corner, at 800 MHz from the preset band of `benches/loop_presets.txt`, with the control logic of `rtl/` acting in the loop through d_cosim and Icarus. Every `loop.*` figure comes from one closed run, from a step run of the same deck that runs beside it, and from one short run of the same circuit with the line's bias held. The start (lock point, loop gain, pump offset and settling count) comes from the committed fit of the corner (`model/fits/`), so that the transistor runs start at once. The fresh reduced fit of the corner, whose file is named by the shell variable `fit` (the bench runs `benches/fit.sh loop` itself beside its transistor runs, at a lower priority, when `fit` is not set), gives the step response that the transistors are compared with and the printed `beta`. The model bench holds the fresh fit to the committed one (`fit_change_pct`, at most 2%), so the two starts cannot part without a row failing.
 
 ## Start and length
 
-`yanvel-model lockpoint` gives the lock point `vctrl_lock`, the loop gain `beta` and the loop-delay gain `kd` of the preset band. The fit's delays are single launches from an idle line, and a line that launches every reference cycle runs shorter. An open-loop run of five launches at the reference rate with `vctrl` at `vctrl_lock` therefore gives the running loop delay of the third and fourth launches, and its distance from `T + e0` (with `e0` the fit's pump offset) is printed as `fit_lock_error_ps`. `vctrl` and `vs` start at `vctrl_lock - (fit_lock_error + 75 ps) / kd`, so the running line starts 75 ps short of lock. The settling count is the number of cycles in which the model's error falls by `1 - beta` a cycle from 75 ps to 5 ps, `ceil(ln(15) / -ln(1 - beta))`, and never fewer than 8. A residue of 5 ps leaves a drift of about 4 ps over the 16 hold cycles, under half of the `lock_hold` limit.
+`yanvel-model lockpoint` on the committed fit gives the lock point `vctrl_lock`, the loop gain `beta` (printed as `start_beta`) and the loop-delay gain `kd` of the preset band. The fit's delays are single launches from an idle line, and a line that launches every reference cycle runs shorter. An open-loop run of five launches at the reference rate with `vctrl` at `vctrl_lock` therefore gives the running loop delay of the third and fourth launches, and its distance from `T + e0` (with `e0` the fit's pump offset) is printed as `fit_lock_error_ps`. `vctrl` and `vs` start at `vctrl_lock - (fit_lock_error + 50 ps) / kd`, so the running line starts 50 ps short of lock. The settling count is the number of cycles in which the model's error falls by `1 - beta` a cycle from 50 ps to 5 ps, `ceil(ln(10) / -ln(1 - beta))`, and never fewer than 6. A residue of 5 ps leaves a drift of about 4 ps over the 16 hold cycles, under half of the `lock_hold` limit. In the CI runs of 894985b and b8be26c, with a 75 ps start, the start missed its aim by 3 to 48 ps (`start_offset_ps` -39 to -123 ps against -75), so with the same misses a 50 ps aim starts the loop about 14 to 98 ps from lock.
 
 | reference edges | what happens |
 |---|---|
@@ -14,11 +14,13 @@ The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generat
 | 5 | the bench releases the detector 2 ns before this edge |
 | 6 | first compare, the start error |
 | 6 to 5 + n | settling, n cycles |
-| 6 + n to 21 + n | the 16 hold cycles |
-| 22 + n | reference 200 ps later from here on |
-| 22 + n to 29 + n | 8 compares of the step response |
+| 6 + n to 21 + n | the 16 hold cycles; the closed run ends 0.5 ns after edge 22 + n |
+| 10 + n | in the step run only, the reference 200 ps later from here on |
+| 10 + n to 17 + n | in the step run, 8 compares of the step response |
 
-The closed transient runs with a largest step of 25 ps and saves only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
+The step run is the closed run's deck with the reference step at edge 10 + n and the stop after its eighth compare. Both decks have the same reference edges, time step and stop rule up to the step, so the step run follows the closed run's trajectory until then, 4 cycles into the hold, where the error is within the 5 ps residue that the settling count aims at; the bench prints `step_residual_ps`, the step run's last compare before the step less the closed run's mean over the hold. The step run runs beside the closed run at a lower priority (nice 5) and ends 4 cycles before it, so a corner's critical path is the settling and the hold, then the held run. Before, one run held the settling, the hold and the response, 8 cycles longer.
+
+Both transients run with a largest step of 25 ps and saves only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
 
 ## Logic in the loop
 
@@ -47,7 +49,7 @@ Reset is asserted by a falling edge at 0.4 ns and released at 1.1 ns. A reset le
 | `bias_ripple_bound_ps` | whole-line gain of `vbp` and of `vbn` times each one's peak-to-peak within a cycle, an upper bound | closed run, hold, and four single launches |
 | `model_error_pct` | largest difference over the 8 step compares between the transistors and `yanvel-model step`, each taken from its own lock error (the hold mean, and the fit's pump offset), as a share of the 200 ps step | closed run, model |
 
-The held run repeats the circuit for fourteen reference edges with `vbp` and `vbn` held by the bench at their means over the hold, and every control at its manual-mode level. Its line cycles from the eighth launch give each edge's place in the cycle. A line started from rest needs about six cycles before its falling gaps settle. In a held run of six edges at ss_125C_1v71 the mean falling gap of the cycles from the second launch on was 606.7, 611.0, 612.4 and 613.0 ps, while the rising gaps had settled at 613 ps. The gains for the bound come from single launches with `vbp` or `vbn` 10 mV either side of the same means, half of the change of the twenty passes of a launch. These four launches run beside the held run, and in the reduced fit the delay table runs beside the pump and filter decks, each as its own single-threaded ngspice. The per-cycle step response is written to `step_compare.txt` and the error of every compare to `cycles.txt` and `response.txt`.
+The held run repeats the circuit for eleven reference edges with `vbp` and `vbn` held by the bench at their means over the hold, and every control at its manual-mode level. Its three line cycles from the eighth launch give each edge's place in the cycle, as in the 1.06 ps floor below (places from the eighth to the tenth launch); it had fourteen edges and six cycles until the CI runs of b8be26c. The held run cannot start before the closed run ends: a held run at the replica's output for the estimated lock point (0.58 mV above the closed run's mean `vbp` and 0.20 mV under its `vbn` at tt_25C_1v80) read 3.83 ps peak-to-peak against the held run at the means, and 2.04 ps in place of 3.82 ps against the closed run (the held deck of the CI run of b8be26c at tt_25C_1v80 with only its two hold voltages changed, see the note "Held run at an estimated bias"). A line started from rest needs about six cycles before its falling gaps settle. In a held run of six edges at ss_125C_1v71 the mean falling gap of the cycles from the second launch on was 606.7, 611.0, 612.4 and 613.0 ps, while the rising gaps had settled at 613 ps. The gains for the bound come from single launches with `vbp` or `vbn` 10 mV either side of the same means, half of the change of the twenty passes of a launch. These four launches run beside the held run, and in the reduced fit the delay table runs beside the pump and filter decks, each as its own single-threaded ngspice. The per-cycle step response is written to `step_compare.txt` and the error of every compare to `cycles.txt` and `response.txt`.
 
 ## Results
 

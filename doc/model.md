@@ -96,7 +96,7 @@ A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` o
 
 | record | deck and method |
 |---|---|
-| `delay`, `reset_path` | reference buffer, clock core, detector and lock window, with the detector held in reset and `vctrl` forced. The line bench runs the same deck (`delay_table` in `benches/lib.sh`). One ngspice run holds four points, equally spaced across the control range, for each of the eight bands; each point is a transient from its own operating point that stops once `b` has arrived. The fit's `delay_form` is `log_spline`. `D` is `a` to `b` at the tap buffers' outputs. `r` is `D` less twenty times the mean stage gap of the converter outputs at the band's fast end. |
+| `delay`, `reset_path` | reference buffer, clock core, detector and lock window, with the detector held in reset and `vctrl` forced. Four points a band, equally spaced across the control range, in two ngspice runs (`delay_table` in `benches/lib.sh`): the two ends of all eight bands, the deck that the line bench runs, then the two inner points, whose stops are estimated from the ends. Each point is a transient from its own operating point that stops once `b` has arrived. The fit's `delay_form` is `log_spline`. `D` is `a` to `b` at the tap buffers' outputs. `r` is `D` less twenty times the mean stage gap of the converter outputs at the band's fast end. |
 | `harmonic` | the same waves, `D` over the time from the reference edge to the fall of `ph5`, averaged over the 32 points; two short runs at the fastest point check the flop's decision 4% either side of it |
 | `pump` | operating points of the pump with `up` or `dn` held on, `vs` at `vctrl`, and `vbn` from the replica loaded by twelve line stages, for every band at three control voltages |
 | `pump_offset` | detector, pump, share generator and filter at the preset band and mid-range, `vs` held by a source. After an arming compare, `b` trails `a` by 250 ps, leads it by 250 ps, and then shares its edge. The net charge of each cycle against the error at the pins gives the up and down gains and the error at which the charge is zero. The gains over the steady currents at that point scale the whole pump table. |
@@ -110,9 +110,9 @@ A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` o
 
 The noise records come from the preset band at its 800 MHz lock point. `.noise` at the bias points of the cycle (a stage at its switching point and at rest, the replica's `vbn`, the pump with both switches on, the reference buffer at its trip point, the launcher while it sets and clears `x`) gives each group's density, fitted as white plus flicker. Small charge kicks in one open-loop transient give the impulse sensitivity of the worst output edge to each node. The integral of the density times the square of the sensitivity gives each source's timing PSD. The share's record is the kT/C noise of the share on `vctrl`, turned into delay by `K_D`.
 
-With the argument `loop`, `benches/fit.sh` makes the reduced fit that the loop bench reads. It holds the preset band of `benches/loop_presets.txt` (`loop_band`), with its four delay points, its reset path and its three pump points, and the pump offset, capacitors, share and replica records, which come from the same decks as in the full fit. It leaves out the harmonic, window, lock window, monitor and noise decks.
+With the argument `loop`, `benches/fit.sh` makes the reduced fit that the loop bench reads. It holds the preset band of `benches/loop_presets.txt` (`loop_band`), with its four delay points in one deck, its reset path and its three pump points, and the pump offset, capacitors, share and replica records, which come from the same decks as in the full fit. It leaves out the harmonic, window, lock window, monitor and noise decks.
 
-Every bench keeps its ngspice runs in `build/spice`, under a hash of the deck (less its run folder), the contents of every file that it includes (less their comment lines, since sign-off heads each bench's cell netlist with the bench's name), the `.spiceinit` settings and the ngspice version. A run whose hash is already kept is not simulated again: its output files are copied into the bench's folder, and a bench that asks while the first run is still going waits for it. So at one corner the delay table is simulated once, by whichever of the line bench and the model bench comes first, and the pump offset, capacitor, share and replica decks once for the loop bench's reduced fit and the model's full fit. Decks that run the logic through d_cosim are always simulated, because they read a compiled file.
+Every bench keeps its ngspice runs in `build/spice`, under a hash of the deck (less its run folder and the project's root), what it reads of the files that it includes (every line outside a subcircuit, and the subcircuits that the deck's instances reach, less comment lines, since sign-off heads each bench's cell netlist with the bench's name), the `.spiceinit` settings and the ngspice version. A fault's run is a patched copy of the project and its build, so its benches simulate again only the decks that reach the patched cell: for the missing `Cp` plate of the fault `filter_plate_missing`, the offset, capacitor, share and noise-source decks of the model's fit. A run whose hash is already kept is not simulated again: its output files are copied into the bench's folder, and a bench that asks while the first run is still going waits for it. So at one corner the ends of the delay table are simulated once, by whichever of the line bench and the model bench comes first, and the pump offset, capacitor, share and replica decks once for the loop bench's reduced fit and the model's full fit. Decks that run the logic through d_cosim are always simulated, because they read a compiled file.
 
 The fit's run time is set by the delay deck, in which every launch of the whole clock core (4116 circuit equations) takes 10 to 30 s on one core. The choices below keep the records within 0.5% of a tighter or denser run.
 
@@ -130,7 +130,7 @@ The spline also changes the slope at the range ends, which `beta_min`, `beta_max
 
 ## Model bench
 
-`bash benches/model.sh` is the sign-off bench `model`. It runs `benches/fit.sh` (log in `$SIGNOFF_DIR/fit.log`), then prints `lock_400_us`, `lock_800_us`, `cold_lock_us`, `bw_ratio_max` and `rj_800_ps` from `figures`, and `fit_change_pct` from `compare` against the committed fit of the corner. A missing committed fit fails the bench. Comment lines give the band and `vctrl` of the widest bandwidth, the range of `beta`, the jitter of each source and the bench's run time. `rj_800_ps` is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. With the argument `loop` (the sign-off bench `loop`), the bench makes the reduced fit instead and goes on with `benches/loop.sh`, with `fit` set to it. It then prints no model figures and no `fit_change_pct`, which the `model` bench prints.
+`bash benches/model.sh` is the sign-off bench `model`. It runs `benches/fit.sh` (log in `$SIGNOFF_DIR/fit.log`), then prints `lock_400_us`, `lock_800_us`, `cold_lock_us`, `bw_ratio_max` and `rj_800_ps` from `figures`, and `fit_change_pct` from `compare` against the committed fit of the corner. A missing committed fit fails the bench. Comment lines give the band and `vctrl` of the widest bandwidth, the range of `beta`, the jitter of each source and the bench's run time. `rj_800_ps` is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. With the argument `loop` (the sign-off bench `loop`), the bench goes on with `benches/loop.sh`, which makes the reduced fit beside its transistor runs. It then prints no model figures and no `fit_change_pct`, which the `model` bench prints.
 
 ## Figures
 
