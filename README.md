@@ -53,7 +53,7 @@ Every figure below comes from one CI run of this release, `bash .ci/run` on a cl
 | logic_cases (logic) | cases | at least 6 | logic and model | 7 | | | |
 | logic_reset (logic) | unknown outputs after reset | 0 | logic and model | 0 | | | |
 
-The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and the `vc_window` high threshold follows its top (0.79, 0.74, 0.65 and 0.87 V in the fits). The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff), and its method is in `doc/loop.md`, with one run of the whole transistor loop at 400 MHz at tt (`make loop-400`, outside CI). Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The numerical floor of the ripple figure (1.19 ps) and its square-wave check (1.0% off) are recorded in `doc/loop.md`. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench) are on the open list.
+The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and the `vc_window` high threshold follows its top (0.79, 0.74, 0.65 and 0.87 V in the fits). The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff), and its method is in `doc/loop.md`, with one run of the whole transistor loop at 400 MHz at tt (`make loop-400`, outside CI). Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The numerical floor of the ripple figure (1.06 ps with the held run's three cycles of places, 1.19 ps over eight cycles) and its square-wave check (1.0% off) are recorded in `doc/loop.md`. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench) are on the open list.
 
 Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, from an earlier release's CI run), the lock transient at tt (`doc/plots/lock_tt_25C_1v80.png`, from an earlier release's CI run, before the tap buffers) and phase noise by source at tt (`doc/plots/phase_noise_tt_25C_1v80.png`, from a design run of the fit at tt, `doc/plots/phase_noise.py`).
 

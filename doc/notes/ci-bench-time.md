@@ -10,3 +10,15 @@ The fixes:
 - The reduced fit runs its delay table beside the pump and filter decks, and the loop bench runs its gain launches beside the held run.
 
 In the CI run of 894985b the whole of `.ci/run` took 61 minutes (doc/ci_minutes.md). The model bench took 6.7 to 12.0 minutes a corner, pfdcp 4.5 to 4.9 and the loop bench 24.9 to 25.9, except 39.3 at ff_m40C_1v89, which ended last. The 40 minutes aimed at are not met: the transistor loop's closed run alone takes about 20 minutes a corner under load, and it cannot start before the runs ahead of it in the rows' order. The item stays open as `ci_time`.
+
+## Second round
+
+The run folders of the CI runs of 894985b and b8be26c showed the rest. Sign-off took 61 minutes for the spec check of b8be26c; the loop bench at ff_m40C_1v89 was dispatched at 18.6 minutes, behind 28 line, spacing and pfdcp jobs, and took 42 minutes: 3 for the reduced fit, 1.7 for the running-delay run, 26.7 for the closed run of 38 reference cycles and 11 for the held run of 14 cycles, which can only follow the closed run. The whole loop costs about 3.4 s a simulated nanosecond at ff_m40C_1v89 under load against 2.0 at tt_25C_1v80: in 100 ns of the closed deck run alone, ff_m40C_1v89 took 25726 Newton iterations for 4504 time points and tt_25C_1v80 17219 for 4272, at about 11 ms an iteration each. A largest step of 50 ps in place of 25 ps saved 15% of the run but moved single compares by up to 13 ps, so the step was kept.
+
+The changes:
+
+- The line bench runs only the two ends of every band, which are all that its rows read, and the model's fit runs the two inner points in a deck of their own, beside its pump and filter decks, with their stops estimated from the ends. The runs ahead of the loop benches are about half as long at each corner (6 minutes at tt_25C_1v80 on one core with other runs on the machine, figures unchanged).
+- The spacing bench takes its figure from two runs, each stage gap linearly in the loop delay between them; over the 20 samples of the CI run of 894985b this was within 0.9 ps of the third run's figure. Sample 1 gave 91.63 ps from two runs against 91.65 ps from three.
+- The loop bench starts from the committed fit's lock point, gain, pump offset and settling count, and runs the reduced fit beside its transistor runs at a lower priority; the start is 50 ps and the settling floor 6 cycles; the step response is a run of its own beside the closed run, the same deck up to its step, 4 cycles into the hold; the held run has 11 edges. At ff_m40C_1v89 on this machine with other runs beside it, the closed run of 28 cycles took 23 minutes and the step run 19.
+- A held run cannot start before the closed run ends (see the note "Held run at an estimated bias").
+- Shared runs are keyed on what a deck reaches of its netlists, so the model-row fault (`filter_plate_missing`) simulates again only the decks that reach the loop filter, and can run in CI.
