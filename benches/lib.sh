@@ -151,15 +151,18 @@ run_spice() {
   fi
 }
 
-# run a deck; any ngspice error or a missing output voids the run
+# run a deck; any ngspice error or a missing output voids the run. A kept run holds the deck's
+# log and the files that its wrdata lines name, and nothing else: other decks of the same bench
+# may be writing into the same folder while it runs.
 spice() {
-  local deck=$1 key kept stamp name lockfd
+  local deck=$1 key kept name lockfd log
   if grep -q -i 'd_cosim' "$deck" $(awk 'tolower($1) == ".include" { print $2 }' "$deck"); then
     run_spice "$deck"
     return
   fi
   key=$(deck_key "$deck")
   kept=$spice_cache/$key
+  log=$(basename "${deck%.sp}.log")
   mkdir -p "$spice_cache"
   exec {lockfd}> "$kept.lock"
   flock "$lockfd"
@@ -167,14 +170,15 @@ spice() {
     while read -r name; do cp -p "$kept/$name" "$run/$name"; done < "$kept/files"
     echo "$deck: copied from the run kept under $key" >&2
   else
-    stamp=$(mktemp "$run/.stamp.XXXXXX")
     run_spice "$deck"
     rm -rf "$kept.new"
     mkdir "$kept.new"
-    find "$run" -maxdepth 1 -type f -newer "$stamp" ! -name '.stamp.*' -printf '%f\n' | sort > "$kept.new/files"
-    while read -r name; do cp -p "$run/$name" "$kept.new/$name"; done < "$kept.new/files"
+    { echo "$log"; awk 'tolower($1) == "wrdata" { print $2 }' "$deck"; } | sort -u > "$kept.new/files"
+    while read -r name; do
+      [ -f "$run/$name" ] || die "$deck names $name, which the run did not write"
+      cp -p "$run/$name" "$kept.new/$name"
+    done < "$kept.new/files"
     mv "$kept.new" "$kept"
-    rm -f "$stamp"
   fi
   exec {lockfd}>&-
 }

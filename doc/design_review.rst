@@ -180,10 +180,11 @@ Review after the first transistor loop
      - The loop bench cannot settle at ss 125 C from 200 ps, hold twice, step and refit within 20
        minutes a corner.
      - serious
-     - The loop starts 75 ps short of the running lock point, settles for a count from the
-       corner's own ``beta``, holds once for 16 cycles and then steps the reference phase. Its fit
-       is the reduced fit of the preset band, whose decks run side by side, and the gain
-       launches run beside the held run.
+     - The loop starts 50 ps short of the running lock point from the committed fit, settles
+       for a count from the corner's own ``beta`` and holds once for 16 cycles; the reference
+       step is a run of its own, the same deck up to its step, beside the closed run. The reduced
+       fit of the preset band runs beside the transistor runs, and the gain launches beside the
+       held run of eleven edges.
      - Bench minutes per corner from the CI run, in ``doc/ci_minutes.md``: 24.9 to 25.9 minutes
        under load with the fit, 39.3 at ff -40 C (open item ``loop_two_run_form``).
    * - T3

@@ -22,3 +22,5 @@ The changes:
 - The loop bench starts from the committed fit's lock point, gain, pump offset and settling count, and runs the reduced fit beside its transistor runs at a lower priority; the start is 50 ps and the settling floor 6 cycles; the step response is a run of its own beside the closed run, the same deck up to its step, 4 cycles into the hold; the held run has 11 edges. At ff_m40C_1v89 on this machine with other runs beside it, the closed run of 28 cycles took 23 minutes and the step run 19.
 - A held run cannot start before the closed run ends (see the note "Held run at an estimated bias").
 - Shared runs are keyed on what a deck reaches of its netlists, so the model-row fault (`filter_plate_missing`) simulates again only the decks that reach the loop filter, and can run in CI.
+
+The first CI run of these changes (7c3ee3a) found a fault in the shared runs: a kept run recorded every file that appeared in its folder while it ran, so where a bench runs two decks at once (the reduced fit beside the closed run, the delay table beside the pump decks) a kept run also held the other deck's partial outputs, and a bench that copied it (the model's fit copying the loop's pump offset run) took another bench's delay points, deck and fit file with it. The model fault's run failed on this: a copied inner-point deck and log replaced its own. A kept run now holds only the deck's log and the files that its `wrdata` lines name.
