@@ -185,8 +185,9 @@ Review after the first transistor loop
        step is a run of its own, the same deck up to its step, beside the closed run. The reduced
        fit of the preset band runs beside the transistor runs, and the gain launches beside the
        held run of eleven edges.
-     - Bench minutes per corner from the CI run, in ``doc/ci_minutes.md``: 24.9 to 25.9 minutes
-       under load with the fit, 39.3 at ff -40 C (open item ``loop_two_run_form``).
+     - Bench minutes per corner from the CI run, in ``doc/ci_minutes.md``: 28.1 to 31.8 minutes
+       under a load average of 16 to 20 with the fit and the step run, 34.0 at ff -40 C (open
+       item ``loop_two_run_form``); the closed runs alone 18.9 to 20.0 and 26.6 minutes.
    * - T3
      - A logic bench on committed fits goes stale when the line changes, and CI stays green.
      - serious

@@ -24,3 +24,5 @@ The changes:
 - Shared runs are keyed on what a deck reaches of its netlists, so the model-row fault (`filter_plate_missing`) simulates again only the decks that reach the loop filter, and can run in CI.
 
 The first CI run of these changes (7c3ee3a) found a fault in the shared runs: a kept run recorded every file that appeared in its folder while it ran, so where a bench runs two decks at once (the reduced fit beside the closed run, the delay table beside the pump decks) a kept run also held the other deck's partial outputs, and a bench that copied it (the model's fit copying the loop's pump offset run) took another bench's delay points, deck and fit file with it. The model fault's run failed on this: a copied inner-point deck and log replaced its own. A kept run now holds only the deck's log and the files that its `wrdata` lines name.
+
+In the CI run of c2aef0b the whole of `.ci/run` took 56 minutes: the spec check 46.5 (61 for b8be26c) and the three faults 8.8. The loop benches were dispatched 8.6 to 12.5 minutes in (18.6 before) and took 28 to 34 minutes, the model benches 21 to 26, because from the loop benches' start the machine ran 16 to 20 single-threaded runs at once, so work run side by side inside a bench only helps once the other benches have ended. The 40 minutes aimed at are not met, and `ci_time` and `loop_two_run_form` stay open: what is left is the whole-loop transistor work itself, about 2 to 3.4 s a simulated nanosecond of the whole IP, of which a corner needs 28 to 36 cycles closed, 24 to 32 for the step and 11 held.
