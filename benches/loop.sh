@@ -55,8 +55,12 @@ settle=$(awk -v b="$start_beta" -v s="$start_ps" -v r="$residual_ps" 'BEGIN {
   if (!(b > 0 && b < 2)) exit 1
   n = (b >= 1) ? 1 : log(s / r) / -log(1 - b); c = int(n); if (c < n) c++
   print (c < 6) ? 6 : c }') || die "loop gain beta $start_beta is out of range"
-offset_ps=$(awk '$1 == "pump_offset" { printf "%.6g", $2 * 1e12; found = 1 } END { exit !found }' "$start_fit") ||
-  die "no pump_offset in $start_fit"
+# the fit's pump offset, ps
+pump_offset_ps() {
+  awk '$1 == "pump_offset" { printf "%.6g", $2 * 1e12; found = 1 } END { exit !found }' "$1" ||
+    die "no pump_offset in $1"
+}
+offset_ps=$(pump_offset_ps "$start_fit")
 echo "band = $band"
 echo "start_beta = $start_beta"
 echo "settle_cycles = $settle"
@@ -438,8 +442,7 @@ fi
 [ -s "$fit" ] || die "no fit file $fit"
 "$model" lockpoint "$fit" --fref-mhz "$fref_mhz" --band "$band" > lockpoint.txt || die "no lock point in band $band of $fit"
 echo "beta = $(figure beta lockpoint.txt)"
-model_offset_ps=$(awk '$1 == "pump_offset" { printf "%.6g", $2 * 1e12; found = 1 } END { exit !found }' "$fit") ||
-  die "no pump_offset in $fit"
+model_offset_ps=$(pump_offset_ps "$fit")
 step_args=(step.txt --a 'v(xtop.a)' --b 'v(xtop.b)' --vdd "$vdd")
 "$meas" lock "${step_args[@]}" --hold 1 --out response.txt > /dev/null
 echo "step_residual_ps = $(awk -v t="$(calc "$t_step - 0.5 * $period")" -v m="$lock_mean" '
