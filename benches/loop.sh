@@ -5,6 +5,11 @@ cd "${root:-$PWD}"
 . benches/lib.sh
 cd "$run"
 started=$(date +%s)
+
+# runs left in the background when the bench stops early (a failed run or measure) are stopped
+# with everything that they started
+kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
+trap 'for j in $(jobs -p); do kill_tree "$j"; done' EXIT
 model=$root/build/bin/yanvel-model
 make -s -C "$root" build/bin/yanvel-model > /dev/null || die "cannot build the model program"
 
@@ -21,18 +26,18 @@ residual_ps=5
 hold=16
 step_ps=200
 response=8
-pre_step=4
 
 # The start (lock point, gain, pump offset and settling count) comes from the committed fit of
 # this corner, so that the transistor runs need not wait for the fresh fit, which the model bench
 # holds to the committed one (fit_change) and which the step comparison below reads. Where the
 # caller has not made a fresh fit, the reduced fit runs beside the transistor runs at a lower
-# priority.
+# priority. Not much lower: the model bench of the same corner waits for the decks that the two
+# fits share, and at nice 10 in CI the loop's fit held it up by 10 to 15 minutes.
 start_fit=$root/model/fits/$corner.fit
 [ -s "$start_fit" ] || die "no committed fit $start_fit"
 fit_job=""
 if [ -z "${fit:-}" ]; then
-  (cd "$root" && nice -n 10 bash benches/fit.sh loop) > fit.out 2>&1 &
+  (cd "$root" && nice -n 5 bash benches/fit.sh loop) > fit.out 2>&1 &
   fit_job=$!
   fit=$run/fit.txt
 fi
@@ -92,17 +97,20 @@ echo "vctrl_start_v = $vstart"
 # starts on edge 3. The first launch is on edge 4. The bench keeps the detector in reset until
 # 2 ns before edge 5, because the first launch from the idle line is slow (by 500 ps at
 # ss_125C_1v71) and its compare would kick the filter, so the first compare is on edge 6.
-# The closed run settles and holds: its hold is the compares on edges hold_at to hold_end - 1.
-# The step run is the same deck up to its step, which comes pre_step cycles into the hold, and
-# runs beside it, so a run of the whole loop is the settling and the hold, not the response too.
+# The closed run settles, holds and then takes the step: its hold is the compares on edges
+# hold_at to hold_end - 1, and from edge hold_end on the reference comes step_ps later, so the
+# compares on edges hold_end to step_last are the step response. Halfway through the hold the run
+# writes the bias so far and goes on, and the held run starts from the mean of that half.
 first=6
 hold_at=$((first + settle))
 hold_end=$((hold_at + hold))
-step_at=$((hold_at + pre_step))
+hold_mid=$((hold_at + hold / 2))
+step_at=$hold_end
 step_last=$((step_at + response - 1))
 edge_ns() { calc "2 + $1 * $period"; }
 t_end=$(edge_ns $hold_end)
 t_step=$(edge_ns $step_at)
+t_mid=$(edge_ns $hold_mid)
 
 ref_pwl() {
   awk -v n="$1" -v t="$period" -v at="${2:-1000000}" -v s="$step_ps" -v v="$vdd" 'BEGIN {
@@ -325,7 +333,8 @@ registers() {
 
 closed_vectors="v(ref) v(xtop.a) v(xtop.b) v(vbp) v(vbn) v(vctrl) v(xtop.vs) v(harmonic) v(early) v(late)
 + v(lock) v(cal_fail) v(logic_en) v(logic_pump_en) v(logic_preset) v(logic_presethi) v(logic_pfd_rst) v(launch_rst) i(vdd) $phases $complements"
-# usage: closed_deck NAME EDGES STOP_NS [STEP_EDGE]
+# usage: closed_deck NAME EDGES STOP_NS [STEP_EDGE] [MID_NS], where the run writes vbp and vbn
+# up to MID_NS to NAME_mid.txt (by a rename, so that a reader never sees it half written) and goes on
 closed_deck() {
   deck_start "closed loop at $((10 * fref_mhz)) MHz with the control logic, band $band"
   echo ".include $root/benches/cosim/yanvel_ctrl.spice"
@@ -355,25 +364,66 @@ END
 set wr_singlescale
 set wr_vecnames
 save $(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
+END
+  if [ -n "${5:-}" ]; then
+    cat <<END
+stop when time > ${5}n
 tran 25p ${3}n
+wrdata $1_mid_part.txt v(vbp) v(vbn)
+shell mv -f $1_mid_part.txt $1_mid.txt
+delete all
+resume
+END
+  else
+    echo "tran 25p ${3}n"
+  fi
+  cat <<END
 wrdata $1.txt $(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
 .endc
 .end
 END
 }
 
-# The two decks have the same reference edges and time step up to the step, so the step run
-# follows the closed run's trajectory until then. The step run takes a lower priority, since it
-# ends pre_step + response - hold cycles before the closed run, which the held run then follows.
-closed_deck step $((step_last + 1)) "$(calc "$(edge_ns $step_last) + 4")" $step_at > step.sp
-closed_deck closed $((hold_end + 1)) "$(calc "$t_end + 0.5")" > closed.sp
-(renice -n 5 -p $BASHPID > /dev/null; spice step.sp) &
-step_job=$!
-spice closed.sp
+# One run settles, holds and takes the step. Halfway through the hold it writes the bias so far,
+# and the held run and the gain launches start from the mean of that half of the hold while the
+# run goes on, so that a corner's critical path is the one closed run (doc/loop.md).
+closed_deck closed $((step_last + 1)) "$(calc "$(edge_ns $step_last) + 4")" $step_at "$t_mid" > closed.sp
+spice closed.sp &
+closed_job=$!
+until [ -s closed_mid.txt ]; do
+  if ! kill -0 "$closed_job" 2> /dev/null; then
+    wait "$closed_job" || die "the closed run failed, see closed.log"
+    die "the closed run ended without writing closed_mid.txt"
+  fi
+  sleep 5
+done
+echo "mid_hold_minutes = $(calc "($(date +%s) - $started) / 60")"
+t_hold=$(edge_ns $hold_at)
+first_half=(--from "$(calc "$t_hold - 0.3")e-9" --to "$(calc "$t_mid - 0.3")e-9")
+vbp0=$("$meas" mean closed_mid.txt 'v(vbp)' "${first_half[@]}")
+vbn0=$("$meas" mean closed_mid.txt 'v(vbn)' "${first_half[@]}")
+echo "vbp_held_v = $vbp0"
+echo "vbn_held_v = $vbn0"
+held held $held_edges "$vbp0" "$vbn0" &
+held_job=$!
+
+# the bound: whole-line gain of each bias times its ripple within a cycle, gains from single
+# launches with the bias forced 10 mV either side of its held value (half of the twenty passes)
+delay_at() { one_launch "$1" "$band" "$vlock" "$period" "vfp vbp 0 $2
+vfn vbn 0 $3"; }
+dp_hi=$(delay_at gain_p_hi "$(calc "$vbp0 + 0.01")" "$vbn0")
+dp_lo=$(delay_at gain_p_lo "$(calc "$vbp0 - 0.01")" "$vbn0")
+dn_hi=$(delay_at gain_n_hi "$vbp0" "$(calc "$vbn0 + 0.01")")
+dn_lo=$(delay_at gain_n_lo "$vbp0" "$(calc "$vbn0 - 0.01")")
+kp=$(calc "($dp_hi - $dp_lo) / 0.02 / 2")
+kn=$(calc "($dn_hi - $dn_lo) / 0.02 / 2")
+echo "kd_vbp_ps_per_v = $kp"
+echo "kd_vbn_ps_per_v = $kn"
+
+wait "$closed_job" || die "the closed run failed, see closed.log"
 echo "closed_minutes = $(calc "($(date +%s) - $started) / 60")"
 
 level_at() { "$meas" level closed.txt "$1" --vdd "$vdd" --at "$2"; }
-t_hold=$(edge_ns $hold_at)
 end_of_hold=$(calc "$t_end - 0.3")e-9
 [ "$(level_at 'v(launch_rst)' "$(calc "$(edge_ns 3) + 1")e-9")" = 0 ] || die "the logic did not release the launcher on edge 3"
 [ "$(level_at 'v(launch_rst)' "$(calc "$(edge_ns 2) + 1")e-9")" = 1 ] || die "the logic released the launcher before edge 3"
@@ -405,36 +455,21 @@ window=(--from "$(calc "$t_hold - 0.3")e-9" --to "${end_of_hold}")
 "$meas" phases closed.txt --vdd "$vdd" "${ph_args[@]}" "${window[@]}" | grep -E '^(seam_error|launch_gap|stage_gap)_ps'
 "$meas" power closed.txt --vdd "$vdd" --current 'i(vdd)' --ref 'v(ref)' "${window[@]}"
 
-# delay modulation against a run with the bias held at its mean over the hold
-vbp0=$("$meas" mean closed.txt 'v(vbp)' "${window[@]}")
-vbn0=$("$meas" mean closed.txt 'v(vbn)' "${window[@]}")
-echo "vbp_mean_v = $vbp0"
-echo "vbn_mean_v = $vbn0"
-held held $held_edges "$vbp0" "$vbn0" &
-held_job=$!
-
-# the bound: whole-line gain of each bias times its ripple within a cycle, gains from single
-# launches with the bias forced 10 mV either side of its mean (half of the twenty passes), run
-# beside the held run
-delay_at() { one_launch "$1" "$band" "$vlock" "$period" "vfp vbp 0 $2
-vfn vbn 0 $3"; }
-dp_hi=$(delay_at gain_p_hi "$(calc "$vbp0 + 0.01")" "$vbn0")
-dp_lo=$(delay_at gain_p_lo "$(calc "$vbp0 - 0.01")" "$vbn0")
-dn_hi=$(delay_at gain_n_hi "$vbp0" "$(calc "$vbn0 + 0.01")")
-dn_lo=$(delay_at gain_n_lo "$vbp0" "$(calc "$vbn0 - 0.01")")
-kp=$(calc "($dp_hi - $dp_lo) / 0.02 / 2")
-kn=$(calc "($dn_hi - $dn_lo) / 0.02 / 2")
-echo "kd_vbp_ps_per_v = $kp"
-echo "kd_vbn_ps_per_v = $kn"
+# delay modulation against the run with the bias held at its mean over the first half of the
+# hold; the mean over the whole hold and the held values' offset from it are printed beside it
+vbp_mean=$("$meas" mean closed.txt 'v(vbp)' "${window[@]}")
+vbn_mean=$("$meas" mean closed.txt 'v(vbn)' "${window[@]}")
+echo "vbp_mean_v = $vbp_mean"
+echo "vbn_mean_v = $vbn_mean"
+echo "held_vbp_offset_uv = $(calc "1e6 * ($vbp0 - $vbp_mean)")"
+echo "held_vbn_offset_uv = $(calc "1e6 * ($vbn0 - $vbn_mean)")"
 "$meas" ripple closed.txt --ref 'v(ref)' --vdd "$vdd" --wave "v(vbp):$kp" --wave "v(vbn):$kn" "${window[@]}" |
   sed 's/^ripple_pp_ps/bias_ripple_bound_ps/'
 wait "$held_job" || die "the held run failed, see held.log"
 "$meas" modulation closed.txt held.txt --vdd "$vdd" "${ph_args[@]}" "${window[@]}" "${held_window[@]}"
 
 # reference phase step against the model of the fresh fit, each as its change from its own lock
-# error: the transistors' from the closed run's mean over the hold, since the step run is the
-# closed run until its step
-wait "$step_job" || die "the step run failed, see step.log"
+# error: the transistors' from the mean over the hold, which the step follows
 if [ -n "$fit_job" ]; then
   wait "$fit_job" || die "benches/fit.sh loop failed, see $run/fit.out"
   echo "# reduced fit of the preset band took $(figure fit_minutes fit.out) minutes, beside the transistor runs"
@@ -443,10 +478,7 @@ fi
 "$model" lockpoint "$fit" --fref-mhz "$fref_mhz" --band "$band" > lockpoint.txt || die "no lock point in band $band of $fit"
 echo "beta = $(figure beta lockpoint.txt)"
 model_offset_ps=$(pump_offset_ps "$fit")
-step_args=(step.txt --a 'v(xtop.a)' --b 'v(xtop.b)' --vdd "$vdd")
-"$meas" lock "${step_args[@]}" --hold 1 --out response.txt > /dev/null
-echo "step_residual_ps = $(awk -v t="$(calc "$t_step - 0.5 * $period")" -v m="$lock_mean" '
-  NR > 1 && $2 < t { e = $3 } END { printf "%.3f", e - m }' response.txt)"
+"$meas" lock "${lock_args[@]}" --hold 1 --out response.txt > /dev/null
 awk -v t="$(calc "$t_step - 0.5 * $period")" 'NR > 1 && $2 > t { print $3 }' response.txt | head -n $response > step_transistors.txt
 [ "$(wc -l < step_transistors.txt)" = "$response" ] || die "fewer than $response compares after the step"
 "$model" step "$fit" --fref-mhz "$fref_mhz" --band "$band" --step-ps "$step_ps" --cycles $response > step_model.txt

@@ -9,9 +9,12 @@ cd "$run"
 mid=$(calc "($vctrl_min + $vctrl_max) / 2")
 points="$vctrl_min $mid $vctrl_max"
 
-{
+# one deck a control voltage, run side by side; each holds the whole slice with its own drivers
+# usage: pfdcp_deck K VS
+pfdcp_deck() {
+  local k=$1 v=$2
   cat <<END
-pfdcp: detector, pump and sampled loop filter at fixed control voltages
+pfdcp: detector, pump and sampled loop filter at vs $v
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -71,38 +74,42 @@ vb bin 0 pwl(0 0 5.5n 0 5.55n {vdd} 10.5n {vdd} 10.55n 0
 vrst rstin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xdrst vdd 0 rstin rst drive
 END
-  k=1
-  for v in $points; do
-    echo "vs$k vs$k 0 $v"
-    echo "x$k vdd 0 refin ain bin rst vs$k vc$k idle$k a$k b$k up$k dn$k sh$k slice"
-    echo ".ic v(vc$k)=$v"
-    k=$((k + 1))
-  done
+  echo "vs$k vs$k 0 $v"
+  echo "x$k vdd 0 refin ain bin rst vs$k vc$k idle$k a$k b$k up$k dn$k sh$k slice"
+  echo ".ic v(vc$k)=$v"
   cat <<END
 .option klu noopiter
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10p 66n
-wrdata pfdcp.txt i(vs1) i(vs2) i(vs3) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(up2) v(dn2) v(sh2) v(x2.ref)
+wrdata pfdcp_$k.txt i(vs$k) v(a$k) v(b$k) v(up$k) v(dn$k) v(sh$k) v(x$k.ref)
 .endc
 .end
 END
-} > pfdcp.sp
+}
 
 # a 10 ps largest step moved no slice's static error by more than 0.4 ps against 5 ps at
 # tt_25C_1v80, at 0.56 of the run time; 20 ps moved one by 3.4 ps
-spice pfdcp.sp
+runs=()
+k=1
+for v in $points; do
+  pfdcp_deck $k "$v" > pfdcp_$k.sp
+  spice pfdcp_$k.sp &
+  runs+=($!)
+  k=$((k + 1))
+done
+for j in "${runs[@]}"; do wait "$j" || die "a pfdcp run failed, see the pfdcp_*.log files"; done
 
 # windows: coincident cycle, dn alone, up alone
 worst=0
 k=1
 for v in $points; do
-  q=$(calc "$("$meas" mean pfdcp.txt "i(vs$k)" --from 39.5n --to 52n) * 12.5e-9")
-  i_up=$(calc "-($("$meas" mean pfdcp.txt "i(vs$k)" --from 53.8n --to 55.5n))")
-  i_dn=$("$meas" mean pfdcp.txt "i(vs$k)" --from 63.3n --to 65n)
-  ta=$("$meas" edges pfdcp.txt "v(a$k)" --vdd "$vdd" | sed -n 4p)
-  tb=$("$meas" edges pfdcp.txt "v(b$k)" --vdd "$vdd" | sed -n 4p)
+  q=$(calc "$("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 39.5n --to 52n) * 12.5e-9")
+  i_up=$(calc "-($("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 53.8n --to 55.5n))")
+  i_dn=$("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 63.3n --to 65n)
+  ta=$("$meas" edges pfdcp_$k.txt "v(a$k)" --vdd "$vdd" | sed -n 4p)
+  tb=$("$meas" edges pfdcp_$k.txt "v(b$k)" --vdd "$vdd" | sed -n 4p)
   # a net gain of charge on vs is cancelled in lock by a longer up pulse, and a loss by dn
   i_eff=$(calc "($q > 0) ? $i_up : $i_dn")
   error=$(calc "($q / $i_eff + $tb - $ta) * 1e12")

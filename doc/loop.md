@@ -1,6 +1,6 @@
 # Whole-loop bench
 
-The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generator as transistors at one corner, at 800 MHz from the preset band of `benches/loop_presets.txt`, with the control logic of `rtl/` acting in the loop through d_cosim and Icarus. Every `loop.*` figure comes from one closed run, from a step run of the same deck that runs beside it, and from one short run of the same circuit with the line's bias held. The start (lock point, loop gain, pump offset and settling count) comes from the committed fit of the corner (`model/fits/`), so that the transistor runs start at once. The fresh reduced fit of the corner, whose file is named by the shell variable `fit` (the bench runs `benches/fit.sh loop` itself beside its transistor runs, at a lower priority, when `fit` is not set), gives the step response that the transistors are compared with and the printed `beta`. The model bench holds the fresh fit to the committed one (`fit_change_pct`, at most 2%), so the two starts cannot part without a row failing.
+The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generator as transistors at one corner, at 800 MHz from the preset band of `benches/loop_presets.txt`, with the control logic of `rtl/` acting in the loop through d_cosim and Icarus. Every `loop.*` figure comes from one closed run, which settles, holds lock and then takes a reference phase step, and from one short run of the same circuit with the line's bias held. The start (lock point, loop gain, pump offset and settling count) comes from the committed fit of the corner (`model/fits/`), so that the transistor runs start at once. The fresh reduced fit of the corner, whose file is named by the shell variable `fit` (the bench runs `benches/fit.sh loop` itself beside its transistor runs, at a lower priority, when `fit` is not set), gives the step response that the transistors are compared with and the printed `beta`. The model bench holds the fresh fit to the committed one (`fit_change_pct`, at most 2%), so the two starts cannot part without a row failing.
 
 ## Start and length
 
@@ -14,13 +14,14 @@ The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generat
 | 5 | the bench releases the detector 2 ns before this edge |
 | 6 | first compare, the start error |
 | 6 to 5 + n | settling, n cycles |
-| 6 + n to 21 + n | the 16 hold cycles; the closed run ends 0.5 ns after edge 22 + n |
-| 10 + n | in the step run only, the reference 200 ps later from here on |
-| 10 + n to 17 + n | in the step run, 8 compares of the step response |
+| 6 + n to 21 + n | the 16 hold cycles |
+| 14 + n | halfway through the hold, the run writes `vbp` and `vbn` so far and goes on; the held run starts from their means over the first 8 hold cycles |
+| 22 + n | the reference 200 ps later from here on |
+| 22 + n to 29 + n | 8 compares of the step response; the run ends 4 ns after edge 29 + n |
 
-The step run is the closed run's deck with the reference step at edge 10 + n and the stop after its eighth compare. Both decks have the same reference edges, time step and stop rule up to the step, so the step run follows the closed run's trajectory until then, 4 cycles into the hold, where the error is within the 5 ps residue that the settling count aims at; the bench prints `step_residual_ps`, the step run's last compare before the step less the closed run's mean over the hold. The step run runs beside the closed run at a lower priority (nice 5) and ends 4 cycles before it, so a corner's critical path is the settling and the hold, then the held run. Before, one run held the settling, the hold and the response, 8 cycles longer.
+The hold and the step response are one run. From the CI run of 5a3018b to that of c2aef0b the step response was a second run of the same deck with its step 4 cycles into the hold, beside the closed run at a lower priority, so that a corner's critical path was the settling and the hold and then the held run. That second run repeated the closed run's first 18 + n cycles, and in CI, where every bench shares the 8 cores, it took as much of the machine as the closed run it was meant to shorten (the note "CI: bench minutes over the budget", third round). Now the held run starts halfway through the hold and runs beside the rest of it and the step, so the critical path is the one closed run, 8 cycles longer than before.
 
-Both transients run with a largest step of 25 ps and saves only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
+Both transients run with a largest step of 25 ps and save only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
 
 ## Logic in the loop
 
@@ -49,7 +50,7 @@ Reset is asserted by a falling edge at 0.4 ns and released at 1.1 ns. A reset le
 | `bias_ripple_bound_ps` | whole-line gain of `vbp` and of `vbn` times each one's peak-to-peak within a cycle, an upper bound | closed run, hold, and four single launches |
 | `model_error_pct` | largest difference over the 8 step compares between the transistors and `yanvel-model step`, each taken from its own lock error (the hold mean, and the fit's pump offset), as a share of the 200 ps step | closed run, model |
 
-The held run repeats the circuit for eleven reference edges with `vbp` and `vbn` held by the bench at their means over the hold, and every control at its manual-mode level. Its three line cycles from the eighth launch give each edge's place in the cycle, as in the 1.06 ps floor below (places from the eighth to the tenth launch); it had fourteen edges and six cycles until the CI runs of b8be26c. The held run cannot start before the closed run ends: a held run at the replica's output for the estimated lock point (0.58 mV above the closed run's mean `vbp` and 0.20 mV under its `vbn` at tt_25C_1v80) read 3.83 ps peak-to-peak against the held run at the means, and 2.04 ps in place of 3.82 ps against the closed run (the held deck of the CI run of b8be26c at tt_25C_1v80 with only its two hold voltages changed, see the note "Held run at an estimated bias"). A line started from rest needs about six cycles before its falling gaps settle. In a held run of six edges at ss_125C_1v71 the mean falling gap of the cycles from the second launch on was 606.7, 611.0, 612.4 and 613.0 ps, while the rising gaps had settled at 613 ps. The gains for the bound come from single launches with `vbp` or `vbn` 10 mV either side of the same means, half of the change of the twenty passes of a launch. These four launches run beside the held run, and in the reduced fit the delay table runs beside the pump and filter decks, each as its own single-threaded ngspice. The per-cycle step response is written to `step_compare.txt` and the error of every compare to `cycles.txt` and `response.txt`.
+The held run repeats the circuit for eleven reference edges with `vbp` and `vbn` held by the bench at their means over the first 8 hold cycles (printed as `vbp_held_v` and `vbn_held_v`), and every control at its manual-mode level. The bench prints the means over the whole hold beside them, and the held values' distance from those as `held_vbp_offset_uv` and `held_vbn_offset_uv`, so the part of the figure that a loop still drifting in its hold puts into the held bias can be read off each run. Its three line cycles from the eighth launch give each edge's place in the cycle, as in the 1.06 ps floor below (places from the eighth to the tenth launch); it had fourteen edges and six cycles until the CI runs of b8be26c. The held bias must come from the closed run itself: a held run at the replica's output for the estimated lock point (0.58 mV above the closed run's mean `vbp` and 0.20 mV under its `vbn` at tt_25C_1v80) read 3.83 ps peak-to-peak against the held run at the means, and 2.04 ps in place of 3.82 ps against the closed run (the held deck of the CI run of b8be26c at tt_25C_1v80 with only its two hold voltages changed, see the note "Held run at an estimated bias"). The mean over half the hold is within a few tens of microvolts of the mean over all of it where the loop holds still; a loop drifting by the 10 ps that `lock_hold` allows moves `vctrl` by about 0.4 mV over the hold at a loop-delay gain of 25 ns/V, and the bias with it, so with a steady drift the mean over half the hold lies a quarter of that, about 0.1 mV of `vctrl`, from the mean over the whole hold. A line started from rest needs about six cycles before its falling gaps settle. In a held run of six edges at ss_125C_1v71 the mean falling gap of the cycles from the second launch on was 606.7, 611.0, 612.4 and 613.0 ps, while the rising gaps had settled at 613 ps. The gains for the bound come from single launches with `vbp` or `vbn` 10 mV either side of the same means, half of the change of the twenty passes of a launch. These four launches run beside the held run and the rest of the closed run, and in the reduced fit the delay table runs beside the pump and filter decks, each as its own single-threaded ngspice. The per-cycle step response is written to `step_compare.txt` and the error of every compare to `cycles.txt` and `response.txt`.
 
 ## Results
 

@@ -16,3 +16,21 @@ Against the 10 ps run, the 25 ps run is within 5.1 ps in the settling and within
 Cause: the pump's charge in a compare is the integral of a pulse of a few tens of picoseconds, and a coarse step changes how much of each pulse the filter takes, so the trajectory wanders by more than the loop's own static error.
 
 Fix: the closed, step and held runs keep the 25 ps step. The lock figures carry about 2 ps of numerical error near lock at tt_25C_1v80, which is small against the 80 ps `lock_tt` and `lock_corners` limits but not against the 10 ps `lock_hold` limit, where the drift of 2.4 to 8.8 ps in the CI run of 894985b may hold up to about 2 ps of it. A 10 ps closed run of the whole length at every corner would take about 2.5 times as long and is outside CI.
+
+## Sensitivity of the compares to a perturbation of the run
+
+When the closed run took the step response back and began to stop halfway through its hold to write the bias (the note "Held run at an estimated bias"), the figures of the same deck moved at ff_m40C_1v89. The stop adds no time point where it falls on a corner of the reference's PWL source, which it does, yet the run's time points after it differ from those of a run without the stop from the 14th digit on. Three runs of the same start at ff_m40C_1v89 on this machine, outside CI, compared compare by compare (`yanvel-meas lock`, errors in ps):
+
+| compare of the hold | no stop (CI run of c2aef0b) | stop at 252 ns, edge 20 | stop at 264.5 ns, edge 21 |
+|---|---|---|---|
+| 1 to 9 | the same in all three | | |
+| 10 | 10.390 | 10.595 | 10.390 |
+| 11 | 14.082 | 12.283 | 14.082 |
+| 12 | 10.527 | 11.909 | 10.527 |
+| 13 | 9.887 | 12.690 | 9.887 |
+| 14 | 10.290 | 10.257 | 10.298 |
+| 15 | 14.571 | 9.958 | 14.413 |
+| 16 | 11.507 | 17.081 | 13.754 |
+| `lock_drift_ps` over the 16 | 6.08 | 8.59 | 6.05 |
+
+A difference in the 14th digit of a time point grows to 1.8 ps within two cycles and to 5.6 ps within seven. At this corner the compares alternate by about 4 ps from cycle to cycle in lock, so where a cycle's edges fall against the time points moves which way each compare goes. The lock figures at ff_m40C_1v89 therefore carry about 2.5 ps of numerical spread, against the 10 ps `lock_hold` limit, whatever the run's time step; the 8.59 ps of the stop at 252 ns is the value the bench as committed gives. Where the alternation comes from (the pump's smallest pulses, the detector's reset, or the time step against edges a few picoseconds apart) was not traced.
