@@ -181,13 +181,13 @@ Review after the first transistor loop
        minutes a corner.
      - serious
      - The loop starts 50 ps short of the running lock point from the committed fit, settles
-       for a count from the corner's own ``beta`` and holds once for 16 cycles; the reference
-       step is a run of its own, the same deck up to its step, beside the closed run. The reduced
-       fit of the preset band runs beside the transistor runs, and the gain launches beside the
-       held run of eleven edges.
-     - Bench minutes per corner from the CI run, in ``doc/ci_minutes.md``: 28.1 to 31.8 minutes
-       under a load average of 16 to 20 with the fit and the step run, 34.0 at ff -40 C (open
-       item ``loop_two_run_form``); the closed runs alone 18.9 to 20.0 and 26.6 minutes.
+       for a count from the corner's own ``beta``, holds once for 16 cycles and then takes the
+       reference step in the same run. The held run of eleven edges and the gain launches start
+       halfway through the hold, from the bias of its first half, and the reduced fit of the
+       preset band runs beside the transistor runs.
+     - Bench minutes per corner from the CI run, in ``doc/ci_minutes.md``: 26.2 to 26.9 minutes
+       under load at tt, ss 125 C and ss -40 C, 36.6 at ff -40 C (open items ``ci_time`` and
+       ``loop_two_run_form``).
    * - T3
      - A logic bench on committed fits goes stale when the line changes, and CI stays green.
      - serious

@@ -22,7 +22,7 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
 
 ## Results
 
-Every figure below comes from one CI run of this release, `bash .ci/run` on a clean clone of commit c2aef0b (started 2026-12-21 at 14:06 UTC, 56 minutes), which runs `signoff run signoff/yanvel.toml` at the four corners of each column and ended in SIGNOFF OPEN, with all three planted faults caught. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
+Every figure below comes from one CI run of this release, `bash .ci/run` on a clean clone of commit 6150645 (started 2026-12-21 at 17:36 UTC, 55 minutes), which runs `signoff run signoff/yanvel.toml` at the four corners of each column and ended in SIGNOFF OPEN, with all three planted faults caught. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
 
 | row (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
 |---|---|---|---|---|---|---|---|
@@ -31,16 +31,16 @@ Every figure below comes from one CI run of this release, `bash .ci/run` on a cl
 | band_overlap (line) | least overlap of adjacent bands, % | at least 10 | schematic | 59.9 | 48.6 | 63.7 | 63.1 |
 | reset_path (line) | r at the bands' fast ends, ps | at most 300 | schematic | 151.0 | 172.4 | 212.6 | 127.3 |
 | fast_band_margin (line) | d of the fastest band, ps | at most 390 at ss | schematic | 217.5 | 343.3 | 267.7 | 143.9 |
-| static_phase (pfdcp) | static phase error, ps | at most 80 | schematic | 26.7 | 43.4 | 32.7 | 18.8 |
-| lock_tt, lock_corners (loop) | detector error over the 16 hold cycles, ps | at most 80 | schematic | 10.0 | 14.5 | 13.8 | 14.6 |
-| lock_hold (loop) | change of that error over the hold, ps | at most 10 | schematic | 1.6 | 5.3 | 5.6 | 6.1 |
+| static_phase (pfdcp) | static phase error, ps | at most 80 | schematic | 26.7 | 43.3 | 32.6 | 18.8 |
+| lock_tt, lock_corners (loop) | detector error over the 16 hold cycles, ps | at most 80 | schematic | 11.1 | 14.5 | 15.2 | 17.1 |
+| lock_hold (loop) | change of that error over the hold, ps | at most 10 | schematic | 2.7 | 5.3 | 7.0 | 8.6 |
 | lock_flag (loop) | logic's lock output at the end of the hold | 1 | schematic and logic | 1 | 1 | 1 | 1 |
-| ripple (loop) | line delay modulation from control ripple, edge-timed, ps | at most 5 at ss | schematic | 3.38 | 0.89 | 2.11 | 1.77 |
+| ripple (loop) | line delay modulation from control ripple, edge-timed, ps | at most 5 at ss | schematic | 3.82 | 0.87 | 1.77 | 2.43 |
 | (loop, bound) | bias_ripple_bound_ps, the whole-line gain times the bias peak-to-peak | printed | schematic | 7.0 | 3.7 | 9.1 | 10.2 |
-| output_seam (loop) | seam gap less the mean stage gap, ps | at most 80 | schematic | 20.2 | 24.5 | 48.6 | 21.7 |
-| launch_gap (loop, stretch) | launch gap less the mean stage gap, ps | at most 150 | schematic | 139.7 | 267.5 | 384.9 | 50.8 |
+| output_seam (loop) | seam gap less the mean stage gap, ps | at most 80 | schematic | 21.0 | 24.5 | 49.4 | 22.2 |
+| launch_gap (loop, stretch) | launch gap less the mean stage gap, ps | at most 150 | schematic | 139.7 | 267.5 | 385.4 | 50.7 |
 | power (loop) | supply power at 800 MHz into 0.3 pF, mW | at most 12 at tt | schematic | 6.19 | 5.01 | 5.18 | 8.19 |
-| model_agreement (loop) | model against transistors on a 200 ps reference step, % | at most 20 | model and schematic | 5.1 | 3.1 | 8.0 | 5.6 |
+| model_agreement (loop) | model against transistors on a 200 ps reference step, % | at most 20 | model and schematic | 4.7 | 3.5 | 7.9 | 8.0 |
 | (loop) | beta of the preset band at the lock point | printed | model | 0.238 | 0.155 | 0.245 | 0.337 |
 | lock_time_400 (model) | lock from the preset band at 400 MHz, us | at most 20 | model | 2.84 | 2.94 | 2.82 | 3.02 |
 | lock_time_800 (model) | lock from the preset band at 800 MHz, us | at most 20 | model | 1.46 | 1.50 | 1.45 | 1.45 |
@@ -53,7 +53,7 @@ Every figure below comes from one CI run of this release, `bash .ci/run` on a cl
 | logic_cases (logic) | cases | at least 6 | logic and model | 7 | | | |
 | logic_reset (logic) | unknown outputs after reset | 0 | logic and model | 0 | | | |
 
-The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and the `vc_window` high threshold follows its top (0.79, 0.74, 0.65 and 0.87 V in the fits). The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff), and its method is in `doc/loop.md`, with one run of the whole transistor loop at 400 MHz at tt (`make loop-400`, outside CI). Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The numerical floor of the ripple figure (1.06 ps with the held run's three cycles of places, 1.19 ps over eight cycles) and its square-wave check (1.0% off) are recorded in `doc/loop.md`. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench) are on the open list.
+The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and the `vc_window` high threshold follows its top (0.79, 0.74, 0.65 and 0.87 V in the fits). The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff), and its method is in `doc/loop.md`, with one run of the whole transistor loop at 400 MHz at tt (`make loop-400`, outside CI). A change of one time point in its 14th digit, which the stop halfway through the hold makes, moved the later compares in lock by up to 1.3 ps at tt, 5.0 ps at ss -40 C and 5.6 ps at ff -40 C, and not at all at ss 125 C (against the CI run of c2aef0b), so `lock_drift_ps` carries a few picoseconds of numerical spread at the cold corners: 1.6, 5.3, 5.6 and 6.1 ps there, 2.7, 5.3, 7.0 and 8.6 ps here (the note "Closed-run time step"). Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The numerical floor of the ripple figure (1.06 ps with the held run's three cycles of places, 1.19 ps over eight cycles) and its square-wave check (1.0% off) are recorded in `doc/loop.md`. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench) are on the open list.
 
 The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the same run: `pump_source_leg_length` (the pump's base source leg given the sink legs' channel length) moved `static_phase` to 497, 521, 674 and 409 ps at the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the four `Cp` plates left out) moved `fit_change` to 24.8% at every corner, its model bench simulating again only the decks that reach the loop filter.
 

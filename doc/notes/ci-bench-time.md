@@ -26,3 +26,19 @@ The changes:
 The first CI run of these changes (7c3ee3a) found a fault in the shared runs: a kept run recorded every file that appeared in its folder while it ran, so where a bench runs two decks at once (the reduced fit beside the closed run, the delay table beside the pump decks) a kept run also held the other deck's partial outputs, and a bench that copied it (the model's fit copying the loop's pump offset run) took another bench's delay points, deck and fit file with it. The model fault's run failed on this: a copied inner-point deck and log replaced its own. A kept run now holds only the deck's log and the files that its `wrdata` lines name.
 
 In the CI run of c2aef0b the whole of `.ci/run` took 56 minutes: the spec check 46.5 (61 for b8be26c) and the three faults 8.8. The loop benches were dispatched 8.6 to 12.5 minutes in (18.6 before) and took 28 to 34 minutes, the model benches 21 to 26, because from the loop benches' start the machine ran 16 to 20 single-threaded runs at once, so work run side by side inside a bench only helps once the other benches have ended. The 40 minutes aimed at are not met, and `ci_time` and `loop_two_run_form` stay open: what is left is the whole-loop transistor work itself, about 2 to 3.4 s a simulated nanosecond of the whole IP, of which a corner needs 28 to 36 cycles closed, 24 to 32 for the step and 11 held.
+
+## Third round
+
+The run folders of the CI run of c2aef0b showed that the machine, not the loop's own length, set most of the loop benches' minutes. Sign-off runs eight benches at once, and from the loop benches' start the load average read 16 to 20: each loop bench ran its closed run, its step run (nice 5) and its reduced fit (nice 10), and each model bench two decks. The step run repeated the closed run's first 18 + n cycles, so in CPU it cost nearly as much as the closed run. The loop's reduced fit at nice 10 also held up the model bench of its corner, which waits for the decks the two fits share: the model bench's pump offset deck, 1.3 minutes alone on the machine, took 11 to 16 minutes. The pump fault's pfdcp runs set the length of the fault stage, two corners at a time at 4.1 to 4.5 minutes each.
+
+A profile of the closed deck alone on the machine (its first 102.5 ns) gave 2.1 s a simulated nanosecond at tt_25C_1v80 and 3.1 at ff_m40C_1v89, 80% of it in device evaluation, about 11 ms a Newton iteration for the whole IP. Two simulator settings were tried on the same 102.5 ns at both corners: ngspice's device bypass (`bypass=1`) cut the run by 21% but moved `b` by up to 28 ps at tt and, at ff, let the logic release the launcher one reference edge early, so it was dropped; Gear integration took 4% longer at ff and was dropped as well.
+
+The changes:
+
+- The step response went back into the closed run, after the hold. The closed run stops halfway through its hold, writes `vbp` and `vbn` so far and goes on, and the held run and the four gain launches start then, beside the rest of the closed run (doc/loop.md). A corner's critical path is the one closed run, 8 cycles longer than before, and the second run of up to 32 cycles is gone.
+- The pfdcp bench runs its three slices as three decks side by side (1 minute at tt_25C_1v80 alone on the machine, static error 26.73 ps against 26.75 ps from the one deck).
+- The loop's reduced fit runs at nice 5.
+
+In the CI run of 6150645 the whole of `.ci/run` took 55 minutes (56 for c2aef0b): the faults 4.8 minutes (8.8), the spec check 49.3 (46.5). The loop benches at tt_25C_1v80, ss_125C_1v71 and ss_m40C_1v71 took 26.2 to 26.9 minutes (28.1 to 31.8), but the one at ff_m40C_1v89 took 36.6 (34.0): its closed run of 36 cycles ran at 4.5 s a nanosecond under a load average of 10 to 16. The model bench at ff_m40C_1v89 could only start at 20.5 minutes, when the line bench of the same corner freed its place, and ended last, at 49.3.
+
+Why 40 minutes is out of reach with the whole transistor loop at every corner: the locked rows put the line, spacing and pfdcp benches first, 28 runs of which the spacing samples alone take 10 minutes in four of the eight places, so the loop benches start 10 to 11 minutes in. The closed run at ff_m40C_1v89 needs 36 reference cycles (the logic's start and the first launch 6, settling at least 6, the hold 16 that `lock_hold` reads, the step response 8) and took 26.7 minutes alone on the machine, 29.0 with its bench. The fault stage and the build add about 6.5 minutes. That is 46 minutes or more before any load from the other benches, against the 40 aimed at. A shorter run at that corner needs the specification's two-run form, in which ten cycles on transistors, started in lock, replace the settling, the hold and the step; it is not built, so `ci_time` and `loop_two_run_form` stay open. Giving the closed runs priority over every other run (all other ngspice runs at nice 5) would bring the loop bench at ff_m40C_1v89 near its 29 minutes alone, about 48 minutes for the whole run by the same count; it was not tried in CI.

@@ -33,4 +33,4 @@ When the closed run took the step response back and began to stop halfway throug
 | 16 | 11.507 | 17.081 | 13.754 |
 | `lock_drift_ps` over the 16 | 6.08 | 8.59 | 6.05 |
 
-A difference in the 14th digit of a time point grows to 1.8 ps within two cycles and to 5.6 ps within seven. At this corner the compares alternate by about 4 ps from cycle to cycle in lock, so where a cycle's edges fall against the time points moves which way each compare goes. The lock figures at ff_m40C_1v89 therefore carry about 2.5 ps of numerical spread, against the 10 ps `lock_hold` limit, whatever the run's time step; the 8.59 ps of the stop at 252 ns is the value the bench as committed gives. Where the alternation comes from (the pump's smallest pulses, the detector's reset, or the time step against edges a few picoseconds apart) was not traced.
+A difference in the 14th digit of a time point grows to 1.8 ps within two cycles and to 5.6 ps within seven. In the CI run of 6150645, whose closed runs stop halfway through the hold, the compares after the stop moved against the CI run of c2aef0b by up to 1.3 ps at tt_25C_1v80 and 5.0 ps at ss_m40C_1v71, and not at all at ss_125C_1v71. At this corner the compares alternate by about 4 ps from cycle to cycle in lock, so where a cycle's edges fall against the time points moves which way each compare goes. The lock figures at ff_m40C_1v89 therefore carry about 2.5 ps of numerical spread, against the 10 ps `lock_hold` limit, whatever the run's time step; the 8.59 ps of the stop at 252 ns is the value the bench as committed gives. Where the alternation comes from (the pump's smallest pulses, the detector's reset, or the time step against edges a few picoseconds apart) was not traced.
