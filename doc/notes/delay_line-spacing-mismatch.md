@@ -26,3 +26,20 @@ The phase converters and the delay cells contribute about equally, near 28 ps rm
 Without mismatch the gap from `a` to `p1` is 10 to 16 ps short of the mean, while every other gap is within 3 ps. The first phase stage is the only one driven by the input stage, which the launcher drives rail to rail. This alone takes 16 ps of the 25 ps.
 
 No fix has been made. By the usual area law, bringing each block from 28 ps to 5 ps rms needs about 30 times the gate area in the devices that set it, so the converter and the stage sizing must both be revisited, and the first stage's systematic error must be removed as well. The row stays open.
+
+## Sources split by device group
+
+Sample 1 was split further on the netlist as it stands (commit 6150645): the deck of its second spacing run in the CI run of that commit (vctrl 0.6206 V, which gives 91.5 ps from that run alone against the bench's 91.6 ps) was run again with the mismatch of one group of devices removed (`mult=1e8` on those instances, in a copy of the cell netlist), outside CI. The table gives the ten rising gaps of the measured cycle, as deviations from their mean: their rms, and the rms of the part that each group takes away, which is that group's share.
+
+| mismatch removed from | rms of the 10 rising gaps, ps | the group's share, ps rms |
+|---|---|---|
+| nothing | 37.4 | |
+| the converters (all their devices) | 19.8 | 31.6 |
+| the converters' input pair (2 by 0.15 um, lvt) | 26.4 | 25.1 |
+| the converters' cross-coupled pull-ups (0.42 by 0.15 um) | 28.3 | 11.6 |
+| the converters' output inverters | 37.8 | 2.8 |
+| the delay cells' four loads (2 by 0.5 um, lvt) | 28.9 | 19.4 |
+| the delay cells' tails (12 by 0.5 um) | 39.7 | 7.8 |
+| the delay cells' input pair (3 by 0.3 um, lvt) | 39.0 | 3.9 |
+
+The shares add in quadrature to 38 ps rms against the 37.4 ps measured. The largest single source is the converter's input pair, then the delay cell's loads, then the converter's pull-ups. For the row's 25 ps over twenty gaps and twenty samples, every source would need to fall to about 4 ps rms, which by the area law is about 40 times the area of the converter's input pair and 25 times that of the loads. The loads and the converter's inputs sit on the line's nodes, so their extra capacitance slows every band; the band loads' 15 fF base plate can give up what they add, and the fastest band's margin (343 ps against 390 ps at ss_125C_1v71) a little more. A converter pair of four times the area adds about 8 fF of gate a node and would bring its share to about 12 ps. So the sizing alone cannot reach the row at this stage current, and the line needs either more current a stage or a trim of the stage spacing. No circuit was changed.
