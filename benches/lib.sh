@@ -9,6 +9,11 @@ meas=$root/build/bin/yanvel-meas
 
 die() { echo "$(basename "$0"): $*" >&2; exit 1; }
 
+# runs left in the background when a bench stops early (a failed run or measure) are stopped
+# with everything that they started
+kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
+trap 'for j in $(jobs -p); do kill_tree "$j"; done' EXIT
+
 make -s -C "$root" build/bin/yanvel-meas > /dev/null || die "cannot build the measurement program"
 [ -r "$SIGNOFF_HEADER" ] || die "no corner header"
 [ -r "$SIGNOFF_NETLIST" ] || die "no cell netlist"

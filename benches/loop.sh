@@ -6,10 +6,6 @@ cd "${root:-$PWD}"
 cd "$run"
 started=$(date +%s)
 
-# runs left in the background when the bench stops early (a failed run or measure) are stopped
-# with everything that they started
-kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
-trap 'for j in $(jobs -p); do kill_tree "$j"; done' EXIT
 model=$root/build/bin/yanvel-model
 make -s -C "$root" build/bin/yanvel-model > /dev/null || die "cannot build the model program"
 
@@ -333,14 +329,14 @@ registers() {
 
 closed_vectors="v(ref) v(xtop.a) v(xtop.b) v(vbp) v(vbn) v(vctrl) v(xtop.vs) v(harmonic) v(early) v(late)
 + v(lock) v(cal_fail) v(logic_en) v(logic_pump_en) v(logic_preset) v(logic_presethi) v(logic_pfd_rst) v(launch_rst) i(vdd) $phases $complements"
-# usage: closed_deck NAME EDGES STOP_NS [STEP_EDGE] [MID_NS], where the run writes vbp and vbn
-# up to MID_NS to NAME_mid.txt (by a rename, so that a reader never sees it half written) and goes on
+# usage: closed_deck NAME EDGES STOP_NS STEP_EDGE MID_NS, where the run writes vbp and vbn up to
+# MID_NS to NAME_mid.txt (by a rename, so that a reader never sees it half written) and goes on
 closed_deck() {
   deck_start "closed loop at $((10 * fref_mhz)) MHz with the control logic, band $band"
   echo ".include $root/benches/cosim/yanvel_ctrl.spice"
   bias_top
   ip
-  ref_pwl "$2" "${4:-}"
+  ref_pwl "$2" "$4"
   code en 1; code pump_en 1; code preset 0; code presethi 0
   echo "vpfd_rst pfd_rst 0 pwl(0 {vdd} $(calc "$(edge_ns 5) - 2")n {vdd} $(calc "$(edge_ns 5) - 1.9")n 0)"
   echo "vlogic vlogic 0 {vdd}"
@@ -364,20 +360,12 @@ END
 set wr_singlescale
 set wr_vecnames
 save $(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
-END
-  if [ -n "${5:-}" ]; then
-    cat <<END
 stop when time > ${5}n
 tran 25p ${3}n
 wrdata $1_mid_part.txt v(vbp) v(vbn)
 shell mv -f $1_mid_part.txt $1_mid.txt
 delete all
 resume
-END
-  else
-    echo "tran 25p ${3}n"
-  fi
-  cat <<END
 wrdata $1.txt $(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
 .endc
 .end
