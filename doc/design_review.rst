@@ -185,8 +185,8 @@ Review after the first transistor loop
        reference step in the same run. The held run of eleven edges and the gain launches start
        halfway through the hold, from the bias of its first half, and the reduced fit of the
        preset band runs beside the transistor runs.
-     - Bench minutes per corner from the CI run, in ``doc/ci_minutes.md``: 26.2 to 26.9 minutes
-       under load at tt, ss 125 C and ss -40 C, 36.6 at ff -40 C (open items ``ci_time`` and
+     - Bench minutes per corner from the CI run, in ``doc/ci_minutes.md``: 25.3 to 25.9 minutes
+       under load at tt, ss 125 C and ss -40 C, 34.7 at ff -40 C (open items ``ci_time`` and
        ``loop_two_run_form``).
    * - T3
      - A logic bench on committed fits goes stale when the line changes, and CI stays green.

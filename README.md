@@ -22,7 +22,7 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
 
 ## Results
 
-Every figure below comes from one CI run of this release, `bash .ci/run` on a clean clone of commit 6150645 (started 2026-12-21 at 17:36 UTC, 55 minutes), which runs `signoff run signoff/yanvel.toml` at the four corners of each column and ended in SIGNOFF OPEN, with all three planted faults caught. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
+Every figure below comes from one CI run of this release, `bash .ci/run` on a clean clone of commit f0c1cf7 (started 2026-12-21 at 18:52 UTC, 52 minutes; every figure equal to that of the CI run of 6150645, which had the same decks), which runs `signoff run signoff/yanvel.toml` at the four corners of each column and ended in SIGNOFF OPEN, with all three planted faults caught. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
 
 | row (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
 |---|---|---|---|---|---|---|---|
@@ -53,11 +53,11 @@ Every figure below comes from one CI run of this release, `bash .ci/run` on a cl
 | logic_cases (logic) | cases | at least 6 | logic and model | 7 | | | |
 | logic_reset (logic) | unknown outputs after reset | 0 | logic and model | 0 | | | |
 
-The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and the `vc_window` high threshold follows its top (0.79, 0.74, 0.65 and 0.87 V in the fits). The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff), and its method is in `doc/loop.md`, with one run of the whole transistor loop at 400 MHz at tt (`make loop-400`, outside CI). A change of one time point in its 14th digit, which the stop halfway through the hold makes, moved the later compares in lock by up to 1.3 ps at tt, 5.0 ps at ss -40 C and 5.6 ps at ff -40 C, and not at all at ss 125 C (against the CI run of c2aef0b), so `lock_drift_ps` carries a few picoseconds of numerical spread at the cold corners: 1.6, 5.3, 5.6 and 6.1 ps there, 2.7, 5.3, 7.0 and 8.6 ps here (the note "Closed-run time step"). Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The numerical floor of the ripple figure (1.06 ps with the held run's three cycles of places, 1.19 ps over eight cycles) and its square-wave check (1.0% off) are recorded in `doc/loop.md`. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench) are on the open list.
+The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and the `vc_window` high threshold follows its top (0.79, 0.74, 0.65 and 0.87 V in the committed fits of `model/fits`). The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff), and its method is in `doc/loop.md`, with one run of the whole transistor loop at 400 MHz at tt (`make loop-400`, outside CI). A change of one time point in its 14th digit, which the stop halfway through the hold makes, moved the later compares in lock by up to 1.3 ps at tt, 5.0 ps at ss -40 C and 5.6 ps at ff -40 C, and not at all at ss 125 C (against the CI run of c2aef0b), so `lock_drift_ps` carries a few picoseconds of numerical spread at the cold corners: 1.6, 5.3, 5.6 and 6.1 ps there, 2.7, 5.3, 7.0 and 8.6 ps here (the note "Closed-run time step"). Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The numerical floor of the ripple figure (1.06 ps with the held run's three cycles of places, 1.19 ps over eight cycles) and its square-wave check (1.0% off) are recorded in `doc/loop.md`. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench) are on the open list.
 
 The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the same run: `pump_source_leg_length` (the pump's base source leg given the sink legs' channel length) moved `static_phase` to 497, 521, 674 and 409 ps at the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the four `Cp` plates left out) moved `fit_change` to 24.8% at every corner, its model bench simulating again only the decks that reach the loop filter.
 
-Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, from an earlier release's CI run), the lock transient at tt (`doc/plots/lock_tt_25C_1v80.png`, from an earlier release's CI run, before the tap buffers) and phase noise by source at tt (`doc/plots/phase_noise_tt_25C_1v80.png`, from a design run of the fit at tt, `doc/plots/phase_noise.py`).
+Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, schematic, line bench) and the lock transient at tt, the 16 hold compares and the settling before them (`doc/plots/lock_tt_25C_1v80.png`, schematic, loop bench), both made by `doc/plots/plot.py` from the CI run of f0c1cf7 at tt_25C_1v80, and phase noise by source at tt (`doc/plots/phase_noise_tt_25C_1v80.png`, model, from a design run of the fit at tt named in `doc/plots/phase_noise.py`). The tuning plot shows only the two ends of each band, which are what the line bench runs.
 
 ## Use
 
