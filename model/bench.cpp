@@ -20,6 +20,7 @@ struct Check {
     std::string name;
     bool ok;
     std::string why;
+    std::string note = ""; // printed with a pass
 };
 
 struct Case {
@@ -116,6 +117,41 @@ Check no_fail(const Run& run)
     return {"no_cal_fail", !failed, "calibration failed"};
 }
 
+// Every band move of the runs must land under the filter's preset and be followed by the whole
+// preset hold; a case that exists to move the band must also make the moves it names.
+Check plates(const std::string& name, const std::vector<const Run*>& runs, int up_needed = 0, int down_needed = 0)
+{
+    int up = 0, down = 0, unguarded = 0, short_presets = 0;
+    for (const Run* run : runs) {
+        for (const Move& move : run->moves)
+            ++(move.to > move.from ? up : down);
+        unguarded += run->unguarded_moves;
+        short_presets += run->short_presets;
+    }
+    const std::string moves = std::to_string(up) + (up == 1 ? " move" : " moves") + " up and " + std::to_string(down) + " down";
+    std::string why = moves;
+    if (unguarded > 0)
+        why += ", " + std::to_string(unguarded) + " of them outside preset";
+    if (short_presets > 0)
+        why += ", " + std::to_string(short_presets) + " followed by a preset shorter than the hold";
+    if (up < up_needed || down < down_needed)
+        why += ", the case needs " + std::to_string(up_needed) + " up and " + std::to_string(down_needed) + " down";
+    const bool ok = unguarded == 0 && short_presets == 0 && up >= up_needed && down >= down_needed;
+    return {name, ok, why, moves + ", each under preset"};
+}
+
+// the nearest band to the preset band at 80 MHz, other than it, that can lock there
+int other_band(const Fit& fit)
+{
+    const int preset = preset_band(fit, 80e6);
+    int other = preset;
+    for (int band = 0; band < bands; ++band)
+        if (band != preset && can_lock(fit, 80e6, band) &&
+            (other == preset || std::abs(band - preset) < std::abs(other - preset)))
+            other = band;
+    return other;
+}
+
 std::vector<Check> cold(const Fit& fit, double fref)
 {
     Scenario scenario;
@@ -127,17 +163,25 @@ std::vector<Check> cold(const Fit& fit, double fref)
         locked_in(fit, run, fref, 0, 20 * us, "locks_in_band"),
         {"holds", run.lock_time != never && drop == never, "lock fell at " + at_us(drop)},
         no_fail(run),
+        plates("search_up_in_preset", {&run}, 1),
     };
+}
+
+// a step of the reference some time after lock from the preset band
+Scenario step_after_lock(const Fit& fit, double from, double to, double after)
+{
+    Scenario scenario;
+    scenario.fref = from;
+    scenario.start_band = preset_band(fit, from);
+    scenario.change_at = lock_time(fit, scenario) + after;
+    scenario.fref_after = to;
+    scenario.end = scenario.change_at + 30 * us;
+    return scenario;
 }
 
 std::vector<Check> frequency_change(const Fit& fit)
 {
-    Scenario scenario;
-    scenario.fref = 40e6;
-    scenario.start_band = preset_band(fit, 40e6);
-    scenario.change_at = lock_time(fit, scenario) + 2 * us;
-    scenario.fref_after = 80e6;
-    scenario.end = scenario.change_at + 30 * us;
+    const Scenario scenario = step_after_lock(fit, 40e6, 80e6, 2 * us);
     const Run run = run_closed(fit, scenario);
 
     const int slow = sample_at(run, scenario.change_at).band;
@@ -150,6 +194,7 @@ std::vector<Check> frequency_change(const Fit& fit)
         locked_in(fit, run, 80e6, std::min(drop, scenario.end), 20 * us, "relocks_at_80mhz"),
         {"faster_band", fast < slow, "band " + std::to_string(slow) + " at 40 MHz, " + std::to_string(fast) + " at 80 MHz"},
         no_fail(run),
+        plates("search_down_in_preset", {&run}, 0, 1),
     };
 }
 
@@ -166,6 +211,7 @@ std::vector<Check> reach(const Fit& fit)
         why += ", the monitor raised lost " + std::to_string(failing.lost_at.size()) + " times";
 
     std::vector<Check> checks{{"fails_at_5mhz", failed && !locked, why}};
+    std::vector<Run> runs;
 
     // a reference below every corner's reach whose half period is still shorter than the monitor's time
     Scenario slow;
@@ -174,15 +220,19 @@ std::vector<Check> reach(const Fit& fit)
     const Run ten = run_closed(fit, slow);
     checks.push_back({"fails_at_10mhz", ten.trace.back().cal_fail && ten.lock_time == never,
                       ten.lock_time != never ? "locked at " + at_us(ten.lock_time) : "no calibration failure by 200 us"});
+    std::vector<const Run*> all{&failing, &ten};
 
     for (double fref : {35e6, 85e6}) {
         Scenario scenario;
         scenario.fref = fref;
         scenario.end = 60 * us;
-        const Run run = run_closed(fit, scenario);
+        runs.push_back(run_closed(fit, scenario));
         const std::string name = "locks_at_" + std::to_string(static_cast<int>(fref / 1e6)) + "mhz";
-        checks.push_back(locked_in(fit, run, fref, 0, 60 * us, name));
+        checks.push_back(locked_in(fit, runs.back(), fref, 0, 60 * us, name));
     }
+    for (const Run& run : runs)
+        all.push_back(&run);
+    checks.push_back(plates("search_in_preset", all, 1));
     return checks;
 }
 
@@ -205,6 +255,7 @@ std::vector<Check> stopped_reference(const Fit& fit)
         {"lost_in_status", (sample_at(run, back).status & 0x10) != 0, "status bit 4 clear at the return"},
         locked_in(fit, run, 80e6, back, 20 * us, "relocks"),
         no_fail(run),
+        plates("restart_in_preset", {&run}),
     };
 }
 
@@ -232,17 +283,13 @@ std::vector<Check> drift(const Fit& fit)
         {"band_reaches", can_lock(fit, 80e6, end.band, 1.2),
          "band " + std::to_string(end.band) + " cannot lock the slowed line"},
         no_fail(run),
+        plates("moves_in_preset", {&run}),
     };
 }
 
 std::vector<Check> force_band(const Fit& fit)
 {
-    const int preset = preset_band(fit, 80e6);
-    int forced = preset;
-    for (int band = 0; band < bands; ++band)
-        if (band != preset && can_lock(fit, 80e6, band) &&
-            (forced == preset || std::abs(band - preset) < std::abs(forced - preset)))
-            forced = band;
+    const int forced = other_band(fit);
 
     Scenario scenario;
     scenario.fref = 80e6;
@@ -257,6 +304,50 @@ std::vector<Check> force_band(const Fit& fit)
         {"band_held", held, "band left " + std::to_string(forced)},
         locked_in(fit, run, 80e6, 0, 20 * us, "locks"),
         no_fail(run),
+        plates("override_in_preset", {&run}, forced > 0 ? 1 : 0),
+    };
+}
+
+// a new forced band written in lock is taken through a preset and a relock
+std::vector<Check> force_change(const Fit& fit)
+{
+    Scenario scenario;
+    scenario.fref = 80e6;
+    scenario.start_band = preset_band(fit, 80e6);
+    scenario.override_at = lock_time(fit, scenario) + 1 * us;
+    scenario.override_band = other_band(fit);
+    scenario.end = scenario.override_at + 25 * us;
+    const Run run = run_closed(fit, scenario);
+
+    const double drop = first_drop_after(run, scenario.override_at);
+    const Sample& end = run.trace.back();
+    return {
+        {"lock_clears", drop < scenario.override_at + 0.1 * us,
+         drop == never ? "lock never fell" : "lock fell " + at_us(drop - scenario.override_at) + " after the write"},
+        locked_in(fit, run, 80e6, std::min(drop, scenario.end), 20 * us, "relocks"),
+        {"in_forced_band", end.band == scenario.override_band,
+         "band " + std::to_string(end.band) + " at the end, " + std::to_string(scenario.override_band) + " forced"},
+        no_fail(run),
+        plates("override_in_preset", {&run}, scenario.override_band > scenario.start_band,
+               scenario.override_band < scenario.start_band),
+    };
+}
+
+// a step of the reference from 80 to 72 MHz in lock, which the detector flags until lock is lost
+std::vector<Check> lock_loss(const Fit& fit)
+{
+    const Scenario scenario = step_after_lock(fit, 80e6, 72e6, 1 * us);
+    const Run run = run_closed(fit, scenario);
+
+    const double drop = first_drop_after(run, scenario.change_at);
+    const bool loss = ever(run, scenario.change_at, [](const Sample& s) { return s.status & 0x02; });
+    const bool harmonic = ever(run, scenario.change_at, [](const Sample& s) { return s.status & 0x04; });
+    return {
+        {"lock_clears", drop < scenario.change_at + 1 * us, "lock fell at " + at_us(drop)},
+        {"loss_recorded", loss && !harmonic, harmonic ? "a harmonic restarted the loop" : "no loss of lock in the status"},
+        locked_in(fit, run, 72e6, std::min(drop, scenario.end), 20 * us, "relocks_at_72mhz"),
+        no_fail(run),
+        plates("restart_in_preset", {&run}),
     };
 }
 
@@ -276,6 +367,8 @@ int main(int argc, char** argv)
         {"stopped_reference", stopped_reference},
         {"drift", drift},
         {"force_band", force_band},
+        {"force_change", force_change},
+        {"lock_loss", lock_loss},
     };
 
     int failures = 0;
@@ -297,7 +390,7 @@ int main(int argc, char** argv)
             for (const Check& check : checks) {
                 const std::string label = item.name + "/" + check.name + "/" + fit.corner;
                 if (check.ok) {
-                    std::cout << "pass " << label << "\n";
+                    std::cout << "pass " << label << (check.note.empty() ? "" : ": " + check.note) << "\n";
                 } else {
                     std::cout << "FAIL " << label << ": " << check.why << "\n";
                     ++failures;

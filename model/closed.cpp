@@ -105,6 +105,39 @@ bool Logic::cal_fail() const
 
 namespace {
 
+// PRESET_CYCLES of the sequencer
+constexpr int preset_hold = 64;
+
+// band moves and how the filter's preset covers them, edge by edge
+class PlateWatch {
+public:
+    explicit PlateWatch(Run& run) : run(run) {}
+
+    void edge(const Controls& before, const Controls& after)
+    {
+        if (after.band != before.band) {
+            run.moves.push_back({before.band, after.band});
+            if (!before.preset || !after.preset)
+                ++run.unguarded_moves;
+            held = after.preset ? 0 : -1;
+            return;
+        }
+        if (held < 0)
+            return;
+        if (after.preset)
+            ++held;
+        else {
+            if (held < preset_hold)
+                ++run.short_presets;
+            held = -1;
+        }
+    }
+
+private:
+    Run& run;
+    int held = -1; // edges with preset kept since the last move, -1 once it has fallen
+};
+
 double period_at(const Scenario& scenario, double time)
 {
     return 1 / (time >= scenario.change_at ? scenario.fref_after : scenario.fref);
@@ -134,6 +167,7 @@ Run run_closed(const Fit& fit, const Scenario& scenario)
     };
 
     Run run;
+    PlateWatch plates(run);
     Logic logic;
     logic.reset();
     loop.controls = Controls{};
@@ -146,7 +180,9 @@ Run run_closed(const Fit& fit, const Scenario& scenario)
     for (int n = 0; n < 2; ++n) {
         edge += period;
         loop.advance(edge);
+        const Controls before = loop.controls;
         loop.controls = logic.clock(loop.flags(edge), false);
+        plates.edge(before, loop.controls);
         loop.reference_edge(edge);
     }
     loop.advance(0);
@@ -159,6 +195,7 @@ Run run_closed(const Fit& fit, const Scenario& scenario)
     if (scenario.start_band >= 0)
         logic.write(1, scenario.start_band);
 
+    bool overridden = false;
     bool lost = false;
     while (true) {
         const double next = next_edge(scenario, edge);
@@ -183,10 +220,17 @@ Run run_closed(const Fit& fit, const Scenario& scenario)
                 lost = false;
             }
         }
+        if (!overridden && next >= scenario.override_at) {
+            logic.write(2, scenario.override_band);
+            logic.write(0, 0x03);
+            overridden = true;
+        }
         loop.advance(next);
         const Flags flags = loop.flags(next);
         const bool locked = logic.lock();
+        const Controls before = loop.controls;
         loop.controls = logic.clock(flags, lost);
+        plates.edge(before, loop.controls);
         loop.reference_edge(next);
         edge = next;
         if (locked && !logic.lock())

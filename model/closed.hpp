@@ -16,6 +16,8 @@ struct Scenario {
     double end = 20e-6;     // run length after reset release, s
     int start_band = -1;    // written to start_band after reset when set
     int force_band = -1;    // written to band_override, with force, when set
+    double override_at = never; // override_band written to band_override, with force, from here
+    int override_band = 0;
     double change_at = never;
     double fref_after = 0;
     double stop_at = never;  // reference stopped from here
@@ -36,8 +38,16 @@ struct Sample {
     int status;
 };
 
+// a change of the band output at a reference edge
+struct Move {
+    int from, to;
+};
+
 struct Run {
     std::vector<Sample> trace;
+    std::vector<Move> moves;
+    int unguarded_moves = 0;      // band moves without preset asserted on both sides of the edge
+    int short_presets = 0;        // band moves that preset did not outlast by the preset hold
     double lock_time = never;     // first lock after reset release, s
     std::vector<double> lost_at;  // times at which the monitor raised lost
     std::vector<double> dropped;  // times at which lock fell, between edges included

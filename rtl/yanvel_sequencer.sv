@@ -59,6 +59,13 @@ module yanvel_sequencer #(
   logic [3:0]  blank;
   logic [3:0]  losses;
   logic [2:0]  band_next;
+  logic [2:0]  target;
+  logic [2:0]  target_next;
+  logic [2:0]  search;
+  logic [2:0]  wanted;
+  logic        pending;
+  logic        apply;
+  logic        change;
   logic        maximum_delay;
   logic        maximum_delay_next;
   logic        from_start;
@@ -77,6 +84,9 @@ module yanvel_sequencer #(
   logic        presethi_next;
   logic        pfd_rst_next;
   logic        launch_rst_next;
+
+  // a forced band or a search result not yet in use
+  assign pending = (force_band ? band_override : target) != band;
 
   // decisions
   always_comb begin
@@ -104,7 +114,11 @@ module yanvel_sequencer #(
       end else if (state == HOLD && run && !manual && lost_cycle && losses == LOST_LAST)
         fail = 1'b1;
     end else if (manual) begin
-      if (state != MANUAL) begin
+      // a new forced band goes through a preset edge, and manual mode then goes on in it
+      if (pending) begin
+        if (state == ARM || state == TRACK || state == MANUAL)
+          restart = 1'b1;
+      end else if (state != MANUAL) begin
         state_next = MANUAL;
         count_start = !lock;
       end
@@ -135,10 +149,17 @@ module yanvel_sequencer #(
         end
 
         ARM:
-          state_next = TRACK;
+          if (pending)
+            restart = 1'b1;
+          else
+            state_next = TRACK;
 
+        // a new forced band is taken through a preset and a new calibration, in lock too
         TRACK:
-          if (live) begin
+          if (pending) begin
+            restart = 1'b1;
+            calibration_start = 1'b1;
+          end else if (live) begin
             if (lock) begin
               if (loss || harmonic) begin
                 restart = 1'b1;
@@ -175,7 +196,7 @@ module yanvel_sequencer #(
         FAIL: ;
 
         MANUAL:
-          if (lock)
+          if (lock && !pending)
             state_next = TRACK;
           else begin
             restart = 1'b1;
@@ -191,28 +212,41 @@ module yanvel_sequencer #(
       state_next = PRESET;
     if (fail)
       state_next = FAIL;
+
+    // start_band written during the first preset still takes effect
+    if (restart)
+      search = restart_band;
+    else if (state == PRESET && from_start)
+      search = start_band;
+    else
+      search = target;
+    wanted = force_band ? band_override : search;
+
+    // The band moves only on an edge with preset asserted before and after it, so a plate's
+    // charge lands under the preset, and every move restarts the preset time so that the filter
+    // settles at the new plates. A move out of tracking waits one edge in PRESET for that reason.
+    apply = (state == HOLD || state == PRESET || state == LAUNCH || state == FAIL) &&
+            state_next != TRACK && state_next != MANUAL;
+    change = apply && wanted != band;
+    if (change && (state_next == PRESET || state_next == LAUNCH || state_next == ARM)) begin
+      state_next = PRESET;
+      timer_next = '0;
+    end
   end
 
   // band, preset end and failure flag
   always_comb begin
-    band_next = band;
+    band_next = apply ? wanted : band;
+    target_next = apply ? wanted : (restart ? restart_band : target);
     maximum_delay_next = maximum_delay;
     from_start_next = from_start;
     cal_fail_next = cal_fail;
 
     if (restart) begin
-      band_next = restart_band;
       maximum_delay_next = restart_maximum;
       from_start_next = state == HOLD;
     end else if (state_next != PRESET)
       from_start_next = 1'b0;
-
-    // start_band written during the first preset still takes effect
-    if (state == PRESET && from_start)
-      band_next = start_band;
-
-    if (force_band)
-      band_next = band_override;
 
     if (fail)
       cal_fail_next = 1'b1;
@@ -267,6 +301,7 @@ module yanvel_sequencer #(
     if (!rst_n) begin
       state <= HOLD;
       timer <= '0;
+      target <= '0;
       band <= '0;
       maximum_delay <= 1'b0;
       from_start <= 1'b0;
@@ -280,6 +315,7 @@ module yanvel_sequencer #(
     end else begin
       state <= state_next;
       timer <= timer_next;
+      target <= target_next;
       band <= band_next;
       maximum_delay <= maximum_delay_next;
       from_start <= from_start_next;

@@ -15,8 +15,10 @@ module yanvel_ctrl_tb;
   localparam int FIRST_DECISION = DETECTOR_EDGE + BLANK_CYCLES + 1;
   localparam int LOCK_COUNT = 32;
 
-  // from a restart edge to the first edge that acts on a flag
+  // from a restart edge to the first edge that acts on a flag, and the same for a band move,
+  // whose band changes one edge after the preset rises
   localparam int RESTART_TO_LIVE = FIRST_DECISION - START_EDGE;
+  localparam int MOVE_TO_LIVE = RESTART_TO_LIVE + 1;
 
   logic       clk;
   logic       rst_n;
@@ -44,6 +46,7 @@ module yanvel_ctrl_tb;
   int passed = 0;
   int failed = 0;
   int edges = 0;
+  int unguarded_moves = 0;
   string current = "";
 
   yanvel_ctrl dut (.*);
@@ -63,12 +66,22 @@ module yanvel_ctrl_tb;
     $display("case %s", name);
   endtask
 
-  // stimulus
+  // stimulus, counting every band move without preset on both sides of its edge
   task automatic tick(input int n = 1);
+    logic [2:0] band_before;
+    logic       preset_before;
+
     repeat (n) begin
-      #(HALF_PERIOD) clk = 1'b1;
+      #(HALF_PERIOD);
+      band_before = band;
+      preset_before = preset;
+      clk = 1'b1;
       edges++;
       #(HALF_PERIOD) clk = 1'b0;
+      if (band != band_before && !(preset_before && preset)) begin
+        unguarded_moves++;
+        $display("band %0d to %0d outside preset in %s (edge %0d)", band_before, band, current, edges);
+      end
     end
   endtask
 
@@ -315,6 +328,8 @@ module yanvel_ctrl_tb;
     tick(2);
     check(band == 3'd3, "no move before the synchroniser");
     tick();
+    check(band == 3'd3 && restarting(1'b0), "preset raised before the band moves");
+    tick();
     check(band == 3'd4, "high with early moves one band slower");
     check(restarting(1'b0), "preset to the minimum-delay end");
     flags(0, 0, 0, 0, 0);
@@ -338,6 +353,8 @@ module yanvel_ctrl_tb;
 
     flags(0, 1, 1, 0, 0);
     tick(3);
+    check(band == 3'd3 && restarting(1'b1), "preset raised before the band moves");
+    tick();
     check(band == 3'd2, "low with late moves one band faster");
     check(restarting(1'b1), "preset to the maximum-delay end");
     flags(0, 0, 0, 0, 0);
@@ -354,7 +371,7 @@ module yanvel_ctrl_tb;
     begin_case("window_edges");
     start_at(3'd3);
     flags(0, 0, 0, 1, 0);
-    tick(3);
+    tick(4);
     check(band == 3'd4 && restarting(1'b0), "high with a quiet detector before lock moves slower");
     flags(0, 0, 1, 0, 0);
     tick(RESTART_TO_LIVE + 2);
@@ -405,7 +422,7 @@ module yanvel_ctrl_tb;
     start_at(3'd0);
     flags(1, 0, 0, 1, 0);
     for (int expected = 1; expected < 8; expected++) begin
-      tick(3);
+      tick(4);
       if (band != 3'(expected) || !restarting(1'b0))
         order = 0;
       tick(RESTART_TO_LIVE - 3);
@@ -414,7 +431,7 @@ module yanvel_ctrl_tb;
     check(order, "bands 1 to 7 in order, each from the minimum-delay end");
     check(cal_fail && band == 3'd7, "failure after the slowest band");
     read_count(count);
-    check(count == FIRST_DECISION + 2 + 7 * RESTART_TO_LIVE - 1 - START_EDGE,
+    check(count == FIRST_DECISION + 2 + 7 * MOVE_TO_LIVE - 1 - START_EDGE,
           $sformatf("count runs across band moves (%0d)", count));
   endtask
 
@@ -425,7 +442,7 @@ module yanvel_ctrl_tb;
     begin_case("harmonic");
     start_at(3'd3);
     flags(1, 0, 1, 0, 1);
-    tick(3);
+    tick(4);
     check(band == 3'd2 && restarting(1'b0), "harmonic at the minimum-delay end moves faster");
     read(3'd4, status);
     check(status[2], "harmonic seen");
@@ -574,9 +591,94 @@ module yanvel_ctrl_tb;
     flags(0, 0, 0, 0, 0);
     wait_lock(RESTART_TO_LIVE + LOCK_COUNT + 10, at);
     check(lock && band == 3'd6, "lock detection in force mode");
+  endtask
+
+  // a forced band changed in lock, in the launch and in manual mode, and start_band in the preset
+  task automatic case_force_change();
+    int at;
+    int launch_edge = -1;
+    logic [7:0] status;
+
+    begin_case("force_change");
+    reset();
+    write(3'd2, 8'd6);
+    write(3'd0, 8'h03);
+    wait_lock(FIRST_DECISION + LOCK_COUNT + 10, at);
+    check(lock && band == 3'd6, "locked in the forced band");
+    read_clear(3'd4, status);
     write(3'd2, 8'd1);
+    check(lock && band == 3'd6, "band kept on the write edge");
     tick();
-    check(band == 3'd1, "band follows band_override");
+    check(!lock && band == 3'd6 && restarting(1'b0), "a new override in lock presets first");
+    read(3'd4, status);
+    check(status[1], "the fall of lock is recorded");
+    tick();
+    check(band == 3'd1 && restarting(1'b0), "band takes the override under the preset");
+    tick(PRESET_CYCLES - 1);
+    check(restarting(1'b0), "preset held for the whole preset time after the move");
+    wait_lock(MOVE_TO_LIVE + LOCK_COUNT + 10, at);
+    check(lock && band == 3'd1, "relock in the new forced band");
+    write(3'd0, 8'h01);
+    tick(10);
+    check(lock && band == 3'd1 && tracking(), "force cleared keeps the band in use");
+
+    // written while the launcher runs with preset still held
+    reset();
+    write(3'd2, 8'd5);
+    run_to(LAUNCH_EDGE);
+    write(3'd0, 8'h03);
+    tick();
+    check(band == 3'd5 && restarting(1'b0), "an override written in the launch returns to the preset");
+    while (launch_rst && edges < LAUNCH_EDGE + 2 * PRESET_CYCLES)
+      tick();
+    check(edges == LAUNCH_EDGE + 2 + PRESET_CYCLES, $sformatf("launch_rst falls at edge %0d", edges));
+
+    // start_band written late in the first preset restarts the preset time
+    reset();
+    run_to(START_EDGE + 50);
+    write(3'd1, 8'd4);
+    tick();
+    check(band == 3'd4 && restarting(1'b0), "start_band taken in the first preset");
+    launch_edge = edges + PRESET_CYCLES;
+    while (launch_rst && edges < launch_edge + 10)
+      tick();
+    check(edges == launch_edge, $sformatf("launch_rst falls at edge %0d", edges));
+
+    // force and manual written before the first launch, with lost clearing after the first edge
+    reset();
+    lost = 1'b1;
+    write(3'd2, 8'd2);
+    lost = 1'b0;
+    write(3'd0, 8'h07);
+    write(3'd3, 8'd16);
+    check(band == 3'd2 && preset && launch_rst, "band forced in the hold");
+    tick();
+    check(tracking() && band == 3'd2, "manual mode in the forced band on the next edge");
+    wait_lock(BLANK_CYCLES + 16 + 4, at);
+    check(lock, "lock in manual mode in the forced band");
+
+    // a new override in manual mode goes through a preset edge and manual mode goes on
+    write(3'd2, 8'd3);
+    check(band == 3'd2 && lock, "band kept on the write edge in manual mode");
+    tick();
+    check(band == 3'd2 && preset && !pump_en && !lock, "preset before the band moves in manual mode");
+    tick();
+    check(band == 3'd3 && preset, "band moves under the preset in manual mode");
+    tick();
+    check(tracking() && band == 3'd3, "manual mode goes on in the new band");
+
+    // force and manual written together in lock
+    start_at(3'd4);
+    wait_lock(LOCK_COUNT + 10, at);
+    write(3'd2, 8'd6);
+    write(3'd0, 8'h07);
+    check(lock && band == 3'd4, "band kept on the write edge");
+    tick();
+    check(band == 3'd4 && restarting(1'b0) && !lock, "preset before the band moves");
+    tick();
+    check(band == 3'd6 && preset, "band moves under the preset");
+    tick();
+    check(tracking() && band == 3'd6, "manual mode starts in the forced band");
   endtask
 
   task automatic case_manual();
@@ -689,9 +791,12 @@ module yanvel_ctrl_tb;
     case_lost_repeated();
     case_slow_reference();
     case_force();
+    case_force_change();
     case_manual();
     case_registers();
     case_count_saturation();
+    current = "every case";
+    check(unguarded_moves == 0, $sformatf("%0d band moves outside preset", unguarded_moves));
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
