@@ -52,7 +52,7 @@ The loop filter decodes its two preset inputs as below, so `presethi` acts only 
 |---|---|---|---|---|
 | 0 | `ctrl` | RW | 0x01 | 0 `run`, 1 `force`, 2 `manual` |
 | 1 | `start_band` | RW | 0x00 | 2:0 band at which calibration starts |
-| 2 | `band_override` | RW | 0x00 | 2:0 band while `force` is set |
+| 2 | `band_override` | RW | 0x00 | 2:0 band while `force` is set, taken through a preset (section "Band moves") |
 | 3 | `lock_count` | RW | 0x20 | 7:0 clean cycles before lock is declared, 0 acts as 1 |
 | 4 | `status` | RO | 0x00 | 0 lock, 1 loss of lock since read, 2 harmonic seen, 3 calibration failed, 4 reference lost since read, 7:5 band in use |
 | 5 | `count_lo` | RO | 0x00 | 7:0 of the cycle count |
@@ -149,6 +149,8 @@ Each flop has one asynchronous control, because the synthesis front end does not
 
 `make logic-test` runs the checks below, and `make test` includes it. The directed testbench `tests/logic/yanvel_ctrl_tb.sv` drives the flags by hand at 80 MHz and checks start-up order and edge counts, lock after the count, loss after 4 cycles, band moves on `high` and on `low` in both detector directions, the window flags with a quiet detector and in lock, calibration failure at both ends, a search from band 0 to failure, harmonic at the minimum-delay end, elsewhere and in the fastest band, `lost` with the clock stopped and its return, `lost` in every cycle during the search and from reset, force and manual modes, a forced band changed in lock, in the launch and in manual mode, a `start_band` written late in the first preset, the loop bench's start with `force` and `manual` written in the hold, the registers and the count's saturation. Every clock edge of every case also counts the band moves without `preset` before and after the edge, and the last check requires none. The reset test `tests/logic/yanvel_ctrl_reset_tb.sv`, run by `benches/logic_reset.sh`, asserts and releases reset with the clock never toggling, with `lost` low and with `lost` high, and counts the unknown bits of every output and of `reg_rdata` at every address.
 
+The results below are from `make logic-test` on commit 2b51ed0.
+
 | check | command | result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall --top-module yanvel_ctrl rtl/*.sv` | clean, no waivers |
@@ -162,4 +164,4 @@ The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilate
 
 The closed loop records every change of the band output with the logic's `preset` just before and just after its edge, and the edges that `preset` stays asserted after it. Each case has one check on its runs (`search_up_in_preset`, `search_down_in_preset`, `search_in_preset`, `restart_in_preset`, `moves_in_preset` or `override_in_preset`), which fails on any move without `preset` on both sides of its edge and on any move that `preset` does not outlast by 64 cycles. The cold starts must also make at least one move up, the frequency change one down, the reach runs one up, and the two forced cases the move to the forced band, so that the check cannot pass on a case that never moved the band.
 
-On the committed fits, 1 check fails: `reach/locks_at_35mhz` at ff -40 C. A 35 MHz reference needs `vctrl` of about 0.88 V in band 7 there, above the `vc_window` high threshold of 0.866 V, which follows the top of the control range 60 mV under it (`doc/notes/vc_window-ff-400mhz.md`). The 5 MHz reference, which keeps `lost` rising at tt and ff, and the 10 MHz reference end in calibration failure at every corner (`doc/notes/ref_monitor-slow-reference.md`). Every check of the band moves passes at every corner, with up to 19 moves a case and none outside the preset. These figures are from `bash benches/logic.sh` run on this release's committed fits outside sign-off. Before the high threshold followed the range, nothing locked at ff -40 C at 400 MHz either, and `cold_400` and `frequency_change` failed there too.
+On the committed fits, 1 check fails: `reach/locks_at_35mhz` at ff -40 C. A 35 MHz reference needs `vctrl` of about 0.88 V in band 7 there, above the `vc_window` high threshold of 0.866 V, which follows the top of the control range 60 mV under it (`doc/notes/vc_window-ff-400mhz.md`). The 5 MHz reference, which keeps `lost` rising at tt and ff, and the 10 MHz reference end in calibration failure at every corner (`doc/notes/ref_monitor-slow-reference.md`). Every check of the band moves passes at every corner, with up to 19 moves a case and none outside the preset. These figures are from a design run of `signoff sim` of the logic bench at tt_25C_1v80 on commit 2b51ed0 (`failures` 1, `cases` 9, `unknown_outputs` 0), on this release's committed fits. Before the high threshold followed the range, nothing locked at ff -40 C at 400 MHz either, and `cold_400` and `frequency_change` failed there too.
