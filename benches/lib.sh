@@ -78,114 +78,13 @@ launch_reset() { echo "vlaunch_rst launch_rst 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)";
 # digital input held at a code: name value(0 or 1)
 code() { echo "v$1 $1 0 $(awk -v v="$2" -v s="$vdd" 'BEGIN { print v * s }')"; }
 
-# Runs are kept in build/spice under a hash of everything that they read: the deck with this
-# run's folder taken out, the contents of every included file less its comment lines (sign-off
-# heads each bench's cell netlist with the bench's name), the settings and the ngspice version.
-# A bench that runs the same deck as another at the same corner (the line bench's band table and
-# the model's delay fit, the loop's and the model's pump and filter records) copies the files
-# that the first run wrote, and a bench that comes second waits for the first to end.
-# Decks that call the logic through d_cosim read a compiled file, so they always run.
-spice_cache=$root/build/spice
-ngspice_version=$(ngspice -v 2>&1 | grep -m1 -o 'ngspice-[0-9][0-9a-z.+-]*') || die "cannot run ngspice"
-
-deck_key() {
-  local deck=$1 path files=()
-  while read -r path; do
-    [ -r "$path" ] || path=$run/$path
-    [ -r "$path" ] || die "$deck includes $path, which cannot be read"
-    files+=("$path")
-  done < <(awk 'tolower($1) == ".include" { print $2 }' "$deck")
-  {
-    echo "$ngspice_version"
-    cat "$run/.spiceinit"
-    sed "s#$run/##g; s#$run#.#g; s#$root/##g" "$deck"
-    reachable_netlist "$deck" "${files[@]}"
-  } | sha256sum | cut -c1-32
-}
-
-# What a deck reads of its included netlists: every line outside a subcircuit, and the
-# subcircuits that its instances reach, each once and in name order, less comment lines. A change
-# to a cell that a deck does not instantiate leaves the deck's key alone, so a fault's run (a
-# patched copy of the project and its build) simulates again only the decks that reach the cell.
-# usage: reachable_netlist DECK FILE...
-reachable_netlist() {
-  awk -v deck="$1" '
-    function take(text,   low, n, w, i, name) {
-      low = tolower(text); n = split(low, w, /[ \t]+/)
-      if (w[1] == ".subckt") { current = w[2]; body[current] = body[current] text "\n"; return }
-      if (w[1] == ".ends") { if (current != "") body[current] = body[current] text "\n"; current = ""; return }
-      if (substr(w[1], 1, 1) == "x") {
-        name = ""
-        for (i = n; i > 1; i--) if (w[i] !~ /=/ && w[i] != "") { name = w[i]; break }
-        if (current != "") uses[current] = uses[current] " " name
-        else roots = roots " " name
-      }
-      if (current != "") body[current] = body[current] text "\n"
-      else if (FILENAME != deck) top = top text "\n"
-    }
-    FNR == 1 && pending != "" { take(pending); pending = "" }
-    FNR == 1 { current = "" }
-    /^[ \t]*(\*|$)/ { next }
-    /^\+/ { pending = pending " " $0; next }
-    { if (pending != "") take(pending); pending = $0 }
-    END {
-      if (pending != "") take(pending)
-      printf "%s", top
-      n = split(roots, queue, " ")
-      for (i = 1; i <= n; i++) {
-        name = queue[i]
-        if (name in seen) continue
-        seen[name] = 1
-        if (!(name in body)) continue
-        m = split(uses[name], more, " ")
-        for (j = 1; j <= m; j++) queue[++n] = more[j]
-      }
-      count = 0
-      for (name in seen) if (name in body) list[++count] = name
-      for (i = 2; i <= count; i++) for (j = i; j > 1 && list[j - 1] > list[j]; j--) {
-        t = list[j]; list[j] = list[j - 1]; list[j - 1] = t }
-      for (i = 1; i <= count; i++) printf "%s", body[list[i]]
-    }' "$@"
-}
-
-run_spice() {
+# run a deck; any ngspice error voids the run
+spice() {
   local deck=$1 log=${1%.sp}.log
   ngspice -b "$deck" > "$log" 2>&1 || die "ngspice failed on $deck, see $log"
   if grep -E -q '^(Error|ERROR)|[Ee]rror:|[Tt]imestep too small|simulation\(s\) aborted' "$log"; then
     die "ngspice reported an error on $deck, see $log"
   fi
-}
-
-# run a deck; any ngspice error or a missing output voids the run. A kept run holds the deck's
-# log and the files that its wrdata lines name, and nothing else: other decks of the same bench
-# may be writing into the same folder while it runs.
-spice() {
-  local deck=$1 key kept name lockfd log
-  if grep -q -i 'd_cosim' "$deck" $(awk 'tolower($1) == ".include" { print $2 }' "$deck"); then
-    run_spice "$deck"
-    return
-  fi
-  key=$(deck_key "$deck")
-  kept=$spice_cache/$key
-  log=$(basename "${deck%.sp}.log")
-  mkdir -p "$spice_cache"
-  exec {lockfd}> "$kept.lock"
-  flock "$lockfd"
-  if [ -f "$kept/files" ]; then
-    while read -r name; do cp -p "$kept/$name" "$run/$name"; done < "$kept/files"
-    echo "$deck: copied from the run kept under $key" >&2
-  else
-    run_spice "$deck"
-    rm -rf "$kept.new"
-    mkdir "$kept.new"
-    { echo "$log"; awk 'tolower($1) == "wrdata" { print $2 }' "$deck"; } | sort -u > "$kept.new/files"
-    while read -r name; do
-      [ -f "$run/$name" ] || die "$deck names $name, which the run did not write"
-      cp -p "$run/$name" "$kept.new/$name"
-    done < "$kept.new/files"
-    mv "$kept.new" "$kept"
-  fi
-  exec {lockfd}>&-
 }
 
 # first value of a figure printed as name = value
@@ -221,6 +120,54 @@ vvc vctrl 0 $2
 END
 }
 
+# The open loop with only what times the loop delay, for the model's fit. The launcher, replica,
+# line and reference buffer are those of the clock core, and so are the loads of every converter
+# whose output a record times: a and ab, ph1 and ph10 (the ends of the mean stage gap), ph5 (into
+# the harmonic flop) and ph9 (into the launcher's reset). The edge detectors and tap buffers of
+# ph2 to ph4 and ph6 to ph8 are left out: no record times those outputs, and their loads reach the
+# line only through the converters' input pairs. The detector and the lock window on the buffered
+# a and b are left out too, because they load both alike (the detector has dummy gates on b).
+# usage: line_fit_netlist B_NET VCTRL PERIOD_NS, first reference edge at 2 ns
+line_fit_netlist() {
+  cat <<END
+.subckt fit_core vdd vss ref en b0 b1 b2 launch_rst vctrl vbp vbn detector_a detector_b harmonic
+xln vdd vss ref ret ph5 launch_rst x xb harmonic launcher
+xrep vdd vss en vctrl vbp vbn replica_bias
+xline vdd vss x xb vbp vbn b0 b1 b2 a ab
++ p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p1b p2b p3b p4b p5b p6b p7b p8b p9b p10b delay_line
+xe0 vdd vss a ab e0 edge_det
+xe1 vdd vss p1 p1b r0 edge_det
+xe5 vdd vss p5 p5b r2 edge_det
+xe9 vdd vss p9 p9b r4 edge_det
+xe10 vdd vss p10 p10b s4 edge_det
+xta vdd vss a detector_a tap_buffer
+xtab vdd vss ab spare_ab tap_buffer
+xtp1 vdd vss p1 spare_p1 tap_buffer
+xtp1b vdd vss p1b spare_p1b tap_buffer
+xtp5 vdd vss p5 ph5 tap_buffer
+xtp5b vdd vss p5b spare_p5b tap_buffer
+xtp9 vdd vss p9 ret tap_buffer
+xtp9b vdd vss p9b spare_p9b tap_buffer
+xtp10 vdd vss p10 spare_p10 tap_buffer
+xtp10b vdd vss p10b detector_b tap_buffer
+cwa detector_a vss 8f
+cwb detector_b vss 8f
+cwret ret vss 4f
+cwph5 ph5 vss 4f
+.ends fit_core
+vdd vdd 0 {vdd}
+vref refsrc 0 pulse(0 {vdd} 2n 200p 200p {${3}n/2-200p} ${3}n)
+xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
+xrb vdd 0 ref_in ref ref_buf
+cwref ref 0 15f
+xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a $1 harmonic fit_core
+vvc vctrl 0 $2
+END
+}
+
+# netlist of the open-loop runs below
+core_netlist=line_netlist
+
 # one open-loop run with the detector held in reset
 # usage: open_loop NAME BAND VCTRL PERIOD_NS STOP_NS [EXTRA_LINES], first reference edge at 2 ns;
 # the largest time step is $tran_step, 20 ps unless the bench sets it
@@ -228,7 +175,7 @@ open_loop() {
   local name=$1 band=$2 vc=$3 period=$4 stop=$5 extra=${6:-}
   {
     deck_start "open loop, band $band, vctrl $vc"
-    line_netlist p10b "$vc" "$period"
+    "$core_netlist" p10b "$vc" "$period"
     echo ".option klu noopiter"
     code en 1; code pfd_rst 1
     launch_reset
@@ -249,9 +196,8 @@ END
 }
 
 # Line delay of every listed band at points of the control range, one launch a point, each
-# written to delay_BAND_POINT.txt with the converter outputs. The line bench runs the two ends of
-# every band, and the model's fit runs the same deck, so its ends are simulated once a corner,
-# and a second deck for the two inner points.
+# written to delay_BAND_POINT.txt with the converter outputs, on the netlist that $core_netlist
+# names (the whole clock core unless the bench sets it).
 # One ngspice run holds every point of a deck: each tran starts from its own operating point with
 # the line empty and the replica settled at the new vctrl and band, and stops once b has arrived.
 # The stop is estimated from the points before it, since the inverse delay is close to linear in
@@ -262,12 +208,12 @@ delay_points=4
 delay_vctrl() { calc "$vctrl_min + $1 * ($vctrl_max - $vctrl_min) / ($delay_points - 1)"; }
 delay_columns="v(a) v(p10b) v(ref) v(harmonic) v(xcore.ph5) $(phase_columns xcore.) $(complement_columns xcore. xcore.)"
 delay_table() {
-  local points=${2:-0 1 2 3} name=${3:-delay} half band k guess previous="" done_here top d0 d3
+  local points=${2:-0 1 2 3} name=${3:-delay} half band k guess previous="" done_here top
   top=$((delay_points - 1))
   half=$(calc "$vdd / 2")
   {
     deck_start "open-loop line delay across the control range, bands $1, points $points"
-    line_netlist p10b "$vctrl_min" 1000
+    "$core_netlist" p10b "$vctrl_min" 1000
     echo ".option klu noopiter trtol=1 reltol=3e-3"
     code en 1; code pfd_rst 1
     launch_reset
@@ -280,17 +226,12 @@ delay_table() {
       done_here=" "
       for k in $points; do
 
-        # the stop's estimate: from the band's points before this one in the deck, from the
-        # band's two ends where an earlier deck has run them, or from the band before
+        # the stop's estimate: from the band's points before this one in the deck, or from the
+        # band before
         if [[ $done_here == *" $((k - 1)) "* && $done_here == *" $((k - 2)) "* ]]; then
           guess="1 / (2 / \$d_${band}_$((k - 1)) - 1 / \$d_${band}_$((k - 2)))"
         elif [[ $done_here == *" $((k - 1)) "* ]]; then guess="\$d_${band}_$((k - 1)) * 1.4"
         elif [[ $done_here == *" 0 "* ]]; then guess="\$d_${band}_0 * (1 + 1.8 * $k / $top)"
-        elif [ "$k" -gt 0 ] && [ "$k" -lt "$top" ] && [ -s "delay_${band}_0.delay" ] &&
-          [ -s "delay_${band}_$top.delay" ]; then
-          d0=$(figure loop_delay_ps "delay_${band}_0.delay")
-          d3=$(figure loop_delay_ps "delay_${band}_$top.delay")
-          guess=$(calc "1e-12 / (1 / $d0 + $k * (1 / $d3 - 1 / $d0) / $top)")
         elif [ "$k" = 0 ] && [ -n "$previous" ]; then guess="\$d_${previous}_0 * 1.3"
         else guess="$(calc "6e-9 * (1 + $band / 3) * (1 + 1.8 * $k / $top)")"; fi
         cat <<END
