@@ -43,23 +43,16 @@ record delay_form log_spline
 [ "$mode" = full ] || record loop_band "$preset"
 
 # line delay, four points a band (enough for the model's spline of log D, doc/model.md, Fitting
-# benches): the line bench's deck of the bands' two ends, then the two inner points, whose stops
-# are estimated from the ends; the reduced fit runs its one band's four points in one deck. The
-# table runs beside the pump and filter decks, which do not read it, and its records go ahead of
-# theirs once it has ended.
-if [ "$mode" = loop ]; then
-  delay_table "$fit_bands" &
-else
-  {
-    delay_table "$fit_bands" "0 $((delay_points - 1))"
-    for band in $fit_bands; do
-      table_delay "$band" 0 > /dev/null
-      table_delay "$band" $((delay_points - 1)) > /dev/null
-    done
-    delay_table "$fit_bands" "$(seq -s ' ' 1 $((delay_points - 2)))" delay_inner
-  } &
-fi
-delay_job=$!
+# benches), on the open loop reduced to what times the loop delay. The full fit splits the bands
+# into two decks of about the same length, which run beside each other and beside the pump and
+# filter decks (three ngspice runs at once); the table's records go ahead of theirs once it has ended.
+core_netlist=line_fit_netlist
+if [ "$mode" = loop ]; then delay_decks=("$fit_bands"); else delay_decks=("0 3 4 7" "1 2 5 6"); fi
+delay_jobs=()
+for deck in "${!delay_decks[@]}"; do
+  delay_table "${delay_decks[$deck]}" "" "delay$deck" &
+  delay_jobs+=($!)
+done
 fit_main=$fit
 fit=$run/fit_blocks.txt
 : > "$fit"
@@ -339,7 +332,9 @@ record replica "$tau"
 echo "replica_tau_ns = $(calc "$tau * 1e9")"
 
 # delay records
-wait "$delay_job" || die "the delay table failed, see $run/delay.log and $run/delay_inner.log"
+for job in "${delay_jobs[@]}"; do
+  wait "$job" || die "the delay table failed, see the logs of its decks ($run/delay*.log)"
+done
 blocks=$fit
 fit=$fit_main
 

@@ -120,13 +120,14 @@ vvc vctrl 0 $2
 END
 }
 
-# The open loop with only what times the loop delay, for the model's fit. The launcher, replica,
-# line and reference buffer are those of the clock core, and so are the loads of every converter
-# whose output a record times: a and ab, ph1 and ph10 (the ends of the mean stage gap), ph5 (into
-# the harmonic flop) and ph9 (into the launcher's reset). The edge detectors and tap buffers of
-# ph2 to ph4 and ph6 to ph8 are left out: no record times those outputs, and their loads reach the
-# line only through the converters' input pairs. The detector and the lock window on the buffered
-# a and b are left out too, because they load both alike (the detector has dummy gates on b).
+# The open loop with only what times the loop delay, for the model's fit: the launcher, replica,
+# line and reference buffer of the clock core, every tap buffer, and the edge detectors of the
+# converters whose outputs a record times (a and ab, ph1 and ph10 at the ends of the mean stage
+# gap, ph5 into the harmonic flop, ph9 into the launcher's reset). The detectors of ph2 to ph4
+# and ph6 to ph8 are left out, because no record times those outputs and their load reaches the
+# line only through the converters' input pairs. The tap buffers stay on those phases, since
+# without them the line ran up to 0.3% slower. The detector and the lock window on the buffered
+# a and b are left out too: they load both alike (the detector has dummy gates on b).
 # usage: line_fit_netlist B_NET VCTRL PERIOD_NS, first reference edge at 2 ns
 line_fit_netlist() {
   cat <<END
@@ -144,8 +145,20 @@ xta vdd vss a detector_a tap_buffer
 xtab vdd vss ab spare_ab tap_buffer
 xtp1 vdd vss p1 spare_p1 tap_buffer
 xtp1b vdd vss p1b spare_p1b tap_buffer
+xtp2 vdd vss p2 spare_p2 tap_buffer
+xtp2b vdd vss p2b spare_p2b tap_buffer
+xtp3 vdd vss p3 spare_p3 tap_buffer
+xtp3b vdd vss p3b spare_p3b tap_buffer
+xtp4 vdd vss p4 spare_p4 tap_buffer
+xtp4b vdd vss p4b spare_p4b tap_buffer
 xtp5 vdd vss p5 ph5 tap_buffer
 xtp5b vdd vss p5b spare_p5b tap_buffer
+xtp6 vdd vss p6 spare_p6 tap_buffer
+xtp6b vdd vss p6b spare_p6b tap_buffer
+xtp7 vdd vss p7 spare_p7 tap_buffer
+xtp7b vdd vss p7b spare_p7b tap_buffer
+xtp8 vdd vss p8 spare_p8 tap_buffer
+xtp8b vdd vss p8b spare_p8b tap_buffer
 xtp9 vdd vss p9 ret tap_buffer
 xtp9b vdd vss p9b spare_p9b tap_buffer
 xtp10 vdd vss p10 spare_p10 tap_buffer
@@ -232,7 +245,8 @@ delay_table() {
           guess="1 / (2 / \$d_${band}_$((k - 1)) - 1 / \$d_${band}_$((k - 2)))"
         elif [[ $done_here == *" $((k - 1)) "* ]]; then guess="\$d_${band}_$((k - 1)) * 1.4"
         elif [[ $done_here == *" 0 "* ]]; then guess="\$d_${band}_0 * (1 + 1.8 * $k / $top)"
-        elif [ "$k" = 0 ] && [ -n "$previous" ]; then guess="\$d_${previous}_0 * 1.3"
+        elif [ "$k" = 0 ] && [ -n "$previous" ]; then
+          guess="\$d_${previous}_0 * $(calc "(1 + 0.6 * $band) / (1 + 0.6 * $previous)")"
         else guess="$(calc "6e-9 * (1 + $band / 3) * (1 + 1.8 * $k / $top)")"; fi
         cat <<END
 alter vvc dc = $(delay_vctrl "$k")

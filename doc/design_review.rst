@@ -88,8 +88,7 @@ First review
      - The CI time budget left out the faults and the drawn line.
      - minor
      - Both configurations and the faults are budgeted. Sign-off starts the benches in the order
-       of the limits' rows, so the loop bench starts after the line, spacing and pfdcp runs, and
-       runs that two benches share are simulated once (``build/spice``, see ``doc/model.md``).
+       of the limits' rows, so the loop bench starts after the line, spacing and pfdcp runs.
      - Each bench's minutes per corner from the CI run are in ``doc/ci_minutes.md``, with the
        faults. The drawn line's configuration is listed in ``signoff/pending``.
    * - R11
