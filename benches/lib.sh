@@ -120,14 +120,14 @@ vvc vctrl 0 $2
 END
 }
 
-# The open loop with only what times the loop delay, for the model's fit: the launcher, replica,
-# line and reference buffer of the clock core, every tap buffer, and the edge detectors of the
-# converters whose outputs a record times (a and ab, ph1 and ph10 at the ends of the mean stage
-# gap, ph5 into the harmonic flop, ph9 into the launcher's reset). The detectors of ph2 to ph4
-# and ph6 to ph8 are left out, because no record times those outputs and their load reaches the
-# line only through the converters' input pairs. The tap buffers stay on those phases, since
-# without them the line ran up to 0.3% slower. The detector and the lock window on the buffered
-# a and b are left out too: they load both alike (the detector has dummy gates on b).
+# The open loop with only what times the loop delay, for the model's fit: the clock core's
+# launcher, replica, line and reference buffer with every tap buffer, and the edge detectors of
+# the converters that a record times (a, ph1 and ph10 for the mean stage gap, ph5 into the
+# harmonic flop, ph9 into the launcher's reset). The edge detectors of ph2 to ph4 and ph6 to ph8
+# are left out: no record times those phases, and without them D stayed within 0.11% of the whole
+# core. Their tap buffers stay, because a converter's load reaches the line through its input
+# pair and without them the line ran up to 0.3% slower. The detector and the lock window on the
+# buffered a and b load both alike (the detector has dummy gates on b), so they are left out too.
 # usage: line_fit_netlist B_NET VCTRL PERIOD_NS, first reference edge at 2 ns
 line_fit_netlist() {
   cat <<END

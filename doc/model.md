@@ -96,8 +96,8 @@ A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` o
 
 | record | deck and method |
 |---|---|
-| `delay`, `reset_path` | reference buffer, clock core, detector and lock window, with the detector held in reset and `vctrl` forced. Four points a band, equally spaced across the control range, in two ngspice runs (`delay_table` in `benches/lib.sh`): the two ends of all eight bands, the deck that the line bench runs, then the two inner points, whose stops are estimated from the ends. Each point is a transient from its own operating point that stops once `b` has arrived. The fit's `delay_form` is `log_spline`. `D` is `a` to `b` at the tap buffers' outputs. `r` is `D` less twenty times the mean stage gap of the converter outputs at the band's fast end. |
-| `harmonic` | the same waves, `D` over the time from the reference edge to the fall of `ph5`, averaged over the 32 points; two short runs at the fastest point check the flop's decision 4% either side of it |
+| `delay`, `reset_path` | the open loop reduced to what times the loop delay (below), with `vctrl` forced. Four points a band, equally spaced across the control range, in two ngspice runs side by side (`delay_table` in `benches/lib.sh`), bands 0, 3, 4 and 7 in one and 1, 2, 5 and 6 in the other. Each point is a transient from its own operating point that stops once `b` has arrived, its stop estimated from the band's points before it. The fit's `delay_form` is `log_spline`. `D` is `a` to `b` at the tap buffers' outputs. `r` is `D` less twenty times the mean stage gap of the converter outputs at the band's fast end. |
+| `harmonic` | the same waves, `D` over the time from the reference edge to the fall of `ph5`, averaged over the 32 points; two short runs of the same reduced loop at the fastest point check the flop's decision 4% either side of it |
 | `pump` | operating points of the pump with `up` or `dn` held on, `vs` at `vctrl`, and `vbn` from the replica loaded by twelve line stages, for every band at three control voltages |
 | `pump_offset` | detector, pump, share generator and filter at the preset band and mid-range, `vs` held by a source. After an arming compare, `b` trails `a` by 250 ps, leads it by 250 ps, and then shares its edge. The net charge of each cycle against the error at the pins gives the up and down gains and the error at which the charge is zero. The gains over the steady currents at that point scale the whole pump table. |
 | `cap` | the filter's small-signal current at 1 MHz into `vs` and `vctrl`, with the share switch open |
@@ -112,9 +112,20 @@ The noise records come from the preset band at its 800 MHz lock point. `.noise` 
 
 With the argument `loop`, `benches/fit.sh` makes the reduced fit that the loop bench reads. It holds the preset band of `benches/loop_presets.txt` (`loop_band`), with its four delay points in one deck, its reset path and its three pump points, and the pump offset, capacitors, share and replica records, which come from the same decks as in the full fit. It leaves out the harmonic, window, lock window, monitor and noise decks.
 
-Every bench keeps its ngspice runs in `build/spice`, under a hash of the deck (less its run folder and the project's root), what it reads of the files that it includes (every line outside a subcircuit, and the subcircuits that the deck's instances reach, less comment lines, since sign-off heads each bench's cell netlist with the bench's name), the `.spiceinit` settings and the ngspice version. A fault's run is a patched copy of the project and its build, so its benches simulate again only the decks that reach the patched cell: for the missing `Cp` plate of the fault `filter_plate_missing`, the offset, capacitor, share and noise-source decks of the model's fit. A run whose hash is already kept is not simulated again: its output files are copied into the bench's folder, and a bench that asks while the first run is still going waits for it. So at one corner the ends of the delay table are simulated once, by whichever of the line bench and the model bench comes first, and the pump offset, capacitor, share and replica decks once for the loop bench's reduced fit and the model's full fit. Decks that run the logic through d_cosim are always simulated, because they read a compiled file.
+The delay table and the harmonic check run on a reduced open loop (`line_fit_netlist` in `benches/lib.sh`), not on the whole clock core that the line bench judges. It holds the reference buffer, the launcher, the replica, the line with its converters and every tap buffer, and the edge detectors of the converters whose outputs a record times (`a`, ph1, ph5, ph9 and ph10). The other six edge detectors are left out, and so are the detector and the lock window on the buffered `a` and `b`, which load both alike. A converter's output load reaches the line through its input pair, so the tap buffers of the untimed phases stay: without them the line ran up to 0.3% slower (the note "Reduced delay deck: loads of the untimed phases"). Both decks were run on bands 0, 3 and 7 at all four points with `delay_table`, side by side, in a design run outside sign-off at tt_25C_1v80 on commit 1f69b92 (corner header of `tools/header`, cells of `signoff/yanvel.toml`). The reduced deck took 53 s for the twelve points and the whole core 103 s. The worst difference in `D` was 0.11%, the harmonic share of each point moved by at most 0.07%, and `r` at the three fast ends by at most 7 ps (0.04% of `D`).
 
-The fit's run time is set by the delay deck, in which every launch of the whole clock core (4116 circuit equations) takes 10 to 30 s on one core. The choices below keep the records within 0.5% of a tighter or denser run.
+| band | vctrl, V | `D`, whole core, ps | `D`, reduced, ps | difference |
+|---|---|---|---|---|
+| 0 | 0.425 | 4462.4 | 4460.7 | -0.04% |
+| 0 | 0.900 | 10272.0 | 10260.6 | -0.11% |
+| 3 | 0.425 | 10912.4 | 10916.1 | +0.03% |
+| 3 | 0.900 | 28449.6 | 28469.3 | +0.07% |
+| 7 | 0.425 | 19152.6 | 19155.2 | +0.01% |
+| 7 | 0.900 | 52624.5 | 52649.2 | +0.05% |
+
+The six inner points of the same bands differed by 0.01 to 0.10%.
+
+A launch of the reduced loop takes about 4 s on one core at tt_25C_1v80, a half to a third of its time on the whole clock core. The choices below keep the records within 0.5% of a tighter or denser run.
 
 | choice | comparison |
 |---|---|
@@ -122,6 +133,7 @@ The fit's run time is set by the delay deck, in which every launch of the whole 
 | `trtol=1`, `reltol=3e-3`, 200 ps largest step kept | In band 0 at the range's low end, `trtol=7` cut the Newton iterations from 1648 to 468 and moved `D` by 3.2%. With `reltol=1e-2` as well, `D` moved by 0.05% there but by 0.58% in band 3 at the high end, so neither is taken. A 20 ps largest step moved `D` by 0.12%. |
 | pump offset deck at an 8 ps largest step, from 5 ps | At tt_25C_1v80 an 8 ps step moved the up gain by 0.06%, the down gain by 0.004% and the offset by 0.09%, and took the deck from 2.0 to 1.5 minutes. A 10 ps step moved the offset by 0.6% (0.14 ps), so it is not taken. |
 | replica deck length kept | Taking the settled `vbn` from 22 to 28 ns instead of 50 to 58 ns, so that the deck could stop at 30 ns, left `tau` unchanged at tt_25C_1v80 and moved it by one 10 ps time point (0.6%) at ss_m40C_1v71. |
+| noise runs at a 50 ps largest step kept | With the fit of the model bench's run at tt_25C_1v80 on commit 1f69b92, a 100 ps step cut `benches/noise.sh` from 95 to 86 s but moved `rj_800_launcher_ps` from 0.59 to 2.41 ps and `rj_800_ps` from 3.47 to 4.25 ps (design runs outside sign-off, side by side). |
 | whole control range kept | The top of the range costs the longest launches, but the window's high level is within 0.04 V of the top at ss_m40C_1v71, the slowest corner, and `beta` and `bw_ratio_max` are taken at both range ends. |
 
 The spline also changes the slope at the range ends, which `beta_min`, `beta_max` and `bw_ratio_max` use. A linear table gives there the secant of its end segment, which is low for a convex curve at the top of the range. In band 7 at tt_25C_1v80 and 0.9 V the six-point fit's end secant is 130.6 ns/V, a cubic in `ln D` through its last four points gives 161.5 ns/V, and the four-point spline gives 161.1 ns/V. With a 100 ps `lock_window` record added to both fits for the comparison (both runs stopped at that record, see doc/notes/lock_window-detector-delay.md), `bw_ratio_max` reads 0.1036 (band 7 at 0.9 V) from the four-point fit against 0.0867 (band 7 at 0.425 V) from the six-point fit, and `rj_800_ps` 3.47 against 3.54. `compare` of the two gives `delay_change_pct` 1.06, which is the linear table's own error at the four-point fit's inner points.
@@ -202,13 +214,14 @@ A 5 MHz reference has 100 ns between its edges, and the monitor trips 69 to 133 
 
 `make model-benchmark` runs `benchmark` on `tests/cases/model_typical.fit`, a 20 us cold start at 80 MHz with the logic (1600 reference cycles). Three runs on this machine, shared with other simulations, printed `cpu_ms` of 33.7, 34.0 and 23.8. The integration step is 50 ps, or a quarter of the replica's time constant where that is shorter.
 
-The fit is the long part of the model bench. Each form was run at one corner on one core, with the corner header of `tools/header`, the cells of `signoff/yanvel.toml` and the bench's environment as `make fits` sets them, on this machine shared with other simulations (load average 4 to 7 of 8 cores).
+The fit is the long part of the model bench. While its two delay decks run, the pump, offset, capacitor, share and replica decks run beside them, so the bench runs three ngspice processes at once and one at a time after the table. The bench was run with `signoff sim signoff/yanvel.toml model` at two corners, one after the other, on commit 1f69b92, with other simulations on the machine (load average of 8 cores read every 30 s during the run). The parts are taken from the run folder's file times.
 
-| run | tt_25C_1v80 | ss_m40C_1v71 |
+| part, minutes | tt_25C_1v80 | ff_m40C_1v89 |
 |---|---|---|
-| full fit, minutes | 22.7 | not finished |
-| its delay deck, 32 launches | 11.6 | 18.6 |
-| its noise decks | 5.0 | not finished |
-| reduced fit (`fit.sh loop`), minutes | 3.8 | 4.4 |
+| model bench | 3.6 | 6.7 |
+| delay table, two decks side by side | 1.0 | 2.0 |
+| harmonic check, window, lock window, monitor and noise-source decks | 1.2 | 1.4 |
+| unkicked and kicked open-loop noise runs | 1.4 | 3.3 |
+| load average | 2.7 to 4.9 | 2.8 to 9.3 |
 
-The six-point fit took 28.8 minutes at tt_25C_1v80 and 36.9 at ss_m40C_1v71, with 18 and 27 minutes in the delay deck. The full fit's remaining time is shared by the pump offset (2.0 minutes at tt_25C_1v80 before the 8 ps step), the window and lock window decks (1.3 each), the replica (0.6), the harmonic check (0.5) and the noise. Both full fits ran with the pump offset deck at its earlier 5 ps step. In the reduced fit the delay deck took 1.5 and 1.9 minutes, the pump offset deck 1.5 and 1.6 and the replica 0.7.
+The noise runs are the longest part now. They run on the whole clock core with the detector, one after the other, because the kicks are placed at the unkicked run's crossings.

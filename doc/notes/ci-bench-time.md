@@ -46,3 +46,7 @@ A second CI run, of f0c1cf7 (the same decks, with the early-exit cleanup of back
 In the run of 6150645 the load average read 8, 16, 11 and 6 at about 7, 17, 27 and 37 minutes into the spec check, so the 8 cores were busy for most of it, and the sum of the benches' single-core minutes sets its length as much as the order does.
 
 Why 40 minutes is out of reach with the whole transistor loop at every corner: the locked rows put the line, spacing and pfdcp benches first, 28 runs of which the spacing samples alone take 10 minutes in four of the eight places, so the loop benches start 10 to 11 minutes in. The closed run at ff_m40C_1v89 needs 36 reference cycles (the logic's start and the first launch 6, settling at least 6, the hold 16 that `lock_hold` reads, the step response 8) and took 26.7 minutes alone on the machine, 29.0 with its bench. The fault stage and the build add about 6.5 minutes. That is 46 minutes or more before any load from the other benches, against the 40 aimed at. A shorter run at that corner needs the specification's two-run form, in which ten cycles on transistors, started in lock, replace the settling, the hold and the step; it is not built, so `ci_time` and `loop_two_run_form` stay open. Giving the closed runs priority over every other run (all other ngspice runs at nice 5) would bring the loop bench at ff_m40C_1v89 near its 29 minutes alone, about 48 minutes for the whole run by the same count; it was not tried in CI.
+
+## Shared runs removed
+
+The store of kept runs under `build/spice` was removed, because benches share no results: every bench and every fault's copy now simulates each of its own decks. The model bench's fit runs its whole delay table again, on an open loop reduced to what times the loop delay and in two decks side by side, and the line bench runs its band ends on the whole clock core (doc/model.md, Fitting benches).
