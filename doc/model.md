@@ -214,14 +214,14 @@ A 5 MHz reference has 100 ns between its edges, and the monitor trips 69 to 133 
 
 `make model-benchmark` runs `benchmark` on `tests/cases/model_typical.fit`, a 20 us cold start at 80 MHz with the logic (1600 reference cycles). Three runs on this machine, shared with other simulations, printed `cpu_ms` of 33.7, 34.0 and 23.8. The integration step is 50 ps, or a quarter of the replica's time constant where that is shorter.
 
-The fit is the long part of the model bench. While its two delay decks run, the pump, offset, capacitor, share and replica decks run beside them, so the bench runs three ngspice processes at once and one at a time after the table. The bench was run with `signoff sim signoff/yanvel.toml model` at two corners, one after the other, on commit 1f69b92, with other simulations on the machine (load average of 8 cores read every 30 s during the run). The parts are taken from the run folder's file times.
+The fit is the long part of the model bench. While its two delay decks run, the pump, offset, capacitor, share and replica decks run beside them, so the bench runs three ngspice processes at once and one at a time after the table. The bench was run with `signoff sim signoff/yanvel.toml model` at every corner, one corner after the other, at tt_25C_1v80 and ff_m40C_1v89 on commit 1f69b92 and at the ss corners on c2dd950 (the same decks), with other simulations on the machine (load average of 8 cores read every 30 s during the run). The parts are taken from the run folder's file times.
 
-| part, minutes | tt_25C_1v80 | ff_m40C_1v89 |
-|---|---|---|
-| model bench | 3.6 | 6.7 |
-| delay table, two decks side by side | 1.0 | 2.0 |
-| harmonic check, window, lock window, monitor and noise-source decks | 1.2 | 1.4 |
-| unkicked and kicked open-loop noise runs | 1.4 | 3.3 |
-| load average | 2.7 to 4.9 | 2.8 to 9.3 |
+| part, minutes | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|---|
+| model bench | 3.6 | 3.1 | 3.9 | 6.7 |
+| delay table, two decks side by side | 1.0 | 1.0 | 1.6 | 2.0 |
+| harmonic check, window, lock window, monitor and noise-source decks | 1.2 | 1.1 | 1.2 | 1.4 |
+| unkicked and kicked open-loop noise runs | 1.4 | 1.0 | 1.1 | 3.3 |
+| load average | 2.7 to 4.9 | 5.8 to 8.4 | 5.9 to 12.4 | 2.8 to 9.3 |
 
-The noise runs are the longest part now. They run on the whole clock core with the detector, one after the other, because the kicks are placed at the unkicked run's crossings.
+The noise runs and the delay table are the longest parts now. The noise runs are on the whole clock core with the detector, one after the other, because the kicks are placed at the unkicked run's crossings.
