@@ -125,6 +125,8 @@ The delay table and the harmonic check run on a reduced open loop (`line_fit_net
 
 The six inner points of the same bands differed by 0.01 to 0.10%.
 
+The fresh fits of the model bench's runs on the reduced loop (Run time, below) lie within 0.14 to 0.23% of the committed fits, which were made on the whole core. At ff_m40C_1v89 this moves the preset band's lock point by 0.5 mV, and `benches/noise.sh` gave `rj_800_ps` 3.28 ps on the fresh fit's delay rows against 3.14 ps on the committed fit's (both runs outside sign-off, side by side, on commit db5f259), mostly in the launcher and bias sources.
+
 A launch of the reduced loop takes about 4 s on one core at tt_25C_1v80, a half to a third of its time on the whole clock core. The choices below keep the records within 0.5% of a tighter or denser run.
 
 | choice | comparison |
