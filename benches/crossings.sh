@@ -160,7 +160,7 @@ value_of() {
     charge_pump:mismatch_pct)
       [ -n "$hi" ] || return 0
       awk -v lo="$lo" -v hi="$hi" '$1 == "at" && $2 >= lo - 1e-6 && $2 <= hi + 1e-6 {
-          for (k = 9; k <= 16; k += 7) if (!n++ || ($k < 0 ? -$k : $k) > (w < 0 ? -w : w)) w = $k }
+          if (!n++ || ($9 < 0 ? -$9 : $9) > (w < 0 ? -w : w)) w = $9 }
         END { if (n) print w }' "$folder/run.log" ;;
     ugb:offset_mv)
       [ -n "$hi" ] || return 0

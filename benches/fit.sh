@@ -26,6 +26,9 @@ record() {
   echo "$*" >> "$fit"
 }
 
+# band bits of a filter instance, tied to the rails
+bits() { local k; for k in 0 1 2; do if (($1 >> k & 1)); then printf 'vdd '; else printf '0 '; fi; done; }
+
 # replica bias with the twelve line stages at rest on vbp and vbn, as in the line
 bias_with_line() {
   echo "xrep vdd 0 $1 vctrl vbp vbn replica_bias"
@@ -66,11 +69,12 @@ fit=$run/fit_blocks.txt
 
 # pump currents
 
-# Each leg's current is taken with up or dn held on, vs held at vctrl (the share equalises
-# them in lock) and vbn from the replica at that vctrl. The steady current is what a change of
-# pulse width moves, so it sets the loop gain; switching charge goes into the offset below.
+# The pump has no band input, so one table at three control voltages serves every band. The
+# current is taken with up or dn held on, vs held at vctrl (the share equalises them in lock) and
+# vbn from the replica at that vctrl. The steady current is what a change of pulse width moves, so
+# it sets the loop gain; switching charge goes into the offset below.
 {
-  echo "fit: charge pump currents, every band at three control voltages"
+  echo "fit: charge pump currents at three control voltages"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   edge_driver
@@ -86,19 +90,14 @@ xdup vdd 0 upin up drive
 xdupb vdd 0 upbin upb drive
 xddn vdd 0 dnin dn drive
 xddnb vdd 0 dnbin dnb drive
-xcp vdd 0 vdd up upb dn dnb vbn b0 b1 b2 vs idle charge_pump
+xcp vdd 0 vdd up upb dn dnb vbn vs idle charge_pump
 xbuf vdd 0 vs idle ugb
 END
   bias_with_line vdd
-  band_codes 0
   echo ".option klu"
   echo ".control"
-  for band in $fit_bands; do
-    for vc in "$vctrl_min" "$mid" "$vctrl_max"; do
-      cat <<END
-alter vb0 dc = $(calc "($band % 2) * $vdd")
-alter vb1 dc = $(calc "(int($band / 2) % 2) * $vdd")
-alter vb2 dc = $(calc "int($band / 4) * $vdd")
+  for vc in "$vctrl_min" "$mid" "$vctrl_max"; do
+    cat <<END
 alter vvc dc = $vc
 alter vvs dc = $vc
 alter vup dc = $vdd
@@ -114,10 +113,9 @@ alter vdn dc = $vdd
 alter vdnb dc = 0
 op
 let idn = i(vvs)
-echo "pump_point $band $vc \$iup \$&idn"
+echo "pump_point $vc \$iup \$&idn"
 destroy all
 END
-    done
   done
   echo ".endc"
   echo ".end"
@@ -126,13 +124,12 @@ spice pump.sp
 
 # up draws charge from vs (lowers vctrl) and dn delivers it; a swapped sign fails
 points=$(awk '$1 == "pump_point"' pump.log | wc -l)
-expected=$((3 * $(echo $fit_bands | wc -w)))
-[ "$points" = "$expected" ] || die "pump: $points of $expected points in pump.log"
-awk '$1 == "pump_point" { print $2, $3, -$4, $5 }' pump.log > pump.txt
-awk '!($3 > 0 && $4 > 0) { exit 1 }' pump.txt || die "pump: up must draw from vs and dn feed it, see pump.txt"
-echo "pump_up_band0_ua = $(awk 'NR == 2 { printf "%.3f", $3 * 1e6 }' pump.txt)"
-echo "pump_dn_band0_ua = $(awk 'NR == 2 { printf "%.3f", $4 * 1e6 }' pump.txt)"
-echo "pump_mismatch_max_pct = $(awk '{ m = 200 * ($3 - $4) / ($3 + $4); if (m < 0) m = -m; if (m > w) w = m }
+[ "$points" = 3 ] || die "pump: $points of 3 points in pump.log"
+awk '$1 == "pump_point" { print $2, -$3, $4 }' pump.log > pump.txt
+awk '!($2 > 0 && $3 > 0) { exit 1 }' pump.txt || die "pump: up must draw from vs and dn feed it, see pump.txt"
+echo "pump_up_ua = $(awk 'NR == 2 { printf "%.3f", $2 * 1e6 }' pump.txt)"
+echo "pump_dn_ua = $(awk 'NR == 2 { printf "%.3f", $3 * 1e6 }' pump.txt)"
+echo "pump_mismatch_max_pct = $(awk '{ m = 200 * ($2 - $3) / ($2 + $3); if (m < 0) m = -m; if (m > w) w = m }
   END { printf "%.3f", w }' pump.txt)"
 
 # pump charge against phase error
@@ -141,7 +138,7 @@ echo "pump_mismatch_max_pct = $(awk '{ m = 200 * ($3 - $4) / ($3 + $4); if (m < 
 # After an arming compare on one edge, a and b are 250 ps apart each way and then on the same
 # edge. Each cycle's net charge into vs, against the error at the pins, gives the two gains and
 # the error that nulls the charge, which holds the switching charge. The gains scale the steady
-# currents of every band, since the switches' share of a pulse is the same in each.
+# currents, since the switches' share of a pulse is the same at every point.
 # An 8 ps largest step moves the gains and the offset by under 0.1% from a 5 ps run.
 {
   echo "fit: detector and pump charge against phase error at the preset band"
@@ -166,10 +163,10 @@ xda vdd 0 ain a drive
 xdb vdd 0 bin b drive
 vvs vs 0 $mid
 xpfd vdd 0 a b rst up upb dn dnb pfd
-xcp vdd 0 vdd up upb dn dnb vbn b0 b1 b2 vs idle charge_pump
+xcp vdd 0 vdd up upb dn dnb vbn vs idle charge_pump
 xbuf vdd 0 vs idle ugb
 xsg vdd 0 ref up dn share shareb share_gen
-xlf vdd 0 vs vctrl share shareb 0 0 loop_filter
+xlf vdd 0 vs vctrl share shareb 0 0 b0 b1 b2 loop_filter
 .ic v(vctrl)=$mid
 END
   bias_with_line vdd
@@ -209,15 +206,17 @@ gains=$(awk '{ e[$1] = $2; q[$1] = $3 }
     printf "%.6e %.6e %.6e\n", up, dn, e0 }' charge.txt) ||
   die "pump: the charge does not fall with the phase error, see charge.txt"
 read -r i_up i_dn offset <<< "$gains"
-read -r steady_up steady_dn <<< "$(awk -v b="$preset" -v v="$mid" '$1 == b && $2 == v { print $3, $4 }' pump.txt)"
-[ -n "${steady_dn:-}" ] || die "no pump current at band $preset, vctrl $mid"
+read -r steady_up steady_dn <<< "$(awk -v v="$mid" '$1 == v { print $2, $3 }' pump.txt)"
+[ -n "${steady_dn:-}" ] || die "no pump current at vctrl $mid"
 up_ratio=$(calc "$i_up / $steady_up")
 dn_ratio=$(calc "$i_dn / $steady_dn")
 awk -v u="$up_ratio" -v d="$dn_ratio" 'BEGIN { exit !(u > 0.25 && u < 4 && d > 0.25 && d < 4) }' ||
   die "pump: pulse gain against steady current is $up_ratio up, $dn_ratio down"
-while read -r band vc iup idn; do
-  record pump "$band" "$vc" "$(calc "$iup * $up_ratio")" "$(calc "$idn * $dn_ratio")"
-done < pump.txt
+for band in $fit_bands; do
+  while read -r vc iup idn; do
+    record pump "$band" "$vc" "$(calc "$iup * $up_ratio")" "$(calc "$idn * $dn_ratio")"
+  done < pump.txt
+done
 record pump_offset "$offset"
 echo "pump_up_gain_ratio = $up_ratio"
 echo "pump_dn_gain_ratio = $dn_ratio"
@@ -225,79 +224,149 @@ echo "pump_offset_ps = $(calc "$offset * 1e12")"
 
 # loop filter capacitors
 
-# small-signal current into vs and vctrl at 1 MHz with the share switch open, at mid-range
+# small-signal current at 1 MHz into vs and vctrl of one filter a band, with the share switch open
 {
-  echo "fit: loop filter capacitors"
+  echo "fit: loop filter capacitors of every band"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  cat <<END
-vdd vdd 0 {vdd}
-vvs vs 0 dc $mid ac 1
-vvc vctrl 0 dc $mid ac 1
-xlf vdd 0 vs vctrl share shareb 0 0 loop_filter
-END
+  echo "vdd vdd 0 {vdd}"
+  for band in 0 1 2 3 4 5 6 7; do
+    echo "vvs$band vs$band 0 dc $mid ac 1"
+    echo "vvc$band vc$band 0 dc $mid ac 1"
+    echo "xlf$band vdd 0 vs$band vc$band share shareb 0 0 $(bits "$band") loop_filter"
+  done
   code share 0; code shareb 1
-  cat <<END
-.control
-ac lin 1 1meg 1meg
-let cs = -imag(i(vvs)) / (2 * pi * 1e6)
-let cp = -imag(i(vvc)) / (2 * pi * 1e6)
-echo "cap_point \$&cs \$&cp"
-.endc
-.end
+  echo ".control"
+  echo "ac lin 1 1meg 1meg"
+  for band in 0 1 2 3 4 5 6 7; do
+    cat <<END
+let cs = -imag(i(vvs$band)) / (2 * pi * 1e6)
+let cp = -imag(i(vvc$band)) / (2 * pi * 1e6)
+echo "cap_point $band \$&cs \$&cp"
 END
+  done
+  echo ".endc"
+  echo ".end"
 } > caps.sp
 spice caps.sp
-read -r cs cp <<< "$(awk '$1 == "cap_point" { print $2, $3 }' caps.log)"
-[ -n "${cp:-}" ] || die "no capacitances in caps.log"
-awk -v s="$cs" -v p="$cp" 'BEGIN { exit !(s > 1e-13 && p > s) }' || die "implausible Cs $cs F, Cp $cp F"
-record cap "$cs" "$cp"
-echo "cs_pf = $(calc "$cs * 1e12")"
-echo "cp_pf = $(calc "$cp * 1e12")"
+[ "$(awk '$1 == "cap_point"' caps.log | wc -l)" = 8 ] || die "caps: not every band in caps.log"
+while read -r band cs cp; do
+  awk -v s="$cs" -v p="$cp" 'BEGIN { exit !(s > 1e-13 && p > s) }' || die "implausible Cs $cs F, Cp $cp F in band $band"
+  record cap "$band" "$cs" "$cp"
+  echo "cs_band${band}_pf = $(calc "$cs * 1e12")"
+  echo "cp_band${band}_pf = $(calc "$cp * 1e12")"
+done <<< "$(awk '$1 == "cap_point" { print $2, $3, $4 }' caps.log)"
 
 # share pulse
 
-# the share generator from the buffered reference into the filter, with vs 50 mV above vctrl
+# A share generator from its own buffered reference into the filter of each band, with vs 50 mV
+# above vctrl. The pulse is read in band 0, and the share left undone at its end in every band.
 {
-  deck_start "fit: share pulse and its settling"
-  cat <<END
-vdd vdd 0 {vdd}
-vref refsrc 0 pulse(0 {vdd} 2n 200p 200p 6.05n 12.5n)
-xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
-xrb vdd 0 ref_in ref ref_buf
-cwref ref 0 15f
-xsg vdd 0 ref up dn share shareb share_gen
-xlf vdd 0 vs vctrl share shareb 0 0 loop_filter
-cwvc vctrl 0 10f
-.ic v(vs)=$(calc "$mid + 0.05") v(vctrl)=$mid
+  deck_start "fit: share pulse and its settling in every band"
+  echo "vdd vdd 0 {vdd}"
+  echo "vref refsrc 0 pulse(0 {vdd} 2n 200p 200p 6.05n 12.5n)"
+  ics=""
+  for band in 0 1 2 3 4 5 6 7; do
+    cat <<END
+xrsrc$band refsrc ref_in$band sky130_fd_pr__res_generic_po w=1 l=1
+xrb$band vdd 0 ref_in$band ref$band ref_buf
+cwref$band ref$band 0 15f
+xsg$band vdd 0 ref$band up dn share$band shareb$band share_gen
+xlf$band vdd 0 vs$band vc$band share$band shareb$band 0 0 $(bits "$band") loop_filter
+cwvc$band vc$band 0 10f
 END
+    ics="$ics v(vs$band)=$(calc "$mid + 0.05") v(vc$band)=$mid"
+  done
+  echo ".ic$ics"
   code up 0; code dn 0
-  cat <<END
-.option klu noopiter
-.control
-set wr_singlescale
-set wr_vecnames
-tran 10p 14.5n
-let diff = v(vs) - v(vctrl)
-wrdata share.txt v(ref) v(share) diff
-.endc
-.end
-END
+  echo ".option klu noopiter"
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "tran 10p 14.5n"
+  columns="v(ref0) v(share0)"
+  for band in 0 1 2 3 4 5 6 7; do
+    echo "let diff$band = v(vs$band) - v(vc$band)"
+    columns="$columns diff$band"
+  done
+  echo "wrdata share.txt $columns"
+  echo ".endc"
+  echo ".end"
 } > share.sp
 spice share.sp
-t_ref=$("$meas" edges share.txt 'v(ref)' --vdd "$vdd" | sed -n 1p)
-t_on=$("$meas" edges share.txt 'v(share)' --vdd "$vdd" | sed -n 1p)
-t_off=$("$meas" edges share.txt 'v(share)' --vdd "$vdd" --fall | sed -n 1p)
+t_ref=$("$meas" edges share.txt 'v(ref0)' --vdd "$vdd" | sed -n 1p)
+t_on=$("$meas" edges share.txt 'v(share0)' --vdd "$vdd" | sed -n 1p)
+t_off=$("$meas" edges share.txt 'v(share0)' --vdd "$vdd" --fall | sed -n 1p)
 awk -v a="$t_on" -v b="$t_off" 'BEGIN { exit !(b > a) }' || die "share: no whole pulse in share.txt"
 delay=$(calc "$t_on - $t_ref")
 width=$(calc "$t_off - $t_on")
 record share "$delay" "$width"
 echo "share_delay_ns = $(calc "$delay * 1e9")"
 echo "share_width_ns = $(calc "$width * 1e9")"
-start=$("$meas" mean share.txt diff --from "$(calc "$t_ref - 0.3e-9")" --to "$t_ref")
-left=$("$meas" mean share.txt diff --from "$(calc "$t_off - 0.05e-9")" --to "$t_off")
-awk -v s="$start" 'BEGIN { exit !(s > 0.04) }' || die "share: vs did not start 50 mV above vctrl"
-echo "share_residual_pct = $(calc "100 * $left / $start")"
+worst_residual=0
+for band in 0 1 2 3 4 5 6 7; do
+  start=$("$meas" mean share.txt "diff$band" --from "$(calc "$t_ref - 0.3e-9")" --to "$t_ref")
+  left=$("$meas" mean share.txt "diff$band" --from "$(calc "$t_off - 0.05e-9")" --to "$t_off")
+  awk -v s="$start" 'BEGIN { exit !(s > 0.04) }' || die "share: vs did not start 50 mV above vctrl in band $band"
+  residual=$(calc "100 * $left / $start")
+  echo "share_residual_band${band}_pct = $residual"
+  worst_residual=$(awk -v r="$residual" -v w="$worst_residual" 'BEGIN { a = r < 0 ? -r : r; print (a > w ? a : w) }')
+done
+echo "share_residual_pct = $worst_residual"
+
+# preset settling
+
+# One filter a band under preset low from the top of the range and one under preset high from the
+# bottom, share open, both nodes held at the start by the operating point's initial conditions. Each node's time constant is the time to 63% of its move to the level it
+# holds at 1.6 us, twice the sequencer's hold; the record is the slower of vs and vctrl and of the
+# two directions.
+{
+  echo "fit: preset settling of every band"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo "vdd vdd 0 {vdd}"
+  echo "vpre pre 0 pwl(0 0 10n 0 10.1n {vdd})"
+  ics=""
+  columns=""
+  for band in 0 1 2 3 4 5 6 7; do
+    echo "xlo$band vdd 0 vslo$band vclo$band 0 vdd pre 0 $(bits "$band") loop_filter"
+    echo "xhi$band vdd 0 vshi$band vchi$band 0 vdd pre vdd $(bits "$band") loop_filter"
+    ics="$ics v(vslo$band)=$vctrl_max v(vclo$band)=$vctrl_max v(vshi$band)=$vctrl_min v(vchi$band)=$vctrl_min"
+    columns="$columns v(vslo$band) v(vclo$band) v(vshi$band) v(vchi$band)"
+  done
+  echo ".ic$ics"
+  echo ".option klu"
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "tran 0.5n 1.61u"
+  echo "wrdata preset.txt$columns"
+  echo ".endc"
+  echo ".end"
+} > preset.sp
+spice preset.sp
+for band in 0 1 2 3 4 5 6 7; do
+  worst=0
+  for node in vslo vclo vshi vchi; do
+    tau=$(awk -v column="v($node$band)" '
+      NR == 1 { for (i = 1; i <= NF; i++) if ($i == column) c = i; next }
+      { t[NR] = $1; v[NR] = $c; n = NR }
+      END {
+        if (!c) exit 1
+        for (i = 2; i <= n; i++) if (t[i] >= 10.1e-9) { start = v[i]; from = t[i]; break }
+        final = v[n]; move = final - start
+        if (move < 0.05 && move > -0.05) exit 1
+        for (; i <= n; i++) if ((v[i] - start) / move >= 0.632) {
+          f0 = (v[i - 1] - start) / move; f1 = (v[i] - start) / move
+          printf "%.6g", t[i - 1] + (t[i] - t[i - 1]) * (0.632 - f0) / (f1 - f0) - from; exit }
+        exit 1 }' preset.txt) || die "preset: $node$band did not move to its level, see preset.txt"
+    worst=$(awk -v a="$tau" -v b="$worst" 'BEGIN { print (a > b ? a : b) }')
+  done
+  record preset_settle "$band" "$worst"
+  echo "preset_tau_band${band}_ns = $(calc "$worst * 1e9")"
+done
+echo "preset_low_v = $("$meas" mean preset.txt 'v(vclo0)' --from 1.5u --to 1.6u)"
+echo "preset_high_v = $("$meas" mean preset.txt 'v(vchi0)' --from 1.5u --to 1.6u)"
 
 # replica settling
 
@@ -516,7 +585,7 @@ vrst rstin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xdrst vdd 0 rstin rst drive
 xpfd vdd 0 a b rst up upb dn dnb pfd
 xlw vdd 0 a b up dn early late lock_window
-xcp vdd 0 0 up upb dn dnb 0 0 0 0 vs idle charge_pump
+xcp vdd 0 0 up upb dn dnb 0 vs idle charge_pump
 vvs vs 0 $mid
 xbuf vdd 0 vs idle ugb
 .option klu noopiter

@@ -1,20 +1,23 @@
 #!/usr/bin/env bash
 # detector, pump and sampled filter at vs held across the stated control range, with vbn from the
-# replica at the same control voltage. The static error is the net pump charge of a cycle with
-# coincident a and b over the pump current, plus the a to b skew at the detector's pins.
+# replica at the same control voltage, in band 0 and in band 7, whose plates and share segments
+# are the filter's largest. The static error is the net pump charge of a cycle with coincident a
+# and b over the pump current, plus the a to b skew at the detector's pins.
 set -euo pipefail
 . benches/lib.sh
 cd "$run"
 
 mid=$(calc "($vctrl_min + $vctrl_max) / 2")
 points="$vctrl_min $mid $vctrl_max"
+bands="0 7"
 
-# one deck a control voltage, run side by side; each holds the whole slice with its own drivers
-# usage: pfdcp_deck K VS
+# one deck a band and control voltage, run side by side; each holds the whole slice with its own drivers
+# usage: pfdcp_deck K VS BAND
 pfdcp_deck() {
-  local k=$1 v=$2
+  local k=$1 v=$2 band=$3 bit bits=""
+  for bit in 0 1 2; do if ((band >> bit & 1)); then bits="$bits vdd"; else bits="$bits 0"; fi; done
   cat <<END
-pfdcp: detector, pump and sampled loop filter at vs $v
+pfdcp: detector, pump and sampled loop filter at vs $v, band $band
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -25,7 +28,7 @@ END
 * one detector, pump and filter with its own drivers and its own replica bias, whose loop takes
 * its dominant pole from the line's load on vbn: twelve stages at rest and the line's four
 * decoupling plates, without which the replica rings and its input returns charge into vs
-.subckt slice vdd vss refin ain bin rst vs vctrl idle a b up dn share
+.subckt slice vdd vss refin ain bin rst vs vctrl idle a b up dn share b0 b1 b2
 xdref vdd vss refin ref drive
 xda vdd vss ain a drive
 xdb vdd vss bin b drive
@@ -48,10 +51,10 @@ xdvbn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xdvbn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 xpfd vdd vss a b rst up upb dn dnb pfd
-xcp vdd vss vdd up upb dn dnb vbn vss vss vss vs idle charge_pump
+xcp vdd vss vdd up upb dn dnb vbn vs idle charge_pump
 xbuf vdd vss vs idle ugb
 xsg vdd vss ref up dn share shareb share_gen
-xlf vdd vss vs vctrl share shareb vss vss loop_filter
+xlf vdd vss vs vctrl share shareb vss vss b0 b1 b2 loop_filter
 .ends slice
 
 vdd vdd 0 {vdd}
@@ -75,7 +78,7 @@ vrst rstin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xdrst vdd 0 rstin rst drive
 END
   echo "vs$k vs$k 0 $v"
-  echo "x$k vdd 0 refin ain bin rst vs$k vc$k idle$k a$k b$k up$k dn$k sh$k slice"
+  echo "x$k vdd 0 refin ain bin rst vs$k vc$k idle$k a$k b$k up$k dn$k sh$k$bits slice"
   echo ".ic v(vc$k)=$v"
   cat <<END
 .option klu noopiter
@@ -93,18 +96,20 @@ END
 # tt_25C_1v80, at 0.56 of the run time; 20 ps moved one by 3.4 ps
 runs=()
 k=1
-for v in $points; do
-  pfdcp_deck $k "$v" > pfdcp_$k.sp
-  spice pfdcp_$k.sp &
-  runs+=($!)
-  k=$((k + 1))
+for band in $bands; do
+  for v in $points; do
+    pfdcp_deck $k "$v" "$band" > pfdcp_$k.sp
+    spice pfdcp_$k.sp &
+    runs+=($!)
+    k=$((k + 1))
+  done
 done
 for j in "${runs[@]}"; do wait "$j" || die "a pfdcp run failed, see the pfdcp_*.log files"; done
 
 # windows: coincident cycle, dn alone, up alone
 worst=0
 k=1
-for v in $points; do
+for band in $bands; do for v in $points; do
   q=$(calc "$("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 39.5n --to 52n) * 12.5e-9")
   i_up=$(calc "-($("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 53.8n --to 55.5n))")
   i_dn=$("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 63.3n --to 65n)
@@ -113,12 +118,13 @@ for v in $points; do
   # a net gain of charge on vs is cancelled in lock by a longer up pulse, and a loss by dn
   i_eff=$(calc "($q > 0) ? $i_up : $i_dn")
   error=$(calc "($q / $i_eff + $tb - $ta) * 1e12")
+  echo "band_$k = $band"
   echo "vs_${k}_v = $v"
   echo "up_ua_$k = $(calc "$i_up * 1e6")"
   echo "dn_ua_$k = $(calc "$i_dn * 1e6")"
   echo "error_ps_$k = $error"
   worst=$(awk -v e="$error" -v w="$worst" 'BEGIN { print ((e < 0 ? -e : e) > (w < 0 ? -w : w)) ? e : w }')
   k=$((k + 1))
-done
+done; done
 echo "static_error_ps = $(awk -v w="$worst" 'BEGIN { print w < 0 ? -w : w }')"
 echo "static_error_signed_ps = $worst"

@@ -1,44 +1,127 @@
-.subckt loop_filter vdd vss vs vctrl share shareb preset presethi
+.subckt loop_filter vdd vss vs vctrl share shareb preset presethi b0 b1 b2
 
 * sampling and main capacitors
-* beta = 2 kd icp / (cs + cp) is about 0.09 with kd 10 ns/v and 20 ua. cs is kept small against cp so that a
-* whole period of pump current moves vs by at most 0.5 v, and a share moves an eighth of the sampled error
-xcs vs vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
-xcp1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ four 1 pf plates, 4 pf
+* beta = kd icp / (cs + cp) is held near 0.16 at worst over the corners and both range ends: the base
+* (3 units of cp) sets band 0 against the pump's 10 legs, and the band plates add 0.67, 1.33 and 2.67
+* of the base on both capacitors, as the band loads add gain, so cs / (cs + cp) stays near 0.11 in every band
+xcs vs vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ 0.31 pf, with the switches' 0.09 pf on vs an eighth of cs + cp, so a share moves an eighth of the sampled error
+xcp1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 0.9 pf unit plate, three of them in the base
 xcp2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcp4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* share switch with half-size dummies on both sides
-xshn vs share vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1.5 kohm mid-rail, settles the share in the pulse
+* band plates, each bottom plate grounded by an nmos while its band bit is high
+* Both switches of a plate are sized for a plate time constant under a fifth of the share's, so the
+* share settles as in band 0. An open plate's bottom node floats and follows vctrl; the band changes
+* only under preset, and a fall of at most the control range keeps its junction under 0.5 v forward.
+xcsb0 vs csp0 sky130_fd_pr__cap_mim_m3_1 w=11.19 l=11.19 $ 0.67, 1.33 and 2.67 times the base cs
+xcpb0u0 vctrl cpp0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2, 4 and 8 unit plates
+xcpb0u1 vctrl cpp0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcss0 csp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 um a 0.1 pf of plate, 40 ps
+xcps0 cpp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=5.16 ps=5.74 $ 4 um a unit plate, 0.15 ns
+xcsb1 vs csp1 sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
+xcpb1u0 vctrl cpp1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb1u1 vctrl cpp1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb1u2 vctrl cpp1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb1u3 vctrl cpp1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcss1 csp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=5.16
+xcps1 cpp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=6.32 ps=6.9
+xcsb2 vs csp2 sky130_fd_pr__cap_mim_m3_1 w=22.37 l=22.37
+xcpb2u0 vctrl cpp2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb2u1 vctrl cpp2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb2u2 vctrl cpp2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb2u3 vctrl cpp2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb2u4 vctrl cpp2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb2u5 vctrl cpp2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb2u6 vctrl cpp2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpb2u7 vctrl cpp2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcss2 csp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=5.16 ps=5.74
+xcps2 cpp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=8.64 ps=9.22
+
+* share switch with half-size dummies on both sides, and a segment for every band bit weighted like
+* the plates, so the switch conductance follows cs and the share settles the same in every band
+xshn vs share vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1.5 kohm mid-rail, against the base cs 0.5 ns
 xshp vs shareb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdsn vs shareb vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, takes back half the channel charge
 xdsp vs share vs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdcn vctrl shareb vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdcp vctrl share vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* segment 0: a nand of share and b0 and a nor of shareb and its complement, one gate each, so
+* both gates of the segment cross together
+xsg0pa sh0b share vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg0pb sh0b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg0na sh0b share sg0m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg0nb sg0m b0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg0bp b0b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg0bn b0b b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsg0qa sg0q shareb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsg0qb sh0 b0b sg0q vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsg0ra sh0 shareb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsg0rb sh0 b0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsh0n vs sh0 vctrl vss sky130_fd_pr__nfet_01v8 w=2.68 l=0.15 nf=1 ad=0.7772 as=0.7772 pd=5.94 ps=5.94
+xsh0p vs sh0b vctrl vdd sky130_fd_pr__pfet_01v8 w=2.68 l=0.15 nf=1 ad=0.7772 as=0.7772 pd=5.94 ps=5.94
+xds0n vs sh0b vs vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xds0p vs sh0 vs vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xdc0n vctrl sh0b vctrl vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xdc0p vctrl sh0 vctrl vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+* segment 1
+xsg1pa sh1b share vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg1pb sh1b b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg1na sh1b share sg1m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg1nb sg1m b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg1bp b1b b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg1bn b1b b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsg1qa sg1q shareb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsg1qb sh1 b1b sg1q vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsg1ra sh1 shareb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsg1rb sh1 b1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsh1n vs sh1 vctrl vss sky130_fd_pr__nfet_01v8 w=5.36 l=0.15 nf=2 ad=0.7772 as=1.554 pd=5.94 ps=6.52
+xsh1p vs sh1b vctrl vdd sky130_fd_pr__pfet_01v8 w=5.36 l=0.15 nf=2 ad=0.7772 as=1.554 pd=5.94 ps=6.52
+xds1n vs sh1b vs vss sky130_fd_pr__nfet_01v8 w=2.68 l=0.15 nf=1 ad=0.7772 as=0.7772 pd=5.94 ps=5.94
+xds1p vs sh1 vs vdd sky130_fd_pr__pfet_01v8 w=2.68 l=0.15 nf=1 ad=0.7772 as=0.7772 pd=5.94 ps=5.94
+xdc1n vctrl sh1b vctrl vss sky130_fd_pr__nfet_01v8 w=2.68 l=0.15 nf=1 ad=0.7772 as=0.7772 pd=5.94 ps=5.94
+xdc1p vctrl sh1 vctrl vdd sky130_fd_pr__pfet_01v8 w=2.68 l=0.15 nf=1 ad=0.7772 as=0.7772 pd=5.94 ps=5.94
+* segment 2
+xsg2pa sh2b share vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg2pb sh2b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg2na sh2b share sg2m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg2nb sg2m b2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg2bp b2b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsg2bn b2b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsg2qa sg2q shareb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsg2qb sh2 b2b sg2q vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsg2ra sh2 shareb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsg2rb sh2 b2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsh2n vs sh2 vctrl vss sky130_fd_pr__nfet_01v8 w=10.72 l=0.15 nf=4 ad=1.554 as=2.332 pd=6.52 ps=7.1
+xsh2p vs sh2b vctrl vdd sky130_fd_pr__pfet_01v8 w=10.72 l=0.15 nf=4 ad=1.554 as=2.332 pd=6.52 ps=7.1
+xds2n vs sh2b vs vss sky130_fd_pr__nfet_01v8 w=5.36 l=0.15 nf=2 ad=0.7772 as=1.554 pd=5.94 ps=6.52
+xds2p vs sh2 vs vdd sky130_fd_pr__pfet_01v8 w=5.36 l=0.15 nf=2 ad=0.7772 as=1.554 pd=5.94 ps=6.52
+xdc2n vctrl sh2b vctrl vss sky130_fd_pr__nfet_01v8 w=5.36 l=0.15 nf=2 ad=0.7772 as=1.554 pd=5.94 ps=6.52
+xdc2p vctrl sh2 vctrl vdd sky130_fd_pr__pfet_01v8 w=5.36 l=0.15 nf=2 ad=0.7772 as=1.554 pd=5.94 ps=6.52
 
 * preset levels, 0.2 and 0.4 of vdd
-* the divider is twenty equal segments so that the contact heads do not skew the ratio
-xr1 vdd pd19 vss sky130_fd_pr__res_xhigh_po_0p35 l=1 $ twenty of these, about 130 kohm in all
-xr2 pd19 pd18 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr3 pd18 pd17 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr4 pd17 pd16 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr5 pd16 pd15 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr6 pd15 pd14 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr7 pd14 pd13 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr8 pd13 pd12 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr9 pd12 pd11 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr10 pd11 pd10 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr11 pd10 pd9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr12 pd9 phigh vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr13 phigh pd7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr14 pd7 pd6 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr15 pd6 pd5 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr16 pd5 plow vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr17 plow pd3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr18 pd3 pd2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr19 pd2 pd1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-xr20 pd1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1
+* The divider is twenty equal segments so that the contact heads do not skew the ratio. It draws
+* current only under preset, and it is low enough in resistance to settle band 7's 19 pf well within the hold.
+xdivp pd20 presetb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=10.32 ps=10.9 $ about 60 ohm, under 1% of the divider
+xr1 pd20 pd19 vss sky130_fd_pr__res_high_po_1p41 l=1 $ twenty of these, about 10 kohm in all, so 2.4 kohm at the high tap
+xr2 pd19 pd18 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr3 pd18 pd17 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr4 pd17 pd16 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr5 pd16 pd15 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr6 pd15 pd14 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr7 pd14 pd13 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr8 pd13 pd12 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr9 pd12 pd11 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr10 pd11 pd10 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr11 pd10 pd9 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr12 pd9 phigh vss sky130_fd_pr__res_high_po_1p41 l=1
+xr13 phigh pd7 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr14 pd7 pd6 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr15 pd6 pd5 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr16 pd5 plow vss sky130_fd_pr__res_high_po_1p41 l=1
+xr17 plow pd3 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr18 pd3 pd2 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr19 pd2 pd1 vss sky130_fd_pr__res_high_po_1p41 l=1
+xr20 pd1 vss vss sky130_fd_pr__res_high_po_1p41 l=1
 
 * preset select
 xpbp presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -58,15 +141,17 @@ xlbn golowb golow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 xhbp2 gohighb gohigh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhbn2 gohighb gohigh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* preset switches, long so that they leak little when off
-xlsn vs golow plow vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlsp vs golowb plow vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlcn vctrl golow plow vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlcp vctrl golowb plow vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhsn vs gohigh phigh vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhsp vs gohighb phigh vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhcn vctrl gohigh phigh vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhcp vctrl gohighb phigh vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* preset switches, long so that they leak little when off; the ones on vctrl about 0.5 kohm, band 7
+* settles in about 60 ns with the divider
+xlsn vs golow plow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlsp vs golowb plow vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhsn vs gohigh phigh vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhsp vs gohighb phigh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcn vctrl golow plow vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=6.32 ps=6.9
+xlcp vctrl golowb plow vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=6.32 ps=6.9
+xhcn vctrl gohigh phigh vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=6.32 ps=6.9
+xhcp vctrl gohighb phigh vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=6.32 ps=6.9
+
 
 * clamp references, a diode on a poly divider for each end
 xcla vdd glow vss sky130_fd_pr__res_xhigh_po_0p35 l=180 $ about 1.2 mohm, 1 ua
@@ -82,5 +167,7 @@ xclamphi vss ghigh vs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 p
 
 * estimated wire load
 cw_vs vs vss 5f
-cw_vctrl vctrl vss 10f
+cw_vctrl vctrl vss 30f
+cw_sh share vss 3f
+cw_shb shareb vss 3f
 .ends loop_filter

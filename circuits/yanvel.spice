@@ -18,10 +18,10 @@ xcbuf vdd vss comb clk_out clk_buf
 
 * detector, pump and sampled filter
 xpfd vdd vss a b pfd_rst up upb dn dnb pfd
-xcp vdd vss pump_en up upb dn dnb vbn b0 b1 b2 vs idle charge_pump
+xcp vdd vss pump_en up upb dn dnb vbn vs idle charge_pump
 xugb vdd vss vs idle ugb
 xshare vdd vss ref up dn share shareb share_gen
-xlf vdd vss vs vctrl share shareb preset presethi loop_filter
+xlf vdd vss vs vctrl share shareb preset presethi b0 b1 b2 loop_filter
 
 * monitors
 xvw vdd vss ref vctrl low high vc_window

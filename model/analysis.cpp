@@ -52,7 +52,7 @@ double bandwidth_ratio(double beta)
 double beta_at(const Fit& fit, int band, double v)
 {
     const double current = std::max(fit.pump_up[band].at(v), fit.pump_down[band].at(v));
-    return fit.kd(band, v) * current / (fit.cs + fit.cp);
+    return fit.kd(band, v) * current / (fit.cs[band] + fit.cp[band]);
 }
 
 bool has_lock_point(const Fit& fit, double fref, int band)
@@ -258,12 +258,14 @@ FitChange compare_fits(const Fit& fresh, const Fit& committed)
         change.pump_pct = std::max({change.pump_pct, curve_change(fresh.pump_up[band], committed.pump_up[band]),
                                     curve_change(fresh.pump_down[band], committed.pump_down[band])});
 
+        change.cap_pct = std::max({change.cap_pct, relative(fresh.cs[band], committed.cs[band]),
+                                   relative(fresh.cp[band], committed.cp[band])});
+
         // r can be near zero, so it is weighed against the band's fast-end loop delay
         const double fast = committed.loop_delay(band, committed.vmin);
         change.reset_path_pct = std::max(change.reset_path_pct,
                                          std::fabs(fresh.reset_path[band] - committed.reset_path[band]) / fast);
     }
-    change.cap_pct = std::max(relative(fresh.cs, committed.cs), relative(fresh.cp, committed.cp));
     const double share_end = committed.share_delay + committed.share_width;
     change.share_pct = std::max(std::fabs(fresh.share_delay - committed.share_delay),
                                 std::fabs(fresh.share_width - committed.share_width)) /

@@ -158,7 +158,7 @@ Fit parse_fit(std::istream& in, const std::string& source)
     Fit fit;
     std::set<std::string> seen;
     std::array<std::vector<Row>, bands> delay_rows, pump_rows;
-    std::array<int, bands> reset_rows{};
+    std::array<int, bands> reset_rows{}, cap_rows{}, preset_rows{};
     std::set<std::string> noise_names;
     Curve::Form delay_form = Curve::Form::linear;
 
@@ -200,6 +200,12 @@ Fit parse_fit(std::istream& in, const std::string& source)
                 throw Error(where + record + ": band " + fields[0] + " is not 0 to 7");
             return static_cast<int>(v);
         };
+        auto band_once = [&](std::array<int, bands>& rows) {
+            const int b = band();
+            if (rows[b]++)
+                throw Error(where + record + " of band " + fields[0] + " is repeated");
+            return b;
+        };
         auto once = [&]() {
             if (!seen.insert(record).second)
                 throw Error(where + record + " is repeated");
@@ -221,10 +227,15 @@ Fit parse_fit(std::istream& in, const std::string& source)
             if (!(fit.vmin < fit.vmax))
                 throw Error(where + "range must run from low to high");
         } else if (record == "cap") {
-            once();
+            seen.insert(record);
+            expect(3);
+            const int b = band_once(cap_rows);
+            fit.cs[b] = positive(1);
+            fit.cp[b] = positive(2);
+        } else if (record == "preset_settle") {
+            seen.insert(record);
             expect(2);
-            fit.cs = positive(0);
-            fit.cp = positive(1);
+            fit.preset_tau[band_once(preset_rows)] = positive(1);
         } else if (record == "delay") {
             seen.insert(record);
             expect(3);
@@ -233,10 +244,7 @@ Fit parse_fit(std::istream& in, const std::string& source)
         } else if (record == "reset_path") {
             seen.insert(record);
             expect(2);
-            const int b = band();
-            if (reset_rows[b]++)
-                throw Error(where + "reset_path of band " + fields[0] + " is repeated");
-            fit.reset_path[b] = value(1);
+            fit.reset_path[band_once(reset_rows)] = value(1);
         } else if (record == "pump") {
             seen.insert(record);
             expect(4);
@@ -325,8 +333,8 @@ Fit parse_fit(std::istream& in, const std::string& source)
         }
     }
 
-    for (const char* record : {"corner", "vdd", "range", "cap", "delay", "reset_path", "pump", "pump_offset",
-                               "share", "replica"})
+    for (const char* record : {"corner", "vdd", "range", "cap", "preset_settle", "delay", "reset_path", "pump",
+                               "pump_offset", "share", "replica"})
         if (!seen.count(record))
             throw Error(source + ": no " + record + " record");
     if (fit.loop_band < 0)
@@ -337,6 +345,14 @@ Fit parse_fit(std::istream& in, const std::string& source)
     if (!seen.count("preset")) {
         fit.preset_low = fit.vmin;
         fit.preset_high = fit.vmax;
+    }
+
+    // the filter is in every fit, band by band, since the logic may preset any band
+    for (int b = 0; b < bands; ++b) {
+        if (!cap_rows[b])
+            throw Error(source + ": band " + std::to_string(b) + ": no cap");
+        if (!preset_rows[b])
+            throw Error(source + ": band " + std::to_string(b) + ": no preset_settle");
     }
 
     // tables, band by band

@@ -42,7 +42,9 @@ struct Fit {
     std::string corner;
     double vdd = 0;
     double vmin = 0, vmax = 0;
-    double cs = 0, cp = 0;
+    // sampling and main capacitance and the preset's time constant, one of each a band
+    std::array<double, bands> cs{}, cp{};
+    std::array<double, bands> preset_tau{};
     std::array<Curve, bands> delay;
     std::array<double, bands> reset_path{};
     std::array<Curve, bands> pump_up, pump_down;

@@ -27,7 +27,8 @@ void Loop::advance(double until)
     while (true) {
         auto next = std::min_element(shares.begin(), shares.end());
         while (next != shares.end() && *next <= time) {
-            vs = vctrl = (fit.cs * vs + fit.cp * vctrl) / (fit.cs + fit.cp);
+            const int band = controls.band;
+            vs = vctrl = (fit.cs[band] * vs + fit.cp[band] * vctrl) / (fit.cs[band] + fit.cp[band]);
             if (fit.replica_tau == 0)
                 vline = vctrl;
             shares.erase(next);
@@ -46,7 +47,7 @@ void Loop::step(double dt)
     const double before = vctrl;
     if (controls.preset) {
         const double target = controls.presethi ? fit.preset_high : fit.preset_low;
-        const double keep = std::exp(-dt / preset_tau);
+        const double keep = std::exp(-dt / fit.preset_tau[controls.band]);
         vs = target + (vs - target) * keep;
         vctrl = target + (vctrl - target) * keep;
     }
@@ -105,7 +106,7 @@ void Loop::resolve(long edge, double tc, double error)
         const double limit = std::max(0.0, last_period - fit.share_delay - fit.share_width);
         const double net = std::clamp(error - fit.pump_offset, -limit, limit);
         const Curve& pump = net > 0 ? fit.pump_up[controls.band] : fit.pump_down[controls.band];
-        vs -= pump.at(vctrl) * net / fit.cs;
+        vs -= pump.at(vctrl) * net / fit.cs[controls.band];
         hold_range(vs);
     }
     shares.push_back(tc + fit.share_delay);

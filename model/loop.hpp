@@ -35,9 +35,6 @@ struct Compare {
     double error; // e = t_b - t_a, s
 };
 
-// preset switches and the divider's 21 kohm against Cs + Cp
-constexpr double preset_tau = 100e-9;
-
 class Loop {
 public:
     explicit Loop(const Fit& fit);

@@ -99,7 +99,7 @@ cb b 0 10f
 
 * detector and pump as in the loop, vs held inside every corner's control range
 xpfd vdd 0 a b rst up upb dn dnb pfd
-xcp vdd 0 0 up upb dn dnb 0 0 0 0 vs idle charge_pump
+xcp vdd 0 0 up upb dn dnb 0 vs idle charge_pump
 xbuf vdd 0 vs idle ugb
 vvs vs 0 0.6
 xdut vdd 0 a b up dn early late lock_window

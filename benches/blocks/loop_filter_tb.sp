@@ -8,12 +8,12 @@ vdd vdd 0 {vdd}
 vsw vsa 0 0.8
 vsh sha 0 {vdd}
 vshb shba 0 0
-x1 vdd 0 vsa vca sha shba 0 0 loop_filter
+x1 vdd 0 vsa vca sha shba 0 0 0 0 0 loop_filter
 
-* preset from the wrong end: low from 1.2 v, high from 0.4 v, share open
+* preset from the wrong end in band 7, the largest capacitors: low from 1.2 v, high from 0.4 v, share open
 vp pre 0 pwl(0 0 10n 0 10.1n {vdd})
-x2 vdd 0 vsl vcl 0 vdd pre 0 loop_filter
-x3 vdd 0 vsh vch 0 vdd pre vdd loop_filter
+x2 vdd 0 vsl vcl 0 vdd pre 0 vdd vdd vdd loop_filter
+x3 vdd 0 vsh vch 0 vdd pre vdd vdd vdd vdd loop_filter
 .ic v(vsl)=1.2 v(vcl)=1.2 v(vsh)=0.4 v(vch)=0.4
 
 .control

@@ -67,13 +67,13 @@ vpump_dn pump_dn 0 {vdd}
 vpump_dnb pump_dnb 0 0
 vpump_vs pump_vs 0 {vlock}
 hpump_sense pump_sense 0 vpump_vs 1
-xpump vdd 0 en pump_up pump_upb pump_dn pump_dnb pump_vbn b0 b1 b2 pump_vs pump_idle charge_pump
+xpump vdd 0 en pump_up pump_upb pump_dn pump_dnb pump_vbn pump_vs pump_idle charge_pump
 xpump_ugb vdd 0 pump_vs pump_idle ugb
 
 * loop filter capacitances, read from the current of a small signal on each node
 vfilter_vs filter_vs 0 dc {vlock} ac 0
 vfilter_vc filter_vc 0 dc {vlock} ac 0
-xfilter vdd 0 filter_vs filter_vc 0 vdd 0 0 loop_filter
+xfilter vdd 0 filter_vs filter_vc 0 vdd 0 0 b0 b1 b2 loop_filter
 
 * reference buffer at its crossing: input and inner node held at mid-rail
 vrefbuf_in refbuf_in 0 {vdd / 2}

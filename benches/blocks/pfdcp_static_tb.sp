@@ -31,10 +31,10 @@ xda vdd 0 ain a drive
 xdb vdd 0 bin b drive
 xrep vdd 0 vdd vsrep vbp vbn replica_bias
 xpfd vdd 0 a b rst up upb dn dnb pfd
-xcp vdd 0 vdd up upb dn dnb vbn 0 0 0 vscp idle charge_pump
+xcp vdd 0 vdd up upb dn dnb vbn vscp idle charge_pump
 xbuf vdd 0 vsbuf idle ugb
 xsg vdd 0 ref up dn share shareb share_gen
-xlf vdd 0 vslf vctrl share shareb 0 0 loop_filter
+xlf vdd 0 vslf vctrl share shareb 0 0 0 0 0 loop_filter
 .ic v(vctrl)={vhold}
 
 * ten line stages as the load on vbn and vbp, inputs static

@@ -20,10 +20,10 @@ xdref vdd vss refin ref drive
 xda vdd vss ain a drive
 xdb vdd vss bin b drive
 xpfd vdd vss a b rst up upb dn dnb pfd
-xcp vdd vss vdd up upb dn dnb vbn vss vss vss vs idle charge_pump
+xcp vdd vss vdd up upb dn dnb vbn vs idle charge_pump
 xbuf vdd vss vs idle ugb
 xsg vdd vss ref up dn share shareb share_gen
-xlf vdd vss vs vctrl share shareb vss vss loop_filter
+xlf vdd vss vs vctrl share shareb vss vss vss vss vss loop_filter
 .ends slice
 
 vdd vdd 0 {vdd}

@@ -121,11 +121,11 @@ void share_keeps_charge()
     loop.controls.pump_en = false;
     loop.start(0.5);
     loop.vs = 0.7;
-    const double charge = fit.cs * loop.vs + fit.cp * loop.vctrl;
+    const double charge = fit.cs[0] * loop.vs + fit.cp[0] * loop.vctrl;
     loop.reference_edge(0);
     loop.advance(1e-9);
     near(loop.vs, loop.vctrl, 1e-12, "vs and vctrl after the share");
-    near(fit.cs * loop.vs + fit.cp * loop.vctrl, charge, 1e-24, "charge after the share");
+    near(fit.cs[0] * loop.vs + fit.cp[0] * loop.vctrl, charge, 1e-24, "charge after the share");
     near(loop.vctrl, (0.5e-12 * 0.7 + 4e-12 * 0.5) / 4.5e-12, 1e-12, "vctrl after the share");
 }
 
@@ -167,6 +167,45 @@ void reader_repeated_and_short()
     fails([] { edited("replica 0\n", "replica 0\nreplica 1e-9\n"); }, "replica is repeated");
     fails([] { edited("delay 3 0.9 ", "delay 3 0.85 "); }, "band 3: delay points do not span");
     fails([] { edited("pump 5 0.65 56.25e-6 56.25e-6\n", ""); }, "band 5: pump needs at least 3 points");
+    fails([] { edited("cap 5 0.5e-12 4e-12\n", ""); }, "band 5: no cap");
+    fails([] { edited("cap 5 ", "cap 4 "); }, "cap of band 4 is repeated");
+    fails([] { edited("cap 5 0.5e-12 4e-12", "cap 5 4e-12"); }, "cap takes 3 fields");
+    fails([] { edited("preset_settle 2 100e-9\n", ""); }, "band 2: no preset_settle");
+    fails([] { edited("preset_settle 2 100e-9", "preset_settle 2 0"); }, "must be positive");
+}
+
+// the band's own capacitors set beta and the share, and its own time constant the preset
+void filter_follows_band()
+{
+    const Fit fit = edited("cap 4 0.5e-12 4e-12", "cap 4 1e-12 8e-12");
+    const Spread spread = loop_spread(fit);
+    near(spread.beta_min, 0.125, 1e-9, "beta of the band with twice the capacitance");
+    near(spread.beta_max, 0.25, 1e-9, "beta of the other bands");
+    near(beta_at(fit, 4, 0.6), 0.125, 1e-9, "beta in band 4");
+
+    Loop share(fit);
+    share.controls.band = 4;
+    share.controls.launch_rst = true;
+    share.controls.pump_en = false;
+    share.start(0.5);
+    share.vs = 0.7;
+    share.reference_edge(0);
+    share.advance(1e-9);
+    near(share.vctrl, (1e-12 * 0.7 + 8e-12 * 0.5) / 9e-12, 1e-12, "share in band 4");
+
+    const Fit slow = edited("preset_settle 3 100e-9", "preset_settle 3 250e-9");
+    for (int band : {2, 3}) {
+        Loop loop(slow);
+        loop.controls.band = band;
+        loop.controls.launch_rst = true;
+        loop.controls.pump_en = false;
+        loop.controls.preset = true;
+        loop.start(0.9);
+        loop.advance(250e-9);
+        const double tau = band == 3 ? 250e-9 : 100e-9;
+        near(loop.vctrl, 0.4 + 0.5 * std::exp(-250e-9 / tau), 1e-6, "preset in band " + std::to_string(band));
+        near(loop.vs, loop.vctrl, 1e-12, "vs under preset in band " + std::to_string(band));
+    }
 }
 
 void worst_pick_both_orders()
@@ -181,7 +220,7 @@ void worst_pick_both_orders()
 void fit_change()
 {
     const Fit base = read_fit(cases + "model_linear.fit");
-    const Fit larger = edited("cap 0.5e-12 4e-12", "cap 0.5e-12 4.4e-12");
+    const Fit larger = edited("cap 6 0.5e-12 4e-12", "cap 6 0.5e-12 4.4e-12");
     near(compare_fits(base, base).worst_pct(), 0, 1e-12, "a fit against itself");
     near(compare_fits(larger, base).worst_pct(), 10, 1e-9, "main capacitance 10% up");
     near(compare_fits(base, larger).worst_pct(), 100.0 * 0.4 / 4.4, 1e-9, "main capacitance against the larger");
@@ -298,6 +337,7 @@ int main()
         {"phase_step", phase_step},
         {"bandwidth", bandwidth},
         {"loop_spread_of_linear_fit", loop_spread_of_linear_fit},
+        {"filter_follows_band", filter_follows_band},
         {"share_keeps_charge", share_keeps_charge},
         {"white_jitter_direct", white_jitter_direct},
         {"loop_shapes", loop_shapes},

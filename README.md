@@ -13,7 +13,7 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
         conv(in stage) ─a─► pfd ◄─b─ conv(ph10)
                              │ up, dn
                              ▼
-      charge_pump (band-weighted legs) + ugb ─vs─► loop_filter (Cs ─share─ Cp) ─vctrl─► replica_bias ─vbp,vbn─► line
+      charge_pump + ugb ─vs─► loop_filter (Cs ─share─ Cp, band plates) ─vctrl─► replica_bias ─vbp,vbn─► line
       vc_window (vctrl against the range)      lock_window (a, b, up, dn)
 
       yanvel_ctrl (rtl/) ◄─ early, late, low, high, harmonic, lost

@@ -56,7 +56,7 @@ The logic is clocked once on each rising reference edge. Its inputs are computed
 | `launch_rst` | no launch starts and the line is emptied |
 | `pfd_rst` | no compare; after release the first compare is of the first launch that starts with the detector out of reset, which is how the detector's arming behaves |
 | `pump_en` | with `pump_en` low the compare moves no charge |
-| `preset`, `presethi` | `vs` and `vctrl` relax toward `VMIN` (or `VMAX`) with a time constant of 100 ns, the preset switches and the 21 kohm of the preset divider against `Cs + Cp`; `preset` wins when both are set |
+| `preset`, `presethi` | `vs` and `vctrl` relax toward `VMIN` (or `VMAX`) with the band's fitted time constant (`preset_settle`); `preset` wins when both are set |
 
 The reference is a 50% clock, so a 5 MHz reference gives the monitor 100 ns between edges. A stopped reference stops after its falling edge. A `b` that has not arrived one period after its `a` is taken as a full period of error, and its launch is dropped. The share still happens in a cycle without a compare, so `vs` and `vctrl` stay equal while the detector is held.
 
@@ -71,7 +71,8 @@ A fit is plain text, one record a line, fields separated by spaces, in SI units.
 | `corner` | NAME | corner name |
 | `vdd` | V | supply |
 | `range` | VMIN VMAX | stated control range, minimum-delay end first |
-| `cap` | CS CP | sampling and main capacitance, F |
+| `cap` | BAND CS CP | sampling and main capacitance with the band's plates switched in, F; one row for every band, also in a reduced fit |
+| `preset_settle` | BAND TAU | time constant of the filter nodes under preset in the band, s; one row for every band, also in a reduced fit |
 | `delay_form` | FORM | `linear` (the default) or `log_spline`, the interpolation of the delay tables |
 | `loop_band` | BAND | the fit is the loop bench's reduced fit and holds this band alone |
 | `delay` | BAND VCTRL D | open-loop loop delay `20 d + r` of one launch, s; at least 6 points a band (4 with `log_spline`), spanning the range, rising with `vctrl` |
@@ -98,10 +99,11 @@ A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` o
 |---|---|
 | `delay`, `reset_path` | reference buffer, clock core, detector and lock window, with the detector held in reset and `vctrl` forced. Four points a band, equally spaced across the control range, in two ngspice runs (`delay_table` in `benches/lib.sh`): the two ends of all eight bands, the deck that the line bench runs, then the two inner points, whose stops are estimated from the ends. Each point is a transient from its own operating point that stops once `b` has arrived. The fit's `delay_form` is `log_spline`. `D` is `a` to `b` at the tap buffers' outputs. `r` is `D` less twenty times the mean stage gap of the converter outputs at the band's fast end. |
 | `harmonic` | the same waves, `D` over the time from the reference edge to the fall of `ph5`, averaged over the 32 points; two short runs at the fastest point check the flop's decision 4% either side of it |
-| `pump` | operating points of the pump with `up` or `dn` held on, `vs` at `vctrl`, and `vbn` from the replica loaded by twelve line stages, for every band at three control voltages |
+| `pump` | operating points of the pump with `up` or `dn` held on, `vs` at `vctrl`, and `vbn` from the replica loaded by twelve line stages, at three control voltages; the pump has no band input, so the same table is written for every band |
 | `pump_offset` | detector, pump, share generator and filter at the preset band and mid-range, `vs` held by a source. After an arming compare, `b` trails `a` by 250 ps, leads it by 250 ps, and then shares its edge. The net charge of each cycle against the error at the pins gives the up and down gains and the error at which the charge is zero. The gains over the steady currents at that point scale the whole pump table. |
-| `cap` | the filter's small-signal current at 1 MHz into `vs` and `vctrl`, with the share switch open |
-| `share` | share generator and filter from the buffered reference; start after the reference edge and width at half supply |
+| `cap` | the small-signal current at 1 MHz into `vs` and `vctrl` of one filter a band, with the share switch open |
+| `share` | share generator and filter of every band, each from its own buffered reference; start after the reference edge and width at half supply in band 0, and the share left undone at the pulse's end in every band (`share_residual_band*_pct`) |
+| `preset_settle` | one filter a band under preset low from the top of the control range and one under preset high from the bottom; the time to 63% of the move to the level held at 1.6 us, the slower of `vs` and `vctrl` and of the two directions |
 | `replica` | a 10 mV step on `vctrl` through about 300 ohm of poly into the replica and the whole line at rest; the time to 63% of the `vbn` move |
 | `window` | each `vc_window` comparator on a slow ramp up and down across its own tap; the mean of the two trips |
 | `lock_window` | detector and lock window with `e` stepped by 25 ps from 0 to 600 ps each way, one compare every 5 ns. Both flags must be clear at zero error. The record is the smaller of the two switching points. |
@@ -189,6 +191,7 @@ A 5 MHz reference has 100 ns between its edges, and the monitor trips 69 to 133 
 | `bandwidth` | 0.050 at `beta` 0.268, 0.060 at 0.31; a negative `beta` fails |
 | `loop_spread_of_linear_fit` | `beta_min` and `beta_max` 0.25 |
 | `share_keeps_charge` | `Cs vs + Cp vctrl` unchanged through a share, both nodes at 0.5222 V |
+| `filter_follows_band` | a band with twice the capacitance has half the `beta` and its own share ratio, and a preset relaxes with the band's own time constant |
 | `white_jitter_direct` | `sqrt(1e-30 (40e6 - 1e4))` s for a white PSD, `sqrt(1e-24 ln 4000)` s for a flicker PSD |
 | `loop_shapes` | `1 - H` passes nothing at 1 kHz, `H` passes all of it, `abs(1 - H)^2 = 4 / 1.75^2` at half the reference |
 | `reader_missing_file`, `reader_missing_record`, `reader_garbled_number`, `reader_repeated_and_short` | each fails with its message |
