@@ -109,22 +109,24 @@ for j in "${runs[@]}"; do wait "$j" || die "a pfdcp run failed, see the pfdcp_*.
 # windows: coincident cycle, dn alone, up alone
 worst=0
 k=1
-for band in $bands; do for v in $points; do
-  q=$(calc "$("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 39.5n --to 52n) * 12.5e-9")
-  i_up=$(calc "-($("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 53.8n --to 55.5n))")
-  i_dn=$("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 63.3n --to 65n)
-  ta=$("$meas" edges pfdcp_$k.txt "v(a$k)" --vdd "$vdd" | sed -n 4p)
-  tb=$("$meas" edges pfdcp_$k.txt "v(b$k)" --vdd "$vdd" | sed -n 4p)
-  # a net gain of charge on vs is cancelled in lock by a longer up pulse, and a loss by dn
-  i_eff=$(calc "($q > 0) ? $i_up : $i_dn")
-  error=$(calc "($q / $i_eff + $tb - $ta) * 1e12")
-  echo "band_$k = $band"
-  echo "vs_${k}_v = $v"
-  echo "up_ua_$k = $(calc "$i_up * 1e6")"
-  echo "dn_ua_$k = $(calc "$i_dn * 1e6")"
-  echo "error_ps_$k = $error"
-  worst=$(awk -v e="$error" -v w="$worst" 'BEGIN { print ((e < 0 ? -e : e) > (w < 0 ? -w : w)) ? e : w }')
-  k=$((k + 1))
-done; done
+for band in $bands; do
+  for v in $points; do
+    q=$(calc "$("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 39.5n --to 52n) * 12.5e-9")
+    i_up=$(calc "-($("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 53.8n --to 55.5n))")
+    i_dn=$("$meas" mean pfdcp_$k.txt "i(vs$k)" --from 63.3n --to 65n)
+    ta=$("$meas" edges pfdcp_$k.txt "v(a$k)" --vdd "$vdd" | sed -n 4p)
+    tb=$("$meas" edges pfdcp_$k.txt "v(b$k)" --vdd "$vdd" | sed -n 4p)
+    # a net gain of charge on vs is cancelled in lock by a longer up pulse, and a loss by dn
+    i_eff=$(calc "($q > 0) ? $i_up : $i_dn")
+    error=$(calc "($q / $i_eff + $tb - $ta) * 1e12")
+    echo "band_$k = $band"
+    echo "vs_${k}_v = $v"
+    echo "up_ua_$k = $(calc "$i_up * 1e6")"
+    echo "dn_ua_$k = $(calc "$i_dn * 1e6")"
+    echo "error_ps_$k = $error"
+    worst=$(awk -v e="$error" -v w="$worst" 'BEGIN { print ((e < 0 ? -e : e) > (w < 0 ? -w : w)) ? e : w }')
+    k=$((k + 1))
+  done
+done
 echo "static_error_ps = $(awk -v w="$worst" 'BEGIN { print w < 0 ? -w : w }')"
 echo "static_error_signed_ps = $worst"

@@ -1,20 +1,21 @@
 .subckt loop_filter vdd vss vs vctrl share shareb preset presethi b0 b1 b2
 
 * sampling and main capacitors
-* beta = kd icp / (cs + cp) is held near 0.16 at worst over the corners and both range ends: the base
-* (3 units of cp) sets band 0 against the pump's 10 legs, and the band plates add 0.67, 1.33 and 2.67
-* of the base on both capacitors, as the band loads add gain, so cs / (cs + cp) stays near 0.11 in every band
-xcs vs vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ 0.31 pf, with the switches' 0.09 pf on vs an eighth of cs + cp, so a share moves an eighth of the sampled error
-xcp1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 0.9 pf unit plate, three of them in the base
-xcp2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcp3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* beta = kd icp / (cs + cp) stays within 0.04 to 0.17 over the corners and both range ends: the base
+* sets band 0 against the pump's 10 units, and the band plates add 0.67, 1.33 and 2.67 of the base
+* (with its switch junctions) on both capacitors, as the band loads add gain, so cs / (cs + cp) stays
+* near 0.11 in every band
+xcs vs vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pf, with the switches' 0.09 pf on vs an eighth of cs + cp, so a share moves an eighth of the sampled error
+xcp1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ three 0.93 pf plates, a little under the band plates' unit, so that the base with its junctions is three units
+xcp2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcp3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 
 * band plates, each bottom plate grounded by an nmos while its band bit is high
 * Both switches of a plate are sized for a plate time constant under a fifth of the share's, so the
 * share settles as in band 0. An open plate's bottom node floats and follows vctrl; the band changes
 * only under preset, and a fall of at most the control range keeps its junction under 0.5 v forward.
 xcsb0 vs csp0 sky130_fd_pr__cap_mim_m3_1 w=11.19 l=11.19 $ 0.67, 1.33 and 2.67 times the base cs
-xcpb0u0 vctrl cpp0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2, 4 and 8 unit plates
+xcpb0u0 vctrl cpp0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2, 4 and 8 unit plates of 1 pf
 xcpb0u1 vctrl cpp0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcss0 csp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 um a 0.1 pf of plate, 40 ps
 xcps0 cpp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=5.16 ps=5.74 $ 4 um a unit plate, 0.15 ns

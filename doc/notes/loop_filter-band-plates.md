@@ -8,21 +8,30 @@ The pump has one leg of 10 units in every band, still mirrored from `vbn`, and n
 
 | item | band 0 | band 7 |
 |---|---|---|
-| `Cs`, pF | 0.398 | 2.169 |
-| `Cp`, pF | 3.142 | 17.091 |
-| `Cs / (Cs + Cp)` | 0.112 | 0.113 |
-| share left undone at the pulse's end, % | 0.77 | -0.18 |
-| preset time constant, ns | 10.8 | 52.8 |
+| `Cs`, pF | 0.378 | 2.149 |
+| `Cp`, pF | 2.970 | 16.920 |
+| `Cs / (Cs + Cp)` | 0.113 | 0.113 |
+| share left undone at the pulse's end, % | -0.55 | -0.39 |
+| preset time constant, ns | 9.7 | 52.0 |
 
-The figures are from a design run of the fit's capacitor, share and preset decks at tt_25C_1v80 on the circuits of this change (the decks cut from `benches/fit.sh`, run folders under `/tmp`, not kept). At ss_m40C_1v71 the same decks gave 0.442 and 3.534 pF in band 0, 2.439 and 19.222 pF in band 7, a share residual within 0.75% in every band, and preset time constants from 12.8 ns (band 0) to 64.2 ns (band 7), so the sequencer's 800 ns hold is twelve time constants or more. The share switch of the first filter alone (about 1.5 kohm) would have had a time constant of about 3 ns against band 7's `Cs`, longer than the 2.35 ns pulse.
+These are the tt_25C_1v80 figures of the committed fits (`make fits`, logs in `build/fit/CORNER/fit.log`). Over the four corners the share leaves at most 0.78% undone in any band (ss_m40C_1v71, band 0), and the preset's time constant is at most 70.8 ns (ss_125C_1v71, band 7), so the sequencer's 800 ns hold is eleven time constants or more. The share switch of the first filter alone (about 1.5 kohm) would have had a time constant of about 3 ns against band 7's `Cs`, longer than the 2.35 ns pulse.
 
-The drawn capacitance is 17 unit plates of 22.2 by 22.2 um for `Cp` (8380 um2) and 1030 um2 for `Cs`, 9410 um2 of MIM in all, about a 97 um square before spacing. Stacking `cap_mim_m3_2` over it would halve that, and it was not needed.
+The drawn capacitance is three plates of 21.5 by 21.5 um and 14 unit plates of 22.2 by 22.2 um for `Cp` (8290 um2) and 1020 um2 for `Cs`, 9310 um2 of MIM in all, about a 97 um square before spacing. Stacking `cap_mim_m3_2` over it would halve that, and it was not needed.
+
+| corner | `beta` min, max | `bw_ratio_max` | static error, ps |
+|---|---|---|---|
+| tt_25C_1v80 | 0.069, 0.114 | 0.019 | STATIC_TT |
+| ss_125C_1v71 | 0.041, 0.098 | 0.016 | STATIC_SS125 |
+| ss_m40C_1v71 | 0.086, 0.166 | 0.029 | STATIC_SSM40 |
+| ff_m40C_1v89 | 0.080, 0.121 | 0.020 | STATIC_FF |
+
+`beta` and `bw_ratio_max` are from `yanvel-model figures` on the committed fits, the static error from the pfdcp bench (worst of band 0 and band 7 at the three control points, PFDCP_RUNS).
 
 ## Choice of the base and the pump current
 
-The line's gain rises by 55% at most after extraction, so `beta` is held to 0.17 at most on the schematic. On the committed fits, band 0's pump table with `Cs + Cp` scaled by `1 + 0.67 code` gave at most 0.206 (band 5 at the top of the range at ss_m40C_1v71) with 17 units and the first filter's 4.55 pF at tt. The pump current over `Cs + Cp` therefore had to fall to 0.82 of that. Fewer units let the base shrink, but the static error grows as the current falls (the note "Pump leg count and static error"), so 10 units were taken with a base of 3.54 pF at tt (0.78 of the first filter). That puts `beta` near 0.16 at worst by the same scaling, and band 7 at 19.3 pF rather than the 17 pF that a 3 pF base would have given. The measured `beta` of every corner is in the fits of `model/fits`.
+The line's gain rises by 55% at most after extraction, so `beta` is held to 0.17 at most on the schematic. On the committed fits, band 0's pump table with `Cs + Cp` scaled by `1 + 0.67 code` gave at most 0.206 (band 5 at the top of the range at ss_m40C_1v71) with 17 units and the first filter's 4.55 pF at tt. The pump current over `Cs + Cp` therefore had to fall to 0.82 of that. Fewer units let the base shrink, but the static error grows as the current falls (the note "Pump leg count and static error"), so 10 units were taken. A first base of 3.55 pF at tt gave `beta` from 0.0385 (band 0 at the bottom of the range at ss_125C_1v71) to 0.164 (band 7 at the top at ss_m40C_1v71) in a first set of fits, under the plan's lower target of 0.04. The base was then cut to 3.35 pF at tt, so that the plates with the base's own switch junctions make the total follow `1 + 0.67 code` closely, which gave the figures above. Band 7 is 19.1 pF at tt rather than the 17 pF that a 3 pF base would have given.
 
-The switch junctions of the share segments put about 0.09 pF on `vs` in every band. With the first `Cs` plate of 13.7 um this made `Cs / (Cs + Cp)` 0.129 in band 0 and 0.116 in band 7, so the base `Cs` was cut to 12.4 um, which brings both to 0.112.
+The switch junctions of the share segments put about 0.09 pF on `vs` in every band. With the first `Cs` plate of 13.7 um this made `Cs / (Cs + Cp)` 0.129 in band 0 and 0.116 in band 7, so the base `Cs` was cut, to 12 um with the final base, which brings both to 0.113.
 
 ## Plate switching
 
