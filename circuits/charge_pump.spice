@@ -1,7 +1,7 @@
 .subckt charge_pump vdd vss en up upb dn dnb vbn vs idle
 
 * tail width of the delay cell, its ratio to the reference leg, and the legs in units
-* Ten units (about 28 ua at mid-range at tt) against the filter's 3 pf base hold beta under 0.17 in
+* Ten units (about 29 ua at mid-range at tt) against the filter's 3.3 pf base hold beta under 0.17 in
 * every band. Fewer units would let the base shrink further, but the static error at the slow corner
 * grows as the current falls (52 ps at ss 125 c with nine units).
 .param wtail=12 ratio=5 kref=8 kleg=10

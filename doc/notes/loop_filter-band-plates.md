@@ -14,22 +14,22 @@ The pump has one leg of 10 units in every band, still mirrored from `vbn`, and n
 | share left undone at the pulse's end, % | -0.55 | -0.39 |
 | preset time constant, ns | 9.7 | 52.0 |
 
-These are the tt_25C_1v80 figures of the committed fits (`make fits`, logs in `build/fit/CORNER/fit.log`). Over the four corners the share leaves at most 0.78% undone in any band (ss_m40C_1v71, band 0), and the preset's time constant is at most 70.8 ns (ss_125C_1v71, band 7), so the sequencer's 800 ns hold is eleven time constants or more. The share switch of the first filter alone (about 1.5 kohm) would have had a time constant of about 3 ns against band 7's `Cs`, longer than the 2.35 ns pulse.
+These are the tt_25C_1v80 figures of the committed fits (`make fits`, logs in `build/fit/CORNER/fit.log`). The first filter's share deck, run at tt_25C_1v80 on commit db85a28, leaves 1.11% undone. Over the four corners the share now leaves at most 0.78% undone in any band (ss_m40C_1v71), the sign showing a slight overshoot, and the preset's time constant is at most 70.8 ns (ss_125C_1v71, band 7), so the sequencer's 800 ns hold is eleven time constants or more. The share switch of the first filter alone (about 1.5 kohm) would have had a time constant of about 3 ns against band 7's `Cs`, longer than the 2.35 ns pulse.
 
 The drawn capacitance is three plates of 21.5 by 21.5 um and 14 unit plates of 22.2 by 22.2 um for `Cp` (8290 um2) and 1020 um2 for `Cs`, 9310 um2 of MIM in all, about a 97 um square before spacing. Stacking `cap_mim_m3_2` over it would halve that, and it was not needed.
 
 | corner | `beta` min, max | `bw_ratio_max` | static error, ps |
 |---|---|---|---|
-| tt_25C_1v80 | 0.069, 0.114 | 0.019 | STATIC_TT |
-| ss_125C_1v71 | 0.041, 0.098 | 0.016 | STATIC_SS125 |
-| ss_m40C_1v71 | 0.086, 0.166 | 0.029 | STATIC_SSM40 |
-| ff_m40C_1v89 | 0.080, 0.121 | 0.020 | STATIC_FF |
+| tt_25C_1v80 | 0.069, 0.114 | 0.019 | 35.6 |
+| ss_125C_1v71 | 0.041, 0.098 | 0.016 | 47.1 |
+| ss_m40C_1v71 | 0.086, 0.166 | 0.029 | 38.4 |
+| ff_m40C_1v89 | 0.080, 0.121 | 0.020 | 46.9 |
 
-`beta` and `bw_ratio_max` are from `yanvel-model figures` on the committed fits, the static error from the pfdcp bench (worst of band 0 and band 7 at the three control points, PFDCP_RUNS).
+`beta` and `bw_ratio_max` are from `yanvel-model figures` on the committed fits, the static error from the pfdcp bench (worst of band 0 and band 7 at the three control points, design runs of `signoff sim signoff/yanvel.toml pfdcp --corner CORNER` on commit 073f43a).
 
 ## Choice of the base and the pump current
 
-The line's gain rises by 55% at most after extraction, so `beta` is held to 0.17 at most on the schematic. On the committed fits, band 0's pump table with `Cs + Cp` scaled by `1 + 0.67 code` gave at most 0.206 (band 5 at the top of the range at ss_m40C_1v71) with 17 units and the first filter's 4.55 pF at tt. The pump current over `Cs + Cp` therefore had to fall to 0.82 of that. Fewer units let the base shrink, but the static error grows as the current falls (the note "Pump leg count and static error"), so 10 units were taken. A first base of 3.55 pF at tt gave `beta` from 0.0385 (band 0 at the bottom of the range at ss_125C_1v71) to 0.164 (band 7 at the top at ss_m40C_1v71) in a first set of fits, under the plan's lower target of 0.04. The base was then cut to 3.35 pF at tt, so that the plates with the base's own switch junctions make the total follow `1 + 0.67 code` closely, which gave the figures above. Band 7 is 19.1 pF at tt rather than the 17 pF that a 3 pF base would have given.
+The line's gain rises by 55% at most after extraction, so `beta` is held to 0.17 at most on the schematic. On the fits made at commit 2fa8815, band 0's pump table with `Cs + Cp` scaled by `1 + 0.67 code` gave at most 0.206 (band 5 at the top of the range at ss_m40C_1v71) with 17 units and the first filter's 4.55 pF at tt. The pump current over `Cs + Cp` therefore had to fall to 0.82 of that. Fewer units let the base shrink, but the static error grows as the current falls (the note "Pump leg count and static error"), so 10 units were taken. A first base of 3.55 pF at tt gave `beta` from 0.0385 (band 0 at the bottom of the range at ss_125C_1v71) to 0.164 (band 7 at the top at ss_m40C_1v71) in a first set of fits, under the plan's lower target of 0.04. The base was then cut to 3.35 pF at tt, so that the plates with the base's own switch junctions make the total follow `1 + 0.67 code` closely, which gave the figures above. Band 7 is 19.1 pF at tt rather than the 17 pF that a 3 pF base would have given.
 
 The switch junctions of the share segments put about 0.09 pF on `vs` in every band. With the first `Cs` plate of 13.7 um this made `Cs / (Cs + Cp)` 0.129 in band 0 and 0.116 in band 7, so the base `Cs` was cut, to 12 um with the final base, which brings both to 0.113.
 
