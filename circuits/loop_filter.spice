@@ -11,14 +11,14 @@ xcp2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 xcp3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 
 * band plates, each bottom plate grounded by an nmos while its band bit is high
-* Both switches of a plate are sized for a plate time constant under a fifth of the share's, so the
-* share settles as in band 0. An open plate's bottom node floats and follows vctrl; the band changes
-* only under preset, and a fall of at most the control range keeps its junction under 0.5 v forward.
+* A plate's switch scales with the plate, so that each plate settles well within the share in every
+* band. An open plate's bottom node floats and follows vctrl; the band changes only under preset,
+* and a fall of at most the control range keeps its junction under 0.5 v forward.
 xcsb0 vs csp0 sky130_fd_pr__cap_mim_m3_1 w=11.19 l=11.19 $ 0.67, 1.33 and 2.67 times the base cs
 xcpb0u0 vctrl cpp0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2, 4 and 8 unit plates of 1 pf
 xcpb0u1 vctrl cpp0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcss0 csp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 um a 0.1 pf of plate, 40 ps
-xcps0 cpp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=5.16 ps=5.74 $ 4 um a unit plate, 0.15 ns
+xcss0 csp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um of switch for about 0.1 pf of plate
+xcps0 cpp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=5.16 ps=5.74 $ 4 um for each 1 pf unit
 xcsb1 vs csp1 sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82
 xcpb1u0 vctrl cpp1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcpb1u1 vctrl cpp1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -40,14 +40,14 @@ xcps2 cpp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 
 
 * share switch with half-size dummies on both sides, and a segment for every band bit weighted like
 * the plates, so the switch conductance follows cs and the share settles the same in every band
-xshn vs share vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1.5 kohm mid-rail, against the base cs 0.5 ns
+xshn vs share vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1.5 kohm mid-rail, about 0.6 ns against the base cs
 xshp vs shareb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdsn vs shareb vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, takes back half the channel charge
 xdsp vs share vs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdcn vctrl shareb vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdcp vctrl share vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* segment 0: a nand of share and b0 and a nor of shareb and its complement, one gate each, so
-* both gates of the segment cross together
+* segment 0: a nand of share and b0 for the pmos gate and a nor of shareb and b0's complement for
+* the nmos gate, one gate each, so both gates of the segment cross together
 xsg0pa sh0b share vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsg0pb sh0b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsg0na sh0b share sg0m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -142,8 +142,8 @@ xlbn golowb golow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 xhbp2 gohighb gohigh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhbn2 gohighb gohigh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* preset switches, long so that they leak little when off; the ones on vctrl about 0.5 kohm, band 7
-* settles in about 60 ns with the divider
+* preset switches, long so that they leak little when off; with the ones on vctrl at 16 um, band 7
+* settles with a time constant of 40 to 70 ns over the corners
 xlsn vs golow plow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlsp vs golowb plow vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhsn vs gohigh phigh vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
