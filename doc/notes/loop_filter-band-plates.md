@@ -27,6 +27,8 @@ The drawn capacitance is three plates of 21.5 by 21.5 um and 14 unit plates of 2
 
 `beta` and `bw_ratio_max` are from `yanvel-model figures` on the committed fits, the static error from the pfdcp bench (worst of band 0 and band 7 at the three control points, design runs of `signoff sim signoff/yanvel.toml pfdcp --corner CORNER` on commit 073f43a).
 
+At the loop bench's preset bands at 80 MHz (`benches/loop_presets.txt`), `beta` is now 0.093, 0.079, 0.125 and 0.096 at tt_25C_1v80, ss_125C_1v71, ss_m40C_1v71 and ff_m40C_1v89, against 0.238, 0.155, 0.245 and 0.337 before, and the model counts 56, 67, 39 and 52 cycles from a line 100 ps short to within 0.5 ps of lock (`yanvel-model lockpoint` on the committed fits), so the closed transistor run needs more settling cycles than before.
+
 ## Choice of the base and the pump current
 
 The line's gain rises by 55% at most after extraction, so `beta` is held to 0.17 at most on the schematic. On the fits made at commit 2fa8815, band 0's pump table with `Cs + Cp` scaled by `1 + 0.67 code` gave at most 0.206 (band 5 at the top of the range at ss_m40C_1v71) with 17 units and the first filter's 4.55 pF at tt. The pump current over `Cs + Cp` therefore had to fall to 0.82 of that. Fewer units let the base shrink, but the static error grows as the current falls (the note "Pump leg count and static error"), so 10 units were taken. A first base of 3.55 pF at tt gave `beta` from 0.0385 (band 0 at the bottom of the range at ss_125C_1v71) to 0.164 (band 7 at the top at ss_m40C_1v71) in a first set of fits, under the plan's lower target of 0.04. The base was then cut to 3.35 pF at tt, so that the plates with the base's own switch junctions make the total follow `1 + 0.67 code` closely, which gave the figures above. Band 7 is 19.1 pF at tt rather than the 17 pF that a 3 pF base would have given.
