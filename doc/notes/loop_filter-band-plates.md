@@ -31,7 +31,7 @@ At the loop bench's preset bands at 80 MHz (`benches/loop_presets.txt`), `beta` 
 
 ## Choice of the base and the pump current
 
-The line's gain rises by 55% at most after extraction, so `beta` is held to 0.17 at most on the schematic. On the fits made at commit 2fa8815, band 0's pump table with `Cs + Cp` scaled by `1 + 0.67 code` gave at most 0.206 (band 5 at the top of the range at ss_m40C_1v71) with 17 units and the first filter's 4.55 pF at tt. The pump current over `Cs + Cp` therefore had to fall to 0.82 of that. Fewer units let the base shrink, but the static error grows as the current falls (the note "Pump leg count and static error"), so 10 units were taken. A first base of 3.55 pF at tt gave `beta` from 0.0385 (band 0 at the bottom of the range at ss_125C_1v71) to 0.164 (band 7 at the top at ss_m40C_1v71) in a first set of fits, under the plan's lower target of 0.04. The base was then cut to 3.35 pF at tt, so that the plates with the base's own switch junctions make the total follow `1 + 0.67 code` closely, which gave the figures above. Band 7 is 19.1 pF at tt rather than the 17 pF that a 3 pF base would have given.
+The line's gain rises by 55% at most after extraction, so `beta` is held to 0.17 at most on the schematic. Computed from the tables of the fits made at commit 2fa8815, band 0's pump table with `Cs + Cp` scaled by `1 + 0.67 code` gives at most 0.206 (band 5 at the top of the range at ss_m40C_1v71), with 17 units and the first filter's 4.55 pF at tt. The pump current over `Cs + Cp` therefore had to fall to 0.82 of that. Fewer units let the base shrink, but the static error grows as the current falls (the note "Pump leg count and static error"), so 10 units were taken. A first base of 3.55 pF at tt gave `beta` from 0.0385 (band 0 at the bottom of the range at ss_125C_1v71) to 0.164 (band 7 at the top at ss_m40C_1v71) in a first set of fits (`make fits` on commit e6720d5, not committed), under the plan's lower target of 0.04. The base was then cut to 3.35 pF at tt, so that the plates with the base's own switch junctions make the total follow `1 + 0.67 code` closely, which gave the figures above. Band 7 is 19.1 pF at tt rather than the 17 pF that a 3 pF base would have given.
 
 The switch junctions of the share segments put about 0.09 pF on `vs` in every band. With the first `Cs` plate of 13.7 um this made `Cs / (Cs + Cp)` 0.129 in band 0 and 0.116 in band 7, so the base `Cs` was cut, to 12 um with the final base, which brings both to 0.113.
 
