@@ -206,3 +206,105 @@ Review after the first transistor loop
        flops on the returning reference.
      - Logic-bench case ``stopped_reference`` and the Icarus reset test (row ``logic_reset``),
        which the planted fault ``cal_fail_reset_missing`` must fail.
+
+Review of the corners' release
+------------------------------
+
+The release with the logic, the model and the four corners was read and run against the plan.
+The loop gain and the stage spacing missed by a factor of two to four, so the plan was changed
+(the same pump current in every band with band-scaled filter plates, and a spacing trim), and the
+change was reviewed again by hand calculation on the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - Band-weighted pump legs fall only from 17 to 10 units while the line's gain grows as
+       ``1 + 0.67 code``, so ``beta`` ran from 0.051 to 0.692 and ``bw_ratio_max`` from 0.084 to
+       0.214. A pump decoded to a fifth of band 0's current missed the static error.
+     - serious
+     - The pump has one leg of 10 units and no band input. Binary plates on the band bits, weighted
+       0.67, 1.33 and 2.67 of the base like the band loads, scale both ``Cs`` and ``Cp``
+       (``doc/notes/loop_filter-band-plates.md``).
+     - Model bench ``bw_ratio_max`` over every band and both range ends at every corner (row
+       ``loop_bandwidth``). The pfdcp bench runs band 0 and band 7 at both ends and the middle of
+       the control range and reports the worst (row ``static_phase``).
+   * - U2
+     - The spacing budget of 5 ps sigma a stage was six times low, and sizing within the fastest
+       band's margin cannot reach it.
+     - serious
+     - Converter sized for offset, the first stage driven like the others, and a trim of the
+       output edges with its codes in the registers.
+     - *Pending*: the spacing bench still gives the untrimmed figure only (row ``spacing``).
+   * - U3
+     - Every ngspice run was kept under a hash and copied into other benches and into the faults'
+       copies, so a figure could come from another bench's run or from the unpatched design.
+     - serious
+     - The store is removed. Every bench simulates every deck that it reads.
+     - ``spice`` in ``benches/lib.sh`` runs each deck in the bench's own folder. Each fault's copy
+       runs its row's bench whole at every corner (``filter_plate_missing`` the whole model bench),
+       with the fault stage's minutes in ``doc/ci_minutes.md``.
+   * - U4
+     - The loop benches, the longest, started 10 to 11 minutes into CI behind the line, spacing
+       and pfdcp runs.
+     - minor
+     - Locked rows reordered, loop and model first. No limit changed.
+     - Start minute of every bench in ``doc/ci_minutes.md``.
+   * - U5
+     - At ss 125 C with low passives the output path gives no clock, and six more crossing cases
+       miss a row or a budget.
+     - serious
+     - Each mended and kept as a row of a ``crossings`` bench.
+     - *Pending*: the seven cases are listed in ``signoff/pending``.
+   * - U6
+     - With ``Cs`` fixed and ``Cp`` scaled up to 5.7 times, the share ratio falls to about a sixth
+       in band 7 and the cold start at 400 MHz at ff -40 C passes 20 us.
+     - serious
+     - ``Cs`` is scaled with ``Cp``, so ``Cs / (Cs + Cp)`` is 0.113 in every band. The share switch
+       grows with the band in segments, and the preset divider is switched on only in preset.
+     - Logic-bench cases ``cold_400`` and ``cold_800`` at every corner's committed fit, and model
+       bench ``cold_lock_us`` (stretch row ``cold_start``).
+   * - U7
+     - At the new preset-band ``beta`` the closed transistor run needs 17 to 28 settling cycles,
+       about 40 minutes alone at ff -40 C.
+     - serious
+     - The two-run form of the specification wherever the full closed run would pass 30 minutes
+       alone, the full run elsewhere (``doc/loop.md``).
+     - Loop bench at every corner, printing the form it ran, with its minutes in
+       ``doc/ci_minutes.md``.
+   * - U8
+     - Without shared runs the model bench runs its whole fit, and the filter fault reruns it at
+       four corners, which would put CI near 73 minutes.
+     - serious
+     - The fit's delay table runs on the open loop reduced to what times ``20 d + r``, two decks side
+       by side. A table of the two decks on the same points is in ``doc/model.md`` (worst 0.11%).
+     - Model bench minutes and the fault stage's minutes in ``doc/ci_minutes.md``.
+   * - U9
+     - A trim that moves one output edge carries the sum of the stage errors before it, and a trim
+       ahead of the ``ph9`` tap adds to ``r``.
+     - serious
+     - Range sized on the codes computed over the twenty samples, trims after the tap buffers.
+     - *Pending* with the spacing trim (rows ``spacing`` and ``reset_path``).
+   * - U10
+     - Extraction raises the line's gain by up to 55% with the pump current unchanged, so a
+       schematic ``beta`` near 0.19 becomes 0.27 to 0.30 on the drawn line.
+     - serious
+     - The schematic ``beta`` is held to 0.17 at most at every band, range end and corner. The
+       plates are reweighted from the extracted gain when the line is drawn.
+     - Model bench ``bw_ratio_max`` and its printed ``beta`` range on the schematic at every corner.
+       The check on the extracted line is *pending* with the drawn line (``drawn_line``).
+   * - U11
+     - A short excursion drops lock and forces a whole band search, a reference above the range
+       makes the search alternate without end, a released override can leave the loop locked past
+       a window threshold, and a disturbed edge is reported as a harmonic.
+     - serious
+     - Loss of lock on sustained error, recovery in the band in use, a search that always ends,
+       window flags in lock, exact status bits.
+     - *Pending*: logic-bench cases for each behaviour. A forced band is now taken through a preset
+       (logic-bench case ``force_change``).
