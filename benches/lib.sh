@@ -204,7 +204,8 @@ complement_columns() { local k; for k in 1 2 3 4 5 6 7 8 9; do printf 'v(%sp%db)
 as_list() { echo $1 | tr ' ' ','; }
 
 # the IP's clock core in the open loop: reference buffer, launcher, line and edge detectors, with
-# the detector and the lock window as the loads of a and b, and vctrl forced
+# the detector and the lock window as the loads of a and b, and vctrl forced; a bench may name
+# its own copy of the core in line_core
 # usage: line_netlist B_NET VCTRL PERIOD_NS, first reference edge at 2 ns
 line_netlist() {
   cat <<END
@@ -214,7 +215,7 @@ xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
 xrb vdd 0 ref_in ref ref_buf
 cwref ref 0 15f
 xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a $1 harmonic
-+ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 clock_core
++ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 ${line_core:-clock_core}
 xpfd vdd 0 a $1 pfd_rst up upb dn dnb pfd
 xlw vdd 0 a $1 up dn early late lock_window
 vvc vctrl 0 $2

@@ -19,9 +19,12 @@ esac
 period=$(calc "1000 / $fref_mhz")
 start_ps=50
 residual_ps=5
-hold=16
+hold_cycles=16
+response_cycles=8
+hold=$hold_cycles
+response=$response_cycles
+lock_count=$hold_cycles
 step_ps=200
-response=8
 
 # The start (lock point, gain, pump offset and settling count) comes from the committed fit of
 # this corner, so that the transistor runs need not wait for the fresh fit, which the model bench
@@ -67,23 +70,49 @@ echo "start_beta = $start_beta"
 echo "settle_cycles = $settle"
 echo "vctrl_lock_v = $vlock"
 
+# The full closed run is kept wherever it takes at most 30 minutes alone on one core at the
+# corner's recorded pace (benches/loop_pace.txt); beyond that the two-run form serves in its
+# place (doc/loop.md). LOOP_FORM names a form for a design run.
+first=6
+full_ns=$(calc "2 + ($first + $settle + $hold + $response - 1) * $period + 4")
+pace=$(awk -v c="$corner" '$1 == c { print $2; found = 1 } END { exit !found }' "$root/benches/loop_pace.txt") ||
+  die "no pace for $corner in benches/loop_pace.txt"
+full_minutes=$(calc "$full_ns * $pace / 60")
+form=${LOOP_FORM:-auto}
+[ "$form" != auto ] || form=$(awk -v m="$full_minutes" 'BEGIN { print (m > 30) ? "two_run" : "full" }')
+case $form in
+  full) two_run=0 ;;
+  two_run) two_run=1 ;;
+  *) die "unknown LOOP_FORM $form" ;;
+esac
+echo "full_closed_estimate_minutes = $full_minutes"
+echo "loop_two_run = $two_run"
+echo "# loop form: $form"
+
 # The fit's delays are single launches from an idle line, and a line that launches every cycle
 # runs shorter (by about 190 ps at tt_25C_1v80 and 500 ps at ss_125C_1v71). Five launches at the
 # reference rate with vctrl at the fitted lock point give the running delay of the third and
 # fourth, and the fit's gain moves the start from there.
-tran_step=25p open_loop steady "$band" "$vlock" "$period" "$(calc "2 + 4 * $period + 3")"
-"$meas" edges steady.txt 'v(a)' --vdd "$vdd" > steady_a.txt
-"$meas" edges steady.txt 'v(p10b)' --vdd "$vdd" > steady_b.txt
-steady=""
-for k in 2 3; do
+# running loop delay of an open-loop run of five launches, ps: "k delay" for the third and fourth
+running_delays() {
+  "$meas" edges "$1.txt" 'v(a)' --vdd "$vdd" > "$1_a.txt"
+  "$meas" edges "$1.txt" 'v(p10b)' --vdd "$vdd" > "$1_b.txt"
+  local k
+  for k in 2 3; do
 
-  # b of the same launch, which is the first b more than half a period after its a
-  steady=$(awk -v k=$k -v h="$(calc "$period / 2")e-9" 'NR == FNR { a[FNR - 1] = $1; next }
-    (k in a) && $1 > a[k] + h { printf "%.3f", ($1 - a[k]) * 1e12; found = 1; exit }
-    END { exit !found }' steady_a.txt steady_b.txt) || die "no running loop delay for launch $k in steady.txt"
-  echo "running_delay_${k}_ps = $steady"
-done
-running_error=$(calc "$steady - $period * 1000 - $offset_ps")
+    # b of the same launch, which is the first b more than half a period after its a
+    awk -v k=$k -v h="$(calc "$period / 2")e-9" 'NR == FNR { a[FNR - 1] = $1; next }
+      (k in a) && $1 > a[k] + h { printf "%d %.3f\n", k, ($1 - a[k]) * 1e12; found = 1; exit }
+      END { exit !found }' "$1_a.txt" "$1_b.txt" || die "no running loop delay for launch $k in $1.txt"
+  done
+}
+# usage: steady NAME VCTRL [EXTRA_LINES]
+steady() { tran_step=25p open_loop "$1" "$band" "$2" "$period" "$(calc "2 + 4 * $period + 3")" "${3:-}"; }
+running_delay() { running_delays "$1" | awk '$1 == 3 { print $2 }'; }
+steady steady "$vlock"
+running_delays steady | awk '{ printf "running_delay_%d_ps = %s\n", $1, $2 }'
+steady_ps=$(running_delay steady)
+running_error=$(calc "$steady_ps - $period * 1000 - $offset_ps")
 echo "fit_lock_error_ps = $running_error"
 vstart=$(calc "$vlock - ($running_error + $start_ps) * 1e-12 / $kd")
 echo "vctrl_start_v = $vstart"
@@ -97,16 +126,21 @@ echo "vctrl_start_v = $vstart"
 # hold_at to hold_end - 1, and from edge hold_end on the reference comes step_ps later, so the
 # compares on edges hold_end to step_last are the step response. Halfway through the hold the run
 # writes the bias so far and goes on, and the held run starts from the mean of that half.
-first=6
-hold_at=$((first + settle))
-hold_end=$((hold_at + hold))
-hold_mid=$((hold_at + hold / 2))
-step_at=$hold_end
-step_last=$((step_at + response - 1))
+# usage: geometry SETTLE_CYCLES HOLD_CYCLES RESPONSE_CYCLES
+geometry() {
+  hold_at=$((first + $1))
+  hold=$2
+  response=$3
+  hold_end=$((hold_at + hold))
+  hold_mid=$((hold_at + hold / 2))
+  step_at=$hold_end
+  step_last=$((step_at + response - 1))
+  t_end=$(edge_ns $hold_end)
+  t_step=$(edge_ns $step_at)
+  t_mid=$(edge_ns $hold_mid)
+}
 edge_ns() { calc "2 + $1 * $period"; }
-t_end=$(edge_ns $hold_end)
-t_step=$(edge_ns $step_at)
-t_mid=$(edge_ns $hold_mid)
+geometry "$settle" $hold_cycles $response_cycles
 
 ref_pwl() {
   awk -v n="$1" -v t="$period" -v at="${2:-1000000}" -v s="$step_ps" -v v="$vdd" 'BEGIN {
@@ -120,9 +154,10 @@ ref_pwl() {
 }
 
 # the top level with vbp and vbn brought out as ports, so that a bench can hold them; the
-# circuit is the yanvel subcircuit line for line
+# circuit is the yanvel subcircuit line for line, with the clock core named in core_cell
 bias_top() {
-  awk '
+  awk -v core="${core_cell:-clock_core}" '
+    $NF == "clock_core" { $NF = core }
     /^\.subckt yanvel / { on = 1; head = 1; sub(/^\.subckt yanvel /, ".subckt yanvel_bias "); line = $0; next }
     on && head && /^\+/ { print line; line = $0; next }
     on && head { print line " vbp vbn"; head = 0 }
@@ -320,20 +355,24 @@ registers() {
   local b
   bus_pwl reg_we 1 1 1 0
   for b in 2 1 0; do bus_pwl reg_addr$b "$(bits 2 $b)" "$(bits 0 $b)" "$(bits 3 $b)" 0; done
-  for b in 7 6 5 4 3 2 1 0; do bus_pwl reg_wdata$b "$(bits "$band" $b)" "$(bits 7 $b)" "$(bits $hold $b)" 0; done
+  for b in 7 6 5 4 3 2 1 0; do bus_pwl reg_wdata$b "$(bits "$band" $b)" "$(bits 7 $b)" "$(bits $lock_count $b)" 0; done
   # reset is asserted by an edge, since a level held from time zero gives Icarus no event and
   # leaves every flop unknown
   echo "vrst_n rst_n 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 1n 0 1.1n {vdd})"
   echo "vreg_re reg_re 0 0"
 }
 
-closed_vectors="v(ref) v(xtop.a) v(xtop.b) v(vbp) v(vbn) v(vctrl) v(xtop.vs) v(harmonic) v(early) v(late)
+closed_vectors="v(ref) v(clk_out) v(xtop.a) v(xtop.b) v(vbp) v(vbn) v(vctrl) v(xtop.vs) v(harmonic) v(early) v(late)
 + v(lock) v(cal_fail) v(logic_en) v(logic_pump_en) v(logic_preset) v(logic_presethi) v(logic_pfd_rst) v(launch_rst) i(vdd) $phases $complements"
-# usage: closed_deck NAME EDGES STOP_NS STEP_EDGE MID_NS, where the run writes vbp and vbn up to
-# MID_NS to NAME_mid.txt (by a rename, so that a reader never sees it half written) and goes on
+# usage: closed_deck NAME EDGES STOP_NS STEP_EDGE [MID_NS], where the run writes vbp and vbn up
+# to MID_NS to NAME_mid.txt (by a rename, so that a reader never sees it half written) and goes
+# on; the lines of $closed_extra go into the deck
 closed_deck() {
+  local vectors
+  vectors=$(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
   deck_start "closed loop at $((10 * fref_mhz)) MHz with the control logic, band $band"
   echo ".include $root/benches/cosim/yanvel_ctrl.spice"
+  [ -z "${closed_extra:-}" ] || echo "$closed_extra"
   bias_top
   ip
   ref_pwl "$2" "$4"
@@ -359,121 +398,338 @@ END
 .control
 set wr_singlescale
 set wr_vecnames
-save $(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
+save $vectors
+END
+  if [ -n "${5:-}" ]; then
+    cat <<END
 stop when time > ${5}n
 tran 25p ${3}n
 wrdata $1_mid_part.txt v(vbp) v(vbn)
 shell mv -f $1_mid_part.txt $1_mid.txt
 delete all
 resume
-wrdata $1.txt $(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
+END
+  else
+    echo "tran 25p ${3}n"
+  fi
+  cat <<END
+rusage time
+wrdata $1.txt $vectors
 .endc
 .end
 END
 }
 
-# One run settles, holds and takes the step. Halfway through the hold it writes the bias so far,
-# and the held run and the gain launches start from the mean of that half of the hold while the
-# run goes on, so that a corner's critical path is the one closed run (doc/loop.md).
-closed_deck closed $((step_last + 1)) "$(calc "$(edge_ns $step_last) + 4")" $step_at "$t_mid" > closed.sp
-spice closed.sp &
-closed_job=$!
-until [ -s closed_mid.txt ]; do
-  if ! kill -0 "$closed_job" 2> /dev/null; then
-    wait "$closed_job" || die "the closed run failed, see closed.log"
-    die "the closed run ended without writing closed_mid.txt"
-  fi
-  sleep 5
-done
-echo "mid_hold_minutes = $(calc "($(date +%s) - $started) / 60")"
-t_hold=$(edge_ns $hold_at)
-first_half=(--from "$(calc "$t_hold - 0.3")e-9" --to "$(calc "$t_mid - 0.3")e-9")
-vbp0=$("$meas" mean closed_mid.txt 'v(vbp)' "${first_half[@]}")
-vbn0=$("$meas" mean closed_mid.txt 'v(vbn)' "${first_half[@]}")
-echo "vbp_held_v = $vbp0"
-echo "vbn_held_v = $vbn0"
-held held $held_edges "$vbp0" "$vbn0" &
-held_job=$!
+# helpers of both forms
 
-# the bound: whole-line gain of each bias times its ripple within a cycle, gains from single
-# launches with the bias forced 10 mV either side of its held value (half of the twenty passes)
-delay_at() { one_launch "$1" "$band" "$vlock" "$period" "vfp vbp 0 $2
+# CPU seconds a simulated ns of a closed run, from its own accounting: usage pace_of NAME STOP_NS
+pace_of() {
+  awk -v t="$2" '/^Total analysis time/ { s = $NF } END { if (s == "") exit 1; printf "%.3f", s / t }' "$1.log" ||
+    die "no analysis time in $1.log"
+}
+
+# a closed run in the background; it returns once the run has written its mid-run bias, or at
+# once where it writes none (MID_NS empty)
+# usage: start_closed NAME EDGES STOP_NS STEP_EDGE MID_NS
+start_closed() {
+  closed_deck "$@" > "$1.sp"
+  spice "$1.sp" &
+  closed_job=$!
+  [ -n "$5" ] || return 0
+  until [ -s "$1_mid.txt" ]; do
+    if ! kill -0 "$closed_job" 2> /dev/null; then
+      wait "$closed_job" || die "the closed run $1 failed, see $1.log"
+      die "the closed run $1 ended without writing $1_mid.txt"
+    fi
+    sleep 5
+  done
+}
+
+# loop-delay gains of vbp and vbn for the bound, half of the twenty passes of a launch, ps/V, from
+# single launches with the bias forced 10 mV either side of a point; usage: bias_gains NAME VBP VBN
+delay_at() { one_launch "$1" "$band" "$vlock" "$period" "${launch_lines:-}
+vfp vbp 0 $2
 vfn vbn 0 $3"; }
-dp_hi=$(delay_at gain_p_hi "$(calc "$vbp0 + 0.01")" "$vbn0")
-dp_lo=$(delay_at gain_p_lo "$(calc "$vbp0 - 0.01")" "$vbn0")
-dn_hi=$(delay_at gain_n_hi "$vbp0" "$(calc "$vbn0 + 0.01")")
-dn_lo=$(delay_at gain_n_lo "$vbp0" "$(calc "$vbn0 - 0.01")")
-kp=$(calc "($dp_hi - $dp_lo) / 0.02 / 2")
-kn=$(calc "($dn_hi - $dn_lo) / 0.02 / 2")
+bias_gains() {
+  local p_hi p_lo n_hi n_lo
+  p_hi=$(delay_at "$1_p_hi" "$(calc "$2 + 0.01")" "$3")
+  p_lo=$(delay_at "$1_p_lo" "$(calc "$2 - 0.01")" "$3")
+  n_hi=$(delay_at "$1_n_hi" "$2" "$(calc "$3 + 0.01")")
+  n_lo=$(delay_at "$1_n_lo" "$2" "$(calc "$3 - 0.01")")
+  echo "$(calc "($p_hi - $p_lo) / 0.02 / 2") $(calc "($n_hi - $n_lo) / 0.02 / 2")"
+}
+
+# the logic's levels in manual mode at the end of a run's hold, and the launcher's release
+level_at() { "$meas" level "$1" "$2" --vdd "$vdd" --at "$3"; }
+logic_checks() {
+  local at
+  at=$(calc "$t_end - 0.3")e-9
+  [ "$(level_at "$1" 'v(launch_rst)' "$(calc "$(edge_ns 3) + 1")e-9")" = 0 ] || die "$1: the logic did not release the launcher on edge 3"
+  [ "$(level_at "$1" 'v(launch_rst)' "$(calc "$(edge_ns 2) + 1")e-9")" = 1 ] || die "$1: the logic released the launcher before edge 3"
+  [ "$(level_at "$1" 'v(logic_en)' "$at")" = 1 ] || die "$1: the logic does not enable the bias in manual mode"
+  [ "$(level_at "$1" 'v(logic_pump_en)' "$at")" = 1 ] || die "$1: the logic does not enable the pump in manual mode"
+  [ "$(level_at "$1" 'v(logic_pfd_rst)' "$at")" = 0 ] || die "$1: the logic holds the detector in reset in manual mode"
+  [ "$(level_at "$1" 'v(logic_preset)' "$at")" = 0 ] || die "$1: the logic asks for a preset in manual mode"
+  [ "$(level_at "$1" 'v(logic_presethi)' "$at")" = 0 ] || die "$1: the logic asks for a preset in manual mode"
+  [ "$(level_at "$1" 'v(cal_fail)' "$at")" = 0 ] || die "$1: the logic reports a calibration failure"
+}
+
+# lock over a run's hold and its start as the first compare; usage: lock_figures FILE CYCLES_FILE
+lock_figures() {
+  local first_b mean
+  "$meas" lock "$1" --a 'v(xtop.a)' --b 'v(xtop.b)' --vdd "$vdd" --hold $hold \
+    --to "$(calc "$t_end - 0.5 * $period")e-9" --out "$2"
+
+  # the first launch's b, which the detector does not see, follows edge 5
+  first_b=$(awk 'NR == 2 { print $2 }' "$2")
+  awk -v b="$first_b" -v lo="$(edge_ns $((first - 1)))" -v hi="$(edge_ns $first)" 'BEGIN { exit !(b > lo && b < hi) }' ||
+    die "$1: the first launch's b is at $first_b ns, not after edge $((first - 1))"
+  mean=$(hold_mean "$2")
+  echo "first_launch_error_ps = $(awk 'NR == 2 { print $3 }' "$2")"
+  echo "start_error_ps = $(awk 'NR == 3 { print $3 }' "$2")"
+  echo "start_offset_ps = $(awk -v m="$mean" 'NR == 3 { printf "%.3f", $3 - m }' "$2")"
+  echo "lock_mean_ps = $mean"
+  echo "lock_flag = $(level_at "$1" 'v(lock)' "$(calc "$t_end - 0.3")e-9")"
+  echo "harmonic_hold = $(level_at "$1" 'v(harmonic)' "$(calc "$t_end - 0.3")e-9")"
+}
+hold_mean() { awk -v n=$hold 'NR > 1 { e[NR] = $3; last = NR } END { for (i = last - n + 1; i <= last; i++) s += e[i]; printf "%.4f", s / n }' "$1"; }
+
+# Figures of the line in lock, over the hold of FILE: phases, power, and the delay modulation
+# against the held run at vbp0 and vbn0, with the means over the whole hold and the held
+# values' offset from them printed beside it; kp and kn are the gains for the bound.
+hold_figures() {
+  local window vbp_mean vbn_mean
+  window=(--from "$(calc "$(edge_ns $hold_at) - 0.3")e-9" --to "$(calc "$t_end - 0.3")e-9")
+  "$meas" phases "$1" --vdd "$vdd" "${ph_args[@]}" "${window[@]}" | grep -E '^(seam_error|launch_gap|stage_gap)_ps'
+  "$meas" power "$1" --vdd "$vdd" --current 'i(vdd)' --ref 'v(ref)' "${window[@]}"
+  vbp_mean=$("$meas" mean "$1" 'v(vbp)' "${window[@]}")
+  vbn_mean=$("$meas" mean "$1" 'v(vbn)' "${window[@]}")
+  echo "vbp_mean_v = $vbp_mean"
+  echo "vbn_mean_v = $vbn_mean"
+  echo "held_vbp_offset_uv = $(calc "1e6 * ($vbp0 - $vbp_mean)")"
+  echo "held_vbn_offset_uv = $(calc "1e6 * ($vbn0 - $vbn_mean)")"
+  "$meas" ripple "$1" --ref 'v(ref)' --vdd "$vdd" --wave "v(vbp):$kp" --wave "v(vbn):$kn" "${window[@]}" |
+    sed 's/^ripple_pp_ps/bias_ripple_bound_ps/'
+  wait "$held_job" || die "the held run failed, see held.log"
+  "$meas" modulation "$1" held.txt --vdd "$vdd" "${ph_args[@]}" "${window[@]}" "${held_window[@]}"
+}
+
+# the held run from a closed run's bias between two times (ns), beside the rest of that run
+start_held() {
+  vbp0=$("$meas" mean "$1" 'v(vbp)' --from "$(calc "$2 - 0.3")e-9" --to "$(calc "$3 - 0.3")e-9")
+  vbn0=$("$meas" mean "$1" 'v(vbn)' --from "$(calc "$2 - 0.3")e-9" --to "$(calc "$3 - 0.3")e-9")
+  echo "vbp_held_v = $vbp0"
+  echo "vbn_held_v = $vbn0"
+  held held $held_edges "$vbp0" "$vbn0" &
+  held_job=$!
+}
+
+# Reference phase step against the model of the fresh fit, each as its change from its own lock
+# error: the transistors' from the mean over the hold of FILE (LOCK_MEAN), which the step follows.
+# The step's deviations go to step_transistors.txt.
+step_figures() {
+  if [ -n "$fit_job" ]; then
+    wait "$fit_job" || die "benches/fit.sh loop failed, see $run/fit.out"
+    echo "# reduced fit of the preset band took $(figure fit_minutes fit.out) minutes, beside the transistor runs"
+  fi
+  [ -s "$fit" ] || die "no fit file $fit"
+  "$model" lockpoint "$fit" --fref-mhz "$fref_mhz" --band "$band" > lockpoint.txt || die "no lock point in band $band of $fit"
+  echo "beta = $(figure beta lockpoint.txt)"
+  model_offset_ps=$(pump_offset_ps "$fit")
+  "$meas" lock "$1" --a 'v(xtop.a)' --b 'v(xtop.b)' --vdd "$vdd" --hold 1 --out response.txt > /dev/null
+  awk -v t="$(calc "$t_step - 0.5 * $period")" 'NR > 1 && $2 > t { print $3 }' response.txt | head -n $response > step_transistors.txt
+  [ "$(wc -l < step_transistors.txt)" = "$response" ] || die "fewer than $response compares after the step"
+  "$model" step "$fit" --fref-mhz "$fref_mhz" --band "$band" --step-ps "$step_ps" --cycles $response > step_model.txt
+  [ "$(wc -l < step_model.txt)" = "$response" ] || die "the model gave no step response"
+  paste step_transistors.txt step_model.txt | awk -v m="$2" -v o="$model_offset_ps" -v s="$step_ps" '
+    BEGIN { print "cycle transistors_ps model_ps" }
+    { t = $1 - m; d = $3 - o; printf "%d %.3f %.3f\n", $2, t, d; x = t - d; if (x < 0) x = -x; if (x > w) w = x }
+    END { printf "model_error_pct = %.4f\n", 100 * w / s > "/dev/stderr" }' > step_compare.txt 2> model_error.txt
+  cat model_error.txt
+}
+
+if [ "$form" = full ]; then
+
+  # One run settles, holds and takes the step. Halfway through the hold it writes the bias so
+  # far, and the held run and the gain launches start from the mean of that half of the hold
+  # while the run goes on, so that a corner's critical path is the one closed run (doc/loop.md).
+  closed_stop=$(calc "$(edge_ns $step_last) + 4")
+  start_closed closed $((step_last + 1)) "$closed_stop" $step_at "$t_mid"
+  echo "mid_hold_minutes = $(calc "($(date +%s) - $started) / 60")"
+  start_held closed_mid.txt "$(edge_ns $hold_at)" "$t_mid"
+  read -r kp kn <<< "$(bias_gains gain "$vbp0" "$vbn0")"
+  echo "kd_vbp_ps_per_v = $kp"
+  echo "kd_vbn_ps_per_v = $kn"
+  wait "$closed_job" || die "the closed run failed, see closed.log"
+  echo "closed_minutes = $(calc "($(date +%s) - $started) / 60")"
+  echo "closed_pace_s_per_ns = $(pace_of closed "$closed_stop")"
+  logic_checks closed.txt
+  lock_figures closed.txt cycles.txt
+  hold_figures closed.txt
+  step_figures closed.txt "$(hold_mean cycles.txt)"
+  echo "loop_minutes = $(calc "($(date +%s) - $started) / 60")"
+  exit 0
+fi
+
+# Two runs. The settling run has the behavioural line of benches/behavioural/line.spice, fitted
+# below to the transistor line at the lock point, and gives the lock figures. The ten reference
+# cycles on transistors start in lock, hold for four compares and take the step in the fifth,
+# and give the figures of the line in lock and the step response. The two run side by side.
+
+# the ten cycles start in lock: the running delay of a second steady run at the lock point's
+# estimate, and the gain between the two steady runs, give the start
+ten_hold=4
+ten_response=6
+vten=$(calc "$vlock - $running_error * 1e-12 / $kd")
+{
+  steady steady_lock "$vten"
+  ten_ps=$(running_delay steady_lock)
+  ten_error=$(calc "$ten_ps - $period * 1000 - $offset_ps")
+  kd_running=$(calc "($ten_ps - $steady_ps) * 1e-12 / ($vten - $vlock)")
+  awk -v k="$kd_running" -v f="$kd" 'BEGIN { exit !(k > 0.5 * f && k < 2 * f) }' || kd_running=$kd
+  vten=$(calc "$vten - $ten_error * 1e-12 / $kd_running")
+  echo "ten_running_error_ps = $ten_error"
+  echo "ten_kd_running_ns_per_v = $(calc "$kd_running * 1e9")"
+  echo "ten_vctrl_start_v = $vten"
+  geometry 0 $ten_hold $ten_response
+  ten_stop=$(calc "$(edge_ns $step_last) + 4")
+  echo "ten_stop_ns = $ten_stop"
+  vstart=$vten start_closed ten $((step_last + 1)) "$ten_stop" $step_at "$t_end"
+  wait "$closed_job" || die "the ten-cycle run failed, see ten.log"
+} > ten.out 2> ten.err &
+ten_job=$!
+
+# transistor gains of the bias at the replica's point for the lock point
+read -r vbp_fit vbn_fit <<< "$(replica_point "$vlock")"
+echo "line_vbp0_v = $vbp_fit"
+echo "line_vbn0_v = $vbn_fit"
+bias_gains gain "$vbp_fit" "$vbn_fit" > gains.txt &
+gains_job=$!
+
+# The behavioural line at the transistor line's stage gap with no gain of its own gives the
+# running delay and the bias gains of the blocks that stay transistors, from which its first
+# stage's offset and its stage gains are set; both enter the loop delay linearly, the offset
+# twice and the stage gains through nineteen stages.
+behavioural_core() {
+  awk '/^\.subckt clock_core / { on = 1; sub(/clock_core/, "clock_core_behavioural") }
+    on && /^\.ends clock_core/ { print ".ends clock_core_behavioural"; on = 0; found = 1; next }
+    on { if ($NF == "delay_line") $NF = "delay_line_behavioural"; print }
+    END { exit !found }' "$root/circuits/yanvel.spice" || die "no clock_core in circuits/yanvel.spice"
+}
+behavioural_core > core_behavioural.spice
+# usage: line_lines STAGE_PS OFFSET_PS KP_PS_PER_V KN_PS_PER_V
+line_lines() {
+  echo ".include $root/benches/behavioural/line.spice"
+  echo ".include $run/core_behavioural.spice"
+  echo ".param line_stage_ps=$1 line_offset_ps=$2 line_kp_ps=$3 line_kn_ps=$4 line_vbp0=$vbp_fit line_vbn0=$vbn_fit"
+}
+# the stage gap of the fourth launch, from p1 to p10 rising
+rising_at() { "$meas" edges steady.txt "$1" --vdd "$vdd" | sed -n 4p; }
+p1_at=$(rising_at 'v(xcore.p1)')
+p10_at=$(rising_at 'v(xcore.p10)')
+[ -n "$p1_at" ] && [ -n "$p10_at" ] || die "fewer than four launches in steady.txt"
+stage_ps=$(calc "($p10_at - $p1_at) / 9 * 1e12")
+echo "line_stage_ps = $stage_ps"
+guess=$(line_lines "$stage_ps" 0 0 0)
+line_core=clock_core_behavioural steady steady_guess "$vlock" "$guess"
+guess_ps=$(running_delay steady_guess)
+read -r kp_rest kn_rest <<< "$(line_core=clock_core_behavioural launch_lines=$guess bias_gains guess "$vbp_fit" "$vbn_fit")"
+[ -n "${kn_rest:-}" ] || die "the bias gain launches of the behavioural line failed"
+wait "$gains_job" || die "the bias gain launches failed"
+read -r kp kn < gains.txt
+[ -n "${kn:-}" ] || die "no bias gains in gains.txt"
 echo "kd_vbp_ps_per_v = $kp"
 echo "kd_vbn_ps_per_v = $kn"
+line_offset=$(calc "($steady_ps - $guess_ps) / 2")
+line_kp=$(calc "2 * ($kp - $kp_rest) / 19")
+line_kn=$(calc "2 * ($kn - $kn_rest) / 19")
+echo "line_offset_ps = $line_offset"
+echo "line_kp_ps_per_v = $line_kp"
+echo "line_kn_ps_per_v = $line_kn"
+fitted=$(line_lines "$stage_ps" "$line_offset" "$line_kp" "$line_kn")
 
-wait "$closed_job" || die "the closed run failed, see closed.log"
-echo "closed_minutes = $(calc "($(date +%s) - $started) / 60")"
+# settling run: the start, the settling and the hold, with no step and no mid-run write
+geometry "$settle" $hold_cycles 0
+settling_stop=$t_end
+core_cell=clock_core_behavioural closed_extra=$fitted start_closed settling $hold_end "$settling_stop" "" ""
+settling_job=$closed_job
 
-level_at() { "$meas" level closed.txt "$1" --vdd "$vdd" --at "$2"; }
-end_of_hold=$(calc "$t_end - 0.3")e-9
-[ "$(level_at 'v(launch_rst)' "$(calc "$(edge_ns 3) + 1")e-9")" = 0 ] || die "the logic did not release the launcher on edge 3"
-[ "$(level_at 'v(launch_rst)' "$(calc "$(edge_ns 2) + 1")e-9")" = 1 ] || die "the logic released the launcher before edge 3"
-[ "$(level_at 'v(logic_en)' "$end_of_hold")" = 1 ] || die "the logic does not enable the bias in manual mode"
-[ "$(level_at 'v(logic_pump_en)' "$end_of_hold")" = 1 ] || die "the logic does not enable the pump in manual mode"
-[ "$(level_at 'v(logic_pfd_rst)' "$end_of_hold")" = 0 ] || die "the logic holds the detector in reset in manual mode"
-[ "$(level_at 'v(logic_preset)' "$end_of_hold")" = 0 ] || die "the logic asks for a preset in manual mode"
-[ "$(level_at 'v(logic_presethi)' "$end_of_hold")" = 0 ] || die "the logic asks for a preset in manual mode"
-[ "$(level_at 'v(cal_fail)' "$end_of_hold")" = 0 ] || die "the logic reports a calibration failure"
+# the fitted line against the transistors, beside the settling run: the running delay at the
+# lock point and the loop-delay gain of vctrl from single launches 10 mV either side
+{
+  line_core=clock_core_behavioural steady steady_fitted "$vlock" "$fitted"
+  echo "line_running_delay_ps = $steady_ps"
+  echo "line_running_delay_behavioural_ps = $(running_delay steady_fitted)"
+  kd_of() {
+    local hi lo
+    hi=$(one_launch "$1_hi" "$band" "$(calc "$vlock + 0.01")" "$period" "${2:-}")
+    lo=$(one_launch "$1_lo" "$band" "$(calc "$vlock - 0.01")" "$period" "${2:-}")
+    calc "($hi - $lo) / 0.02 / 1000"
+  }
+  echo "line_kd_ns_per_v = $(kd_of kd_line)"
+  echo "line_kd_behavioural_ns_per_v = $(line_core=clock_core_behavioural kd_of kd_behavioural "$fitted")"
+} > line_check.txt &
+check_job=$!
 
-# lock over the hold, and the start as the first compare
-lock_args=(closed.txt --a 'v(xtop.a)' --b 'v(xtop.b)' --vdd "$vdd")
-"$meas" lock "${lock_args[@]}" --hold $hold --to "$(calc "$t_end - 0.5 * $period")e-9" --out cycles.txt
-# the first launch's b, which the detector does not see, follows edge 5
-first_b=$(awk 'NR == 2 { print $2 }' cycles.txt)
-awk -v b="$first_b" -v lo="$(edge_ns $((first - 1)))" -v hi="$(edge_ns $first)" 'BEGIN { exit !(b > lo && b < hi) }' ||
-  die "the first launch's b is at $first_b ns, not after edge $((first - 1))"
-lock_mean=$(awk -v n=$hold 'NR > 1 { e[NR] = $3; last = NR } END { for (i = last - n + 1; i <= last; i++) s += e[i]; printf "%.4f", s / n }' cycles.txt)
+# the ten cycles: the held run from the bias over their lock compares, beside their step
+wait_mid() {
+  until [ -s ten_mid.txt ]; do
+    kill -0 "$ten_job" 2> /dev/null || { wait "$ten_job" || die "the ten-cycle run failed, see ten.err and ten.log"; die "the ten-cycle run wrote no ten_mid.txt"; }
+    sleep 5
+  done
+}
+wait_mid
+geometry 0 $ten_hold $ten_response
+start_held ten_mid.txt "$(edge_ns $hold_at)" "$t_end"
+wait "$ten_job" || die "the ten-cycle run failed, see ten.err and ten.log"
+cat ten.out
+echo "ten_minutes = $(calc "($(date +%s) - $started) / 60")"
+echo "ten_pace_s_per_ns = $(pace_of ten "$(figure ten_stop_ns ten.out)")"
+logic_checks ten.txt
+lock_figures ten.txt ten_cycles.txt | sed 's/^/ten_/'
+ten_mean=$(hold_mean ten_cycles.txt)
+hold_figures ten.txt
 
-echo "first_launch_error_ps = $(awk 'NR == 2 { print $3 }' cycles.txt)"
-echo "start_error_ps = $(awk 'NR == 3 { print $3 }' cycles.txt)"
-echo "start_offset_ps = $(awk -v m="$lock_mean" 'NR == 3 { printf "%.3f", $3 - m }' cycles.txt)"
-echo "lock_mean_ps = $lock_mean"
-echo "lock_flag = $(level_at 'v(lock)' "$end_of_hold")"
-echo "harmonic_hold = $(level_at 'v(harmonic)' "$end_of_hold")"
+# ten output periods in every reference cycle of the run from the first compare on
+"$meas" edges ten.txt 'v(ref)' --vdd "$vdd" > ten_ref.txt
+"$meas" edges ten.txt 'v(clk_out)' --vdd "$vdd" > ten_clk.txt
+counts=$(awk -v from="$(calc "$(edge_ns $first) - 0.5")e-9" 'NR == FNR { if ($1 > from) r[n++] = $1; next }
+  { c[FNR] = $1; m = FNR }
+  END { for (k = 0; k + 1 < n; k++) { x = 0; for (i = 1; i <= m; i++) if (c[i] >= r[k] && c[i] < r[k + 1]) x++; printf "%d ", x } }' ten_ref.txt ten_clk.txt)
+echo "# output periods in each reference cycle: $counts"
+echo "output_periods_min = $(echo "$counts" | tr ' ' '\n' | grep . | sort -n | head -1)"
+echo "output_periods_max = $(echo "$counts" | tr ' ' '\n' | grep . | sort -n | tail -1)"
 
-# figures over the hold window
-window=(--from "$(calc "$t_hold - 0.3")e-9" --to "${end_of_hold}")
-"$meas" phases closed.txt --vdd "$vdd" "${ph_args[@]}" "${window[@]}" | grep -E '^(seam_error|launch_gap|stage_gap)_ps'
-"$meas" power closed.txt --vdd "$vdd" --current 'i(vdd)' --ref 'v(ref)' "${window[@]}"
+step_figures ten.txt "$ten_mean"
 
-# delay modulation against the run with the bias held at its mean over the first half of the
-# hold; the mean over the whole hold and the held values' offset from it are printed beside it
-vbp_mean=$("$meas" mean closed.txt 'v(vbp)' "${window[@]}")
-vbn_mean=$("$meas" mean closed.txt 'v(vbn)' "${window[@]}")
-echo "vbp_mean_v = $vbp_mean"
-echo "vbn_mean_v = $vbn_mean"
-echo "held_vbp_offset_uv = $(calc "1e6 * ($vbp0 - $vbp_mean)")"
-echo "held_vbn_offset_uv = $(calc "1e6 * ($vbn0 - $vbn_mean)")"
-"$meas" ripple closed.txt --ref 'v(ref)' --vdd "$vdd" --wave "v(vbp):$kp" --wave "v(vbn):$kn" "${window[@]}" |
-  sed 's/^ripple_pp_ps/bias_ripple_bound_ps/'
-wait "$held_job" || die "the held run failed, see held.log"
-"$meas" modulation closed.txt held.txt --vdd "$vdd" "${ph_args[@]}" "${window[@]}" "${held_window[@]}"
+# The step's own compare must read about the step, the next ones a correction of the other sign,
+# and from the largest of those on each compare must lie nearer the lock error than the one before.
+correction=$(awk -v m="$ten_mean" -v s="$step_ps" '
+  { d[NR] = $1 - m; n = NR }
+  END {
+    if (n < 3 || !(d[1] < -s / 2)) { print 0; exit }
+    peak = 2; if (d[3] > d[2]) peak = 3
+    if (!(d[peak] > 0)) { print -1; exit }
+    for (k = peak + 1; k <= n; k++) if (!(d[k] < d[k - 1] && d[k] > -d[peak])) { print 0; exit }
+    print 1 }' step_transistors.txt)
+echo "# step deviations from the lock mean, ps: $(awk -v m="$ten_mean" '{ printf "%.1f ", $1 - m }' step_transistors.txt)"
+echo "correction_sign = $correction"
 
-# reference phase step against the model of the fresh fit, each as its change from its own lock
-# error: the transistors' from the mean over the hold, which the step follows
-if [ -n "$fit_job" ]; then
-  wait "$fit_job" || die "benches/fit.sh loop failed, see $run/fit.out"
-  echo "# reduced fit of the preset band took $(figure fit_minutes fit.out) minutes, beside the transistor runs"
-fi
-[ -s "$fit" ] || die "no fit file $fit"
-"$model" lockpoint "$fit" --fref-mhz "$fref_mhz" --band "$band" > lockpoint.txt || die "no lock point in band $band of $fit"
-echo "beta = $(figure beta lockpoint.txt)"
-model_offset_ps=$(pump_offset_ps "$fit")
-"$meas" lock "${lock_args[@]}" --hold 1 --out response.txt > /dev/null
-awk -v t="$(calc "$t_step - 0.5 * $period")" 'NR > 1 && $2 > t { print $3 }' response.txt | head -n $response > step_transistors.txt
-[ "$(wc -l < step_transistors.txt)" = "$response" ] || die "fewer than $response compares after the step"
-"$model" step "$fit" --fref-mhz "$fref_mhz" --band "$band" --step-ps "$step_ps" --cycles $response > step_model.txt
-[ "$(wc -l < step_model.txt)" = "$response" ] || die "the model gave no step response"
-paste step_transistors.txt step_model.txt | awk -v m="$lock_mean" -v o="$model_offset_ps" -v s="$step_ps" '
-  BEGIN { print "cycle transistors_ps model_ps" }
-  { t = $1 - m; d = $3 - o; printf "%d %.3f %.3f\n", $2, t, d; x = t - d; if (x < 0) x = -x; if (x > w) w = x }
-  END { printf "model_error_pct = %.4f\n", 100 * w / s > "/dev/stderr" }' > step_compare.txt 2> model_error.txt
-cat model_error.txt
+# settling run and line check
+wait "$settling_job" || die "the settling run failed, see settling.log"
+echo "settling_minutes = $(calc "($(date +%s) - $started) / 60")"
+geometry "$settle" $hold_cycles 0
+echo "settling_pace_s_per_ns = $(pace_of settling "$settling_stop")"
+logic_checks settling.txt
+lock_figures settling.txt cycles.txt
+wait "$check_job" || die "the line check runs failed"
+cat line_check.txt
+delay_error=$(calc "$(figure line_running_delay_behavioural_ps line_check.txt) - $steady_ps")
+kd_error=$(calc "100 * ($(figure line_kd_behavioural_ns_per_v line_check.txt) / $(figure line_kd_ns_per_v line_check.txt) - 1)")
+echo "line_delay_error_ps = $delay_error"
+echo "line_kd_error_pct = $kd_error"
 echo "loop_minutes = $(calc "($(date +%s) - $started) / 60")"
+[ -n "$counts" ] && [ -z "$(echo "$counts" | tr ' ' '\n' | grep . | grep -vx 10)" ] || die "a reference cycle holds other than ten output periods: $counts"
+[ "$correction" = 1 ] || die "the step response does not correct towards lock, see step_transistors.txt"
+awk -v d="$delay_error" -v k="$kd_error" 'BEGIN { exit !(d <= 5 && d >= -5 && k <= 5 && k >= -5) }' ||
+  die "the behavioural line is $delay_error ps and $kd_error % from the transistor line"

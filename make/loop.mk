@@ -33,7 +33,7 @@ loop-400:
 	$(MAKE) loop_corner=tt_25C_1v80 loop-400-run
 
 loop-400-run: $(loop_fit) build/bin/yanvel-model
-	$(call loop_env,$(loop_run)/400) && fit=$(abspath $<) LOOP_CASE=400 bash benches/loop.sh \
+	$(call loop_env,$(loop_run)/400) && fit=$(abspath $<) LOOP_CASE=400 LOOP_FORM=full bash benches/loop.sh \
 	  > $(loop_run)/400/figures.txt || { cat $(loop_run)/400/figures.txt; exit 1; }
 	cat $(loop_run)/400/figures.txt
 

@@ -1,6 +1,6 @@
 # Whole-loop bench
 
-The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generator as transistors at one corner, at 800 MHz from the preset band of `benches/loop_presets.txt`, with the control logic of `rtl/` acting in the loop through d_cosim and Icarus. Every `loop.*` figure comes from one closed run, which settles, holds lock and then takes a reference phase step, and from one short run of the same circuit with the line's bias held. The start (lock point, loop gain, pump offset and settling count) comes from the committed fit of the corner (`model/fits/`), so that the transistor runs start at once. The fresh reduced fit of the corner, whose file is named by the shell variable `fit` (the bench runs `benches/fit.sh loop` itself beside its transistor runs, at a lower priority, when `fit` is not set), gives the step response that the transistors are compared with and the printed `beta`. The model bench holds the fresh fit to the committed one (`fit_change_pct`, at most 2%), so the two starts cannot part without a row failing.
+The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generator as transistors at one corner, at 800 MHz from the preset band of `benches/loop_presets.txt`, with the control logic of `rtl/` acting in the loop through d_cosim and Icarus. In its full form every `loop.*` figure comes from one closed run, which settles, holds lock and then takes a reference phase step, and from one short run of the same circuit with the line's bias held. Where the full closed run would take over 30 minutes alone on one core, the bench runs the two-run form in its place (below): a settling run with a behavioural delay line fitted to the transistor line in the same bench run, and ten reference cycles on transistors started in lock. The start (lock point, loop gain, pump offset and settling count) comes from the committed fit of the corner (`model/fits/`), so that the transistor runs start at once. The fresh reduced fit of the corner, whose file is named by the shell variable `fit` (the bench runs `benches/fit.sh loop` itself beside its transistor runs, at a lower priority, when `fit` is not set), gives the step response that the transistors are compared with and the printed `beta`. The model bench holds the fresh fit to the committed one (`fit_change_pct`, at most 2%), so the two starts cannot part without a row failing.
 
 ## Start and length
 
@@ -22,6 +22,51 @@ The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generat
 The hold and the step response are one run. From the CI run of 5a3018b to that of c2aef0b the step response was a second run of the same deck with its step 4 cycles into the hold, beside the closed run at a lower priority, so that a corner's critical path was the settling and the hold and then the held run. That second run repeated the closed run's first 18 + n cycles, and in CI, where every bench shares the 8 cores, it took as much of the machine as the closed run it was meant to shorten (the note "CI: bench minutes over the budget", third round). Now the held run starts halfway through the hold and runs beside the rest of it and the step, so the critical path is the one closed run, 8 cycles longer than before.
 
 Both transients run with a largest step of 25 ps and save only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
+
+## Two-run form
+
+The bench estimates the full closed run's length from the settling count and the corner's pace in `benches/loop_pace.txt`, the CPU seconds a simulated nanosecond of the whole transistor loop on one core, and prints the estimate as `full_closed_estimate_minutes`. Over 30 minutes it runs the two-run form and prints `loop_two_run = 1`, else the full form and `loop_two_run = 0`; the variable `LOOP_FORM` (`full` or `two_run`) sets the form for a design run. Each closed run prints its own pace from ngspice's analysis time (`closed_pace_s_per_ns`, `settling_pace_s_per_ns`, `ten_pace_s_per_ns`), from which the table can be kept. The choice follows the fitted `beta`: at ff_m40C_1v89 the committed fit's `beta` of 0.337 gives 6 settling cycles and a full run of 443.5 ns, about 27 minutes, while a `beta` of 0.08 gives 28 cycles and 718.5 ns, about 43 minutes.
+
+### Behavioural line
+
+`benches/behavioural/line.spice` holds `delay_line_behavioural`, with the ports of `delay_line`, for benches only. The bench copies `clock_core` from `circuits/yanvel.spice` with it in place of `delay_line` (`clock_core_behavioural`), so the reference buffer, the launcher with its reset path (`p9`, tap buffer, `ret`, clear of `x`), the replica bias, the edge detectors, the tap buffers and everything outside the core stay transistors. Inside the behavioural line these stay transistors too:
+
+| part | why |
+|---|---|
+| input stage with its tail RC, band loads and converter (`a`, `ab`) | the input stage's own delay and offset, and the detector's `a` |
+| first phase stage with its band loads, outputs unused | the input stage's load |
+| ten more stages at rest, the four `vbn` plates | the replica's load on `vbp` and `vbn`, as in the fit's `bias_with_line` |
+
+Stages 1 to 10 are first-order lags, a 1 pF node charged towards its input's level by a B source whose time constant makes it cross half way one stage delay after its input does. The stage delay is `line_stage_ps + line_kp_ps (vbp - line_vbp0) + line_kn_ps (vbn - line_vbn0)`, never under a fifth of `line_stage_ps`, and the first stage adds `line_offset_ps`. Each stage drives its phase output and complement at CMOS levels from a B source with edges of about half a stage delay.
+
+The line is fitted in the same bench run, at the replica's operating point for the fitted lock point (`line_vbp0_v`, `line_vbn0_v`):
+
+1. `line_stage_ps` is the transistor line's rising gap from `p1` to `p10`, over nine, in the fourth launch of the steady run at the lock point.
+2. The behavioural line with that stage delay, no offset and no gain runs the same steady run and the four bias launches of the bound (`vbp` or `vbn` 10 mV either side). Its running delay and its gains are those of the parts that stay transistors.
+3. The transistor line runs the same four launches (`kd_vbp_ps_per_v`, `kd_vbn_ps_per_v`). The offset enters the loop delay twice (the launch and the clear both pass the first stage) and each stage gain nineteen times (nine stages to `p9`, ten to `p10b`), so `line_offset_ps` is half the running delays' difference and `line_kp_ps`, `line_kn_ps` are the gain differences over nineteen.
+4. Beside the settling run, the fitted line runs the steady run again (`line_running_delay_behavioural_ps` against `line_running_delay_ps`) and single launches at `vctrl` 10 mV either side of the lock point, beside the same launches of the transistor line (`line_kd_behavioural_ns_per_v` against `line_kd_ns_per_v`). The bench fails when the running delays differ by more than 5 ps or the gains by more than 5% (`line_delay_error_ps`, `line_kd_error_pct`).
+
+### Settling run
+
+The settling run is the closed deck of the full form with the behavioural core, the same start 50 ps short of lock and the same settling count, and the 16 hold cycles, with no step and no write halfway. It gives `lock_error_ps`, `lock_drift_ps`, `start_offset_ps`, `first_launch_error_ps` and `lock_flag`, and the logic's levels are checked at the end of its hold as in the full form.
+
+### Ten reference cycles on transistors
+
+The whole IP on transistors with the logic starts in lock. A second steady run at `vlock - fit_lock_error / kd` gives the running error left there (`ten_running_error_ps`), and the gain between the two steady runs (`ten_kd_running_ns_per_v`) moves `vctrl` and `vs` onto lock (`ten_vctrl_start_v`). The set-up is that of the full form, so the ten cycles of compares follow six edges in which the logic is programmed and the line makes its first launch.
+
+| reference edges | what happens |
+|---|---|
+| 0 to 5 | set-up as in the full form, first launch on edge 4, detector released before edge 5 |
+| 6 to 9 | four compares in lock; at edge 10 the run writes `vbp` and `vbn` so far and goes on, and the held run starts from their means over these four cycles |
+| 10 | the reference 200 ps later from here on |
+| 10 to 15 | six compares of the step response; the run ends 4 ns after edge 15 |
+
+The four compares in lock give `seam_error_ps`, `launch_gap_ps`, `stage_gap_ps`, `power_mw`, `bias_ripple_bound_ps` (with the transistor gains of the fit above) and `ripple_pp_ps` against the held run, and their mean is the lock error from which the step response is taken (`model_error_pct` over six compares). Their own lock figures are printed with the prefix `ten_`. Two checks fail the bench:
+
+- count: every reference cycle from edge 6 to edge 15 holds exactly ten rising edges of `clk_out` (`output_periods_min`, `output_periods_max`);
+- sign (`correction_sign = 1`): the step's own compare reads more than half the step early, the next compare or the one after it is late by the loop's correction, and from the larger of those two on every compare lies nearer the lock error than the one before, without crossing past its mirror image.
+
+The ten cycles start at once after the steady runs, and the settling run once the line is fitted (four single launches of each line and one steady run of the behavioural line), so a corner's critical path is the fit of the line and the settling run, or the ten cycles and the held run, whichever is longer.
 
 ## Logic in the loop
 
