@@ -690,10 +690,10 @@ lock_figures ten.txt ten_cycles.txt | sed 's/^/ten_/'
 ten_mean=$(hold_mean ten_cycles.txt)
 hold_figures ten.txt
 
-# ten output periods in every reference cycle of the run from the first compare on
+# ten output periods in each of the ten reference cycles from edge 5, the second launch
 "$meas" edges ten.txt 'v(ref)' --vdd "$vdd" > ten_ref.txt
 "$meas" edges ten.txt 'v(clk_out)' --vdd "$vdd" > ten_clk.txt
-counts=$(awk -v from="$(calc "$(edge_ns $first) - 0.5")e-9" 'NR == FNR { if ($1 > from) r[n++] = $1; next }
+counts=$(awk -v from="$(calc "$(edge_ns $((first - 1))) - 0.5")e-9" 'NR == FNR { if ($1 > from) r[n++] = $1; next }
   { c[FNR] = $1; m = FNR }
   END { for (k = 0; k + 1 < n; k++) { x = 0; for (i = 1; i <= m; i++) if (c[i] >= r[k] && c[i] < r[k + 1]) x++; printf "%d ", x } }' ten_ref.txt ten_clk.txt)
 echo "# output periods in each reference cycle: $counts"

@@ -63,7 +63,7 @@ The whole IP on transistors with the logic starts in lock. A second steady run a
 
 The four compares in lock give `seam_error_ps`, `launch_gap_ps`, `stage_gap_ps`, `power_mw`, `bias_ripple_bound_ps` (with the transistor gains of the fit above) and `ripple_pp_ps` against the held run, and their mean is the lock error from which the step response is taken (`model_error_pct` over six compares). Their own lock figures are printed with the prefix `ten_`. Two checks fail the bench:
 
-- count: every reference cycle from edge 6 to edge 15 holds exactly ten rising edges of `clk_out` (`output_periods_min`, `output_periods_max`);
+- count: each of the ten reference cycles from edge 5 to edge 15 holds exactly ten rising edges of `clk_out` (`output_periods_min`, `output_periods_max`);
 - sign (`correction_sign = 1`): the step's own compare reads more than half the step early, the next compare or the one after it is late by the loop's correction, and from the larger of those two on every compare lies nearer the lock error than the one before, without crossing past its mirror image.
 
 The ten cycles start at once after the steady runs, and the settling run once the line is fitted (four single launches of each line and one steady run of the behavioural line), so a corner's critical path is the fit of the line and the settling run, or the ten cycles and the held run, whichever is longer.
@@ -84,18 +84,22 @@ Reset is asserted by a falling edge at 0.4 ns and released at 1.1 ns. A reset le
 
 ## Figures
 
-| figure | definition | run and window |
-|---|---|---|
-| `lock_error_ps`, `lock_drift_ps` | largest `abs(e)` and the spread of `e` over the 16 hold compares, `e = b - a` | closed run |
-| `start_offset_ps` | first compare less the mean of the hold compares, which must lie 50 to 100 ps from lock; the first launch's error, which the detector does not see, is printed as `first_launch_error_ps` | closed run |
-| `lock_flag` | the logic's `lock` at the end of the hold | closed run |
-| `seam_error_ps`, `launch_gap_ps`, `stage_gap_ps` | `yanvel-meas phases` on the converter outputs `p1` to `p10` and `p1b` to `p10b` | closed run, hold |
-| `power_mw` | supply power of the IP, without the logic's own input gates | closed run, hold |
-| `ripple_pp_ps` | `yanvel-meas modulation` of the hold cycles against the held run | closed and held runs |
-| `bias_ripple_bound_ps` | whole-line gain of `vbp` and of `vbn` times each one's peak-to-peak within a cycle, an upper bound | closed run, hold, and four single launches |
-| `model_error_pct` | largest difference over the 8 step compares between the transistors and `yanvel-model step`, each taken from its own lock error (the hold mean, and the fit's pump offset), as a share of the 200 ps step | closed run, model |
+| figure | definition | run and window, full form | run and window, two-run form |
+|---|---|---|---|
+| `lock_error_ps`, `lock_drift_ps` | largest `abs(e)` and the spread of `e` over the 16 hold compares, `e = b - a` | closed run | settling run |
+| `start_offset_ps` | first compare less the mean of the hold compares, which must lie 50 to 100 ps from lock; the first launch's error, which the detector does not see, is printed as `first_launch_error_ps` | closed run | settling run |
+| `lock_flag` | the logic's `lock` at the end of the hold | closed run | settling run |
+| `seam_error_ps`, `launch_gap_ps`, `stage_gap_ps` | `yanvel-meas phases` on the converter outputs `p1` to `p10` and `p1b` to `p10b` | closed run, hold | ten cycles, four compares in lock |
+| `power_mw` | supply power of the IP, without the logic's own input gates | closed run, hold | ten cycles, four compares in lock |
+| `ripple_pp_ps` | `yanvel-meas modulation` of the hold cycles against the held run | closed and held runs | ten cycles and held run |
+| `bias_ripple_bound_ps` | whole-line gain of `vbp` and of `vbn` times each one's peak-to-peak within a cycle, an upper bound | closed run, hold, and four single launches | ten cycles, four compares in lock, and the four launches of the line's fit |
+| `model_error_pct` | largest difference over the step compares (8 in the full form, 6 in the two-run form) between the transistors and `yanvel-model step`, each taken from its own lock error (the hold mean, and the fit's pump offset), as a share of the 200 ps step | closed run, model | ten cycles, model |
+| `output_periods_min`, `output_periods_max`, `correction_sign` | the count and sign checks of the two-run form | | ten cycles |
+| `line_*` | the behavioural line's fit and its match to the transistor line | | steady runs and single launches of both lines |
 
 The held run repeats the circuit for eleven reference edges with `vbp` and `vbn` held by the bench at their means over the first 8 hold cycles (printed as `vbp_held_v` and `vbn_held_v`), and every control at its manual-mode level. The bench prints the means over the whole hold beside them, and the held values' distance from those as `held_vbp_offset_uv` and `held_vbn_offset_uv`, so the part of the figure that a loop still drifting in its hold puts into the held bias can be read off each run. Its three line cycles from the eighth launch give each edge's place in the cycle, as in the 1.06 ps floor below (places from the eighth to the tenth launch); it had fourteen edges and six cycles until the CI runs of b8be26c. The held bias must come from the closed run itself: a held run at the replica's output for the estimated lock point (0.58 mV above the closed run's mean `vbp` and 0.20 mV under its `vbn` at tt_25C_1v80) read 3.83 ps peak-to-peak against the held run at the means, and 2.04 ps in place of 3.82 ps against the closed run (the held deck of the CI run of b8be26c at tt_25C_1v80 with only its two hold voltages changed, see the note "Held run at an estimated bias"). The mean over half the hold is within a few tens of microvolts of the mean over all of it where the loop holds still; a loop drifting by the 10 ps that `lock_hold` allows moves `vctrl` by about 0.4 mV over the hold at a loop-delay gain of 25 ns/V, and the bias with it, so with a steady drift the mean over half the hold lies a quarter of that, about 0.1 mV of `vctrl`, from the mean over the whole hold. A line started from rest needs about six cycles before its falling gaps settle. In a held run of six edges at ss_125C_1v71 the mean falling gap of the cycles from the second launch on was 606.7, 611.0, 612.4 and 613.0 ps, while the rising gaps had settled at 613 ps. The gains for the bound come from single launches with `vbp` or `vbn` 10 mV either side of the same means, half of the change of the twenty passes of a launch. These four launches run beside the held run and the rest of the closed run, and in the reduced fit the delay table runs beside the pump and filter decks, each as its own single-threaded ngspice. The per-cycle step response is written to `step_compare.txt` and the error of every compare to `cycles.txt` and `response.txt`.
+
+In the two-run form the held run takes its bias from the mean over the four compares in lock of the ten cycles, so `held_vbp_offset_uv` and `held_vbn_offset_uv` read 0, and it starts when the ten cycles reach their step. Those four compares follow the third to the sixth launch of a line started from rest, while the held run's places come from its eighth launch on, so a line whose falling gaps are still settling in those launches puts that settling into `ripple_pp_ps`. At ff_m40C_1v89 the figure read 1.79 ps against 2.43 ps in the full closed run of the CI run of f0c1cf7 (below); the two-run form has not been run at ss_125C_1v71, where the settling of the falling gaps is largest. The settling run's compares are written to `cycles.txt` and those of the ten cycles to `ten_cycles.txt`.
 
 ## Results
 
