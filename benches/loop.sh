@@ -93,12 +93,13 @@ echo "# loop form: $form"
 # runs shorter (by about 190 ps at tt_25C_1v80 and 500 ps at ss_125C_1v71). Five launches at the
 # reference rate with vctrl at the fitted lock point give the running delay of the third and
 # fourth, and the fit's gain moves the start from there.
-# running loop delay of an open-loop run of five launches, ps: "k delay" for the third and fourth
+# running loop delay of launches of an open-loop run, ps: "k delay" for launches k from 0
+# (the third and fourth unless named)
 running_delays() {
   "$meas" edges "$1.txt" 'v(a)' --vdd "$vdd" > "$1_a.txt"
   "$meas" edges "$1.txt" 'v(p10b)' --vdd "$vdd" > "$1_b.txt"
   local k
-  for k in 2 3; do
+  for k in ${2:-2 3}; do
 
     # b of the same launch, which is the first b more than half a period after its a
     awk -v k=$k -v h="$(calc "$period / 2")e-9" 'NR == FNR { a[FNR - 1] = $1; next }
@@ -106,9 +107,10 @@ running_delays() {
       END { exit !found }' "$1_a.txt" "$1_b.txt" || die "no running loop delay for launch $k in $1.txt"
   done
 }
-# usage: steady NAME VCTRL [EXTRA_LINES]
-steady() { tran_step=25p open_loop "$1" "$band" "$2" "$period" "$(calc "2 + 4 * $period + 3")" "${3:-}"; }
-running_delay() { running_delays "$1" | awk '$1 == 3 { print $2 }'; }
+# usage: steady NAME VCTRL [EXTRA_LINES], five launches unless steady_launches is set
+steady() { tran_step=25p open_loop "$1" "$band" "$2" "$period" "$(calc "2 + (${steady_launches:-5} - 1) * $period + 3")" "${3:-}"; }
+# usage: running_delay NAME [K], the fourth launch unless K is given
+running_delay() { running_delays "$1" "${2:-3}" | awk -v k="${2:-3}" '$1 == k { print $2 }'; }
 steady steady "$vlock"
 running_delays steady | awk '{ printf "running_delay_%d_ps = %s\n", $1, $2 }'
 steady_ps=$(running_delay steady)
@@ -364,12 +366,20 @@ registers() {
 
 closed_vectors="v(ref) v(clk_out) v(xtop.a) v(xtop.b) v(vbp) v(vbn) v(vctrl) v(xtop.vs) v(harmonic) v(early) v(late)
 + v(lock) v(cal_fail) v(logic_en) v(logic_pump_en) v(logic_preset) v(logic_presethi) v(logic_pfd_rst) v(launch_rst) i(vdd) $phases $complements"
+# With bench_line set the bench also drives the band and launch_rst, so that the line runs from
+# edge 0, and the logic's own levels of them are saved to be checked.
+bench_line_vectors="v(logic_b0) v(logic_b1) v(logic_b2) v(logic_launch_rst)"
 # usage: closed_deck NAME EDGES STOP_NS STEP_EDGE [MID_NS], where the run writes vbp and vbn up
 # to MID_NS to NAME_mid.txt (by a rename, so that a reader never sees it half written) and goes
 # on; the lines of $closed_extra go into the deck
 closed_deck() {
-  local vectors
+  local vectors driven="b2 b1 b0" launch=launch_rst
   vectors=$(echo "$closed_vectors" | tr -d '+' | tr '\n' ' ')
+  if [ -n "${bench_line:-}" ]; then
+    vectors="$vectors $bench_line_vectors"
+    driven="logic_b2 logic_b1 logic_b0"
+    launch=logic_launch_rst
+  fi
   deck_start "closed loop at $((10 * fref_mhz)) MHz with the control logic, band $band"
   echo ".include $root/benches/cosim/yanvel_ctrl.spice"
   [ -z "${closed_extra:-}" ] || echo "$closed_extra"
@@ -384,13 +394,17 @@ xlogic vlogic 0 ref rst_n early late low high harmonic lost reg_we reg_re
 + reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4
 + reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
 + rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
-+ b2 b1 b0 logic_en logic_pump_en logic_preset logic_presethi logic_pfd_rst launch_rst lock cal_fail yanvel_ctrl_logic
++ $driven logic_en logic_pump_en logic_preset logic_presethi logic_pfd_rst $launch lock cal_fail yanvel_ctrl_logic
 END
   registers
+  if [ -n "${bench_line:-}" ]; then
+    band_codes "$band"
+    launch_reset
+  fi
 
   # the bridges give no level before the logic's first event, so the operating point takes the
   # launcher and detector in reset, as the logic's reset holds them from 0.5 ns
-  echo ".ic v(vctrl)=$vstart v(xtop.vs)=$vstart v(launch_rst)=$vdd v(pfd_rst)=$vdd"
+  echo ".ic v(vctrl)=$vstart v(xtop.vs)=$vstart v($launch)=$vdd v(pfd_rst)=$vdd"
   # ngspice drops trtol to 1 wherever there are XSPICE devices, which doubles the run; the
   # logic's flops take their inputs at reference edges, so the default of 7 is kept
   cat <<END
@@ -462,10 +476,16 @@ bias_gains() {
 # the logic's levels in manual mode at the end of a run's hold, and the launcher's release
 level_at() { "$meas" level "$1" "$2" --vdd "$vdd" --at "$3"; }
 logic_checks() {
-  local at
+  local at launch='v(launch_rst)' bit
   at=$(calc "$t_end - 0.3")e-9
-  [ "$(level_at "$1" 'v(launch_rst)' "$(calc "$(edge_ns 3) + 1")e-9")" = 0 ] || die "$1: the logic did not release the launcher on edge 3"
-  [ "$(level_at "$1" 'v(launch_rst)' "$(calc "$(edge_ns 2) + 1")e-9")" = 1 ] || die "$1: the logic released the launcher before edge 3"
+  if [ -n "${bench_line:-}" ]; then
+    launch='v(logic_launch_rst)'
+    for bit in 0 1 2; do
+      [ "$(level_at "$1" "v(logic_b$bit)" "$at")" = $((band >> bit & 1)) ] || die "$1: the logic's band differs from band $band"
+    done
+  fi
+  [ "$(level_at "$1" "$launch" "$(calc "$(edge_ns 3) + 1")e-9")" = 0 ] || die "$1: the logic did not release the launcher on edge 3"
+  [ "$(level_at "$1" "$launch" "$(calc "$(edge_ns 2) + 1")e-9")" = 1 ] || die "$1: the logic released the launcher before edge 3"
   [ "$(level_at "$1" 'v(logic_en)' "$at")" = 1 ] || die "$1: the logic does not enable the bias in manual mode"
   [ "$(level_at "$1" 'v(logic_pump_en)' "$at")" = 1 ] || die "$1: the logic does not enable the pump in manual mode"
   [ "$(level_at "$1" 'v(logic_pfd_rst)' "$at")" = 0 ] || die "$1: the logic holds the detector in reset in manual mode"
@@ -480,14 +500,18 @@ lock_figures() {
   "$meas" lock "$1" --a 'v(xtop.a)' --b 'v(xtop.b)' --vdd "$vdd" --hold $hold \
     --to "$(calc "$t_end - 0.5 * $period")e-9" --out "$2"
 
-  # the first launch's b, which the detector does not see, follows edge 5
-  first_b=$(awk 'NR == 2 { print $2 }' "$2")
-  awk -v b="$first_b" -v lo="$(edge_ns $((first - 1)))" -v hi="$(edge_ns $first)" 'BEGIN { exit !(b > lo && b < hi) }' ||
-    die "$1: the first launch's b is at $first_b ns, not after edge $((first - 1))"
   mean=$(hold_mean "$2")
-  echo "first_launch_error_ps = $(awk 'NR == 2 { print $3 }' "$2")"
-  echo "start_error_ps = $(awk 'NR == 3 { print $3 }' "$2")"
-  echo "start_offset_ps = $(awk -v m="$mean" 'NR == 3 { printf "%.3f", $3 - m }' "$2")"
+
+  # the first launch's b, which the detector does not see, follows edge 5 where the logic
+  # releases the launcher
+  if [ -z "${bench_line:-}" ]; then
+    first_b=$(awk 'NR == 2 { print $2 }' "$2")
+    awk -v b="$first_b" -v lo="$(edge_ns $((first - 1)))" -v hi="$(edge_ns $first)" 'BEGIN { exit !(b > lo && b < hi) }' ||
+      die "$1: the first launch's b is at $first_b ns, not after edge $((first - 1))"
+    echo "first_launch_error_ps = $(awk 'NR == 2 { print $3 }' "$2")"
+    echo "start_error_ps = $(awk 'NR == 3 { print $3 }' "$2")"
+    echo "start_offset_ps = $(awk -v m="$mean" 'NR == 3 { printf "%.3f", $3 - m }' "$2")"
+  fi
   echo "lock_mean_ps = $mean"
   echo "lock_flag = $(level_at "$1" 'v(lock)' "$(calc "$t_end - 0.3")e-9")"
   echo "harmonic_hold = $(level_at "$1" 'v(harmonic)' "$(calc "$t_end - 0.3")e-9")"
@@ -582,10 +606,10 @@ ten_hold=4
 ten_response=6
 vten=$(calc "$vlock - $running_error * 1e-12 / $kd")
 {
-  steady steady_lock "$vten"
-  ten_ps=$(running_delay steady_lock)
+  steady_launches=8 steady steady_lock "$vten"
+  ten_ps=$(running_delay steady_lock 6)
   ten_error=$(calc "$ten_ps - $period * 1000 - $offset_ps")
-  kd_running=$(calc "($ten_ps - $steady_ps) * 1e-12 / ($vten - $vlock)")
+  kd_running=$(calc "($(running_delay steady_lock) - $steady_ps) * 1e-12 / ($vten - $vlock)")
   awk -v k="$kd_running" -v f="$kd" 'BEGIN { exit !(k > 0.5 * f && k < 2 * f) }' || kd_running=$kd
   vten=$(calc "$vten - $ten_error * 1e-12 / $kd_running")
   echo "ten_running_error_ps = $ten_error"
@@ -594,7 +618,7 @@ vten=$(calc "$vlock - $running_error * 1e-12 / $kd")
   geometry 0 $ten_hold $ten_response
   ten_stop=$(calc "$(edge_ns $step_last) + 4")
   echo "ten_stop_ns = $ten_stop"
-  vstart=$vten start_closed ten $((step_last + 1)) "$ten_stop" $step_at "$t_end"
+  bench_line=1 vstart=$vten start_closed ten $((step_last + 1)) "$ten_stop" $step_at "$t_end"
   wait "$closed_job" || die "the ten-cycle run failed, see ten.log"
 } > ten.out 2> ten.err &
 ten_job=$!
@@ -685,15 +709,17 @@ wait "$ten_job" || die "the ten-cycle run failed, see ten.err and ten.log"
 cat ten.out
 echo "ten_minutes = $(calc "($(date +%s) - $started) / 60")"
 echo "ten_pace_s_per_ns = $(pace_of ten "$(figure ten_stop_ns ten.out)")"
-logic_checks ten.txt
-lock_figures ten.txt ten_cycles.txt | sed 's/^/ten_/'
+bench_line=1 logic_checks ten.txt
+bench_line=1 lock_figures ten.txt ten_cycles.txt | sed 's/^/ten_/'
 ten_mean=$(hold_mean ten_cycles.txt)
 hold_figures ten.txt
 
-# ten output periods in each of the ten reference cycles from edge 5, the second launch
-"$meas" edges ten.txt 'v(ref)' --vdd "$vdd" > ten_ref.txt
+# Ten output periods in each of the ten reference cycles from edge 5. A cycle is counted from
+# p1 rising to p1 rising, because the last output edge of a launch follows b, which lies close
+# to the next reference edge and falls before it in the cycle of the step.
+"$meas" edges ten.txt 'v(xtop.xcore.p1)' --vdd "$vdd" > ten_ref.txt
 "$meas" edges ten.txt 'v(clk_out)' --vdd "$vdd" > ten_clk.txt
-counts=$(awk -v from="$(calc "$(edge_ns $((first - 1))) - 0.5")e-9" 'NR == FNR { if ($1 > from) r[n++] = $1; next }
+counts=$(awk -v from="$(calc "$(edge_ns $((first - 1)))")e-9" 'NR == FNR { if ($1 > from) r[n++] = $1; next }
   { c[FNR] = $1; m = FNR }
   END { for (k = 0; k + 1 < n; k++) { x = 0; for (i = 1; i <= m; i++) if (c[i] >= r[k] && c[i] < r[k + 1]) x++; printf "%d ", x } }' ten_ref.txt ten_clk.txt)
 echo "# output periods in each reference cycle: $counts"

@@ -25,7 +25,7 @@ Both transients run with a largest step of 25 ps and save only the vectors that 
 
 ## Two-run form
 
-The bench estimates the full closed run's length from the settling count and the corner's pace in `benches/loop_pace.txt`, the CPU seconds a simulated nanosecond of the whole transistor loop on one core, and prints the estimate as `full_closed_estimate_minutes`. Over 30 minutes it runs the two-run form and prints `loop_two_run = 1`, else the full form and `loop_two_run = 0`; the variable `LOOP_FORM` (`full` or `two_run`) sets the form for a design run. Each closed run prints its own pace from ngspice's analysis time (`closed_pace_s_per_ns`, `settling_pace_s_per_ns`, `ten_pace_s_per_ns`), from which the table can be kept. The choice follows the fitted `beta`: at ff_m40C_1v89 the committed fit's `beta` of 0.337 gives 6 settling cycles and a full run of 443.5 ns, about 27 minutes, while a `beta` of 0.08 gives 28 cycles and 718.5 ns, about 43 minutes.
+The bench estimates the full closed run's length from the settling count and the corner's pace in `benches/loop_pace.txt`, the CPU seconds a simulated nanosecond of the whole transistor loop on one core, and prints the estimate as `full_closed_estimate_minutes`. Over 30 minutes it runs the two-run form and prints `loop_two_run = 1`, else the full form and `loop_two_run = 0`; the variable `LOOP_FORM` (`full` or `two_run`) sets the form for a design run. Each closed run prints its own pace from ngspice's analysis time (`closed_pace_s_per_ns`, `settling_pace_s_per_ns`, `ten_pace_s_per_ns`), from which the table can be kept. The choice follows the fitted `beta`. At ff_m40C_1v89, with the pace of 1.30 s/ns recorded from the runs below, the committed fit's `beta` of 0.337 gives 6 settling cycles and a full run of 443.5 ns, about 10 minutes, and a `beta` of 0.08 gives 28 cycles and 718.5 ns, about 16 minutes, so the full form is kept there. The two-run form takes over at that corner once the full run passes 1385 ns, at a settling count of 82 (`beta` under about 0.028). At the 3.6 s/ns recorded for this corner before these runs, a `beta` of 0.08 would have given 43 minutes and the two-run form.
 
 ### Behavioural line
 
@@ -52,18 +52,18 @@ The settling run is the closed deck of the full form with the behavioural core, 
 
 ### Ten reference cycles on transistors
 
-The whole IP on transistors with the logic starts in lock. A second steady run at `vlock - fit_lock_error / kd` gives the running error left there (`ten_running_error_ps`), and the gain between the two steady runs (`ten_kd_running_ns_per_v`) moves `vctrl` and `vs` onto lock (`ten_vctrl_start_v`). The set-up is that of the full form, so the ten cycles of compares follow six edges in which the logic is programmed and the line makes its first launch.
+The whole IP on transistors with the logic starts in lock. A line started from rest runs slower in its first launches and settles over about six (see the note "Ten cycles out of lock at ss_125C_1v71"), so in this run the bench drives the band and `launch_rst` itself from the operating point on, as in the held run, and the line launches from edge 0. The logic is programmed as in the full form, and its own band and `launch_rst` are saved and checked: the band at the end of the four compares in lock, and the release on edge 3. A second steady run, of eight launches at `vlock - fit_lock_error / kd`, gives the running error of its seventh launch (`ten_running_error_ps`), and the gain of the fourth launch between the two steady runs (`ten_kd_running_ns_per_v`) moves `vctrl` and `vs` from there onto lock (`ten_vctrl_start_v`). The detector leaves reset 2 ns before edge 5, as in the full form, so the first compare is on edge 6 and follows the sixth launch.
 
 | reference edges | what happens |
 |---|---|
-| 0 to 5 | set-up as in the full form, first launch on edge 4, detector released before edge 5 |
+| 0 to 5 | the logic is programmed as in the full form; the line launches on every edge from edge 0, and the detector is released 2 ns before edge 5 |
 | 6 to 9 | four compares in lock; at edge 10 the run writes `vbp` and `vbn` so far and goes on, and the held run starts from their means over these four cycles |
 | 10 | the reference 200 ps later from here on |
 | 10 to 15 | six compares of the step response; the run ends 4 ns after edge 15 |
 
 The four compares in lock give `seam_error_ps`, `launch_gap_ps`, `stage_gap_ps`, `power_mw`, `bias_ripple_bound_ps` (with the transistor gains of the fit above) and `ripple_pp_ps` against the held run, and their mean is the lock error from which the step response is taken (`model_error_pct` over six compares). Their own lock figures are printed with the prefix `ten_`. Two checks fail the bench:
 
-- count: each of the ten reference cycles from edge 5 to edge 15 holds exactly ten rising edges of `clk_out` (`output_periods_min`, `output_periods_max`);
+- count: each of the ten line cycles from the launch on edge 5, taken from one rising edge of `p1` to the next, holds exactly ten rising edges of `clk_out` (`output_periods_min`, `output_periods_max`). The last output edge of a launch follows `b`, a few tens of picoseconds from the next reference edge, so a count between reference edges moves that edge into the cycle before the step;
 - sign (`correction_sign = 1`): the step's own compare reads more than half the step early, the next compare or the one after it is late by the loop's correction, and from the larger of those two on every compare lies nearer the lock error than the one before, without crossing past its mirror image.
 
 The ten cycles start at once after the steady runs, and the settling run once the line is fitted (four single launches of each line and one steady run of the behavioural line), so a corner's critical path is the fit of the line and the settling run, or the ten cycles and the held run, whichever is longer.
@@ -99,7 +99,7 @@ Reset is asserted by a falling edge at 0.4 ns and released at 1.1 ns. A reset le
 
 The held run repeats the circuit for eleven reference edges with `vbp` and `vbn` held by the bench at their means over the first 8 hold cycles (printed as `vbp_held_v` and `vbn_held_v`), and every control at its manual-mode level. The bench prints the means over the whole hold beside them, and the held values' distance from those as `held_vbp_offset_uv` and `held_vbn_offset_uv`, so the part of the figure that a loop still drifting in its hold puts into the held bias can be read off each run. Its three line cycles from the eighth launch give each edge's place in the cycle, as in the 1.06 ps floor below (places from the eighth to the tenth launch); it had fourteen edges and six cycles until the CI runs of b8be26c. The held bias must come from the closed run itself: a held run at the replica's output for the estimated lock point (0.58 mV above the closed run's mean `vbp` and 0.20 mV under its `vbn` at tt_25C_1v80) read 3.83 ps peak-to-peak against the held run at the means, and 2.04 ps in place of 3.82 ps against the closed run (the held deck of the CI run of b8be26c at tt_25C_1v80 with only its two hold voltages changed, see the note "Held run at an estimated bias"). The mean over half the hold is within a few tens of microvolts of the mean over all of it where the loop holds still; a loop drifting by the 10 ps that `lock_hold` allows moves `vctrl` by about 0.4 mV over the hold at a loop-delay gain of 25 ns/V, and the bias with it, so with a steady drift the mean over half the hold lies a quarter of that, about 0.1 mV of `vctrl`, from the mean over the whole hold. A line started from rest needs about six cycles before its falling gaps settle. In a held run of six edges at ss_125C_1v71 the mean falling gap of the cycles from the second launch on was 606.7, 611.0, 612.4 and 613.0 ps, while the rising gaps had settled at 613 ps. The gains for the bound come from single launches with `vbp` or `vbn` 10 mV either side of the same means, half of the change of the twenty passes of a launch. These four launches run beside the held run and the rest of the closed run, and in the reduced fit the delay table runs beside the pump and filter decks, each as its own single-threaded ngspice. The per-cycle step response is written to `step_compare.txt` and the error of every compare to `cycles.txt` and `response.txt`.
 
-In the two-run form the held run takes its bias from the mean over the four compares in lock of the ten cycles, so `held_vbp_offset_uv` and `held_vbn_offset_uv` read 0, and it starts when the ten cycles reach their step. Those four compares follow the third to the sixth launch of a line started from rest, while the held run's places come from its eighth launch on, so a line whose falling gaps are still settling in those launches puts that settling into `ripple_pp_ps`. At ff_m40C_1v89 the figure read 1.79 ps against 2.43 ps in the full closed run of the CI run of f0c1cf7 (below); the two-run form has not been run at ss_125C_1v71, where the settling of the falling gaps is largest. The settling run's compares are written to `cycles.txt` and those of the ten cycles to `ten_cycles.txt`.
+In the two-run form the held run takes its bias from the mean over the four compares in lock of the ten cycles, so `held_vbp_offset_uv` and `held_vbn_offset_uv` read 0, and it starts when the ten cycles reach their step. Those four compares follow the sixth to the ninth launch, while the held run's places come from its eighth launch on. The settling run's compares are written to `cycles.txt` and those of the ten cycles to `ten_cycles.txt`.
 
 ## Results
 
@@ -128,6 +128,31 @@ The runs below were made with the bench's environment set up as `make/loop.mk` d
 `lock_flag` is 0 at every corner because `lock_window` holds `early` and `late` high whatever the error (see the note "Lock flag stays low in a settled loop"). The start offset missed the 50 to 100 ps at ss_125C_1v71, where the compare of the slow first launch moved the start (see the note "Filter kicks at the start of the loop bench"), and at ss_m40C_1v71 by 3 ps. At tt_25C_1v80 the pump's enable moved the start from -75 ps to +72 ps. With the detector held in reset through the first launch and `pump_en` high from the bench (`tt_run3`), the start read -77.0 ps against the -75 ps that had been set. The fit at every corner took 35 to 37 minutes, so no corner meets the 25 minutes of fit and loop together.
 
 The fourteen-edge held runs were made from the same held decks with only the reference edges and the stop changed, and compared from the eighth launch. The closed run at ff_m40C_1v89 took 27 minutes and the whole bench 34, over the 30 minutes that the specification allows a corner before the two-run form, which has not been built. The ripple figures against six-edge held runs are not valid. The held line had not settled, and at ss_125C_1v71 every rising gap of the locked line was about 1.2 ps shorter than the held line's and every falling gap about 3.5 ps longer, the same in every cycle. At ss_m40C_1v71 the launch gap alone was 10 ps longer in the locked run.
+
+## Runs of both forms
+
+The runs below are design runs of `signoff sim signoff/yanvel.toml loop` from the worktree's root on commit efb0874 (the two-run form and its checks as described above except that the count then covered the nine cycles from edge 6, all of which read 10), started with `LOOP_FORM` set where the table says so, one at a time on the shared machine. At ff_m40C_1v89 the committed fit gives 6 settling cycles, so the bench chooses the full form there until the loop gain falls, and the two-run form was run by `LOOP_FORM=two_run`. The two-run run at ff_m40C_1v89 was made with an empty store of kept runs, so every deck in it was simulated in that run. The full-form run at ff_m40C_1v89 came after it and copied its steady run and the decks of the reduced fit (0.02 minutes), and the run at tt_25C_1v80 copied nothing.
+
+| figure | ff_m40C_1v89, two-run form | ff_m40C_1v89, full form | tt_25C_1v80, full form (automatic) |
+|---|---|---|---|
+| `full_closed_estimate_minutes` (at the pace then recorded, 3.6 and 2.1 s/ns) | 26.6 | 26.6 | 16.8 |
+| `lock_error_ps`, `lock_drift_ps` | 15.57, 5.41 (settling run) | 17.08, 8.59 | 11.14, 2.68 |
+| `start_offset_ps` | -35.4 (settling run) | -48.1 | -54.8 |
+| `lock_flag` | 1 (settling run) | 1 | 1 |
+| `seam_error_ps`, `launch_gap_ps` | 22.01, 49.85 (ten cycles) | 22.23, 50.70 | 20.99, 139.72 |
+| `power_mw` | 8.185 (ten cycles) | 8.185 | 6.186 |
+| `ripple_pp_ps` | 1.79 (ten cycles and held run, 3 cycles) | 2.43 (15 cycles) | 3.82 |
+| `bias_ripple_bound_ps` | 10.06 (ten cycles) | 10.24 | 6.98 |
+| `model_error_pct` | 8.03 over 6 compares (ten cycles) | 8.01 over 8 | 4.69 |
+| `output_periods_min`, `_max`, `correction_sign` | 10, 10, 1 (ten cycles) | | |
+| minutes of the bench (`loop_minutes`) | 7.95 | 9.70 | 7.20 |
+| closed runs | settling run 342 ns ended at 7.93, ten cycles 193.5 ns ended at 6.17 | 443.5 ns ended at 9.67 | 481 ns ended at 7.17 |
+| pace, CPU s a simulated ns | settling 0.969, ten cycles 1.484 | 1.300 | 0.831 |
+| load average (1 minute) sampled in the run | 5.0, 2.0 | 2.3, 3.0, 0.5 | 4.0, 3.3 |
+
+The full-form figures equal those of the CI run of f0c1cf7 at both corners. In the two-run run the fitted line ran 1.0 ps slower than the transistor line at the lock point (12438.0 against 12437.0 ps) with a loop-delay gain of 24.68 against 24.51 ns/V (0.7%), from `line_stage_ps` 619.4, `line_offset_ps` -40.3, `line_kp_ps` 630.7 and `line_kn_ps` -1852.0 ps/V. The ten cycles started 5.0 ps from lock after the second steady run (`ten_running_error_ps`), their first compare read 2.7 ps under the mean of their four compares in lock, and the step response from that mean was -188.6, 33.5, 42.5, 36.5, 26.8 and 19.5 ps. The reduced fit took 1.1 minutes beside the transistor runs, and the line's fit, from the first steady run to the start of the settling run, about 2.4 minutes.
+
+The settling run with the behavioural line cost 0.97 s a simulated ns against 1.30 in the full form's transistor run at the same corner, and the ten cycles 1.48, which includes the 52 ns before the first launch. The paces measured here are about a third of those that were recorded for these corners before (3.6 s/ns at ff_m40C_1v89 and 2.1 at tt_25C_1v80, alone on the machine, and 2.9 and 3.1 at the ss corners from the CI run of f0c1cf7), and `benches/loop_pace.txt` now holds the paces of these runs and of the full-form runs at ss_125C_1v71 (0.822 s/ns, 7.9 minutes) and ss_m40C_1v71 (0.809 s/ns, 6.9 minutes) on ee35c09, whose figures also equal those of the CI run of f0c1cf7.
 
 ## Delay modulation checks
 
