@@ -667,6 +667,12 @@ echo "kd_vbn_ps_per_v = $kn"
 line_offset=$(calc "($steady_ps - $guess_ps) / 2")
 line_kp=$(calc "2 * ($kp - $kp_rest) / 19")
 line_kn=$(calc "2 * ($kn - $kn_rest) / 19")
+fitted=$(line_lines "$stage_ps" "$line_offset" "$line_kp" "$line_kn")
+
+# An exponential stage keeps a little of the cycle before, more as its offset grows (9 ps of the
+# loop delay at ss_m40C_1v71), so one more steady run corrects the offset.
+line_core=clock_core_behavioural steady steady_offset "$vlock" "$fitted"
+line_offset=$(calc "$line_offset + ($steady_ps - $(running_delay steady_offset)) / 2")
 echo "line_offset_ps = $line_offset"
 echo "line_kp_ps_per_v = $line_kp"
 echo "line_kn_ps_per_v = $line_kn"
@@ -714,14 +720,21 @@ bench_line=1 lock_figures ten.txt ten_cycles.txt | sed 's/^/ten_/'
 ten_mean=$(hold_mean ten_cycles.txt)
 hold_figures ten.txt
 
-# Ten output periods in each of the ten reference cycles from edge 5. A cycle is counted from
-# p1 rising to p1 rising, because the last output edge of a launch follows b, which lies close
-# to the next reference edge and falls before it in the cycle of the step.
-"$meas" edges ten.txt 'v(xtop.xcore.p1)' --vdd "$vdd" > ten_ref.txt
+# Ten output periods in each of the ten line cycles from the launch on edge 5. A cycle is
+# counted from p1 rising to p1 rising, each moved by the delay from p2 rising to its output edge,
+# because the last output edge of a launch follows b, close to the next reference edge and to
+# p1, and at ss_m40C_1v71 the output path alone is longer than a stage.
+"$meas" edges ten.txt 'v(xtop.xcore.p1)' --vdd "$vdd" > ten_p1.txt
+"$meas" edges ten.txt 'v(xtop.xcore.p2)' --vdd "$vdd" > ten_p2.txt
 "$meas" edges ten.txt 'v(clk_out)' --vdd "$vdd" > ten_clk.txt
-counts=$(awk -v from="$(calc "$(edge_ns $((first - 1)))")e-9" 'NR == FNR { if ($1 > from) r[n++] = $1; next }
-  { c[FNR] = $1; m = FNR }
-  END { for (k = 0; k + 1 < n; k++) { x = 0; for (i = 1; i <= m; i++) if (c[i] >= r[k] && c[i] < r[k + 1]) x++; printf "%d ", x } }' ten_ref.txt ten_clk.txt)
+counts=$(awk -v from="$(calc "$(edge_ns $((first - 1)))")e-9" '
+  FILENAME == ARGV[1] { if ($1 > from) p1[n++] = $1; next }
+  FILENAME == ARGV[2] { if ($1 > from && p2 == "") p2 = $1; next }
+  { c[++m] = $1; if (p2 != "" && lag == "" && $1 > p2) lag = $1 - p2 }
+  END {
+    if (lag == "") exit 1
+    for (k = 0; k + 1 < n; k++) { x = 0; for (i = 1; i <= m; i++) if (c[i] >= p1[k] + lag && c[i] < p1[k + 1] + lag) x++; printf "%d ", x }
+  }' ten_p1.txt ten_p2.txt ten_clk.txt) || die "no output edge after p2 in ten.txt"
 echo "# output periods in each reference cycle: $counts"
 echo "output_periods_min = $(echo "$counts" | tr ' ' '\n' | grep . | sort -n | head -1)"
 echo "output_periods_max = $(echo "$counts" | tr ' ' '\n' | grep . | sort -n | tail -1)"

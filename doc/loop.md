@@ -43,7 +43,7 @@ The line is fitted in the same bench run, at the replica's operating point for t
 
 1. `line_stage_ps` is the transistor line's rising gap from `p1` to `p10`, over nine, in the fourth launch of the steady run at the lock point.
 2. The behavioural line with that stage delay, no offset and no gain runs the same steady run and the four bias launches of the bound (`vbp` or `vbn` 10 mV either side). Its running delay and its gains are those of the parts that stay transistors.
-3. The transistor line runs the same four launches (`kd_vbp_ps_per_v`, `kd_vbn_ps_per_v`). The offset enters the loop delay twice (the launch and the clear both pass the first stage) and each stage gain nineteen times (nine stages to `p9`, ten to `p10b`), so `line_offset_ps` is half the running delays' difference and `line_kp_ps`, `line_kn_ps` are the gain differences over nineteen.
+3. The transistor line runs the same four launches (`kd_vbp_ps_per_v`, `kd_vbn_ps_per_v`). The offset enters the loop delay twice (the launch and the clear both pass the first stage) and each stage gain nineteen times (nine stages to `p9`, ten to `p10b`), so `line_offset_ps` is half the running delays' difference and `line_kp_ps`, `line_kn_ps` are the gain differences over nineteen. An exponential stage keeps a little of the cycle before, more as the offset grows, so one more steady run of the fitted line corrects the offset once again before the settling run starts.
 4. Beside the settling run, the fitted line runs the steady run again (`line_running_delay_behavioural_ps` against `line_running_delay_ps`) and single launches at `vctrl` 10 mV either side of the lock point, beside the same launches of the transistor line (`line_kd_behavioural_ns_per_v` against `line_kd_ns_per_v`). The bench fails when the running delays differ by more than 5 ps or the gains by more than 5% (`line_delay_error_ps`, `line_kd_error_pct`).
 
 ### Settling run
@@ -52,7 +52,7 @@ The settling run is the closed deck of the full form with the behavioural core, 
 
 ### Ten reference cycles on transistors
 
-The whole IP on transistors with the logic starts in lock. A line started from rest runs slower in its first launches and settles over about six (see the note "Ten cycles out of lock at ss_125C_1v71"), so in this run the bench drives the band and `launch_rst` itself from the operating point on, as in the held run, and the line launches from edge 0. The logic is programmed as in the full form, and its own band and `launch_rst` are saved and checked: the band at the end of the four compares in lock, and the release on edge 3. A second steady run, of eight launches at `vlock - fit_lock_error / kd`, gives the running error of its seventh launch (`ten_running_error_ps`), and the gain of the fourth launch between the two steady runs (`ten_kd_running_ns_per_v`) moves `vctrl` and `vs` from there onto lock (`ten_vctrl_start_v`). The detector leaves reset 2 ns before edge 5, as in the full form, so the first compare is on edge 6 and follows the sixth launch.
+The whole IP on transistors with the logic starts in lock. A line started from rest runs slower in its first launches and settles over about six (see the note "Ten cycles out of lock at ss_125C_1v71"), so in this run the bench drives the band and `launch_rst` itself from the operating point on, as in the held run, and the line launches from edge 0. The logic is programmed as in the full form, and its own band and `launch_rst` are saved and checked: the band at the end of the four compares in lock, and the release on edge 3. A second steady run, of eight launches at `vlock - fit_lock_error / kd`, gives the running error of its seventh launch (`ten_running_error_ps`), and the gain of the fourth launch between the two steady runs (`ten_kd_running_ns_per_v`) moves `vctrl` and `vs` from there onto lock (`ten_vctrl_start_v`). The detector leaves reset 2 ns before edge 5, as in the full form, and the four compares in lock are those on edges 6 to 9, whose `b` comes from the sixth to the ninth launch.
 
 | reference edges | what happens |
 |---|---|
@@ -63,7 +63,7 @@ The whole IP on transistors with the logic starts in lock. A line started from r
 
 The four compares in lock give `seam_error_ps`, `launch_gap_ps`, `stage_gap_ps`, `power_mw`, `bias_ripple_bound_ps` (with the transistor gains of the fit above) and `ripple_pp_ps` against the held run, and their mean is the lock error from which the step response is taken (`model_error_pct` over six compares). Their own lock figures are printed with the prefix `ten_`. Two checks fail the bench:
 
-- count: each of the ten line cycles from the launch on edge 5, taken from one rising edge of `p1` to the next, holds exactly ten rising edges of `clk_out` (`output_periods_min`, `output_periods_max`). The last output edge of a launch follows `b`, a few tens of picoseconds from the next reference edge, so a count between reference edges moves that edge into the cycle before the step;
+- count: each of the ten line cycles from the launch on edge 5 holds exactly ten rising edges of `clk_out` (`output_periods_min`, `output_periods_max`). A cycle runs from one rising edge of `p1` to the next, both moved by the delay from the first `p2` rising edge to its output edge. The last output edge of a launch follows `b`, a few tens of picoseconds after the next reference edge, so a count between reference edges moves that edge into the cycle before the step, and the output path (568 ps at ss_m40C_1v71) can move it past the next `p1`;
 - sign (`correction_sign = 1`): the step's own compare reads more than half the step early, the next compare or the one after it is late by the loop's correction, and from the larger of those two on every compare lies nearer the lock error than the one before, without crossing past its mirror image.
 
 The ten cycles start at once after the steady runs, and the settling run once the line is fitted (four single launches of each line and one steady run of the behavioural line), so a corner's critical path is the fit of the line and the settling run, or the ten cycles and the held run, whichever is longer.
@@ -127,32 +127,34 @@ The runs below were made with the bench's environment set up as `make/loop.mk` d
 
 `lock_flag` is 0 at every corner because `lock_window` holds `early` and `late` high whatever the error (see the note "Lock flag stays low in a settled loop"). The start offset missed the 50 to 100 ps at ss_125C_1v71, where the compare of the slow first launch moved the start (see the note "Filter kicks at the start of the loop bench"), and at ss_m40C_1v71 by 3 ps. At tt_25C_1v80 the pump's enable moved the start from -75 ps to +72 ps. With the detector held in reset through the first launch and `pump_en` high from the bench (`tt_run3`), the start read -77.0 ps against the -75 ps that had been set. The fit at every corner took 35 to 37 minutes, so no corner meets the 25 minutes of fit and loop together.
 
-The fourteen-edge held runs were made from the same held decks with only the reference edges and the stop changed, and compared from the eighth launch. The closed run at ff_m40C_1v89 took 27 minutes and the whole bench 34, over the 30 minutes that the specification allows a corner before the two-run form, which has not been built. The ripple figures against six-edge held runs are not valid. The held line had not settled, and at ss_125C_1v71 every rising gap of the locked line was about 1.2 ps shorter than the held line's and every falling gap about 3.5 ps longer, the same in every cycle. At ss_m40C_1v71 the launch gap alone was 10 ps longer in the locked run.
+The fourteen-edge held runs were made from the same held decks with only the reference edges and the stop changed, and compared from the eighth launch. The closed run at ff_m40C_1v89 took 27 minutes and the whole bench 34, over the 30 minutes that the specification allows a corner before the two-run form, which was not built then. The ripple figures against six-edge held runs are not valid. The held line had not settled, and at ss_125C_1v71 every rising gap of the locked line was about 1.2 ps shorter than the held line's and every falling gap about 3.5 ps longer, the same in every cycle. At ss_m40C_1v71 the launch gap alone was 10 ps longer in the locked run.
 
 ## Runs of both forms
 
-The runs below are design runs of `signoff sim signoff/yanvel.toml loop` from the worktree's root on commit efb0874 (the two-run form and its checks as described above except that the count then covered the nine cycles from edge 6, all of which read 10), started with `LOOP_FORM` set where the table says so, one at a time on the shared machine. At ff_m40C_1v89 the committed fit gives 6 settling cycles, so the bench chooses the full form there until the loop gain falls, and the two-run form was run by `LOOP_FORM=two_run`. The two-run run at ff_m40C_1v89 was made with an empty store of kept runs, so every deck in it was simulated in that run. The full-form run at ff_m40C_1v89 came after it and copied its steady run and the decks of the reduced fit (0.02 minutes), and the run at tt_25C_1v80 copied nothing.
+The runs below are design runs of `signoff sim signoff/yanvel.toml loop` from the worktree's root, one at a time on the shared machine, started with `LOOP_FORM` set where the table says so. The full-form runs are on commit efb0874 (tt_25C_1v80, ff_m40C_1v89) and ee35c09 (both ss corners), whose full form is that of 0c889de, and the two-run runs on 0c889de. With the committed fits every corner chooses the full form by itself. Open-loop decks that an earlier run of the same corner had simulated were copied from the kept runs of `benches/lib.sh` (the steady run, the line's fit and the reduced fit in the two-run runs, the steady run and the reduced fit in the full-form run at ff_m40C_1v89), so the minutes of those runs are short of a clean run's by the time of those decks. A two-run run at ff_m40C_1v89 on efb0874 with nothing kept took 7.95 minutes, the same as one with its open-loop decks kept, because its critical path is the settling run.
 
-| figure | ff_m40C_1v89, two-run form | ff_m40C_1v89, full form | tt_25C_1v80, full form (automatic) |
-|---|---|---|---|
-| `full_closed_estimate_minutes` (at the pace then recorded, 3.6 and 2.1 s/ns) | 26.6 | 26.6 | 16.8 |
-| `lock_error_ps`, `lock_drift_ps` | 15.57, 5.41 (settling run) | 17.08, 8.59 | 11.14, 2.68 |
-| `start_offset_ps` | -35.4 (settling run) | -48.1 | -54.8 |
-| `lock_flag` | 1 (settling run) | 1 | 1 |
-| `seam_error_ps`, `launch_gap_ps` | 22.01, 49.85 (ten cycles) | 22.23, 50.70 | 20.99, 139.72 |
-| `power_mw` | 8.185 (ten cycles) | 8.185 | 6.186 |
-| `ripple_pp_ps` | 1.79 (ten cycles and held run, 3 cycles) | 2.43 (15 cycles) | 3.82 |
-| `bias_ripple_bound_ps` | 10.06 (ten cycles) | 10.24 | 6.98 |
-| `model_error_pct` | 8.03 over 6 compares (ten cycles) | 8.01 over 8 | 4.69 |
-| `output_periods_min`, `_max`, `correction_sign` | 10, 10, 1 (ten cycles) | | |
-| minutes of the bench (`loop_minutes`) | 7.95 | 9.70 | 7.20 |
-| closed runs | settling run 342 ns ended at 7.93, ten cycles 193.5 ns ended at 6.17 | 443.5 ns ended at 9.67 | 481 ns ended at 7.17 |
-| pace, CPU s a simulated ns | settling 0.969, ten cycles 1.484 | 1.300 | 0.831 |
-| load average (1 minute) sampled in the run | 5.0, 2.0 | 2.3, 3.0, 0.5 | 4.0, 3.3 |
+| figure | ff_m40C_1v89, two-run | ss_125C_1v71, two-run | ff_m40C_1v89, full | ss_125C_1v71, full | ss_m40C_1v71, full | tt_25C_1v80, full |
+|---|---|---|---|---|---|---|
+| `LOOP_FORM` | `two_run` | `two_run` | `full` | unset | unset | unset |
+| `lock_error_ps`, `lock_drift_ps` | 15.57, 5.41 (settling run) | 10.12, 3.14 (settling run) | 17.08, 8.59 | 14.52, 5.28 | 15.20, 7.04 | 11.14, 2.68 |
+| `start_offset_ps` | -35.4 (settling run) | -39.9 (settling run) | -48.1 | -12.0 | -105.2 | -54.8 |
+| `lock_flag` | 1 (settling run) | 1 (settling run) | 1 | 1 | 1 | 1 |
+| `seam_error_ps`, `launch_gap_ps` | 22.12, 49.94 (ten cycles) | 21.48, 266.86 (ten cycles) | 22.23, 50.70 | 24.52, 267.46 | 49.45, 385.36 | 20.99, 139.72 |
+| `power_mw` | 8.185 (ten cycles) | 5.017 (ten cycles) | 8.185 | 5.015 | 5.177 | 6.186 |
+| `ripple_pp_ps` | 1.65 (ten cycles and held run, 3 cycles) | 1.63 (ten cycles and held run, 3 cycles) | 2.43 (15 cycles) | 0.87 | 1.77 | 3.82 |
+| `bias_ripple_bound_ps` | 10.21 (ten cycles) | 3.28 (ten cycles) | 10.24 | 3.66 | 9.13 | 6.98 |
+| `model_error_pct` | 6.38 over 6 compares (ten cycles) | 3.25 over 6 compares (ten cycles) | 8.01 over 8 | 3.47 | 7.89 | 4.69 |
+| `ten_lock_error_ps`, `ten_lock_drift_ps` | 14.14, 3.94 | 10.11, 1.63 | | | | |
+| `output_periods_min`, `_max`, `correction_sign` | 10, 10, 1 | 10, 10, 1 | | | | |
+| `line_delay_error_ps`, `line_kd_error_pct` | 1.02, 0.70 | -1.86, 0.68 | | | | |
+| `loop_minutes` | 8.12 | 5.20 | 9.70 | 7.90 | 6.92 | 7.20 |
+| closed runs, ns and the minute of the bench at which each ended | settling 352 at 8.10, ten cycles 193.5 at 6.83 | settling 452 at 5.18, ten cycles 193.5 at 3.50 | 443.5 at 9.67 | 543.5 at 7.88 | 481 at 6.90 | 481 at 7.17 |
+| pace, CPU s a simulated ns | settling 1.183, ten cycles 1.678 | settling 0.681, ten cycles 0.873 | 1.300 | 0.822 | 0.809 | 0.831 |
+| load average (1 minute) sampled in the run | 2.2, 2.8, 0.3 | not sampled | 2.3, 3.0, 0.5 | 3.6, 1.8 | 1.3, 0.7 | 4.0, 3.3 |
 
-The full-form figures equal those of the CI run of f0c1cf7 at both corners. In the two-run run the fitted line ran 1.0 ps slower than the transistor line at the lock point (12438.0 against 12437.0 ps) with a loop-delay gain of 24.68 against 24.51 ns/V (0.7%), from `line_stage_ps` 619.4, `line_offset_ps` -40.3, `line_kp_ps` 630.7 and `line_kn_ps` -1852.0 ps/V. The ten cycles started 5.0 ps from lock after the second steady run (`ten_running_error_ps`), their first compare read 2.7 ps under the mean of their four compares in lock, and the step response from that mean was -188.6, 33.5, 42.5, 36.5, 26.8 and 19.5 ps. The reduced fit took 1.1 minutes beside the transistor runs, and the line's fit, from the first steady run to the start of the settling run, about 2.4 minutes.
+Every full-form figure equals that of the CI run of f0c1cf7. At ff_m40C_1v89 the fitted line ran 1.0 ps slower than the transistor line at the lock point (12438.0 against 12437.0 ps) with a loop-delay gain of 24.68 against 24.51 ns/V, from `line_stage_ps` 619.4, `line_offset_ps` -40.3, `line_kp_ps` 630.7 and `line_kn_ps` -1852.0 ps/V, and at ss_125C_1v71 1.9 ps faster (11886.0 against 11887.8 ps) with 18.17 against 18.05 ns/V, from 581.2, 108.5, 549.6 and -978.6. The ten cycles started 5.7 ps (ff) and 97.4 ps (ss 125 C) from lock after the first steady run's correction (`ten_running_error_ps`, the running error of the second steady run's seventh launch), and their four compares in lock had a mean of 11.5 and 9.3 ps, against 11.5 and 10.9 ps over the hold of the full form. The step response from that mean read -187.7, 36.8, 46.0, 37.5, 28.9 and 17.1 ps at ff_m40C_1v89 and -193.5, 8.9, 23.8, 22.8, 20.5 and 16.3 ps at ss_125C_1v71.
 
-The settling run with the behavioural line cost 0.97 s a simulated ns against 1.30 in the full form's transistor run at the same corner, and the ten cycles 1.48, which includes the 52 ns before the first launch. The paces measured here are about a third of those that were recorded for these corners before (3.6 s/ns at ff_m40C_1v89 and 2.1 at tt_25C_1v80, alone on the machine, and 2.9 and 3.1 at the ss corners from the CI run of f0c1cf7), and `benches/loop_pace.txt` now holds the paces of these runs and of the full-form runs at ss_125C_1v71 (0.822 s/ns, 7.9 minutes) and ss_m40C_1v71 (0.809 s/ns, 6.9 minutes) on ee35c09, whose figures also equal those of the CI run of f0c1cf7.
+The settling run with the behavioural line cost 1.18 and 0.68 s a simulated ns, against 1.30 and 0.82 for the full form's transistor run at the same corners, and it is the two-run form's critical path. The paces measured here are about a third of those that were recorded for these corners before (3.6 s/ns at ff_m40C_1v89 and 2.1 at tt_25C_1v80, alone on the machine, and 2.9 and 3.1 at the ss corners from the CI run of f0c1cf7), which had set the choice of form, and `benches/loop_pace.txt` now holds those of the full-form runs in this table. The two-run form was also run at ss_m40C_1v71 on the bench as it now stands, with the count between moved `p1` edges and the second offset correction that this corner led to (the note "Two-run form at ss_m40C_1v71"), which the two-run runs in the table did not have: `lock_error_ps` 14.25, `lock_drift_ps` 6.02 and `lock_flag` 1 from the settling run, `seam_error_ps` 54.27, `launch_gap_ps` 385.14, `power_mw` 5.177, `ripple_pp_ps` 1.26 and `model_error_pct` 10.38 from the ten cycles, ten output periods in every cycle, `correction_sign` 1, the line 0.04 ps and 0.8% from the transistor line, and 5.8 minutes for the bench. The counts of the two-run runs in the table read 10 in every cycle by the present rule too, on their saved waveforms. The first two-run runs, on efb0874 at ff_m40C_1v89 and ee35c09 at ss_125C_1v71, started the ten cycles from the logic's own launch and are described in the note "Ten cycles out of lock at ss_125C_1v71".
 
 ## Delay modulation checks
 
