@@ -741,15 +741,18 @@ echo "output_periods_max = $(echo "$counts" | tr ' ' '\n' | grep . | sort -n | t
 
 step_figures ten.txt "$ten_mean"
 
-# The step's own compare must read about the step, the next ones a correction of the other sign,
-# and from the largest of those on each compare must lie nearer the lock error than the one before.
+# The step's own compare must read about the step and every later one a correction of the other
+# sign, which peaks before the last compare and from its peak on lies nearer the lock error each
+# cycle. The peak is not tied to one compare: the share and the replica delay the correction, and
+# at a beta near 0.1 it peaks on the second or third compare after the step (the model's too).
 correction=$(awk -v m="$ten_mean" -v s="$step_ps" '
   { d[NR] = $1 - m; n = NR }
   END {
-    if (n < 3 || !(d[1] < -s / 2)) { print 0; exit }
-    peak = 2; if (d[3] > d[2]) peak = 3
-    if (!(d[peak] > 0)) { print -1; exit }
-    for (k = peak + 1; k <= n; k++) if (!(d[k] < d[k - 1] && d[k] > -d[peak])) { print 0; exit }
+    if (n < 4 || !(d[1] < -s / 2)) { print 0; exit }
+    peak = 2
+    for (k = 2; k <= n; k++) { if (!(d[k] > 0)) { print -1; exit } if (d[k] > d[peak]) peak = k }
+    if (peak == n) { print 0; exit }
+    for (k = peak + 1; k <= n; k++) if (!(d[k] < d[k - 1])) { print 0; exit }
     print 1 }' step_transistors.txt)
 echo "# step deviations from the lock mean, ps: $(awk -v m="$ten_mean" '{ printf "%.1f ", $1 - m }' step_transistors.txt)"
 echo "correction_sign = $correction"

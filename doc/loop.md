@@ -64,7 +64,7 @@ The whole IP on transistors with the logic starts in lock. A line started from r
 The four compares in lock give `seam_error_ps`, `launch_gap_ps`, `stage_gap_ps`, `power_mw`, `bias_ripple_bound_ps` (with the transistor gains of the fit above) and `ripple_pp_ps` against the held run, and their mean is the lock error from which the step response is taken (`model_error_pct` over six compares). Their own lock figures are printed with the prefix `ten_`. Two checks fail the bench:
 
 - count: each of the ten line cycles from the launch on edge 5 holds exactly ten rising edges of `clk_out` (`output_periods_min`, `output_periods_max`). A cycle runs from one rising edge of `p1` to the next, both moved by the delay from the first `p2` rising edge to its output edge. The last output edge of a launch follows `b`, a few tens of picoseconds after the next reference edge, so a count between reference edges moves that edge into the cycle before the step, and the output path (568 ps at ss_m40C_1v71) can move it past the next `p1`;
-- sign (`correction_sign = 1`): the step's own compare reads more than half the step early, the next compare or the one after it is late by the loop's correction, and from the larger of those two on every compare lies nearer the lock error than the one before, without crossing past its mirror image.
+- sign (`correction_sign = 1`): the step's own compare reads more than half the step early, every later compare is late by the loop's correction, and the correction peaks before the last compare and from its peak on lies nearer the lock error each cycle.
 
 The ten cycles start at once after the steady runs, and the settling run once the line is fitted (four single launches of each line and one steady run of the behavioural line), so a corner's critical path is the fit of the line and the settling run, or the ten cycles and the held run, whichever is longer.
 
