@@ -18,7 +18,8 @@ case $run_case in
 esac
 period=$(calc "1000 / $fref_mhz")
 start_ps=50
-residual_ps=5
+settle_from_ps=100
+residual_ps=1
 hold_cycles=16
 response_cycles=8
 hold=$hold_cycles
@@ -30,8 +31,7 @@ step_ps=200
 # this corner, so that the transistor runs need not wait for the fresh fit, which the model bench
 # holds to the committed one (fit_change) and which the step comparison below reads. Where the
 # caller has not made a fresh fit, the reduced fit runs beside the transistor runs at a lower
-# priority. Not much lower: the model bench of the same corner waits for the decks that the two
-# fits share, and at nice 10 in CI the loop's fit held it up by 10 to 15 minutes.
+# priority.
 start_fit=$root/model/fits/$corner.fit
 [ -s "$start_fit" ] || die "no committed fit $start_fit"
 fit_job=""
@@ -54,8 +54,11 @@ vlock=$(figure vctrl_lock_v start.txt)
 start_beta=$(figure beta start.txt)
 kd=$(figure kd_s_per_v start.txt)
 
-# settling: the model's error falls by 1 - beta a cycle, from the start to the residual
-settle=$(awk -v b="$start_beta" -v s="$start_ps" -v r="$residual_ps" 'BEGIN {
+# Settling: the model's error falls by 1 - beta a cycle, from the start to the residual. The count
+# starts from twice the aimed start, because the slow first launches of a line from rest put the
+# loop up to 100 ps from lock at ss_m40C_1v71, and runs to 1 ps, so that the settling moves the
+# error by under 1 ps over the hold.
+settle=$(awk -v b="$start_beta" -v s="$settle_from_ps" -v r="$residual_ps" 'BEGIN {
   if (!(b > 0 && b < 2)) exit 1
   n = (b >= 1) ? 1 : log(s / r) / -log(1 - b); c = int(n); if (c < n) c++
   print (c < 6) ? 6 : c }') || die "loop gain beta $start_beta is out of range"
@@ -434,7 +437,7 @@ wrdata $1.txt $vectors
 END
 }
 
-# helpers of both forms
+# used by both forms
 
 # CPU seconds a simulated ns of a closed run, from its own accounting: usage pace_of NAME STOP_NS
 pace_of() {
@@ -610,7 +613,10 @@ vten=$(calc "$vlock - $running_error * 1e-12 / $kd")
   ten_ps=$(running_delay steady_lock 6)
   ten_error=$(calc "$ten_ps - $period * 1000 - $offset_ps")
   kd_running=$(calc "($(running_delay steady_lock) - $steady_ps) * 1e-12 / ($vten - $vlock)")
-  awk -v k="$kd_running" -v f="$kd" 'BEGIN { exit !(k > 0.5 * f && k < 2 * f) }' || kd_running=$kd
+  if ! awk -v k="$kd_running" -v f="$kd" 'BEGIN { exit !(k > 0.5 * f && k < 2 * f) }'; then
+    echo "# the running gain of $(calc "$kd_running * 1e9") ns/V is outside half to twice the fit's, which the start takes instead"
+    kd_running=$kd
+  fi
   vten=$(calc "$vten - $ten_error * 1e-12 / $kd_running")
   echo "ten_running_error_ps = $ten_error"
   echo "ten_kd_running_ns_per_v = $(calc "$kd_running * 1e9")"
@@ -771,7 +777,8 @@ kd_error=$(calc "100 * ($(figure line_kd_behavioural_ns_per_v line_check.txt) / 
 echo "line_delay_error_ps = $delay_error"
 echo "line_kd_error_pct = $kd_error"
 echo "loop_minutes = $(calc "($(date +%s) - $started) / 60")"
-[ -n "$counts" ] && [ -z "$(echo "$counts" | tr ' ' '\n' | grep . | grep -vx 10)" ] || die "a reference cycle holds other than ten output periods: $counts"
+[ "$(echo "$counts" | wc -w)" -ge 10 ] || die "fewer than ten reference cycles counted in ten.txt: $counts"
+[ -z "$(echo "$counts" | tr ' ' '\n' | grep . | grep -vx 10)" ] || die "a reference cycle holds other than ten output periods: $counts"
 [ "$correction" = 1 ] || die "the step response does not correct towards lock, see step_transistors.txt"
 awk -v d="$delay_error" -v k="$kd_error" 'BEGIN { exit !(d <= 5 && d >= -5 && k <= 5 && k >= -5) }' ||
   die "the behavioural line is $delay_error ps and $kd_error % from the transistor line"

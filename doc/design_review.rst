@@ -212,8 +212,9 @@ Review of the corners' release
 
 The release with the logic, the model and the four corners was read and run against the plan.
 The loop gain and the stage spacing missed by a factor of two to four, so the plan was changed
-(the same pump current in every band with band-scaled filter plates, and a spacing trim), and the
-change was reviewed again by hand calculation on the measured figures.
+(the same pump current in every band with band-scaled filter plates, and a spacing trim). The
+changed plan was read again against the measured figures of that release, and U6 to U10 are
+the faults found in it.
 
 .. list-table::
    :header-rows: 1
@@ -272,10 +273,12 @@ change was reviewed again by hand calculation on the measured figures.
        bench ``cold_lock_us`` (stretch row ``cold_start``).
    * - U7
      - At the new preset-band ``beta`` the closed transistor run needs 17 to 28 settling cycles,
-       about 40 minutes alone at ff -40 C.
+       about 40 minutes alone at ff -40 C at the 3.6 s a simulated ns recorded then.
      - serious
      - The two-run form of the specification wherever the full closed run would pass 30 minutes
-       alone, the full run elsewhere (``doc/loop.md``).
+       alone, the full run elsewhere (``doc/loop.md``). On this machine the whole loop runs at 0.8
+       to 1.5 s a simulated ns, so the full run of 23 to 28 settling cycles takes 10 to 17 minutes
+       and is kept at every corner.
      - Loop bench at every corner, printing the form it ran, with its minutes in
        ``doc/ci_minutes.md``.
    * - U8

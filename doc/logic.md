@@ -89,7 +89,7 @@ The release order is therefore launcher first, then filter preset and pump toget
 | 79 | first edge that acts on a flag |
 | 110 | earliest lock with `lock_count` at 32, count 107 |
 
-The 64 cycles of `PRESET` are sized from the filter's preset path. The divider taps have a source resistance of about 21 kohm at 0.2 `vdd` and 31 kohm at 0.4 `vdd`, and with the preset switch they charge the 4 pF of `Cp` with a time constant of about 100 ns at the minimum-delay end and 140 ns at the maximum-delay end at tt. 64 cycles are 800 ns at 80 MHz, in which the slower end settles to 0.3% of the step at tt, and to about 2% with a time constant half as long again at the slow corners. This is a hand estimate from the netlist. The `loop_filter` testbench's preset settling figures have not been run for it. The launcher reset is held through the whole preset, far longer than the line takes to empty (under 6 ns for twelve stages at the slowest band), and the replica bias, enabled on the same edge, has the same time to start. `LAUNCH` lets two launches pass with `vctrl` still held, so that the detector leaves reset on a running line. The pump is enabled one cycle before the detector leaves reset so that no detector pulse is lost. The detector is armed by the first falling edge of `a` and makes its first compare in the next cycle. `lock_window` latches its flags after the window, and two synchroniser flops follow, about five cycles in all. The sequencer therefore ignores every flag for 8 cycles after the detector leaves reset.
+The 64 cycles of `PRESET` are sized from the filter's preset path. The divider (about 10 kohm, switched on only under preset) and the 16 um preset switches relax `Cs + Cp` with a time constant of about 10 ns in band 0 and 52 ns in band 7 at tt, and up to 71 ns in band 7 at ss 125 C (the fit's `preset_settle` records, the note "Preset settling in the upper bands"). 64 cycles are 800 ns at 80 MHz, over eleven time constants in every band and corner. The launcher reset is held through the whole preset, far longer than the line takes to empty (under 6 ns for twelve stages at the slowest band), and the replica bias, enabled on the same edge, has the same time to start. `LAUNCH` lets two launches pass with `vctrl` still held, so that the detector leaves reset on a running line. The pump is enabled one cycle before the detector leaves reset so that no detector pulse is lost. The detector is armed by the first falling edge of `a` and makes its first compare in the next cycle. `lock_window` latches its flags after the window, and two synchroniser flops follow, about five cycles in all. The sequencer therefore ignores every flag for 8 cycles after the detector leaves reset.
 
 `run` cleared parks the sequencer in `HOLD` from any state except `MANUAL`. Setting it starts a calibration from `start_band`. After reset `run` is already set, and the band follows `start_band` until `launch_rst` falls, so a `start_band` written during the first preset still takes effect, and the preset time then starts again from the move.
 

@@ -4,7 +4,7 @@ The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generat
 
 ## Start and length
 
-`yanvel-model lockpoint` on the committed fit gives the lock point `vctrl_lock`, the loop gain `beta` (printed as `start_beta`) and the loop-delay gain `kd` of the preset band. The fit's delays are single launches from an idle line, and a line that launches every reference cycle runs shorter. An open-loop run of five launches at the reference rate with `vctrl` at `vctrl_lock` therefore gives the running loop delay of the third and fourth launches, and its distance from `T + e0` (with `e0` the fit's pump offset) is printed as `fit_lock_error_ps`. `vctrl` and `vs` start at `vctrl_lock - (fit_lock_error + 50 ps) / kd`, so the running line starts 50 ps short of lock. The settling count is the number of cycles in which the model's error falls by `1 - beta` a cycle from 50 ps to 5 ps, `ceil(ln(10) / -ln(1 - beta))`, and never fewer than 6. A residue of 5 ps leaves a drift of about 4 ps over the 16 hold cycles, under half of the `lock_hold` limit. In the CI runs of 894985b and b8be26c, with a 75 ps start, the start missed its aim by 3 to 48 ps (`start_offset_ps` -39 to -123 ps against -75), so with the same misses a 50 ps aim starts the loop about 14 to 98 ps from lock.
+`yanvel-model lockpoint` on the committed fit gives the lock point `vctrl_lock`, the loop gain `beta` (printed as `start_beta`) and the loop-delay gain `kd` of the preset band. The fit's delays are single launches from an idle line, and a line that launches every reference cycle runs shorter. An open-loop run of five launches at the reference rate with `vctrl` at `vctrl_lock` therefore gives the running loop delay of the third and fourth launches, and its distance from `T + e0` (with `e0` the fit's pump offset) is printed as `fit_lock_error_ps`. `vctrl` and `vs` start at `vctrl_lock - (fit_lock_error + 50 ps) / kd`, so the running line starts 50 ps short of lock. The settling count is the number of cycles in which the model's error falls by `1 - beta` a cycle from 100 ps, twice the aimed start, to 1 ps, `ceil(ln(100) / -ln(1 - beta))`, and never fewer than 6, so that the settling moves the error by under 1 ps over the 16 hold cycles. A count from 50 ps to 5 ps left 18 cycles at ss_m40C_1v71 at a `beta` of 0.125, where the start landed 100 ps from lock, and the error still rose by about 6 ps over the hold (`lock_drift_ps` 10.3 in the CI run of b527a8b, the note "Loop bench settling at the flat loop gain"). In the CI runs of 894985b and b8be26c, with a 75 ps start, the start missed its aim by 3 to 48 ps (`start_offset_ps` -39 to -123 ps against -75), so with the same misses a 50 ps aim starts the loop about 14 to 98 ps from lock.
 
 | reference edges | what happens |
 |---|---|
@@ -25,7 +25,7 @@ Both transients run with a largest step of 25 ps and save only the vectors that 
 
 ## Two-run form
 
-The bench estimates the full closed run's length from the settling count and the corner's pace in `benches/loop_pace.txt`, the CPU seconds a simulated nanosecond of the whole transistor loop on one core, and prints the estimate as `full_closed_estimate_minutes`. Over 30 minutes it runs the two-run form and prints `loop_two_run = 1`, else the full form and `loop_two_run = 0`; the variable `LOOP_FORM` (`full` or `two_run`) sets the form for a design run. Each closed run prints its own pace from ngspice's analysis time (`closed_pace_s_per_ns`, `settling_pace_s_per_ns`, `ten_pace_s_per_ns`), from which the table can be kept. The choice follows the fitted `beta`. At ff_m40C_1v89, with the pace of 1.30 s/ns recorded from the runs below, the committed fit's `beta` of 0.337 gives 6 settling cycles and a full run of 443.5 ns, about 10 minutes, and a `beta` of 0.08 gives 28 cycles and 718.5 ns, about 16 minutes, so the full form is kept there. The two-run form takes over at that corner once the full run passes 1385 ns, at a settling count of 82 (`beta` under about 0.028). At the 3.6 s/ns recorded for this corner before these runs, a `beta` of 0.08 would have given 43 minutes and the two-run form.
+The bench estimates the full closed run's length from the settling count and the corner's pace in `benches/loop_pace.txt`, the CPU seconds a simulated nanosecond of the whole transistor loop on one core, and prints the estimate as `full_closed_estimate_minutes`. Over 30 minutes it runs the two-run form and prints `loop_two_run = 1`, else the full form and `loop_two_run = 0`; the variable `LOOP_FORM` (`full` or `two_run`) sets the form for a design run. Each closed run prints its own pace from ngspice's analysis time (`closed_pace_s_per_ns`, `settling_pace_s_per_ns`, `ten_pace_s_per_ns`), from which the table can be kept. The choice follows the fitted `beta`. At ff_m40C_1v89, with the pace of 1.30 s/ns recorded from the runs below, the committed fit's `beta` of 0.096 in the preset band gives 23 settling cycles and a full run of about 14 minutes, so the full form is kept there. The two-run form takes over at that corner once the full run passes 1385 ns, at a settling count of 82 (`beta` under about 0.028). At the 3.6 s/ns recorded for this corner before these runs, a `beta` of 0.08 would have given 43 minutes and the two-run form.
 
 ### Behavioural line
 
@@ -131,7 +131,7 @@ The fourteen-edge held runs were made from the same held decks with only the ref
 
 ## Runs of both forms
 
-The runs below are design runs of `signoff sim signoff/yanvel.toml loop` from the worktree's root, one at a time on the shared machine, started with `LOOP_FORM` set where the table says so. The full-form runs are on commit efb0874 (tt_25C_1v80, ff_m40C_1v89) and ee35c09 (both ss corners), whose full form is that of 0c889de, and the two-run runs on 0c889de. With the committed fits every corner chooses the full form by itself. Open-loop decks that an earlier run of the same corner had simulated were copied from the kept runs of `benches/lib.sh` (the steady run, the line's fit and the reduced fit in the two-run runs, the steady run and the reduced fit in the full-form run at ff_m40C_1v89), so the minutes of those runs are short of a clean run's by the time of those decks. A two-run run at ff_m40C_1v89 on efb0874 with nothing kept took 7.95 minutes, the same as one with its open-loop decks kept, because its critical path is the settling run.
+The runs below are design runs of `signoff sim signoff/yanvel.toml loop` from the project root, on the circuits before the loop gain was made flat across the bands (band-weighted pump legs and a 4.55 pF filter), one at a time on the shared machine, started with `LOOP_FORM` set where the table says so. The full-form runs are on commit efb0874 (tt_25C_1v80, ff_m40C_1v89) and ee35c09 (both ss corners), whose full form is that of 0c889de, and the two-run runs on 0c889de. With the committed fits every corner chooses the full form by itself. Open-loop decks that an earlier run of the same corner had simulated were copied from the kept runs of `benches/lib.sh` (the steady run, the line's fit and the reduced fit in the two-run runs, the steady run and the reduced fit in the full-form run at ff_m40C_1v89), so the minutes of those runs are short of a clean run's by the time of those decks. A two-run run at ff_m40C_1v89 on efb0874 with nothing kept took 7.95 minutes, the same as one with its open-loop decks kept, because its critical path is the settling run.
 
 | figure | ff_m40C_1v89, two-run | ss_125C_1v71, two-run | ff_m40C_1v89, full | ss_125C_1v71, full | ss_m40C_1v71, full | tt_25C_1v80, full |
 |---|---|---|---|---|---|---|
@@ -155,6 +155,8 @@ The runs below are design runs of `signoff sim signoff/yanvel.toml loop` from th
 Every full-form figure equals that of the CI run of f0c1cf7. At ff_m40C_1v89 the fitted line ran 1.0 ps slower than the transistor line at the lock point (12438.0 against 12437.0 ps) with a loop-delay gain of 24.68 against 24.51 ns/V, from `line_stage_ps` 619.4, `line_offset_ps` -40.3, `line_kp_ps` 630.7 and `line_kn_ps` -1852.0 ps/V, and at ss_125C_1v71 1.9 ps faster (11886.0 against 11887.8 ps) with 18.17 against 18.05 ns/V, from 581.2, 108.5, 549.6 and -978.6. The ten cycles started 5.7 ps (ff) and 97.4 ps (ss 125 C) from lock after the first steady run's correction (`ten_running_error_ps`, the running error of the second steady run's seventh launch), and their four compares in lock had a mean of 11.5 and 9.3 ps, against 11.5 and 10.9 ps over the hold of the full form. The step response from that mean read -187.7, 36.8, 46.0, 37.5, 28.9 and 17.1 ps at ff_m40C_1v89 and -193.5, 8.9, 23.8, 22.8, 20.5 and 16.3 ps at ss_125C_1v71.
 
 The settling run with the behavioural line cost 1.18 and 0.68 s a simulated ns, against 1.30 and 0.82 for the full form's transistor run at the same corners, and it is the two-run form's critical path. The paces measured here are about a third of those that were recorded for these corners before (3.6 s/ns at ff_m40C_1v89 and 2.1 at tt_25C_1v80, alone on the machine, and 2.9 and 3.1 at the ss corners from the CI run of f0c1cf7), which had set the choice of form, and `benches/loop_pace.txt` now holds those of the full-form runs in this table. The two-run form was also run at ss_m40C_1v71 on the bench as it now stands, with the count between moved `p1` edges and the second offset correction that this corner led to (the note "Two-run form at ss_m40C_1v71"), which the two-run runs in the table did not have: `lock_error_ps` 14.25, `lock_drift_ps` 6.02 and `lock_flag` 1 from the settling run, `seam_error_ps` 54.27, `launch_gap_ps` 385.14, `power_mw` 5.177, `ripple_pp_ps` 1.26 and `model_error_pct` 10.38 from the ten cycles, ten output periods in every cycle, `correction_sign` 1, the line 0.04 ps and 0.8% from the transistor line, and 5.8 minutes for the bench. The counts of the two-run runs in the table read 10 in every cycle by the present rule too, on their saved waveforms. The first two-run runs, on efb0874 at ff_m40C_1v89 and ee35c09 at ss_125C_1v71, started the ten cycles from the logic's own launch and are described in the note "Ten cycles out of lock at ss_125C_1v71".
+
+On the flat-gain circuits (one pump leg of 10 units, band plates on `Cs` and `Cp`) two design runs were made on commit c72cc35, with no run kept between benches. At ff_m40C_1v89 the full form, chosen by the bench (`beta` 0.096, 23 settling cycles, an estimate of 14.2 minutes), gave `lock_error_ps` 17.76, `lock_drift_ps` 3.94, `lock_flag` 1, `ripple_pp_ps` 1.02, `seam_error_ps` 24.32, `launch_gap_ps` 49.06, `power_mw` 8.144 and `model_error_pct` 4.59, its closed run taking 17.4 minutes at 1.51 s a simulated ns with the second run beside it. At ss_m40C_1v71 the two-run form, set by `LOOP_FORM` (`beta` 0.125, 18 settling cycles), gave `lock_error_ps` 15.12, `lock_drift_ps` 4.73 and `lock_flag` 1 from the settling run, and `seam_error_ps` 54.04, `launch_gap_ps` 385.39, `power_mw` 5.142, `ripple_pp_ps` 0.94 and `model_error_pct` 5.65 from the ten cycles, ten output periods in every cycle and the behavioural line 0.24 ps and 0.7% from the transistor line, in 8.3 minutes. Its sign check read 0 on the correction's peak and was changed afterwards (the note "Correction check of the two-run form at the flat loop gain"); that run was not repeated. The sign-off figures of every corner, all from the full form, are those of the CI run in the README.
 
 ## Delay modulation checks
 
