@@ -277,8 +277,8 @@ the faults found in it.
      - serious
      - The two-run form of the specification wherever the full closed run would pass 30 minutes
        alone, the full run elsewhere (``doc/loop.md``). On this machine the whole loop runs at 0.8
-       to 1.5 s a simulated ns, so the full run of 23 to 28 settling cycles takes 10 to 17 minutes
-       and is kept at every corner.
+       to 1.3 s a simulated ns alone, so the full run, whose settling count of 35 to 56 cycles runs
+       from 100 ps to 1 ps, is estimated at 11 to 21 minutes and kept at every corner.
      - Loop bench at every corner, printing the form it ran, with its minutes in
        ``doc/ci_minutes.md``.
    * - U8

@@ -5,9 +5,8 @@ usage: python3 doc/plots/phase_noise.py FIT [PNG]
 FIT is a fit file of one corner, such as model/fits/tt_25C_1v80.fit from make fits; the table comes
 from build/bin/yanvel-model phase-noise FIT, and the PNG is written beside this script unless named.
 
-phase_noise_tt_25C_1v80.png was made from build/fit/tt_25C_1v80/fit.txt, the run of
-make model/fits/tt_25C_1v80.fit on the present circuits. That fit stopped at its lock window record,
-so a lock_window line was added to a copy for the model to read it; the phase noise does not use it.
+phase_noise_tt_25C_1v80.png was made from the committed model/fits/tt_25C_1v80.fit, the run of
+make fits at commit 073f43a on the circuits with the band-scaled filter.
 """
 import pathlib
 import subprocess

@@ -1,18 +1,18 @@
 # Bench minutes
 
-Minutes of each bench at each corner in the CI run of commit f0c1cf7 (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-21 at 18:52 UTC; its decks and figures are those of the CI run of 6150645), taken from the run folders under `build/signoff/yanvel/spec`, from the bench's corner header to its last output. All benches of a run share the 8 cores, one ngspice thread a run, so a bench's minutes include the load of the others. Sign-off runs eight benches at once, in the order of the limits' rows (line, spacing, pfdcp, loop, model, logic). The loop bench runs its reduced fit beside its closed run, and its held run and gain launches beside the second half of the closed run; the pfdcp bench runs its three slices side by side; the model bench runs its delay table beside its pump and filter decks (doc/loop.md, doc/model.md). The loop figure in brackets is the closed run alone, as the bench prints it (`closed_minutes`, from the bench's start). The last column gives the minute of the spec check at which sign-off started the bench at ff_m40C_1v89.
+Minutes of each bench at each corner in the CI run of commit 5fc0a6e (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-22 at 01:36 UTC), taken from the file times of the run folders under `build/signoff/yanvel/spec`, from the first file that a bench writes to its last output, and the minute of the spec check at which sign-off started each bench. All benches of a run share the 8 cores, one ngspice thread a run, so a bench's minutes include the load of the others. Sign-off starts eight runs at once in the order of the locked rows (loop, model, logic, line, spacing, pfdcp). The loop bench runs its reduced fit beside its closed run, and its held run and gain launches beside the second half of the closed run; the model bench runs its two delay decks beside its pump and filter decks; the pfdcp bench runs its six slices side by side (`doc/loop.md`, `doc/model.md`). No run is kept or copied between benches.
 
-| bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | started at ff |
+| bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | started at |
 |---|---|---|---|---|---|
-| line | 8.6 | 8.8 | 18.0 | 20.9 | 0.0 |
-| spacing |  | 1.8 to 2.5 a sample (two runs each), 20 samples four at a time, from 0.0 to about 10 |  |  |  |
-| pfdcp | 2.6 | 2.6 | 3.0 | 3.0 | 10.3 |
-| loop | 25.4 (25.3) | 25.9 (25.9) | 25.3 (25.2) | 34.7 (34.6) | 11.4 |
-| model | 17.8 | 18.1 | 20.4 | 26.9 | 20.9 |
-| logic | 0.2 |  |  |  |  |
+| loop | 25.3 (closed run 25.2) | 24.5 (24.4) | 23.2 (23.2) | 33.7 (33.7) | 0.0 at every corner |
+| model | 10.6 | 10.3 | 11.3 | 14.8 | 0.0 at every corner |
+| logic | 0.1 |  |  |  | 10.3 |
+| line | 4.1 | 3.9 | 6.2 | 6.7 | 10.4, 10.6, 11.3, 14.5 |
+| spacing |  | 0.6 to 1.2 a sample, 20 samples |  |  | 14.5 to 21.6 |
+| pfdcp | 1.5 | 1.6 | 1.6 | 1.4 | 21.0 to 21.6 |
 
-The spec check took 47.8 minutes (2869 s) and ended with the model bench at ff_m40C_1v89, 1.8 minutes after the loop bench of the same corner; the three faults took 3.9 minutes (231 s, run side by side: the pump fault reruns the pfdcp bench at every corner, two corners at a time, 1.4 to 1.5 minutes each); the whole of `.ci/run`, with the build and the unit tests, 52 minutes, against the 40 aimed at. The CI run of 6150645, with the same decks, took 55 minutes: spec check 49.3, faults 4.8, loop 26.2 / 26.9 / 26.4 / 36.6, model 20.1 / 19.8 / 21.9 / 28.8.
+Every loop bench ran the full closed run. Its settling counts of 48, 56, 35 and 46 cycles (from 100 ps to 1 ps at the committed fits' `beta`) give closed runs of 975, 1075, 812.5 and 950 ns, which the bench estimated at 13.4, 14.6, 10.9 and 20.4 minutes alone on the machine from the paces of `benches/loop_pace.txt`. In CI they ran at 1.44, 1.27, 1.58 and 1.91 CPU s a simulated ns (`closed_pace_s_per_ns`), against the 0.81 to 1.30 s recorded alone, and the closed run at ff_m40C_1v89 ended the spec check at 33.7 minutes. The spec check took 33.7 minutes (2021 s), the three faults 12.2 minutes (731 s, run side by side: the filter fault reruns the whole model bench at every corner, two corners at a time, 4.4 to 6.7 minutes each, and the pump fault the pfdcp bench, 0.9 to 1.0 minutes a corner), and the whole of `.ci/run`, with the build and the unit tests, 47 minutes, within the 60 minutes of the bound and over the 30 aimed at.
 
-At ff_m40C_1v89 the loop bench's closed run of 36 reference cycles (start, 6 settling, 16 hold, 8 step compares, 443.5 ns) ended 34.6 minutes after the bench started and reached the middle of its hold at 22.2; in the CI run of 6150645 it took 33.3 minutes after a 3.2-minute running-delay run, 4.5 s a simulated nanosecond, and reached the end of its hold at about 30.4 minutes. The same bench alone on the machine (a design run outside CI, with two short runs beside it) took 29.0 minutes, its closed run 26.7 minutes at 3.6 s a nanosecond. The model bench at that corner could only start once the line bench of the same corner had freed its place, at about 21 minutes, and then ran its window, harmonic and noise decks one after the other.
+The CI run of b527a8b, the same benches with a settling count from 50 ps to 5 ps (24, 28, 18 and 23 cycles), failed `lock_hold` at ss_m40C_1v71 (the note "Loop bench settling at the flat loop gain"). Its spec check took 24.2 minutes (1451 s), with loop benches of 16.7, 16.3, 15.9 and 24.2 minutes and model benches of 8.6, 8.2, 8.6 and 12.7, and its three faults 16.0 minutes (961 s), the filter fault's model benches running two corners at a time.
 
-For comparison, the CI run of c2aef0b (the release before, the step response a second run of the closed deck beside it, the held run after the closed run, the pfdcp slices in one deck, the reduced fit at nice 10): line 7.6 / 7.7 / 14.6 / 16.9, spacing 34.5 over 20 samples, pfdcp 4.7 / 4.9 / 5.1 / 5.0, loop 30.9 / 31.8 / 28.1 / 34.0, model 20.6 / 21.0 / 23.3 / 25.8 minutes, spec check 46.5, faults 8.8, whole run 56 minutes.
+For comparison, the CI run of f0c1cf7 (the release before, when the whole loop was recorded at 2.1 to 3.6 s a simulated ns alone, with shared runs between benches and the line, spacing and pfdcp rows first) took 52 minutes: spec check 47.8, faults 3.9, loop 25.4, 25.9, 25.3 and 34.7 minutes, started 11.4 minutes in at ff, and model 17.8 to 26.9.

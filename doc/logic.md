@@ -164,4 +164,4 @@ The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilate
 
 The closed loop records every change of the band output with the logic's `preset` just before and just after its edge, and the edges that `preset` stays asserted after it. Each case has one check on its runs (`search_up_in_preset`, `search_down_in_preset`, `search_in_preset`, `restart_in_preset`, `moves_in_preset` or `override_in_preset`), which fails on any move without `preset` on both sides of its edge and on any move that `preset` does not outlast by 64 cycles. The cold starts must also make at least one move up, the frequency change one down, the reach runs one up, and the two forced cases the move to the forced band, so that the check cannot pass on a case that never moved the band.
 
-On the committed fits, 1 check fails: `reach/locks_at_35mhz` at ff -40 C. A 35 MHz reference needs `vctrl` of about 0.88 V in band 7 there, above the `vc_window` high threshold of 0.866 V, which follows the top of the control range 60 mV under it (`doc/notes/vc_window-ff-400mhz.md`). The 5 MHz reference, which keeps `lost` rising at tt and ff, and the 10 MHz reference end in calibration failure at every corner (`doc/notes/ref_monitor-slow-reference.md`). Every check of the band moves passes at every corner, with up to 19 moves a case and none outside the preset. These figures are from a design run of `signoff sim` of the logic bench at tt_25C_1v80 on commit 2b51ed0 (`failures` 1, `cases` 9, `unknown_outputs` 0), on this release's committed fits. Before the high threshold followed the range, nothing locked at ff -40 C at 400 MHz either, and `cold_400` and `frequency_change` failed there too.
+On the committed fits, 1 check fails: `reach/locks_at_35mhz` at ff -40 C. A 35 MHz reference needs `vctrl` of about 0.88 V in band 7 there, above the `vc_window` high threshold of 0.866 V, which follows the top of the control range 60 mV under it (`doc/notes/vc_window-ff-400mhz.md`). The 5 MHz reference, which keeps `lost` rising at tt and ff, and the 10 MHz reference end in calibration failure at every corner (`doc/notes/ref_monitor-slow-reference.md`). Every check of the band moves passes at every corner, with up to 19 moves a case and none outside the preset. These figures are from the logic bench of the CI run of 5fc0a6e (`failures` 1, `cases` 9, `unknown_outputs` 0), on the committed fits with the band-scaled filter. A design run of `signoff sim` of the bench on commit 2b51ed0, on the fits before the band plates, gave the same three figures. Before the high threshold followed the range, nothing locked at ff -40 C at 400 MHz either, and `cold_400` and `frequency_change` failed there too.

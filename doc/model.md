@@ -127,7 +127,7 @@ The delay table and the harmonic check run on a reduced open loop (`line_fit_net
 
 The six inner points of the same bands differed by 0.01 to 0.10%.
 
-The fresh fits of the model bench's runs on the reduced loop (Run time, below) lie within 0.14 to 0.23% of the committed fits, which were made on the whole core. At ff_m40C_1v89 this moves the preset band's lock point by 0.5 mV, and `benches/noise.sh` gave `rj_800_ps` 3.28 ps on the fresh fit's delay rows against 3.14 ps on the committed fit's (both runs outside sign-off, side by side, on commit db5f259), mostly in the launcher and bias sources.
+The committed fits were made by `make fits` on commit 073f43a, on the whole core, where `benches/lib.sh` still kept runs, so some of their decks were copies of earlier identical runs in the same build folder. The fresh fits of the model bench on the reduced loop, with no run kept, lie within 0.14 to 0.23% of them in the CI run of b527a8b (`fit_change_pct`). Before the band plates, the fresh fits of the runs in Run time (below) lay within the same 0.14 to 0.23% of the fits of that time. At ff_m40C_1v89 this moves the preset band's lock point by 0.5 mV, and `benches/noise.sh` gave `rj_800_ps` 3.28 ps on the fresh fit's delay rows against 3.14 ps on the committed fit's (both runs outside sign-off, side by side, on commit db5f259), mostly in the launcher and bias sources.
 
 A launch of the reduced loop takes about 4 s on one core at tt_25C_1v80, a half to a third of its time on the whole clock core. The choices below keep the records within 0.5% of a tighter or denser run.
 
@@ -219,7 +219,7 @@ A 5 MHz reference has 100 ns between its edges, and the monitor trips 69 to 133 
 
 `make model-benchmark` runs `benchmark` on `tests/cases/model_typical.fit`, a 20 us cold start at 80 MHz with the logic (1600 reference cycles). Three runs on this machine, shared with other simulations, printed `cpu_ms` of 33.7, 34.0 and 23.8. The integration step is 50 ps, or a quarter of the replica's time constant where that is shorter.
 
-The fit is the long part of the model bench. While its two delay decks run, the pump, offset, capacitor, share and replica decks run beside them, so the bench runs three ngspice processes at once and one at a time after the table. The bench was run with `signoff sim signoff/yanvel.toml model` at every corner, one corner after the other, at tt_25C_1v80 and ff_m40C_1v89 on commit 1f69b92 and at the ss corners on c2dd950 (the same decks), with other simulations on the machine (load average of 8 cores read every 30 s during the run). The parts are taken from the run folder's file times.
+The figures of this section were measured before the band plates, whose capacitor, share and preset decks now run per band. The fit is the long part of the model bench. While its two delay decks run, the pump, offset, capacitor, share, preset and replica decks run beside them, so the bench runs three ngspice processes at once and one at a time after the table. The bench was run with `signoff sim signoff/yanvel.toml model` at every corner, one corner after the other, at tt_25C_1v80 and ff_m40C_1v89 on commit 1f69b92 and at the ss corners on c2dd950 (the same decks), with other simulations on the machine (load average of 8 cores read every 30 s during the run). The parts are taken from the run folder's file times.
 
 | part, minutes | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|---|
