@@ -26,9 +26,6 @@ record() {
   echo "$*" >> "$fit"
 }
 
-# band bits of a filter instance, tied to the rails
-bits() { local k; for k in 0 1 2; do if (($1 >> k & 1)); then printf 'vdd '; else printf '0 '; fi; done; }
-
 # replica bias with the twelve line stages at rest on vbp and vbn, as in the line
 bias_with_line() {
   echo "xrep vdd 0 $1 vctrl vbp vbn replica_bias"
@@ -226,7 +223,7 @@ echo "pump_offset_ps = $(calc "$offset * 1e12")"
   for band in 0 1 2 3 4 5 6 7; do
     echo "vvs$band vs$band 0 dc $mid ac 1"
     echo "vvc$band vc$band 0 dc $mid ac 1"
-    echo "xlf$band vdd 0 vs$band vc$band share shareb 0 0 $(bits "$band") loop_filter"
+    echo "xlf$band vdd 0 vs$band vc$band share shareb 0 0 $(band_rails "$band") loop_filter"
   done
   code share 0; code shareb 1
   echo ".control"
@@ -265,7 +262,7 @@ xrsrc$band refsrc ref_in$band sky130_fd_pr__res_generic_po w=1 l=1
 xrb$band vdd 0 ref_in$band ref$band ref_buf
 cwref$band ref$band 0 15f
 xsg$band vdd 0 ref$band up dn share$band shareb$band share_gen
-xlf$band vdd 0 vs$band vc$band share$band shareb$band 0 0 $(bits "$band") loop_filter
+xlf$band vdd 0 vs$band vc$band share$band shareb$band 0 0 $(band_rails "$band") loop_filter
 cwvc$band vc$band 0 10f
 END
     ics="$ics v(vs$band)=$(calc "$mid + 0.05") v(vc$band)=$mid"
@@ -322,8 +319,8 @@ echo "share_residual_pct = $worst_residual"
   ics=""
   columns=""
   for band in 0 1 2 3 4 5 6 7; do
-    echo "xlo$band vdd 0 vslo$band vclo$band 0 vdd pre 0 $(bits "$band") loop_filter"
-    echo "xhi$band vdd 0 vshi$band vchi$band 0 vdd pre vdd $(bits "$band") loop_filter"
+    echo "xlo$band vdd 0 vslo$band vclo$band 0 vdd pre 0 $(band_rails "$band") loop_filter"
+    echo "xhi$band vdd 0 vshi$band vchi$band 0 vdd pre vdd $(band_rails "$band") loop_filter"
     ics="$ics v(vslo$band)=$vctrl_max v(vclo$band)=$vctrl_max v(vshi$band)=$vctrl_min v(vchi$band)=$vctrl_min"
     columns="$columns v(vslo$band) v(vclo$band) v(vshi$band) v(vchi$band)"
   done

@@ -95,6 +95,9 @@ calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 band_codes() { code b0 $(($1 & 1)); code b1 $(($1 >> 1 & 1)); code b2 $(($1 >> 2 & 1)); }
 
+# band bits of an instance's b0 b1 b2 ports, tied to the rails
+band_rails() { local k; for k in 0 1 2; do if (($1 >> k & 1)); then printf 'vdd '; else printf '0 '; fi; done; }
+
 # converter outputs of the ten phases under a hierarchy prefix: the true outputs rise on the
 # line's rising edges and the complements on its falling edges
 phase_columns() { local k; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'v(%sp%d) ' "$1" $k; done; }

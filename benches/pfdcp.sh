@@ -14,8 +14,7 @@ bands="0 7"
 # one deck a band and control voltage, run side by side; each holds the whole slice with its own drivers
 # usage: pfdcp_deck K VS BAND
 pfdcp_deck() {
-  local k=$1 v=$2 band=$3 bit bits=""
-  for bit in 0 1 2; do if ((band >> bit & 1)); then bits="$bits vdd"; else bits="$bits 0"; fi; done
+  local k=$1 v=$2 band=$3
   cat <<END
 pfdcp: detector, pump and sampled loop filter at vs $v, band $band
 .include $SIGNOFF_HEADER
@@ -78,7 +77,7 @@ vrst rstin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xdrst vdd 0 rstin rst drive
 END
   echo "vs$k vs$k 0 $v"
-  echo "x$k vdd 0 refin ain bin rst vs$k vc$k idle$k a$k b$k up$k dn$k sh$k$bits slice"
+  echo "x$k vdd 0 refin ain bin rst vs$k vc$k idle$k a$k b$k up$k dn$k sh$k $(band_rails "$band")slice"
   echo ".ic v(vc$k)=$v"
   cat <<END
 .option klu noopiter
