@@ -88,6 +88,24 @@ bool ever(const Run& run, double from, const std::function<bool(const Sample&)>&
     return false;
 }
 
+bool preset_after(const Run& run, double from)
+{
+    return ever(run, from, [](const Sample& s) { return s.preset; });
+}
+
+bool band_left(const Run& run, double from, int band)
+{
+    return ever(run, from, [&](const Sample& s) { return s.band != band; });
+}
+
+bool status_bit(const Run& run, double from, int bit)
+{
+    return ever(run, from, [&](const Sample& s) { return (s.status >> bit) & 1; });
+}
+
+// status bits
+constexpr int loss_bit = 1, harmonic_bit = 2, fail_bit = 3, lost_bit = 4;
+
 // lock, found by a run that ends at it
 double lock_time(const Fit& fit, Scenario scenario)
 {
@@ -108,7 +126,7 @@ Check locked_in(const Fit& fit, const Run& run, double fref, double from, double
     const int band = sample_at(run, time).band;
     if (!can_lock(fit, fref, band))
         return {name, false, "locked in band " + std::to_string(band) + ", which has no lock point"};
-    return {name, true, ""};
+    return {name, true, "", "lock in band " + std::to_string(band) + " after " + at_us(time - from)};
 }
 
 Check no_fail(const Run& run)
@@ -160,7 +178,7 @@ std::vector<Check> cold(const Fit& fit, double fref)
     const Run run = run_closed(fit, scenario);
     const double drop = first_drop_after(run, run.lock_time);
     return {
-        locked_in(fit, run, fref, 0, 20 * us, "locks_in_band"),
+        locked_in(fit, run, fref, 0, 10 * us, "locks_in_band"),
         {"holds", run.lock_time != never && drop == never, "lock fell at " + at_us(drop)},
         no_fail(run),
         plates("search_up_in_preset", {&run}, 1),
@@ -333,21 +351,259 @@ std::vector<Check> force_change(const Fit& fit)
     };
 }
 
-// a step of the reference from 80 to 72 MHz in lock, which the detector flags until lock is lost
+// A step of the reference from 80 to 72 MHz in lock. The loop pulls it in within its band, so
+// lock is held or regained there without a preset; before the loss rule followed a sustained
+// error, the step cleared lock after four bad cycles and restarted the search through a preset.
 std::vector<Check> lock_loss(const Fit& fit)
 {
     const Scenario scenario = step_after_lock(fit, 80e6, 72e6, 1 * us);
     const Run run = run_closed(fit, scenario);
 
     const double drop = first_drop_after(run, scenario.change_at);
-    const bool loss = ever(run, scenario.change_at, [](const Sample& s) { return s.status & 0x02; });
-    const bool harmonic = ever(run, scenario.change_at, [](const Sample& s) { return s.status & 0x04; });
+    const int band = sample_at(run, scenario.change_at).band;
+    const bool loss = status_bit(run, scenario.change_at, loss_bit);
     return {
-        {"lock_clears", drop < scenario.change_at + 1 * us, "lock fell at " + at_us(drop)},
-        {"loss_recorded", loss && !harmonic, harmonic ? "a harmonic restarted the loop" : "no loss of lock in the status"},
-        locked_in(fit, run, 72e6, std::min(drop, scenario.end), 20 * us, "relocks_at_72mhz"),
+        {"no_preset", !preset_after(run, scenario.change_at) && !band_left(run, scenario.change_at, band),
+         "preset or band move after the step"},
+        drop == never ? Check{"locked_at_72mhz", run.trace.back().lock && can_lock(fit, 72e6, band), "no lock at the end"}
+                      : locked_in(fit, run, 72e6, drop, 20 * us, "locked_at_72mhz"),
+        {"loss_recorded_as_it_was", loss == (drop != never),
+         drop == never ? "loss of lock in the status with lock held" : "lock fell with no loss of lock in the status"},
         no_fail(run),
         plates("restart_in_preset", {&run}),
+    };
+}
+
+// from lock in the preset band, disturbed 1 us after lock
+Scenario from_lock(const Fit& fit, double fref, double& at)
+{
+    Scenario scenario;
+    scenario.fref = fref;
+    scenario.start_band = preset_band(fit, fref);
+    at = lock_time(fit, scenario) + 1 * us;
+    scenario.end = at + 15 * us;
+    return scenario;
+}
+
+// one missing edge, one edge late by 30% of a period, and a 3% step of 0.5 us, which the loop
+// pulls in by itself: lock is held or regained in the band in use, with no preset
+std::vector<Check> short_excursion(const Fit& fit)
+{
+    std::vector<Check> checks;
+    std::vector<Run> runs;
+    for (double fref : {80e6, 40e6}) {
+        const std::string mhz = std::to_string(static_cast<int>(fref / 1e6)) + "mhz";
+        for (const std::string kind : {"missing_edge", "late_edge", "short_step"}) {
+            double at = 0;
+            Scenario scenario = from_lock(fit, fref, at);
+            if (kind == "missing_edge")
+                scenario.skip_at = at;
+            else if (kind == "late_edge") {
+                scenario.late_at = at;
+                scenario.late_by = 0.3 / fref;
+            } else {
+                scenario.change_at = at;
+                scenario.change_for = 0.5 * us;
+                scenario.fref_after = fref * 0.97;
+            }
+            runs.push_back(run_closed(fit, scenario));
+            const Run& run = runs.back();
+            const int band = sample_at(run, at).band;
+            const double drop = first_drop_after(run, at);
+            const double back = first_lock_after(run, drop == never ? at : drop);
+            int bad = 0;
+            for (const Sample& sample : run.trace)
+                bad += sample.time >= at && (sample.early || sample.late);
+            const bool ok = !preset_after(run, at) && !band_left(run, at, band) && run.trace.back().lock;
+            std::string why = preset_after(run, at) ? "preset after the disturbance" : "no preset";
+            why += band_left(run, at, band) ? ", band left" : ", band kept";
+            why += run.trace.back().lock ? "" : ", no lock at the end";
+            const std::string held = drop == never ? "lock held" : "lock regained " + at_us(back - drop) + " after it fell";
+            checks.push_back({kind + "_" + mhz, ok, why, held + " through " + std::to_string(bad) + " bad cycles"});
+        }
+    }
+    std::vector<const Run*> all;
+    for (const Run& run : runs)
+        all.push_back(&run);
+    checks.push_back(no_fail(runs.front()));
+    checks.push_back(plates("moves_in_preset", all));
+    return checks;
+}
+
+// a step from 80 to 40 MHz in lock, which the preset band cannot reach, with that band forced or not
+Scenario out_of_reach(const Fit& fit, bool forced, double& at)
+{
+    Scenario scenario = from_lock(fit, 80e6, at);
+    if (forced)
+        scenario.force_band = scenario.start_band;
+    scenario.change_at = at;
+    scenario.fref_after = 40e6;
+    scenario.end = at + 25 * us;
+    return scenario;
+}
+
+std::vector<Check> sustained_error(const Fit& fit)
+{
+    double at = 0;
+    const Scenario forced = out_of_reach(fit, true, at);
+    const Run held = run_closed(fit, forced);
+
+    double free_at = 0;
+    const Scenario free = out_of_reach(fit, false, free_at);
+    const Run search = run_closed(fit, free);
+
+    const double drop = first_drop_after(held, at);
+    const double free_drop = first_drop_after(search, free_at);
+    const int band = forced.force_band;
+    std::string reach = can_lock(fit, 40e6, band) ? "band " + std::to_string(band) + " reaches 40 MHz, " : "";
+    return {
+        {"forced_lock_clears", !can_lock(fit, 40e6, band) && drop < at + 10 * us,
+         reach + "lock fell at " + at_us(drop)},
+        {"forced_loss_recorded", status_bit(held, at, loss_bit) && !status_bit(held, at, harmonic_bit),
+         "status " + std::to_string(held.trace.back().status)},
+        {"forced_no_preset", !preset_after(held, at) && !band_left(held, at, band), "preset or band move in force mode"},
+        {"lock_clears", free_drop < free_at + 10 * us, "lock fell at " + at_us(free_drop)},
+        {"loss_recorded", status_bit(search, free_at, loss_bit), "no loss of lock in the status"},
+        locked_in(fit, search, 40e6, std::min(free_drop, free.end), 20 * us, "relocks_at_40mhz"),
+        no_fail(search),
+        plates("search_in_preset", {&held, &search}, 1),
+    };
+}
+
+// references above the range end in lock or calibration failure from a cold start
+std::vector<Check> above_range(const Fit& fit)
+{
+    std::vector<Check> checks;
+    std::vector<Run> runs;
+    const double limit = 20 * us;
+    for (double fref : {90e6, 100e6, 110e6, 120e6, 130e6, 150e6}) {
+        Scenario scenario;
+        scenario.fref = fref;
+        scenario.end = 30 * us;
+        runs.push_back(run_closed(fit, scenario));
+        const Run& run = runs.back();
+        double failed = never;
+        for (const Sample& sample : run.trace)
+            if (sample.cal_fail && failed == never)
+                failed = sample.time;
+        const std::string name = "ends_at_" + std::to_string(static_cast<int>(fref / 1e6)) + "mhz";
+        if (run.lock_time != never) {
+            const int band = sample_at(run, run.lock_time).band;
+            const bool ok = run.lock_time <= limit && failed == never && can_lock(fit, fref, band);
+            checks.push_back({name, ok, "lock at " + at_us(run.lock_time) + " in band " + std::to_string(band),
+                              "lock at " + at_us(run.lock_time) + " in band " + std::to_string(band)});
+        } else {
+            checks.push_back({name, failed <= limit, "neither lock nor calibration failure by " + at_us(limit),
+                              "calibration failure at " + at_us(failed)});
+        }
+    }
+    std::vector<const Run*> all;
+    for (const Run& run : runs)
+        all.push_back(&run);
+    checks.push_back(plates("search_in_preset", all));
+    return checks;
+}
+
+// the band nearest the preset band whose lock point at 80 MHz lies past a window threshold, or -1
+int past_window(const Fit& fit)
+{
+    const int preset = preset_band(fit, 80e6);
+    int found = -1;
+    for (int band = 0; band < bands; ++band) {
+        if (!has_lock_point(fit, 80e6, band))
+            continue;
+        const double v = lock_point(fit, 80e6, band).vctrl;
+        if ((v > fit.window_high || v < fit.window_low) &&
+            (found < 0 || std::abs(band - preset) < std::abs(found - preset)))
+            found = band;
+    }
+    return found;
+}
+
+// A band forced past a window threshold, the override released in lock, then a drift that takes
+// vctrl further out. The window acts in lock once the flag has lasted, which is before the drift
+// starts, and the drift then checks that the new band has room.
+std::vector<Check> window_in_lock(const Fit& fit)
+{
+    const int band = past_window(fit);
+    if (band < 0)
+        return {{"band_past_window", false, "no band locks past a window threshold at 80 MHz"}};
+    const bool above = lock_point(fit, 80e6, band).vctrl > fit.window_high;
+
+    Scenario scenario;
+    scenario.fref = 80e6;
+    scenario.force_band = band;
+    scenario.release_at = lock_time(fit, scenario) + 1 * us;
+    scenario.drift_at = scenario.release_at + 1 * us;
+    scenario.drift_until = scenario.drift_at + 10 * us;
+    scenario.drift_rate = (above ? -0.1 : 0.1) / (10 * us);
+    scenario.end = scenario.drift_until + 20 * us;
+    const Run run = run_closed(fit, scenario);
+
+    double moved = never;
+    int to = band;
+    for (const Sample& sample : run.trace)
+        if (sample.time > scenario.release_at && sample.band != band && moved == never) {
+            moved = sample.time;
+            to = sample.band;
+        }
+    const Sample& end = run.trace.back();
+    std::ostringstream where;
+    where << "band " << end.band << " at vctrl " << end.vctrl << " V";
+    const bool inside = end.vctrl >= fit.window_low && end.vctrl <= fit.window_high;
+    return {
+        {"band_moves", moved != never && (to > band) == above,
+         moved == never ? "band " + std::to_string(band) + " kept" : "band " + std::to_string(band) + " to " + std::to_string(to),
+         "band " + std::to_string(band) + " to " + std::to_string(to) + " " + at_us(moved - scenario.release_at) +
+             " after the release"},
+        {"locked_inside_window", end.lock && inside, where.str()},
+        no_fail(run),
+        plates("moves_in_preset", {&run}, above ? 1 : 0, above ? 0 : 1),
+    };
+}
+
+// each status bit set by its own event alone
+std::vector<Check> status_bits(const Fit& fit)
+{
+    // a late edge, which raises the launcher's harmonic flag for an edge, in lock
+    double at = 0;
+    Scenario late = from_lock(fit, 80e6, at);
+    late.late_at = at;
+    late.late_by = 0.3 / late.fref;
+    const Run disturbed = run_closed(fit, late);
+    const bool raised = ever(disturbed, at, [](const Sample& s) { return s.harmonic; });
+    const bool any = status_bit(disturbed, at, loss_bit) || status_bit(disturbed, at, harmonic_bit) ||
+                     status_bit(disturbed, at, fail_bit) || status_bit(disturbed, at, lost_bit);
+
+    // the reference stopped in the first preset, before any lock
+    Scenario stopped;
+    stopped.fref = 80e6;
+    stopped.stop_at = 0.3 * us;
+    stopped.stop_for = 1 * us;
+    stopped.end = 15 * us;
+    const Run early_stop = run_closed(fit, stopped);
+
+    // a harmonic: from 40 to 80 MHz in a slow band
+    const Scenario change = step_after_lock(fit, 40e6, 80e6, 2 * us);
+    const Run harmonic = run_closed(fit, change);
+
+    // a sustained error in a forced band
+    double forced_at = 0;
+    const Run loss = run_closed(fit, out_of_reach(fit, true, forced_at));
+
+    return {
+        {"late_edge_sets_none", raised && !any && disturbed.trace.back().lock,
+         raised ? "status " + std::to_string(disturbed.trace.back().status) : "the harmonic flag never rose, so the case tests nothing",
+         "the harmonic flag rose and no sticky bit was set"},
+        {"lost_before_lock", status_bit(early_stop, 0, lost_bit) && !status_bit(early_stop, 0, loss_bit) &&
+                                 early_stop.trace.back().lock,
+         "status " + std::to_string(early_stop.trace.back().status) + (early_stop.trace.back().lock ? "" : ", no lock")},
+        {"harmonic_sets_harmonic", status_bit(harmonic, change.change_at, harmonic_bit) &&
+                                       !status_bit(harmonic, 0, lost_bit) && !status_bit(harmonic, 0, fail_bit),
+         "status " + std::to_string(harmonic.trace.back().status)},
+        {"loss_sets_loss", status_bit(loss, forced_at, loss_bit) && !status_bit(loss, 0, harmonic_bit) &&
+                               !status_bit(loss, 0, lost_bit) && !status_bit(loss, 0, fail_bit),
+         "status " + std::to_string(loss.trace.back().status)},
     };
 }
 
@@ -369,6 +625,11 @@ int main(int argc, char** argv)
         {"force_band", force_band},
         {"force_change", force_change},
         {"lock_loss", lock_loss},
+        {"short_excursion", short_excursion},
+        {"sustained_error", sustained_error},
+        {"above_range", above_range},
+        {"window_in_lock", window_in_lock},
+        {"status_bits", status_bits},
     };
 
     int failures = 0;

@@ -1,6 +1,7 @@
 #include "closed.hpp"
 
 #include "Vyanvel_ctrl.h"
+#include "Vyanvel_ctrl_yanvel_sequencer.h"
 #include "verilated.h"
 
 #include <cmath>
@@ -105,8 +106,8 @@ bool Logic::cal_fail() const
 
 namespace {
 
-// PRESET_CYCLES of the sequencer
-constexpr int preset_hold = 64;
+// the sequencer's preset time, public in the Verilated logic
+constexpr int preset_hold = Vyanvel_ctrl_yanvel_sequencer::PRESET_CYCLES;
 
 // band moves and how the filter's preset covers them, edge by edge
 class PlateWatch {
@@ -140,7 +141,8 @@ private:
 
 double period_at(const Scenario& scenario, double time)
 {
-    return 1 / (time >= scenario.change_at ? scenario.fref_after : scenario.fref);
+    const bool changed = time >= scenario.change_at && time - scenario.change_at < scenario.change_for;
+    return 1 / (changed ? scenario.fref_after : scenario.fref);
 }
 
 // the reference's next rising edge after one at previous
@@ -196,9 +198,23 @@ Run run_closed(const Fit& fit, const Scenario& scenario)
         logic.write(1, scenario.start_band);
 
     bool overridden = false;
+    bool released = false;
     bool lost = false;
+    bool skipped = false;
+    bool delayed = false;
+    double grid = edge;
     while (true) {
-        const double next = next_edge(scenario, edge);
+        // edges keep to their grid, one of them missing or late where the scenario asks
+        grid = next_edge(scenario, grid);
+        if (!skipped && grid >= scenario.skip_at) {
+            skipped = true;
+            grid = next_edge(scenario, grid);
+        }
+        double next = grid;
+        if (!delayed && grid >= scenario.late_at) {
+            delayed = true;
+            next += scenario.late_by;
+        }
         if (next > scenario.end)
             break;
 
@@ -225,6 +241,10 @@ Run run_closed(const Fit& fit, const Scenario& scenario)
             logic.write(0, 0x03);
             overridden = true;
         }
+        if (!released && next >= scenario.release_at) {
+            logic.write(0, 0x01);
+            released = true;
+        }
         loop.advance(next);
         const Flags flags = loop.flags(next);
         const bool locked = logic.lock();
@@ -247,6 +267,9 @@ Run run_closed(const Fit& fit, const Scenario& scenario)
         sample.lost = lost;
         sample.vctrl = loop.vctrl;
         sample.error = loop.compares.empty() ? NAN : loop.compares.back().error;
+        sample.early = flags.early;
+        sample.late = flags.late;
+        sample.harmonic = flags.harmonic;
         sample.status = logic.read(4);
         run.trace.push_back(sample);
         lost = false;

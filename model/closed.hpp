@@ -18,8 +18,13 @@ struct Scenario {
     int force_band = -1;    // written to band_override, with force, when set
     double override_at = never; // override_band written to band_override, with force, from here
     int override_band = 0;
+    double release_at = never;  // force cleared from here
     double change_at = never;
     double fref_after = 0;
+    double change_for = never; // the reference returns to fref after this long
+    double skip_at = never;    // the first edge from here is missing
+    double late_at = never;    // the first edge from here comes late_by late, the rest on time
+    double late_by = 0;
     double stop_at = never;  // reference stopped from here
     double stop_for = 0;
     double drift_at = never; // line delay grows from here by drift_rate a second
@@ -34,6 +39,7 @@ struct Sample {
     double time;
     int band;
     bool lock, cal_fail, preset, presethi, pump_en, lost;
+    bool early, late, harmonic; // flags at this edge, before the synchronisers
     double vctrl, error;
     int status;
 };

@@ -43,6 +43,7 @@ module yanvel_ctrl (
   logic        abort;
   logic        loss;
   logic        dropped;
+  logic        harmonic_found;
   logic [15:0] count;
   logic        sequencer_pump_en;
   logic        sequencer_preset;
@@ -79,7 +80,7 @@ module yanvel_ctrl (
     .reg_rdata,
     .lock,
     .dropped,
-    .harmonic_seen(harmonic_sync && live),
+    .harmonic_seen(harmonic_found),
     .lost_seen(hold && ready),
     .cal_fail,
     .band,
@@ -133,6 +134,7 @@ module yanvel_ctrl (
     .cal_fail,
     .live,
     .abort,
+    .harmonic_found,
     .count
   );
 

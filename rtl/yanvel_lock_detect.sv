@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module yanvel_lock_detect (
+module yanvel_lock_detect #(
+  parameter int LOSS_CYCLES = 128
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       lost,
@@ -14,14 +16,14 @@ module yanvel_lock_detect (
   output logic       dropped
 );
 
-  localparam logic [1:0] LOSS_LAST = 2'd3;
+  localparam logic [7:0] LOSS_LAST = 8'(LOSS_CYCLES - 1);
 
   logic       clear;
   logic       clean;
   logic       lock_next;
   logic [7:0] target;
   logic [7:0] clean_count;
-  logic [1:0] bad_count;
+  logic [7:0] bad_count;
 
   assign clear = !rst_n || lost;
   assign clean = !early && !late;
@@ -29,7 +31,9 @@ module yanvel_lock_detect (
   // a count of 0 acts as 1
   assign target = (lock_count == 8'd0) ? 8'd1 : lock_count;
 
-  // the fourth bad cycle in a row
+  // In lock a bad cycle counts up and a clean one down, so a disturbance that the loop pulls in
+  // by itself never reaches the count, and a sustained error does whatever the clean cycles
+  // scattered through it.
   assign loss = live && lock && !clean && bad_count == LOSS_LAST;
 
   always_comb begin
@@ -52,7 +56,10 @@ module yanvel_lock_detect (
       bad_count <= '0;
     end else if (lock) begin
       clean_count <= '0;
-      bad_count <= clean ? 2'd0 : bad_count + 2'd1;
+      if (!clean)
+        bad_count <= bad_count + 8'd1;
+      else if (bad_count != 8'd0)
+        bad_count <= bad_count - 8'd1;
     end else begin
       clean_count <= clean ? clean_count + 8'd1 : 8'd0;
       bad_count <= '0;

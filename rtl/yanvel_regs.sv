@@ -38,6 +38,7 @@ module yanvel_regs (
   logic       loss_of_lock;
   logic       harmonic_flag;
   logic       reference_lost;
+  logic       was_locked;
 
   // writable registers
   always_ff @(posedge clk or negedge rst_n) begin
@@ -45,7 +46,7 @@ module yanvel_regs (
       run <= 1'b1;
       force_band <= 1'b0;
       manual <= 1'b0;
-      start_band <= '0;
+      start_band <= 3'd3;
       band_override <= '0;
       lock_count <= 8'h20;
     end else if (reg_we) begin
@@ -62,13 +63,21 @@ module yanvel_regs (
   // sticky status, a new event wins over the clear of a read in the same cycle
   assign status_read = reg_re && reg_addr == STATUS;
 
+  // lock before lost cleared it, since lost alone says nothing of lock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      was_locked <= 1'b0;
+    else
+      was_locked <= lock;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       loss_of_lock <= 1'b0;
       harmonic_flag <= 1'b0;
       reference_lost <= 1'b0;
     end else begin
-      loss_of_lock <= dropped || lost_seen || (loss_of_lock && !status_read);
+      loss_of_lock <= dropped || (lost_seen && was_locked) || (loss_of_lock && !status_read);
       harmonic_flag <= harmonic_seen || (harmonic_flag && !status_read);
       reference_lost <= lost_seen || (reference_lost && !status_read);
     end
@@ -85,7 +94,7 @@ module yanvel_regs (
       BAND_OVERRIDE: reg_rdata = {5'd0, band_override};
       LOCK_COUNT: reg_rdata = lock_count;
       STATUS: reg_rdata = {band, reference_lost || lost, cal_fail, harmonic_flag,
-                           loss_of_lock || lost, lock};
+                           loss_of_lock || (lost && was_locked), lock};
       COUNT_LO: reg_rdata = count_low;
       COUNT_HI: reg_rdata = count_high;
       default: reg_rdata = 8'd0;

@@ -1,10 +1,13 @@
 `timescale 1ns / 1ps
 
 module yanvel_sequencer #(
-  parameter int PRESET_CYCLES = 64,
+  parameter int PRESET_CYCLES /*verilator public*/ = 64,
   parameter int LAUNCH_CYCLES = 2,
   parameter int BLANK_CYCLES = 8,
-  parameter int LOST_CYCLES = 8
+  parameter int LOST_CYCLES = 8,
+  parameter int HARMONIC_CYCLES = 4,
+  parameter int WINDOW_CYCLES = 64,
+  parameter int STALL_CYCLES = 1024
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -32,6 +35,7 @@ module yanvel_sequencer #(
   output logic        cal_fail,
   output logic        live,
   output logic        abort,
+  output logic        harmonic_found,
   output logic [15:0] count
 );
 
@@ -51,6 +55,9 @@ module yanvel_sequencer #(
   localparam logic [6:0] LAUNCH_LAST = 7'(LAUNCH_CYCLES - 1);
   localparam logic [3:0] BLANK_DONE = 4'(BLANK_CYCLES);
   localparam logic [3:0] LOST_LAST = 4'(LOST_CYCLES - 1);
+  localparam logic [1:0] HARMONIC_LAST = 2'(HARMONIC_CYCLES - 1);
+  localparam logic [5:0] WINDOW_LAST = 6'(WINDOW_CYCLES - 1);
+  localparam logic [9:0] STALL_LAST = 10'(STALL_CYCLES - 1);
 
   state_t      state;
   state_t      state_next;
@@ -62,6 +69,23 @@ module yanvel_sequencer #(
   logic [2:0]  target;
   logic [2:0]  target_next;
   logic [2:0]  search;
+  logic [2:0]  fastest;
+  logic [2:0]  fastest_next;
+  logic [2:0]  slowest;
+  logic [2:0]  slowest_next;
+  logic [2:0]  slower_band;
+  logic [2:0]  faster_band;
+  logic        move_slower;
+  logic        move_faster;
+  logic        slower;
+  logic        faster;
+  logic        window_due;
+  logic [5:0]  window_run;
+  logic [1:0]  harmonic_run;
+  logic [9:0]  stall;
+  logic        stalled;
+  logic        relocking;
+  logic        relocking_next;
   logic [2:0]  wanted;
   logic        pending;
   logic        apply;
@@ -88,6 +112,23 @@ module yanvel_sequencer #(
   // a forced band or a search result not yet in use
   assign pending = (force_band ? band_override : target) != band;
 
+  // The search keeps the bands that can still hold the lock point between fastest and slowest,
+  // and each move out of lock goes to the middle of what is left, so a search takes three band
+  // moves at most. In lock the loop has drifted, and the move is to the next band.
+  assign slower = high && !late;
+  assign faster = low && !early;
+  assign slower_band = lock ? band + 3'd1 : 3'(({1'b0, band} + {1'b0, slowest} + 4'd2) >> 1);
+  assign faster_band = lock ? band - 3'd1 : 3'(({1'b0, band} + {1'b0, fastest} - 4'd1) >> 1);
+
+  // a harmonic is taken only when it lasts, so that one disturbed reference edge is not one
+  assign harmonic_found = live && harmonic && harmonic_run == HARMONIC_LAST;
+
+  // no lock and no move for STALL_CYCLES, as when the pump cannot act in the period
+  assign stalled = stall == STALL_LAST;
+
+  // in lock the window acts only on a lasting excursion past its threshold
+  assign window_due = !lock || window_run == WINDOW_LAST;
+
   // decisions
   always_comb begin
     state_next = state;
@@ -98,6 +139,8 @@ module yanvel_sequencer #(
     fail = 1'b0;
     calibration_start = 1'b0;
     count_start = 1'b0;
+    move_slower = 1'b0;
+    move_faster = 1'b0;
 
     if (hold) begin
       if (state != HOLD && state != FAIL) begin
@@ -154,41 +197,45 @@ module yanvel_sequencer #(
           else
             state_next = TRACK;
 
-        // a new forced band is taken through a preset and a new calibration, in lock too
+        // A new forced band is taken through a preset and a new calibration, in lock too. A loss of
+        // lock restarts the count but not the preset, and the search goes on from the band in use.
         TRACK:
           if (pending) begin
             restart = 1'b1;
             calibration_start = 1'b1;
           end else if (live) begin
-            if (lock) begin
-              if (loss || harmonic) begin
+            count_start = loss;
+            if (harmonic_found) begin
+              // at the minimum-delay end out of lock a harmonic means the band is too slow
+              if (lock || force_band || !low) begin
+                restart = 1'b1;
+                calibration_start = lock;
+              end else if (band == fastest)
+                fail = 1'b1;
+              else begin
+                restart = 1'b1;
+                restart_band = faster_band;
+                move_faster = 1'b1;
+              end
+            end else if (stalled && !force_band) begin
+              // after a loss the search starts again once, and a search that stalls fails
+              if (relocking) begin
                 restart = 1'b1;
                 calibration_start = 1'b1;
-              end
-            end else if (harmonic) begin
-              if (low && !force_band && band == FASTEST)
+              end else
                 fail = 1'b1;
-              else begin
+            end else if (!harmonic && !force_band && window_due && (slower || faster)) begin
+              // a harmonic not yet found holds back the window flags
+              if (band == (slower ? slowest : fastest)) begin
+                if (!lock)
+                  fail = 1'b1;
+              end else begin
                 restart = 1'b1;
-
-                // at the minimum-delay end a harmonic means the band is too slow
-                if (low && !force_band)
-                  restart_band = band - 3'd1;
-              end
-            end else if (!force_band && high && !late) begin
-              if (band == SLOWEST)
-                fail = 1'b1;
-              else begin
-                restart = 1'b1;
-                restart_band = band + 3'd1;
-              end
-            end else if (!force_band && low && !early) begin
-              if (band == FASTEST)
-                fail = 1'b1;
-              else begin
-                restart = 1'b1;
-                restart_band = band - 3'd1;
-                restart_maximum = 1'b1;
+                calibration_start = lock;
+                restart_band = slower ? slower_band : faster_band;
+                restart_maximum = !slower;
+                move_slower = slower;
+                move_faster = !slower;
               end
             end
           end
@@ -252,6 +299,25 @@ module yanvel_sequencer #(
       cal_fail_next = 1'b1;
     else if (calibration_start)
       cal_fail_next = 1'b0;
+
+    if (loss)
+      relocking_next = 1'b1;
+    else if (lock || restart || state != TRACK)
+      relocking_next = 1'b0;
+    else
+      relocking_next = relocking;
+
+    // the search range opens again for every new search
+    fastest_next = fastest;
+    slowest_next = slowest;
+    if (calibration_start || lock || force_band || state == HOLD) begin
+      fastest_next = FASTEST;
+      slowest_next = SLOWEST;
+    end
+    if (move_slower)
+      fastest_next = band + 3'd1;
+    if (move_faster)
+      slowest_next = band - 3'd1;
   end
 
   // outputs of the next state
@@ -305,6 +371,9 @@ module yanvel_sequencer #(
       band <= '0;
       maximum_delay <= 1'b0;
       from_start <= 1'b0;
+      fastest <= FASTEST;
+      slowest <= SLOWEST;
+      relocking <= 1'b0;
       cal_fail <= 1'b0;
       en <= 1'b0;
       pump_en <= 1'b0;
@@ -319,6 +388,9 @@ module yanvel_sequencer #(
       band <= band_next;
       maximum_delay <= maximum_delay_next;
       from_start <= from_start_next;
+      fastest <= fastest_next;
+      slowest <= slowest_next;
+      relocking <= relocking_next;
       cal_fail <= cal_fail_next;
       en <= en_next;
       pump_en <= pump_en_next;
@@ -341,6 +413,30 @@ module yanvel_sequencer #(
 
   assign live = blank == BLANK_DONE && !hold;
   assign abort = live && state_next != TRACK && state_next != MANUAL;
+
+  // run lengths of a harmonic, of a window flag in lock and of a search with no lock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      harmonic_run <= '0;
+      window_run <= '0;
+      stall <= '0;
+    end else begin
+      if (!live || !harmonic)
+        harmonic_run <= '0;
+      else if (harmonic_run != HARMONIC_LAST)
+        harmonic_run <= harmonic_run + 2'd1;
+
+      if (!live || !lock || force_band || !(slower || faster))
+        window_run <= '0;
+      else if (window_run != WINDOW_LAST)
+        window_run <= window_run + 6'd1;
+
+      if (!live || lock || force_band || state_next != TRACK)
+        stall <= '0;
+      else if (stall != STALL_LAST)
+        stall <= stall + 10'd1;
+    end
+  end
 
   // A reference slower than the monitor allows raises lost in every cycle, so too many cycles
   // with lost and no lock fail the calibration rather than restart it for ever. From reset such

@@ -14,6 +14,10 @@ module yanvel_ctrl_tb;
   localparam int DETECTOR_EDGE = PUMP_EDGE + 1;
   localparam int FIRST_DECISION = DETECTOR_EDGE + BLANK_CYCLES + 1;
   localparam int LOCK_COUNT = 32;
+  localparam int LOSS_CYCLES = 128;
+  localparam int HARMONIC_CYCLES = 4;
+  localparam int WINDOW_CYCLES = 64;
+  localparam int STALL_CYCLES = 1024;
 
   // from a restart edge to the first edge that acts on a flag, and the same for a band move,
   // whose band changes one edge after the preset rises
@@ -264,7 +268,7 @@ module yanvel_ctrl_tb;
     check(at == FIRST_DECISION, $sformatf("lock_count 0 locks at edge %0d", at));
   endtask
 
-  // loss after 4 bad cycles
+  // loss after a sustained error, with no preset
   task automatic case_loss();
     int at;
     int count;
@@ -278,28 +282,32 @@ module yanvel_ctrl_tb;
     read(3'd4, status);
     check(status[1] == 1'b0, "no loss of lock before the bad cycles");
 
-    // three late cycles are tolerated
+    // a pull-in of 100 bad cycles is tolerated, and clean cycles count it down
     late = 1'b1;
-    tick(3);
+    tick(100);
     late = 1'b0;
-    tick(6);
-    check(lock, "lock held through 3 late cycles");
-
-    // three early and one late in a row are not
+    tick(100);
     early = 1'b1;
-    tick(3);
+    tick(100);
     early = 1'b0;
-    late = 1'b1;
     tick(2);
-    check(lock, "lock held before the fourth bad cycle takes effect");
-    tick();
-    check(!lock, "lock lost on the fourth bad cycle");
-    check(restarting(1'b0), "restart at the minimum-delay end");
-    check(band == 3'd4, "search restarts from the band in use");
+    check(lock && tracking(), "lock held through runs of 100 bad cycles");
     read(3'd4, status);
-    check(status[1] && !status[0], "status shows loss of lock");
+    check(status[1] == 1'b0, "no loss of lock recorded");
+    tick(100);
+
+    // a sustained error is not
+    late = 1'b1;
+    tick(LOSS_CYCLES + 1);
+    check(lock, "lock held before the last bad cycle takes effect");
+    tick();
+    check(!lock, "lock lost after the sustained error");
+    check(tracking(), "no preset after a loss");
+    check(band == 3'd4, "the band in use is kept");
+    read(3'd4, status);
+    check(status[1] && !status[0] && !status[2], "status shows loss of lock alone");
     read_count(count);
-    check(count == 0, "count restarts with the calibration");
+    check(count == 0, "count restarts with the loss");
     late = 1'b0;
 
     // the sticky bit clears on a strobed read only
@@ -310,8 +318,34 @@ module yanvel_ctrl_tb;
     read(3'd4, status);
     check(!status[1], "strobed read clears loss of lock");
 
-    wait_lock(RESTART_TO_LIVE + LOCK_COUNT + 10, at);
-    check(at > 0 && band == 3'd4, "relock in the same band");
+    wait_lock(LOCK_COUNT + 10, at);
+    check(at > 0 && band == 3'd4 && tracking(), "relock in the same band without a preset");
+
+    // a loss that does not relock starts a new calibration once the search stalls
+    late = 1'b1;
+    tick(LOSS_CYCLES + 2);
+    check(!lock && tracking(), "lost again");
+    early = 1'b1;
+    late = 1'b0;
+    tick(STALL_CYCLES - 3);
+    check(tracking(), "no restart before the stall time");
+    wait_preset(6, at);
+    check(at > 0 && restarting(1'b0) && band == 3'd4 && !cal_fail, "a stalled relock restarts the calibration");
+    early = 1'b0;
+  endtask
+
+  // a search that neither locks nor moves fails
+  task automatic case_stall();
+    int at;
+
+    begin_case("stall");
+    start_at(3'd2);
+    flags(1, 0, 1, 0, 0);
+    tick(STALL_CYCLES - 3);
+    check(!cal_fail && tracking(), "no failure before the stall time");
+    tick(6);
+    check(cal_fail && band == 3'd2, "a stalled search fails");
+    flags(0, 0, 0, 0, 0);
   endtask
 
   // band moves on the window flags
@@ -330,7 +364,7 @@ module yanvel_ctrl_tb;
     tick();
     check(band == 3'd3 && restarting(1'b0), "preset raised before the band moves");
     tick();
-    check(band == 3'd4, "high with early moves one band slower");
+    check(band == 3'd6, "high with early moves to the middle of the slower bands");
     check(restarting(1'b0), "preset to the minimum-delay end");
     flags(0, 0, 0, 0, 0);
     tick(PRESET_CYCLES - 1);
@@ -340,7 +374,7 @@ module yanvel_ctrl_tb;
     tick(LAUNCH_CYCLES);
     check(!preset && pump_en && pfd_rst, "pump before the detector");
     tick();
-    check(tracking() && band == 3'd4, "tracking in the slower band");
+    check(tracking() && band == 3'd6, "tracking in the slower band");
   endtask
 
   task automatic case_band_low();
@@ -355,7 +389,7 @@ module yanvel_ctrl_tb;
     tick(3);
     check(band == 3'd3 && restarting(1'b1), "preset raised before the band moves");
     tick();
-    check(band == 3'd2, "low with late moves one band faster");
+    check(band == 3'd1, "low with late moves to the middle of the faster bands");
     check(restarting(1'b1), "preset to the maximum-delay end");
     flags(0, 0, 0, 0, 0);
     tick(PRESET_CYCLES);
@@ -367,24 +401,67 @@ module yanvel_ctrl_tb;
   // the window flags before lock with a quiet detector, and in lock
   task automatic case_window_edges();
     int at;
+    logic [7:0] status;
 
     begin_case("window_edges");
     start_at(3'd3);
     flags(0, 0, 0, 1, 0);
     tick(4);
-    check(band == 3'd4 && restarting(1'b0), "high with a quiet detector before lock moves slower");
+    check(band == 3'd6 && restarting(1'b0), "high with a quiet detector before lock moves slower");
     flags(0, 0, 1, 0, 0);
     tick(RESTART_TO_LIVE + 2);
-    check(band == 3'd3 && restarting(1'b1), "low with a quiet detector before lock moves faster");
+    check(band == 3'd4 && restarting(1'b1), "low with a quiet detector moves faster, inside the range left");
 
     flags(0, 0, 0, 0, 0);
     wait_lock(RESTART_TO_LIVE + LOCK_COUNT + 10, at);
     check(lock, "locked");
+    read_clear(3'd4, status);
+
+    // short excursions past a threshold are left alone in lock
     flags(0, 0, 0, 1, 0);
-    tick(10);
+    tick(30);
     flags(0, 0, 1, 0, 0);
-    tick(10);
-    check(lock && band == 3'd3 && tracking(), "window flags are not acted on in lock");
+    tick(30);
+    flags(0, 0, 0, 0, 0);
+    tick(3);
+    check(lock && band == 3'd4 && tracking(), "window flags under the window time are not acted on in lock");
+
+    // a lasting one moves to the next band
+    flags(0, 0, 0, 1, 0);
+    tick(WINDOW_CYCLES + 1);
+    check(lock && band == 3'd4, "lock kept before the window time");
+    tick();
+    check(!lock && band == 3'd4 && restarting(1'b0), "high in lock presets");
+    tick();
+    check(band == 3'd5 && restarting(1'b0), "and moves to the next slower band");
+    read(3'd4, status);
+    check(status[1] && !status[2], "the fall of lock is recorded");
+
+    flags(0, 0, 0, 0, 0);
+    wait_lock(MOVE_TO_LIVE + LOCK_COUNT + 10, at);
+    flags(0, 0, 1, 0, 0);
+    tick(WINDOW_CYCLES + 3);
+    check(band == 3'd4 && restarting(1'b1), "low in lock moves to the next faster band");
+    flags(0, 0, 0, 0, 0);
+  endtask
+
+  // the search narrows to two adjacent bands and fails between them
+  task automatic case_bounded();
+    begin_case("bounded");
+    start_at(3'd3);
+    flags(1, 0, 0, 1, 0);
+    tick(4);
+    check(band == 3'd6, "slower from band 3 to 6");
+    flags(0, 1, 1, 0, 0);
+    tick(RESTART_TO_LIVE + 2);
+    check(band == 3'd4 && restarting(1'b1), "faster from band 6 to 4");
+    flags(1, 0, 0, 1, 0);
+    tick(RESTART_TO_LIVE + 2);
+    check(band == 3'd5 && restarting(1'b0), "slower from band 4 to 5");
+    flags(0, 1, 1, 0, 0);
+    tick(RESTART_TO_LIVE + 1);
+    check(cal_fail && band == 3'd5, "failure when band 5 is too slow and band 4 too fast");
+    flags(0, 0, 0, 0, 0);
   endtask
 
   // calibration failure at both ends
@@ -413,58 +490,81 @@ module yanvel_ctrl_tb;
     check(cal_fail && band == 3'd0, "low in the fastest band fails");
   endtask
 
-  // a reference no band reaches walks the search to the slowest band
+  // a reference no band reaches takes the search to the slowest band in three moves
   task automatic case_sweep();
     bit order = 1;
     int count;
+    logic [2:0] expected [3] = '{3'd4, 3'd6, 3'd7};
 
     begin_case("sweep");
     start_at(3'd0);
     flags(1, 0, 0, 1, 0);
-    for (int expected = 1; expected < 8; expected++) begin
+    for (int move = 0; move < 3; move++) begin
       tick(4);
-      if (band != 3'(expected) || !restarting(1'b0))
+      if (band != expected[move] || !restarting(1'b0))
         order = 0;
       tick(RESTART_TO_LIVE - 3);
     end
     tick(3);
-    check(order, "bands 1 to 7 in order, each from the minimum-delay end");
+    check(order, "bands 4, 6 and 7 in order, each from the minimum-delay end");
     check(cal_fail && band == 3'd7, "failure after the slowest band");
     read_count(count);
-    check(count == FIRST_DECISION + 2 + 7 * MOVE_TO_LIVE - 1 - START_EDGE,
+    check(count == FIRST_DECISION + 2 + 3 * MOVE_TO_LIVE - 1 - START_EDGE,
           $sformatf("count runs across band moves (%0d)", count));
   endtask
 
   // harmonic protection
   task automatic case_harmonic();
+    int at;
     logic [7:0] status;
 
     begin_case("harmonic");
     start_at(3'd3);
     flags(1, 0, 1, 0, 1);
-    tick(4);
-    check(band == 3'd2 && restarting(1'b0), "harmonic at the minimum-delay end moves faster");
+    tick(HARMONIC_CYCLES + 1);
+    check(band == 3'd3 && tracking(), "no move before the harmonic has lasted");
+    tick();
+    check(band == 3'd3 && restarting(1'b0), "preset raised before the band moves");
+    tick();
+    check(band == 3'd1 && restarting(1'b0), "harmonic at the minimum-delay end moves faster");
     read(3'd4, status);
     check(status[2], "harmonic seen");
     flags(0, 0, 0, 0, 0);
 
     start_at(3'd3);
     flags(1, 0, 0, 0, 1);
-    tick(3);
+    tick(HARMONIC_CYCLES + 2);
     check(band == 3'd3 && restarting(1'b0), "harmonic elsewhere restarts in the same band");
     check(!cal_fail, "no failure");
 
     start_at(3'd0);
     flags(1, 0, 1, 0, 1);
-    tick(3);
+    tick(HARMONIC_CYCLES + 2);
     check(cal_fail && band == 3'd0, "harmonic in the fastest band fails");
+
+    // a harmonic of fewer cycles, as from one disturbed edge, in lock
+    start_at(3'd3);
+    wait_lock(LOCK_COUNT + 10, at);
+    harmonic = 1'b1;
+    tick(HARMONIC_CYCLES - 1);
+    harmonic = 1'b0;
+    tick(4);
+    read(3'd4, status);
+    check(lock && tracking() && !status[2] && !status[1], "a short harmonic is neither acted on nor recorded");
+
+    // in lock a lasting one restarts the search in the band in use
+    harmonic = 1'b1;
+    tick(HARMONIC_CYCLES + 2);
+    harmonic = 1'b0;
+    read(3'd4, status);
+    check(!lock && band == 3'd3 && restarting(1'b0) && status[2] && status[1], "a lasting harmonic in lock restarts");
 
     // not acted on, nor recorded, while the detector is in reset
     reset();
     flags(0, 0, 1, 0, 1);
     run_to(FIRST_DECISION - 1);
     read(3'd4, status);
-    check(!status[2] && band == 3'd0 && tracking(), "harmonic ignored until the flags are live");
+    check(!status[2] && band == 3'd3 && tracking(), "harmonic ignored until the flags are live");
   endtask
 
   // reference lost and back
@@ -515,10 +615,14 @@ module yanvel_ctrl_tb;
     lost = 1'b1;
     #1;
     check(preset && !pump_en && !lock, "lost during the search presets");
+    read(3'd4, status);
+    check(status[4] && !status[1], "lost before lock is no loss of lock");
     tick(3);
     lost = 1'b0;
     tick(3);
     check(restarting(1'b0) && band == 3'd2, "search restarts after lost");
+    read(3'd4, status);
+    check(status[4] && !status[1], "nor is it after the return");
   endtask
 
   // a reference slower than the monitor allows raises lost in every cycle
@@ -586,7 +690,7 @@ module yanvel_ctrl_tb;
     tick(5);
     check(band == 3'd6 && tracking(), "no band move on low");
     flags(1, 0, 1, 0, 1);
-    tick(3);
+    tick(HARMONIC_CYCLES + 2);
     check(band == 3'd6 && restarting(1'b0) && !cal_fail, "harmonic restarts in the forced band");
     flags(0, 0, 0, 0, 0);
     wait_lock(RESTART_TO_LIVE + LOCK_COUNT + 10, at);
@@ -698,7 +802,7 @@ module yanvel_ctrl_tb;
     wait_lock(BLANK_CYCLES + LOCK_COUNT + 10, at);
     check(lock, "lock detection live");
     late = 1'b1;
-    tick(6);
+    tick(LOSS_CYCLES + 2);
     check(!lock && tracking(), "loss without a restart");
     read(3'd4, status);
     check(status[1], "loss recorded");
@@ -712,7 +816,7 @@ module yanvel_ctrl_tb;
     check(lock && tracking(), "lock kept when manual is cleared");
     write(3'd0, 8'h05);
     late = 1'b1;
-    tick(6);
+    tick(LOSS_CYCLES + 2);
     late = 1'b0;
     write(3'd0, 8'h01);
     wait_preset(3, preset_at);
@@ -727,7 +831,7 @@ module yanvel_ctrl_tb;
 
     begin_case("registers");
     reset();
-    expected = '{8'h01, 8'h00, 8'h00, 8'h20, 8'h00, 8'h00, 8'h00, 8'h00};
+    expected = '{8'h01, 8'h03, 8'h00, 8'h20, 8'h00, 8'h00, 8'h00, 8'h00};
     for (int address = 0; address < 8; address++) begin
       read(3'(address), value);
       check(value === expected[address], $sformatf("reset value at %0d is %h", address, value));
@@ -783,6 +887,8 @@ module yanvel_ctrl_tb;
     case_band_high();
     case_band_low();
     case_window_edges();
+    case_bounded();
+    case_stall();
     case_fail_slowest();
     case_fail_fastest();
     case_sweep();
