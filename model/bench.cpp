@@ -36,6 +36,13 @@ std::string text(double value, const char* unit)
     return out.str();
 }
 
+std::string status_text(int status)
+{
+    char text[16];
+    std::snprintf(text, sizeof text, "status 0x%02x", status);
+    return text;
+}
+
 std::string at_us(double time)
 {
     return time == never ? "never" : text(time / us, "us");
@@ -364,7 +371,8 @@ std::vector<Check> lock_loss(const Fit& fit)
     const bool loss = status_bit(run, scenario.change_at, loss_bit);
     return {
         {"no_preset", !preset_after(run, scenario.change_at) && !band_left(run, scenario.change_at, band),
-         "preset or band move after the step"},
+         "preset or band move after the step",
+         drop == never ? "lock held in band " + std::to_string(band) : "lock fell and came back in band " + std::to_string(band)},
         drop == never ? Check{"locked_at_72mhz", run.trace.back().lock && can_lock(fit, 72e6, band), "no lock at the end"}
                       : locked_in(fit, run, 72e6, drop, 20 * us, "locked_at_72mhz"),
         {"loss_recorded_as_it_was", loss == (drop != never),
@@ -458,11 +466,12 @@ std::vector<Check> sustained_error(const Fit& fit)
     std::string reach = can_lock(fit, 40e6, band) ? "band " + std::to_string(band) + " reaches 40 MHz, " : "";
     return {
         {"forced_lock_clears", !can_lock(fit, 40e6, band) && drop < at + 10 * us,
-         reach + "lock fell at " + at_us(drop)},
+         reach + "lock fell at " + at_us(drop), "lock fell " + at_us(drop - at) + " after the step"},
         {"forced_loss_recorded", status_bit(held, at, loss_bit) && !status_bit(held, at, harmonic_bit),
-         "status " + std::to_string(held.trace.back().status)},
+         status_text(held.trace.back().status)},
         {"forced_no_preset", !preset_after(held, at) && !band_left(held, at, band), "preset or band move in force mode"},
-        {"lock_clears", free_drop < free_at + 10 * us, "lock fell at " + at_us(free_drop)},
+        {"lock_clears", free_drop < free_at + 10 * us, "lock fell at " + at_us(free_drop),
+         "lock fell " + at_us(free_drop - free_at) + " after the step"},
         {"loss_recorded", status_bit(search, free_at, loss_bit), "no loss of lock in the status"},
         locked_in(fit, search, 40e6, std::min(free_drop, free.end), 20 * us, "relocks_at_40mhz"),
         no_fail(search),
@@ -593,17 +602,17 @@ std::vector<Check> status_bits(const Fit& fit)
 
     return {
         {"late_edge_sets_none", raised && !any && disturbed.trace.back().lock,
-         raised ? "status " + std::to_string(disturbed.trace.back().status) : "the harmonic flag never rose, so the case tests nothing",
+         raised ? status_text(disturbed.trace.back().status) : "the harmonic flag never rose, so the case tests nothing",
          "the harmonic flag rose and no sticky bit was set"},
         {"lost_before_lock", status_bit(early_stop, 0, lost_bit) && !status_bit(early_stop, 0, loss_bit) &&
                                  early_stop.trace.back().lock,
-         "status " + std::to_string(early_stop.trace.back().status) + (early_stop.trace.back().lock ? "" : ", no lock")},
+         status_text(early_stop.trace.back().status) + (early_stop.trace.back().lock ? "" : ", no lock")},
         {"harmonic_sets_harmonic", status_bit(harmonic, change.change_at, harmonic_bit) &&
                                        !status_bit(harmonic, 0, lost_bit) && !status_bit(harmonic, 0, fail_bit),
-         "status " + std::to_string(harmonic.trace.back().status)},
+         status_text(harmonic.trace.back().status)},
         {"loss_sets_loss", status_bit(loss, forced_at, loss_bit) && !status_bit(loss, 0, harmonic_bit) &&
                                !status_bit(loss, 0, lost_bit) && !status_bit(loss, 0, fail_bit),
-         "status " + std::to_string(loss.trace.back().status)},
+         status_text(loss.trace.back().status)},
     };
 }
 
