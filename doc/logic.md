@@ -1,13 +1,13 @@
 # Control logic
 
-The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `yanvel_ctrl` as the top. Every flop is clocked by the rising edge of the buffered reference `ref` and has an asynchronous reset, so the outputs are known in reset with the reference stopped. The logic starts the loop at minimum delay, searches the bands on the `vc_window` flags, guards against harmonic lock, declares lock and loss of lock from the `lock_window` flags, and holds the register block. There are no delays and no initial blocks, so the same sources serve Verilator, Icarus and Yosys.
+The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `yanvel_ctrl` as the top. Every flop is clocked by the rising edge of the buffered reference `ref` and has an asynchronous reset, so the outputs are known in reset with the reference stopped. The logic starts the loop at minimum delay, searches the bands on the `vc_window` flags by halving the bands left at each move, guards against harmonic lock, declares lock and loss of lock from the `lock_window` flags, moves the band of a locked loop whose `vctrl` has drifted past a window threshold, and holds the register block. There are no delays and no initial blocks, so the same sources serve Verilator, Icarus and Yosys.
 
 | module | contents |
 |---|---|
 | `yanvel_ctrl` | top, output gating by the hold |
 | `yanvel_sync` | two-flop synchroniser for the analog flags |
 | `yanvel_hold` | reset and lost-reference hold, released through two flops |
-| `yanvel_sequencer` | start-up sequencer, band search, harmonic protection, cycle count |
+| `yanvel_sequencer` | start-up sequencer, band search, harmonic protection, window in lock, cycle count |
 | `yanvel_lock_detect` | lock and loss-of-lock counters |
 | `yanvel_regs` | register block |
 
@@ -51,17 +51,29 @@ The loop filter decodes its two preset inputs as below, so `presethi` acts only 
 | address | name | access | reset | bits |
 |---|---|---|---|---|
 | 0 | `ctrl` | RW | 0x01 | 0 `run`, 1 `force`, 2 `manual` |
-| 1 | `start_band` | RW | 0x00 | 2:0 band at which calibration starts |
+| 1 | `start_band` | RW | 0x03 | 2:0 band at which calibration starts |
 | 2 | `band_override` | RW | 0x00 | 2:0 band while `force` is set, taken through a preset (section "Band moves") |
 | 3 | `lock_count` | RW | 0x20 | 7:0 clean cycles before lock is declared, 0 acts as 1 |
-| 4 | `status` | RO | 0x00 | 0 lock, 1 loss of lock since read, 2 harmonic seen, 3 calibration failed, 4 reference lost since read, 7:5 band in use |
+| 4 | `status` | RO | 0x00 | status bits 4:0 (below), 7:5 band in use |
 | 5 | `count_lo` | RO | 0x00 | 7:0 of the cycle count |
 | 6 | `count_hi` | RO | 0x00 | 15:8 of the cycle count |
 | 7 | none | RO | 0x00 | reads 0 |
 
-Unused bits read 0 and writes to read-only addresses are ignored. Status bits 1, 2 and 4 are sticky and are cleared by a rising `clk` edge with `reg_re` high and `reg_addr` at 4. An event in the same cycle as the clear wins. While `lost` is high, status bits 1 and 4 read 1 without a clock.
+Unused bits read 0 and writes to read-only addresses are ignored. The reset value of `start_band` is the middle band 3, from which the halving search reaches any band in three moves (section "Band search and harmonic protection").
 
-The cycle count is the number of reference edges from the edge that starts a calibration to the edge that declares lock. It saturates at 0xffff and stays frozen in lock. It restarts at every new calibration (from `HOLD`, after loss of lock, after the reference returns, on leaving manual mode out of lock) and on entering manual mode out of lock. Band moves and harmonic restarts within one calibration do not restart it.
+Each status bit is set by one event only. Bits 1, 2 and 4 are sticky and are cleared by a rising `clk` edge with `reg_re` high and `reg_addr` at 4, and an event in the same cycle as the clear wins.
+
+| bit | name | set by | cleared by |
+|---|---|---|---|
+| 0 | lock | lock declared (section "Lock") | any fall of lock, a level and not sticky |
+| 1 | loss of lock | a fall of lock from any cause: the loss rule, a harmonic or a window move in lock, `lost` while locked, `run` cleared or a new forced band in lock | a strobed read |
+| 2 | harmonic | `harmonic` for 4 consecutive cycles with the detector running, the length on which the sequencer acts | a strobed read |
+| 3 | calibration failed | a calibration failure (section "Band search and harmonic protection") | the start of the next calibration, a level |
+| 4 | reference lost | `lost`, recorded on the first edge of the returning reference | a strobed read |
+
+`lost` raised while the loop is not locked sets bit 4 and leaves bit 1 alone. While `lost` is high, bit 4 reads 1 without a clock, and bit 1 reads 1 if lock was set on the edge before `lost` cleared it. A single edge with `harmonic`, as from one late reference edge, sets no bit.
+
+The cycle count is the number of reference edges from the edge that starts a calibration to the edge that declares lock. It saturates at 0xffff and stays frozen in lock. It restarts at every new calibration (from `HOLD`, on a harmonic or a window move in lock, after the reference returns, on leaving manual mode out of lock), at a loss of lock and on entering manual mode out of lock. After a loss of lock it therefore counts the edges to the relock. Band moves and harmonic restarts within one search do not restart it.
 
 ## Sequencer
 
@@ -73,16 +85,16 @@ The sequencer runs the states below in order. Every output is registered from th
 | `PRESET` | 1 | 1 | 1 | 1 | end | 0 | 64 cycles, counted again at every band move |
 | `LAUNCH` | 1 | 0 | 1 | 1 | end | 0 | 2 cycles |
 | `ARM` | 1 | 0 | 1 | 0 | 0 | 1 | 1 cycle |
-| `TRACK` | 1 | 0 | 0 | 0 | 0 | 1 | until a restart, flags ignored for the first 8 cycles |
+| `TRACK` | 1 | 0 | 0 | 0 | 0 | 1 | until a restart or a failure, flags ignored for the first 8 cycles |
 | `FAIL` | 1 | 0 | 1 | 1 | 0 | 0 | until reset, `run` cleared or `manual` set |
 | `MANUAL` | 1 | 0 | 0 | 0 | 0 | 1 | while `manual` is set |
 
-The release order is therefore launcher first, then filter preset and pump together, then the detector. A restart (band move, harmonic, loss of lock, reference return, leaving manual out of lock) enters `PRESET` on the edge that decides it and runs the same sequence, with `presethi` set only for a move to the maximum-delay end. A band move out of `TRACK` changes the band on the next edge (below). The timeline from reset, with edge 1 the first rising `clk` edge after `rst_n` rises, is:
+The release order is therefore launcher first, then filter preset and pump together, then the detector. A restart (band move, harmonic, reference return, leaving manual out of lock, a relock that stalls) enters `PRESET` on the edge that decides it and runs the same sequence, with `presethi` set only for a move to the maximum-delay end. A loss of lock is not a restart. A band move out of `TRACK` changes the band on the next edge (below). The timeline from reset, with edge 1 the first rising `clk` edge after `rst_n` rises, is:
 
 | edge | event |
 |---|---|
 | 1, 2 | reset released through two flops, outputs as in reset |
-| 3 | `en` rises, `PRESET` at the minimum-delay end, count starts |
+| 3 | `en` rises, `PRESET` at the minimum-delay end in `start_band`, count starts |
 | 67 | `launch_rst` falls |
 | 69 | `preset` falls, `pump_en` rises |
 | 70 | `pfd_rst` falls |
@@ -101,8 +113,9 @@ The band bits also switch the loop filter's plates, and a plate switched on a ru
 |---|---|
 | calibration start (reset or `run` set) | the edge that enters `PRESET`, to `start_band` |
 | `start_band` written in the first preset | the next edge, and the preset time starts again |
-| search up or down, harmonic at the minimum-delay end | the edge after the one that decides the move |
-| harmonic elsewhere, loss of lock, reference return | no move, the search restarts in the band in use |
+| search up or down, harmonic at the minimum-delay end, window in lock | the edge after the one that decides the move |
+| harmonic elsewhere, reference return, a relock that stalls | no move, the search restarts in the band in use |
+| loss of lock | no move and no preset |
 | `force` set or `band_override` written in `ARM` or `TRACK`, in lock or not | the edge after the restart that it causes |
 | the same in `HOLD`, `PRESET`, `LAUNCH` or `FAIL` | the next edge, with the preset time started again in `PRESET` and `LAUNCH` |
 | the same in manual mode, or with `manual` set in the same write | as above, and manual mode starts on the edge after the move |
@@ -113,33 +126,53 @@ Manual mode has no preset and is entered at once, also on the edge after a move 
 
 ## Band search and harmonic protection
 
+Delay grows with the band at every `vctrl`, so a band whose lock point lies above the `vc_window` high threshold (or which has none, being too fast) tells that every faster band is too fast as well, and a band that is too slow tells the same of every slower band. The search therefore keeps the range of bands that can still lock, from `fastest` to `slowest`, which is 0 to 7 at the start of every search, and each move goes to the middle of the bands left on the side it is told to go. A move to slower bands goes from band `b` to `(b + 1 + slowest + 1) / 2` and the range starts at `b + 1`. A move to faster bands goes to `(fastest + b - 1) / 2` and the range ends at `b - 1`, both rounded down. From any start band a search needs three moves at most, and with `start_band` at its reset value of 3 the paths are 3, 6, 7 or 3, 6, 4, 5 towards slower bands and 3, 1, 0 or 3, 1, 2 towards faster ones. The range opens to 0 to 7 again at every calibration start, in lock, in `HOLD` and while `force` is set.
+
 In `TRACK`, before lock and after the 8 ignored cycles, the synchronised flags are examined in the order of the table, and the first that applies acts on that edge.
 
 | condition | action |
 |---|---|
-| `harmonic` and `low` | one band faster and preset to the minimum-delay end, or calibration failure in band 0 |
-| `harmonic` without `low` | preset to the minimum-delay end in the same band |
-| `high` and not `late` | one band slower and preset to the minimum-delay end, or calibration failure in band 7 |
-| `low` and not `early` | one band faster and preset to the maximum-delay end, or calibration failure in band 0 |
+| `harmonic` for 4 consecutive cycles, with `low` | to the middle of the faster bands left, preset to the minimum-delay end, or calibration failure if the band is the fastest left |
+| `harmonic` for 4 consecutive cycles, without `low` | preset to the minimum-delay end in the same band |
+| 1024 cycles in `TRACK` without lock or restart | calibration failure, or a new calibration in the same band after a loss of lock |
+| `harmonic` in fewer than 4 consecutive cycles | nothing, the window flags are held back |
+| `high` and not `late` | to the middle of the slower bands left, preset to the minimum-delay end, or calibration failure if the band is the slowest left |
+| `low` and not `early` | to the middle of the faster bands left, preset to the maximum-delay end, or calibration failure if the band is the fastest left |
 | otherwise | count clean cycles towards lock |
 
-`high` while the detector asks for more delay (`early`) is the basic band move. The move is also taken with a quiet detector, because a loop that settles past a window threshold has no room left for drift, and the band must change before lock is declared there. `high` while the detector asks for less delay (`late`) is the normal state just after a preset to the maximum-delay end and is left alone, and `low` with `early` likewise after a preset to the minimum-delay end. After a calibration failure the sequencer parks in `FAIL` with the band at the end reached and raises `cal_fail`, which stays set until the next calibration starts. A lost reference does not leave `FAIL`.
+`high` while the detector asks for more delay (`early`) is the basic band move. The move is also taken with a quiet detector, because a loop that settles past a window threshold has no room left for drift, and the band must change before lock is declared there. `high` while the detector asks for less delay (`late`) is the normal state just after a preset to the maximum-delay end and is left alone, and `low` with `early` likewise after a preset to the minimum-delay end.
 
-In lock the window flags are not examined, and `harmonic` presets and restarts the search in the band in use. With `force` set the band follows `band_override` through a preset, the window flags cause no band move and no failure, and `harmonic` presets and restarts in the forced band.
+The start at the minimum-delay end keeps the loop off harmonics, because a band that is too slow for the reference is then seen either as `harmonic` with `low` (the line at its shortest is already longer than about 1.18 periods) or as `low` with `late`. The first moves towards faster bands, the second too, and neither lets the loop reach a harmonic lock. A move to a faster band on `low` presets to the maximum-delay end, where the new band's lock point is expected. If that end is itself a harmonic, `harmonic` without `low` presets again to the minimum-delay end of the same band. `harmonic` must last 4 cycles before it acts, since one late reference edge shortens the next period and raises it for that edge alone, and a harmonic lock raises it in every cycle.
+
+The search ends in lock or in a calibration failure for every reference. When two adjacent bands are too fast and too slow in turn, as for a reference above the range where no band's lock point lies between the window thresholds, the range left closes and the search fails. A reference so fast that the pump gets no time in the period (the detector's range ends at the share slot) leaves `vctrl` at the preset with neither a window move nor lock, and the stall count of 1024 cycles fails the search. After a calibration failure the sequencer parks in `FAIL` with the band at the end reached and raises `cal_fail`, which stays set until the next calibration starts. A lost reference does not leave `FAIL`.
+
+With `force` set the band follows `band_override` through a preset, the window flags and the stall count cause no band move and no failure, and a lasting `harmonic` presets and restarts in the forced band.
 
 ## Lock
 
-A clean cycle is one with neither `early` nor `late`. Lock is declared on the edge of the `lock_count`-th consecutive clean cycle, so any bad cycle before lock starts the run again. In lock, 4 consecutive cycles with `early` or `late` clear lock, set status bit 1 and restart the search from the band in use at the minimum-delay end. Fewer than 4 bad cycles are tolerated, and a clean cycle ends the run. Any other fall of lock (a harmonic, `run` cleared, `lost`) also sets status bit 1.
+A clean cycle is one with neither `early` nor `late`. Lock is declared on the edge of the `lock_count`-th consecutive clean cycle, so any bad cycle before lock starts the run again.
+
+In lock a bad cycle counts up and a clean cycle counts down, down to 0, and lock is lost when the count reaches 128. A disturbance that the loop pulls in by itself leaves a run of bad cycles while the error decays and is then followed by clean ones, and the loss rule must not act on it. A missing reference edge, a reference edge late by 30% of a period and a reference step of 3% lasting 0.5 us gave at most 44 bad cycles at 40 and 80 MHz at every corner's fit (`bash benches/logic.sh` on commit 19279df, case `short_excursion`). A reference that the band cannot follow gives a bad cycle in every cycle, and lock falls 128 cycles after the error starts, unless a window move comes first. The rule also holds under an error with scattered clean cycles, which counts up as long as more than half of the cycles are bad.
+
+A loss of lock sets status bit 1, restarts the count and neither presets nor moves the band. The sequencer stays in `TRACK` out of lock, where the window flags act at once, so a loop that can recover in its own band relocks there after `lock_count` clean cycles, and one that has run against a window threshold moves the band. If neither lock nor a move comes within the 1024-cycle stall count, the sequencer starts a new calibration in the band in use, and a second stall fails it.
+
+A lasting `harmonic` in lock clears lock and presets and restarts the search in the band in use. Any fall of lock sets status bit 1.
 
 In manual mode the pump is on, there is no preset, the detector and launcher run and the sequencer is held, but lock detection stays live and loss of lock is recorded without a restart. Clearing `manual` in lock continues in `TRACK` with lock kept. Clearing it out of lock restarts calibration from the band in use. A new forced band in manual mode leaves it for one preset edge, as in the section "Band moves".
 
+## Window in lock
+
+In lock the window flags act on a lasting excursion. When `high` without `late`, or `low` without `early`, has held for 64 consecutive cycles, the band moves by one band towards the side of the flag, slower on `high` with a preset to the minimum-delay end and faster on `low` with a preset to the maximum-delay end, and a new search starts from there. Lock falls through the preset, status bit 1 is set and the count restarts. One band is enough because the loop was locked in range and has drifted out of it, and a search from the new band goes on in halves if the new band does not hold either. In the slowest band on `high` or the fastest on `low` the lock is kept. A pull-in of a few tens of cycles past a threshold does not move the band.
+
+This covers a loop left past a threshold by a forced band once `force` is cleared, as well as a drift of temperature or supply after lock. In the first case the band moves about 66 cycles after the release (64 and the synchroniser), and in the second once the drift has carried `vctrl` past the threshold for 64 cycles.
+
 ## Lost reference
 
-`lost` sets the hold flops asynchronously, and they are released by two `clk` edges after `lost` falls. While the hold is set, `preset` is forced high, `presethi` and `pump_en` low, and `pfd_rst` and `launch_rst` high, all without a clock. `lost` also clears the lock flop asynchronously and makes status bits 1 and 4 read 1. When the reference returns, `ref_monitor` drops `lost` just after the first returning edge, so the hold covers the first three edges and the preset counts from the third. The sequencer then calibrates again from the band in use (not from `start_band`), and status bits 1 and 4 stay set until read. Reset uses the same hold flops, so the reset release is also synchronised by two flops. A separate two-flop chain that is cleared only by reset tells the two causes apart.
+`lost` sets the hold flops asynchronously, and they are released by two `clk` edges after `lost` falls. While the hold is set, `preset` is forced high, `presethi` and `pump_en` low, and `pfd_rst` and `launch_rst` high, all without a clock. `lost` also clears the lock flop asynchronously and makes status bit 4 read 1, and bit 1 as well if the loop was locked. When the reference returns, `ref_monitor` drops `lost` just after the first returning edge, so the hold covers the first three edges and the preset counts from the third. The sequencer then calibrates again from the band in use (not from `start_band`), and the status bits stay set until read. Reset uses the same hold flops, so the reset release is also synchronised by two flops. A separate two-flop chain that is cleared only by reset tells the two causes apart.
 
 A reference slower than the monitor allows raises `lost` between its edges, and the restarts would never let the search end. The sequencer therefore counts the reference edges that find `lost` raised since the previous edge, and the 8th such edge without a lock in between is a calibration failure. A stop and return counts one or two, so up to four stops are tolerated before a lock. Such a reference present from reset never releases the hold, so with `run` set the count also runs in `HOLD`, and the failure is raised from there. The count is cleared by a lock, by `run` low, in manual mode and when the hold is released in `HOLD`.
 
-Each flop has one asynchronous control, because the synthesis front end does not accept a flop with both an asynchronous set and reset. The sticky status bits are therefore ordinary flops set on the edges of the hold, with `lost` added in the read path.
+Each flop has one asynchronous control, because the synthesis front end does not accept a flop with both an asynchronous set and reset. The sticky status bits are therefore ordinary flops set on the edges of the hold, with `lost` added in the read path. A flop that follows `lock` on every edge and is cleared only by reset keeps the lock of the edge before `lost`, so bit 1 tells a lost reference that took a lock from one that found none.
 
 ## Synchronised flags
 
@@ -147,21 +180,52 @@ Each flop has one asynchronous control, because the synthesis front end does not
 
 ## Verification
 
-`make logic-test` runs the checks below, and `make test` includes it. The directed testbench `tests/logic/yanvel_ctrl_tb.sv` drives the flags by hand at 80 MHz and checks start-up order and edge counts, lock after the count, loss after 4 cycles, band moves on `high` and on `low` in both detector directions, the window flags with a quiet detector and in lock, calibration failure at both ends, a search from band 0 to failure, harmonic at the minimum-delay end, elsewhere and in the fastest band, `lost` with the clock stopped and its return, `lost` in every cycle during the search and from reset, force and manual modes, a forced band changed in lock, in the launch and in manual mode, a `start_band` written late in the first preset, the loop bench's start with `force` and `manual` written in the hold, the registers and the count's saturation. Every clock edge of every case also counts the band moves without `preset` before and after the edge, and the last check requires none. The reset test `tests/logic/yanvel_ctrl_reset_tb.sv`, run by `benches/logic_reset.sh`, asserts and releases reset with the clock never toggling, with `lost` low and with `lost` high, and counts the unknown bits of every output and of `reg_rdata` at every address.
+`make logic-test` runs the checks below, and `make test` includes it. The directed testbench `tests/logic/yanvel_ctrl_tb.sv` drives the flags by hand at 80 MHz and checks start-up order and edge counts, lock after the count, a loss only after a sustained error with runs of 100 bad cycles tolerated, no preset at a loss and the relock in the same band, a new calibration when the relock stalls, band moves on `high` and on `low` in both detector directions to the middle of the bands left, the window flags with a quiet detector before lock, short excursions ignored in lock and lasting ones moving one band, a search that closes between two adjacent bands and fails, a search that stalls and fails, calibration failure at both ends, a search from band 0 to failure through bands 4, 6 and 7, harmonic at the minimum-delay end, elsewhere, in the fastest band, for fewer than 4 cycles in lock and for 4 in lock, `lost` with the clock stopped and its return, `lost` before lock without a loss of lock, `lost` in every cycle during the search and from reset, force and manual modes, a forced band changed in lock, in the launch and in manual mode, a `start_band` written late in the first preset, the loop bench's start with `force` and `manual` written in the hold, the registers and the count's saturation. Every clock edge of every case also counts the band moves without `preset` before and after the edge, and the last check requires none. The reset test `tests/logic/yanvel_ctrl_reset_tb.sv`, run by `benches/logic_reset.sh`, asserts and releases reset with the clock never toggling, with `lost` low and with `lost` high, and counts the unknown bits of every output and of `reg_rdata` at every address.
 
-The results below are from `make logic-test` on commit 2b51ed0.
+The results below are from `make logic-test` on commit 19279df.
 
 | check | command | result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall --top-module yanvel_ctrl rtl/*.sv` | clean, no waivers |
-| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top yanvel_ctrl"` | 95 flops, no latches |
-| directed testbench | `make logic-directed` | 18 cases, 142 passed, 0 failed |
+| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top yanvel_ctrl"` | 127 flops, no latches |
+| directed testbench | `make logic-directed` | 20 cases, 163 passed, 0 failed |
 | reset test | `bash benches/logic_reset.sh` | `unknown_outputs = 0` |
+
+The closed loop of the model takes the preset time for its plate checks from `PRESET_CYCLES` of the Verilated sequencer, which the parameter's `verilator public` comment makes visible, so the two cannot differ.
 
 ## Logic bench
 
-The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilated logic around the event-driven model at the committed fit of every corner (`model/fits/`) and runs nine cases at each: cold start at 800 and at 400 MHz, a change from 40 to 80 MHz with a harmonic in a slow band, a reference out of reach (5 and 10 MHz must end in calibration failure, 35 and 85 MHz must lock), a stopped reference and its return, a temperature and supply drift after lock that moves `vctrl` toward a window edge, a forced band from reset, a new forced band written 1 us after lock (`force_change`), and a step of the reference from 80 to 72 MHz 1 us after lock, which the detector flags until lock is lost (`lock_loss`). It prints every check, `failures`, `cases` and the reset test's `unknown_outputs`. A failing check stays in the bench and is listed in `signoff/pending`.
+The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilated logic around the event-driven model at the committed fit of every corner (`model/fits/`) and runs the fourteen cases below at each. It prints every check, `failures`, `cases` and the reset test's `unknown_outputs`. A failing check stays in the bench and is listed in `signoff/pending`.
 
-The closed loop records every change of the band output with the logic's `preset` just before and just after its edge, and the edges that `preset` stays asserted after it. Each case has one check on its runs (`search_up_in_preset`, `search_down_in_preset`, `search_in_preset`, `restart_in_preset`, `moves_in_preset` or `override_in_preset`), which fails on any move without `preset` on both sides of its edge and on any move that `preset` does not outlast by 64 cycles. The cold starts must also make at least one move up, the frequency change one down, the reach runs one up, and the two forced cases the move to the forced band, so that the check cannot pass on a case that never moved the band.
+| case | run | expected |
+|---|---|---|
+| `cold_800`, `cold_400` | cold start at 80 and 40 MHz from the default start band | lock within 10 us in a band that has a lock point, held to 30 us |
+| `frequency_change` | 40 to 80 MHz 2 us after lock, a harmonic in a slow band | harmonic status bit, lock cleared within 1 us, relock at 80 MHz in a faster band |
+| `reach` | 5, 10, 35 and 85 MHz from cold | calibration failure at 5 and 10 MHz, lock at 35 and 85 MHz |
+| `stopped_reference` | the reference stopped for 1 us in lock | lock cleared at once, reference lost in the status, relock |
+| `drift` | the line slowed by 20% over 20 us after lock | `vctrl` or the band moves, lock at the end in a band that reaches |
+| `force_band` | a forced band from reset | the band held, lock |
+| `force_change` | a new forced band written 1 us after lock | lock cleared within 0.1 us, relock in the forced band |
+| `lock_loss` | a step from 80 to 72 MHz 1 us after lock | no preset and no band move, lock held or regained, loss of lock in the status exactly when lock fell |
+| `short_excursion` | a missing edge, an edge late by 30% of a period and a 3% step lasting 0.5 us, each 1 us after lock at 80 and at 40 MHz | no preset, the band kept, lock at the end |
+| `sustained_error` | a step from 80 to 40 MHz in lock, which the band in use cannot reach, with that band forced and not | forced: lock cleared by the loss rule within 10 us, loss of lock alone in the status, no preset and no move; free: lock cleared within 10 us and recorded, relock at 40 MHz within 20 us |
+| `above_range` | 90, 100, 110, 120, 130 and 150 MHz from cold | lock in a band that has a lock point, or calibration failure, within 20 us |
+| `window_in_lock` | the band nearest the preset band whose lock point at 80 MHz lies past a window threshold, forced from reset, `force` cleared 1 us after lock, then a drift of 10% over 10 us that takes `vctrl` further out | the band moves towards the threshold's side, lock at the end with `vctrl` between the thresholds |
+| `status_bits` | an edge late by 30% in lock, the reference stopped in the first preset, the 40 to 80 MHz change, and the forced sustained error | the late edge raises `harmonic` and sets no sticky bit, the stop before lock sets bit 4 and not bit 1, the change sets bit 2, the sustained error sets bit 1 alone |
 
-On the committed fits, 1 check fails: `reach/locks_at_35mhz` at ff -40 C. A 35 MHz reference needs `vctrl` of about 0.88 V in band 7 there, above the `vc_window` high threshold of 0.866 V, which follows the top of the control range 60 mV under it (`doc/notes/vc_window-ff-400mhz.md`). The 5 MHz reference, which keeps `lost` rising at tt and ff, and the 10 MHz reference end in calibration failure at every corner (`doc/notes/ref_monitor-slow-reference.md`). Every check of the band moves passes at every corner, with up to 19 moves a case and none outside the preset. These figures are from the logic bench of the CI run of 5fc0a6e (`failures` 1, `cases` 9, `unknown_outputs` 0), on the committed fits with the band-scaled filter. A design run of `signoff sim` of the bench on commit 2b51ed0, on the fits before the band plates, gave the same three figures. Before the high threshold followed the range, nothing locked at ff -40 C at 400 MHz either, and `cold_400` and `frequency_change` failed there too.
+`lock_loss` expected a loss of lock and a restart through a preset before the loss rule followed a sustained error. The loop pulls the 10% step in within its band in a few tens of cycles, so lock is now held there.
+
+The closed loop records every change of the band output with the logic's `preset` just before and just after its edge, and the edges that `preset` stays asserted after it. Each case has one check on its runs (`search_up_in_preset`, `search_down_in_preset`, `search_in_preset`, `restart_in_preset`, `moves_in_preset` or `override_in_preset`), which fails on any move without `preset` on both sides of its edge and on any move that `preset` does not outlast by 64 cycles. The cold starts must also make at least one move up (the first is the one from the reset band 0 to `start_band`), the frequency change one down, the reach runs and the sustained error one up, the window case its move, and the two forced cases the move to the forced band, so that the check cannot pass on a case that never moved the band.
+
+On the committed fits, 1 check fails: `reach/locks_at_35mhz` at ff -40 C. A 35 MHz reference needs `vctrl` of about 0.88 V in band 7 there, above the `vc_window` high threshold of 0.866 V, which follows the top of the control range 60 mV under it (`doc/notes/vc_window-ff-400mhz.md`). The failure lies outside the logic, and the search now ends there in a calibration failure. The 5 MHz reference, which keeps `lost` rising at tt and ff, and the 10 MHz reference end in calibration failure at every corner (`doc/notes/ref_monitor-slow-reference.md`). These figures are from `bash benches/logic.sh` on commit 19279df (`failures` 1, `cases` 14, `unknown_outputs` 0), and a design run of `signoff sim` of the bench at tt_25C_1v80 on the same commit gave the same three figures.
+
+The cold start from the default band, in the model's lock time (`cold_lock_us` of the model bench is the larger of the two) and the logic bench's `cold_800` and `cold_400`, on the committed fits:
+
+| corner | 400 MHz, us | band | 800 MHz, us | band |
+|---|---|---|---|---|
+| tt_25C_1v80 | 5.77 | 6 | 1.62 | 3 |
+| ss_125C_1v71 | 3.72 | 3 | 2.70 | 1 |
+| ss_m40C_1v71 | 3.32 | 3 | 3.55 | 1 |
+| ff_m40C_1v89 | 8.42 | 7 | 1.78 | 3 |
+
+The sequencer of commit 8c8ed90, which walked one band at a time from band 0, took 12.09, 9.87, 7.84 and 19.54 us at 400 MHz and 4.03, 2.75, 2.81 and 5.20 us at 800 MHz in the same order, in the same model runs around that commit's logic (design runs on the committed fits). Most of the time is the 64-cycle preset that every band move needs, so the number of moves sets it, and the slowest case, ff -40 C at 400 MHz, goes through bands 3, 6 and 7. The disturbance cases' figures (bad cycles of each excursion, lock times after a loss, the end of each search above the range) are printed as notes of the passing checks.
