@@ -336,8 +336,6 @@ module yanvel_ctrl_tb;
 
   // a search that neither locks nor moves fails
   task automatic case_stall();
-    int at;
-
     begin_case("stall");
     start_at(3'd2);
     flags(1, 0, 1, 0, 0);
