@@ -1,9 +1,8 @@
 .subckt edge_det vdd vss in inb pulse
 
 * delayed copies, falling a set time after each rising input
-* x is discharged by a starved nfet with a short high_po tail, so the pulse stretches with slow
-* nfets as the combiner's set pull-down does; the poly's negative temperature coefficient offsets
-* part of the nfet's loss of drive when hot
+* x is discharged by a starved nfet, so the pulse stretches with slow nfets as the combiner's set
+* pull-down does, and the short high_po tail offsets part of the nfet's loss of drive when hot
 xnda x in sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrda sa vss vss sky130_fd_pr__res_high_po_0p35 l=4
 * restores x fully before the next edge, so the width does not depend on the reference rate
