@@ -32,3 +32,5 @@ Design runs of the output path and phase converter testbenches through `tools/si
 At ss_125C_1v71_rclow the set pulses now peak at 1.67 V and the combiner's `x` falls to 0.02 V. The margins are small at both ends, 2.3 ps at ff_m40C_1v89 and 5.1 ps at ss_125C_1v71. Wire load extracted on `x` will lengthen every pulse, so the gate load on `x` must be cut by that amount when the block is drawn.
 
 With a 25 ns reference period in the phase converter testbench (40 MHz) the width moved by less than 0.5 ps at ss_125C_1v71 and ff_m40C_1v89, because `x` is back at vdd before every edge. The line testbench at ss_125C_1v71 (`signoff sim`, design runs on commits 8c8ed90 and 4ed7058) read 133.6 and 1452 MHz for the range against 133.6 and 1454 MHz before. Its `r_ps` fell from 172.4 to 167.6 ps, because the slowest band's stage delay rose by 0.24 ps, which the figure counts twenty times.
+
+With local mismatch on (`MISMATCH=1` in the corner header, seeds 1 to 4, output path testbench) the widths spread to 145 to 164 ps at ff_m40C_1v89 and 224 to 267 ps at ss_125C_1v71, against 181 to 209 ps and 229 to 302 ps on commit 8c8ed90. Neither version holds the 150 to 250 ps budget under mismatch, which the block testbenches do not apply.
