@@ -19,6 +19,6 @@ The input inverter was made three times wider (24/0.35 um low-threshold PMOS, an
 
 With 100 ps edges the delay is 47 to 81 ps.
 
-The slow corners still miss. With the wider inverter the delay at ss 125 C and ss -40 C 1.71 V is about 65 ps of two-stage delay (the figure with 100 ps edges) and 65 to 75 ps more from the slow ramp, before any offset of the threshold. A wider inverter helps only as the square root of its current, because its own drains load `trip`. The threshold also follows the supply at about a third of its change, since the NMOS must be twice as strong as the low-threshold PMOS to centre it at 1.71 V, so at 1.89 V it sits about 20 mV below mid-rail. Moving it down at 1.71 V therefore costs the 1.89 V corners. A version with a 17 um NMOS and a keeper of 0.42/0.35 and 0.42/0.7 um (10 to 32 mV of hysteresis) had a worst delay of 175 ps but missed at six of the eight corners, so it was not kept. A four-inverter chain was slower, because the keeper's long gates load whichever small node drives them, and a regular PMOS beside the low-threshold one raised the hot thresholds. A self-biased differential receiver against a resistor-divided mid-rail held its thresholds within 15 mV of mid-rail at 125 C but, at the currents tried, took 120 to 290 ps even with 100 ps edges. A receiver of that kind with enough current, or a front end whose threshold follows the supply, is the next step.
+The slow corners still miss. With the wider inverter the delay at ss 125 C and ss -40 C 1.71 V is about 65 ps of two-stage delay (the figure with 100 ps edges) and 65 to 75 ps more from the slow ramp, before any offset of the threshold. A wider inverter helps only as the square root of its current, because its own drains load `trip`. The threshold also follows the supply at about a third of its change, since the NMOS must be twice as strong as the low-threshold PMOS to centre it at 1.71 V, so at 1.89 V it sits about 20 mV below mid-rail. Moving it down at 1.71 V therefore costs the 1.89 V corners. A version with a 17 um NMOS and a keeper of 0.42/0.35 and 0.42/0.7 um (10 to 32 mV of hysteresis) had a worst delay of 175 ps but missed at six of the eight corners, so it was not kept. A four-inverter chain was slower, because the keeper's long gates load whichever small node drives them, and a regular PMOS beside the low-threshold one raised the hot thresholds. A self-biased differential receiver against a resistor-divided mid-rail held its thresholds within 15 mV of mid-rail at 125 C but, at the currents tried, took 120 to 290 ps even with 100 ps edges, and a low-threshold NMOS pair with a mirror load, drawing 124 uA at tt, took 100 to 330 ps. A receiver of that kind with enough current, or a front end whose threshold follows the supply, is the next step.
 
 The buffer's delay is common to the launcher and the share generator, and the detector compares two line taps behind the launcher, so a change of this delay moves the reference edge of the whole core and no timing inside the loop.
