@@ -29,7 +29,8 @@ ugb:ugb"
 # budgets: bench figure low high crossings(all, ss or ff)
 # range_min and range_max are the control range that the line bench finds at the same crossing.
 # The replica bench times start-up only up to 23.9 ns, where its window closes, and a start-up
-# still under way reads near that end, so its bound stays clear of it.
+# still under way reads near that end, so its bound stays clear of it. The lock window bench
+# prints a window of -1 for a side that is never flagged.
 budgets="ref_buf rise_delay_ps - 150 all
 ref_buf fall_delay_ps - 150 all
 ref_buf edges 6 6 all
@@ -70,12 +71,12 @@ vc_window low_threshold_v range_min - all
 vc_window high_threshold_v - range_max all
 vc_window low_ends 0.5 - all
 vc_window high_ends 0.5 - all
-lock_window late_flagged 1 - all
-lock_window early_flagged 1 - all
+lock_window zero_error_flag - 0 all
+lock_window wrong_side_flag - 0 all
 lock_window late_monotonic 1 - all
 lock_window early_monotonic 1 - all
-lock_window late_window_ps - - all
-lock_window early_window_ps - - all"
+lock_window late_window_ps 0 - all
+lock_window early_window_ps 0 - all"
 
 simulate() {
   local bench=$1 corner=$2 folder=$out/$1/$2

@@ -66,16 +66,16 @@ for deck in ref_buf pulse preset window startup outpath pfdcp; do
     if [ $deck = pfdcp ]; then
       mkdir -p "$run/pfdcp/$crossing"
       lo=$(range_min "$crossing"); hi=$(range_max "$crossing")
-      [ -n "$lo" ] && [ -n "$hi" ] || { echo "# pfdcp at $crossing: no control range" >&2; continue; }
+      [ -n "$lo" ] && [ -n "$hi" ] || { echo "$(basename "$0"): no control range at $crossing for pfdcp" >&2; continue; }
       echo ".param vs_first=$lo vs_second=$hi" > "$run/pfdcp/$crossing/points.spice"
     fi
     simulate $deck "$crossing"
   done
 done
 
-# per crossing: case figure value, in a table beside the runs
+# figure crossing value, a line a crossing, in a table beside the runs
 table=$run/crossings.txt
-echo "# case crossing figure" > "$table"
+echo "# figure crossing value" > "$table"
 row() { [ -z "$3" ] || echo "$1 $2 $3" >> "$table"; }
 margin() { [ -z "$1" ] || [ -z "$2" ] || awk -v v="$1" -v e="$2" 'BEGIN { printf "%.4g\n", 1e3 * (v - e) }'; }
 for crossing in $all; do

@@ -97,3 +97,67 @@ Every case ran to completion, one simulation a core. One run took these times at
 | loop_filter | 22, 31, 38, 27 |
 | ref_monitor | 8, 9, 10, 16 |
 | ref_buf, phase_conv, charge_pump, ugb | 1 to 6 each |
+
+## Crossings bench
+
+The sign-off bench `crossings` (`benches/crossings/cases.sh`, `no_corners`) holds each failure above as a row of `signoff/yanvel.toml`, on a short deck of its own under `benches/crossings/`. The bench sets the process, supply, temperature and passives of every crossing itself, through `tools/sim` and `tools/header`, and takes the cells from the netlist that sign-off hands over, so that drawn cells enter once they have layouts. Cells missing from that netlist come from `circuits/`. The decks run one after the other, one ngspice thread each. A case's figure is the worst over its crossings, and it is printed only when every crossing gave it, so a case that cannot be measured fails its row. A failed simulation makes the bench exit non-zero. The figures of every crossing are written to `crossings.txt` in the run folder.
+
+| row | figure | bound | deck | crossings |
+|---|---|---|---|---|
+| crossing_outpath | outpath_clk_rise_ps | at most 100 | outpath | ss_125C_1v71_rclow |
+| crossing_pfdcp | pfdcp_static_error_ps | -80 to 80 | pfdcp | ss_125C_1v71_rclow |
+| crossing_pfd_reset | pfd_reset_max_ps | at most 200 | pfdcp | ss_125C_1v71_rclow |
+| crossing_ref_buf | ref_buf_delay_ps | at most 150 | ref_buf | all four |
+| crossing_pulse_width | edge_pulse_max_ps | at most 250 | pulse | all four |
+| crossing_preset_low | preset_low_margin_mv | at least 0 | preset, range | all four |
+| crossing_vc_window | window_low_margin_mv | at least 0 | window, range | all four |
+| crossing_replica_startup | replica_startup_ns | at most 23 | startup | all four |
+
+The two costly decks (outpath, about 10 s, and pfdcp, about 30 s) run only at the crossing where their case failed. The others take 1 to 9 s a crossing and run at all four, so that a repair which moves a failure to another crossing is still seen.
+
+The decks differ from the block testbenches as follows.
+
+- `outpath` is the output path testbench with only the `clk_out` rise (20 to 80 %) of the third reference period measured. No rise after the start of that period gives no figure.
+- `pfdcp` keeps the stimulus of the detector and pump testbench and its measured compare, the third aligned one, and holds two slices at the ends of the crossing's control range instead of three at 0.4, 0.8 and 1.2 V, at a 10 ps step with KLU. It also prints the longest up or dn pulse of the measured compare, because the reset pulses were part of the same failure. An earlier compare does not settle (the note "Crossings bench: start-up window and an unsettled detector slice").
+- `ref_buf` and `pulse` are the buffer and converter testbenches cut to the first two edges and the edge detector pulses.
+- `preset` reads the low preset of band 7 as an operating point, the level to which the preset settles. Its slowest time constant is 71 ns against the sequencer's 800 ns preset.
+- `window` finds the `low` threshold by bisection on held control voltages from 0.2 to 0.8 V, nine steps to 1.2 mV, each run of 30 ns starting from the operating point, so the sense filter has no lag and no ramp direction to cancel.
+- `startup` measures start-up against the enabled operating point over 45 ns, at the replica testbench's three control voltages.
+- `range` is the dc sweep of the line testbench with the same rule for the ends, without its delay runs.
+
+The short decks were compared with the block testbenches on the circuits of commit 43e7e31, the block testbenches from a run of `make crossings` with `JOBS=1` (30.6 minutes for the whole sweep) and the short decks from the design run below, every run one ngspice thread on a machine shared with other runs.
+
+| deck | crossing | short deck | block testbench | seconds, short and block |
+|---|---|---|---|---|
+| pfdcp, static error at 0.4, 0.8 and 1.2 V | ss_125C_1v71_rclow | 39.996, -8.916, -51.149 ps | 40.179, -8.782, -51.086 ps | 30 (two slices), 172 |
+| pfdcp, reset pulse at 0.8 V | ss_125C_1v71_rclow | 217.7 ps | 217.5 ps | |
+| window, low threshold | ss_m40C_1v89 | 0.4725 V | 0.4724 V | 9, 138 |
+| window, low threshold | ff_125C_1v71 | 0.4279 V | 0.4273 V | 9, 108 |
+| window, low threshold | ss_125C_1v71_rclow | 0.4279 V | 0.4274 V | 9, 109 |
+| window, low threshold | ff_m40C_1v89_rchigh | 0.4725 V | 0.4724 V | 9, 103 |
+| preset, low preset | every crossing | 0.3745, 0.3382, 0.3373, 0.3751 V | the same to 0.01 mV | under 1, 11 to 38 |
+| startup, at 0.45, 0.65 and 0.85 V | ff_125C_1v71 | 20.62, 18.76, 17.02 ns | 20.43, 18.76, 17.02 ns | 8, 19 |
+| startup, worst | ss_125C_1v71_rclow | 22.60 ns | 22.56 ns | 8, 19 |
+| ref_buf, rise and fall | every crossing | the same to 0.01 ps | | 1, 3 to 4 |
+| pulse | every crossing | the same to 0.01 ps | | 2, 2 to 5 |
+| range | every crossing | the same ends | | 3, 20 to 29 |
+
+The pfdcp agreement holds within 0.2 ps and the window threshold within its 1.2 mV step. At ss_m40C_1v89 and ff_m40C_1v89_rchigh the replica testbench reads 23.5 ns, which is its window's end, where the start-up deck sees the end of start-up at 27.4 and 25.3 ns. The start-up at 0.45 V reads 0.19 ns longer at ff_125C_1v71 against the operating point than against the level at 24.9 ns, which is still moving.
+
+Figures of `signoff sim signoff/yanvel.toml crossings` on commit 43e7e31, which took 2.5 CPU minutes (`cpu_minutes`):
+
+| figure | ss_m40C_1v89 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_m40C_1v89_rchigh | row |
+|---|---|---|---|---|---|
+| control range, V | 0.325 to 0.800 | 0.525 to 1.025 | 0.425 to 0.900 | 0.475 to 0.950 | |
+| outpath_clk_rise_ps | | | no clock | | missed |
+| pfdcp_static_error_ps | | | 37.5 at 0.425 V, -31.5 at 0.900 V | | met |
+| pfd_reset_max_ps | | | 221.1 | | missed |
+| ref_buf_delay_ps | 219.7 | 247.3 | 294.0 | 166.4 | missed |
+| edge_pulse_max_ps | 249.3 | 236.2 | 174.4 | 260.0 | missed |
+| preset_low_margin_mv | 49.5 | -186.8 | -87.7 | -99.9 | missed |
+| window_low_margin_mv | 147.5 | -97.1 | 2.9 | -2.5 | missed |
+| replica_startup_ns | 27.4 | 20.6 | 22.6 | 25.3 | missed |
+
+At ss_125C_1v71_rclow `clk_out` toggles only in the first 7 ns, from the operating point, and then stays low while the combiner output reaches about 0.35 V. The static phase error there is within 80 ps on these circuits, also in the detector and pump testbench (-51.1 ps at 1.2 V), against the -86.9 ps recorded above on commit 7b92390, but the reset pulses still exceed 200 ps.
+
+The whole sweep (`make crossings`, `JOBS=1`) was run again on commit 43e7e31 and missed 21 budgets: the seven failures above, with the pfdcp static error now within 80 ps at every crossing (-22.9, 64.5, -51.1 and 30.1 ps) and the preset levels of the gated divider (0.338 to 0.375 V). The lock window testbench now prints `zero_error_flag` and `wrong_side_flag` (both must be 0) and a window of -1 ps for a side that is never flagged, so the sweep holds those and a window of at least 0 in place of the former `late_flagged` and `early_flagged`. Its windows read 87.5, 137.5, 187.5 and 87.5 ps on both sides.
