@@ -144,7 +144,7 @@ The short decks were compared with the block testbenches on the circuits of comm
 
 The pfdcp agreement holds within 0.2 ps and the window threshold within its 1.2 mV step. At ss_m40C_1v89 and ff_m40C_1v89_rchigh the replica testbench reads 23.5 ns, which is its window's end, where the start-up deck sees the end of start-up at 27.4 and 25.3 ns. The start-up at 0.45 V reads 0.19 ns longer at ff_125C_1v71 against the operating point than against the level at 24.9 ns, which is still moving.
 
-Figures of `signoff sim signoff/yanvel.toml crossings` on commit 43e7e31, which took 2.5 CPU minutes (`cpu_minutes`):
+Figures of `signoff sim signoff/yanvel.toml crossings` on commits 43e7e31 and 33adf4a, the same in both runs, which took 2.5 and 2.7 CPU minutes (`cpu_minutes`):
 
 | figure | ss_m40C_1v89 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_m40C_1v89_rchigh | row |
 |---|---|---|---|---|---|
