@@ -99,30 +99,27 @@ xds2p vs sh2 vs vdd sky130_fd_pr__pfet_01v8 w=5.36 l=0.15 nf=2 ad=0.7772 as=1.55
 xdc2n vctrl sh2b vctrl vss sky130_fd_pr__nfet_01v8 w=5.36 l=0.15 nf=2 ad=0.7772 as=1.554 pd=5.94 ps=6.52
 xdc2p vctrl sh2 vctrl vdd sky130_fd_pr__pfet_01v8 w=5.36 l=0.15 nf=2 ad=0.7772 as=1.554 pd=5.94 ps=6.52
 
-* preset levels, 0.2 and 0.4 of vdd
-* The divider is twenty equal segments so that the contact heads do not skew the ratio. It draws
-* current only under preset, and it is low enough in resistance to settle band 7's 19 pf well within the hold.
-xdivp pd20 presetb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=10.32 ps=10.9 $ about 60 ohm, under 1% of the divider
-xr1 pd20 pd19 vss sky130_fd_pr__res_high_po_1p41 l=1 $ twenty of these, about 10 kohm in all, so 2.4 kohm at the high tap
-xr2 pd19 pd18 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr3 pd18 pd17 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr4 pd17 pd16 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr5 pd16 pd15 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr6 pd15 pd14 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr7 pd14 pd13 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr8 pd13 pd12 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr9 pd12 pd11 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr10 pd11 pd10 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr11 pd10 pd9 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr12 pd9 phigh vss sky130_fd_pr__res_high_po_1p41 l=1
-xr13 phigh pd7 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr14 pd7 pd6 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr15 pd6 pd5 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr16 pd5 plow vss sky130_fd_pr__res_high_po_1p41 l=1
-xr17 plow pd3 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr18 pd3 pd2 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr19 pd2 pd1 vss sky130_fd_pr__res_high_po_1p41 l=1
-xr20 pd1 vss vss sky130_fd_pr__res_high_po_1p41 l=1
+* preset levels
+* The levels follow the ends of the control range, as the window thresholds do: a copy of a line
+* stage's low side at two fifths of a stage settles at the floor node with its tail gate a
+* follower's step above it, and its current, mirrored, holds a load-copy diode just above the low
+* end and a second one just under the top. The whole reference is powered only under preset.
+xdivp pref presetb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=11.6 as=12.76 pd=13.96 ps=14.54 $ about 20 ohm, under 10 mv at the reference current
+xfla floor floor pref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two fifths of a stage load
+xflb floor floor pref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xflp floor vdd fltail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.3 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xflt fltail flgate vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.5 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66
+xflf vss floor flgate vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xflr pref flgate vss sky130_fd_pr__res_xhigh_po_0p35 l=57 $ about 2.5 ua
+xmrp mirror floor pref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the stack
+xmrd mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=9.16
+xlod plow plow pref vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.5 nf=4 ad=0.9744 as=1.462 pd=4.52 ps=5.1 $ eight stack loads, for a low tap impedance
+xlos plow mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=49.6 l=1 nf=16 ad=7.192 as=8.091 pd=10.84 ps=11.42
+xhia phigh phigh pref vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.5 nf=4 ad=0.9744 as=1.462 pd=4.52 ps=5.1
+xhis phigh mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=21 l=1 nf=8 ad=3.045 as=3.806 pd=7.57 ps=8.15
+* taps held at ground while the reference is off, so the preset switches leak little
+xlooff plow presetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhioff phigh presetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * preset select
 xpbp presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -168,6 +165,12 @@ xclamphi vss ghigh vs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 p
 
 * estimated wire load
 cw_vs vs vss 5f
+cw_pref pref vss 5f
+cw_floor floor vss 2f
+cw_flgate flgate vss 1f
+cw_mirror mirror vss 3f
+cw_plow plow vss 5f
+cw_phigh phigh vss 5f
 cw_vctrl vctrl vss 30f
 cw_sh share vss 3f
 cw_shb shareb vss 3f

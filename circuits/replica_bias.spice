@@ -46,16 +46,26 @@ xpmir1 pmir pmir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 p
 xpmir2 vbnamp pmir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same
 
 * start-up
-* The sense device copies the tail current density, so the weak pull-up wins only when the line
-* current is almost zero. The follower then lifts vbn and turns off once vbn passes its gate.
+* The sense device copies the tail current density, so the pull-up holds the start node high
+* only while the line current is almost zero. en lifts the node through a small capacitor at
+* once, because a weak pull-up alone took 8 ns to raise it at ss -40 C. While the node is high,
+* a pmos charges vbn and the boost pulls the pmos half's tail bias down, so that half drives
+* several times its bias into the plates. Both let go once vbn passes the sense device's
+* threshold.
 xsusense sux vbnamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips below 0.1 ua/um of tail density
-xsupull sux enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: under 0.5 ua
+xsupull sux enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2 ua, off with en
+xsucap en sux sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff against about 20 ff on the node
 xsuoff sux enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min size
-xsukick vdd sux vbnamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, the amplifier overrides it
+xsuip suxb sux vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsuin suxb sux vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsukick vbnamp suxb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsuboost pbias sux vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load
 cw_rep rep vss 2f
 cw_vbn vbn vss 10f
 cw_vbnamp vbnamp vss 3f
+cw_sux sux vss 1f
+cw_suxb suxb vss 1f
 cw_vbp vbp vss 10f
 .ends replica_bias

@@ -1,18 +1,31 @@
 .subckt vc_window vdd vss clk vctrl low high
 
-* The low threshold is a quarter of vdd. The high threshold is the gate of a copy of the line's
-* load device, run as a diode at a little more than the current that a load carries at the top
-* of the control range, so it follows that top over process, supply and temperature (0.66 V at
-* ss -40 C to 0.87 V at ff -40 C, 45 to 165 mV under the top) where a share of vdd cannot.
-.param total=72 low_fraction=0.25
+* Both thresholds follow the ends of the control range. A min-width copy of a line stage's low side
+* (two loads with their gates on their drain, the pair device fully on, the tail) settles at the
+* floor node, its tail gate a follower's step above it as the replica amplifier's output stands
+* above vctrl. Its current is mirrored into a load-copy diode at 0.88 of the floor's current
+* density, which stands just above the low end of the range, and into a second one at 0.3 of it,
+* just under the top, which the line bench puts at a quarter of the fast-end tail current.
 
-* low threshold divider, about 4 uA
-xrt vdd vlow vss sky130_fd_pr__res_xhigh_po_0p35 l={total*(1-low_fraction)}
-xrb vlow vss vss sky130_fd_pr__res_xhigh_po_0p35 l={total*low_fraction}
+* floor stack, about 60 ua at tt
+xfla floor floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fifth of a stage load
+xflb floor floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflp floor vdd fltail vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.3 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xflt fltail flgate vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.5 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xflf vss floor flgate vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ level shift of the amplifier's input pair
+xflr vdd flgate vss sky130_fd_pr__res_xhigh_po_0p35 l=114 $ about 1.3 ua
 
-* high threshold, about 22 uA
-xdh vhigh vhigh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load's length, half its width
-xrh vhigh vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ about 29 kohm, sets the diode's current
+* mirror of the floor current
+xmrp mirror floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the stack
+xmrd mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the copy's drain near the floor
+
+* low threshold, about 25 ua
+xlod vlow vlow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlos vlow mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* high threshold, about 9 ua
+xhia vhigh vhigh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhis vhigh mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * tap decoupling keeps the comparator kickback off the taps
 xch vhigh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -97,6 +110,9 @@ xno2 low lqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 
 * estimated wire load
 cw_vlow vlow vss 2f
+cw_floor floor vss 2f
+cw_flgate flgate vss 1f
+cw_mirror mirror vss 2f
 cw_vhigh vhigh vss 2f
 cw_hout hout vss 1f
 cw_hrefout hrefout vss 1f

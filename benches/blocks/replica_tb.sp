@@ -66,28 +66,31 @@ while i < length(erep)
   let i = i + 1
 end
 
-* step settling and start-up at three control voltages
+* start-up at three control voltages, with the step at 50 ns so that a slow start-up ends inside
+* the window, then step settling
 alter @ven[pwl] = [ 0 0 1n 0 1.05n $vdd ]
 foreach vc 0.45 0.65 0.85
   let vup = $vc + 0.05
-  alter @vcset[pwl] = [ 0 $vc 25n $vc 25.1n $&vup 40n $&vup 40.1n $vc ]
-  tran 5p 55n
+  alter @vcset[pwl] = [ 0 $vc 50n $vc 50.1n $&vup 65n $&vup 65.1n $vc ]
+  tran 5p 80n
   let vbnup = v(vbn)[length(v(vbn))-1]
-  meas tran vbnstart find v(vbn) at=24.9n
-  meas tran vbnhigh find v(vbn) at=39.9n
+  meas tran vbnstart find v(vbn) at=49.9n
+  meas tran vbnhigh find v(vbn) at=64.9n
   let tol = abs(vbnhigh - vbnstart)*0.02
   let err = abs(v(vbn) - vbnhigh)
   let errdn = abs(v(vbn) - vbnstart)
   let errsu = abs(v(vbn) - vbnstart)
-  meas tran tup when err=tol fall=last from=25n to=39.9n
-  meas tran tdn when errdn=tol fall=last from=40n to=55n
-  meas tran tsu when errsu=0.02 fall=last from=1n to=24.9n
-  meas tran peakup max v(vbn) from=25n to=40n
-  meas tran ion avg i(vline) from=20n to=24n
-  let settle_up = (tup - 25.05e-9)*1e9
-  let settle_dn = (tdn - 40.05e-9)*1e9
+  meas tran tup when err=tol fall=last from=50n to=64.9n
+  meas tran tdn when errdn=tol fall=last from=65n to=80n
+  meas tran tsu when errsu=0.02 fall=last from=1n to=49.9n
+  let direction = (vbnhigh - vbnstart)/abs(vbnhigh - vbnstart)
+  let beyond = (v(vbn) - vbnhigh)*direction
+  meas tran peakup max beyond from=50n to=65n
+  meas tran ion avg i(vline) from=45n to=49n
+  let settle_up = (tup - 50.05e-9)*1e9
+  let settle_dn = (tdn - 65.05e-9)*1e9
   let startup = (tsu - 1e-9)*1e9
-  let over = (peakup - vbnhigh)/(vbnhigh - vbnstart)*100
+  let over = peakup/abs(vbnhigh - vbnstart)*100
   let ion = -ion*1e6
   echo "settle_up_ns_$vc = $&settle_up"
   echo "settle_dn_ns_$vc = $&settle_dn"
