@@ -174,4 +174,28 @@ cw_phigh phigh vss 5f
 cw_vctrl vctrl vss 30f
 cw_sh share vss 3f
 cw_shb shareb vss 3f
+* band plates: bottom-plate wiring grows with the bank, band bits run along it to every switch
+cw_csp0 csp0 vss 2f
+cw_csp1 csp1 vss 2f
+cw_csp2 csp2 vss 3f
+cw_cpp0 cpp0 vss 3f
+cw_cpp1 cpp1 vss 5f
+cw_cpp2 cpp2 vss 10f
+cw_b0 b0 vss 6f
+cw_b1 b1 vss 6f
+cw_b2 b2 vss 8f
+cw_b0b b0b vss 1f
+cw_b1b b1b vss 1f
+cw_b2b b2b vss 1f
+cw_sh0 sh0 vss 2f
+cw_sh0b sh0b vss 2f
+cw_sh1 sh1 vss 2f
+cw_sh1b sh1b vss 2f
+cw_sh2 sh2 vss 3f
+cw_sh2b sh2b vss 3f
+* preset switch gates
+cw_golow golow vss 3f
+cw_golowb golowb vss 3f
+cw_gohigh gohigh vss 3f
+cw_gohighb gohighb vss 3f
 .ends loop_filter
