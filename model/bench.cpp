@@ -514,19 +514,31 @@ std::vector<Check> above_range(const Fit& fit)
 }
 
 // the band nearest the preset band whose lock point at 80 MHz lies past a window threshold, or -1
-int past_window(const Fit& fit)
+// A reference and a band whose lock point lies past a window threshold, the reference nearest
+// 80 MHz first. The thresholds sit just inside the ends of the control range, so at some corners
+// no band locks past them at 80 MHz itself, and the search walks down to 40 MHz.
+struct PastWindow {
+    double fref = 0;
+    int band = -1;
+};
+
+PastWindow past_window(const Fit& fit)
 {
-    const int preset = preset_band(fit, 80e6);
-    int found = -1;
-    for (int band = 0; band < bands; ++band) {
-        if (!has_lock_point(fit, 80e6, band))
-            continue;
-        const double v = lock_point(fit, 80e6, band).vctrl;
-        if ((v > fit.window_high || v < fit.window_low) &&
-            (found < 0 || std::abs(band - preset) < std::abs(found - preset)))
-            found = band;
+    for (double fref = 80e6; fref >= 40e6 - 1; fref -= 0.5e6) {
+        const int preset = preset_band(fit, fref);
+        int found = -1;
+        for (int band = 0; band < bands; ++band) {
+            if (!has_lock_point(fit, fref, band))
+                continue;
+            const double v = lock_point(fit, fref, band).vctrl;
+            if ((v > fit.window_high || v < fit.window_low) &&
+                (found < 0 || std::abs(band - preset) < std::abs(found - preset)))
+                found = band;
+        }
+        if (found >= 0)
+            return {fref, found};
     }
-    return found;
+    return {};
 }
 
 // A band forced past a window threshold, the override released in lock, then a drift that takes
@@ -534,13 +546,14 @@ int past_window(const Fit& fit)
 // starts, and the drift then checks that the new band has room.
 std::vector<Check> window_in_lock(const Fit& fit)
 {
-    const int band = past_window(fit);
+    const PastWindow past = past_window(fit);
+    const int band = past.band;
     if (band < 0)
-        return {{"band_past_window", false, "no band locks past a window threshold at 80 MHz"}};
-    const bool above = lock_point(fit, 80e6, band).vctrl > fit.window_high;
+        return {{"band_past_window", false, "no band locks past a window threshold from 40 to 80 MHz"}};
+    const bool above = lock_point(fit, past.fref, band).vctrl > fit.window_high;
 
     Scenario scenario;
-    scenario.fref = 80e6;
+    scenario.fref = past.fref;
     scenario.force_band = band;
     scenario.release_at = lock_time(fit, scenario) + 1 * us;
     scenario.drift_at = scenario.release_at + 1 * us;
@@ -558,7 +571,7 @@ std::vector<Check> window_in_lock(const Fit& fit)
         }
     const Sample& end = run.trace.back();
     std::ostringstream where;
-    where << "band " << end.band << " at vctrl " << end.vctrl << " V";
+    where << "band " << end.band << " at vctrl " << end.vctrl << " V, reference " << past.fref / 1e6 << " MHz";
     const bool inside = end.vctrl >= fit.window_low && end.vctrl <= fit.window_high;
     return {
         {"band_moves", moved != never && (to > band) == above,
