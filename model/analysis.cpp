@@ -243,7 +243,7 @@ double phase_noise(const Noise& noise, double beta, double f, double fref)
 
 double FitChange::worst_pct() const
 {
-    return std::max({delay_pct, pump_pct, cap_pct, reset_path_pct, share_pct});
+    return std::max({delay_pct, pump_pct, cap_pct, reset_path_pct, share_pct, preset_pct, window_pct});
 }
 
 FitChange compare_fits(const Fit& fresh, const Fit& committed)
@@ -252,7 +252,7 @@ FitChange compare_fits(const Fit& fresh, const Fit& committed)
         throw Error("the fits are of different corners, " + fresh.corner + " and " + committed.corner);
     need_full(fresh, "a comparison of fits");
     need_full(committed, "a comparison of fits");
-    FitChange change{0, 0, 0, 0, 0};
+    FitChange change{0, 0, 0, 0, 0, 0, 0};
     for (int band = 0; band < bands; ++band) {
         change.delay_pct = std::max(change.delay_pct, curve_change(fresh.delay[band], committed.delay[band]));
         change.pump_pct = std::max({change.pump_pct, curve_change(fresh.pump_up[band], committed.pump_up[band]),
@@ -260,6 +260,7 @@ FitChange compare_fits(const Fit& fresh, const Fit& committed)
 
         change.cap_pct = std::max({change.cap_pct, relative(fresh.cs[band], committed.cs[band]),
                                    relative(fresh.cp[band], committed.cp[band])});
+        change.preset_pct = std::max(change.preset_pct, relative(fresh.preset_tau[band], committed.preset_tau[band]));
 
         // r can be near zero, so it is weighed against the band's fast-end loop delay
         const double fast = committed.loop_delay(band, committed.vmin);
@@ -270,7 +271,14 @@ FitChange compare_fits(const Fit& fresh, const Fit& committed)
     change.share_pct = std::max(std::fabs(fresh.share_delay - committed.share_delay),
                                 std::fabs(fresh.share_width - committed.share_width)) /
                        share_end;
-    for (double* pct : {&change.delay_pct, &change.pump_pct, &change.cap_pct, &change.reset_path_pct, &change.share_pct})
+
+    // the window's trip levels, weighed against the control range
+    const double span = committed.vmax - committed.vmin;
+    change.window_pct = std::max(std::fabs(fresh.window_low - committed.window_low),
+                                 std::fabs(fresh.window_high - committed.window_high)) /
+                        span;
+    for (double* pct : {&change.delay_pct, &change.pump_pct, &change.cap_pct, &change.reset_path_pct, &change.share_pct,
+                        &change.preset_pct, &change.window_pct})
         *pct *= 100;
     return change;
 }

@@ -60,7 +60,7 @@ double integrated_jitter(const Noise& noise, double beta, double fref, double f_
 double phase_noise(const Noise& noise, double beta, double f, double fref);
 
 struct FitChange {
-    double delay_pct, pump_pct, cap_pct, reset_path_pct, share_pct;
+    double delay_pct, pump_pct, cap_pct, reset_path_pct, share_pct, preset_pct, window_pct;
     double worst_pct() const;
 };
 

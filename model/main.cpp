@@ -185,6 +185,8 @@ int compare(int argc, char** argv)
     print("cap_change_pct", change.cap_pct);
     print("reset_path_change_pct", change.reset_path_pct);
     print("share_change_pct", change.share_pct);
+    print("preset_change_pct", change.preset_pct);
+    print("window_change_pct", change.window_pct);
     print("fit_change_pct", change.worst_pct());
     return 0;
 }

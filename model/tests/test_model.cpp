@@ -224,6 +224,10 @@ void fit_change()
     near(compare_fits(base, base).worst_pct(), 0, 1e-12, "a fit against itself");
     near(compare_fits(larger, base).worst_pct(), 10, 1e-9, "main capacitance 10% up");
     near(compare_fits(base, larger).worst_pct(), 100.0 * 0.4 / 4.4, 1e-9, "main capacitance against the larger");
+    near(compare_fits(edited("preset_settle 2 100e-9", "preset_settle 2 120e-9"), base).worst_pct(), 20, 1e-9,
+         "preset settling 20% up");
+    near(compare_fits(edited("window 0.45 0.85", "window 0.45 0.8"), base).worst_pct(), 10, 1e-9,
+         "high threshold 50 mV down in a range of 0.5 V");
     fails([&] { compare_fits(edited("corner tt_25C_1v80", "corner ff_m40C_1v89"), base); }, "different corners");
 }
 

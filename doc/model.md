@@ -170,11 +170,11 @@ The preset band of a frequency is the band whose lock point lies nearest the mid
 | `figures FIT` | the figures above |
 | `lockpoint FIT --fref-mhz F [--band B]` | `band` (the preset band unless given), `vctrl_lock_v`, `beta`, `kd_s_per_v`, and `settle_cycles`, the cycles after which a line started 100 ps short stays within 0.5 ps of lock |
 | `step FIT --fref-mhz F --band B --step-ps S --cycles N` | from lock, the reference phase later by S at cycle 0, one line `n e_ps` a compare for `n` from 0 to N - 1 |
-| `compare FIT COMMITTED` | the largest relative change of the delay table, the pump table, the capacitors, the reset path and the share, each as `*_change_pct`, and the largest of them as `fit_change_pct` |
+| `compare FIT COMMITTED` | the largest relative change of the delay table, the pump table, the capacitors, the reset path, the share, the preset settling and the window's trip levels, each as `*_change_pct`, and the largest of them as `fit_change_pct` |
 | `phase-noise FIT [--fref-mhz 80]` | a table with a header line, the offset in Hz and the phase noise in dBc/Hz of each source and of the total, 10 points a decade from 10 kHz to 40 MHz |
 | `benchmark FIT` | `cpu_ms` of a whole 20 us cold start at 80 MHz |
 
-`compare` needs two fits of the same corner. Curves are compared at the points of each fit that lie inside both, in both directions. The reset path is compared as a share of the band's fast-end loop delay, because `r` can be near zero, and the share's start and width as a share of the committed share's end. The supply, range, pump offset, replica, window, lock window, harmonic, monitor and noise records are not compared.
+`compare` needs two fits of the same corner. Curves are compared at the points of each fit that lie inside both, in both directions. The reset path is compared as a share of the band's fast-end loop delay, because `r` can be near zero, the share's start and width as a share of the committed share's end, and the window's trip levels as a share of the committed control range. The supply, range, pump offset, replica, lock window, harmonic, monitor and noise records are not compared.
 
 After a phase step the stepped compare sees the whole step (`e0 - S`). The cycles after it see only the correction the loop has made, so the error changes sign and then decays by about `1 - beta` a cycle.
 
