@@ -28,8 +28,7 @@ ugb:ugb"
 
 # budgets: bench figure low high crossings(all, ss or ff)
 # range_min and range_max are the control range that the line bench finds at the same crossing.
-# The replica bench times start-up only up to 23.9 ns, where its window closes, and a start-up
-# still under way reads near that end, so its bound stays clear of it. The lock window bench
+# The replica bench steps vctrl at 50 ns and sees start-up to its end. The lock window bench
 # prints a window of -1 for a side that is never flagged.
 budgets="ref_buf rise_delay_ps - 150 all
 ref_buf fall_delay_ps - 150 all

@@ -337,7 +337,7 @@ fi
 # The logic drives the band (by force, at the preset band) and launch_rst, and reads early,
 # late, low, high, harmonic and lost; its lock output is the lock flag. The bench holds en and
 # pump_en high, the filter's preset inputs low and pfd_rst as above, and only checks the
-# logic's own levels of these. The logic presets in reset, the replica takes 20 ns to bring vbn up from en and
+# logic's own levels of these. The logic presets in reset, the replica takes about 7 ns to bring vbn up from en and
 # kicks vctrl by about 4 mV as it starts, and the pump raises vs by about 14 mV as it is
 # enabled (both at tt_25C_1v80), so any of them would spoil the start error of the run.
 iverilog -g2012 -o ctrl.vvp -s yanvel_ctrl "$root"/rtl/*.sv 2> iverilog.log || die "iverilog failed, see iverilog.log"
