@@ -46,6 +46,8 @@ With 2 ns edges the delay is the two-stage delay, the gain-limited lag, half the
 
 The 150 ps budget is still missed at four of the eight corners, by up to 14.5 ps. The mean of the rising and falling delays is at most 139.9 ps (ss -40 C 1.71 V), so the budget would be met if the threshold centre sat at mid-rail. It does not. The centre is 17 mV above mid-rail at ss 125 C 1.71 V, 11 mV below it at ss -40 C 1.71 V and 35 mV below it at ss -40 C 1.89 V, and every 10 mV of offset costs about 15 ps on one edge. A regular input NMOS narrowed the spread over temperature to 5 to 10 mV, but it widened the spread over supply to about 30 mV and lengthened the lag at -40 C. No mix of regular and low-threshold devices, channel length or source degeneration in the attempts below narrowed both. A threshold taken from a reference that follows the supply remains the way to the budget.
 
+Without any keeper the same input pair and driver give at most 153.7 ps (falling, ss -40 C 1.89 V), and the testbench still reads 5 to 17 mV between its thresholds on the 100 ns triangle. That spread is the lag of `trip` on the triangle and not hysteresis. The inverter pair alone is therefore over the budget at that corner, and each keeper tried adds 3 to 11 ps to the worst delay. A keeper that raised the rising threshold only in the cold and lowered the falling one only in the heat would spend its hysteresis on the edge that has room. None of the keepers tried (plain and stacked, regular and low-threshold) moved its share by more than a few millivolts over temperature.
+
 ## Attempts
 
 The attempts are listed in the order they were made. Each was a design run of tools/sim with the ref_buf testbench on a variant of the netlist, starting from commit ac7481c, at the corners named in the last column. Sizes are W/L in um, the input PMOS is always low-threshold with L = 0.35 um, the driver is 8/4 um unless stated, and "old keeper" is the 1.2/0.5 and 0.84/0.7 um keeper from the output.
@@ -82,3 +84,11 @@ The attempts are listed in the order they were made. Each was a design run of to
 | the same, driver 6/3, 10/4, 16/8 and 20/10 | as above | 174.8, 169.3, 165.7 (13.5 mV at ff_125C_1v71) and 168.7 ps | ss_125C_1v71, ss_m40C_1v71, ss_m40C_1v89, and ff_125C_1v71 for the two widest |
 | driver 12/6, stronger keeper | 48 and 17.6, keeper 3.6/0.35 and 1.15/0.15 | 165.0 ps rising at ss_125C_1v71_rclow | all eight |
 | driver 12/6, kept | 48 and 17.6, keeper 3.4/0.35 and 1.08/0.15 | 164.5 ps rising at ss_125C_1v71_rclow | all eight |
+| plain regular pull-up keeper, stacked pull-down keeper with a regular input-gated NMOS | 48 and 17.6, driver 12/6, keeper 2.4/0.5 and 1.08/0.15 | 161.9 ps falling at ss_m40C_1v89, 9.7 mV at ff_m40C_1v89 | all eight |
+| no keeper | 48 and 17.6, driver 12/6 | 153.7 ps falling at ss_m40C_1v89, 5.2 to 16.8 mV read by the testbench | all eight |
+| stacked pull-up keeper alone | as above, keeper 3.4/0.35 | 162.6 ps rising at ss_125C_1v71_rclow, from 9.8 mV | all eight |
+| stacked pull-down keeper alone | as above, keeper 1.08/0.15 | 160.8 ps falling at ss_m40C_1v89, from 9.7 mV | all eight |
+| plain regular pull-up keeper alone | as above, keeper 2.4/0.5 | 159.5 ps rising at ss_125C_1v71_rclow, from 7.6 mV | all eight |
+| stacked pull-down keeper alone, regular input-gated NMOS | as above, keeper 1.08/0.15 | 158.7 ps falling at ss_m40C_1v89, from 6.7 mV | all eight |
+| plain low-threshold pull-up keeper alone | as above, keeper 1.2/1.0 | 156.5 ps falling at ss_m40C_1v89, from 8.0 mV | tt, ss_125C_1v71, ss_m40C_1v71, ff_m40C_1v89, ss_m40C_1v89, ff_125C_1v71 |
+| stacked pull-down keeper alone, regular input-gated NMOS, wider | as above, keeper 2.2/0.15 | 164.8 ps falling at ss_m40C_1v89, from 9.2 mV | tt, ss_125C_1v71, ss_m40C_1v71, ff_m40C_1v89, ss_m40C_1v89, ff_125C_1v71 |
