@@ -261,8 +261,16 @@ the faults found in it.
      - At ss 125 C with low passives the output path gives no clock, and six more crossing cases
        miss a row or a budget.
      - serious
-     - Each mended and kept as a row of a ``crossings`` bench.
-     - *Pending*: the seven cases are listed in ``signoff/pending``.
+     - The edge detector's delay is an nmos in series with the poly resistor, restored by a pmos,
+       and its pulse ends on a device, so the pulse follows the devices. The detector's reset
+       pull-ups are wider. The window thresholds and the preset levels come from a copy of a line
+       stage's low side, so they follow the ends of the control range. The replica start-up is
+       kicked from ``en``. The reference buffer's input is wider with a stacked keeper, and still
+       misses its budget (``doc/notes/ref_buf-input-lag.md``).
+     - ``crossings`` bench rows ``crossing_outpath``, ``crossing_pfdcp``, ``crossing_pfd_reset``,
+       ``crossing_ref_buf``, ``crossing_pulse_width``, ``crossing_preset_low``,
+       ``crossing_vc_window`` and ``crossing_replica_startup``, and ``make crossings`` over every
+       block at every crossing (``doc/crossings.md``). ``crossing_ref_buf`` is *pending*.
    * - U6
      - With ``Cs`` fixed and ``Cp`` scaled up to 5.7 times, the share ratio falls to about a sixth
        in band 7 and the cold start at 400 MHz at ff -40 C passes 20 us.
@@ -307,7 +315,52 @@ the faults found in it.
        makes the search alternate without end, a released override can leave the loop locked past
        a window threshold, and a disturbed edge is reported as a harmonic.
      - serious
-     - Loss of lock on sustained error, recovery in the band in use, a search that always ends,
-       window flags in lock, exact status bits.
-     - *Pending*: logic-bench cases for each behaviour. A forced band is now taken through a preset
-       (logic-bench case ``force_change``).
+     - Lock falls on a count of bad cycles less clean ones that reaches 128, and a loss does not
+       preset. The search keeps the range of bands that can still lock and fails when it closes,
+       with a stall limit of 1024 cycles. A window flag that lasts 64 cycles in lock moves the band.
+       ``harmonic`` acts and sets its status bit only after 4 cycles (``doc/logic.md``).
+     - Logic-bench cases ``short_excursion``, ``sustained_error``, ``above_range``,
+       ``window_in_lock``, ``status_bits`` and ``lock_loss`` at every corner's committed fit, and
+       ``force_change`` for a forced band taken through a preset.
+
+Review of the crossings' repairs
+--------------------------------
+
+The repairs of the crossings and the logic's new search were read again against their own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The search halves the bands left from the middle band 3 in place of the fastest, so the
+       first move can land at the maximum-delay end of a band where the line is a harmonic. At
+       ss -40 C and 800 MHz the cold start takes one more preset and 3.55 us against 2.81 us.
+     - minor
+     - None needed. A lasting ``harmonic`` without ``low`` presets the same band to its
+       minimum-delay end, and every cold start is under 10 us.
+     - Logic-bench cases ``cold_400``, ``cold_800`` and ``frequency_change`` at every corner's
+       fit, and model bench ``cold_lock_us`` (stretch row ``cold_start``).
+   * - V2
+     - The window's copy of a line stage draws 143 to 363 uW over the corners and crossings (about
+       230 uW at tt), over the plan's 0.2 mW for every monitor and comparator together.
+     - minor
+     - None yet. Copies with longer devices could not hold the high threshold both under the top
+       of the range at ss -40 C 1.89 V and above the 0.88 V that 35 MHz needs at ff -40 C. The IP
+       stays far under its 12 mW.
+     - Loop bench ``power_mw`` at tt (row ``power``), and logic-bench check
+       ``reach/locks_at_35mhz`` at ff -40 C.
+   * - V3
+     - The edge detector's pulse keeps 2.3 ps to the 150 ps end of its budget at ff -40 C and 5.1
+       ps to the 250 ps end at ss 125 C. With mismatch it reaches 145 to 267 ps, and extraction
+       will lengthen it.
+     - serious for the drawn output path
+     - The gate load that centres the pulse is to be reduced by the extracted wire load when the
+       detector is drawn (``doc/notes/edge_det-device-width.md``).
+     - Rows ``crossing_outpath`` and ``crossing_pulse_width``, and the output path and converter
+       testbenches in ``make crossings``.

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners move process, supply, temperature and passives together: slow devices come with high resistor and capacitor values and 1.71 V, fast devices with low values and 1.89 V. The specification's ranges also allow the crossings of those corners, and each block's shortest testbench is run once at four of them, outside CI.
+The sign-off corners move process, supply, temperature and passives together: slow devices come with high resistor and capacitor values and 1.71 V, fast devices with low values and 1.89 V. The specification's ranges also allow the crossings of those corners, and each block's shortest testbench is run at four of them by `make crossings`, outside CI. The cases that failed there are held in CI as rows of the sign-off bench `crossings` (section "Crossings bench").
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -20,83 +20,91 @@ The sign-off corners move process, supply, temperature and passives together: sl
 
 ## Results
 
-The figures are from the schematic, with the circuits of commit 7b92390, except the vc_window rows, which were run again (`bash benches/crossings.sh run build/crossings vc_window`) with the high threshold that follows the control range and with the testbench's slow ramp over the whole range (doc/notes/vc_window-bench-ramp.md). The earlier high thresholds, 0.753 to 0.769 V, were read on the fast part of the old ramp. A figure that misses its budget is marked "missed".
+The figures are from the schematic, from `JOBS=4 make crossings` on commit 03b9ace, every block at every crossing, with the repaired output path, detector, reference buffer, window, filter preset and replica start-up. A figure that misses its budget is marked "missed".
 
 | block (testbench) | figure | budget | ss_m40C_1v89 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_m40C_1v89_rchigh |
 |---|---|---|---|---|---|---|
-| ref_buf | rise_delay_ps | at most 150 | 205.7 missed | 247.3 missed | 294.0 missed | 166.4 missed |
-| ref_buf | fall_delay_ps | at most 150 | 219.7 missed | 109.5 | 170.9 missed | 153.8 missed |
+| ref_buf | rise_delay_ps | at most 150 | 71.9 | 109.9 | 164.5 missed | 42.6 |
+| ref_buf | fall_delay_ps | at most 150 | 164.4 missed | 107.3 | 113.7 | 141.7 |
 | ref_buf | edges | 6 | 6 | 6 | 6 | 6 |
 | ref_monitor | trip_high_ns | 60 to 150 | 118.7 | 74.0 | 78.0 | 112.9 |
 | ref_monitor | trip_low_ns | 60 to 150 | 118.6 | 74.0 | 78.0 | 112.8 |
-| ref_monitor | lost_running_v | at most 0.855 | 6.4e-6 | 2.4e-4 | 2.0e-5 | 7.5e-6 |
-| launcher | reset_path_ps | at most 200 | 72.0 | 78.8 | 108.1 | 54.5 |
-| launcher | harmonic_lock | 0 | 0.0003 | 0.0006 | 0.0004 | 0.0004 |
-| launcher | harmonic_slow | 1 | 1.00 | 1.00 | 1.00 | 1.00 |
-| delay_cell, band_load (line) | fout_high_mhz | at least 800 | 2287 | 2079 | 1683 | 2876 |
-| delay_cell, band_load (line) | fout_low_mhz | at most 400 | 171.1 | 244.9 | 179.2 | 220.2 |
-| delay_cell, band_load (line) | overlap_min_pct | at least 10 | 56.9 | 50.7 | 56.0 | 55.1 |
-| delay_cell, band_load (line) | d_fast_ns | at most 0.39 at ss | 0.204 | | 0.282 | |
-| delay_cell, band_load (line) | d_slow_ns | at least 1.4 at ff | | 2.03 | | 2.26 |
-| replica_bias (replica) | rep_error_mv | -10 to 10 | 7.59 | 4.66 | 4.00 | 7.48 |
-| replica_bias (replica) | startup_ns | at most 23 | 23.5 missed | 20.4 | 22.6 | 23.5 missed |
-| phase_conv, edge_det (phase_conv) | rise_match_ps | -10 to 10 | -0.97 | 0.00 | 0.00 | -0.04 |
-| phase_conv, edge_det (phase_conv) | pulse_width_out_ps | 150 to 250 | 249.2 | 236.2 | 174.4 | 260.0 missed |
-| phase_conv, edge_det (phase_conv) | pulse_width_outb_ps | 150 to 250 | 249.3 | 236.2 | 174.4 | 260.0 missed |
-| pulse_comb, clk_buf (outpath) | pulse_width_min_ps | at least 150 | 241.8 | 235.1 | 150.4 | 259.6 |
-| pulse_comb, clk_buf (outpath) | pulse_width_max_ps | at most 250 | 246.7 | 237.8 | 173.8 | 262.1 missed |
-| pulse_comb, clk_buf (outpath) | clk_rise_ps | at most 100 | 57.2 | 55.6 | no clock, missed | 45.0 |
-| pulse_comb, clk_buf (outpath) | clk_fall_ps | at most 100 | 41.6 | 50.2 | no clock, missed | 35.6 |
-| pulse_comb, clk_buf (outpath) | duty_min_pct, duty_max_pct | recorded | 50.0, 50.0 | 50.6, 50.6 | no clock | 50.9, 50.9 |
-| pulse_comb, clk_buf (outpath) | period_error_ps | recorded | 0.21 | 0.00 | no clock | 0.01 |
-| pfd, share_gen (pfdcp) | reset_up_ps | 100 to 200 | 171.6 | 168.5 | 217.7 missed | 134.6 |
-| pfd, share_gen (pfdcp) | reset_dn_ps | 100 to 200 | 171.8 | 168.5 | 217.3 missed | 135.0 |
-| pfd, share_gen (pfdcp) | share_width_ns | at least 1 | 2.21 | 2.66 | 3.54 | 1.56 |
-| pfd, share_gen (pfdcp) | static_error_ps | -80 to 80 | -39.3 | 55.7 | -86.9 missed | 65.1 |
-| charge_pump | mismatch_pct | -5 to 5 over the range | 2.84 | -2.08 | 1.80 | 1.22 |
-| ugb | offset_mv | -5 to 5 over the range | 3.78 | 1.23 | 0.41 | 1.38 |
-| loop_filter | preset_low_v | at least the range's low end | 0.378 | 0.343 missed | 0.342 missed | 0.378 missed |
-| loop_filter | preset_high_v | at most the range's high end | 0.756 | 0.684 | 0.684 | 0.756 |
-| loop_filter | leak_na_at_0v4, leak_na_at_1v2 | recorded | -0.60, 0.006 | -4.75, 3.43 | -3.30, 2.73 | -1.01, 0.006 |
-| vc_window | low_threshold_v | at least the range's low end | 0.472 | 0.427 missed | 0.427 | 0.472 missed |
-| vc_window | high_threshold_v | at most the range's high end | 0.790 | 0.787 | 0.665 | 0.930 |
-| vc_window | low_ends, high_ends | at least 0.5 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| lock_window | late_flagged, early_flagged | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| lock_window | late_monotonic, early_monotonic | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| lock_window | late_window_ps, early_window_ps | recorded | 361.3 | 348.2 | 490.3 | 260.1 |
+| ref_monitor | lost_running_v | at most 0.855 | 6.385e-06 | 0.0002421 | 1.966e-05 | 7.484e-06 |
+| launcher | reset_path_ps | at most 200 | 72.0 | 78.9 | 108.2 | 54.5 |
+| launcher | harmonic_lock | at most 0.5 | 0.0003066 | 0.000662 | 0.0003935 | 0.0003904 |
+| launcher | harmonic_slow | at least 0.5 | 1 | 1 | 1 | 1 |
+| line | fout_high_mhz | at least 800 | 2287.4 | 2078.6 | 1682.7 | 2876.0 |
+| line | fout_low_mhz | at most 400 | 171.1 | 244.9 | 179.3 | 220.2 |
+| line | overlap_min_pct | at least 10 | 56.9 | 50.7 | 56.0 | 55.1 |
+| line | d_fast_ns | at most 0.39 | 0.204 |  | 0.282 |  |
+| line | d_slow_ns | at least 1.4 |  | 2.03 |  | 2.26 |
+| replica_bias (replica) | rep_error_mv | -10 to 10 | 7.59 | -4.64 | 4 | 7.48 |
+| replica_bias (replica) | startup_ns | 0 to 23 | 9.21 | 6.72 | 8.68 | 5.79 |
+| phase_conv, edge_det (phase_conv) | rise_match_ps | -10 to 10 | -0.98 | 0 | 0 | -0.04 |
+| phase_conv, edge_det (phase_conv) | pulse_width_out_ps | 150 to 250 | 202.7 | 189.4 | 208.1 | 182.2 |
+| phase_conv, edge_det (phase_conv) | pulse_width_outb_ps | 150 to 250 | 202.8 | 189.4 | 208.1 | 182.2 |
+| pulse_comb, clk_buf (outpath) | pulse_width_min_ps | at least 150 | 198.6 | 188.7 | 203.6 | 179.0 |
+| pulse_comb, clk_buf (outpath) | pulse_width_max_ps | at most 250 | 202.1 | 189.3 | 207.7 | 179.4 |
+| pulse_comb, clk_buf (outpath) | clk_rise_ps | at most 100 | 57.1 | 55.5 | 64.8 | 46.4 |
+| pulse_comb, clk_buf (outpath) | clk_fall_ps | at most 100 | 42.0 | 49.9 | 58.5 | 30.9 |
+| pulse_comb, clk_buf (outpath) | duty_min_pct | recorded | 50.2 | 50.7 | 50.3 | 51.2 |
+| pulse_comb, clk_buf (outpath) | duty_max_pct | recorded | 50.2 | 50.7 | 50.3 | 51.2 |
+| pulse_comb, clk_buf (outpath) | period_error_ps | recorded | 0.2 | 0.00 | 0.00 | 0.01 |
+| pfd, share_gen (pfdcp) | reset_up_ps | 100 to 200 | 138.1 | 145.1 | 184.8 | 108.4 |
+| pfd, share_gen (pfdcp) | reset_dn_ps | 100 to 200 | 138.4 | 145.1 | 184.8 | 108.8 |
+| pfd, share_gen (pfdcp) | share_width_ns | at least 1 | 2.21 | 2.65 | 3.54 | 1.55 |
+| pfd, share_gen (pfdcp) | static_error_ps | -80 to 80 | -28.2 | 64.0 | 40.9 | 26.4 |
+| charge_pump | mismatch_pct | -5 to 5 | 2.61 | 1.38 | 1.55 | 1.22 |
+| ugb | offset_mv | -5 to 5 | 3.78 | 1.23 | 0.407 | 1.38 |
+| loop_filter | preset_low_v | at least the range low end | 0.476 | 0.622 | 0.539 | 0.533 |
+| loop_filter | preset_high_v | at most the range high end | 0.748 | 0.927 | 0.826 | 0.825 |
+| loop_filter | leak_na_at_0v4 | recorded | -0.619 | -3.97 | -2.78 | -1.04 |
+| loop_filter | leak_na_at_1v2 | recorded | 0.0149 | 4.32 | 3.32 | 0.015 |
+| vc_window | low_threshold_v | at least the range low end | 0.382 | 0.597 | 0.452 | 0.502 |
+| vc_window | high_threshold_v | at most the range high end | 0.79 | 0.992 | 0.852 | 0.897 |
+| vc_window | low_ends | at least 0.5 | 1 | 1 | 1 | 1 |
+| vc_window | high_ends | at least 0.5 | 1 | 1 | 1 | 1 |
+| lock_window | zero_error_flag | at most 0 | 0 | 0 | 0 | 0 |
+| lock_window | wrong_side_flag | at most 0 | 0 | 0 | 0 | 0 |
+| lock_window | late_monotonic | at least 1 | 1 | 1 | 1 | 1 |
+| lock_window | early_monotonic | at least 1 | 1 | 1 | 1 | 1 |
+| lock_window | late_window_ps | at least 0 | 112.5 | 162.5 | 212.5 | 87.5 |
+| lock_window | early_window_ps | at least 0 | 112.5 | 162.5 | 212.5 | 87.5 |
 
-Of the 180 cases judged, 22 are missed or have no figure.
+Of the 180 cases judged, 2 are missed.
 
 ## Failures
 
-No block was changed for these runs. Every miss below is open.
+The reference buffer misses its 150 ps budget with 2 ns input edges at two crossings, 164.5 ps on the rising edge at ss_125C_1v71_rclow and 164.4 ps on the falling edge at ss_m40C_1v89. It misses the same budget at the slow sign-off corners (164.4 ps at ss_125C_1v71 and 156.3 ps at ss_m40C_1v71 in its testbench), because its threshold centre moves from 17 mV above mid-rail to 35 mV below it over process, supply and temperature, and each 10 mV costs about 15 ps on one edge of a 2 ns ramp. With 100 ps edges it takes 40 to 67 ps everywhere. The attempts made so far are in doc/notes/ref_buf-input-lag.md, and the case stays open as the row `crossing_ref_buf`. Its delay is common to the launcher and the share generator, so it moves no timing inside the loop.
 
-The output path stops working at ss_125C_1v71_rclow. The converters and edge detectors switch, with edge pulses of 150 to 174 ps against 235 to 262 ps at the other crossings, but `clk_out` never crosses mid-rail after the start of the measured reference period, so no edge or duty figure exists there. Its pulse_width_max_ps misses at ff_m40C_1v89_rchigh with 262.1 ps, as does the phase converter testbench's pulse width there (260.0 ps).
+Every other case recorded on commit 7b92390 is mended.
 
-At ss_125C_1v71_rclow the detector's reset pulses are 217 ps, and the static phase error of the detector and pump testbench is -86.9 ps, outside the 80 ps that the specification holds at every corner.
-
-The reference buffer is slower than its 150 ps budget at every crossing, up to 294 ps on the rising edge at ss_125C_1v71_rclow.
-
-The loop filter presets its low end to 0.342 to 0.378 V, below the line's control range at ff_125C_1v71, ss_125C_1v71_rclow and ff_m40C_1v89_rchigh. The vc_window low threshold sits below the range at ff_125C_1v71 (0.427 V against 0.525 V) and ff_m40C_1v89_rchigh (0.472 V against 0.475 V), so `low` would not be asserted before the replica loses its swing there.
-
-The replica testbench times start-up only until its window closes at 23.9 ns, so a start-up that has not ended reads just under that value. Its budget is held at 23 ns for that reason. The start-up reads 23.5 ns at ss_m40C_1v89 and ff_m40C_1v89_rchigh.
+| case | before (7b92390) | after (03b9ace) | repair |
+|---|---|---|---|
+| output path at ss_125C_1v71_rclow | no clock, edge pulses 150.4 to 173.8 ps | clock, rise 64.8 ps, pulses 203.6 to 207.7 ps | delayed copy from an nmos in series with the poly resistor, restored by a pmos, pulse ended by a device (doc/notes/edge_det-device-width.md) |
+| edge pulses at ff_m40C_1v89_rchigh | 259.7 to 262.1 ps | 179.0 to 182.2 ps | the same |
+| detector reset at ss_125C_1v71_rclow | 217.3 to 217.7 ps | 184.8 ps | wider pull-ups from the reset gate (doc/notes/pfd-reset-slow-corner.md) |
+| static error at ss_125C_1v71_rclow | -86.9 ps | 40.9 ps | the same, on a detector and pump already changed since 7b92390 |
+| low preset | 0.337 to 0.375 V, under the range at three crossings | 0.476 to 0.622 V, 51 to 114 mV inside it | levels from a copy of a line stage's low side (doc/notes/loop_filter-preset-levels.md) |
+| window low threshold | 0.427 and 0.472 V, under the range at both ff crossings | 0.382 to 0.597 V, 27 to 72 mV inside it | the same copy (doc/notes/vc_window-range-tracking.md) |
+| replica start-up | 23.5 ns, at the end of the testbench's window | 5.8 to 9.2 ns, seen to the end | start node lifted from `en`, a kick onto `vbn` and a boost of the pmos half (doc/notes/replica_bias-startup.md) |
 
 ## Runs
 
-Every case ran to completion, one simulation a core. One run took these times at the four crossings, in the order of the tables above.
+Every case ran to completion, four simulations at a time, one ngspice thread each, on a machine shared with other runs. The whole sweep took 2743 CPU seconds.
 
-| testbench | times, s |
+| testbench | seconds at ss_m40C_1v89, ff_125C_1v71, ss_125C_1v71_rclow, ff_m40C_1v89_rchigh |
 |---|---|
-| pfdcp | 479, 427, 450, 462 |
-| launcher | 162, 220, 238, 209 |
-| vc_window | 356, 360, 357, 349 (rerun with the slow ramp, four at a time) |
-| lock_window | 61, 52, 55, 55 |
-| outpath | 36, 31, 26, 45 |
-| line | 40, 37, 35, 41 |
-| replica | 31, 33, 30, 38 |
-| loop_filter | 22, 31, 38, 27 |
-| ref_monitor | 8, 9, 10, 16 |
-| ref_buf, phase_conv, charge_pump, ugb | 1 to 6 each |
+| vc_window | 241, 228, 241, 237 |
+| pfdcp | 146, 124, 149, 126 |
+| launcher | 104, 99, 94, 92 |
+| line | 76, 70, 76, 82 |
+| lock_window | 38, 38, 40, 39 |
+| replica | 36, 34, 35, 35 |
+| outpath | 31, 27, 31, 33 |
+| loop_filter | 10, 15, 13, 41 |
+| ref_monitor | 10, 9, 7, 7 |
+| ref_buf, phase_conv, charge_pump, ugb | 0 to 4 each |
 
 ## Crossings bench
 
@@ -144,7 +152,7 @@ The short decks were compared with the block testbenches on the circuits of comm
 
 The pfdcp agreement holds within 0.2 ps and the window threshold within its 1.2 mV step. At ss_m40C_1v89 and ff_m40C_1v89_rchigh the replica testbench reads 23.5 ns, which is its window's end, where the start-up deck sees the end of start-up at 27.4 and 25.3 ns. The start-up at 0.45 V reads 0.19 ns longer at ff_125C_1v71 against the operating point than against the level at 24.9 ns, which is still moving.
 
-Figures of `signoff sim signoff/yanvel.toml crossings` on commits 43e7e31 and 33adf4a, the same in both runs, which took 2.5 and 2.7 CPU minutes (`cpu_minutes`):
+Figures of `signoff sim signoff/yanvel.toml crossings` before the repairs, on commits 43e7e31 and 33adf4a, the same in both runs, which took 2.5 and 2.7 CPU minutes (`cpu_minutes`):
 
 | figure | ss_m40C_1v89 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_m40C_1v89_rchigh | row |
 |---|---|---|---|---|---|
@@ -160,4 +168,18 @@ Figures of `signoff sim signoff/yanvel.toml crossings` on commits 43e7e31 and 33
 
 At ss_125C_1v71_rclow `clk_out` toggles only in the first 7 ns, from the operating point, and then stays low while the combiner output reaches about 0.35 V. The static phase error there is within 80 ps on these circuits, also in the detector and pump testbench (-51.1 ps at 1.2 V), against the -86.9 ps recorded above on commit 7b92390, but the reset pulses still exceed 200 ps.
 
-The whole sweep (`make crossings`, `JOBS=1`) was run again on commit 43e7e31 and missed 21 budgets: the seven failures above, with the pfdcp static error now within 80 ps at every crossing (-22.9, 64.5, -51.1 and 30.1 ps) and the preset levels of the gated divider (0.338 to 0.375 V). The lock window testbench now prints `zero_error_flag` and `wrong_side_flag` (both must be 0) and a window of -1 ps for a side that is never flagged, so the sweep holds those and a window of at least 0 in place of the former `late_flagged` and `early_flagged`. Its windows read 87.5, 137.5, 187.5 and 87.5 ps on both sides.
+Before the repairs, the whole sweep (`make crossings`, `JOBS=1`) was run on commit 43e7e31 and missed 21 budgets: the seven failures above, with the pfdcp static error now within 80 ps at every crossing (-22.9, 64.5, -51.1 and 30.1 ps) and the preset levels of the gated divider (0.338 to 0.375 V). The lock window testbench now prints `zero_error_flag` and `wrong_side_flag` (both must be 0) and a window of -1 ps for a side that is never flagged, so the sweep holds those and a window of at least 0 in place of the former `late_flagged` and `early_flagged`. Its windows read 87.5, 137.5, 187.5 and 87.5 ps on both sides.
+
+Figures of the same bench after the repairs, from `signoff sim signoff/yanvel.toml crossings` on commit 5d8304b (circuits of 03b9ace), 2.52 CPU minutes:
+
+| figure | ss_m40C_1v89 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_m40C_1v89_rchigh | row |
+|---|---|---|---|---|---|
+| control range, V | 0.325 to 0.800 | 0.525 to 1.025 | 0.425 to 0.900 | 0.475 to 0.950 | |
+| outpath_clk_rise_ps | | | 64.76 | | met |
+| pfdcp_static_error_ps | | | -45.16 | | met |
+| pfd_reset_max_ps | | | 188.25 | | met |
+| ref_buf_delay_ps | 164.38 | 109.87 | 164.54 | 141.67 | missed |
+| edge_pulse_max_ps | 202.78 | 189.45 | 208.14 | 182.16 | met |
+| preset_low_margin_mv | 150.5 | 96.72 | 113.9 | 57.82 | met |
+| window_low_margin_mv | 56.05 | 70.51 | 27.54 | 25.59 | met |
+| replica_startup_ns | 9.21 | 6.72 | 8.68 | 5.78 | met |
