@@ -111,7 +111,7 @@ running_delays() {
   done
 }
 # usage: steady NAME VCTRL [EXTRA_LINES], five launches unless steady_launches is set
-steady() { tran_step=25p open_loop "$1" "$band" "$2" "$period" "$(calc "2 + (${steady_launches:-5} - 1) * $period + 3")" "${3:-}"; }
+steady() { tran_step=20p open_loop "$1" "$band" "$2" "$period" "$(calc "2 + (${steady_launches:-5} - 1) * $period + 3")" "${3:-}"; }
 # usage: running_delay NAME [K], the fourth launch unless K is given
 running_delay() { running_delays "$1" "${2:-3}" | awk -v k="${2:-3}" '$1 == k { print $2 }'; }
 steady steady "$vlock"
@@ -207,7 +207,7 @@ held() {
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(vbp) v(vbn) $phases $complements
-tran 25p $(calc "$(edge_ns $(($2 - 1))) + 3")n
+tran 20p $(calc "$(edge_ns $(($2 - 1))) + 3")n
 wrdata $1.txt v(ref) v(vbp) v(vbn) $phases $complements
 .endc
 .end
@@ -420,14 +420,14 @@ END
   if [ -n "${5:-}" ]; then
     cat <<END
 stop when time > ${5}n
-tran 25p ${3}n
+tran 20p ${3}n
 wrdata $1_mid_part.txt v(vbp) v(vbn)
 shell mv -f $1_mid_part.txt $1_mid.txt
 delete all
 resume
 END
   else
-    echo "tran 25p ${3}n"
+    echo "tran 20p ${3}n"
   fi
   cat <<END
 rusage time

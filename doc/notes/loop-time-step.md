@@ -34,3 +34,20 @@ When the closed run took the step response back and began to stop halfway throug
 | `lock_drift_ps` over the 16 | 6.08 | 8.59 | 6.05 |
 
 A difference in the 14th digit of a time point grows to 1.8 ps within two cycles and to 5.6 ps within seven. In the CI run of 6150645, whose closed runs stop halfway through the hold, the compares after the stop moved against the CI run of c2aef0b by up to 1.3 ps at tt_25C_1v80 and 5.0 ps at ss_m40C_1v71, and not at all at ss_125C_1v71. At this corner the compares alternate by about 4 ps from cycle to cycle in lock, so where a cycle's edges fall against the time points moves which way each compare goes. The lock figures at ff_m40C_1v89 therefore carry about 2.5 ps of numerical spread, against the 10 ps `lock_hold` limit, whatever the run's time step; the 8.59 ps of the stop at 252 ns is the value the bench as committed gives. Where the alternation comes from (the pump's smallest pulses, the detector's reset, or the time step against edges a few picoseconds apart) was not traced.
+
+## Compares that wander at 25 ps after the crossing repairs
+
+After the repairs of the crossings (the edge detector's device-set pulse and the detector's wider reset pull-ups), the CI run of 87eb874 read `lock_hold` 11.3 ps at ss_m40C_1v71 against 10, with compares that moved by 3 to 10 ps from one cycle to the next in lock while `vctrl` changed by under 0.1 mV a cycle. The period of `a` itself, which depends on the reference and the launcher alone, moved by up to 5 ps from cycle to cycle, so the error was the integration's and not the loop's. At tt_25C_1v80 the same bench on the way gave a period spread of `a` of 0.2 ps on 8c8ed90, 1 ps with the new edge detector (7df1d0c) and 2 ps with the detector's reset as well (ac7481c), and `lock_hold` 0.5, 1.6 and 7.3 ps.
+
+The closed deck of that CI run at ss_m40C_1v71 was run again to 350 ns with largest steps of 20, 15 and 10 ps, everything else unchanged (outside CI, one ngspice thread each, on a machine shared with other runs).
+
+| largest step | spread of the period of `a`, compares 12 to 24 | `b` less `a` over compares 12 to 24 | analysis seconds |
+|---|---|---|---|
+| 25 ps (CI run of 87eb874) | -5.3 to 4.0 ps | 5.8 to 20.5 ps, back and forth | 1157 for 764 ns |
+| 20 ps | -0.18 to 0.02 ps | 5.5 to 11.0 ps, rising smoothly | 487 |
+| 15 ps | -0.08 to 2.7 ps (compare 12 only) | 2.1 to 12.1 ps, rising smoothly | 575 |
+| 10 ps | -0.57 to 0.35 ps | 5.4 to 12.2 ps, rising smoothly | 709 |
+
+The same deck at tt_25C_1v80 to 520 ns with a 10 ps step gave a spread of 0.1 ps and a `b` that settles by 0.57 to 0.15 ps a cycle, against 2.7 ps of spread at 25 ps.
+
+Fix: every transient of the loop bench (the closed run, the held run and the steady launches) runs with a largest step of 20 ps. The loop's own slow settling of about 0.3 ps a cycle at ss_m40C_1v71 is still seen in every run.
