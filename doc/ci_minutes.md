@@ -1,17 +1,20 @@
 # Bench minutes
 
-Minutes of each bench at each corner in the CI run of commit 5fc0a6e (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-22 at 01:36 UTC), taken from the file times of the run folders under `build/signoff/yanvel/spec`, from the first file that a bench writes to its last output, and the minute of the spec check at which sign-off started each bench. All benches of a run share the 8 cores, one ngspice thread a run, so a bench's minutes include the load of the others. Sign-off starts eight runs at once in the order of the locked rows (loop, model, logic, line, spacing, pfdcp). The loop bench runs its reduced fit beside its closed run, and its held run and gain launches beside the second half of the closed run; the model bench runs its two delay decks beside its pump and filter decks; the pfdcp bench runs its six slices side by side (`doc/loop.md`, `doc/model.md`). No run is kept or copied between benches.
+Minutes of each bench at each corner in the CI run of commit 10103c7 (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-22 at 06:39 UTC), taken from the file times of the run folders under `build/signoff/yanvel/spec`, from the first file that a bench writes to its last output, and the minute of the spec check at which sign-off started each bench. All benches of a run share the 8 cores, one ngspice thread a run, so a bench's minutes include the load of the others. Sign-off starts eight runs at once in the order of the locked rows (loop, model, logic, line, spacing, pfdcp), and the project's crossings bench after them. The loop bench runs its reduced fit beside its closed run, and its held run and gain launches beside the second half of the closed run; the model bench runs its two delay decks beside its pump and filter decks; the pfdcp bench runs its six slices side by side (`doc/loop.md`, `doc/model.md`). No run is kept or copied between benches.
 
 | bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | started at |
 |---|---|---|---|---|---|
-| loop | 25.3 (closed run 25.2) | 24.5 (24.4) | 23.2 (23.2) | 33.7 (33.7) | 0.0 at every corner |
-| model | 10.6 | 10.3 | 11.3 | 14.8 | 0.0 at every corner |
-| logic | 0.1 |  |  |  | 10.3 |
-| line | 4.1 | 3.9 | 6.2 | 6.7 | 10.4, 10.6, 11.3, 14.5 |
-| spacing |  | 0.6 to 1.2 a sample, 20 samples |  |  | 14.5 to 21.6 |
-| pfdcp | 1.5 | 1.6 | 1.6 | 1.4 | 21.0 to 21.6 |
+| loop | 23.8 (closed run 23.7) | 24.0 (24.0) | 21.1 (21.0) | 30.8 (30.8) | 0.0 at every corner |
+| model | 9.0 | 8.6 | 9.0 | 13.1 | 0.0 at every corner |
+| logic | 0.2 |  |  |  | 8.6 |
+| line | 4.0 | 4.0 | 5.1 | 7.1 | 8.8, 9.0, 9.0, 12.8 |
+| spacing |  | 0.5 to 1.0 a sample, 20 samples |  |  | 12.9 to 17.2 |
+| pfdcp | 1.5 | 1.5 | 1.5 | 0.8 | 17.8 to 19.2 |
+| crossings | 2.4 (2.12 CPU minutes, one run at its own crossings) |  |  |  | 19.4 |
 
-Every loop bench ran the full closed run. Its settling counts of 48, 56, 35 and 46 cycles (from 100 ps to 1 ps at the committed fits' `beta`) give closed runs of 975, 1075, 812.5 and 950 ns, which the bench estimated at 13.4, 14.6, 10.9 and 20.4 minutes alone on the machine from the paces of `benches/loop_pace.txt`. In CI they ran at 1.44, 1.27, 1.58 and 1.91 CPU s a simulated ns (`closed_pace_s_per_ns`), against the 0.81 to 1.30 s recorded alone, and the closed run at ff_m40C_1v89 ended the spec check at 33.7 minutes. The spec check took 33.7 minutes (2021 s), the three faults 12.2 minutes (731 s, run side by side: the filter fault reruns the whole model bench at every corner, two corners at a time, 4.4 to 6.7 minutes each, and the pump fault the pfdcp bench, 0.9 to 1.0 minutes a corner), and the whole of `.ci/run`, with the build and the unit tests, 47 minutes, within the 60 minutes of the bound and over the 30 aimed at.
+Every loop bench ran the full closed run, with a largest time step of 20 ps (the note "Closed-run time step"). Its settling counts of 47, 56, 34 and 45 cycles give closed runs that the bench estimated at 13.2, 14.6, 10.7 and 20.2 minutes alone on the machine from the paces of `benches/loop_pace.txt`, which were recorded at the former 25 ps step. In CI they ran at 1.38, 1.25, 1.44 and 1.82 CPU s a simulated ns (`closed_pace_s_per_ns`), and the closed run at ff_m40C_1v89 ended the spec check at 30.8 minutes. The spec check took 30.8 minutes (1849 s), the three faults 15.8 minutes (947 s, run side by side: the filter fault reruns the whole model bench at every corner, 3.3 to 6.6 minutes each, and the pump fault the pfdcp bench, 1.1 to 1.2 minutes a corner), and the whole of `.ci/run`, with the build and the unit tests, 47 minutes, within the 60 minutes of the bound and over the 30 aimed at.
+
+The CI run of 87eb874, the same benches at a 25 ps step, failed `lock_hold` at ss_m40C_1v71 (11.3 ps, the note "Closed-run time step"). Its spec check took 37.6 minutes, with design runs outside CI on the machine for most of it, loop benches of 26.4, 26.8, 21.6 and 37.6 minutes, model benches of 10.0 to 14.7, line 4.3 to 8.4, pfdcp 1.0 to 2.4 and crossings 4.2, and its three faults 16.9 minutes (1013 s); the whole run took about 57 minutes.
 
 The CI run of b527a8b, the same benches with a settling count from 50 ps to 5 ps (24, 28, 18 and 23 cycles), failed `lock_hold` at ss_m40C_1v71 (the note "Loop bench settling at the flat loop gain"). Its spec check took 24.2 minutes (1451 s), with loop benches of 16.7, 16.3, 15.9 and 24.2 minutes and model benches of 8.6, 8.2, 8.6 and 12.7, and its three faults 16.0 minutes (961 s), the filter fault's model benches running two corners at a time.
 

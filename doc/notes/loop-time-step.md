@@ -51,3 +51,5 @@ The closed deck of that CI run at ss_m40C_1v71 was run again to 350 ns with larg
 The same deck at tt_25C_1v80 to 520 ns with a 10 ps step gave a spread of 0.1 ps and a `b` that settles by 0.57 to 0.15 ps a cycle, against 2.7 ps of spread at 25 ps.
 
 Fix: every transient of the loop bench (the closed run, the held run and the steady launches) runs with a largest step of 20 ps. The loop's own slow settling of about 0.3 ps a cycle at ss_m40C_1v71 is still seen in every run.
+
+In the CI run of 10103c7, at 20 ps, the compares settle smoothly at ss_125C_1v71, ss_m40C_1v71 and ff_m40C_1v89 (`lock_hold` 0.3, 0.4 and 1.2 ps). At tt_25C_1v80 they still alternate by about 3 ps from cycle to cycle from about 400 ns on (`lock_hold` 5.9 ps), where the 10 ps run above was smooth to its end at 520 ns. A 10 ps step makes a closed run about one and a half times as long (709 against 487 s in the runs above), which would put the closed run at ff_m40C_1v89 near 46 minutes in CI (30.8 at 20 ps) and CI past its 60-minute bound, so the remaining spread at tt is left in the figure, within the 10 ps limit.
