@@ -513,7 +513,6 @@ std::vector<Check> above_range(const Fit& fit)
     return checks;
 }
 
-// the band nearest the preset band whose lock point at 80 MHz lies past a window threshold, or -1
 // A reference and a band whose lock point lies past a window threshold, the reference nearest
 // 80 MHz first. The thresholds sit just inside the ends of the control range, so at some corners
 // no band locks past them at 80 MHz itself, and the search walks down to 40 MHz.
