@@ -14,7 +14,10 @@ die() { echo "$(basename "$0"): $*" >&2; exit 1; }
 kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
 trap 'for j in $(jobs -p); do kill_tree "$j"; done' EXIT
 
-make -s -C "$root" build/bin/yanvel-meas > /dev/null || die "cannot build the measurement program"
+# the project's programs, built under a lock, since the samples and corners of a bench start
+# together and a second make would race the first on the same objects
+build() { mkdir -p "$root/build"; flock "$root/build/.make.lock" make -s -C "$root" "$@"; }
+build build/bin/yanvel-meas > /dev/null || die "cannot build the measurement program"
 [ -r "$SIGNOFF_HEADER" ] || die "no corner header"
 [ -r "$SIGNOFF_NETLIST" ] || die "no cell netlist"
 
@@ -57,19 +60,6 @@ $1
 END
 }
 
-# the whole IP with the stated clock-tree load, its reference through about 50 ohm of poly
-# usage: top_instance PERIOD_NS FIRST_EDGE_NS
-top_instance() {
-  cat <<END
-vdd vdd 0 {vdd}
-vref refsrc 0 pulse(0 {vdd} $2n 200p 200p {$1n/2-200p} $1n)
-xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
-xtop vdd 0 ref_in en b0 b1 b2 pump_en pfd_rst launch_rst preset presethi
-+ clk_out ref lost harmonic low high early late vctrl yanvel
-cload clk_out 0 0.3p
-END
-}
-
 # the launcher held in reset until just before the first reference edge, so that the operating
 # point has x low and the line empty; it can otherwise settle with x and every phase high,
 # where the launcher never clears
@@ -98,6 +88,30 @@ band_codes() { code b0 $(($1 & 1)); code b1 $(($1 >> 1 & 1)); code b2 $(($1 >> 2
 # band bits of an instance's b0 b1 b2 ports, tied to the rails
 band_rails() { local k; for k in 0 1 2; do if (($1 >> k & 1)); then printf 'vdd '; else printf '0 '; fi; done; }
 
+# the twenty spacing trims of the clock core and the IP, rising edges of phases 1 to 10 and then
+# falling edges, each code's bits from the most significant
+trim_edges() { local k; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'tr%d ' $k; done; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'tf%d ' $k; done; }
+trim_ports() { local e b; for e in $(trim_edges); do for b in 5 4 3 2 1 0; do printf '%s_%d ' "$e" $b; done; done; }
+
+# every trim's bits tied to the rails at one code, mid-code unless given
+trim_rails() {
+  local code=${1:-32} e b
+  for e in $(trim_edges); do for b in 5 4 3 2 1 0; do
+    if ((code >> b & 1)); then printf 'vdd '; else printf '0 '; fi
+  done; done
+}
+
+# a source on every trim bit, so that a control block can alter the codes
+# usage: trim_codes [CODE...], twenty codes in trim_edges order, mid-code where not given
+trim_codes() {
+  local codes=("$@") e b k=0 code
+  for e in $(trim_edges); do
+    code=${codes[k]:-32}
+    for b in 5 4 3 2 1 0; do code "${e}_$b" $((code >> b & 1)); done
+    k=$((k + 1))
+  done
+}
+
 # converter outputs of the ten phases under a hierarchy prefix: the true outputs rise on the
 # line's rising edges and the complements on its falling edges
 phase_columns() { local k; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'v(%sp%d) ' "$1" $k; done; }
@@ -105,9 +119,9 @@ phase_columns() { local k; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'v(%sp%d) ' 
 complement_columns() { local k; for k in 1 2 3 4 5 6 7 8 9; do printf 'v(%sp%db) ' "$1" $k; done; printf 'v(%sp10b)' "$2"; }
 as_list() { echo $1 | tr ' ' ','; }
 
-# the IP's clock core in the open loop: reference buffer, launcher, line and edge detectors, with
-# the detector and the lock window as the loads of a and b, and vctrl forced; a bench may name
-# its own copy of the core in line_core
+# the IP's clock core in the open loop: reference buffer, launcher, line, trims and edge
+# detectors, with the detector and the lock window as the loads of a and b, vctrl forced and every
+# trim on a source at mid-code; a bench may name its own copy of the core in line_core
 # usage: line_netlist B_NET VCTRL PERIOD_NS, first reference edge at 2 ns
 line_netlist() {
   cat <<END
@@ -117,34 +131,40 @@ xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
 xrb vdd 0 ref_in ref ref_buf
 cwref ref 0 15f
 xcore vdd 0 ref en b0 b1 b2 launch_rst vctrl vbp vbn a $1 harmonic
-+ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 ${line_core:-clock_core}
++ s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 $(trim_ports) ${line_core:-clock_core}
 xpfd vdd 0 a $1 pfd_rst up upb dn dnb pfd
 xlw vdd 0 a $1 up dn early late lock_window
 vvc vctrl 0 $2
 END
+  trim_codes
 }
 
 # The open loop with only what times the loop delay, for the model's fit: the clock core's
-# launcher, replica, line and reference buffer with every tap buffer, and the edge detectors of
-# the converters that a record times (a, ph1 and ph10 for the mean stage gap, ph5 into the
-# harmonic flop, ph9 into the launcher's reset). The edge detectors of ph2 to ph4 and ph6 to ph8
-# are left out: no record times those phases, and without them D stayed within 0.11% of the whole
-# core. Their tap buffers stay, because a converter's load reaches the line through its input
-# pair and without them the line ran up to 0.3% slower. The detector and the lock window on the
-# buffered a and b load both alike (the detector has dummy gates on b), so they are left out too.
+# launcher, replica, line and reference buffer with every tap buffer, and the trims of the
+# converters that a record times (a, ph1 and ph10 for the mean stage gap, ph5 into the harmonic
+# flop, ph9 into the launcher's reset), at mid-code behind their bias's rc. The trims of ph2 to
+# ph4 and ph6 to ph8 are left out, and so is every edge detector, since a detector loads only its
+# trims: no record times those phases, and with the edge detectors of ph2 to ph4 and ph6 to ph8
+# left out of the former core, D stayed within 0.11% of the whole core. The tap buffers stay,
+# because a converter's load reaches the line through its input pair and without them the line
+# ran up to 0.3% slower. The detector and the lock window on the buffered a and b load both alike
+# (the detector has dummy gates on b), so they are left out too.
 # usage: line_fit_netlist B_NET VCTRL PERIOD_NS, first reference edge at 2 ns
 line_fit_netlist() {
+  local node
   cat <<END
 .subckt fit_core vdd vss ref en b0 b1 b2 launch_rst vctrl vbp vbn detector_a detector_b harmonic
 xln vdd vss ref ret ph5 launch_rst x xb harmonic launcher
 xrep vdd vss en vctrl vbp vbn replica_bias
 xline vdd vss x xb vbp vbn b0 b1 b2 a ab
 + p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p1b p2b p3b p4b p5b p6b p7b p8b p9b p10b delay_line
-xe0 vdd vss a ab e0 edge_det
-xe1 vdd vss p1 p1b r0 edge_det
-xe5 vdd vss p5 p5b r2 edge_det
-xe9 vdd vss p9 p9b r4 edge_det
-xe10 vdd vss p10 p10b s4 edge_det
+xrvbnt vbn vbnt vss sky130_fd_pr__res_xhigh_po_0p35 l=8
+xcvbnt vbnt vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+END
+  for node in a ab p1 p1b p5 p5b p9 p9b p10 p10b; do
+    echo "xt$node vdd vss $node q$node vbnt vdd vss vss vss vss vss edge_trim"
+  done
+  cat <<END
 xta vdd vss a detector_a tap_buffer
 xtab vdd vss ab spare_ab tap_buffer
 xtp1 vdd vss p1 spare_p1 tap_buffer

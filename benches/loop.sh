@@ -7,7 +7,7 @@ cd "$run"
 started=$(date +%s)
 
 model=$root/build/bin/yanvel-model
-make -s -C "$root" build/bin/yanvel-model > /dev/null || die "cannot build the model program"
+build build/bin/yanvel-model > /dev/null || die "cannot build the model program"
 
 # LOOP_CASE selects a run outside sign-off: floor, square (the delay modulation checks) or 400
 run_case=${LOOP_CASE:-signoff}
@@ -171,13 +171,14 @@ bias_top() {
     END { exit !found }' "$root/circuits/yanvel.spice" || die "no yanvel subcircuit in circuits/yanvel.spice"
 }
 
-# the IP, its reference through about 50 ohm of poly and the clock-tree load
+# the IP, its reference through about 50 ohm of poly and the clock-tree load, with the trims at
+# mid-code: the logic's trim outputs are not bridged into the deck, and at reset they are mid-code
 ip() {
   cat <<END
 vdd vdd 0 {vdd}
 xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
 xtop vdd 0 ref_in en b0 b1 b2 pump_en pfd_rst launch_rst preset presethi
-+ clk_out ref lost harmonic low high early late vctrl vbp vbn yanvel_bias
++ clk_out ref lost harmonic low high early late vctrl $(trim_rails) vbp vbn yanvel_bias
 cload clk_out 0 0.3p
 END
 }

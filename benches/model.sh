@@ -10,7 +10,7 @@ esac
 . benches/lib.sh
 model_started=$(date +%s)
 model_program=$root/build/bin/yanvel-model
-make -s -C "$root" build/bin/yanvel-model > /dev/null || die "cannot build the model program"
+build build/bin/yanvel-model > /dev/null || die "cannot build the model program"
 committed=$root/model/fits/$corner.fit
 
 # The loop bench reads only the preset band's lock point and step response, so it takes the

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# stage spacing at the 800 MHz operating point, one mismatch sample a run
+# stage spacing at the 800 MHz operating point, trimmed, one mismatch sample a run
 set -euo pipefail
 . benches/lib.sh
 cd "$run"
@@ -8,41 +8,64 @@ target_ps=12500
 band=$(awk -v c="$corner" '$1 == c { print $2 }' "$root/benches/loop_presets.txt")
 [ -n "$band" ] || die "no preset band for $corner in benches/loop_presets.txt"
 
-# The first launch after a long rest is about 6% slower than the later ones, because every line
-# node starts fully settled on its load, and the loop delay goes on settling for a few launches
-# more. The fifth launch is measured: in ten launches without mismatch it was within 2 ps
-# of the tenth in loop delay and within 1 ps in every stage gap, where the third was 16 ps and
-# 2 ps away. The reference runs 100 ps slower than 80 MHz so that each launch's b comes before the
-# next a and the measured cycle holds exactly its own twenty edges.
-period=12.6
-launches=5
+# The third launch is measured: in ten launches without mismatch it was within 2 ps of the tenth
+# in every stage gap and 16 ps in loop delay, which the interpolation to the lock point takes up.
+# The reference runs 300 ps slower than 80 MHz so that each launch's last trimmed edge comes
+# before the next launch's first, whatever the codes, and the measured cycle holds exactly its own
+# twenty edges.
+period=12.8
+launches=3
 stop=$(calc "2 + $launches * $period + 3")
 measured_from=$(calc "2 + ($launches - 1) * $period")
 
 # a 50 ps step moved no stage gap by more than 1 ps against 20 ps, at 0.6 of the run time
 tran_step=50p
 
-# converter outputs of the input stage and the ten phase stages, inside the clock core
-columns=$(printf 'v(xcore.%s) ' a p1 p2 p3 p4 p5 p6 p7 p8 p9 p10)
-complements=$(printf 'v(xcore.%s) ' ab p1b p2b p3b p4b p5b p6b p7b p8b p9b p10b)
+# trim outputs of the input stage's pair, which is held at mid-code and leads, and of the ten
+# phases: the spacing is measured where the trims act
+columns=$(printf 'v(xcore.%s) ' qa q1 q2 q3 q4 q5 q6 q7 q8 q9 q10)
+complements=$(printf 'v(xcore.%s) ' qab q1b q2b q3b q4b q5b q6b q7b q8b q9b q10b)
 
-# the line bench's open-loop deck, run for five launches: the loop delay of the last, in ps
+# Every run simulates the same netlist, so a mismatch sample keeps its draws, and its control
+# block sets vctrl and the codes. Two probe trims at codes 0 and 63 on the buffered a, with a
+# bias rc of their own, give the trim's step at this corner.
+{
+  deck_start "spacing, band $band"
+  line_netlist b "$vctrl_min" "$period"
+  cat <<END
+xrvbnp vbn vbnp 0 sky130_fd_pr__res_xhigh_po_0p35 l=8
+xcvbnp vbnp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xprobe0 vdd 0 a probe0 vbnp 0 0 0 0 0 0 edge_trim
+xprobe63 vdd 0 a probe63 vbnp vdd vdd vdd vdd vdd vdd edge_trim
+.option klu noopiter
+END
+  code en 1; code pfd_rst 1
+  launch_reset
+  band_codes "$band"
+} > netlist.sp
+
+# one run at a control voltage and twenty codes: the loop delay of its last launch, in ps
+# usage: run_line NAME VCTRL CODE...
 run_line() {
-  local name=$1 vc=$2
+  local name=$1 vc=$2 edge k=0 bit
+  shift 2
+  local codes=("$@")
   {
-    deck_start "spacing, band $band, vctrl $vc"
-    line_netlist b "$vc" "$period"
-    echo ".option klu noopiter"
-    code en 1; code pfd_rst 1
-    launch_reset
-    band_codes "$band"
+    cat netlist.sp
+    echo ".control"
+    echo "alter vvc dc = $vc"
+    for edge in $(trim_edges); do
+      for bit in 5 4 3 2 1 0; do
+        echo "alter v${edge}_$bit dc = $(calc "(int(${codes[k]} / 2 ^ $bit) % 2) * $vdd")"
+      done
+      k=$((k + 1))
+    done
     cat <<END
-.control
 set wr_singlescale
 set wr_vecnames
 tran $tran_step ${stop}n
-wrdata $name.txt v(ref) v(vbp) v(vbn)
-+ $columns $complements
+wrdata $name.txt v(ref) v(a) v(probe0) v(probe63)
++ v(xcore.a) v(xcore.p10b) $columns $complements
 .endc
 .end
 END
@@ -56,44 +79,53 @@ END
     die "no cycles in $name.cycles"
 }
 
-# The figure is taken at the lock point from two runs, each stage gap linearly in the loop delay
-# between them. The first runs at the lock point of the committed fit of this corner. The fit's
-# delays are single launches from an idle line, about 600 ps longer here than the fifth launch, and
-# the running gain is about 15% above the fit's, so the second run, one step of 1.15 times the
-# fit's gain from the first, lands within about 30 ps of the lock point. Over the 20 samples of
-# the CI run of 894985b, which ran a third step of the secant, the mix of the first two runs was
-# within 0.9 ps of the third run's figure at every sample. A second run more than 150 ps from the
-# lock point takes further secant steps, and the mix is of the last two.
-inverse() { calc "1e6 / $1"; }
-near() { awk -v d="$1" -v t="$target_ps" 'BEGIN { exit !(d - t < 150 && t - d < 150) }'; }
-target=$(inverse $target_ps)
-make -s -C "$root" build/bin/yanvel-model > /dev/null || die "cannot build the model program"
+# The untrimmed edges are taken at the lock point from two runs at mid-code, each edge linearly
+# in the loop delay between them. The first runs at the lock point of the committed fit of this
+# corner. The fit's delays are single launches from an idle line, longer than a later launch,
+# and the running gain is about 15% above the fit's, so the second run, one step of 1.15 times
+# the fit's gain from the first, lands within about 30 ps of the lock point.
+build build/bin/yanvel-model > /dev/null || die "cannot build the model program"
 "$root/build/bin/yanvel-model" lockpoint "$root/model/fits/$corner.fit" --fref-mhz 80 --band "$band" \
   > lockpoint.txt || die "no lock point in band $band of model/fits/$corner.fit"
 v0=$(figure vctrl_lock_v lockpoint.txt)
 kd=$(figure kd_s_per_v lockpoint.txt)
-d0=$(run_line run0 "$v0")
+mid=(32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32)
+d0=$(run_line run0 "$v0" "${mid[@]}")
 v1=$(calc "$v0 + ($target_ps - $d0) * 1e-12 / (1.15 * $kd)")
-d1=$(run_line run1 "$v1")
-runs=2
-while ! near "$d1"; do
-  [ $runs -lt 5 ] || die "no run within 150 ps of the lock point after $runs runs (last $d1 ps at $v1 V)"
-  v2=$(calc "$v1 + ($target - $(inverse "$d1")) * ($v1 - $v0) / ($(inverse "$d1") - $(inverse "$d0"))")
-  awk -v v="$v2" -v lo="$vctrl_min" -v hi="$vctrl_max" 'BEGIN { exit !(lo <= v && v <= hi) }' ||
-    die "band $band needs vctrl $v2 V for $target_ps ps, outside $vctrl_min to $vctrl_max V"
-  d2=$(run_line run$runs "$v2")
-  v0=$v1; d0=$d1; v1=$v2; d1=$d2
-  runs=$((runs + 1))
-done
+d1=$(run_line run1 "$v1" "${mid[@]}")
 
-# the input stage's converter leads the ten phases, so the twenty gaps of the measured cycle are
-# the rising and the falling delay of each phase stage
-"$meas" spacing run$((runs - 2)).txt run$((runs - 1)).txt --delay-a "$d0" --delay-b "$d1" \
-  --target "$target_ps" --vdd "$vdd" --from "${measured_from}e-9" \
-  --ph "$(as_list "$columns")" --phb "$(as_list "$complements")" > spacing.txt
-echo "error_ps = $(figure spacing_error_ps spacing.txt)"
-echo "stage_ps = $(figure stage_gap_ps spacing.txt)"
-echo "weight_last = $(figure weight_b spacing.txt)"
-echo "vctrl_last_v = $v1"
-echo "loop_delay_last_ps = $d1"
-echo "runs = $runs"
+# the trim's step at this corner, from the probes' rising edges in the measured launch
+probe_at() { "$meas" edges run1.txt "$1" --vdd "$vdd" --rise | awk -v f="${measured_from}e-9" '$1 > f { print; exit }'; }
+t0=$(probe_at 'v(probe0)')
+t63=$(probe_at 'v(probe63)')
+[ -n "$t0" ] && [ -n "$t63" ] || die "no probe edge after ${measured_from} ns in run1.txt"
+step=$(calc "($t63 - $t0) * 1e12 / 63")
+
+# codes that bring each edge onto one common slope from its wave's leading edge
+"$meas" trim run0.txt run1.txt --delay-a "$d0" --delay-b "$d1" --target "$target_ps" --vdd "$vdd" \
+  --from "${measured_from}e-9" --ph "$(as_list "$columns")" --phb "$(as_list "$complements")" \
+  --step "$step" --mid 32 --top 63 > trim.txt
+read -r -a codes <<< "$(awk -F' = ' '$1 == "codes" { gsub(",", " ", $2); print $2 }' trim.txt)"
+[ "${#codes[@]}" = 20 ] || die "no twenty codes in trim.txt"
+weight=$(figure weight_b trim.txt)
+
+# the trimmed run, at the control voltage that the two runs put at the lock point
+v2=$(calc "$v0 + $weight * ($v1 - $v0)")
+d2=$(run_line run2 "$v2" "${codes[@]}")
+"$meas" phases run2.txt --vdd "$vdd" --from "${measured_from}e-9" \
+  --ph "$(as_list "$columns")" --phb "$(as_list "$complements")" > trimmed.txt
+
+echo "error_ps = $(figure spacing_error_ps trimmed.txt)"
+echo "error_untrimmed_ps = $(figure spacing_error_ps trim.txt)"
+echo "stage_ps = $(figure stage_gap_ps trimmed.txt)"
+echo "trim_step_ps = $step"
+echo "code_low = $(figure code_low trim.txt)"
+echo "code_high = $(figure code_high trim.txt)"
+echo "code_largest_offset = $(figure largest_offset trim.txt)"
+echo "code_offset_end = 31"
+echo "codes_clipped = $(figure clipped trim.txt)"
+echo "largest_move_ps = $(figure largest_move_ps trim.txt)"
+echo "residual_ps = $(figure residual_ps trim.txt)"
+echo "vctrl_trimmed_v = $v2"
+echo "loop_delay_trimmed_ps = $d2"
+echo "runs = 3"

@@ -29,7 +29,7 @@ if [ -n "${SIGNOFF_NETLIST:-}" ]; then
   cat "$SIGNOFF_NETLIST" >> "$cells"
   echo >> "$cells"
 fi
-for cell in ref_buf phase_conv edge_det pulse_comb clk_buf pfd charge_pump ugb share_gen loop_filter \
+for cell in ref_buf phase_conv edge_trim edge_det pulse_comb clk_buf pfd charge_pump ugb share_gen loop_filter \
   vc_window replica_bias delay_cell band_load; do
   grep -Eqi "^\.subckt +$cell( |$)" "$cells" || echo ".include $root/circuits/$cell.spice" >> "$cells"
 done

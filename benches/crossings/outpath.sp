@@ -1,4 +1,4 @@
-output path: clk_out rise into the tree load, ten line-like phases through converters, detectors, combiner and buffer
+output path: clk_out rise into the tree load, ten line-like phases through converters, trims, detectors, combiner and buffer
 .include header.spice
 .include cells.spice
 
@@ -114,17 +114,40 @@ xconv10 vddc 0 ip10 in10 p10 p10b phase_conv
 xtap10a vdda 0 p10 tap_load
 xtap10b vdda 0 p10b tap_load
 
+* spacing trims at mid-code, biased at the tail gate of the 800 MHz lock point at tt
+vbnt vbnt 0 0.82
+xtrim1 vdde 0 p1 q1 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim1b vdde 0 p1b q1b vbnt vdde 0 0 0 0 0 edge_trim
+xtrim2 vdde 0 p2 q2 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim2b vdde 0 p2b q2b vbnt vdde 0 0 0 0 0 edge_trim
+xtrim3 vdde 0 p3 q3 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim3b vdde 0 p3b q3b vbnt vdde 0 0 0 0 0 edge_trim
+xtrim4 vdde 0 p4 q4 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim4b vdde 0 p4b q4b vbnt vdde 0 0 0 0 0 edge_trim
+xtrim5 vdde 0 p5 q5 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim5b vdde 0 p5b q5b vbnt vdde 0 0 0 0 0 edge_trim
+xtrim6 vdde 0 p6 q6 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim6b vdde 0 p6b q6b vbnt vdde 0 0 0 0 0 edge_trim
+xtrim7 vdde 0 p7 q7 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim7b vdde 0 p7b q7b vbnt vdde 0 0 0 0 0 edge_trim
+xtrim8 vdde 0 p8 q8 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim8b vdde 0 p8b q8b vbnt vdde 0 0 0 0 0 edge_trim
+xtrim9 vdde 0 p9 q9 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim9b vdde 0 p9b q9b vbnt vdde 0 0 0 0 0 edge_trim
+xtrim10 vdde 0 p10 q10 vbnt vdde 0 0 0 0 0 edge_trim
+xtrim10b vdde 0 p10b q10b vbnt vdde 0 0 0 0 0 edge_trim
+
 * edge detectors: even phases set, odd phases reset
-xedge1 vdde 0 p1 p1b r0 edge_det
-xedge2 vdde 0 p2 p2b s0 edge_det
-xedge3 vdde 0 p3 p3b r1 edge_det
-xedge4 vdde 0 p4 p4b s1 edge_det
-xedge5 vdde 0 p5 p5b r2 edge_det
-xedge6 vdde 0 p6 p6b s2 edge_det
-xedge7 vdde 0 p7 p7b r3 edge_det
-xedge8 vdde 0 p8 p8b s3 edge_det
-xedge9 vdde 0 p9 p9b r4 edge_det
-xedge10 vdde 0 p10 p10b s4 edge_det
+xedge1 vdde 0 q1 q1b r0 edge_det
+xedge2 vdde 0 q2 q2b s0 edge_det
+xedge3 vdde 0 q3 q3b r1 edge_det
+xedge4 vdde 0 q4 q4b s1 edge_det
+xedge5 vdde 0 q5 q5b r2 edge_det
+xedge6 vdde 0 q6 q6b s2 edge_det
+xedge7 vdde 0 q7 q7b r3 edge_det
+xedge8 vdde 0 q8 q8b s3 edge_det
+xedge9 vdde 0 q9 q9b r4 edge_det
+xedge10 vdde 0 q10 q10b s4 edge_det
 
 * combiner, clock buffer and tree load
 xcomb vdde 0 s0 s1 s2 s3 s4 r0 r1 r2 r3 r4 comb combb pulse_comb

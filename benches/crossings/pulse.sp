@@ -1,4 +1,4 @@
-edge detector pulses behind one phase converter, on the out and outb edges
+edge detector pulses behind one phase converter and its trims, on the out and outb edges
 .include header.spice
 .include cells.spice
 .param vc=0.8 per=12.5n
@@ -17,7 +17,11 @@ xdut vdd 0 inp inn out outb phase_conv
 xn vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tap_load
-xedge vdda 0 out outb pulse edge_det
+* trims at mid-code, biased at the tail gate of the 800 MHz lock point at tt
+vbnt vbnt 0 0.82
+xtrim vdda 0 out q vbnt vdda 0 0 0 0 0 edge_trim
+xtrimb vdda 0 outb qb vbnt vdda 0 0 0 0 0 edge_trim
+xedge vdda 0 q qb pulse edge_det
 xtapa vdda 0 out tap_load
 xtapb vdda 0 outb tap_load
 xtapp vdda 0 pulse tap_load
