@@ -185,6 +185,106 @@ Spacing interpolated_spacing(const std::vector<double>& gaps_a, double delay_a_p
     return {error, mean, weight};
 }
 
+Slope common_slope(const std::vector<double>& rising_ps, const std::vector<double>& falling_ps)
+{
+    if (rising_ps.size() < 2 || rising_ps.size() != falling_ps.size())
+        throw Error("trim: both waves need the same number of edges, at least two");
+
+    // every move is linear in the slope, so the largest |move| is convex and piecewise linear and
+    // is least where a rising line of it meets a falling one. Each such crossing is tried.
+    std::vector<std::pair<double, double>> points;
+    for (const auto* wave : {&rising_ps, &falling_ps})
+        for (std::size_t j = 1; j < wave->size(); ++j)
+            points.emplace_back(static_cast<double>(j), (*wave)[j]);
+    const auto largest_move = [&](double slope) {
+        double move = 0;
+        for (const auto& [stage, place] : points)
+            move = std::max(move, std::fabs(stage * slope - place));
+        return move;
+    };
+
+    Slope best{0, HUGE_VAL};
+    for (std::size_t up = 0; up < points.size(); ++up)
+        for (std::size_t down = up; down < points.size(); ++down) {
+            const double slope =
+                (points[up].second + points[down].second) / (points[up].first + points[down].first);
+            const double move = largest_move(slope);
+            if (move < best.largest_move_ps)
+                best = {slope, move};
+        }
+    return best;
+}
+
+Trim trim_codes(const std::vector<double>& cycle_a, double delay_a_ps, const std::vector<double>& cycle_b,
+                double delay_b_ps, double target_ps, const TrimScale& scale)
+{
+    if (cycle_a.size() != cycle_b.size() || cycle_a.size() % 2 == 0)
+        throw Error("trim: each run needs one line cycle with the same edges");
+    const std::size_t count = cycle_a.size() / 2;
+    if (count < 3)
+        throw Error("trim: at least three phases are needed, the leading one and two to trim");
+    if (!(scale.step_ps > 0))
+        throw Error("trim: the step must be positive");
+    if (scale.top < 1 || scale.mid < 0 || scale.mid > scale.top)
+        throw Error("trim: the mid-code must lie between 0 and the top code");
+    if (!(std::fabs(delay_b_ps - delay_a_ps) > 1))
+        throw Error("trim: the two runs' loop delays must differ");
+
+    const char* runs[] = {"a", "b"};
+    const std::vector<double>* cycles[] = {&cycle_a, &cycle_b};
+    for (std::size_t run = 0; run < 2; ++run)
+        for (std::size_t first : {std::size_t{0}, count})
+            for (std::size_t j = 1; j < count; ++j)
+                if (!((*cycles[run])[first + j] > (*cycles[run])[first + j - 1]))
+                    throw Error(std::string("trim: edge order wrong in run ") + runs[run] + ": " +
+                                (first == 0 ? "rising" : "falling") + " edge " + std::to_string(j) +
+                                " is not after edge " + std::to_string(j - 1));
+
+    const Spacing untrimmed = interpolated_spacing(cycle_gaps_ps(cycle_a), delay_a_ps, cycle_gaps_ps(cycle_b),
+                                                   delay_b_ps, target_ps);
+
+    // each wave from its own leading edge, at the target delay
+    std::vector<double> rising, falling;
+    for (std::size_t j = 0; j < count; ++j) {
+        const double rise_a = cycle_a[j] - cycle_a[0], rise_b = cycle_b[j] - cycle_b[0];
+        const double fall_a = cycle_a[count + j] - cycle_a[count], fall_b = cycle_b[count + j] - cycle_b[count];
+        rising.push_back((rise_a + untrimmed.weight * (rise_b - rise_a)) * to_ps);
+        falling.push_back((fall_a + untrimmed.weight * (fall_b - fall_a)) * to_ps);
+    }
+    const Slope slope = common_slope(rising, falling);
+
+    Trim trim{untrimmed, slope.slope_ps, slope.largest_move_ps, 0, {}, scale.top, 0, 0, 0};
+    std::vector<double> gaps;
+    for (const auto* wave : {&rising, &falling}) {
+        double previous = 0;
+        for (std::size_t j = 1; j < count; ++j) {
+            const double offset = std::round((j * slope.slope_ps - (*wave)[j]) / scale.step_ps);
+
+            // a step given in seconds rather than ps ends here, before the codes overflow
+            if (!(std::fabs(offset) <= 1e6))
+                throw Error("trim: a move of more than a million steps, the step must be in ps");
+            const int code = static_cast<int>(std::clamp<double>(scale.mid + offset, 0, scale.top));
+            if (code != scale.mid + offset)
+                ++trim.clipped;
+            trim.largest_offset = std::max(trim.largest_offset, static_cast<int>(std::fabs(offset)));
+            trim.code_low = std::min(trim.code_low, code);
+            trim.code_high = std::max(trim.code_high, code);
+            trim.codes.push_back(code);
+
+            const double place = (*wave)[j] + (code - scale.mid) * scale.step_ps;
+            gaps.push_back(place - previous);
+            previous = place;
+        }
+    }
+
+    double mean = 0;
+    for (double gap : gaps)
+        mean += gap / gaps.size();
+    for (double gap : gaps)
+        trim.residual_ps = std::max(trim.residual_ps, std::fabs(gap - mean));
+    return trim;
+}
+
 Phases phase_spacing(const std::vector<std::vector<Edge>>& phases,
                      const std::vector<std::string>& names, double from, double to)
 {

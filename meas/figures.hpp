@@ -75,6 +75,36 @@ struct Spacing {
 Spacing interpolated_spacing(const std::vector<double>& gaps_a, double delay_a_ps,
                              const std::vector<double>& gaps_b, double delay_b_ps, double target_ps);
 
+// one slope for the rising and the falling wave, each given as its edges' places from its own
+// leading edge (index 0) in ps, that makes the largest move j * slope - place_j least
+struct Slope {
+    double slope_ps;
+    double largest_move_ps;
+};
+Slope common_slope(const std::vector<double>& rising_ps, const std::vector<double>& falling_ps);
+
+struct TrimScale {
+    int mid;
+    int top;
+    double step_ps;  // added delay a code
+};
+
+// trim codes of every phase after the leading one, from two line cycles of line_cycles at two loop
+// delays, mixed at the target delay as in interpolated_spacing
+struct Trim {
+    Spacing untrimmed;
+    double slope_ps;
+    double largest_move_ps;
+    double residual_ps;        // largest gap deviation with the clamped codes and an ideal step
+    std::vector<int> codes;    // rising phases in line order, then falling phases
+    int code_low;
+    int code_high;
+    int largest_offset;        // largest |code - mid| before the clamp
+    std::size_t clipped;
+};
+Trim trim_codes(const std::vector<double>& cycle_a, double delay_a_ps, const std::vector<double>& cycle_b,
+                double delay_b_ps, double target_ps, const TrimScale& scale);
+
 struct Modulation {
     std::size_t cycles;
     double pp_ps;      // peak-to-peak edge displacement over every cycle and edge

@@ -23,6 +23,9 @@ const char* usage =
     "  phases FILE --vdd V --ph COLUMN1,...,COLUMN10 [--phb COLUMN1B,...] [--from T] [--to T]\n"
     "  spacing RUN_A RUN_B --delay-a PS --delay-b PS --target PS --vdd V --ph COLUMN1,...\n"
     "          [--phb COLUMN1B,...] --from T   (first whole cycle from T in each run)\n"
+    "  trim RUN_A RUN_B --delay-a PS --delay-b PS --target PS --vdd V --ph COLUMN0,COLUMN1,...\n"
+    "       --phb COLUMN0B,COLUMN1B,... --from T --step PS --mid CODE --top CODE\n"
+    "       (COLUMN0 leads the line and is not trimmed)\n"
     "  modulation LOCKED HELD --vdd V --ph COLUMN1,... [--phb COLUMN1B,...] [--from T] [--to T]\n"
     "             [--held-from T] [--held-to T]\n"
     "  power FILE --vdd V --current COLUMN --ref COLUMN [--from T] [--to T]\n"
@@ -246,6 +249,52 @@ void spacing(int argc, char** argv)
     print("weight_b", result.weight);
 }
 
+int code_of(const Args& args, const std::string& name)
+{
+    const double value = args.number(name);
+    if (!(value >= 0 && value <= 1e6) || value != std::floor(value))
+        throw Error("--" + name + " must be a whole code");
+    return static_cast<int>(value);
+}
+
+void trim(int argc, char** argv)
+{
+    const Args args = parse(argc, argv, 2,
+                            {"delay-a", "delay-b", "target", "vdd", "ph", "phb", "from", "step", "mid", "top"});
+    const double vdd = vdd_of(args);
+    const auto names = split_list(args.text("ph"));
+    if (names.size() < 3)
+        throw Error("--ph must name the leading output and at least two phases");
+    if (!args.has("phb"))
+        throw Error("missing --phb");
+    const TrimScale scale{code_of(args, "mid"), code_of(args, "top"), args.number("step")};
+    const double from = args.number("from");
+
+    std::vector<std::vector<double>> cycles;
+    for (std::size_t run = 0; run < 2; ++run) {
+        const Table table = read_table(args.positional[run]);
+        const auto edges = phase_edges(args, table, vdd, names);
+        cycles.push_back(line_cycles(edges, names, from, table.time().back()).front());
+    }
+    const Trim result = trim_codes(cycles[0], args.number("delay-a"), cycles[1], args.number("delay-b"),
+                                   args.number("target"), scale);
+
+    print("spacing_error_ps", result.untrimmed.spacing_error_ps);
+    print("stage_gap_ps", result.untrimmed.stage_gap_ps);
+    print("weight_b", result.untrimmed.weight);
+    print("slope_ps", result.slope_ps);
+    print("largest_move_ps", result.largest_move_ps);
+    print("residual_ps", result.residual_ps);
+    std::string codes;
+    for (int code : result.codes)
+        codes += (codes.empty() ? "" : ",") + std::to_string(code);
+    std::printf("codes = %s\n", codes.c_str());
+    std::printf("code_low = %d\n", result.code_low);
+    std::printf("code_high = %d\n", result.code_high);
+    std::printf("largest_offset = %d\n", result.largest_offset);
+    std::printf("clipped = %zu\n", result.clipped);
+}
+
 void modulation(int argc, char** argv)
 {
     const Args args = parse(argc, argv, 2, {"vdd", "ph", "phb", "from", "to", "held-from", "held-to"});
@@ -349,8 +398,8 @@ void mean(int argc, char** argv)
 int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)(int, char**)> commands{
-        {"edges", edges}, {"lock", lock}, {"ripple", ripple},
-        {"phases", phases}, {"spacing", spacing}, {"modulation", modulation}, {"power", power}, {"fout", fout},
+        {"edges", edges}, {"lock", lock}, {"ripple", ripple}, {"phases", phases}, {"spacing", spacing},
+        {"trim", trim}, {"modulation", modulation}, {"power", power}, {"fout", fout},
         {"delay", delay}, {"bands", bands}, {"stages", stages}, {"level", level}, {"mean", mean}};
 
     if (argc < 2 || !commands.count(argv[1])) {

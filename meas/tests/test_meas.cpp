@@ -712,6 +712,151 @@ void test_modulation_bad_input()
     fails([&] { delay_modulation({{1e-9, 2e-9}}, {{1e-9, 2e-9}}); }, "at least two gaps");
 }
 
+// trim
+
+// places of the eleven edges of one wave from its leading edge, ps: a uniform gap with one edge late
+std::vector<double> wave_places(double gap, int late_stage = 0, double late_ps = 0)
+{
+    std::vector<double> places;
+    for (int j = 0; j <= 10; ++j)
+        places.push_back(gap * j + (j == late_stage ? late_ps : 0));
+    return places;
+}
+
+// one cycle as line_cycles gives it, s: the rising wave from 2 ns, the falling wave launch_ps later
+// and the closing edge at 16 ns
+std::vector<double> line_cycle(const std::vector<double>& rising_ps, const std::vector<double>& falling_ps,
+                               double launch_ps)
+{
+    std::vector<double> cycle;
+    for (double place : rising_ps)
+        cycle.push_back(2 * ns + place * ps);
+    for (double place : falling_ps)
+        cycle.push_back(2 * ns + (launch_ps + place) * ps);
+    cycle.push_back(16 * ns);
+    return cycle;
+}
+
+// at a quarter of the way from run a to run b the rising wave has 600 ps gaps with phase 4 20 ps
+// late and the falling wave 603 ps gaps; the common slope of 601.5 ps puts phase 10 rising 15 ps
+// early, phase 4 rising 14 ps late and phase 10 falling 15 ps late
+const std::vector<double> trim_run_a = line_cycle(wave_places(590, 4, 16), wave_places(592), 6500);
+const std::vector<double> trim_run_b = line_cycle(wave_places(630, 4, 32), wave_places(636), 6900);
+const std::vector<int> trim_known_codes{32, 33, 33, 29, 34, 34, 34, 35, 35, 35,
+                                        32, 31, 31, 31, 30, 30, 30, 29, 29, 29};
+
+void test_trim_known()
+{
+    const Trim trim = trim_codes(trim_run_a, 12000, trim_run_b, 12800, 12200, {32, 63, 4.5});
+    near(trim.untrimmed.weight, 0.25, 1e-9, "weight of run b");
+    near(trim.untrimmed.stage_gap_ps, 601.5, 1e-6, "mean gap at the target");
+    near(trim.untrimmed.spacing_error_ps, 21.5, 1e-6, "untrimmed spacing, the late phase's falling gap");
+    near(trim.slope_ps, 601.5, 1e-6, "common slope");
+    near(trim.largest_move_ps, 15, 1e-6, "largest move");
+    expect(trim.codes == trim_known_codes, "codes of the rising and then the falling phases");
+    expect(trim.code_low == 29 && trim.code_high == 35, "code range");
+    expect(trim.largest_offset == 3 && trim.clipped == 0, "three steps at most, none clipped");
+    near(trim.residual_ps, 3, 1e-6, "rounding residual");
+
+    // the same gaps as spacing gives from the same cycles
+    const Spacing spacing = interpolated_spacing(cycle_gaps_ps(trim_run_a), 12000, cycle_gaps_ps(trim_run_b),
+                                                 12800, 12200);
+    near(trim.untrimmed.spacing_error_ps, spacing.spacing_error_ps, 1e-9, "spacing as the spacing command");
+
+    // swapping the runs moves the weight, not the mix
+    const Trim swapped = trim_codes(trim_run_b, 12800, trim_run_a, 12000, 12200, {32, 63, 4.5});
+    near(swapped.untrimmed.weight, 0.75, 1e-9, "weight with the runs swapped");
+    expect(swapped.codes == trim_known_codes, "codes with the runs swapped");
+
+    // at run a itself phase 4 is 16 ps late and the waves' gaps are 590 and 592 ps: phase 4 rising
+    // and phase 10 rising now bind, at 590 + 8/7 ps
+    const Trim at_a = trim_codes(trim_run_a, 12000, trim_run_b, 12800, 12000, {32, 63, 4.5});
+    near(at_a.untrimmed.weight, 0, 1e-9, "weight at run a");
+    near(at_a.slope_ps, 590 + 8.0 / 7, 1e-6, "slope at run a");
+    near(at_a.largest_move_ps, 80.0 / 7, 1e-6, "largest move at run a");
+}
+
+void test_trim_clamped()
+{
+    // the same offsets on a scale of 0 to 4 around 2: seven codes clip, four at 0 and three at 4
+    const Trim narrow = trim_codes(trim_run_a, 12000, trim_run_b, 12800, 12200, {2, 4, 4.5});
+    const std::vector<int> codes{2, 3, 3, 0, 4, 4, 4, 4, 4, 4, 2, 1, 1, 1, 0, 0, 0, 0, 0, 0};
+    expect(narrow.codes == codes, "clamped codes");
+    expect(narrow.clipped == 7, "seven codes clipped, got " + std::to_string(narrow.clipped));
+    expect(narrow.code_low == 0 && narrow.code_high == 4, "clamped range");
+    expect(narrow.largest_offset == 3, "offset before the clamp");
+    near(narrow.slope_ps, 601.5, 1e-6, "the clamp leaves the slope");
+    near(narrow.residual_ps, 5, 1e-6, "residual of the clamped codes");
+
+    // rising phase 6 200 ps late and falling phase 3 250 ps early: slope 594.44 ps, and the two
+    // moves of 233.3 ps, 52 steps each, clip at both ends of the scale
+    const auto late = line_cycle(wave_places(600, 6, 200), wave_places(600, 3, -250), 6500);
+    const Trim wide = trim_codes(late, 12000, late, 12400, 12200, {32, 63, 4.5});
+    near(wide.slope_ps, 600 - 50.0 / 9, 1e-6, "slope between the late and the early phase");
+    near(wide.largest_move_ps, 700.0 / 3, 1e-6, "largest move");
+    expect(wide.codes[5] == 0 && wide.codes[12] == 63, "late phase at 0, early phase at 63");
+    expect(wide.codes[0] == 31 && wide.codes[9] == 20 && wide.codes[19] == 20, "the other phases move back");
+    expect(wide.clipped == 2 && wide.code_low == 0 && wide.code_high == 63, "two codes clipped");
+    expect(wide.largest_offset == 52, "52 steps before the clamp");
+}
+
+void test_trim_slope()
+{
+    const Slope uniform = common_slope(wave_places(600), wave_places(610));
+    near(uniform.slope_ps, 605, 1e-9, "halfway between two uniform waves");
+    near(uniform.largest_move_ps, 50, 1e-9, "phase 10 moves 50 ps either way");
+
+    // scattered waves: no slope on a 1 fs grid around the answer does better
+    unsigned seed = 12345;
+    const auto scatter = [&] {
+        seed = seed * 1103515245 + 12345;
+        return static_cast<double>((seed >> 8) % 4001) / 100 - 20;
+    };
+    for (int sample = 0; sample < 10; ++sample) {
+        std::vector<double> rising{0}, falling{0};
+        for (int j = 1; j <= 10; ++j) {
+            rising.push_back(600 * j + scatter());
+            falling.push_back(597 * j + scatter());
+        }
+        const Slope best = common_slope(rising, falling);
+        double largest = 0;
+        for (int j = 1; j <= 10; ++j)
+            largest = std::max({largest, std::fabs(j * best.slope_ps - rising[j]),
+                                std::fabs(j * best.slope_ps - falling[j])});
+        near(best.largest_move_ps, largest, 1e-9, "largest move of the slope, sample " + std::to_string(sample));
+        for (double slope = best.slope_ps - 5; slope < best.slope_ps + 5; slope += 0.001) {
+            double move = 0;
+            for (int j = 1; j <= 10; ++j)
+                move = std::max({move, std::fabs(j * slope - rising[j]), std::fabs(j * slope - falling[j])});
+            expect(move >= best.largest_move_ps - 1e-9, "a better slope in sample " + std::to_string(sample));
+        }
+    }
+    fails([] { common_slope({0}, {0}); }, "at least two");
+    fails([] { common_slope({0, 600, 1200}, {0, 600}); }, "same number of edges");
+}
+
+void test_trim_bad_input()
+{
+    const TrimScale scale{32, 63, 4.5};
+    const auto eleven = line_cycle(wave_places(600), wave_places(600), 6500);
+    const auto two = line_cycle({0, 600}, {0, 600}, 1300);
+    fails([&] { trim_codes(eleven, 12000, two, 12800, 12200, scale); }, "same edges");
+    fails([&] { trim_codes(two, 12000, two, 12800, 12200, scale); }, "at least three phases");
+    fails([&] { trim_codes(eleven, 12000, eleven, 12800, 12200, {32, 63, 0}); }, "step must be positive");
+    fails([&] { trim_codes(eleven, 12000, eleven, 12800, 12200, {32, 63, -4.5}); }, "step must be positive");
+    fails([&] { trim_codes(eleven, 12000, eleven, 12800, 12200, {70, 63, 4.5}); }, "mid-code");
+    fails([&] { trim_codes(eleven, 12000, eleven, 12000, 12200, scale); }, "delays must differ");
+    fails([&] { trim_codes(trim_run_a, 12000, trim_run_b, 12800, 12200, {32, 63, 4.5e-12}); },
+          "step must be in ps");
+
+    const auto rising_swapped = line_cycle(wave_places(600, 5, -700), wave_places(600), 6500);
+    fails([&] { trim_codes(rising_swapped, 12000, eleven, 12800, 12200, scale); },
+          "edge order wrong in run a: rising edge 5");
+    const auto falling_swapped = line_cycle(wave_places(600), wave_places(600, 1, -600), 6500);
+    fails([&] { trim_codes(eleven, 12000, falling_swapped, 12800, 12200, scale); },
+          "edge order wrong in run b: falling edge 1");
+}
+
 void test_fout()
 {
     near(fout_mhz(600, 500), 800, 1e-9, "800 MHz");
@@ -843,6 +988,71 @@ void test_program_figures()
     expect(output == "fout_min_mhz = 408.163\nfout_max_mhz = 800.000\n", "fout figures: " + output);
 }
 
+// true outputs c0..c10 and complements d0..d10 of one line cycle, with the complements rising
+// once before the cycle so that every one of them starts high
+std::string trim_file(const std::string& name, const std::vector<double>& cycle)
+{
+    const std::size_t count = cycle.size() / 2;
+    const auto time = grid(cycle.back() + 1 * ns);
+    std::vector<Wave> waves;
+    std::vector<std::string> names;
+    for (std::size_t j = 0; j < count; ++j) {
+        std::vector<double> rises{cycle[j]};
+        if (j == 0)
+            rises.push_back(cycle.back());
+        waves.push_back(logic(time, rises, {cycle[count + j]}));
+        names.push_back("c" + std::to_string(j));
+    }
+    for (std::size_t j = 0; j < count; ++j) {
+        waves.push_back(logic(time, {0.5 * ns, cycle[count + j]}, {cycle[j]}));
+        names.push_back("d" + std::to_string(j));
+    }
+    std::vector<const Wave*> columns;
+    for (const Wave& wave : waves)
+        columns.push_back(&wave);
+    return write_file(name, wrdata(names, columns));
+}
+
+const std::string trim_columns = "--ph c0,c1,c2,c3,c4,c5,c6,c7,c8,c9,c10 --phb d0,d1,d2,d3,d4,d5,d6,d7,d8,d9,d10";
+
+void test_program_trim()
+{
+    const std::string run_a = trim_file("trim_a.txt", trim_run_a);
+    const std::string run_b = trim_file("trim_b.txt", trim_run_b);
+    const std::string runs = run_a + " " + run_b + " --delay-a 12000 --delay-b 12800 --target 12200 --vdd 1.8 ";
+    std::string output;
+    expect(run("trim " + runs + trim_columns + " --from 1.5n --step 4.5 --mid 32 --top 63", output) == 0,
+           "trim runs: " + output);
+    expect(output == "spacing_error_ps = 21.500\nstage_gap_ps = 601.500\nweight_b = 0.250\n"
+                     "slope_ps = 601.500\nlargest_move_ps = 15.000\nresidual_ps = 3.000\n"
+                     "codes = 32,33,33,29,34,34,34,35,35,35,32,31,31,31,30,30,30,29,29,29\n"
+                     "code_low = 29\ncode_high = 35\nlargest_offset = 3\nclipped = 0\n",
+           "trim figures: " + output);
+
+    expect(run("spacing " + runs + trim_columns + " --from 1.5n", output) == 0, "spacing runs: " + output);
+    expect(output.rfind("spacing_error_ps = 21.500\n", 0) == 0, "spacing of the same runs: " + output);
+
+    const std::string scale = " --from 1.5n --step 4.5 --mid 32 --top 63";
+    const std::vector<std::pair<std::string, std::string>> cases{
+        {runs + "--ph c0,c1 --phb d0,d1" + scale, "at least two phases"},
+        {runs + "--ph c0,c1,c2,c3,c4,c5,c6,c7,c8,c9,c10" + scale, "missing --phb"},
+        {runs + "--ph c0,c1,c2,c3,c4,c5,c6,c7,c8,c9,c10 --phb d0,d1,d2" + scale, "as many columns"},
+        {runs + trim_columns + " --from 1.5n --step 0 --mid 32 --top 63", "step must be positive"},
+        {runs + trim_columns + " --from 1.5n --step 4.5 --mid 31.5 --top 63", "--mid must be a whole code"},
+        {runs + trim_columns + " --from 1.5n --step 4.5 --mid 32", "missing --top"},
+        {runs + trim_columns + " --step 4.5 --mid 32 --top 63", "missing --from"},
+        {run_a + " " + run_b + " --delay-a 12000 --delay-b 12000 --target 12200 --vdd 1.8 " + trim_columns + scale,
+         "delays must differ"},
+        {runs + "--ph c0,c1,c2,c4,c3,c5,c6,c7,c8,c9,c10 --phb d0,d1,d2,d4,d3,d5,d6,d7,d8,d9,d10" + scale,
+         "edge order wrong"},
+        {runs + trim_columns + " --from 15n" + " --step 4.5 --mid 32 --top 63", "no whole cycle"},
+    };
+    for (const auto& [arguments, fragment] : cases) {
+        expect(run("trim " + arguments, output) == 1, "'trim " + arguments + "' exits 1");
+        expect(output.find(fragment) != std::string::npos, "'trim " + arguments + "' says: " + output);
+    }
+}
+
 void test_program_failures()
 {
     const LockWaves waves = lock_waves({1, 2, 3}, false);
@@ -913,6 +1123,10 @@ int main(int argc, char** argv)
         {"launch_stage_gap", test_launch_stage_gap},
         {"spacing_interpolated", test_spacing_interpolated},
         {"phases_bad_order", test_phases_bad_order},
+        {"trim_known", test_trim_known},
+        {"trim_clamped", test_trim_clamped},
+        {"trim_slope", test_trim_slope},
+        {"trim_bad_input", test_trim_bad_input},
         {"modulation_known", test_modulation_known},
         {"modulation_offset", test_modulation_offset},
         {"modulation_floor", test_modulation_floor},
@@ -928,6 +1142,7 @@ int main(int argc, char** argv)
         program = argv[1];
         cases.push_back({"program_figures", test_program_figures});
         cases.push_back({"program_failures", test_program_failures});
+        cases.push_back({"program_trim", test_program_trim});
     }
 
     int passed = 0, failed = 0;

@@ -12,6 +12,7 @@ Every CMOS signal is cut at `vdd/2`. A crossing becomes an edge only after the s
 | `lock FILE --a COLUMN --b COLUMN --vdd V [--hold 16] [--to T] [--out FILE]` | `lock_error_ps`, `lock_drift_ps` |
 | `ripple FILE --ref COLUMN --vdd V --wave COLUMN:PS_PER_V [--wave ...] [--from T] [--to T]` | `ripple_pp_ps` |
 | `phases FILE --vdd V --ph PH1,...,PH10 [--from T] [--to T]` | `stage_gap_ps`, `seam_error_ps`, `launch_gap_ps`, `spacing_error_ps` |
+| `trim RUN_A RUN_B --delay-a PS --delay-b PS --target PS --vdd V --ph C0,...,C10 --phb D0,...,D10 --from T --step PS --mid CODE --top CODE` | `spacing_error_ps`, `stage_gap_ps`, `weight_b`, `slope_ps`, `largest_move_ps`, `residual_ps`, `codes`, `code_low`, `code_high`, `largest_offset`, `clipped` |
 | `power FILE --vdd V --current COLUMN --ref COLUMN [--from T] [--to T]` | `power_mw` |
 | `fout --r PS --d PS [--d PS ...]` | `fout_min_mhz`, `fout_max_mhz` |
 | `delay FILE --a COLUMN --b COLUMN --vdd V --from T` | `loop_delay_ps` |
@@ -39,6 +40,10 @@ The window defaults to the whole record. Only whole reference cycles inside it a
 | `fout_min_mhz`, `fout_max_mhz` | `10 / (20 d + r)` for the slowest and fastest `d` given |
 
 A `b` edge is paired with an end `a` edge of the record only within half a reference period of it. The `--out` file of `lock` lists every paired cycle as its index, the `b` edge time in ns and `e` in ps. `phases` fails unless each cycle holds exactly one rising and one falling edge of every phase, in the order `ph1` to `ph10` rising and then `ph1` to `ph10` falling. The current of a supply source is negative in ngspice while the source delivers power, so `power` takes its magnitude.
+
+## Trim codes
+
+`trim` reads the same two runs and the same first whole cycle as `spacing`, with the input stage's converter (`C0`, never trimmed) ahead of phases 1 to 10 in `--ph` and `--phb`. Each run gives a rising wave, the rising edge of every `Cj` less that of `C0`, and a falling wave, the rising edge of every `Dj` less that of `D0`, and each edge is mixed at the target delay with the weight `weight_b`. Both waves stay anchored at their untrimmed leading edge, and one slope `g` (`slope_ps`) is chosen for the two of them that makes the largest move `j g - t_j` over phases 1 to 10 least, so that after the moves every one of the twenty gaps equals `g`. The code of an edge is `mid` plus its move in steps of `--step` rounded to the nearest step and clamped to 0 to `top`, and `clipped` counts the clamped codes. `largest_move_ps` is the largest `|j g - t_j|` and `largest_offset` the largest `|code - mid|` before the clamp. `residual_ps` is the largest distance of a gap from the mean gap once the clamped codes are applied with an ideal step, and `codes` lists the rising phases 1 to 10 and then the falling phases 1 to 10. The command fails for fewer than three phases, a step that is not positive, two runs at the same loop delay and a wave whose edges are out of order.
 
 ## Failures
 
