@@ -18,8 +18,9 @@ launches=3
 stop=$(calc "2 + $launches * $period + 3")
 measured_from=$(calc "2 + ($launches - 1) * $period")
 
-# a 50 ps step moved no stage gap by more than 1 ps against 20 ps, at 0.6 of the run time
-tran_step=50p
+# The trims' outputs switch in about 30 ps, and a 50 ps largest step put their edges up to 10 ps
+# from those of a 10 ps step; a 20 ps step keeps them within 2 ps.
+tran_step=20p
 
 # trim outputs of the input stage's pair, which is held at mid-code and leads, and of the ten
 # phases: the spacing is measured where the trims act
@@ -27,16 +28,14 @@ columns=$(printf 'v(xcore.%s) ' qa q1 q2 q3 q4 q5 q6 q7 q8 q9 q10)
 complements=$(printf 'v(xcore.%s) ' qab q1b q2b q3b q4b q5b q6b q7b q8b q9b q10b)
 
 # Every run simulates the same netlist, so a mismatch sample keeps its draws, and its control
-# block sets vctrl and the codes. Two probe trims at codes 0 and 63 on the buffered a, with a
-# bias rc of their own, give the trim's step at this corner.
+# block sets vctrl and the codes. Two probe trims at codes 0 and 63 on the buffered a give the
+# trim's mean step at this corner.
 {
   deck_start "spacing, band $band"
   line_netlist b "$vctrl_min" "$period"
   cat <<END
-xrvbnp vbn vbnp 0 sky130_fd_pr__res_xhigh_po_0p35 l=8
-xcvbnp vbnp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xprobe0 vdd 0 a probe0 vbnp 0 0 0 0 0 0 edge_trim
-xprobe63 vdd 0 a probe63 vbnp vdd vdd vdd vdd vdd vdd edge_trim
+xprobe0 vdd 0 a probe0 vbn 0 0 0 0 0 0 edge_trim
+xprobe63 vdd 0 a probe63 vbn vdd vdd vdd vdd vdd vdd edge_trim
 .option klu noopiter
 END
   code en 1; code pfd_rst 1

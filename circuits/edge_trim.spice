@@ -1,10 +1,19 @@
 .subckt edge_trim vdd vss in out vbn c5 c4 c3 c2 c1 c0
 
-* starved input inverter
+* input buffer
+* The converter's slow rising edge made the added delay bend upwards with the code, by 18% from
+* below to above mid-code, and by a different amount in every trim. A sharp edge into the starved
+* stage keeps the step even.
+xpb1 m in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ light load on the converter
+xnb1 m in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb2 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnb2 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* starved inverter
 * Only the rising output edge is trimmed. The pull-down of n is a copy of the line's tail current,
 * so the step follows the stage delay over the corners, as the spacing error does.
-xpi n in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xni n in ns vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpi n mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni n mb ns vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xns ns vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ two thirds of a line tail
 
 * binary gate capacitors on n
@@ -37,6 +46,8 @@ xpo out n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xno out n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load
+cw_m m vss 1f
+cw_mb mb vss 1f
 cw_n n vss 2f
 cw_out out vss 2f
 .ends edge_trim
