@@ -340,7 +340,8 @@ fi
 # logic's own levels of these. The logic presets in reset, the replica takes about 7 ns to bring vbn up from en and
 # kicks vctrl by about 4 mV as it starts, and the pump raises vs by about 14 mV as it is
 # enabled (both at tt_25C_1v80), so any of them would spoil the start error of the run.
-iverilog -g2012 -o ctrl.vvp -s yanvel_ctrl "$root"/rtl/*.sv 2> iverilog.log || die "iverilog failed, see iverilog.log"
+iverilog -g2012 -o ctrl.vvp -s yanvel_ctrl_cosim "$root"/rtl/*.sv "$root"/benches/cosim/yanvel_ctrl_cosim.sv \
+  2> iverilog.log || die "iverilog failed, see iverilog.log"
 
 # bench register writes, one an edge from edge 0: band_override, ctrl (run, force, manual) and
 # lock_count, so that lock can be declared within the hold
@@ -359,7 +360,7 @@ bits() { awk -v x="$1" -v b="$2" 'BEGIN { print int(x / 2 ^ b) % 2 }'; }
 registers() {
   local b
   bus_pwl reg_we 1 1 1 0
-  for b in 2 1 0; do bus_pwl reg_addr$b "$(bits 2 $b)" "$(bits 0 $b)" "$(bits 3 $b)" 0; done
+  for b in 4 3 2 1 0; do bus_pwl reg_addr$b "$(bits 2 $b)" "$(bits 0 $b)" "$(bits 3 $b)" 0; done
   for b in 7 6 5 4 3 2 1 0; do bus_pwl reg_wdata$b "$(bits "$band" $b)" "$(bits 7 $b)" "$(bits $lock_count $b)" 0; done
   # reset is asserted by an edge, since a level held from time zero gives Icarus no event and
   # leaves every flop unknown
@@ -394,8 +395,8 @@ closed_deck() {
   echo "vlogic vlogic 0 {vdd}"
   cat <<END
 xlogic vlogic 0 ref rst_n early late low high harmonic lost reg_we reg_re
-+ reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4
-+ reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
++ reg_addr4 reg_addr3 reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5
++ reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
 + rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
 + $driven logic_en logic_pump_en logic_preset logic_presethi logic_pfd_rst $launch lock cal_fail yanvel_ctrl_logic
 END

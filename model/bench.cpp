@@ -2,6 +2,7 @@
 #include "closed.hpp"
 #include "fit.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -628,6 +629,91 @@ std::vector<Check> status_bits(const Fit& fit)
     };
 }
 
+// Each trim register written once after reset, with the upper bits of the data set, in the
+// order rise 1 to 10 then fall 1 to 10. The case does not use the fit.
+std::vector<Check> trim_codes(const Fit&)
+{
+    constexpr int phases = 10, rise_base = 7, fall_base = 17, addresses = 32;
+    constexpr int middle = 32;
+    const std::vector<int> volatile_addresses{4, 5, 6}; // status and count follow the sequencer
+
+    Logic logic;
+    logic.reset();
+    logic.clock({}, false);
+    logic.release();
+    logic.clock({}, false);
+
+    // register values expected at every address but the status and count
+    std::vector<int> expected(addresses, 0);
+    expected[0] = 0x01;
+    expected[1] = 0x03;
+    expected[3] = 0x20;
+    for (int phase = 1; phase <= phases; ++phase)
+        expected[rise_base + phase] = expected[fall_base + phase] = middle;
+    auto watched = [&](int address) {
+        return std::find(volatile_addresses.begin(), volatile_addresses.end(), address) == volatile_addresses.end();
+    };
+    auto hex = [](int value) {
+        char text[8];
+        std::snprintf(text, sizeof text, "0x%02x", value);
+        return std::string(text);
+    };
+
+    // reset value
+    std::string reset_why;
+    for (int phase = 1; phase <= phases && reset_why.empty(); ++phase) {
+        const int rise = logic.read(rise_base + phase), fall = logic.read(fall_base + phase);
+        if (rise != middle || fall != middle || logic.trim_rise(phase) != middle || logic.trim_fall(phase) != middle)
+            reset_why = "phase " + std::to_string(phase) + " reads " + hex(rise) + " and " + hex(fall) +
+                        ", outputs " + std::to_string(logic.trim_rise(phase)) + " and " +
+                        std::to_string(logic.trim_fall(phase));
+    }
+    std::string others_why;
+    auto trim = [&](int address) { return address > rise_base && address <= fall_base + phases; };
+    for (int address = 0; address < addresses && others_why.empty(); ++address)
+        if (watched(address) && !trim(address) && logic.read(address) != expected[address])
+            others_why = "address " + std::to_string(address) + " reads " + hex(logic.read(address)) + " from reset";
+
+    // distinct codes, none of them the reset value
+    std::vector<int> codes;
+    for (int phase = 1; phase <= phases; ++phase)
+        codes.push_back(63 - 3 * (phase - 1));
+    for (int phase = 1; phase <= phases; ++phase)
+        codes.push_back(3 * (phase - 1));
+
+    for (int index = 0; index < 2 * phases; ++index) {
+        const int phase = index % phases + 1;
+        const int address = (index < phases ? rise_base : fall_base) + phase;
+        logic.write(address, 0xc0 | codes[index]);
+        logic.clock({}, false);
+        expected[address] = codes[index];
+        for (int other = 0; other < addresses && others_why.empty(); ++other)
+            if (other != address && watched(other) && logic.read(other) != expected[other])
+                others_why = "a write to address " + std::to_string(address) + " left address " +
+                             std::to_string(other) + " at " + hex(logic.read(other)) + ", not " + hex(expected[other]);
+    }
+
+    std::string read_why, output_why;
+    for (int phase = 1; phase <= phases; ++phase) {
+        for (const bool rise : {true, false}) {
+            const int address = (rise ? rise_base : fall_base) + phase;
+            const int code = expected[address];
+            const int output = rise ? logic.trim_rise(phase) : logic.trim_fall(phase);
+            const std::string name = std::string(rise ? "trim_rise" : "trim_fall") + " of phase " + std::to_string(phase);
+            if (read_why.empty() && logic.read(address) != code)
+                read_why = name + " reads " + hex(logic.read(address)) + ", written " + hex(0xc0 | code);
+            if (output_why.empty() && output != code)
+                output_why = name + " output " + std::to_string(output) + ", written " + std::to_string(code);
+        }
+    }
+    return {
+        {"reset_value", reset_why.empty(), reset_why, "every code reads and drives 32"},
+        {"read_back", read_why.empty(), read_why, "twenty codes read back with bits 7:6 clear"},
+        {"outputs", output_why.empty(), output_why, "trim_rise and trim_fall carry the codes"},
+        {"others_kept", others_why.empty(), others_why, "every write changed its own register alone"},
+    };
+}
+
 }
 
 int main(int argc, char** argv)
@@ -651,6 +737,7 @@ int main(int argc, char** argv)
         {"above_range", above_range},
         {"window_in_lock", window_in_lock},
         {"status_bits", status_bits},
+        {"trim_codes", trim_codes},
     };
 
     int failures = 0;

@@ -5,6 +5,8 @@
 #include "verilated.h"
 
 #include <cmath>
+#include <cstdint>
+#include <string>
 
 namespace model {
 
@@ -102,6 +104,27 @@ bool Logic::lock() const
 bool Logic::cal_fail() const
 {
     return top->top.cal_fail;
+}
+
+namespace {
+
+int trim_code(std::uint64_t codes, int phase)
+{
+    if (phase < 1 || phase > 10)
+        throw Error("no trim of phase " + std::to_string(phase));
+    return static_cast<int>(codes >> (6 * (phase - 1)) & 0x3f);
+}
+
+}
+
+int Logic::trim_rise(int phase) const
+{
+    return trim_code(top->top.trim_rise, phase);
+}
+
+int Logic::trim_fall(int phase) const
+{
+    return trim_code(top->top.trim_fall, phase);
 }
 
 namespace {

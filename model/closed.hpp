@@ -74,6 +74,10 @@ public:
     bool lock() const;
     bool cal_fail() const;
 
+    // the code of phase 1 to 10, which the loop itself does not model
+    int trim_rise(int phase) const;
+    int trim_fall(int phase) const;
+
 private:
     Controls outputs() const;
 

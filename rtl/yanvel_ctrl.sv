@@ -1,28 +1,30 @@
 `timescale 1ns / 1ps
 
 module yanvel_ctrl (
-  input  logic       clk,        // buffered reference, ref
-  input  logic       rst_n,      // asynchronous reset, active low
-  input  logic       early,      // lock_window
-  input  logic       late,       // lock_window
-  input  logic       low,        // vc_window
-  input  logic       high,       // vc_window
-  input  logic       harmonic,   // launcher, a level
-  input  logic       lost,       // ref_monitor, acts asynchronously
-  input  logic       reg_we,     // register write, on the rising clk edge
-  input  logic       reg_re,     // register read strobe, clears the sticky status bits read
-  input  logic [2:0] reg_addr,
-  input  logic [7:0] reg_wdata,
-  output logic [7:0] reg_rdata,  // combinational read of reg_addr
-  output logic [2:0] band,       // band bits b2..b0, 0 is the fastest band
-  output logic       en,         // replica bias enable
-  output logic       pump_en,
-  output logic       preset,     // loop filter preset, to the minimum-delay end with presethi low
-  output logic       presethi,   // with preset, preset to the maximum-delay end
-  output logic       pfd_rst,    // detector held in reset
-  output logic       launch_rst, // launcher held in reset
-  output logic       lock,
-  output logic       cal_fail
+  input  logic        clk,        // buffered reference, ref
+  input  logic        rst_n,      // asynchronous reset, active low
+  input  logic        early,      // lock_window
+  input  logic        late,       // lock_window
+  input  logic        low,        // vc_window
+  input  logic        high,       // vc_window
+  input  logic        harmonic,   // launcher, a level
+  input  logic        lost,       // ref_monitor, acts asynchronously
+  input  logic        reg_we,     // register write, on the rising clk edge
+  input  logic        reg_re,     // register read strobe, clears the sticky status bits read
+  input  logic [4:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  output logic [7:0]  reg_rdata,  // combinational read of reg_addr
+  output logic [2:0]  band,       // band bits b2..b0, 0 is the fastest band
+  output logic        en,         // replica bias enable
+  output logic        pump_en,
+  output logic        preset,     // loop filter preset, to the minimum-delay end with presethi low
+  output logic        presethi,   // with preset, preset to the maximum-delay end
+  output logic        pfd_rst,    // detector held in reset
+  output logic        launch_rst, // launcher held in reset
+  output logic        lock,
+  output logic        cal_fail,
+  output logic [59:0] trim_rise,  // phase k's code in bits 6k-1:6k-6, after the true output
+  output logic [59:0] trim_fall   // the same after the complement output
 );
 
   logic        early_sync;
@@ -90,7 +92,9 @@ module yanvel_ctrl (
     .manual,
     .start_band,
     .band_override,
-    .lock_count
+    .lock_count,
+    .trim_rise,
+    .trim_fall
   );
 
   yanvel_lock_detect lock_detector (

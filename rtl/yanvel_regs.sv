@@ -6,7 +6,7 @@ module yanvel_regs (
   input  logic        lost,
   input  logic        reg_we,
   input  logic        reg_re,
-  input  logic [2:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
   output logic [7:0]  reg_rdata,
   input  logic        lock,
@@ -21,16 +21,22 @@ module yanvel_regs (
   output logic        manual,
   output logic [2:0]  start_band,
   output logic [2:0]  band_override,
-  output logic [7:0]  lock_count
+  output logic [7:0]  lock_count,
+  output logic [59:0] trim_rise,
+  output logic [59:0] trim_fall
 );
 
-  localparam logic [2:0] CTRL = 3'd0;
-  localparam logic [2:0] START_BAND = 3'd1;
-  localparam logic [2:0] BAND_OVERRIDE = 3'd2;
-  localparam logic [2:0] LOCK_COUNT = 3'd3;
-  localparam logic [2:0] STATUS = 3'd4;
-  localparam logic [2:0] COUNT_LO = 3'd5;
-  localparam logic [2:0] COUNT_HI = 3'd6;
+  localparam logic [4:0] CTRL = 5'd0;
+  localparam logic [4:0] START_BAND = 5'd1;
+  localparam logic [4:0] BAND_OVERRIDE = 5'd2;
+  localparam logic [4:0] LOCK_COUNT = 5'd3;
+  localparam logic [4:0] STATUS = 5'd4;
+  localparam logic [4:0] COUNT_LO = 5'd5;
+  localparam logic [4:0] COUNT_HI = 5'd6;
+  localparam logic [4:0] TRIM_RISE = 5'd8;
+  localparam logic [4:0] TRIM_FALL = 5'd18;
+  localparam int PHASES = 10;
+  localparam logic [5:0] TRIM_MIDDLE = 6'd32;
 
   logic       status_read;
   logic [7:0] count_low;
@@ -39,6 +45,12 @@ module yanvel_regs (
   logic       harmonic_flag;
   logic       reference_lost;
   logic       was_locked;
+  logic       rise_selected;
+  logic       fall_selected;
+  logic [3:0] rise_phase;
+  logic [3:0] fall_phase;
+  logic [PHASES-1:0][5:0] rise_codes;
+  logic [PHASES-1:0][5:0] fall_codes;
 
   // writable registers
   always_ff @(posedge clk or negedge rst_n) begin
@@ -59,6 +71,27 @@ module yanvel_regs (
       endcase
     end
   end
+
+  // trim codes, phase 1 in the lowest six bits
+  assign rise_selected = reg_addr >= TRIM_RISE && reg_addr < TRIM_RISE + 5'(PHASES);
+  assign fall_selected = reg_addr >= TRIM_FALL && reg_addr < TRIM_FALL + 5'(PHASES);
+  assign rise_phase = 4'(reg_addr - TRIM_RISE);
+  assign fall_phase = 4'(reg_addr - TRIM_FALL);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rise_codes <= {PHASES{TRIM_MIDDLE}};
+      fall_codes <= {PHASES{TRIM_MIDDLE}};
+    end else if (reg_we) begin
+      if (rise_selected)
+        rise_codes[rise_phase] <= reg_wdata[5:0];
+      if (fall_selected)
+        fall_codes[fall_phase] <= reg_wdata[5:0];
+    end
+  end
+
+  assign trim_rise = rise_codes;
+  assign trim_fall = fall_codes;
 
   // sticky status, a new event wins over the clear of a read in the same cycle
   assign status_read = reg_re && reg_addr == STATUS;
@@ -97,7 +130,13 @@ module yanvel_regs (
                            loss_of_lock || (lost && was_locked), lock};
       COUNT_LO: reg_rdata = count_low;
       COUNT_HI: reg_rdata = count_high;
-      default: reg_rdata = 8'd0;
+      default:
+        if (rise_selected)
+          reg_rdata = {2'd0, rise_codes[rise_phase]};
+        else if (fall_selected)
+          reg_rdata = {2'd0, fall_codes[fall_phase]};
+        else
+          reg_rdata = 8'd0;
     endcase
   end
 

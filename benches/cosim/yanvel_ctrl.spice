@@ -1,5 +1,7 @@
 * yanvel_ctrl in the transistor benches, run by Icarus through d_cosim
-* The deck's run folder holds ctrl.vvp, compiled from rtl/ with yanvel_ctrl as the only top.
+* The deck's run folder holds ctrl.vvp, compiled from rtl/ and yanvel_ctrl_cosim.sv with
+* yanvel_ctrl_cosim as the only top. That top leaves out trim_rise and trim_fall, because the
+* benches tie the line's trim cells to mid-code on the rails and do not need them.
 
 * Both bridges switch at half the supply with no band between the levels. A band would pass an
 * edge through x, and Verilog takes 0 to x and x to 1 as two rising clock edges.
@@ -11,8 +13,8 @@
 .model ctrl_vvp d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=100p
 
 .subckt yanvel_ctrl_logic vdd vss clk rst_n early late low high harmonic lost reg_we reg_re
-+ reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4
-+ reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
++ reg_addr4 reg_addr3 reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5
++ reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
 + reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0
 + band2 band1 band0 en pump_en preset presethi pfd_rst launch_rst lock cal_fail
 
@@ -25,15 +27,16 @@ xlhigh vdd vss high logic_input
 xlharmonic vdd vss harmonic logic_input
 xllost vdd vss lost logic_input
 
-ain [clk rst_n early late low high harmonic lost reg_we reg_re reg_addr2 reg_addr1 reg_addr0
-+ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
+ain [clk rst_n early late low high harmonic lost reg_we reg_re reg_addr4 reg_addr3 reg_addr2
++ reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2
++ reg_wdata1 reg_wdata0]
 + [d_clk d_rst_n d_early d_late d_low d_high d_harmonic d_lost d_reg_we d_reg_re
-+ d_reg_addr2 d_reg_addr1 d_reg_addr0 d_reg_wdata7 d_reg_wdata6 d_reg_wdata5 d_reg_wdata4
-+ d_reg_wdata3 d_reg_wdata2 d_reg_wdata1 d_reg_wdata0] ctrl_in
++ d_reg_addr4 d_reg_addr3 d_reg_addr2 d_reg_addr1 d_reg_addr0 d_reg_wdata7 d_reg_wdata6
++ d_reg_wdata5 d_reg_wdata4 d_reg_wdata3 d_reg_wdata2 d_reg_wdata1 d_reg_wdata0] ctrl_in
 
 alogic [d_clk d_rst_n d_early d_late d_low d_high d_harmonic d_lost d_reg_we d_reg_re
-+ d_reg_addr2 d_reg_addr1 d_reg_addr0 d_reg_wdata7 d_reg_wdata6 d_reg_wdata5 d_reg_wdata4
-+ d_reg_wdata3 d_reg_wdata2 d_reg_wdata1 d_reg_wdata0]
++ d_reg_addr4 d_reg_addr3 d_reg_addr2 d_reg_addr1 d_reg_addr0 d_reg_wdata7 d_reg_wdata6
++ d_reg_wdata5 d_reg_wdata4 d_reg_wdata3 d_reg_wdata2 d_reg_wdata1 d_reg_wdata0]
 + [d_reg_rdata7 d_reg_rdata6 d_reg_rdata5 d_reg_rdata4 d_reg_rdata3 d_reg_rdata2 d_reg_rdata1
 + d_reg_rdata0 d_band2 d_band1 d_band0 d_en d_pump_en d_preset d_presethi d_pfd_rst
 + d_launch_rst d_lock d_cal_fail] ctrl_vvp

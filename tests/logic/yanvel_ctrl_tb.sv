@@ -24,28 +24,30 @@ module yanvel_ctrl_tb;
   localparam int RESTART_TO_LIVE = FIRST_DECISION - START_EDGE;
   localparam int MOVE_TO_LIVE = RESTART_TO_LIVE + 1;
 
-  logic       clk;
-  logic       rst_n;
-  logic       early;
-  logic       late;
-  logic       low;
-  logic       high;
-  logic       harmonic;
-  logic       lost;
-  logic       reg_we;
-  logic       reg_re;
-  logic [2:0] reg_addr;
-  logic [7:0] reg_wdata;
-  logic [7:0] reg_rdata;
-  logic [2:0] band;
-  logic       en;
-  logic       pump_en;
-  logic       preset;
-  logic       presethi;
-  logic       pfd_rst;
-  logic       launch_rst;
-  logic       lock;
-  logic       cal_fail;
+  logic        clk;
+  logic        rst_n;
+  logic        early;
+  logic        late;
+  logic        low;
+  logic        high;
+  logic        harmonic;
+  logic        lost;
+  logic        reg_we;
+  logic        reg_re;
+  logic [4:0]  reg_addr;
+  logic [7:0]  reg_wdata;
+  logic [7:0]  reg_rdata;
+  logic [2:0]  band;
+  logic        en;
+  logic        pump_en;
+  logic        preset;
+  logic        presethi;
+  logic        pfd_rst;
+  logic        launch_rst;
+  logic        lock;
+  logic        cal_fail;
+  logic [59:0] trim_rise;
+  logic [59:0] trim_fall;
 
   int passed = 0;
   int failed = 0;
@@ -112,7 +114,7 @@ module yanvel_ctrl_tb;
     edges = 0;
   endtask
 
-  task automatic write(input logic [2:0] address, input logic [7:0] data);
+  task automatic write(input logic [4:0] address, input logic [7:0] data);
     reg_we = 1'b1;
     reg_addr = address;
     reg_wdata = data;
@@ -120,14 +122,14 @@ module yanvel_ctrl_tb;
     reg_we = 1'b0;
   endtask
 
-  task automatic read(input logic [2:0] address, output logic [7:0] data);
+  task automatic read(input logic [4:0] address, output logic [7:0] data);
     reg_addr = address;
     #1;
     data = reg_rdata;
   endtask
 
   // a read with the strobe, which clears the sticky status bits
-  task automatic read_clear(input logic [2:0] address, output logic [7:0] data);
+  task automatic read_clear(input logic [4:0] address, output logic [7:0] data);
     read(address, data);
     reg_re = 1'b1;
     tick();
@@ -864,6 +866,31 @@ module yanvel_ctrl_tb;
     check(en && band == 3'd6 && restarting(1'b0), "run starts from start_band");
   endtask
 
+  // one trim code of each edge, written and read back
+  task automatic case_trim();
+    logic [7:0] value;
+
+    begin_case("trim");
+    reset();
+    check(trim_rise == {10{6'd32}} && trim_fall == {10{6'd32}}, "every trim code at 32 from reset");
+    read(5'd12, value);
+    check(value == 8'h20, $sformatf("trim_rise of phase 5 reads %h from reset", value));
+
+    write(5'd12, 8'hd5);
+    read(5'd12, value);
+    check(value == 8'h15, $sformatf("trim_rise of phase 5 keeps bits 5:0 (%h)", value));
+    check(trim_rise[29:24] == 6'h15, "trim_rise output of phase 5");
+    check(trim_rise[23:0] == {4{6'd32}} && trim_rise[59:30] == {5{6'd32}} && trim_fall == {10{6'd32}},
+          "the other trim codes unchanged");
+
+    write(5'd27, 8'h07);
+    read(5'd27, value);
+    check(value == 8'h07 && trim_fall[59:54] == 6'h07, "trim_fall of phase 10 written and read");
+    check(trim_rise[29:24] == 6'h15 && trim_fall[53:0] == {9{6'd32}}, "the other trim codes unchanged");
+    read(5'd0, value);
+    check(value == 8'h01, "ctrl unchanged by the trim writes");
+  endtask
+
   // the count register saturates
   task automatic case_count_saturation();
     int count;
@@ -898,6 +925,7 @@ module yanvel_ctrl_tb;
     case_force_change();
     case_manual();
     case_registers();
+    case_trim();
     case_count_saturation();
     current = "every case";
     check(unguarded_moves == 0, $sformatf("%0d band moves outside preset", unguarded_moves));
