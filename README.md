@@ -17,7 +17,7 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
       vc_window (vctrl against the range)      lock_window (a, b, up, dn)
 
       yanvel_ctrl (rtl/) ◄─ early, late, low, high, harmonic, lost
-                         ─► band, en, pump_en, preset, presethi, pfd_rst, launch_rst, lock, registers
+                         ─► band, en, pump_en, preset, presethi, pfd_rst, launch_rst, lock, trim_rise, trim_fall, registers
 ```
 
 ## Results
