@@ -1,7 +1,7 @@
 .subckt band_load vdd vss node s0 s1 s2
 
 * base load, always on
-xbase node vdd sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ 15 ff, brings the fastest band to 0.33 ns at ss
+xbase node vdd sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 9 ff, gives back the converter's larger input pair; fastest band 0.34 ns at ss
 
 * binary capacitors of 1, 2 and 4 units, each switched in while its select is low
 * A selected switch ties the bottom plate to vdd. A floating plate stays at or below vdd because

@@ -8,9 +8,18 @@
 * Its tail node swings with the full x edges, and through the tail's gate overlap that kicked
 * vbn by 6 mV at every launch and clear, which moves every other stage's delay. Its tail gate
 * is fed through an rc of about 25 ns, so the kick stays on its own gate.
-xs0 vdd vss x xb s0p s0n vbp vbn0 delay_cell
+xs0 vdd vss xs xbs s0p s0n vbp vbn0 delay_cell
 xrvbn0 vbn vbn0 vss sky130_fd_pr__res_xhigh_po_0p35 l=8
 xcvbn0 vbn0 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* input edges
+* About 10 ps of rc softens the launcher's edges, so the input stage's output crosses nearer the
+* level of the other stages, mostly in the cold. It also keeps the first falling phase after the
+* tenth rising one at ff -40 c. At 60 ps the reset path at ss -40 c grew past 300 ps.
+xrx x xs vss sky130_fd_pr__res_high_po_0p35 l=1
+xrxb xb xbs vss sky130_fd_pr__res_high_po_0p35 l=1
+xcx xs vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcxb xbs vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * bias decoupling
 * The stages' own switching kicks vbn through the tail overlap at every launch and clear, faster
@@ -20,6 +29,13 @@ xdvbn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xdvbn2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xdvbn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xdvbn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* first stage's gate load
+* The converters switch once their rising input has climbed a set step, not at the crossing. The
+* input stage, driven by the launcher's sharp edges, crosses lower than the others, so its converter
+* fires late, and this gate load lengthens the first stage to match.
+xg1p vss l1p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg1n vss l1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * phase stages
 xs1 vdd vss s0p s0n l1p l1n vbp vbn delay_cell
