@@ -43,3 +43,35 @@ Sample 1 was split further on the netlist as it stands (commit 6150645): the dec
 | the delay cells' input pair (3 by 0.3 um, lvt) | 39.0 | 3.9 |
 
 The shares add in quadrature to 38 ps rms against the 37.4 ps measured. The largest single source is the converter's input pair, then the delay cell's loads, then the converter's pull-ups. For the row's 25 ps over twenty gaps and twenty samples, every source would need to fall to about 4 ps rms, which by the area law is about 40 times the area of the converter's input pair and 25 times that of the loads. The loads and the converter's inputs sit on the line's nodes, so their extra capacitance slows every band; the band loads' 15 fF base plate can give up what they add, and the fastest band's margin (343 ps against 390 ps at ss_125C_1v71) a little more. A converter pair of four times the area adds about 8 fF of gate a node and would bring its share to about 12 ps. So the sizing alone cannot reach the row at this stage current, and the line needs either more current a stage or a trim of the stage spacing. No circuit was changed.
+
+## After the converter sizing
+
+The converter's input pair is now 4 by 0.3 um and its pull-ups 0.84 by 0.3 um, four times their former areas at the same strengths. The band loads' base plate went from 15 to 9 fF to give back the pair's gate, and the first stage has its own gate load and input RC (the note "First stage error and reset path after the converter sizing"). Without mismatch the figure is 4.8 ps at ss_125C_1v71. All the figures below are from commit e4f3f1d, outside CI.
+
+The twenty samples of the row (`signoff sim signoff/yanvel.toml spacing --corner ss_125C_1v71 --samples 20`) gave 30.8 to 82.5 ps, with a mean of 56.1 ps and a standard deviation of 14.2 ps. Every sample still fails the 25 ps. Each found its lock point in two runs.
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error_ps | 57.5 | 49.4 | 44.0 | 37.1 | 56.2 | 30.8 | 57.3 | 69.2 | 38.9 | 77.3 |
+
+| seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error_ps | 55.8 | 56.1 | 46.3 | 73.6 | 48.4 | 46.2 | 82.5 | 54.5 | 75.4 | 65.6 |
+
+Sample 1 (57.5 ps) was split as above. The deck of its second spacing run (vctrl 0.6209 V, weight 1.004, so that run alone gives the bench's 57.5 ps) from `signoff sim signoff/yanvel.toml spacing --corner ss_125C_1v71 --samples 2` was run again with `mult=1e8` on one group's instances in a copy of the cell netlist. The run with nothing removed gave the same waveforms as the bench's run.
+
+| mismatch removed from | rms of the 10 rising gaps, ps | the group's share, ps rms | largest of the 20 gaps, ps |
+|---|---|---|---|
+| nothing | 32.9 | | 57.5 |
+| the converters (all their devices) | 28.4 | 9.7 | 45.6 |
+| the converters' cross-coupled pull-ups (0.84 by 0.3 um) | 32.2 | 6.0 | 59.8 |
+| the converters' output inverters | 33.1 | 4.7 | 54.4 |
+| the delay cells (all their devices) | 16.7 | 22.0 | 30.1 |
+| the delay cells' four loads (2 by 0.5 um, lvt) | 24.5 | 19.2 | 54.0 |
+| the delay cells' tails (12 by 0.5 um) | 33.5 | 10.9 | 61.3 |
+| the delay cells' input pair (3 by 0.3 um, lvt) | 27.8 | 7.4 | 47.3 |
+| the converters and the delay cells | 9.7 | 25.6 | 17.1 |
+
+The converters' share fell from 31.6 to 9.7 ps rms, and the delay cells now lead, mostly through their loads. The shares no longer add in quadrature (the converters and the delay cells together take 25.6 ps, alone 9.7 and 22.0 ps), so they are not independent at this sample, and 9.7 ps rms is left with both removed, from the devices outside these two cells. The run with only the converters' input pairs without mismatch was not measured: from the operating point on, the sixth converter's tail sat at -12.7 V and its drains at -2.5 V, and it never switched, also with `mult=1e4`. The cause was not found, and no sample of the twenty showed a converter that stopped.
+
+The row needs the delay cells' loads and the remaining sources at about a fifth of their spread, which the sizing alone cannot give at this stage current. The row stays open and rests on a trim of the stage spacing.
