@@ -43,7 +43,7 @@ The last row, with the gate load cut to 0.5 um, is the netlist of commit e4f3f1d
 
 ## Reset path
 
-The reset path runs from `p9` through the launcher to the input stage's falling edge and `ab`, so it holds the input stage's converter's own delay, and a faster converter shortens it. With the converter sizing and no RC, `ab` rose 7 ps before `p10` at the 800 MHz point of ff_m40C_1v89 (67 ps after it on the former converter), and the spacing bench stopped on the edge order. With the RC it rises 5.7 ps after `p10` in the spacing run nearest lock (loop delay 12.52 ns) and 0.1 ps before it in the other (12.63 ns), so the order has no margin, and the loop bench's phase measurement needs the same order. This is open. The RC cannot grow to widen it, because the same RC lengthens the reset path much more at a band's fast end, where `reset_path` is read (275 ps at ss_m40C_1v71 against 300). A load on the input stage's outputs adds to the reset path in proportion to the stage delay, so less at the fast end. In place of the RC, a 2 by 2 um MIM plate on `s0p` and `s0n` (with the 0.5 um gate load) gave `ab` 12 to 19 ps after `p10` at ff_m40C_1v89 and `reset_path` 251.8 ps at ss_m40C_1v71, but the input stage's converter then fired later still and the spacing figure at ss_m40C_1v71 was 24.4 ps (first gaps -24.4 and -22.0 ps). It was not kept, and a first stage load to match it was not tried.
+The reset path runs from `p9` through the launcher to the input stage's falling edge and `ab`, so it holds the input stage's converter's own delay, and a faster converter shortens it. With the converter sizing and no RC, `ab` rose 7 ps before `p10` at the 800 MHz point of ff_m40C_1v89 (67 ps after it on the former converter), and the spacing bench stopped on the edge order. With the RC it rises 5.7 ps after `p10` in the spacing run nearest lock (loop delay 12.52 ns) and 0.1 ps before it in the other (12.63 ns), so the order has no margin, and the loop bench's phase measurement needs the same order. This is open. The RC cannot grow to widen it, because the same RC lengthens the reset path much more at a band's fast end, where `reset_path` is read (275 ps at ss_m40C_1v71 against 300). A load on the input stage's outputs adds to the reset path in proportion to the stage delay, so less at the fast end. In place of the RC, a 2 by 2 um MIM plate on `s0p` and `s0n` (with the 0.5 um gate load) gave `ab` 12 to 19 ps after `p10` at ff_m40C_1v89 and `reset_path` 251.8 ps at ss_m40C_1v71, but the spacing figure at ss_m40C_1v71 was 24.4 ps (first gaps -24.4 and -22.0 ps). It was not kept, and a first stage load to match it was not tried.
 
 ## Reset path figure at ss_125C_1v71
 
