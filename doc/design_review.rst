@@ -63,8 +63,7 @@ First review
      - Input and dummy stages of the same cell, ``a`` and ``b`` through identical converters
        with equal loads, launcher reset from ``ph9``.
      - Loop bench ``seam_error_ps`` at every corner (row ``output_seam``). Spacing bench with 20
-       fixed-seed mismatch samples at ss 125 C (row ``spacing``), unmet and listed in
-       ``signoff/pending``.
+       fixed-seed mismatch samples at ss 125 C (row ``spacing``).
    * - R7
      - ``r`` was budgeted at tt only and reached about 0.55 ns at ss 125 C.
      - serious
@@ -240,9 +239,16 @@ the faults found in it.
      - The spacing budget of 5 ps sigma a stage was six times low, and sizing within the fastest
        band's margin cannot reach it.
      - serious
-     - Converter sized for offset, the first stage driven like the others, and a trim of the
-       output edges with its codes in the registers.
-     - *Pending*: the spacing bench still gives the untrimmed figure only (row ``spacing``).
+     - The converter's input pair is 4 by 0.3 um and its pull-ups 0.84 by 0.3 um, four times their
+       former areas, with the band loads' base plate cut to about 9 fF. A gate load on the first
+       phase stage and about 10 ps of RC on the launcher's outputs bring the first stage in line
+       (``doc/notes/delay_line-first-stage.md``). A 6-bit trim after each converter output that
+       reaches an edge detector moves each of the twenty output edges, with its codes in the
+       register block, mid-code at reset (``doc/notes/edge_trim-step.md``).
+     - Spacing bench at ss 125 C with 20 fixed-seed mismatch samples: it measures the untrimmed
+       edges, computes the codes, applies them and measures again, and prints the trimmed figure
+       (row ``spacing``) beside ``error_untrimmed_ps``. Logic bench case ``trim_codes`` and the
+       reset test for the registers.
    * - U3
      - Every ngspice run was kept under a hash and copied into other benches and into the faults'
        copies, so a figure could come from another bench's run or from the unpatched design.
@@ -300,8 +306,11 @@ the faults found in it.
      - A trim that moves one output edge carries the sum of the stage errors before it, and a trim
        ahead of the ``ph9`` tap adds to ``r``.
      - serious
-     - Range sized on the codes computed over the twenty samples, trims after the tap buffers.
-     - *Pending* with the spacing trim (rows ``spacing`` and ``reset_path``).
+     - The trims sit after the tap buffers' branch point, so ``r``, ``a``, ``b`` and the harmonic
+       flop see none of their delay, and the range of 32 codes down and 31 up is checked against
+       the codes that the search computes in every sample.
+     - Spacing bench prints ``code_largest_offset`` against ``code_offset_end`` and
+       ``codes_clipped``. Line bench row ``reset_path`` at every corner.
    * - U10
      - Extraction raises the line's gain by up to 55% with the pump current unchanged, so a
        schematic ``beta`` near 0.19 becomes 0.27 to 0.30 on the drawn line.

@@ -2,12 +2,12 @@
 
 Yanvel is a multiplying delay-locked clock generator on SKY130 (sky130A, 1.8 V devices). It takes a 40 to 80 MHz reference and gives ten times that frequency, 400 to 800 MHz, into a 0.3 pF clock tree, at 1.8 V ±5% from -40 to 125 C. Because it is a delay-locked loop, the line's noise is reset by every reference edge and does not accumulate.
 
-A launcher starts a 50% clock into a ten-stage differential line on each reference edge and clears it when the ninth phase rises. A phase-frequency detector compares the input stage's next rising output (`a`) with the falling edge of the tenth phase (`b`), so in lock `20 d + r = T`, with `d` one stage delay and `r` the launcher's reset path. An edge combiner sets the output on both edges of the even phases and clears it on both edges of the odd phases, which gives ten output periods a reference period. The loop filter is sampled: the pump only charges a sampling capacitor `Cs`, and once a reference cycle, after both detector outputs have reset, a non-overlapping share pulse connects `Cs` to the main capacitor `Cp`. In lock the net pump charge is zero, so the line never sees the pump pulse. Every phase converter output drives its edge detector and one tap buffer and nothing else, so the detector, the launcher's reset and the harmonic flop load no phase more than another. The control logic (`rtl/`, clocked by the reference) starts the loop at minimum delay, searches the bands on the window flags, guards against harmonic lock, declares lock and holds the registers (`doc/logic.md`).
+A launcher starts a 50% clock into a ten-stage differential line on each reference edge and clears it when the ninth phase rises. A phase-frequency detector compares the input stage's next rising output (`a`) with the falling edge of the tenth phase (`b`), so in lock `20 d + r = T`, with `d` one stage delay and `r` the launcher's reset path. An edge combiner sets the output on both edges of the even phases and clears it on both edges of the odd phases, which gives ten output periods a reference period. The loop filter is sampled: the pump only charges a sampling capacitor `Cs`, and once a reference cycle, after both detector outputs have reset, a non-overlapping share pulse connects `Cs` to the main capacitor `Cp`. In lock the net pump charge is zero, so the line never sees the pump pulse. Every phase converter output drives one tap buffer and one edge trim and nothing else, so the detector, the launcher's reset and the harmonic flop load no phase more than another. Each of the twenty edges that set or clear the output passes a 6-bit trim before its edge detector, whose code is set at test to bring its gap to the mean and held in the register block (`doc/logic.md`, Edge trims). The control logic (`rtl/`, clocked by the reference) starts the loop at minimum delay, searches the bands on the window flags, guards against harmonic lock, declares lock and holds the registers (`doc/logic.md`).
 
 ```
  ref_in ─► ref_buf ─ref─┬─► launcher ─x,xb─► in stage ─► ph1 … ph10 ─► dummy stage
         ref_monitor ◄───┤      ▲ ret            (delay_cell ×12, band_load ×2 each)
-                        │      └── conv(ph9)    conv(ph1…ph10) ─► edge_det ×10 ─► pulse_comb ─► clk_buf ─► clk_out
+                        │      └── conv(ph9)    conv(ph1…ph10) ─► edge_trim ×20 ─► edge_det ×10 ─► pulse_comb ─► clk_buf ─► clk_out
                         ├─► share_gen
                         └─► harmonic flop ◄── conv(ph5)
         conv(in stage) ─a─► pfd ◄─b─ conv(ph10)
@@ -67,7 +67,7 @@ The `crossings` bench runs once, at the crossings of the corners that it sets it
 | crossing_vc_window | `low` threshold above the range's low end, mV | at least 0 | all four | 25.6 |
 | crossing_replica_startup | replica start-up, ns | at most 23 | all four | 9.21 |
 
-The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 56, 34 and 45 cycles at the four corners, with a largest time step of 20 ps, and every corner ran the full closed run on transistors, because its estimated length alone on the machine (13.2, 14.6, 10.7 and 20.2 minutes, from paces recorded at the former 25 ps step) is under the 30 minutes after which the bench runs the specification's two-run form (`doc/loop.md`). The two-run form was run outside CI only. Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the spacing trim, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
+The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 56, 34 and 45 cycles at the four corners, with a largest time step of 20 ps, and every corner ran the full closed run on transistors, because its estimated length alone on the machine (13.2, 14.6, 10.7 and 20.2 minutes, from paces recorded at the former 25 ps step) is under the 30 minutes after which the bench runs the specification's two-run form (`doc/loop.md`). The two-run form was run outside CI only. Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
 
 The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the same run: `pump_source_leg_length` (the pump's source leg given the sink leg's channel length) moved `static_phase` to 874.4 to 1277.2 ps over the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the three base `Cp` plates left out) moved `fit_change` to 31.3 to 31.5% over the four corners, its copy running the whole model bench at every corner.
 
