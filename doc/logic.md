@@ -82,9 +82,9 @@ The cycle count is the number of reference edges from the edge that starts a cal
 
 ## Edge trims
 
-Every phase has two 6-bit trim codes. The rising-edge code sets the trim cell after the phase converter's true output, and the falling-edge code the one after its complement output. A larger code gives a later edge, over codes 0 to 63, with a design step of about 5 ps at the 800 MHz point that no bench of the logic measures. Every code resets to 32, the middle of the range. The logic only holds the codes and drives them on `trim_rise` and `trim_fall`, and nothing in the sequencer reads them.
+Every phase has two 6-bit trim codes. The rising-edge code sets the trim cell after the phase converter's true output, and the falling-edge code the one after its complement output. A larger code gives a later edge, over codes 0 to 63. At the 800 MHz point of ss 125 C the step is 4.4 to 5.0 ps a code, as the spacing bench reads it from two probe trims in each of its twenty samples (commit 240c3a0, outside CI); no bench of the logic measures it. Every code resets to 32, the middle of the range. The logic only holds the codes and drives them on `trim_rise` and `trim_fall`, and nothing in the sequencer reads them.
 
-The codes are set at test and are not kept through a reset. The twenty output edges are measured, and each code is chosen so that the gap before its edge comes to the mean gap. The codes must then be written after every reset, one register write each.
+The codes are set at test and are not kept through a reset. With every code at 32 and the loop locked at the operating frequency, the twenty output edges of one reference cycle are measured. The rising edges and the falling edges each form a wave from the first edge of that wave. One stage gap for both waves is chosen so that the largest move of an edge onto an even spacing from its wave's first edge is least, and each code is 32 plus that edge's move divided by the step, rounded and clamped to 0 to 63. The codes must then be written after every reset, one register write each. The spacing bench computes its codes this way (`yanvel-meas trim`, `doc/measurement.md`).
 
 The transistor benches tie the trim cells to mid-code on the rails. Their Icarus top `yanvel_ctrl_cosim` has every port of `yanvel_ctrl` but the trims, because the d_cosim shim takes no port wider than 32 bits (the note "logic: trim outputs hang the d_cosim deck").
 

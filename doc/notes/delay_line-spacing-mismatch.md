@@ -75,3 +75,21 @@ Sample 1 (57.5 ps) was split as above. The deck of its second spacing run (vctrl
 The converters' share fell from 31.6 to 9.7 ps rms, and the delay cells now lead, mostly through their loads. The shares no longer add in quadrature (the converters and the delay cells together take 25.6 ps, alone 9.7 and 22.0 ps), so they are not independent at this sample, and 9.7 ps rms is left with both removed, from the devices outside these two cells. The run with only the converters' input pairs without mismatch was not measured: from the operating point on, the sixth converter's tail sat at -12.7 V and its drains at -2.5 V, and it never switched, also with `mult=1e4`. The cause was not found, and no sample of the twenty showed a converter that stopped.
 
 The row needs the delay cells' loads and the remaining sources at about a fifth of their spread, which the sizing alone cannot give at this stage current. The row stays open and rests on a trim of the stage spacing.
+
+## Trimmed
+
+A 6-bit trim after each converter output that reaches an edge detector now moves each of the twenty output edges (the note "Trim step and the spacing bench's time step"). The spacing bench measures the untrimmed edges at the lock point, computes the codes from them and the trim's step measured at the same corner, and measures again with the codes applied. With the converter sizing above and the trims, the twenty samples (`signoff sim signoff/yanvel.toml spacing --corner ss_125C_1v71 --samples 20` on commit 240c3a0, outside CI, about 3 minutes a sample with eight samples side by side) gave:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| untrimmed, ps | 65.0 | 56.1 | 73.0 | 59.6 | 51.1 | 38.7 | 78.7 | 65.6 | 50.4 | 84.7 |
+| trimmed, ps | 15.0 | 10.6 | 8.1 | 9.5 | 6.2 | 5.4 | 11.4 | 7.5 | 11.7 | 7.7 |
+| largest code offset | 22 | 10 | 16 | 12 | 13 | 7 | 17 | 11 | 14 | 12 |
+
+| seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| untrimmed, ps | 67.8 | 63.5 | 46.6 | 84.6 | 87.8 | 68.2 | 77.5 | 56.4 | 63.4 | 66.6 |
+| trimmed, ps | 9.1 | 9.0 | 8.5 | 11.0 | 9.8 | 7.8 | 19.2 | 9.9 | 9.1 | 7.0 |
+| largest code offset | 8 | 19 | 9 | 13 | 22 | 14 | 17 | 10 | 12 | 9 |
+
+The trimmed figure runs from 5.4 to 19.2 ps against the 25 ps of the row, and the untrimmed one from 38.7 to 87.8 ps. The codes ran from 10 to 54, at most 22 codes from mid-code against the 31 up and 32 down that the range allows, and no code was clipped. The step read from the probe trims was 4.37 to 5.04 ps a code. The residual that rounding alone leaves with an ideal step is 3.5 to 4.6 ps, so the rest comes from the step's spread between trims and the trims' effect on each other's bias. The untrimmed figures differ from the table above, because the netlist with the trims and their probes is another netlist, and the draws of a seed are not the same devices' draws in both.
