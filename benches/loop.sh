@@ -411,9 +411,12 @@ END
   # launcher and detector in reset, as the logic's reset holds them from 0.5 ns
   echo ".ic v(vctrl)=$vstart v(xtop.vs)=$vstart v($launch)=$vdd v(pfd_rst)=$vdd"
   # ngspice drops trtol to 1 wherever there are XSPICE devices, which doubles the run; the
-  # logic's flops take their inputs at reference edges, so the default of 7 is kept
+  # logic's flops take their inputs at reference edges, so the default of 7 is kept.
+  # Gmin stepping is left out, so the operating point goes straight to its transient form. In the
+  # CI run of bf05547 gmin stepping failed on a singular matrix at every corner, and at ss 125 C
+  # the alternation between the analog and the event-driven solution that followed never settled.
   cat <<END
-.option klu noopiter xtrtol=7
+.option klu xtrtol=7 gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames

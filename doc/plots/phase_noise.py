@@ -6,7 +6,7 @@ FIT is a fit file of one corner, such as model/fits/tt_25C_1v80.fit from make fi
 from build/bin/yanvel-model phase-noise FIT, and the PNG is written beside this script unless named.
 
 phase_noise_tt_25C_1v80.png was made from the committed model/fits/tt_25C_1v80.fit, the run of
-make fits at commit 03b9ace on the circuits with the crossings repaired.
+make fits on the circuits of commit 240c3a0, with the converters sized for offset and the edge trims.
 """
 import pathlib
 import subprocess

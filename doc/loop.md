@@ -82,6 +82,8 @@ The registers are written on the first three reference edges, before the line ru
 
 Reset is asserted by a falling edge at 0.4 ns and released at 1.1 ns. A reset level held from time zero gives Icarus no event, and every flop then stays unknown. The operating point is taken with `launch_rst` and `pfd_rst` high, as the logic's reset holds them from 0.5 ns, because the bridges give no level before the logic's first event. ngspice lowers `trtol` to 1 wherever there are XSPICE devices, which made the closed run half again as long. The bench sets `xtrtol=7`, the default, because the logic takes its inputs on reference edges.
 
+Icarus compiles `benches/cosim/yanvel_ctrl_cosim.sv`, which has every port of `yanvel_ctrl` except the 60-bit trim outputs, because the d_cosim shim takes no port wider than 32 bits (the note "logic: trim outputs hang the d_cosim deck"). The trim codes stay inside the logic at their reset value of 32, and the IP's trim inputs are tied to mid-code on the rails.
+
 ## Figures
 
 | figure | definition | run and window, full form | run and window, two-run form |
