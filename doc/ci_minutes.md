@@ -1,6 +1,6 @@
 # Bench minutes
 
-The CI run of commit bb04a53 (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-22 at 17:37 UTC), the first with the edge trims and the converter sizing, read as follows 62 minutes in, while its closed runs at ss_m40C_1v71 and ff_m40C_1v89 were still running: loop 38.4 minutes at tt_25C_1v80 (closed run 34.1, 2.12 CPU s a simulated ns) and 38.5 at ss_125C_1v71 (closed run 34.6, 1.95 s a ns); model 14.1, 13.5, 14.1 and 25.4 minutes at tt, ss 125 C, ss -40 C and ff -40 C; line 9.0, 9.3, 11.0 and 15.6; pfdcp 0.8 to 1.0; logic 0.2; crossings 3.1; spacing about 3 to 5 minutes a sample over its twenty samples. The whole run is over the 60-minute bound (`signoff/pending`, `ci_time`). The earlier CI run of bf05547 on the same circuits was stopped in its fault stage after its closed run at ss_125C_1v71 failed, with its other closed runs at 34 to 45 minutes.
+The CI run of commit bb04a53 (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-22 at 17:37 UTC), the first with the edge trims and the converter sizing, read as follows 62 minutes in, while its closed runs at ss_m40C_1v71 and ff_m40C_1v89 were still running: loop 38.4 minutes at tt_25C_1v80 (closed run 34.1, 2.12 CPU s a simulated ns) and 38.5 at ss_125C_1v71 (closed run 34.6, 1.95 s a ns); model 14.1, 13.5, 14.1 and 25.4 minutes at tt, ss 125 C, ss -40 C and ff -40 C; line 9.0, 9.3, 11.0 and 15.6; pfdcp 0.8 to 1.0; logic 0.2; crossings 3.1; spacing about 3 to 5 minutes a sample over its twenty samples. The whole run is over the 60-minute bound (`signoff/pending`, `ci_time`). The earlier CI run of bf05547 on the same circuits was stopped in its fault stage after its closed run at ss_125C_1v71 failed, with its closed run at tt done 41 minutes in and those at ss -40 C and ff -40 C still running 60 minutes in.
 
 Minutes of each bench at each corner in the CI run of commit 10103c7 (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-22 at 06:39 UTC), taken from the file times of the run folders under `build/signoff/yanvel/spec`, from the first file that a bench writes to its last output, and the minute of the spec check at which sign-off started each bench. All benches of a run share the 8 cores, one ngspice thread a run, so a bench's minutes include the load of the others. Sign-off starts eight runs at once in the order of the locked rows (loop, model, logic, line, spacing, pfdcp), and the project's crossings bench after them. The loop bench runs its reduced fit beside its closed run, and its held run and gain launches beside the second half of the closed run; the model bench runs its two delay decks beside its pump and filter decks; the pfdcp bench runs its six slices side by side (`doc/loop.md`, `doc/model.md`). No run is kept or copied between benches.
 
