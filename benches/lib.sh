@@ -71,6 +71,7 @@ code() { echo "v$1 $1 0 $(awk -v v="$2" -v s="$vdd" 'BEGIN { print v * s }')"; }
 # run a deck; any ngspice error voids the run
 spice() {
   local deck=$1 log=${1%.sp}.log
+  check_deck_nodes "$deck"
   ngspice -b "$deck" > "$log" 2>&1 || die "ngspice failed on $deck, see $log"
   if grep -E -q '^(Error|ERROR)|[Ee]rror:|[Tt]imestep too small|simulation\(s\) aborted' "$log"; then
     die "ngspice reported an error on $deck, see $log"
@@ -93,11 +94,14 @@ band_rails() { local k; for k in 0 1 2; do if (($1 >> k & 1)); then printf 'vdd 
 trim_edges() { local k; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'tr%d ' $k; done; for k in 1 2 3 4 5 6 7 8 9 10; do printf 'tf%d ' $k; done; }
 trim_ports() { local e b; for e in $(trim_edges); do for b in 5 4 3 2 1 0; do printf '%s_%d ' "$e" $b; done; done; }
 
-# every trim's bits tied to the rails at one code, mid-code unless given
+# every trim's bits tied to the rails at one code, mid-code unless given. The high level is the
+# node trim_hi, which the deck drives: ngspice reads a node at the hundredth place or later of an
+# instance line that bears a parameter's name, such as vdd, as a node named {vdd}, which nothing
+# drives (doc/notes/loop-trim-bits-floating.md).
 trim_rails() {
   local code=${1:-32} e b
   for e in $(trim_edges); do for b in 5 4 3 2 1 0; do
-    if ((code >> b & 1)); then printf 'vdd '; else printf '0 '; fi
+    if ((code >> b & 1)); then printf 'trim_hi '; else printf '0 '; fi
   done; done
 }
 
@@ -110,6 +114,39 @@ trim_codes() {
     for b in 5 4 3 2 1 0; do code "${e}_$b" $((code >> b & 1)); done
     k=$((k + 1))
   done
+}
+
+# the control lines that set the sources of trim_codes to other codes
+# usage: trim_alters CODE..., twenty codes in trim_edges order
+trim_alters() {
+  local codes=("$@") e b k=0
+  [ ${#codes[@]} -eq 20 ] || die "trim_alters takes twenty codes, not ${#codes[@]}"
+  for e in $(trim_edges); do
+    for b in 5 4 3 2 1 0; do
+      echo "alter v${e}_$b dc = $(awk -v c="${codes[k]}" -v b=$b -v s="$vdd" 'BEGIN { print int(c / 2 ^ b) % 2 * s }')"
+    done
+    k=$((k + 1))
+  done
+}
+
+# No instance line of a deck may name a parameter as a node at the hundredth place or later,
+# where ngspice takes it for a node {name}, which nothing drives.
+# usage: check_deck_nodes DECK
+check_deck_nodes() {
+  awk '
+    FNR == 1 { file++ }
+    file < 3 && tolower($1) == ".param" { for (i = 2; i <= NF; i++) { split($i, kv, "="); if (kv[1] != "") param[tolower(kv[1])] = 1 } next }
+    file < 3 { next }
+    /^\+/ { line = line " " substr($0, 2); next }
+    { check(line); line = $0 }
+    END { check(line); exit bad }
+    function check(l,   n, t, i) {
+      if (tolower(substr(l, 1, 1)) != "x") return
+      n = split(l, t, " ")
+      for (i = 101; i < n; i++) if (t[i] !~ /=/ && tolower(t[i]) in param) {
+        print "node " t[i] " at place " i - 1 " of " t[1]; bad = 1
+      }
+    }' "$SIGNOFF_HEADER" "$1" "$1" >&2 || die "$1 names a parameter as a node where ngspice reads it as {name}"
 }
 
 # converter outputs of the ten phases under a hierarchy prefix: the true outputs rise on the

@@ -172,10 +172,12 @@ bias_top() {
 }
 
 # the IP, its reference through about 50 ohm of poly and the clock-tree load, with the trims at
-# mid-code: the logic's trim outputs are not bridged into the deck, and at reset they are mid-code
+# mid-code: the logic's trim outputs are not bridged into the deck, and at reset they are mid-code;
+# trim_hi stands for the registers' high level on the trims' bits
 ip() {
   cat <<END
 vdd vdd 0 {vdd}
+vtrim trim_hi 0 {vdd}
 xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
 xtop vdd 0 ref_in en b0 b1 b2 pump_en pfd_rst launch_rst preset presethi
 + clk_out ref lost harmonic low high early late vctrl $(trim_rails) vbp vbn yanvel_bias
@@ -412,11 +414,8 @@ END
   echo ".ic v(vctrl)=$vstart v(xtop.vs)=$vstart v($launch)=$vdd v(pfd_rst)=$vdd"
   # ngspice drops trtol to 1 wherever there are XSPICE devices, which doubles the run; the
   # logic's flops take their inputs at reference edges, so the default of 7 is kept.
-  # Gmin stepping is left out, so the operating point goes straight to its transient form. In the
-  # CI run of bf05547 gmin stepping failed on a singular matrix at every corner, and at ss 125 C
-  # the alternation between the analog and the event-driven solution that followed never settled.
   cat <<END
-.option klu xtrtol=7 gminsteps=0
+.option klu noopiter xtrtol=7
 .control
 set wr_singlescale
 set wr_vecnames

@@ -46,19 +46,13 @@ END
 # one run at a control voltage and twenty codes: the loop delay of its last launch, in ps
 # usage: run_line NAME VCTRL CODE...
 run_line() {
-  local name=$1 vc=$2 edge k=0 bit
+  local name=$1 vc=$2
   shift 2
-  local codes=("$@")
   {
     cat netlist.sp
     echo ".control"
     echo "alter vvc dc = $vc"
-    for edge in $(trim_edges); do
-      for bit in 5 4 3 2 1 0; do
-        echo "alter v${edge}_$bit dc = $(calc "(int(${codes[k]} / 2 ^ $bit) % 2) * $vdd")"
-      done
-      k=$((k + 1))
-    done
+    trim_alters "$@"
     cat <<END
 set wr_singlescale
 set wr_vecnames
