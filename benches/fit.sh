@@ -42,18 +42,6 @@ record range "$vctrl_min" "$vctrl_max"
 record delay_form log_spline
 [ "$mode" = full ] || record loop_band "$preset"
 
-# The noise runs need only the preset band's lock point, so the full fit starts them at once from
-# the committed fit's lock point, beside its own decks and below them in priority. Their records
-# are kept where the fresh fit's delay rows give the same lock point to the printed digit, and
-# the runs start again from the fresh fit's lock point where they do not (a changed line, or no
-# committed fit).
-committed_fit=$root/model/fits/$corner.fit
-noise_job=""
-if [ "$mode" = full ] && [ -s "$committed_fit" ] && preset_lock "$committed_fit" "$preset" 12.5e-9 > /dev/null; then
-  (cd "$root" && nice -n 5 bash benches/noise.sh "$committed_fit" "$run/noise_early.txt") > "$run/noise_early.log" 2>&1 &
-  noise_job=$!
-fi
-
 # line delay, four points a band (enough for the model's spline of log D, doc/model.md, Fitting
 # benches), on the open loop reduced to what times the loop delay. The full fit splits the bands
 # into two decks of about the same length, which run beside each other and beside the pump and
@@ -680,19 +668,8 @@ echo "monitor_lost_low_ns = $(calc "($lost_low - $stop_low) * 1e9")"
 
 # noise sources
 [ -r "$root/benches/noise.sh" ] || die "no benches/noise.sh, so the fit has no noise rows"
-! grep -q '^noise ' "$fit" || die "the fit file already has noise records"
-fresh_lock=$(preset_lock "$fit" "$preset" 12.5e-9) || die "the fresh fit's delay rows of band $preset do not reach 12.5 ns"
-if [ -n "$noise_job" ] && wait "$noise_job" && [ "$(preset_lock "$committed_fit" "$preset" 12.5e-9)" = "$fresh_lock" ]; then
-  echo "noise_runs = beside the fit, from the committed fit's lock point, equal to the fresh fit's"
-  cat "$run/noise_early.log"
-  cp "$run/noise_early.txt" "$run/noise_records.txt"
-else
-  [ -z "$noise_job" ] || echo "noise_runs = again from the fresh fit's lock point, after the committed fit's ($(tail -1 "$run/noise_early.log"))"
-  [ -n "$noise_job" ] || echo "noise_runs = after the fit, from its lock point"
-  (cd "$root" && bash benches/noise.sh "$fit" "$run/noise_records.txt") || die "benches/noise.sh failed"
-fi
-grep -q '^noise ' "$run/noise_records.txt" || die "benches/noise.sh wrote no noise rows"
-cat "$run/noise_records.txt" >> "$fit"
+(cd "$root" && bash benches/noise.sh "$fit") || die "benches/noise.sh failed"
+grep -q '^noise ' "$fit" || die "benches/noise.sh wrote no noise rows"
 
 echo "fit_minutes = $(calc "($(date +%s) - $started) / 60")"
 [ "${#failures[@]}" = 0 ] || die "${failures[@]}"

@@ -239,22 +239,6 @@ vvc vctrl 0 $2
 END
 }
 
-# lock point of a band from a fit's delay rows: vctrl and the delay slope there, by linear
-# interpolation between the two points around the target delay
-# usage: preset_lock FITFILE BAND TARGET_S
-preset_lock() {
-  awk -v b="$2" -v t="$3" '
-  $1 == "delay" && $2 == b { n++; v[n] = $3; d[n] = $4 }
-  END {
-    for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (v[j] < v[i]) {
-      x = v[i]; v[i] = v[j]; v[j] = x; x = d[i]; d[i] = d[j]; d[j] = x }
-    for (i = 1; i < n; i++) if (d[i] <= t && t <= d[i + 1] && d[i + 1] > d[i]) {
-      s = (d[i + 1] - d[i]) / (v[i + 1] - v[i])
-      printf "%.6f %.6g\n", v[i] + (t - d[i]) / s, s; exit }
-    exit 1
-  }' "$1"
-}
-
 # netlist of the open-loop runs below
 core_netlist=line_netlist
 

@@ -1,10 +1,8 @@
 #!/usr/bin/env bash
-# random-jitter sources at the 800 MHz point, written as noise records for a fit file
-# usage: bash benches/noise.sh LOCK_FITFILE RECORDS_FILE, with the sign-off bench environment; the
-# preset band's lock point comes from the delay rows of LOCK_FITFILE
+# random-jitter sources at the 800 MHz point, appended to a fit file as noise records
+# usage: bash benches/noise.sh FITFILE, with the sign-off bench environment
 set -euo pipefail
-fit=$(realpath "${1:?usage: noise.sh LOCK_FITFILE RECORDS_FILE}")
-out=$(realpath -m "${2:?usage: noise.sh LOCK_FITFILE RECORDS_FILE}")
+fit=$(realpath "${1:?usage: noise.sh FITFILE}")
 [ -s "$fit" ] || { echo "noise.sh: no fit file $fit" >&2; exit 1; }
 cd "$(dirname "$0")/.."
 . benches/lib.sh
@@ -23,7 +21,16 @@ preset=$(awk -v c="$corner" '$1 == c { print $2 }' "$root/benches/loop_presets.t
 band=$preset
 
 # lock point of the preset band from the fit's delay rows: vctrl and the delay slope there
-lock=$(preset_lock "$fit" "$band" "$target") || die "the fit's delay rows of band $band do not reach $target s"
+lock=$(awk -v b="$band" -v t="$target" '
+  $1 == "delay" && $2 == b { n++; v[n] = $3; d[n] = $4 }
+  END {
+    for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (v[j] < v[i]) {
+      x = v[i]; v[i] = v[j]; v[j] = x; x = d[i]; d[i] = d[j]; d[j] = x }
+    for (i = 1; i < n; i++) if (d[i] <= t && t <= d[i + 1] && d[i + 1] > d[i]) {
+      s = (d[i + 1] - d[i]) / (v[i + 1] - v[i])
+      printf "%.6f %.6g\n", v[i] + (t - d[i]) / s, s; exit }
+    exit 1
+  }' "$fit") || die "the fit's delay rows of band $band do not reach $target s"
 read -r vlock slope <<< "$lock"
 temperature=$(awk -v c="$corner" 'BEGIN { n = split(c, f, "_"); t = f[2]; sub(/C$/, "", t); sub(/^m/, "-", t); print t + 273.15 }')
 echo "noise_band = $band"
@@ -323,7 +330,8 @@ records=$(awk -v fref="$fref" -v rs="$rise_square" -v rl="$rise_linear" -v fs="$
     printf "noise launcher direct %.4e %.4e\n", 2 * (xrs + xfs) / fref, 2 * (xrl ^ 2 + xfl ^ 2)
   }')
 awk '$4 < 0 || $5 < 0 || !($4 + $5 > 0) { exit 1 }' <<< "$records" || die "a noise record is not positive: $records"
-echo "$records" > "$out"
+! grep -q '^noise ' "$fit" || die "the fit file already has noise records"
+echo "$records" >> "$fit"
 
 # figures: each source's white part in fs^2/Hz, flicker part in fs^2, and its rms from 10 kHz to
 # 40 MHz before the loop's shaping

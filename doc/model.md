@@ -93,7 +93,7 @@ A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` o
 
 ## Fitting benches
 
-`benches/fit.sh` makes a fit at one corner, with the sign-off bench environment (`SIGNOFF_DIR`, `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), and writes `$SIGNOFF_DIR/fit.txt`. Every deck holds the transistor cells of the corner, and each deck covers all of its points. The noise records come from `benches/noise.sh` at the preset band's lock point, which it reads from a fit's delay rows. In the full fit its runs start at once from the committed fit's lock point, beside the fit's own decks and at a lower priority (nice 5), and their records are kept where the fresh fit's delay rows give the same lock point and slope to the printed digit; otherwise the runs start again, after the fit, from the fresh fit's lock point. The fit's log says which (`noise_runs`). A record that cannot be made, or a field that is not a finite number, fails the run.
+`benches/fit.sh` makes a fit at one corner, with the sign-off bench environment (`SIGNOFF_DIR`, `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), and writes `$SIGNOFF_DIR/fit.txt`. Every deck holds the transistor cells of the corner, and each deck covers all of its points. `benches/noise.sh` then appends the noise records. A record that cannot be made, or a field that is not a finite number, fails the run.
 
 | record | deck and method |
 |---|---|
@@ -231,4 +231,4 @@ The figures of this section were measured before the band plates, whose capacito
 
 The noise runs and the delay table are the longest parts now. The noise runs are on the whole clock core with the detector, one after the other, because the kicks are placed at the unkicked run's crossings.
 
-With the edge trims the noise runs grew to about 7 minutes at ff_m40C_1v89 under load, after a delay table of about 8 (CI run of 3cd7a8c, 19.8 minutes for the bench). In the fault stage, where sign-off runs the model bench of the filter fault two corners at a time in the order of the limits, the pair of ss_m40C_1v71 and ff_m40C_1v89 followed the pair of tt_25C_1v80 and ss_125C_1v71, and the ff bench alone took 11.4 minutes of the stage's 18.3. The noise runs now start beside the fit from the committed fit's lock point, as above.
+With the edge trims the noise runs grew to about 7 minutes at ff_m40C_1v89 under load, after a delay table of about 8 (CI run of 3cd7a8c, 19.8 minutes for the bench). In the fault stage, where sign-off runs the model bench of the filter fault two corners at a time in the order of the limits, the pair of ss_m40C_1v71 and ff_m40C_1v89 followed the pair of tt_25C_1v80 and ss_125C_1v71, and the ff bench alone took 11.4 minutes of the stage's 18.3. Started at once beside the fit from the committed fit's lock point, the noise runs gave the same records and the bench took 8.0 minutes at ff_m40C_1v89 alone on the machine, but in CI the machine ran out of memory (the note "CI: bench minutes over the budget", fourth round), so they run after the fit as before.

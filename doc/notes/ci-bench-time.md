@@ -50,3 +50,9 @@ Why 40 minutes is out of reach with the whole transistor loop at every corner: t
 ## Shared runs removed
 
 The store of kept runs under `build/spice` was removed, because benches share no results: every bench and every fault's copy now simulates each of its own decks. The model bench's fit runs its whole delay table again, on an open loop reduced to what times the loop delay and in two decks side by side, and the line bench runs its band ends on the whole clock core (doc/model.md, Fitting benches).
+
+## Fourth round
+
+With the edge trims the CI run of 3cd7a8c took 62.3 minutes: the spec check 43.4, ended by the loop bench at ff_m40C_1v89 (closed run 38.7 minutes at 2.44 CPU s a simulated ns), and the faults 18.3 (doc/ci_minutes.md). The fault stage runs each fault's copy two jobs at a time in the order of the corners, and the filter fault's model bench at ff_m40C_1v89 came last and took 11.4 minutes, 7.3 of them in its two noise runs, which follow the fit because the kicks sit at the unkicked run's crossings and the runs need the fit's lock point.
+
+Tried: the noise runs started at once from the committed fit's lock point, beside the fit's decks at nice 5, their records kept where the fresh fit gives the same lock point to the printed digit. Alone on the machine the model bench at ff_m40C_1v89 took 8.0 minutes with noise records equal to the CI run's (design run of `signoff sim` on f4bf3ab). In the CI run of f4bf3ab the kernel's out-of-memory killer stopped the model bench's preset deck at ss_m40C_1v71 (1.4 GB) about five minutes into the spec check: the machine has 23 GB and no swap, each ngspice run of the kit's models holds about 1.1 to 1.4 GB, and the spec check's start already ran the four closed runs, the loop benches' reduced fits and the model benches' decks at once; four more runs took it over. The change was taken back, and the CI run was stopped. Work on the bench minutes has to count the runs that are alive at once as well as the cores.
