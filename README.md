@@ -22,7 +22,7 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
 
 ## Results
 
-The figures below come from the CI run of commit 3cd7a8c (`bash .ci/run` on a clean clone, started 2026-12-22 at 21:46 UTC), which runs `signoff run signoff/yanvel.toml` at the four corners of each column. The CI runs of the two commits before it (bf05547 and bb04a53) gave the same figures for every bench but the loop, whose closed and held runs had seven falling-edge trims on a floating bit (the note "Loop bench: seven trims on a floating bit"). The loop's ripple and power are judged only at the corners that the row names, and the other corners' cells give the bench's printed figure. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
+The figures below come from the CI run of commit 3cd7a8c (`bash .ci/run` on a clean clone, started 2026-12-22 at 21:46 UTC), which runs `signoff run signoff/yanvel.toml` at the four corners of each column; the CI run of 3f59e30 (started at 23:38 UTC), whose benches and circuits are those of 3cd7a8c, gave the same figures. The CI runs of the two commits before 3cd7a8c (bf05547 and bb04a53) gave the same figures for every bench but the loop, whose closed and held runs had seven falling-edge trims on a floating bit (the note "Loop bench: seven trims on a floating bit"). The loop's ripple and power are judged only at the corners that the row names, and the other corners' cells give the bench's printed figure. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
 
 | row (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
 |---|---|---|---|---|---|---|---|
@@ -74,9 +74,9 @@ Stage spacing is trimmed. The phase converter's input pair (4 by 0.3 um) and pul
 
 The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 55, 33 and 46 cycles at the four corners, with a largest time step of 20 ps, and every corner ran the full closed run on transistors, because its estimated length alone on the machine (13.2, 14.5, 10.5 and 20.4 minutes, from paces recorded at the former 25 ps step and before the trims) is under the 30 minutes after which the bench runs the specification's two-run form (`doc/loop.md`). The two-run form was run outside CI only. Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
 
-The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the same run: `pump_source_leg_length` (the pump's source leg given the sink leg's channel length) moved `static_phase` to 874.4 to 1277.2 ps over the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the three base `Cp` plates left out) moved `fit_change` to 31.3 to 31.5% over the four corners, its copy running the whole model bench at every corner.
+The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the CI runs of 3cd7a8c and 3f59e30: `pump_source_leg_length` (the pump's source leg given the sink leg's channel length) moved `static_phase` to 874.4 to 1277.2 ps over the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the three base `Cp` plates left out) moved `fit_change` to 31.3 to 31.5% over the four corners, its copy running the whole model bench at every corner.
 
-Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, schematic, line bench) and the lock transient at tt, the 16 hold compares and the settling before them (`doc/plots/lock_tt_25C_1v80.png`, schematic, loop bench), both made by `doc/plots/plot.py` from the CI run of 10103c7 at tt_25C_1v80, and phase noise by source at tt (`doc/plots/phase_noise_tt_25C_1v80.png`, model, from the committed fit at tt named in `doc/plots/phase_noise.py`). The tuning plot shows only the two ends of each band, which are what the line bench runs.
+Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, schematic, line bench) and the lock transient at tt, the 16 hold compares and the settling before them (`doc/plots/lock_tt_25C_1v80.png`, schematic, loop bench), both made by `doc/plots/plot.py` from the CI run of 3f59e30 at tt_25C_1v80, and phase noise by source at tt (`doc/plots/phase_noise_tt_25C_1v80.png`, model, from the committed fit at tt named in `doc/plots/phase_noise.py`). The tuning plot shows only the two ends of each band, which are what the line bench runs.
 
 ## Use
 

@@ -14,6 +14,8 @@ Minutes of each bench at each corner in the CI run of commit 3cd7a8c (`bash .ci/
 
 In the fault stage sign-off runs each fault's copy with two jobs at a time, in the order of the limits' corners. The filter fault's model benches at tt_25C_1v80 and ss_125C_1v71 ran first (6.4 minutes), then ss_m40C_1v71 (5.2) beside ff_m40C_1v89 (11.4), whose noise runs alone took 7.3 minutes after its fit. With its noise runs started beside its fit, the model bench took 8.0 minutes at ff_m40C_1v89 alone on the machine with the same figures and noise records (design run of `signoff sim` on f4bf3ab), but the CI run of f4bf3ab ran out of memory about five minutes into its spec check and was stopped (the note "CI: bench minutes over the budget", fourth round), so the noise runs follow the fit as before.
 
+The CI run of commit 3f59e30, whose benches and circuits are those of 3cd7a8c (started 2026-12-22 at 23:38 UTC), gave the same figures and took 68.4 minutes: the spec check 47.8 (loop 38.1, 37.8, 30.7 and 47.8 minutes, closed runs 34.7, 34.9, 27.4 and 43.2; model 11.6, 10.7, 11.2 and 21.6; line 8.6, 9.3, 10.8 and 19.6) and the faults 20.0 (1199 s). The same work took 6 minutes longer than in the run of 3cd7a8c, so the run's minutes vary by about a tenth from one run to the next on this machine.
+
 The CI run of commit bb04a53 (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-22 at 17:37 UTC) failed after 87 minutes: its closed loop run at ss_m40C_1v71 never left its operating point, and the bench's 60-minute time-out ended it (the note "Loop bench: seven trims on a floating bit"). Its other benches read as follows 62 minutes in: loop 38.4 minutes at tt_25C_1v80 (closed run 34.1, 2.12 CPU s a simulated ns) and 38.5 at ss_125C_1v71 (closed run 34.6, 1.95 s a ns); model 14.1, 13.5, 14.1 and 25.4 minutes at tt, ss 125 C, ss -40 C and ff -40 C; line 9.0, 9.3, 11.0 and 15.6; pfdcp 0.8 to 1.0; logic 0.2; crossings 3.1; spacing about 3 to 5 minutes a sample over its twenty samples. The earlier CI run of bf05547 on the same circuits was stopped in its fault stage after its closed run at ss_125C_1v71 failed, with its closed run at tt done 41 minutes in and those at ss -40 C and ff -40 C still running 60 minutes in.
 
 Minutes of each bench at each corner in the CI run of commit 10103c7 (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-22 at 06:39 UTC), taken from the file times of the run folders under `build/signoff/yanvel/spec`, from the first file that a bench writes to its last output, and the minute of the spec check at which sign-off started each bench. All benches of a run share the 8 cores, one ngspice thread a run, so a bench's minutes include the load of the others. Sign-off starts eight runs at once in the order of the locked rows (loop, model, logic, line, spacing, pfdcp), and the project's crossings bench after them. The loop bench runs its reduced fit beside its closed run, and its held run and gain launches beside the second half of the closed run; the model bench runs its two delay decks beside its pump and filter decks; the pfdcp bench runs its six slices side by side (`doc/loop.md`, `doc/model.md`). No run is kept or copied between benches.
