@@ -119,11 +119,12 @@ trim_codes() {
 # the control lines that set the sources of trim_codes to other codes
 # usage: trim_alters CODE..., twenty codes in trim_edges order
 trim_alters() {
-  local codes=("$@") e b k=0
+  local codes=("$@") e b k=0 high
   [ ${#codes[@]} -eq 20 ] || die "trim_alters takes twenty codes, not ${#codes[@]}"
+  high=$(awk -v s="$vdd" 'BEGIN { print s * 1 }')
   for e in $(trim_edges); do
     for b in 5 4 3 2 1 0; do
-      echo "alter v${e}_$b dc = $(awk -v c="${codes[k]}" -v b=$b -v s="$vdd" 'BEGIN { print int(c / 2 ^ b) % 2 * s }')"
+      if ((codes[k] >> b & 1)); then echo "alter v${e}_$b dc = $high"; else echo "alter v${e}_$b dc = 0"; fi
     done
     k=$((k + 1))
   done
