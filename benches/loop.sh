@@ -454,7 +454,7 @@ pace_of() {
 # usage: start_closed NAME EDGES STOP_NS STEP_EDGE MID_NS
 start_closed() {
   closed_deck "$@" > "$1.sp"
-  spice "$1.sp" &
+  spice --first "$1.sp" &
   closed_job=$!
   [ -n "$5" ] || return 0
   until [ -s "$1_mid.txt" ]; do
