@@ -104,34 +104,33 @@ xline vdd vss x xb vbp vbn b0 b1 b2 a ab
 
 * spacing trims, one for each edge that sets or clears the output
 * They sit after the tap buffers' branch, so r, a, b and the harmonic flop see none of their
-* delay. Their tails share one copy of vbn behind an rc of about 25 ns, so their switching kicks
-* stay off the line's bias.
-xrvbnt vbn vbnt vss sky130_fd_pr__res_xhigh_po_0p35 l=8
-xcvbnt vbnt vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xtr1 vdd vss p1 q1 vbnt tr1_5 tr1_4 tr1_3 tr1_2 tr1_1 tr1_0 edge_trim
-xtr2 vdd vss p2 q2 vbnt tr2_5 tr2_4 tr2_3 tr2_2 tr2_1 tr2_0 edge_trim
-xtr3 vdd vss p3 q3 vbnt tr3_5 tr3_4 tr3_3 tr3_2 tr3_1 tr3_0 edge_trim
-xtr4 vdd vss p4 q4 vbnt tr4_5 tr4_4 tr4_3 tr4_2 tr4_1 tr4_0 edge_trim
-xtr5 vdd vss p5 q5 vbnt tr5_5 tr5_4 tr5_3 tr5_2 tr5_1 tr5_0 edge_trim
-xtr6 vdd vss p6 q6 vbnt tr6_5 tr6_4 tr6_3 tr6_2 tr6_1 tr6_0 edge_trim
-xtr7 vdd vss p7 q7 vbnt tr7_5 tr7_4 tr7_3 tr7_2 tr7_1 tr7_0 edge_trim
-xtr8 vdd vss p8 q8 vbnt tr8_5 tr8_4 tr8_3 tr8_2 tr8_1 tr8_0 edge_trim
-xtr9 vdd vss p9 q9 vbnt tr9_5 tr9_4 tr9_3 tr9_2 tr9_1 tr9_0 edge_trim
-xtr10 vdd vss p10 q10 vbnt tr10_5 tr10_4 tr10_3 tr10_2 tr10_1 tr10_0 edge_trim
-xtf1 vdd vss p1b q1b vbnt tf1_5 tf1_4 tf1_3 tf1_2 tf1_1 tf1_0 edge_trim
-xtf2 vdd vss p2b q2b vbnt tf2_5 tf2_4 tf2_3 tf2_2 tf2_1 tf2_0 edge_trim
-xtf3 vdd vss p3b q3b vbnt tf3_5 tf3_4 tf3_3 tf3_2 tf3_1 tf3_0 edge_trim
-xtf4 vdd vss p4b q4b vbnt tf4_5 tf4_4 tf4_3 tf4_2 tf4_1 tf4_0 edge_trim
-xtf5 vdd vss p5b q5b vbnt tf5_5 tf5_4 tf5_3 tf5_2 tf5_1 tf5_0 edge_trim
-xtf6 vdd vss p6b q6b vbnt tf6_5 tf6_4 tf6_3 tf6_2 tf6_1 tf6_0 edge_trim
-xtf7 vdd vss p7b q7b vbnt tf7_5 tf7_4 tf7_3 tf7_2 tf7_1 tf7_0 edge_trim
-xtf8 vdd vss p8b q8b vbnt tf8_5 tf8_4 tf8_3 tf8_2 tf8_1 tf8_0 edge_trim
-xtf9 vdd vss p9b q9b vbnt tf9_5 tf9_4 tf9_3 tf9_2 tf9_1 tf9_0 edge_trim
-xtf10 vdd vss p10b q10b vbnt tf10_5 tf10_4 tf10_3 tf10_2 tf10_1 tf10_0 edge_trim
+* delay. One bias block, on gate-only taps of vbn and vbp behind their own rc, gives every trim
+* its band-scaled current and its clamp gate.
+xtb vdd vss vbn vbp b0 b1 b2 vbt vclamp trim_bias
+xtr1 vdd vss p1 q1 vbt vclamp tr1_5 tr1_4 tr1_3 tr1_2 tr1_1 tr1_0 edge_trim
+xtr2 vdd vss p2 q2 vbt vclamp tr2_5 tr2_4 tr2_3 tr2_2 tr2_1 tr2_0 edge_trim
+xtr3 vdd vss p3 q3 vbt vclamp tr3_5 tr3_4 tr3_3 tr3_2 tr3_1 tr3_0 edge_trim
+xtr4 vdd vss p4 q4 vbt vclamp tr4_5 tr4_4 tr4_3 tr4_2 tr4_1 tr4_0 edge_trim
+xtr5 vdd vss p5 q5 vbt vclamp tr5_5 tr5_4 tr5_3 tr5_2 tr5_1 tr5_0 edge_trim
+xtr6 vdd vss p6 q6 vbt vclamp tr6_5 tr6_4 tr6_3 tr6_2 tr6_1 tr6_0 edge_trim
+xtr7 vdd vss p7 q7 vbt vclamp tr7_5 tr7_4 tr7_3 tr7_2 tr7_1 tr7_0 edge_trim
+xtr8 vdd vss p8 q8 vbt vclamp tr8_5 tr8_4 tr8_3 tr8_2 tr8_1 tr8_0 edge_trim
+xtr9 vdd vss p9 q9 vbt vclamp tr9_5 tr9_4 tr9_3 tr9_2 tr9_1 tr9_0 edge_trim
+xtr10 vdd vss p10 q10 vbt vclamp tr10_5 tr10_4 tr10_3 tr10_2 tr10_1 tr10_0 edge_trim
+xtf1 vdd vss p1b q1b vbt vclamp tf1_5 tf1_4 tf1_3 tf1_2 tf1_1 tf1_0 edge_trim
+xtf2 vdd vss p2b q2b vbt vclamp tf2_5 tf2_4 tf2_3 tf2_2 tf2_1 tf2_0 edge_trim
+xtf3 vdd vss p3b q3b vbt vclamp tf3_5 tf3_4 tf3_3 tf3_2 tf3_1 tf3_0 edge_trim
+xtf4 vdd vss p4b q4b vbt vclamp tf4_5 tf4_4 tf4_3 tf4_2 tf4_1 tf4_0 edge_trim
+xtf5 vdd vss p5b q5b vbt vclamp tf5_5 tf5_4 tf5_3 tf5_2 tf5_1 tf5_0 edge_trim
+xtf6 vdd vss p6b q6b vbt vclamp tf6_5 tf6_4 tf6_3 tf6_2 tf6_1 tf6_0 edge_trim
+xtf7 vdd vss p7b q7b vbt vclamp tf7_5 tf7_4 tf7_3 tf7_2 tf7_1 tf7_0 edge_trim
+xtf8 vdd vss p8b q8b vbt vclamp tf8_5 tf8_4 tf8_3 tf8_2 tf8_1 tf8_0 edge_trim
+xtf9 vdd vss p9b q9b vbt vclamp tf9_5 tf9_4 tf9_3 tf9_2 tf9_1 tf9_0 edge_trim
+xtf10 vdd vss p10b q10b vbt vclamp tf10_5 tf10_4 tf10_3 tf10_2 tf10_1 tf10_0 edge_trim
 
 * the input stage's pair, held at mid-code, so a and ab see the same load and delay as the phases
-xtra vdd vss a qa vbnt vdd vss vss vss vss vss edge_trim
-xtfa vdd vss ab qab vbnt vdd vss vss vss vss vss edge_trim
+xtra vdd vss a qa vbt vclamp vdd vss vss vss vss vss edge_trim
+xtfa vdd vss ab qab vbt vclamp vdd vss vss vss vss vss edge_trim
 
 * edge detectors: even phases set, odd phases reset
 xe1 vdd vss q1 q1b r0 edge_det

@@ -1,8 +1,7 @@
 loop_corner ?= ss_125C_1v71
 loop_run = build/loop/$(loop_corner)
 loop_fit ?= $(loop_run)/fit/fit.txt
-loop_cells = ref_buf ref_monitor launcher delay_cell band_load replica_bias phase_conv edge_det \
-  pulse_comb clk_buf pfd charge_pump ugb share_gen loop_filter vc_window lock_window
+loop_cells = $(shell awk '/^cells = \[/,/\]/' signoff/yanvel.toml | tr -d '[],"' | sed 's/^cells = //')
 
 # the environment that sign-off gives a bench, for a run folder $(1) at $(loop_corner)
 loop_env = mkdir -p $(1) && tools/header $(loop_corner) > $(1)/header.spice && \

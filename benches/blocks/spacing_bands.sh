@@ -10,7 +10,7 @@ corner=ss_125C_1v71
 test_temp=25
 test_vdd=1.80
 step_fraction=0.008
-cells=(ref_buf ref_monitor launcher delay_cell band_load replica_bias phase_conv edge_trim edge_det
+cells=(ref_buf ref_monitor launcher delay_cell band_load replica_bias phase_conv trim_bias edge_trim edge_det
   pulse_comb clk_buf pfd charge_pump ugb share_gen loop_filter vc_window lock_window)
 
 # the measured cycle's edges of two runs interpolated to the lock point, each wave from its own
@@ -177,8 +177,8 @@ circuits=${BANDS_CIRCUITS:-$root/circuits}
   deck_start "spacing, band $band"
   line_netlist b "$vctrl_min" "$period"
   cat <<END
-xprobe0 vdd 0 a probe0 vbn 0 0 0 0 0 0 edge_trim
-xprobe63 vdd 0 a probe63 vbn vdd vdd vdd vdd vdd vdd edge_trim
+xprobe0 vdd 0 a probe0 xcore.vbt xcore.vclamp 0 0 0 0 0 0 edge_trim
+xprobe63 vdd 0 a probe63 xcore.vbt xcore.vclamp vdd vdd vdd vdd vdd vdd edge_trim
 .option klu noopiter
 END
   code en 1; code pfd_rst 1

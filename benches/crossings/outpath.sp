@@ -114,28 +114,29 @@ xconv10 vddc 0 ip10 in10 p10 p10b phase_conv
 xtap10a vdda 0 p10 tap_load
 xtap10b vdda 0 p10b tap_load
 
-* spacing trims at mid-code, biased at the tail gate of the 800 MHz lock point at tt
-vbnt vbnt 0 0.82
-xtrim1 vdde 0 p1 q1 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim1b vdde 0 p1b q1b vbnt vdde 0 0 0 0 0 edge_trim
-xtrim2 vdde 0 p2 q2 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim2b vdde 0 p2b q2b vbnt vdde 0 0 0 0 0 edge_trim
-xtrim3 vdde 0 p3 q3 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim3b vdde 0 p3b q3b vbnt vdde 0 0 0 0 0 edge_trim
-xtrim4 vdde 0 p4 q4 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim4b vdde 0 p4b q4b vbnt vdde 0 0 0 0 0 edge_trim
-xtrim5 vdde 0 p5 q5 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim5b vdde 0 p5b q5b vbnt vdde 0 0 0 0 0 edge_trim
-xtrim6 vdde 0 p6 q6 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim6b vdde 0 p6b q6b vbnt vdde 0 0 0 0 0 edge_trim
-xtrim7 vdde 0 p7 q7 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim7b vdde 0 p7b q7b vbnt vdde 0 0 0 0 0 edge_trim
-xtrim8 vdde 0 p8 q8 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim8b vdde 0 p8b q8b vbnt vdde 0 0 0 0 0 edge_trim
-xtrim9 vdde 0 p9 q9 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim9b vdde 0 p9b q9b vbnt vdde 0 0 0 0 0 edge_trim
-xtrim10 vdde 0 p10 q10 vbnt vdde 0 0 0 0 0 edge_trim
-xtrim10b vdde 0 p10b q10b vbnt vdde 0 0 0 0 0 edge_trim
+* spacing trims at mid-code, biased at the band mirror and clamp gate of the 800 MHz lock point at tt
+vbt vbt 0 0.74
+vclamp vclamp 0 1.46
+xtrim1 vdde 0 p1 q1 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim1b vdde 0 p1b q1b vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim2 vdde 0 p2 q2 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim2b vdde 0 p2b q2b vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim3 vdde 0 p3 q3 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim3b vdde 0 p3b q3b vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim4 vdde 0 p4 q4 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim4b vdde 0 p4b q4b vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim5 vdde 0 p5 q5 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim5b vdde 0 p5b q5b vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim6 vdde 0 p6 q6 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim6b vdde 0 p6b q6b vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim7 vdde 0 p7 q7 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim7b vdde 0 p7b q7b vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim8 vdde 0 p8 q8 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim8b vdde 0 p8b q8b vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim9 vdde 0 p9 q9 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim9b vdde 0 p9b q9b vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim10 vdde 0 p10 q10 vbt vclamp vdde 0 0 0 0 0 edge_trim
+xtrim10b vdde 0 p10b q10b vbt vclamp vdde 0 0 0 0 0 edge_trim
 
 * edge detectors: even phases set, odd phases reset
 xedge1 vdde 0 q1 q1b r0 edge_det

@@ -17,10 +17,11 @@ xdut vdd 0 inp inn out outb phase_conv
 xn vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tap_load
-* trims at mid-code, biased at the tail gate of the 800 MHz lock point at tt
-vbnt vbnt 0 0.82
-xtrim vdda 0 out q vbnt vdda 0 0 0 0 0 edge_trim
-xtrimb vdda 0 outb qb vbnt vdda 0 0 0 0 0 edge_trim
+* trims at mid-code, biased at the band mirror and clamp gate of the 800 MHz lock point at tt
+vbt vbt 0 0.74
+vclamp vclamp 0 1.46
+xtrim vdda 0 out q vbt vclamp vdda 0 0 0 0 0 edge_trim
+xtrimb vdda 0 outb qb vbt vclamp vdda 0 0 0 0 0 edge_trim
 xedge vdda 0 q qb pulse edge_det
 xtapa vdda 0 out tap_load
 xtapb vdda 0 outb tap_load

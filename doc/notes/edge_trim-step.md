@@ -21,3 +21,5 @@ The input buffer of attempt 4 made the step the same for 100 ps and 500 ps input
 | 6 | attempt 5 with the converter sizing and the fits made again (commit 240c3a0) | 5.4 to 19.2 | 38.7 to 87.8 |
 
 In sample 5 of attempt 5 the edge of rising phase 6, moved from code 32 to 31, moved 11 ps later instead of 4.6 ps earlier. The trim's most significant bit is within one step of the other five bits together in the block testbench (2.0 ps from code 31 to 32 at ss 125 C, 11.0 ps at tt), so the rest of that error comes from the sample's mismatch. It was left, because a larger most significant bit would widen the gap at mid-code at tt.
+
+The trim cell described here was replaced by one whose step follows the stage delay over the bands and the control range (the note "Trim step against the stage delay over bands, range and corners").
