@@ -666,10 +666,5 @@ record monitor "$lost"
 echo "monitor_lost_high_ns = $(calc "($lost_high - $stop_high) * 1e9")"
 echo "monitor_lost_low_ns = $(calc "($lost_low - $stop_low) * 1e9")"
 
-# noise sources
-[ -r "$root/benches/noise.sh" ] || die "no benches/noise.sh, so the fit has no noise rows"
-(cd "$root" && bash benches/noise.sh "$fit") || die "benches/noise.sh failed"
-grep -q '^noise ' "$fit" || die "benches/noise.sh wrote no noise rows"
-
 echo "fit_minutes = $(calc "($(date +%s) - $started) / 60")"
 [ "${#failures[@]}" = 0 ] || die "${failures[@]}"

@@ -23,7 +23,7 @@ if [ "$mode" = loop ]; then
   exit 0
 fi
 
-# block fit of this corner, noise sources included
+# block fit of this corner
 [ -r "$committed" ] || die "no committed fit for $corner ($committed)"
 bash benches/fit.sh > "$run/fit.log" 2>&1 || die "benches/fit.sh failed, see $run/fit.log"
 fit=$run/fit.txt
@@ -34,10 +34,8 @@ complete=1
 "$model_program" figures "$fit" > "$run/figures.txt" 2> "$run/figures.err" || complete=0
 cat "$run/figures.err" >&2
 echo "# model figures from the fit of this corner's block benches (transistors at $corner)"
-echo "# rj_800_ps is an estimate: the fit's .noise densities of the devices, weighted by the impulse"
-echo "# sensitivity from charge kicks in a transient, shaped by the sampled loop, 10 kHz to 40 MHz"
 missing=""
-for name in lock_400_us lock_800_us cold_lock_us bw_ratio_max rj_800_ps; do
+for name in lock_400_us lock_800_us cold_lock_us bw_ratio_max; do
   value=$(awk -v n="$name" '$1 == n && $2 == "=" { print $3 }' "$run/figures.txt")
   if [ -n "$value" ]; then echo "$name = $value"; else missing="$missing $name"; fi
 done
@@ -45,8 +43,6 @@ done
 awk '$1 == "bw_worst_band" { b = $3 } $1 == "bw_worst_vctrl_v" { v = $3 }
   $1 == "beta_min" { lo = $3 } $1 == "beta_max" { hi = $3 }
   END { printf "# widest loop bandwidth in band %s at vctrl %s V, beta from %s to %s\n", b, v, lo, hi }' "$run/figures.txt"
-awk '$1 ~ /^rj_800_.+_ps$/ && $1 != "rj_800_ps" { sub(/^rj_800_/, "", $1); sub(/_ps$/, "", $1); line = line " " $1 " " $3 }
-  END { print "# rj_800 by source, ps:" line }' "$run/figures.txt"
 
 # change of the fresh fit against the committed one
 "$model_program" compare "$fit" "$committed" > "$run/compare.txt" || die "cannot compare the fit with $committed"

@@ -241,6 +241,21 @@ double phase_noise(const Noise& noise, double beta, double f, double fref)
     return 10 * std::log10(phase / 2);
 }
 
+JitterBudget random_jitter(const Fit& fit, double fref, double f_low, double f_high)
+{
+    if (fit.noise.empty())
+        throw Error("random jitter: the fit has no noise records");
+    JitterBudget budget{lock_point(fit, fref, preset_band(fit, fref)), {}, 0};
+    double sum = 0;
+    for (const Noise& noise : fit.noise) {
+        const double rms = integrated_jitter(noise, budget.lock.beta, fref, f_low, f_high);
+        budget.sources.push_back({noise.name, rms});
+        sum += rms * rms;
+    }
+    budget.total = std::sqrt(sum);
+    return budget;
+}
+
 double FitChange::worst_pct() const
 {
     return std::max({delay_pct, pump_pct, cap_pct, reset_path_pct, share_pct, preset_pct, window_pct});

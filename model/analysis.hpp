@@ -59,6 +59,21 @@ double integrated_jitter(const Noise& noise, double beta, double fref, double f_
 // single-sideband phase noise of the output at ten times fref, dBc/Hz
 double phase_noise(const Noise& noise, double beta, double f, double fref);
 
+struct SourceJitter {
+    std::string name;
+    double rms;  // s
+};
+
+struct JitterBudget {
+    LockPoint lock;
+    std::vector<SourceJitter> sources;
+    double total;  // s, root sum of squares
+};
+
+// every noise record through the loop at the preset band's lock point; a fit without noise
+// records is refused, a reduced fit is taken at its own band
+JitterBudget random_jitter(const Fit& fit, double fref, double f_low, double f_high);
+
 struct FitChange {
     double delay_pct, pump_pct, cap_pct, reset_path_pct, share_pct, preset_pct, window_pct;
     double worst_pct() const;

@@ -338,7 +338,7 @@ Fit parse_fit(std::istream& in, const std::string& source)
         if (!seen.count(record))
             throw Error(source + ": no " + record + " record");
     if (fit.loop_band < 0)
-        for (const char* record : {"window", "lock_window", "harmonic", "monitor", "noise"})
+        for (const char* record : {"window", "lock_window", "harmonic", "monitor"})
             if (!seen.count(record))
                 throw Error(source + ": no " + record + " record");
 

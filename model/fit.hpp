@@ -60,7 +60,8 @@ struct Fit {
     // preset levels, the range ends unless the fit gives the filter's own
     double preset_low = 0, preset_high = 0;
 
-    // the loop bench's reduced fit holds one band and no logic or noise records; -1 for a full fit
+    // the reduced fit of the loop and jitter benches holds one band and no logic records; -1 for a
+    // full fit. Noise records are optional in both.
     int loop_band = -1;
     bool holds(int band) const { return loop_band < 0 || band == loop_band; }
 

@@ -21,6 +21,7 @@ const char* usage =
     "  step FIT --fref-mhz F --band B --step-ps S --cycles N\n"
     "  compare FIT COMMITTED\n"
     "  phase-noise FIT [--fref-mhz 80]\n"
+    "  jitter FIT [--fref-mhz 80]\n"
     "  benchmark FIT\n"
     "FIT is a fit file of one corner. Figures print as name = value.\n";
 
@@ -91,6 +92,15 @@ double fref_of(const Args& args, double otherwise)
     return mhz * 1e6;
 }
 
+// rj_800_SOURCE_ps and rj_800_ps, named by the output frequency
+void print_jitter(const JitterBudget& budget, double fref)
+{
+    const std::string tag = "rj_" + std::to_string(static_cast<long>(std::lround(10 * fref / 1e6))) + "_";
+    for (const SourceJitter& source : budget.sources)
+        print(tag + source.name + "_ps", source.rms * 1e12);
+    print(tag + "ps", budget.total * 1e12);
+}
+
 // time from reset release to lock, us, or nothing when the run ends first
 double lock_time(const Fit& fit, double fref, int start_band)
 {
@@ -139,15 +149,23 @@ int figures(int argc, char** argv)
     print("beta_min", spread.beta_min);
     print("beta_max", spread.beta_max);
 
-    const LockPoint lock = lock_point(fit, 80e6, preset_band(fit, 80e6));
-    double total = 0;
-    for (const Noise& noise : fit.noise) {
-        const double sigma = integrated_jitter(noise, lock.beta, 80e6, 10e3, 40e6);
-        total += sigma * sigma;
-        print("rj_800_" + noise.name + "_ps", sigma * 1e12);
-    }
-    print("rj_800_ps", std::sqrt(total) * 1e12);
+    // the model bench's fit has no noise records, which the jitter bench makes
+    if (!fit.noise.empty())
+        print_jitter(random_jitter(fit, 80e6, 10e3, 40e6), 80e6);
     return missing ? 1 : 0;
+}
+
+int jitter(int argc, char** argv)
+{
+    const Args args = parse(argc, argv, 1, {"fref-mhz"});
+    const Fit fit = read_fit(args.positional[0]);
+    const double fref = fref_of(args, 80);
+    const JitterBudget budget = random_jitter(fit, fref, 10e3, 40e6);
+    print("band", budget.lock.band);
+    print("vctrl_lock_v", budget.lock.vctrl);
+    print("beta", budget.lock.beta);
+    print_jitter(budget, fref);
+    return 0;
 }
 
 int lockpoint(int argc, char** argv)
@@ -195,7 +213,8 @@ int noise_table(int argc, char** argv)
 {
     const Args args = parse(argc, argv, 1, {"fref-mhz"});
     const Fit fit = read_fit(args.positional[0]);
-    need_full(fit, "the phase noise");
+    if (fit.noise.empty())
+        throw Error("the phase noise: the fit has no noise records");
     const double fref = fref_of(args, 80);
     const LockPoint lock = lock_point(fit, fref, preset_band(fit, fref));
 
@@ -243,6 +262,7 @@ int main(int argc, char** argv)
     const std::map<std::string, int (*)(int, char**)> commands{{"figures", figures},   {"lockpoint", lockpoint},
                                                                {"step", step},         {"compare", compare},
                                                                {"phase-noise", noise_table},
+                                                               {"jitter", jitter},
                                                                {"benchmark", benchmark}};
     if (argc < 2 || !commands.count(argv[1])) {
         std::cerr << usage;

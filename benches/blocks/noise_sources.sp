@@ -1,6 +1,7 @@
 * noise sources of the clock core at the bias points of its cycle
-* benches/noise.sh puts the title, the corner, the cells and the values of vlock and the band
-* codes in front of this body; vbn is copied from the replica's operating point before any noise run
+* benches/noise.sh puts the title, the corner, the cells, the values of vlock and the band codes
+* and the edge trim's groups in front of this body; vbn is copied from the replica's operating
+* point before any noise run
 
 vdd vdd 0 {vdd}
 vnoise_in noise_in 0 dc 0 ac 1
@@ -98,6 +99,35 @@ vclear_pulse xclear.resetok 0 {vdd}
 vclear_x clear_x 0 {vdd / 2}
 hclear_sense clear_sense 0 vclear_x 1
 
+* phase converter at its switch: both inputs at the line's crossing level, da held at mid-rail
+vconv_in conv_in 0 {(vdd + vlock) / 2}
+xconv vdd 0 conv_in conv_in conv_out conv_outb phase_conv
+vconv_da xconv.da 0 {vdd / 2}
+hconv_sense conv_sense 0 vconv_da 1
+
+* edge detector as its input rises: x still high and pa held at mid-rail
+vdet_in det_in 0 {vdd}
+xdet vdd 0 det_in 0 det_pulse edge_det
+vdet_x xdet.x 0 {vdd}
+vdet_pa xdet.pa 0 {vdd / 2}
+hdet_sense det_sense 0 vdet_pa 1
+
+* pulse combiner while a set and while a reset pulse is on, x held at mid-rail
+vcomb_on comb_on 0 {vdd}
+xcomb_set vdd 0 comb_on 0 0 0 0 0 0 0 0 0 comb_set_out comb_set_outb pulse_comb
+vcomb_set xcomb_set.x 0 {vdd / 2}
+hcomb_set_sense comb_set_sense 0 vcomb_set 1
+xcomb_reset vdd 0 0 0 0 0 0 comb_on 0 0 0 0 comb_reset_out comb_reset_outb pulse_comb
+vcomb_reset xcomb_reset.x 0 {vdd / 2}
+hcomb_reset_sense comb_reset_sense 0 vcomb_reset 1
+
+* clock buffer's first stage at its switch, the buffer driving the tree
+vbuf_in buf_in 0 {vdd / 2}
+xbuf vdd 0 buf_in buf_out clk_buf
+cwbuf_tree buf_out 0 0.3p
+vbuf_a1 xbuf.a1 0 {vdd / 2}
+hbuf_sense buf_sense 0 vbuf_a1 1
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -108,6 +138,12 @@ let value = v(vdd)
 set supply = "$&value"
 alter vstage_vbn dc = $vbn_lock
 alter vpump_vbn dc = $vbn_lock
+let value = v(trim_vbnt)
+set trim_vbt = "$&value"
+let value = v(trim_vclampt)
+set trim_vclamp = "$&value"
+alter vtrim_vbt dc = $trim_vbt
+alter vtrim_vclamp dc = $trim_vclamp
 
 * pump up and down currents, each switch on alone
 alter vpump_dn dc = 0
@@ -160,6 +196,29 @@ wrdata noise_set.txt onoise_spectrum
 noise v(clear_sense) vnoise_in dec 4 1k 1g
 setplot previous
 wrdata noise_clear.txt onoise_spectrum
+
+* output path: current into each held node, and the trims' shared vbn behind its rc
+noise v(conv_sense) vnoise_in dec 4 1k 1g
+setplot previous
+wrdata noise_conv.txt onoise_spectrum
+noise v(trim_sense) vnoise_in dec 4 1k 1g
+setplot previous
+wrdata noise_trim.txt onoise_spectrum
+noise v(det_sense) vnoise_in dec 4 1k 1g
+setplot previous
+wrdata noise_det.txt onoise_spectrum
+noise v(comb_set_sense) vnoise_in dec 4 1k 1g
+setplot previous
+wrdata noise_comb_set.txt onoise_spectrum
+noise v(comb_reset_sense) vnoise_in dec 4 1k 1g
+setplot previous
+wrdata noise_comb_reset.txt onoise_spectrum
+noise v(buf_sense) vnoise_in dec 4 1k 1g
+setplot previous
+wrdata noise_buf.txt onoise_spectrum
+noise v(trim_vbnt) vnoise_in dec 4 1k 1g
+setplot previous
+wrdata noise_trim_bias.txt onoise_spectrum
 
 * node impedances, one probe at a time, on the same grid and on to 10 GHz for the node capacitance
 alter vnoise_in acmag = 0

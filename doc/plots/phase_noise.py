@@ -2,8 +2,9 @@
 """Phase noise of the 800 MHz output by source, from the loop model.
 
 usage: python3 doc/plots/phase_noise.py FIT [PNG]
-FIT is a fit file of one corner, such as model/fits/tt_25C_1v80.fit from make fits; the table comes
-from build/bin/yanvel-model phase-noise FIT, and the PNG is written beside this script unless named.
+FIT is a fit file of one corner that holds noise records, such as the fit.txt that the jitter bench
+leaves in its run folder; the table comes from build/bin/yanvel-model phase-noise FIT, and the PNG
+is written beside this script unless named.
 
 phase_noise_tt_25C_1v80.png was made from the committed model/fits/tt_25C_1v80.fit, the run of
 make fits on the circuits of commit 240c3a0, with the converters sized for offset and the edge trims.
@@ -32,9 +33,11 @@ if not rows or any(len(row) != len(names) + 1 for row in rows):
 offsets = [row[0] for row in rows]
 
 figure, axes = plt.subplots(figsize=(7, 4.5))
+# twelve sources and more, beyond the default cycle of ten colours
+colours = plt.cm.tab20.colors
 for i, name in enumerate(names):
     axes.semilogx(offsets, [row[i + 1] for row in rows], label=name,
-                  linewidth=2.2 if name == "total" else 1.2, color="black" if name == "total" else None)
+                  linewidth=2.2 if name == "total" else 1.2, color="black" if name == "total" else colours[i % 20])
 axes.set_xlabel("offset frequency (Hz)")
 axes.set_ylabel("phase noise at 800 MHz (dBc/Hz)")
 axes.set_title(f"model estimate from simulated device noise, {corner}")

@@ -291,8 +291,9 @@ void log_spline_must_grow()
     fails([] { spline_fit("delay_form log_spline", "delay_form cubic"); }, "not linear or log_spline");
 }
 
-// the loop bench's fit: band 2 alone, without the logic's and the noise records
-std::string loop_fit_text(int extra_band)
+// the loop bench's fit: band 2 alone, without the logic's records, and with the noise records
+// only where asked, as in the jitter bench's fit
+std::string loop_fit_text(int extra_band, bool noise = false)
 {
     std::istringstream in(text_of(cases + "model_linear.fit"));
     std::string text = "loop_band 2\n";
@@ -304,7 +305,7 @@ std::string loop_fit_text(int extra_band)
             band != std::to_string(extra_band))
             continue;
         if (record == "window" || record == "lock_window" || record == "harmonic" || record == "monitor" ||
-            record == "noise")
+            (record == "noise" && !noise))
             continue;
         text += line + "\n";
     }
@@ -332,6 +333,28 @@ void loop_fit()
     fails([&] { parse_fit(full, "without"); }, "no window record");
 }
 
+void jitter_of_reduced_fit()
+{
+    std::istringstream in(loop_fit_text(2, true));
+    const Fit fit = parse_fit(in, "jitter");
+    const JitterBudget budget = random_jitter(fit, 80e6, 10e3, 40e6);
+    expect(budget.lock.band == 2, "the jitter is taken at the fit's own band");
+    near(budget.lock.vctrl, 0.525, 1e-9, "lock point of the jitter fit");
+    expect(budget.sources.size() == 3, "one figure a noise record");
+    expect(budget.sources[0].name == "white", "the sources keep the fit's order");
+    near(budget.sources[0].rms, std::sqrt(1e-30 * (40e6 - 10e3)), 1e-3 * 6.3 * ps, "white source through G = 1");
+    double sum = 0;
+    for (const SourceJitter& source : budget.sources)
+        sum += source.rms * source.rms;
+    near(budget.total, std::sqrt(sum), 1e-18, "root sum of squares");
+
+    std::istringstream bare(loop_fit_text(2));
+    const Fit quiet = parse_fit(bare, "quiet");
+    fails([&] { random_jitter(quiet, 80e6, 10e3, 40e6); }, "no noise records");
+    const Fit full = read_fit(cases + "model_linear.fit");
+    near(random_jitter(full, 80e6, 10e3, 40e6).total, budget.total, 1e-18, "the same records in a full fit");
+}
+
 }
 
 int main()
@@ -354,6 +377,7 @@ int main()
         {"log_spline_known_values", log_spline_known_values},
         {"log_spline_must_grow", log_spline_must_grow},
         {"loop_fit", loop_fit},
+        {"jitter_of_reduced_fit", jitter_of_reduced_fit},
     };
     int passed = 0, failed = 0;
     for (const auto& [name, test] : tests) {

@@ -64,7 +64,7 @@ At power-up both filter nodes start at 0 V. Reset is held over two reference edg
 
 ## Fit file
 
-A fit is plain text, one record a line, fields separated by spaces, in SI units. Lines starting with `#` are comments, and the first line of a committed fit names the make target that wrote it. Every record is required except `delay_form`, `loop_band` and `preset`. A scalar record may appear once, and a table row once for each band or point. An unknown record, a wrong field count, a field that is not a finite number, a band outside 0 to 7, a missing record, a table that is short or does not grow with `vctrl`, or a file that cannot be read stops the program with a message and status 1.
+A fit is plain text, one record a line, fields separated by spaces, in SI units. Lines starting with `#` are comments, and the first line of a committed fit names the make target that wrote it. Every record is required except `delay_form`, `loop_band`, `preset` and `noise`. A scalar record may appear once, and a table row once for each band or point. An unknown record, a wrong field count, a field that is not a finite number, a band outside 0 to 7, a missing record, a table that is short or does not grow with `vctrl`, or a file that cannot be read stops the program with a message and status 1.
 
 | record | fields | meaning |
 |---|---|---|
@@ -74,7 +74,7 @@ A fit is plain text, one record a line, fields separated by spaces, in SI units.
 | `cap` | BAND CS CP | sampling and main capacitance with the band's plates switched in, F; one row for every band, also in a reduced fit |
 | `preset_settle` | BAND TAU | time constant of the filter nodes under preset in the band, s; one row for every band, also in a reduced fit |
 | `delay_form` | FORM | `linear` (the default) or `log_spline`, the interpolation of the delay tables |
-| `loop_band` | BAND | the fit is the loop bench's reduced fit and holds this band alone |
+| `loop_band` | BAND | the fit is the reduced fit of the loop and jitter benches and holds this band alone |
 | `delay` | BAND VCTRL D | open-loop loop delay `20 d + r` of one launch, s; at least 6 points a band (4 with `log_spline`), spanning the range, rising with `vctrl` |
 | `reset_path` | BAND R | launcher reset path `r` at the band's fast end, s; one row a band |
 | `pump` | BAND VCTRL IUP IDN | pump currents, A; at least 3 points a band |
@@ -85,15 +85,15 @@ A fit is plain text, one record a line, fields separated by spaces, in SI units.
 | `lock_window` | W | `lock_window` threshold on `abs(e)`, s |
 | `harmonic` | SHARE | share of the period above which the ten stages set `harmonic` |
 | `monitor` | LOST | time from the last reference edge to `lost`, s |
-| `noise` | NAME SHAPE WHITE FLICKER | one-sided timing PSD `S(f) = WHITE + FLICKER / f` of the worst output edge, in s^2/Hz and s^2; SHAPE is `direct`, `line` or `control`; names unique |
+| `noise` | NAME SHAPE WHITE FLICKER | one-sided timing PSD `S(f) = WHITE + FLICKER / f` of the output edges that the source reaches (Jitter bench), in s^2/Hz and s^2; SHAPE is `direct`, `line` or `control`; names unique |
 
 Tables are interpolated linearly in `vctrl` and held at their end values outside. A slope at a range end is that of the table's end segment. With `delay_form log_spline` the delay tables are instead a not-a-knot cubic spline of `ln D` through the points, which holds a cubic exactly, so four points give one cubic. The reader checks the spline's slope at 17 places in every segment and refuses a table whose interpolation does not grow with `vctrl`. Outside the table the delay is held and its slope is the spline's slope at the end.
 
-A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` only, and it may leave out `window`, `lock_window`, `harmonic`, `monitor` and `noise`. A row of another band is refused. `lockpoint` and `step` accept such a fit for band `B`. `figures`, `compare`, `phase-noise`, `benchmark` and every run with the logic refuse it.
+A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` only, and it may leave out `window`, `lock_window`, `harmonic` and `monitor`. A row of another band is refused. `lockpoint`, `step`, `jitter` and `phase-noise` accept such a fit for band `B`. `figures`, `compare`, `benchmark` and every run with the logic refuse it. `jitter` and `phase-noise` refuse a fit of either kind that holds no `noise` record.
 
 ## Fitting benches
 
-`benches/fit.sh` makes a fit at one corner, with the sign-off bench environment (`SIGNOFF_DIR`, `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), and writes `$SIGNOFF_DIR/fit.txt`. Every deck holds the transistor cells of the corner, and each deck covers all of its points. `benches/noise.sh` then appends the noise records. A record that cannot be made, or a field that is not a finite number, fails the run.
+`benches/fit.sh` makes a fit at one corner, with the sign-off bench environment (`SIGNOFF_DIR`, `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), and writes `$SIGNOFF_DIR/fit.txt`. Every deck holds the transistor cells of the corner, and each deck covers all of its points. A record that cannot be made, or a field that is not a finite number, fails the run.
 
 | record | deck and method |
 |---|---|
@@ -108,11 +108,8 @@ A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` o
 | `window` | each `vc_window` comparator on a slow ramp up and down across its own tap; the mean of the two trips |
 | `lock_window` | detector and lock window with `e` stepped by 25 ps from 0 to 600 ps each way, one compare every 5 ns. Both flags must be clear at zero error. The record is the smaller of the two switching points. |
 | `monitor` | `ref_monitor` after a 40 MHz reference that stops high in one instance and low in the other; the mean time from the last edge to `lost` |
-| `noise` | see below |
 
-The noise records come from the preset band at its 800 MHz lock point. `.noise` at the bias points of the cycle (a stage at its switching point and at rest, the replica's `vbn`, the pump with both switches on, the reference buffer at its trip point, the launcher while it sets and clears `x`) gives each group's density, fitted as white plus flicker. Small charge kicks in one open-loop transient give the impulse sensitivity of the worst output edge to each node. The integral of the density times the square of the sensitivity gives each source's timing PSD. The share's record is the kT/C noise of the share on `vctrl`, turned into delay by `K_D`.
-
-With the argument `loop`, `benches/fit.sh` makes the reduced fit that the loop bench reads. It holds the preset band of `benches/loop_presets.txt` (`loop_band`), with its four delay points in one deck, its reset path and its three pump points, and the pump offset, capacitors, share and replica records, which come from the same decks as in the full fit. It leaves out the harmonic, window, lock window, monitor and noise decks.
+With the argument `loop`, `benches/fit.sh` makes the reduced fit that the loop bench reads. It holds the preset band of `benches/loop_presets.txt` (`loop_band`), with its four delay points in one deck, its reset path and its three pump points, and the pump offset, capacitors, share and replica records, which come from the same decks as in the full fit. It leaves out the harmonic, window, lock window and monitor decks. The loop bench and the jitter bench run it.
 
 The delay table and the harmonic check run on a reduced open loop (`line_fit_netlist` in `benches/lib.sh`), not on the whole clock core that the line bench judges. It holds the reference buffer, the launcher, the replica, the line with its converters and every tap buffer, and the edge detectors of the converters whose outputs a record times (`a`, ph1, ph5, ph9 and ph10). The other six edge detectors are left out, and so are the detector and the lock window on the buffered `a` and `b`, which load both alike. A converter's output load reaches the line through its input pair, so the tap buffers of the untimed phases stay: without them the line ran up to 0.3% slower (the note "Reduced delay deck: loads of the untimed phases"). Both decks were run on bands 0, 3 and 7 at all four points with `delay_table`, side by side, in a design run outside sign-off at tt_25C_1v80 on commit 1f69b92 (corner header of `tools/header`, cells of `signoff/yanvel.toml`). The reduced deck took 53 s for the twelve points and the whole core 103 s. The worst difference in `D` was 0.11%, the harmonic share of each point moved by at most 0.07%, and `r` at the three fast ends by at most 7 ps (0.04% of `D`).
 
@@ -146,7 +143,65 @@ The spline also changes the slope at the range ends, which `beta_min`, `beta_max
 
 ## Model bench
 
-`bash benches/model.sh` is the sign-off bench `model`. It runs `benches/fit.sh` (log in `$SIGNOFF_DIR/fit.log`), then prints `lock_400_us`, `lock_800_us`, `cold_lock_us`, `bw_ratio_max` and `rj_800_ps` from `figures`, and `fit_change_pct` from `compare` against the committed fit of the corner. A missing committed fit fails the bench. Comment lines give the band and `vctrl` of the widest bandwidth, the range of `beta`, the jitter of each source and the bench's run time. `rj_800_ps` is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. With the argument `loop` (the sign-off bench `loop`), the bench goes on with `benches/loop.sh`, which makes the reduced fit beside its transistor runs. It then prints no model figures and no `fit_change_pct`, which the `model` bench prints.
+`bash benches/model.sh` is the sign-off bench `model`. It runs `benches/fit.sh` (log in `$SIGNOFF_DIR/fit.log`), then prints `lock_400_us`, `lock_800_us`, `cold_lock_us` and `bw_ratio_max` from `figures`, and `fit_change_pct` from `compare` against the committed fit of the corner. A missing committed fit fails the bench. Comment lines give the band and `vctrl` of the widest bandwidth, the range of `beta` and the bench's run time. The random jitter has a bench of its own (below), so that this one stays short. With the argument `loop` (the sign-off bench `loop`), the bench goes on with `benches/loop.sh`, which makes the reduced fit beside its transistor runs. It then prints no model figures and no `fit_change_pct`, which the `model` bench prints.
+
+## Jitter bench
+
+`bash benches/jitter.sh` is the sign-off bench `jitter`. It makes its own reduced fit with `bash benches/fit.sh loop` (log in `$SIGNOFF_DIR/fit.log`), appends the noise records to it with `benches/noise.sh` (log in `$SIGNOFF_DIR/noise.log`), and prints `rj_800_ps` and `rj_800_SOURCE_ps` of every source from the model's `jitter`, with the `band`, `vctrl_lock_v` and `beta` at which they were taken. The reduced fit holds all that the jitter needs: the preset band's delay rows give the lock point and `K_D`, and its pump rows and the capacitors give `beta`. Comment lines give the numerical floors of the kicked runs and the bench's run time. `rj_800_ps` is an estimate from simulated device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+The noise records are taken in the preset band of `benches/loop_presets.txt` at its 800 MHz lock point, read from the fit's delay rows. `.noise` at the bias points of the cycle gives each group's density, fitted as white plus flicker. Small charge kicks in open-loop transients give the impulse sensitivity of an output edge to each node. The integral of the density times the square of the sensitivity, over the kick's time offset, gives each source's timing PSD. A held node's density is the noise current in the source that holds it.
+
+| source | shape | `.noise` bias point | kick, and the edge whose shift is read |
+|---|---|---|---|
+| `line` | line | a stage at its switching point and at rest | both nodes of stages 2, 4, 6 and 8; the change across the stage at the converter outputs, for 22 nodes up to `p10b` |
+| `bias` | line | the replica's `vbn` with twelve stages | a current step on `vbn`; `p10b` |
+| `share` | line | none: kT/C of the share on `vctrl`, turned into delay by `K_D` | none |
+| `pump` | control | the pump with both switches on | none: the overlap of `up` and `dn` |
+| `ref_buf` | direct | at its trip point | `trip`; `ref` |
+| `launcher` | direct | while it sets and while it clears `x` | `x`; `ph1` less `ref`, `ph1b` less `ph9` |
+| `phase_conv` | direct | both inputs at the line's crossing level, `da` held at mid-rail | `da` or `db`; `clk_out` |
+| `edge_trim` | direct | input high, `n` held at mid-rail, mid-code, `vbn` from a source | `n`; `clk_out` |
+| `edge_trim_bias` | direct | the trims' `vbn` behind its rc from the replica | a current step on the trims' `vbn`; `clk_out` less the phase edge |
+| `edge_det` | direct | input high, `x` still high, `pa` held at mid-rail | `pa` or `pb`; `clk_out` |
+| `pulse_comb` | direct | one set or one reset input high, `x` held at mid-rail | `x`; `clk_out` |
+| `clk_buf` | direct | the first stage at its switch, the buffer driving the 0.3 pF tree | `a1`; `clk_out` |
+
+Every transient is the IP's clock core in the open loop at the lock point, with the detector held, the combiner and the clock buffer on a 0.3 pF tree, launches 15 ns apart so that each starts from rest, a 50 ps largest step and `trtol=1`. One unkicked run gives the crossings at which the kicks are placed. Then three runs go side by side: the line's kicks, and the output path's kicks twice, once positive and once negative. The line's run kicks launches 3 to 7 and reads each edge against the same launch of the unkicked run (`noise_isf_floor_ps` is the largest shift of its unkicked launches 1, 2 and 8). The output path's runs kick launches 2 to 7, one node on each of the 20 `clk_out` edges of a launch, at an offset from that node's own crossing in the unkicked run. A shift is half the difference of the two signed runs, which have the same breakpoints. `noise_out_floor_ps` is that half difference at the unkicked launches 1 and 8. The last launch carries the current steps on `vbn` and on the trims' `vbn`, the latter with opposite signs in the two output-path runs. Without `trtol=1` the output path's floor was 10 ps, as large as a kick's shift (the note "Jitter bench: time-step floor of the kicks").
+
+| block | node | kick window around its crossing, ps | kick, fC | kicks, rising and falling `clk_out` edges |
+|---|---|---|---|---|
+| `phase_conv` | `da`, `db` | -350 to +120 | 1 | 10 and 9 |
+| `edge_trim` | `n` | -600 to +150 | 1.5 | 20 and 21 |
+| `edge_det` | `pa`, `pb` | -400 to +100 | 3 | 10 and 10 |
+| `pulse_comb` | `x` | -300 to +150 | 3 | 10 and 10 |
+| `clk_buf` | `a1` | -150 to +100 | 2 | 10 and 10 |
+
+The converter of ph9 is never kicked, because ph9 resets the launcher, and a kick there moved every later edge of its launch and, by 3 ps, of the next launch. Each block is kicked at the node that sets the slope of its edge. The trim's input buffer and output inverter, the converter's and the detector's output stages, the combiner's output inverter and the buffer's later stages are not sources. The density of the switching bias point is taken over the whole window, which overstates the noise where a node is only held. Two nodes keep part of a kick from before their window. The trim's node, held high by its pull-up until its input arrives, still kept an eighth of a kick's peak effect at 600 ps before its crossing. The combiner's `x` is held only by its keeper between edges, and at 300 ps before its crossing a kick at tt_25C_1v80 still moved a rising `clk_out` edge by 60% of the peak shift and a falling one by 30%. Its window stops there, because an earlier kick would also move the previous `clk_out` edge, which carries a kick of its own, so the combiner's record leaves out the part of its sensitivity before that.
+
+The jitter bench was run outside sign-off at two corners, on commit 884654f with `benches/lib.sh`, `tools/slot` and `tools/sim` as committed in e5f5756 and the jitter bench's files of the working tree at 05:03 UTC, before the trims' bias block (corner header of `tools/header`, cells of `signoff/yanvel.toml`). The model bench's former figures, from its noise runs at the default `trtol` in the CI run of 3cd7a8c, were 3.44 ps at tt_25C_1v80, 3.42 at ss_125C_1v71, 3.88 at ss_m40C_1v71 and 3.46 at ff_m40C_1v89.
+
+| figure, ps rms | tt_25C_1v80 | ff_m40C_1v89 |
+|---|---|---|
+| `rj_800_line_ps` | 2.930 | 2.306 |
+| `rj_800_bias_ps` | 1.426 | 1.419 |
+| `rj_800_share_ps` | 0.207 | 0.149 |
+| `rj_800_pump_ps` | 0.288 | 0.200 |
+| `rj_800_ref_buf_ps` | 0.012 | 0.011 |
+| `rj_800_launcher_ps` | 0.155 | 0.180 |
+| `rj_800_phase_conv_ps` | 0.259 | 0.205 |
+| `rj_800_edge_trim_ps` | 0.869 | 0.614 |
+| `rj_800_edge_trim_bias_ps` | 0.088 | 0.077 |
+| `rj_800_edge_det_ps` | 0.093 | 0.078 |
+| `rj_800_pulse_comb_ps` | 0.151 | 0.132 |
+| `rj_800_clk_buf_ps` | 0.078 | 0.069 |
+| `rj_800_ps` | 3.411 | 2.807 |
+| `noise_isf_floor_ps` | 1.62 | 0.89 |
+| `noise_out_floor_ps` | 2.20 | 1.20 |
+| bench, minutes | 16.2 | 23.5 |
+
+The output path adds 0.93 ps in quadrature at tt_25C_1v80 and 0.67 ps at ff_m40C_1v89, most of it from the trims' starved node. The reference buffer and the launcher, 0.50 and 0.79 ps in an earlier design run at the default `trtol`, fall to 0.012 and 0.155 ps with `trtol=1`, because their former records were mostly time-step error (the note "Jitter bench: time-step floor of the kicks"). Each output-path floor is that of two adjacent edges of launch 8 (ph5 and ph6), and the other 18 edges of that launch stay within 0.63 ps at tt_25C_1v80 and 0.29 ps at ff_m40C_1v89.
+
+Each `clk_out` edge passes one side of one converter, one trim, one side of one edge detector, the combiner and the buffer, so its timing error holds one instance of each block. A block's record is the timing variance of one edge, from the worse of the rising and the falling `clk_out` edges, and it is written as a white PSD of twice that variance over `fref` (with its flicker) as though every edge of the 80 MHz sampled sequence carried it. The 20 edges of a reference period have independent errors from the per-edge blocks, and spread over the edge rate only a tenth of their power would fall between 10 kHz and 40 MHz. No credit is taken for that, so each output-path source is counted with the whole variance of the edge that it reaches. The trims' bias is shared by all 20 trims and moves slowly, so its record is exact in this respect. Its density is fitted up to 40 MHz only, since it falls off above the rc's corner of a few MHz.
 
 ## Figures
 
@@ -156,10 +211,10 @@ The spline also changes the slope at the range ends, which `beta_min`, `beta_max
 | `cold_lock_us` | the same with the default start band, the larger of 40 and 80 MHz |
 | `bw_ratio_max` | largest `f / fref` of the bandwidth expression over every band at both ends of the control range; `bw_worst_band` and `bw_worst_vctrl_v` say where |
 | `beta_min`, `beta_max` | smallest and largest `beta` over the same points |
-| `rj_800_SOURCE_ps` | `sqrt(integral of S(f) abs(G(f))^2 df)` from 10 kHz to 40 MHz at an 80 MHz reference, in the preset band at its lock point |
+| `rj_800_SOURCE_ps` | `sqrt(integral of S(f) abs(G(f))^2 df)` from 10 kHz to 40 MHz at an 80 MHz reference, in the preset band at its lock point; from `jitter`, and from `figures` where the fit holds noise records |
 | `rj_800_ps` | root sum of squares over the sources |
 
-The preset band of a frequency is the band whose lock point lies nearest the middle of the control range. The lock point is where `D(band, vctrl) = T + e0`. The noise shapes are `G = 1` for `direct` (reference buffer, launcher), `G = 1 - H` for `line` (delay noise of the line and its bias, and the share's kT/C noise on `vctrl`, which the loop corrects) and `G = H` for `control` (charge noise of the pump). The single-sideband phase noise of the output at `fout = 10 fref` is `10 log10((2 pi fout)^2 S(f) abs(G(f))^2 / 2)`. If a lock does not come within 200 us, the program prints the other figures and exits with status 1.
+The preset band of a frequency is the band whose lock point lies nearest the middle of the control range. The lock point is where `D(band, vctrl) = T + e0`. The noise shapes are `G = 1` for `direct` (reference buffer, launcher and the output path), `G = 1 - H` for `line` (delay noise of the line and its bias, and the share's kT/C noise on `vctrl`, which the loop corrects) and `G = H` for `control` (charge noise of the pump). The single-sideband phase noise of the output at `fout = 10 fref` is `10 log10((2 pi fout)^2 S(f) abs(G(f))^2 / 2)`. If a lock does not come within 200 us, the program prints the other figures and exits with status 1.
 
 ## Program
 
@@ -167,11 +222,12 @@ The preset band of a frequency is the band whose lock point lies nearest the mid
 
 | command | prints |
 |---|---|
-| `figures FIT` | the figures above |
+| `figures FIT` | the figures above, the jitter figures only where the fit holds noise records |
 | `lockpoint FIT --fref-mhz F [--band B]` | `band` (the preset band unless given), `vctrl_lock_v`, `beta`, `kd_s_per_v`, and `settle_cycles`, the cycles after which a line started 100 ps short stays within 0.5 ps of lock |
 | `step FIT --fref-mhz F --band B --step-ps S --cycles N` | from lock, the reference phase later by S at cycle 0, one line `n e_ps` a compare for `n` from 0 to N - 1 |
 | `compare FIT COMMITTED` | the largest relative change of the delay table, the pump table, the capacitors, the reset path, the share, the preset settling and the window's trip levels, each as `*_change_pct`, and the largest of them as `fit_change_pct` |
 | `phase-noise FIT [--fref-mhz 80]` | a table with a header line, the offset in Hz and the phase noise in dBc/Hz of each source and of the total, 10 points a decade from 10 kHz to 40 MHz |
+| `jitter FIT [--fref-mhz 80]` | `band`, `vctrl_lock_v` and `beta` of the preset band's lock point, `rj_800_SOURCE_ps` of every noise record and `rj_800_ps` |
 | `benchmark FIT` | `cpu_ms` of a whole 20 us cold start at 80 MHz |
 
 `compare` needs two fits of the same corner. Curves are compared at the points of each fit that lie inside both, in both directions. The reset path is compared as a share of the band's fast-end loop delay, because `r` can be near zero, the share's start and width as a share of the committed share's end, and the window's trip levels as a share of the committed control range. The supply, range, pump offset, replica, lock window, harmonic, monitor and noise records are not compared.
@@ -214,6 +270,7 @@ A 5 MHz reference has 100 ns between its edges, and the monitor trips 69 to 133 
 | `log_spline_known_values` | with `ln D` a cubic in `vctrl`, the spline through 4 and through 5 of its points gives `D` to 1e-12 and its slope to 1e-9 relative; held values outside the table; 3 points refused |
 | `log_spline_must_grow` | a straight table read as a spline stays within 0.05 ns of straight; a table that bends back between its points and an unknown form are refused |
 | `loop_fit` | band 2 alone without the logic and noise records: lock point 0.525 V, `beta` 0.25, preset band 2, a step response; another band, the loop spread and a comparison are refused, as is a row of a second band, and the same file without `loop_band` |
+| `jitter_of_reduced_fit` | band 2 alone with the linear fit's three noise records: lock point 0.525 V, the white source `sqrt(1e-30 (40e6 - 1e4))` s, the root sum of squares, and the same total as the full fit; the same reduced fit without noise records refused |
 
 ## Run time
 
@@ -232,3 +289,5 @@ The figures of this section were measured before the band plates, whose capacito
 The noise runs and the delay table are the longest parts now. The noise runs are on the whole clock core with the detector, one after the other, because the kicks are placed at the unkicked run's crossings.
 
 With the edge trims the noise runs grew to about 7 minutes at ff_m40C_1v89 under load, after a delay table of about 8 (CI run of 3cd7a8c, 19.8 minutes for the bench). In the fault stage, where sign-off runs the model bench of the filter fault two corners at a time in the order of the limits, the pair of ss_m40C_1v71 and ff_m40C_1v89 followed the pair of tt_25C_1v80 and ss_125C_1v71, and the ff bench alone took 11.4 minutes of the stage's 18.3. Started at once beside the fit from the committed fit's lock point, the noise runs gave the same records and the bench took 8.0 minutes at ff_m40C_1v89 alone on the machine, but in CI the machine ran out of memory (the note "CI: bench minutes over the budget", fourth round), so they run after the fit as before.
+
+The noise runs have since moved to the jitter bench, which runs them with `trtol=1` after its own reduced fit, and the model bench no longer runs them. In the design runs of the Jitter bench section, with other simulations on the machine (load average 3 to 6), the jitter bench took 16.2 minutes at tt_25C_1v80, of which 2.5 for the reduced fit, 5.9 for the noise-source deck beside the unkicked run and 7.7 for the three kicked runs side by side, and 23.5 minutes at ff_m40C_1v89, of which 3.3, 9.3 and 10.0. `trtol=1` makes a launch about three times as long as before.
