@@ -119,12 +119,13 @@ trim_codes() {
   done
 }
 
-# the control lines that set the sources of trim_codes to other codes
+# the control lines that set the sources of trim_codes to other codes, a set bit at trim_high
+# (the corner's vdd unless set)
 # usage: trim_alters CODE..., twenty codes in trim_edges order
 trim_alters() {
   local codes=("$@") e b k=0 high
   [ ${#codes[@]} -eq 20 ] || die "trim_alters takes twenty codes, not ${#codes[@]}"
-  high=$(awk -v s="$vdd" 'BEGIN { print s * 1 }')
+  high=$(awk -v s="${trim_high:-$vdd}" 'BEGIN { print s * 1 }')
   for e in $(trim_edges); do
     for b in 5 4 3 2 1 0; do
       if ((codes[k] >> b & 1)); then echo "alter v${e}_$b dc = $high"; else echo "alter v${e}_$b dc = 0"; fi
@@ -199,11 +200,10 @@ xln vdd vss ref ret ph5 launch_rst x xb harmonic launcher
 xrep vdd vss en vctrl vbp vbn replica_bias
 xline vdd vss x xb vbp vbn b0 b1 b2 a ab
 + p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p1b p2b p3b p4b p5b p6b p7b p8b p9b p10b delay_line
-xrvbnt vbn vbnt vss sky130_fd_pr__res_xhigh_po_0p35 l=8
-xcvbnt vbnt vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xtb vdd vss vbn vbp b0 b1 b2 vbt vclamp trim_bias
 END
   for node in a ab p1 p1b p5 p5b p9 p9b p10 p10b; do
-    echo "xt$node vdd vss $node q$node vbnt vdd vss vss vss vss vss edge_trim"
+    echo "xt$node vdd vss $node q$node vbt vclamp vdd vss vss vss vss vss edge_trim"
   done
   cat <<END
 xta vdd vss a detector_a tap_buffer

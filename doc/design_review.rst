@@ -373,3 +373,99 @@ The repairs of the crossings and the logic's new search were read again against 
        detector is drawn (``doc/notes/edge_det-device-width.md``).
      - Rows ``crossing_outpath`` and ``crossing_pulse_width``, and the output path and converter
        testbenches in ``make crossings``.
+
+Review of the trimmed release
+-----------------------------
+
+The release with the edge trims, the band-scaled filter, the mended crossings and the lock
+ride-through was read and run, and then a reviewer given the specification, the changed plan,
+the locked limits and the measured figures hunted faults in the change (W7 to W11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - The trim's step is a fixed gate load over a copy of the tail current, while the stage
+       errors scale with the stage delay, so at 400 MHz the worst edge needs more codes than the
+       range holds.
+     - serious
+     - ``trim_bias`` gives every trim a copy of the tail current divided by the band loads' ratio
+       (a mirror with 3 units and 2, 4 and 8 more on the band bits), so the step follows the band
+       (``doc/notes/edge_trim-band-step.md``).
+     - Trim testbench ``benches/blocks/trim_step.sh``: step over ``d`` in every band at both ends
+       of the control range at three corners. The spacing bench at 40 MHz is a case of
+       ``make spacing-sweep``, not yet run over the twenty samples (*pending*, ``spacing_sweep``).
+   * - W2
+     - Codes set at test hold only in the band and temperature where they were found.
+     - serious
+     - The spacing row is judged with codes found at 25 C and 1.80 V on the same sample and
+       applied at ss 125 C in the band that the search picks there, and the test band is written
+       to ``start_band`` with the codes (``doc/logic.md``, Edge trims).
+     - Spacing bench, every sample: ``error_ps`` from test-condition codes, ``test_band`` and
+       ``corner_band`` printed.
+   * - W3
+     - All six trim bits switch through the same minimum drivers, so the step across the top bit
+       was 2.0 ps at ss 125 C and 11.0 ps at tt against a mean of about 5.
+     - serious
+     - Bit drivers scaled with the bit's weight, and bits 3 to 5 sized on the trim testbench.
+     - Trim testbench: every code's step at three corners, worst against half a step.
+   * - W4
+     - The jitter estimate had no source after the line.
+     - minor
+     - The phase converter, edge trim and its bias, edge detector, pulse combiner and clock
+       buffer are sources of their own, by ``.noise`` at their bias points and a charge kick on
+       each switching node, in a bench of its own.
+     - Jitter bench ``benches/jitter.sh`` at every corner, row ``random_jitter``, with each
+       source's share printed.
+   * - W6
+     - CI took 55 to 68 minutes against its 60-minute bound, with about twenty ngspice runs alive
+       at once on 8 cores.
+     - serious
+     - Every ngspice run of every bench takes one of as many slots as cores (``tools/slot``,
+       ``flock``), the closed loop runs ahead of the rest; the noise runs left the model bench for
+       the jitter bench.
+     - CI minutes per bench and corner in ``doc/ci_minutes.md``; open item ``ci_time`` while the
+       run is over 60 minutes.
+   * - W7
+     - A load switched by the band bits on the trim's node adds the same delay to every code and
+       leaves the step as it was.
+     - serious
+     - The trim's current follows the band, not a load on its node (W1).
+     - Trim testbench, step over ``d`` in every band.
+   * - W8
+     - Even a step that follows the stage cannot carry one set of codes across bands.
+     - serious
+     - Measured first on samples 1 and 2: codes carried from band 0 to band 1 at ss 125 C keep 35
+       to 42 ps, codes carried from the test condition to the corner in band 1 keep 9 to 12 ps
+       (``doc/notes/edge_trim-band-codes.md``). The part stays in its test band through
+       ``start_band``, with a band move only at the ends of the control range.
+     - ``benches/blocks/spacing_bands.sh`` (outside CI); spacing bench ``test_band`` and
+       ``corner_band``; the other bands at the corner in ``make spacing-sweep`` (*pending*).
+   * - W9
+     - A form chosen from CI's paces sent tt to the two-run form, because twenty runs shared 8
+       cores.
+     - serious
+     - The slot pool of W6; the loop bench keeps the full form wherever the pace of
+       ``benches/loop_pace.txt`` gives at most 30 minutes.
+     - Loop bench ``full_closed_estimate_minutes`` and ``closed_pace_s_per_ns`` per corner, paces
+       recorded from a CI run with the pool in ``benches/loop_pace.txt``.
+   * - W10
+     - Spacing at two conditions, the jitter bench and a supply run do not fit the bound.
+     - serious
+     - The spacing bench holds three runs at each condition (the search and two runs at the lock
+       point); the other bands, 40 MHz and codes found at the corner are ``make spacing-sweep``.
+       Core-minutes are counted in ``doc/ci_minutes.md``.
+     - CI minutes; the sweep's records in ``doc/notes/edge_trim-band-codes.md``.
+   * - W11
+     - At the test condition there is no fit and no preset band, so a bench that defaults to a band
+       hides the band change.
+     - serious
+     - The spacing bench walks the logic's own search on the sample at each condition, the window
+       thresholds read from the sample's own ``vc_window`` there.
+     - Spacing bench prints ``test_band``, ``corner_band`` and the search paths for every sample.

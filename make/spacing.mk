@@ -1,0 +1,6 @@
+# the spacing bench's other bands, a 40 MHz reference and codes found at the corner, outside CI;
+# SAMPLES and JOBS as in benches/spacing_sweep.sh, results in build/spacing-sweep/results.txt
+spacing-sweep: build/bin/yanvel-meas
+	bash benches/spacing_sweep.sh build/spacing-sweep
+
+.PHONY: spacing-sweep

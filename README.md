@@ -7,7 +7,7 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
 ```
  ref_in ─► ref_buf ─ref─┬─► launcher ─x,xb─► in stage ─► ph1 … ph10 ─► dummy stage
         ref_monitor ◄───┤      ▲ ret            (delay_cell ×12, band_load ×2 each)
-                        │      └── conv(ph9)    conv(ph1…ph10) ─► edge_trim ×20 ─► edge_det ×10 ─► pulse_comb ─► clk_buf ─► clk_out
+                        │      └── conv(ph9)    conv(ph1…ph10) ─► edge_trim ×20 (trim_bias) ─► edge_det ×10 ─► pulse_comb ─► clk_buf ─► clk_out
                         ├─► share_gen
                         └─► harmonic flop ◄── conv(ph5)
         conv(in stage) ─a─► pfd ◄─b─ conv(ph10)
@@ -70,9 +70,11 @@ The `crossings` bench runs once, at the crossings of the corners that it sets it
 | crossing_vc_window | `low` threshold above the range's low end, mV | at least 0 | all four | 25.6 |
 | crossing_replica_startup | replica start-up, ns | at most 23 | all four | 9.21 |
 
-Stage spacing is trimmed. The phase converter's input pair (4 by 0.3 um) and pull-ups (0.84 by 0.3 um) have four times their former areas for offset, the band loads' base plate gave up 6 fF to make room for their gate, and a gate load on the first phase stage with about 10 ps of RC on the launcher's outputs brings the first stage's gap in line (the note "First stage error and reset path after the converter sizing"). The converters now fire ahead of the crossing on a band's slow edges, which moved `reset_path` at ss 125 C from 158.6 to 91.1 ps and at ss -40 C from 213.0 to 258.1 ps. A 6-bit trim after each converter output that reaches an edge detector moves each of the twenty edges that set or clear the output, after the tap buffers' branch, so `r`, `a`, `b` and the harmonic flop see none of its delay. The spacing bench measures each mismatch sample's edges at mid-code, computes the codes from them and the step of two probe trims at the same corner, and measures again with the codes applied, in three runs of three launches (the notes "Stage spacing under mismatch" and "Trim step and the spacing bench's time step"). The codes are held in the register block and written after reset (`doc/logic.md`, Edge trims).
+Stage spacing is trimmed. The phase converter's input pair (4 by 0.3 um) and pull-ups (0.84 by 0.3 um) have four times their former areas for offset, the band loads' base plate gave up 6 fF to make room for their gate, and a gate load on the first phase stage with about 10 ps of RC on the launcher's outputs brings the first stage's gap in line (the note "First stage error and reset path after the converter sizing"). A 6-bit trim after each converter output that reaches an edge detector moves each of the twenty edges that set or clear the output, after the tap buffers' branch, so `r`, `a`, `b` and the harmonic flop see none of its delay. Each trim discharges a node loaded by its six code capacitors with a current from one shared block, `trim_bias`, that copies the tail current and divides it by the band loads' ratio, and a clamp from a copy of the stage's load ends the timed swing at a fixed fraction of the stage swing, so the step follows the band and the control voltage (the note "Trim step against the stage delay over bands, range and corners"). Its step over the stage delay still spreads -21 to +17% about its mean over the bands, the range ends and three corners, against the 5% aimed at (`trim_step_tracking` in `signoff/pending`), while every code's step lies within half a step of the mean and the step at the 800 MHz point is 5.1 to 6.6 ps.
 
-The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 55, 33 and 46 cycles at the four corners, with a largest time step of 20 ps, and every corner ran the full closed run on transistors, because its estimated length alone on the machine (13.2, 14.5, 10.5 and 20.4 minutes, from paces recorded at the former 25 ps step and before the trims) is under the 30 minutes after which the bench runs the specification's two-run form (`doc/loop.md`). The two-run form was run outside CI only. Random jitter is an estimate from the simulated device noise of each block (`.noise` at the cycle's bias points) weighted by the line's impulse sensitivity from charge kicks and shaped by the sampled loop, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
+The codes are found at test. On every mismatch sample the spacing bench walks the logic's own search at 25 C and 1.80 V from the reset band, measures the twenty edges at mid-code in the band that the search ends in, computes the codes from them and the step of two probe trims, and then applies those codes at ss 125 C 1.71 V in the band that the search ends in there, starting from the test band as the register `start_band` holds it after test. Each condition takes three runs (the search and two runs at the lock point), and every run of a sample reads the same netlist once and changes the condition in its control block, which keeps the sample's draws (the note "Edge trim codes across bands and conditions"). Codes carried to another band keep 35 to 42 ps, so the test band is written to `start_band` with the codes and the part stays in it wherever its lock point lies between the window thresholds (`doc/logic.md`, Edge trims). The other band that holds 800 MHz at ss 125 C, a 40 MHz reference and codes found at the corner itself are the cases of `make spacing-sweep`, outside CI.
+
+The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 55, 33 and 46 cycles at the four corners, with a largest time step of 20 ps, and every corner ran the full closed run on transistors, because its estimated length alone on the machine (13.2, 14.5, 10.5 and 20.4 minutes, from paces recorded at the former 25 ps step and before the trims) is under the 30 minutes after which the bench runs the specification's two-run form (`doc/loop.md`). The two-run form was run outside CI only. Random jitter is an estimate from the simulated device noise of every block of the loop and of the output path (`.noise` at the cycle's bias points), weighted by the impulse sensitivity from charge kicks and shaped by the sampled loop, in a bench of its own (`benches/jitter.sh`) that makes its own reduced fit, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
 
 The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the CI runs of 3cd7a8c and 3f59e30: `pump_source_leg_length` (the pump's source leg given the sink leg's channel length) moved `static_phase` to 874.4 to 1277.2 ps over the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the three base `Cp` plates left out) moved `fit_change` to 31.3 to 31.5% over the four corners, its copy running the whole model bench at every corner.
 
@@ -96,7 +98,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with its d_cosim co
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE; `delay_line.spice` and `yanvel.spice` are the levels above |
-| `benches/` | the sign-off benches (`line.sh`, `pfdcp.sh`, `model.sh` with `fit.sh` and `noise.sh`, `loop.sh`, `spacing.sh`, `logic.sh`) and their shared `lib.sh`; `blocks/` holds the block design benches, `cosim/` the logic's d_cosim wrapper |
+| `benches/` | the sign-off benches (`line.sh`, `pfdcp.sh`, `model.sh` with `fit.sh`, `jitter.sh` with `fit.sh loop` and `noise.sh`, `loop.sh`, `spacing.sh`, `logic.sh`) and their shared `lib.sh`, and the spacing sweep `spacing_sweep.sh`; `blocks/` holds the block design benches, `cosim/` the logic's d_cosim wrapper |
 | `rtl/` | the control logic, synthesisable SystemVerilog (`doc/logic.md`) |
 | `model/` | the event-driven C++ loop model around the Verilated logic, its unit tests, and the committed fits of every corner in `model/fits/` (made by `make fits`) |
 | `make/` | one Makefile fragment a part: logic tests, model, loop cases outside CI, crossings |
@@ -105,4 +107,4 @@ The project needs the sign-off command `signoff`, ngspice 45 with its d_cosim co
 | `char/` | the scripts that make the gm/ID and delay tables in `doc/tables/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | the design review, measurement definitions, the model, the loop bench, the logic, the crossings, bench minutes, block notes and plots |
-| `tools/` | `header` and `sim`, for design runs of a block bench at one corner |
+| `tools/` | `header` and `sim`, for design runs of a block bench at one corner, and `slot`, through which every ngspice run takes one of as many slots as cores |

@@ -25,7 +25,7 @@ Both transients run with a largest step of 20 ps (the note "Closed-run time step
 
 ## Two-run form
 
-The bench estimates the full closed run's length from the settling count and the corner's pace in `benches/loop_pace.txt`, the CPU seconds a simulated nanosecond of the whole transistor loop on one core, and prints the estimate as `full_closed_estimate_minutes`. Over 30 minutes it runs the two-run form and prints `loop_two_run = 1`, else the full form and `loop_two_run = 0`; the variable `LOOP_FORM` (`full` or `two_run`) sets the form for a design run. Each closed run prints its own pace from ngspice's analysis time (`closed_pace_s_per_ns`, `settling_pace_s_per_ns`, `ten_pace_s_per_ns`), from which the table can be kept. The choice follows the fitted `beta`. At ff_m40C_1v89, with the pace of 1.30 s/ns recorded from the runs below, the committed fit's `beta` of 0.096 in the preset band gives 23 settling cycles and a full run of about 14 minutes, so the full form is kept there. The two-run form takes over at that corner once the full run passes 1385 ns, at a settling count of 82 (`beta` under about 0.028). At the 3.6 s/ns recorded for this corner before these runs, a `beta` of 0.08 would have given 43 minutes and the two-run form.
+The bench estimates the full closed run's length from the settling count and the corner's pace in `benches/loop_pace.txt`, the CPU seconds a simulated nanosecond of the whole transistor loop on one core, and prints the estimate as `full_closed_estimate_minutes`. Over 30 minutes it runs the two-run form and prints `loop_two_run = 1`, else the full form and `loop_two_run = 0`; the variable `LOOP_FORM` (`full` or `two_run`) sets the form for a design run. Every ngspice run of every bench takes one of as many slots as the machine has cores (`tools/slot`, a lock file held by `flock` for the run's life), and the closed runs wait ahead of every other run, so a closed run in CI has a core to itself once it starts and its pace is that of one busy core among eight. Each closed run prints its own pace from ngspice's analysis time (`closed_pace_s_per_ns`, `settling_pace_s_per_ns`, `ten_pace_s_per_ns`), from which the table can be kept. The choice follows the fitted `beta`. At ff_m40C_1v89, with the pace of 1.30 s/ns recorded from the runs below, the committed fit's `beta` of 0.096 in the preset band gives 23 settling cycles and a full run of about 14 minutes, so the full form is kept there. The two-run form takes over at that corner once the full run passes 1385 ns, at a settling count of 82 (`beta` under about 0.028). At the 3.6 s/ns recorded for this corner before these runs, a `beta` of 0.08 would have given 43 minutes and the two-run form.
 
 ### Behavioural line
 
