@@ -219,7 +219,7 @@ read -r det_white det_flicker <<< "$(density_fit noise_det.txt)"
 read -r comb_set_white comb_set_flicker <<< "$(density_fit noise_comb_set.txt)"
 read -r comb_reset_white comb_reset_flicker <<< "$(density_fit noise_comb_reset.txt)"
 read -r buf_white buf_flicker <<< "$(density_fit noise_buf.txt)"
-# The trims' vbn falls off above its rc's corner of a few MHz, and it only modulates the edges
+# The trims' vbt falls off above its rc's corner of a few MHz, and it only modulates the edges
 # slowly, so its density is fitted up to half the reference, where white plus flicker overstates it.
 read -r trim_bias_white trim_bias_flicker <<< "$(density_fit noise_trim_bias.txt "" "$(calc "$fref / 2")")"
 : > densities.txt
@@ -372,7 +372,7 @@ awk -v n="$out_kicked" -v kinds="$out_kinds" -v turns="$out_turns" -v before="$b
 # Each output-path kick is a triangle 10 ps wide at its base, since the fastest of these nodes
 # switch in about 50 ps. The kicks go in twice, once positive and once negative, and a shift is
 # half the difference of the two runs, so that the kicks' even order drops out. The last launch
-# carries a current step on the trims' vbn from its reference edge on, positive in the one run
+# carries a current step on the trims' vbt from its reference edge on, positive in the one run
 # and negative in the other.
 # usage: out_sources SIGN, + or -
 out_sources() {
@@ -604,7 +604,7 @@ trim_gain=$(paste -d ' ' \
     NF != 6 { exit 1 }
     { s = $2 - ($3 - $4); v = $5 - $6; sv += s * v; vv += v * v; if (v > m) m = v }
     END { if (!(m > 1e-3)) exit 1; printf "%.6e %.6e\n", sv / vv, m }') ||
-  die "the trims' vbn step did not move vbnt by 1 mV or an edge is missing, see out_shifts.txt"
+  die "the trims' vbt step did not move vbt by 1 mV or an edge is missing, see out_shifts.txt"
 read -r trim_bias_gain trim_bias_step <<< "$trim_gain"
 echo "noise_trim_bias_step_mv = $(calc "$trim_bias_step * 1000")"
 echo "noise_trim_bias_gain_ps_per_mv = $(calc "$trim_bias_gain * 1e9")"

@@ -1,5 +1,24 @@
 # Bench minutes
 
+Minutes of each bench at each corner in a run of `bash .ci/run` on a clean clone of commit 4f28487 (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 06:56 UTC), the first with the slot pool of `tools/slot`, the band-following trims, the jitter bench and the spacing bench that judges the codes found at test. They are taken from the file times of the run folders under `build/signoff/yanvel/spec`, from the first file that a bench writes to its last, with the minute of the spec check at which it started. Every ngspice run of every bench took one of eight slots, the closed loop runs ahead of the rest, so at most eight runs of the kit (about 11 GB) were alive at once, where about twenty had been before.
+
+| bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | started at |
+|---|---|---|---|---|---|
+| loop | 37.3 (closed run 37.2, 1.75 CPU s a simulated ns) | 40.1 (40.1, 1.65) | 31.0 (30.9, 1.82) | 40.8 (39.2, 2.34) | 0.6 at every corner |
+| model | 9.8 | 8.6 | 8.6 | 7.2 | 0.6 at every corner |
+| jitter | 29.6 | 13.9 | 25.8 | 32.3 | 7.8, 9.2, 9.2, 10.4 |
+| logic | 0.2 |  |  |  | 23.1 |
+| line | 12.7 | 10.6 | 11.5 | 15.6 | 23.2, 31.6, 35.0, 36.0 |
+| spacing |  | 5.9 to 7.9 a sample, 20 samples, six runs each |  |  | 37.5 to 54.6 |
+| pfdcp | 1.0 | 1.1 | 2.3 | 1.2 | 54.8 to 57.0 |
+| crossings | 2.9 |  |  |  | 58.3 |
+
+The spec check took 60.6 minutes (3636 s) and ended with the crossings bench. SIGNOFF and FAULTS
+
+The closed runs took 37.2, 40.1, 30.9 and 39.2 minutes at 1.75, 1.65, 1.82 and 2.34 CPU s a simulated ns (`closed_pace_s_per_ns`), against 1.96, 1.80, 1.94 and 2.44 in the CI run of 3cd7a8c with about twenty runs at once, so a slot of its own brought each closed run only 4 to 10% nearer a quiet machine's pace. With every core busy the runs still share the caches and the memory bandwidth. Each is over the specification's 30 minutes, and the form chosen from `benches/loop_pace.txt` is still the full form at every corner (`loop_form` in `signoff/pending`).
+
+Sign-off keeps eight benches started at once in the order of the rows, so the spacing samples waited for the four jitter benches and the line benches, and started 37.5 minutes in. The load average stayed at 7 to 8 when read during the spec check, so it used about 450 to 485 core-minutes of the 480 that 60 minutes on 8 cores hold, of which the four closed runs took 118 (their own analysis time). The largest parts besides them are the jitter bench (about three ngspice runs at once for its last 8 to 20 minutes, from its three kicked runs at `trtol=1`) and the spacing bench (six whole-core runs a sample, about 140 core-minutes over the twenty samples). At most eight runs of the kit were alive at once, about 11 GB of the 23.
+
 Minutes of each bench at each corner in the CI run of commit 3cd7a8c (`bash .ci/run` on a clean clone, 8 cores, started 2026-12-22 at 21:46 UTC), the first with the edge trims whose loop bench ran at every corner, taken from the file times of the run folders, as for the run of 10103c7 below. The spec check took 43.4 minutes (2603 s), ended by the loop bench at ff_m40C_1v89, the three faults 18.3 minutes (1099 s), and the whole of `.ci/run` 62.3 minutes, over the 60-minute bound (`signoff/pending`, `ci_time`).
 
 | bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | started at |

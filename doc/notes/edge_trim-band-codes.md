@@ -76,3 +76,15 @@ The figures come from a run of the bench on the working tree at 05:11 UTC on 202
 | 2 | 10.80 | 3.93 | 1.33 |
 
 Earlier versions of the bench failed in their scans. With the running delay of a three-launch run at 12.8 ns, points far from the lock point paired b with the wrong a (band 0 of seed 1 read 18.9 ns at 0.50 V, where its first launch took 6.1 ns). With the first launch at 12.8 ns, seed 2 gave no b in band 1 at 0.80 V and in bands 2 and 3 at 0.70 V, because the second launch entered the line before the first one's falling edge had left it, and that edge never reached the tenth phase. The last of those versions (scan at 12.8 ns, 0.45 and 0.70 V) completed for seed 1 and gave the same corner figures, the same test band and test figures within 0.1 ps.
+
+## Sweep with the codes found at test
+
+`make spacing-sweep` (`benches/spacing_sweep.sh`) runs the spacing bench's cases that CI leaves out, each sample in the environment that sign-off gives the bench at ss_125C_1v71. It was run with `SAMPLES=2 JOBS=6` on the working tree that was committed as 4f28487, with the band-following trim, started at 06:43 UTC and ended at 06:55 UTC on a shared machine. The spacing bench of the row gave 6.3 and 14.5 ps for the same two samples (design run of `signoff sim` with `--samples 2` on the same tree, test band 1 and corner band 1 in both).
+
+| case | sample 1 | sample 2 |
+|---|---|---|
+| codes from test band 1 applied in band 0 at the corner | 14.9 ps (untrimmed 76.4) | 14.9 ps (untrimmed 62.6) |
+| codes found at the corner in band 1 | 6.1 ps | 5.3 ps |
+| 40 MHz reference | failed: the corner's first run at band 3 stopped on a time step too small at 77.9 ns (node `vb2#branch`) | failed: the measurement program found `qa` falling before `q10` rising in the test condition's cycle at 54.9 ns |
+
+With the new trim, codes carried from the test band to band 0 leave 14.9 ps in both samples, against the 35 to 42 ps that the arithmetic above gave for the first trim cell. The draws of these samples differ from those above, because the netlist changed. Both 40 MHz failures stand unresolved. The search ended in band 3 at both conditions at 40 MHz, so the range of the codes at 400 MHz is not yet recorded.
