@@ -453,8 +453,9 @@ the locked limits and the measured figures hunted faults in the change (W7 to W1
      - serious
      - The slot pool of W6; the loop bench keeps the full form wherever the pace of
        ``benches/loop_pace.txt`` gives at most 30 minutes.
-     - Loop bench ``full_closed_estimate_minutes`` and ``closed_pace_s_per_ns`` per corner, paces
-       recorded from a CI run with the pool in ``benches/loop_pace.txt``.
+     - Loop bench ``full_closed_estimate_minutes`` and ``closed_pace_s_per_ns`` per corner. The
+       paces measured with the pool (``doc/ci_minutes.md``) are not yet in
+       ``benches/loop_pace.txt`` (*pending*, ``loop_form``).
    * - W10
      - Spacing at two conditions, the jitter bench and a supply run do not fit the bound.
      - serious

@@ -6,8 +6,8 @@ FIT is a fit file of one corner that holds noise records, such as the fit.txt th
 leaves in its run folder; the table comes from build/bin/yanvel-model phase-noise FIT, and the PNG
 is written beside this script unless named.
 
-phase_noise_tt_25C_1v80.png was made from the committed model/fits/tt_25C_1v80.fit, the run of
-make fits on the circuits of commit 240c3a0, with the converters sized for offset and the edge trims.
+phase_noise_tt_25C_1v80.png was made from the fit.txt of the jitter bench at tt_25C_1v80 in the run
+of .ci/run on a clean clone of commit 4f28487, with the band-following edge trims.
 """
 import pathlib
 import subprocess

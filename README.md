@@ -83,9 +83,9 @@ The codes are found at test. On every mismatch sample the spacing bench walks th
 
 The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 55, 33 and 46 cycles at the four corners, with a largest time step of 20 ps, and every corner ran the full closed run on transistors. The bench chose that form from the paces of `benches/loop_pace.txt` (13.2, 14.5, 10.5 and 20.4 minutes estimated, from paces recorded alone on the machine before the trims), but in the run above, where every ngspice run took one of eight slots and the closed runs went first, the closed runs took 37.2, 40.1, 30.9 and 39.2 minutes at 1.75, 1.65, 1.82 and 2.34 CPU s a simulated ns, over the specification's 30 minutes at every corner (`loop_form` in `signoff/pending`). The two-run form was run outside CI only. Random jitter is an estimate from the simulated device noise of every block of the loop and of the output path (`.noise` at the cycle's bias points), weighted by the impulse sensitivity from charge kicks and shaped by the sampled loop, in a bench of its own (`benches/jitter.sh`) that makes its own reduced fit, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
 
-The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the CI runs of 3cd7a8c and 3f59e30: `pump_source_leg_length` (the pump's source leg given the sink leg's channel length) moved `static_phase` to 874.4 to 1277.2 ps over the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the three base `Cp` plates left out) moved `fit_change` to 31.3 to 31.5% over the four corners, its copy running the whole model bench at every corner.
+The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the run of `.ci/run` on 4f28487, whose fault stage took 9.2 minutes (18.3 to 20.0 before the noise runs left the model bench): `pump_source_leg_length` (the pump's source leg given the sink leg's channel length) moved `static_phase` to 874.4 to 1277.2 ps over the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the three base `Cp` plates left out) moved `fit_change` to 31.3 to 31.5% over the four corners, its copy running the whole model bench at every corner.
 
-Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, schematic, line bench) and the lock transient at tt, the 16 hold compares and the settling before them (`doc/plots/lock_tt_25C_1v80.png`, schematic, loop bench), both made by `doc/plots/plot.py` from the CI run of 3f59e30 at tt_25C_1v80, and phase noise by source at tt (`doc/plots/phase_noise_tt_25C_1v80.png`, model, from the committed fit at tt named in `doc/plots/phase_noise.py`). The tuning plot shows only the two ends of each band, which are what the line bench runs.
+Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, schematic, line bench) and the lock transient at tt, the 16 hold compares and the settling before them (`doc/plots/lock_tt_25C_1v80.png`, schematic, loop bench), both made by `doc/plots/plot.py` from the run of `.ci/run` on 4f28487 at tt_25C_1v80, and phase noise by source at tt with every source of the loop and the output path (`doc/plots/phase_noise_tt_25C_1v80.png`, model estimate, from the jitter bench's fit at tt in the same run, named in `doc/plots/phase_noise.py`). The tuning plot shows only the two ends of each band, which are what the line bench runs.
 
 ## Use
 

@@ -13,7 +13,7 @@ Minutes of each bench at each corner in a run of `bash .ci/run` on a clean clone
 | pfdcp | 1.0 | 1.1 | 2.3 | 1.2 | 54.8 to 57.0 |
 | crossings | 2.9 |  |  |  | 58.3 |
 
-The spec check took 60.6 minutes (3636 s) and ended with the crossings bench. SIGNOFF and FAULTS
+The spec check took 60.6 minutes (3636 s) and ended with the crossings bench, the three faults 9.2 minutes (551 s, against 18.3 in the CI run of 3cd7a8c, since the filter fault's model bench has no noise runs now), and the whole of `.ci/run` 70.4 minutes (06:56:57 to 08:07:20 UTC), over the 60-minute bound (`ci_time` in `signoff/pending`). It ended in SIGNOFF OPEN with only open items failing.
 
 The closed runs took 37.2, 40.1, 30.9 and 39.2 minutes at 1.75, 1.65, 1.82 and 2.34 CPU s a simulated ns (`closed_pace_s_per_ns`), against 1.96, 1.80, 1.94 and 2.44 in the CI run of 3cd7a8c with about twenty runs at once, so a slot of its own brought each closed run only 4 to 10% nearer a quiet machine's pace. With every core busy the runs still share the caches and the memory bandwidth. Each is over the specification's 30 minutes, and the form chosen from `benches/loop_pace.txt` is still the full form at every corner (`loop_form` in `signoff/pending`).
 

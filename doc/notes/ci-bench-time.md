@@ -56,3 +56,7 @@ The store of kept runs under `build/spice` was removed, because benches share no
 With the edge trims the CI run of 3cd7a8c took 62.3 minutes: the spec check 43.4, ended by the loop bench at ff_m40C_1v89 (closed run 38.7 minutes at 2.44 CPU s a simulated ns), and the faults 18.3 (doc/ci_minutes.md). The fault stage runs each fault's copy two jobs at a time in the order of the corners, and the filter fault's model bench at ff_m40C_1v89 came last and took 11.4 minutes, 7.3 of them in its two noise runs, which follow the fit because the kicks sit at the unkicked run's crossings and the runs need the fit's lock point.
 
 Tried: the noise runs started at once from the committed fit's lock point, beside the fit's decks at nice 5, their records kept where the fresh fit gives the same lock point to the printed digit. Alone on the machine the model bench at ff_m40C_1v89 took 8.0 minutes with noise records equal to the CI run's (design run of `signoff sim` on f4bf3ab). In the CI run of f4bf3ab the kernel's out-of-memory killer stopped the model bench's preset deck at ss_m40C_1v71 (1.4 GB) about five minutes into the spec check: the machine has 23 GB and no swap, each ngspice run of the kit's models holds about 1.1 to 1.4 GB, and the spec check's start already ran the four closed runs, the loop benches' reduced fits and the model benches' decks at once; four more runs took it over. The change was taken back, and the CI run was stopped. Work on the bench minutes has to count the runs that are alive at once as well as the cores.
+
+## Fifth round
+
+Every ngspice run of every bench now takes one of eight slots through `tools/slot`, with the closed loop runs first, so at most eight runs of the kit are alive at once. The noise runs left the model bench for a jitter bench of its own, and the spacing bench runs six whole-core runs a sample, three at the test condition and three at the corner. The run of `.ci/run` on a clean clone of 4f28487 took 70.4 minutes: the spec check 60.6, the faults 9.2 (doc/ci_minutes.md). The model bench fell from 10.6 to 19.8 minutes to 7.2 to 9.8 and the fault stage from 18.3 to 9.2. The closed runs kept their paces within 4 to 10% of the run of 3cd7a8c (1.65 to 2.34 CPU s a simulated ns), because with every core busy the runs share the caches and the memory bandwidth, and each took 31 to 40 minutes. The jitter bench, whose kicked runs need `trtol=1` (the note "Jitter bench: time-step floor of the kicks"), and the spacing bench's twenty samples, which sign-off starts only after the jitter and line benches, hold the spec check's second half.
