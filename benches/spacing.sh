@@ -254,14 +254,12 @@ find_codes() {
 # applied in the band that the search ends in.
 if [ "$codes_at" = test ]; then
   find_codes test "$test_temp" "$test_vdd" 3
-  start=$found_band
 else
   find_codes found "$corner_temp" "$vdd" 3
-  start=$found_band
 fi
 test_band=$found_band
 keep_band=$forced_band
-read -r band corner_v corner_kd <<< "$(search corner_search "$corner_temp" "$vdd" "${forced_band:-$start}")"
+read -r band corner_v corner_kd <<< "$(search corner_search "$corner_temp" "$vdd" "${forced_band:-$test_band}")"
 keep_band=""
 two_runs corner "$corner_temp" "$vdd" "$band" "$corner_v" "$corner_kd" "${codes[@]}"
 "$meas" spacing corner0.txt corner1.txt --delay-a "$d0" --delay-b "$d1" --target "$target_ps" --vdd "$vdd" \
@@ -281,7 +279,7 @@ echo "code_largest_offset = $(figure largest_offset trim.txt)"
 echo "code_offset_end = 31"
 echo "codes_clipped = $(figure clipped trim.txt)"
 echo "residual_ps = $(figure residual_ps trim.txt)"
-echo "$(sed 's/_found_/_test_/' found.txt)"
+sed 's/_found_/_test_/' found.txt
 echo "vctrl_corner_v = $v0 $v1"
 echo "loop_delay_corner_ps = $d0 $d1"
 echo "# search paths: $(awk '$1 == "search_path" { $1 = $2 = ""; print $0 }' ./*_search.log | xargs | tr -s ' ')"
