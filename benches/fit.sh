@@ -44,8 +44,8 @@ record delay_form log_spline
 
 # line delay, four points a band (enough for the model's spline of log D, doc/model.md, Fitting
 # benches), on the open loop reduced to what times the loop delay. The full fit splits the bands
-# into two decks of about the same length, which run beside each other and beside the pump and
-# filter decks (three ngspice runs at once); the table's records go ahead of theirs once it has ended.
+# into two decks of about the same length, which run beside each other and beside the block decks
+# below; the table's records go ahead of theirs once it has ended.
 core_netlist=line_fit_netlist
 if [ "$mode" = loop ]; then delay_decks=("$fit_bands"); else delay_decks=("0 3 4 7" "1 2 5 6"); fi
 delay_jobs=()
@@ -56,6 +56,144 @@ done
 fit_main=$fit
 fit=$run/fit_blocks.txt
 : > "$fit"
+
+# The full fit's comparator, lock window and reference monitor decks need nothing that the fit
+# measures, so they run beside the delay tables and the block decks, and their sections below
+# wait for them.
+if [ "$mode" = full ]; then
+# Each comparator sees a slow ramp across its own tap, up and then down, so the sense filter's
+# lag and the clocked decision cancel in the mean of the two trips.
+ramp=0.25
+ramp_span=0.04
+ramp_ns=$(calc "2 * $ramp_span / $ramp * 1000")
+{
+  echo "fit: vc_window trip levels"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  edge_driver
+  cat <<END
+vdd vdd 0 {vdd}
+vclk clkin 0 pulse(0 {vdd} 3.03n 100p 100p 6.15n 12.5n)
+xdclk vdd 0 clkin clk drive
+vlow lowsrc 0 0.45
+vhigh highsrc 0 0.7
+xrl lowsrc vlow_in 0 sky130_fd_pr__res_high_po_0p35 l=2
+xrh highsrc vhigh_in 0 sky130_fd_pr__res_high_po_0p35 l=2
+xwl vdd 0 clk vlow_in low low_unused vc_window
+xwh vdd 0 clk vhigh_in high_unused high vc_window
+xlp lowb low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xln lowb low 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhp highb high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhn highb high 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let tl = v(xwl.vlow)
+let th = v(xwh.vhigh)
+let l0 = tl - $ramp_span
+let l1 = tl + $ramp_span
+let h0 = th - $ramp_span
+let h1 = th + $ramp_span
+alter @vlow[pwl] = [ 0 \$&l0 10n \$&l0 $(calc "10 + $ramp_ns")n \$&l1 $(calc "10 + 2 * $ramp_ns")n \$&l0 ]
+alter @vhigh[pwl] = [ 0 \$&h0 10n \$&h0 $(calc "10 + $ramp_ns")n \$&h1 $(calc "10 + 2 * $ramp_ns")n \$&h0 ]
+echo "tap_point \$&tl \$&th"
+tran 20p $(calc "10 + 2 * $ramp_ns")n
+wrdata window.txt v(vlow_in) v(vhigh_in) v(low) v(high)
+.endc
+.end
+END
+} > window.sp
+spice window.sp &
+window_job=$!
+
+# The detector with a and b e apart, e stepped by 25 ps from 0 with a first (late) and then
+# with b first (early), one compare every 5 ns after an arming compare at 3 ns; a flag is read
+# just before the next compare.
+steps=25
+pair_pwl() {
+  awk -v n="$steps" -v first="$1" -v v="$vdd" '
+    BEGIN {
+      printf "v%s %sin 0 pwl(0 0", first == "a" ? "a" : "b", first == "a" ? "a" : "b"
+      printf " 3n 0 3.05n %s 5n %s 5.05n 0", v, v
+      for (j = 0; j < 2 * n; j++) {
+        e = 25 * (j % n) / 1000
+        lead = (j < n) == (first == "a")
+        s = 8 + 5 * j + (lead ? 0 : e)
+        printf " %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", s, s + 0.05, v, s + 2, v, s + 2.05
+      }
+      print ")"
+    }'
+}
+{
+  echo "fit: lock window width"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  edge_driver
+  echo "vdd vdd 0 {vdd}"
+  pair_pwl a
+  pair_pwl b
+  cat <<END
+xda vdd 0 ain a drive
+xdb vdd 0 bin b drive
+vrst rstin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+xdrst vdd 0 rstin rst drive
+xpfd vdd 0 a b rst up upb dn dnb pfd
+xlw vdd 0 a b up dn early late lock_window
+xcp vdd 0 0 up upb dn dnb 0 vs idle charge_pump
+vvs vs 0 $mid
+xbuf vdd 0 vs idle ugb
+.option klu noopiter
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p $(calc "8 + 10 * $steps")n
+wrdata lockwin.txt v(late) v(early)
+.endc
+.end
+END
+} > lockwin.sp
+spice lockwin.sp &
+lockwin_job=$!
+
+
+# one monitor with the reference stopping high and one with it stopping low, after 40 MHz
+{
+  echo "fit: ref_monitor lost time"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  edge_driver
+  cat <<END
+vdd vdd 0 {vdd}
+vhi hiin 0 pwl(0 0 10n 0 10.1n {vdd} 22.5n {vdd} 22.6n 0 35n 0 35.1n {vdd} 47.5n {vdd} 47.6n 0
++ 60n 0 60.1n {vdd} 72.5n {vdd} 72.6n 0 85n 0 85.1n {vdd})
+vlo loin 0 pwl(0 0 10n 0 10.1n {vdd} 22.5n {vdd} 22.6n 0 35n 0 35.1n {vdd} 47.5n {vdd} 47.6n 0
++ 60n 0 60.1n {vdd} 72.5n {vdd} 72.6n 0 85n 0 85.1n {vdd} 97.5n {vdd} 97.6n 0)
+xdhi vdd 0 hiin refhi drive
+xdlo vdd 0 loin reflo drive
+xmhi vdd 0 refhi losthi ref_monitor
+xmlo vdd 0 reflo lostlo ref_monitor
+xlph losthib losthi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlnh losthib losthi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlpl lostlob lostlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlnl lostlob lostlo 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50p 320n
+wrdata monitor.txt v(refhi) v(reflo) v(losthi) v(lostlo)
+.endc
+.end
+END
+} > monitor.sp
+spice monitor.sp &
+monitor_job=$!
+fi
+
+# The block decks below need nothing that another measures, so they all run at once beside the
+# delay tables, and their results are read in turn once each has ended.
 
 # pump currents
 
@@ -110,17 +248,8 @@ END
   echo ".endc"
   echo ".end"
 } > pump.sp
-spice pump.sp
-
-# up draws charge from vs (lowers vctrl) and dn delivers it; a swapped sign fails
-points=$(awk '$1 == "pump_point"' pump.log | wc -l)
-[ "$points" = 3 ] || die "pump: $points of 3 points in pump.log"
-awk '$1 == "pump_point" { print $2, -$3, $4 }' pump.log > pump.txt
-awk '!($2 > 0 && $3 > 0) { exit 1 }' pump.txt || die "pump: up must draw from vs and dn feed it, see pump.txt"
-echo "pump_up_ua = $(awk 'NR == 2 { printf "%.3f", $2 * 1e6 }' pump.txt)"
-echo "pump_dn_ua = $(awk 'NR == 2 { printf "%.3f", $3 * 1e6 }' pump.txt)"
-echo "pump_mismatch_max_pct = $(awk '{ m = 200 * ($2 - $3) / ($2 + $3); if (m < 0) m = -m; if (m > w) w = m }
-  END { printf "%.3f", w }' pump.txt)"
+spice pump.sp &
+pump_job=$!
 
 # pump charge against phase error
 
@@ -172,7 +301,155 @@ wrdata offset.txt i(vvs) v(a) v(b)
 .end
 END
 } > offset.sp
-spice offset.sp
+spice offset.sp &
+offset_job=$!
+
+# loop filter capacitors
+
+# small-signal current at 1 MHz into vs and vctrl of one filter a band, with the share switch open
+{
+  echo "fit: loop filter capacitors of every band"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo "vdd vdd 0 {vdd}"
+  for band in 0 1 2 3 4 5 6 7; do
+    echo "vvs$band vs$band 0 dc $mid ac 1"
+    echo "vvc$band vc$band 0 dc $mid ac 1"
+    echo "xlf$band vdd 0 vs$band vc$band share shareb 0 0 $(band_rails "$band") loop_filter"
+  done
+  code share 0; code shareb 1
+  echo ".control"
+  echo "ac lin 1 1meg 1meg"
+  for band in 0 1 2 3 4 5 6 7; do
+    cat <<END
+let cs = -imag(i(vvs$band)) / (2 * pi * 1e6)
+let cp = -imag(i(vvc$band)) / (2 * pi * 1e6)
+echo "cap_point $band \$&cs \$&cp"
+END
+  done
+  echo ".endc"
+  echo ".end"
+} > caps.sp
+spice caps.sp &
+caps_job=$!
+
+# share pulse
+
+# A share generator from its own buffered reference into the filter of each band, with vs 50 mV
+# above vctrl. The pulse is read in band 0, and the share left undone at its end in every band.
+{
+  deck_start "fit: share pulse and its settling in every band"
+  echo "vdd vdd 0 {vdd}"
+  echo "vref refsrc 0 pulse(0 {vdd} 2n 200p 200p 6.05n 12.5n)"
+  ics=""
+  for band in 0 1 2 3 4 5 6 7; do
+    cat <<END
+xrsrc$band refsrc ref_in$band sky130_fd_pr__res_generic_po w=1 l=1
+xrb$band vdd 0 ref_in$band ref$band ref_buf
+cwref$band ref$band 0 15f
+xsg$band vdd 0 ref$band up dn share$band shareb$band share_gen
+xlf$band vdd 0 vs$band vc$band share$band shareb$band 0 0 $(band_rails "$band") loop_filter
+cwvc$band vc$band 0 10f
+END
+    ics="$ics v(vs$band)=$(calc "$mid + 0.05") v(vc$band)=$mid"
+  done
+  echo ".ic$ics"
+  code up 0; code dn 0
+  echo ".option klu noopiter"
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "tran 10p 14.5n"
+  columns="v(ref0) v(share0)"
+  for band in 0 1 2 3 4 5 6 7; do
+    echo "let diff$band = v(vs$band) - v(vc$band)"
+    columns="$columns diff$band"
+  done
+  echo "wrdata share.txt $columns"
+  echo ".endc"
+  echo ".end"
+} > share.sp
+spice share.sp &
+share_job=$!
+
+# preset settling
+
+# One filter a band under preset low from the top of the range and one under preset high from the
+# bottom, share open, both nodes held at the start by the operating point's initial conditions. Each node's time constant is the time to 63% of its move to the level it
+# holds at 1.6 us, twice the sequencer's hold; the record is the slower of vs and vctrl and of the
+# two directions.
+{
+  echo "fit: preset settling of every band"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo "vdd vdd 0 {vdd}"
+  echo "vpre pre 0 pwl(0 0 10n 0 10.1n {vdd})"
+  ics=""
+  columns=""
+  for band in 0 1 2 3 4 5 6 7; do
+    echo "xlo$band vdd 0 vslo$band vclo$band 0 vdd pre 0 $(band_rails "$band") loop_filter"
+    echo "xhi$band vdd 0 vshi$band vchi$band 0 vdd pre vdd $(band_rails "$band") loop_filter"
+    ics="$ics v(vslo$band)=$vctrl_max v(vclo$band)=$vctrl_max v(vshi$band)=$vctrl_min v(vchi$band)=$vctrl_min"
+    columns="$columns v(vslo$band) v(vclo$band) v(vshi$band) v(vchi$band)"
+  done
+  echo ".ic$ics"
+  echo ".option klu"
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "tran 0.5n 1.61u"
+  echo "wrdata preset.txt$columns"
+  echo ".endc"
+  echo ".end"
+} > preset.sp
+spice preset.sp &
+preset_job=$!
+
+# replica settling
+
+# 10 mV step on vctrl through about 300 ohm of poly into the replica and the line at rest, whose
+# bias decoupling sets the lag; tau is the time to 63% of the vbn move. The operating point starts
+# in gmin stepping, because a plain Newton start overflows a line resistor's expression at
+# ss_m40C_1v71.
+{
+  deck_start "fit: replica bias step response"
+  cat <<END
+vdd vdd 0 {vdd}
+vcset vcsrc 0 pwl(0 $mid 5n $mid 5.05n $(calc "$mid + 0.01"))
+xrc vcsrc vctrl 0 sky130_fd_pr__res_high_po_0p69 l=0.3
+xrep vdd 0 vdd vctrl vbp vbn replica_bias
+xline vdd 0 vdd 0 vbp vbn b0 b1 b2 a ab $(echo p{1..10} p{1..10}b) delay_line
+END
+  band_codes "$preset"
+  cat <<END
+.option klu noopiter
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 60n
+wrdata replica.txt v(vbn) v(vctrl)
+.endc
+.end
+END
+} > replica.sp
+spice replica.sp &
+replica_job=$!
+
+# pump currents: results
+wait "$pump_job" || die "the pump run failed, see pump.log"
+
+# up draws charge from vs (lowers vctrl) and dn delivers it; a swapped sign fails
+points=$(awk '$1 == "pump_point"' pump.log | wc -l)
+[ "$points" = 3 ] || die "pump: $points of 3 points in pump.log"
+awk '$1 == "pump_point" { print $2, -$3, $4 }' pump.log > pump.txt
+awk '!($2 > 0 && $3 > 0) { exit 1 }' pump.txt || die "pump: up must draw from vs and dn feed it, see pump.txt"
+echo "pump_up_ua = $(awk 'NR == 2 { printf "%.3f", $2 * 1e6 }' pump.txt)"
+echo "pump_dn_ua = $(awk 'NR == 2 { printf "%.3f", $3 * 1e6 }' pump.txt)"
+echo "pump_mismatch_max_pct = $(awk '{ m = 200 * ($2 - $3) / ($2 + $3); if (m < 0) m = -m; if (m > w) w = m }
+  END { printf "%.3f", w }' pump.txt)"
+
+# pump charge against phase error: results
+wait "$offset_job" || die "the offset run failed, see offset.log"
 
 # charge (positive into vs) and pin error of the late, early and aligned cycles
 : > charge.txt
@@ -212,33 +489,8 @@ echo "pump_up_gain_ratio = $up_ratio"
 echo "pump_dn_gain_ratio = $dn_ratio"
 echo "pump_offset_ps = $(calc "$offset * 1e12")"
 
-# loop filter capacitors
-
-# small-signal current at 1 MHz into vs and vctrl of one filter a band, with the share switch open
-{
-  echo "fit: loop filter capacitors of every band"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo "vdd vdd 0 {vdd}"
-  for band in 0 1 2 3 4 5 6 7; do
-    echo "vvs$band vs$band 0 dc $mid ac 1"
-    echo "vvc$band vc$band 0 dc $mid ac 1"
-    echo "xlf$band vdd 0 vs$band vc$band share shareb 0 0 $(band_rails "$band") loop_filter"
-  done
-  code share 0; code shareb 1
-  echo ".control"
-  echo "ac lin 1 1meg 1meg"
-  for band in 0 1 2 3 4 5 6 7; do
-    cat <<END
-let cs = -imag(i(vvs$band)) / (2 * pi * 1e6)
-let cp = -imag(i(vvc$band)) / (2 * pi * 1e6)
-echo "cap_point $band \$&cs \$&cp"
-END
-  done
-  echo ".endc"
-  echo ".end"
-} > caps.sp
-spice caps.sp
+# loop filter capacitors: results
+wait "$caps_job" || die "the caps run failed, see caps.log"
 [ "$(awk '$1 == "cap_point"' caps.log | wc -l)" = 8 ] || die "caps: not every band in caps.log"
 while read -r band cs cp; do
   awk -v s="$cs" -v p="$cp" 'BEGIN { exit !(s > 1e-13 && p > s) }' || die "implausible Cs $cs F, Cp $cp F in band $band"
@@ -247,43 +499,8 @@ while read -r band cs cp; do
   echo "cp_band${band}_pf = $(calc "$cp * 1e12")"
 done <<< "$(awk '$1 == "cap_point" { print $2, $3, $4 }' caps.log)"
 
-# share pulse
-
-# A share generator from its own buffered reference into the filter of each band, with vs 50 mV
-# above vctrl. The pulse is read in band 0, and the share left undone at its end in every band.
-{
-  deck_start "fit: share pulse and its settling in every band"
-  echo "vdd vdd 0 {vdd}"
-  echo "vref refsrc 0 pulse(0 {vdd} 2n 200p 200p 6.05n 12.5n)"
-  ics=""
-  for band in 0 1 2 3 4 5 6 7; do
-    cat <<END
-xrsrc$band refsrc ref_in$band sky130_fd_pr__res_generic_po w=1 l=1
-xrb$band vdd 0 ref_in$band ref$band ref_buf
-cwref$band ref$band 0 15f
-xsg$band vdd 0 ref$band up dn share$band shareb$band share_gen
-xlf$band vdd 0 vs$band vc$band share$band shareb$band 0 0 $(band_rails "$band") loop_filter
-cwvc$band vc$band 0 10f
-END
-    ics="$ics v(vs$band)=$(calc "$mid + 0.05") v(vc$band)=$mid"
-  done
-  echo ".ic$ics"
-  code up 0; code dn 0
-  echo ".option klu noopiter"
-  echo ".control"
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "tran 10p 14.5n"
-  columns="v(ref0) v(share0)"
-  for band in 0 1 2 3 4 5 6 7; do
-    echo "let diff$band = v(vs$band) - v(vc$band)"
-    columns="$columns diff$band"
-  done
-  echo "wrdata share.txt $columns"
-  echo ".endc"
-  echo ".end"
-} > share.sp
-spice share.sp
+# share pulse: results
+wait "$share_job" || die "the share run failed, see share.log"
 t_ref=$("$meas" edges share.txt 'v(ref0)' --vdd "$vdd" | sed -n 1p)
 t_on=$("$meas" edges share.txt 'v(share0)' --vdd "$vdd" | sed -n 1p)
 t_off=$("$meas" edges share.txt 'v(share0)' --vdd "$vdd" --fall | sed -n 1p)
@@ -304,37 +521,8 @@ for band in 0 1 2 3 4 5 6 7; do
 done
 echo "share_residual_pct = $worst_residual"
 
-# preset settling
-
-# One filter a band under preset low from the top of the range and one under preset high from the
-# bottom, share open, both nodes held at the start by the operating point's initial conditions. Each node's time constant is the time to 63% of its move to the level it
-# holds at 1.6 us, twice the sequencer's hold; the record is the slower of vs and vctrl and of the
-# two directions.
-{
-  echo "fit: preset settling of every band"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo "vdd vdd 0 {vdd}"
-  echo "vpre pre 0 pwl(0 0 10n 0 10.1n {vdd})"
-  ics=""
-  columns=""
-  for band in 0 1 2 3 4 5 6 7; do
-    echo "xlo$band vdd 0 vslo$band vclo$band 0 vdd pre 0 $(band_rails "$band") loop_filter"
-    echo "xhi$band vdd 0 vshi$band vchi$band 0 vdd pre vdd $(band_rails "$band") loop_filter"
-    ics="$ics v(vslo$band)=$vctrl_max v(vclo$band)=$vctrl_max v(vshi$band)=$vctrl_min v(vchi$band)=$vctrl_min"
-    columns="$columns v(vslo$band) v(vclo$band) v(vshi$band) v(vchi$band)"
-  done
-  echo ".ic$ics"
-  echo ".option klu"
-  echo ".control"
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "tran 0.5n 1.61u"
-  echo "wrdata preset.txt$columns"
-  echo ".endc"
-  echo ".end"
-} > preset.sp
-spice preset.sp
+# preset settling: results
+wait "$preset_job" || die "the preset run failed, see preset.log"
 for band in 0 1 2 3 4 5 6 7; do
   worst=0
   for node in vslo vclo vshi vchi; do
@@ -358,34 +546,8 @@ done
 echo "preset_low_v = $("$meas" mean preset.txt 'v(vclo0)' --from 1.5u --to 1.6u)"
 echo "preset_high_v = $("$meas" mean preset.txt 'v(vchi0)' --from 1.5u --to 1.6u)"
 
-# replica settling
-
-# 10 mV step on vctrl through about 300 ohm of poly into the replica and the line at rest, whose
-# bias decoupling sets the lag; tau is the time to 63% of the vbn move. The operating point starts
-# in gmin stepping, because a plain Newton start overflows a line resistor's expression at
-# ss_m40C_1v71.
-{
-  deck_start "fit: replica bias step response"
-  cat <<END
-vdd vdd 0 {vdd}
-vcset vcsrc 0 pwl(0 $mid 5n $mid 5.05n $(calc "$mid + 0.01"))
-xrc vcsrc vctrl 0 sky130_fd_pr__res_high_po_0p69 l=0.3
-xrep vdd 0 vdd vctrl vbp vbn replica_bias
-xline vdd 0 vdd 0 vbp vbn b0 b1 b2 a ab $(echo p{1..10} p{1..10}b) delay_line
-END
-  band_codes "$preset"
-  cat <<END
-.option klu noopiter
-.control
-set wr_singlescale
-set wr_vecnames
-tran 10p 60n
-wrdata replica.txt v(vbn) v(vctrl)
-.endc
-.end
-END
-} > replica.sp
-spice replica.sp
+# replica settling: results
+wait "$replica_job" || die "the replica run failed, see replica.log"
 before=$("$meas" mean replica.txt 'v(vbn)' --from 3n --to 5n)
 after=$("$meas" mean replica.txt 'v(vbn)' --from 50n --to 58n)
 awk -v a="$before" -v b="$after" 'BEGIN { d = b - a; exit !(d > 1e-4 || d < -1e-4) }' ||
@@ -472,52 +634,7 @@ for side in long:1.04:0 short:0.96:1; do
 done
 
 # window comparators
-
-# Each comparator sees a slow ramp across its own tap, up and then down, so the sense filter's
-# lag and the clocked decision cancel in the mean of the two trips.
-ramp=0.25
-ramp_span=0.04
-ramp_ns=$(calc "2 * $ramp_span / $ramp * 1000")
-{
-  echo "fit: vc_window trip levels"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  edge_driver
-  cat <<END
-vdd vdd 0 {vdd}
-vclk clkin 0 pulse(0 {vdd} 3.03n 100p 100p 6.15n 12.5n)
-xdclk vdd 0 clkin clk drive
-vlow lowsrc 0 0.45
-vhigh highsrc 0 0.7
-xrl lowsrc vlow_in 0 sky130_fd_pr__res_high_po_0p35 l=2
-xrh highsrc vhigh_in 0 sky130_fd_pr__res_high_po_0p35 l=2
-xwl vdd 0 clk vlow_in low low_unused vc_window
-xwh vdd 0 clk vhigh_in high_unused high vc_window
-xlp lowb low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xln lowb low 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhp highb high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xhn highb high 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.option klu
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let tl = v(xwl.vlow)
-let th = v(xwh.vhigh)
-let l0 = tl - $ramp_span
-let l1 = tl + $ramp_span
-let h0 = th - $ramp_span
-let h1 = th + $ramp_span
-alter @vlow[pwl] = [ 0 \$&l0 10n \$&l0 $(calc "10 + $ramp_ns")n \$&l1 $(calc "10 + 2 * $ramp_ns")n \$&l0 ]
-alter @vhigh[pwl] = [ 0 \$&h0 10n \$&h0 $(calc "10 + $ramp_ns")n \$&h1 $(calc "10 + 2 * $ramp_ns")n \$&h0 ]
-echo "tap_point \$&tl \$&th"
-tran 20p $(calc "10 + 2 * $ramp_ns")n
-wrdata window.txt v(vlow_in) v(vhigh_in) v(low) v(high)
-.endc
-.end
-END
-} > window.sp
-spice window.sp
+wait "$window_job" || die "the window comparator run failed, see window.log"
 read -r tap_low tap_high <<< "$(awk '$1 == "tap_point" { print $2, $3 }' window.log)"
 [ -n "${tap_high:-}" ] || die "no comparator taps in window.log"
 turn=$(calc "(10 + $ramp_ns) * 1e-9")
@@ -543,54 +660,7 @@ echo "window_low_offset_mv = $(calc "1000 * ($window_low - $tap_low)")"
 echo "window_high_offset_mv = $(calc "1000 * ($window_high - $tap_high)")"
 
 # lock window
-
-# The detector with a and b e apart, e stepped by 25 ps from 0 with a first (late) and then
-# with b first (early), one compare every 5 ns after an arming compare at 3 ns; a flag is read
-# just before the next compare.
-steps=25
-pair_pwl() {
-  awk -v n="$steps" -v first="$1" -v v="$vdd" '
-    BEGIN {
-      printf "v%s %sin 0 pwl(0 0", first == "a" ? "a" : "b", first == "a" ? "a" : "b"
-      printf " 3n 0 3.05n %s 5n %s 5.05n 0", v, v
-      for (j = 0; j < 2 * n; j++) {
-        e = 25 * (j % n) / 1000
-        lead = (j < n) == (first == "a")
-        s = 8 + 5 * j + (lead ? 0 : e)
-        printf " %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", s, s + 0.05, v, s + 2, v, s + 2.05
-      }
-      print ")"
-    }'
-}
-{
-  echo "fit: lock window width"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  edge_driver
-  echo "vdd vdd 0 {vdd}"
-  pair_pwl a
-  pair_pwl b
-  cat <<END
-xda vdd 0 ain a drive
-xdb vdd 0 bin b drive
-vrst rstin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-xdrst vdd 0 rstin rst drive
-xpfd vdd 0 a b rst up upb dn dnb pfd
-xlw vdd 0 a b up dn early late lock_window
-xcp vdd 0 0 up upb dn dnb 0 vs idle charge_pump
-vvs vs 0 $mid
-xbuf vdd 0 vs idle ugb
-.option klu noopiter
-.control
-set wr_singlescale
-set wr_vecnames
-tran 20p $(calc "8 + 10 * $steps")n
-wrdata lockwin.txt v(late) v(early)
-.endc
-.end
-END
-} > lockwin.sp
-spice lockwin.sp
+wait "$lockwin_job" || die "the lock window run failed, see lockwin.log"
 : > lockwin.flags
 for j in $(seq 0 $((2 * steps - 1))); do
   e=$((25 * (j % steps)))
@@ -622,38 +692,7 @@ else
 fi
 
 # reference monitor
-
-# one monitor with the reference stopping high and one with it stopping low, after 40 MHz
-{
-  echo "fit: ref_monitor lost time"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  edge_driver
-  cat <<END
-vdd vdd 0 {vdd}
-vhi hiin 0 pwl(0 0 10n 0 10.1n {vdd} 22.5n {vdd} 22.6n 0 35n 0 35.1n {vdd} 47.5n {vdd} 47.6n 0
-+ 60n 0 60.1n {vdd} 72.5n {vdd} 72.6n 0 85n 0 85.1n {vdd})
-vlo loin 0 pwl(0 0 10n 0 10.1n {vdd} 22.5n {vdd} 22.6n 0 35n 0 35.1n {vdd} 47.5n {vdd} 47.6n 0
-+ 60n 0 60.1n {vdd} 72.5n {vdd} 72.6n 0 85n 0 85.1n {vdd} 97.5n {vdd} 97.6n 0)
-xdhi vdd 0 hiin refhi drive
-xdlo vdd 0 loin reflo drive
-xmhi vdd 0 refhi losthi ref_monitor
-xmlo vdd 0 reflo lostlo ref_monitor
-xlph losthib losthi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlnh losthib losthi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlpl lostlob lostlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlnl lostlob lostlo 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.option klu
-.control
-set wr_singlescale
-set wr_vecnames
-tran 50p 320n
-wrdata monitor.txt v(refhi) v(reflo) v(losthi) v(lostlo)
-.endc
-.end
-END
-} > monitor.sp
-spice monitor.sp
+wait "$monitor_job" || die "the reference monitor run failed, see monitor.log"
 stop_high=$("$meas" edges monitor.txt 'v(refhi)' --vdd "$vdd" | tail -1)
 stop_low=$("$meas" edges monitor.txt 'v(reflo)' --vdd "$vdd" --fall | tail -1)
 lost_high=$("$meas" edges monitor.txt 'v(losthi)' --vdd "$vdd" | tail -1)

@@ -68,14 +68,18 @@ launch_reset() { echo "vlaunch_rst launch_rst 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)";
 # digital input held at a code: name value(0 or 1)
 code() { echo "v$1 $1 0 $(awk -v v="$2" -v s="$vdd" 'BEGIN { print v * s }')"; }
 
-# run a deck in a slot of the machine's pool (tools/slot); any ngspice error voids the run
-# usage: spice [--first] DECK, where --first puts a closed loop run ahead of every other waiting run
+# run a deck in a slot of the machine's pool (tools/slot); any ngspice error voids the run. Each
+# run's slot times go to slot_times.txt in the bench's folder, from which its core-minutes are read.
+# usage: spice [--first] DECK, where --first puts the run ahead of every other waiting run; a bench
+# whose every run lies on its longest path (the loop bench) sets slot_first instead
 spice() {
   local slot=()
   if [ "$1" = --first ]; then slot=(--first); shift; fi
+  [ -z "${slot_first:-}" ] || slot=(--first)
   local deck=$1 log=${1%.sp}.log
   check_deck_nodes "$deck"
-  "$root/tools/slot" "${slot[@]}" ngspice -b "$deck" > "$log" 2>&1 || die "ngspice failed on $deck, see $log"
+  YANVEL_SLOT_TIMES=$run/slot_times.txt "$root/tools/slot" "${slot[@]}" ngspice -b "$deck" > "$log" 2>&1 ||
+    die "ngspice failed on $deck, see $log"
   if grep -E -q '^(Error|ERROR)|[Ee]rror:|[Tt]imestep too small|simulation\(s\) aborted' "$log"; then
     die "ngspice reported an error on $deck, see $log"
   fi

@@ -40,6 +40,10 @@ if [ -z "${fit:-}" ]; then
   fit_job=$!
   fit=$run/fit.txt
 fi
+# Every transistor run of this bench lies on its longest path (the steady runs before the closed
+# run, the held run and the gain launches after its middle), so each waits ahead of the other
+# benches' runs for a slot; the reduced fit above, a process of its own, waits with them.
+slot_first=1
 
 # band: the preset at 80 MHz, the fit's own choice at 40 MHz
 if [ "$fref_mhz" = 80 ]; then

@@ -13,7 +13,13 @@ target=12.5e-9
 period=15
 kicked=5
 launches=$((kicked + 4))
-out_kicked=$((launches - 3))
+# The output path's runs are shorter: launch 1 unkicked, launches 2 to out_kicked+1 kicked, launch
+# out_kicked+2 unkicked for the floor and the last with the step on the trims' bias. Four kicked
+# launches give every block and direction five to fifteen kicks across its window (six kicked
+# launches gave nine to twenty-one), and the two runs end after seven launches, not nine
+# (doc/notes/jitter-output-path-length.md).
+out_kicked=4
+out_launches=$((out_kicked + 3))
 kick_stages="2 4 6 8"
 boltzmann=1.380649e-23
 
@@ -311,9 +317,10 @@ crossings() {
 }
 
 # clk_out edges of every launch: launch, edge, rise or fall, time; twenty in every launch after
-# the first, falling first
+# the first, falling first, to launch LAUNCHES (the single run's last unless given)
+# usage: clock_edges CROSSINGS [LAUNCHES]
 clock_edges() {
-  awk -v p="${period}e-9" -v n="$launches" '$1 == "v(clk_out)" {
+  awk -v p="${period}e-9" -v n="${2:-$launches}" '$1 == "v(clk_out)" {
       j = int(($3 - 2e-9) / p) + 1; e = ++count[j]; print j, e, $2, $3
       if (j > 1 && $2 != (e % 2 ? "fall" : "rise")) bad = 1 }
     END { for (j = 2; j <= n; j++) if (count[j] != 20) bad = 1; exit bad }' "$1"
@@ -380,14 +387,14 @@ out_sources() {
     printf "ikout%d 0 %s pwl(%.9e 0 %.9e %.6e %.9e 0)\n", NR, $8, $5 - 5e-12, $5, i, $5 + 5e-12 }' out_kicks.txt
   echo "itrim_step 0 $trim_bias_node pwl(0 0 ${out_step_at}n 0 $(calc "$out_step_at + 0.3")n $([ "$1" = + ] || echo -)0.5u)"
 }
-out_step_at=$(calc "2 + ($launches - 1) * $period")
+out_step_at=$(calc "2 + ($out_launches - 1) * $period")
 
 # the line's kicked run and the output path's two runs side by side
 open_deck kicked "$(calc "2 + $launches * $period - 0.5")" "$sources" &
 kicked_job=$!
-open_deck outplus "$(calc "2 + $launches * $period - 0.5")" "$(out_sources +)" &
+open_deck outplus "$(calc "2 + $out_launches * $period - 0.5")" "$(out_sources +)" &
 outplus_job=$!
-open_deck outminus "$(calc "2 + $launches * $period - 0.5")" "$(out_sources -)" &
+open_deck outminus "$(calc "2 + $out_launches * $period - 0.5")" "$(out_sources -)" &
 outminus_job=$!
 wait "$kicked_job" || die "the kicked open-loop run failed, see kicked.log"
 wait "$outplus_job" || die "the output path's positive run failed, see outplus.log"
@@ -511,7 +518,7 @@ phase_list=""
 for e in $(seq 1 20); do phase_list="$phase_list $(out_phase "$e")"; done
 for name in outplus outminus; do
   crossings $name.txt 'v(clk_out)' $phase_list > ${name}_crossings.txt
-  clock_edges ${name}_crossings.txt > ${name}_clock.txt ||
+  clock_edges ${name}_crossings.txt "$out_launches" > ${name}_clock.txt ||
     die "clk_out has not twenty alternating edges in every launch of the output path's run, see ${name}_clock.txt"
 done
 awk 'FILENAME == ARGV[1] { minus[$1, $2] = $4; next } { printf "%d %d %s %.6e\n", $1, $2, $3, ($4 - minus[$1, $2]) / 2 }' \
@@ -572,11 +579,11 @@ done
 # trims' bias: the shift that the trims add to each edge of the stepped launch, against the step
 # on their vbn at the trim's own crossing; a least-squares gain over the twenty edges
 trim_crossings=$(for e in $(seq 1 20); do
-  awk -v j="$launches" -v e="$e" -v column="v($(out_node edge_trim "$e"))" '
+  awk -v j="$out_launches" -v e="$e" -v column="v($(out_node edge_trim "$e"))" '
     FILENAME == ARGV[1] { if ($1 == j && $2 == e) t = $4; next }
     $1 == column && $2 == "fall" && $3 < t { c = $3 }
     END { if (c == "") exit 1; printf "%.9e\n", c }' single_clock.txt single_crossings.txt ||
-    die "no trim crossing before edge $e of launch $launches"
+    die "no trim crossing before edge $e of launch $out_launches"
 done)
 # value of a column at each of the given times, ascending
 values_at() {
@@ -592,13 +599,13 @@ bias_rest=$(values_at outminus.txt "v($trim_bias_node)" "$trim_crossings") || di
 phase_times() {
   local e
   for e in $(seq 1 20); do
-    awk -v j="$launches" -v column="$(out_phase "$e")" -v p="${period}e-9" '
+    awk -v j="$out_launches" -v column="$(out_phase "$e")" -v p="${period}e-9" '
       $1 == column && $2 == "rise" && int(($3 - 2e-9) / p) + 1 == j { print $3; found = 1; exit }
-      END { if (!found) exit 1 }' "$1" || die "no rising $(out_phase "$e") in launch $launches of $1"
+      END { if (!found) exit 1 }' "$1" || die "no rising $(out_phase "$e") in launch $out_launches of $1"
   done
 }
 trim_gain=$(paste -d ' ' \
-    <(awk -v j="$launches" '$1 == j { print $2, $4 * 2 }' out_shifts.txt) \
+    <(awk -v j="$out_launches" '$1 == j { print $2, $4 * 2 }' out_shifts.txt) \
     <(phase_times outplus_crossings.txt) <(phase_times outminus_crossings.txt) \
     <(echo "$bias_moved") <(echo "$bias_rest") | awk '
     NF != 6 { exit 1 }

@@ -5,6 +5,8 @@ set -euo pipefail
 root=$PWD
 run=${SIGNOFF_DIR:-$root/build/crossings_cases}
 mkdir -p "$run"
+# each run's slot times, from which the bench's core-minutes are read (tools/slot)
+export YANVEL_SLOT_TIMES=$run/slot_times.txt
 
 die() { echo "$(basename "$0"): $*" >&2; exit 1; }
 
@@ -34,13 +36,13 @@ for cell in ref_buf phase_conv edge_trim edge_det pulse_comb clk_buf pfd charge_
   grep -Eqi "^\.subckt +$cell( |$)" "$cells" || echo ".include $root/circuits/$cell.spice" >> "$cells"
 done
 
-failed=0
-
 # one deck at one crossing in its own folder, through tools/sim, which writes the crossing's header;
-# figures go to figures.txt
+# figures go to figures.txt. The runs go side by side, each in a slot of tools/slot, and a failed
+# one leaves the file failed in its folder.
 simulate() {
   local deck=$1 crossing=$2 folder=$run/$1/$2
   mkdir -p "$folder"
+  rm -f "$folder/failed"
   cp "$cells" "$folder/cells.spice"
   : > "$folder/figures.txt"
   # a measure that finds no edge is a missing figure, not a failed simulation
@@ -48,7 +50,7 @@ simulate() {
     grep -v -E '^Error: measure |^ *meas .* failed!$' "$folder/run.log" |
       grep -E -q '^(Error|ERROR)|[Ee]rror:|[Tt]imestep too small|simulation\(s\) aborted'; then
     echo "$(basename "$0"): ngspice failed on $deck at $crossing, see $folder/run.log" >&2
-    failed=1
+    : > "$folder/failed"
   fi
 }
 
@@ -57,7 +59,8 @@ value() { awk -v n="$3" '$1 == n && $2 == "=" { print $3; exit }' "$run/$1/$2/fi
 
 # the control range of a crossing comes first, for the margins and the detector's held points
 crossings_of() { awk -F: -v c="$1" '$1 == c { print $2 }' <<< "$cases"; }
-for crossing in $(crossings_of range); do simulate range "$crossing"; done
+for crossing in $(crossings_of range); do simulate range "$crossing" & done
+wait
 range_min() { value range "$1" vctrl_min; }
 range_max() { value range "$1" vctrl_max; }
 
@@ -66,10 +69,18 @@ for deck in ref_buf pulse preset window startup outpath pfdcp; do
     if [ $deck = pfdcp ]; then
       mkdir -p "$run/pfdcp/$crossing"
       lo=$(range_min "$crossing"); hi=$(range_max "$crossing")
-      [ -n "$lo" ] && [ -n "$hi" ] || { echo "$(basename "$0"): no control range at $crossing for pfdcp" >&2; continue; }
+      [ -n "$lo" ] && [ -n "$hi" ] || {
+        echo "$(basename "$0"): no control range at $crossing for pfdcp" >&2; : > "$run/pfdcp/$crossing/failed"; continue; }
       echo ".param vs_first=$lo vs_second=$hi" > "$run/pfdcp/$crossing/points.spice"
     fi
-    simulate $deck "$crossing"
+    simulate $deck "$crossing" &
+  done
+done
+wait
+failed=0
+for deck in range ref_buf pulse preset window startup outpath pfdcp; do
+  for crossing in $(crossings_of $deck); do
+    [ ! -e "$run/$deck/$crossing/failed" ] || failed=1
   done
 done
 
