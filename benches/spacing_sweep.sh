@@ -2,7 +2,7 @@
 # the spacing bench's cases outside CI, each mismatch sample at ss_125C_1v71: codes found at test
 # applied in every other band that holds 800 MHz at the corner, the row at a 40 MHz reference,
 # and codes found at the corner itself; every result, failures too, goes to the results file
-# usage: bash benches/spacing_sweep.sh FOLDER, with SAMPLES (20) and JOBS (4)
+# usage: bash benches/spacing_sweep.sh FOLDER, with SAMPLES (20), JOBS (4) and CASES (all)
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -27,6 +27,13 @@ for band in 0 1 2 3 4 5 6 7; do
 done
 cases="fref40 codes_corner"
 for band in $other_bands; do cases="$cases band$band"; done
+# CASES picks some of these cases, in its own order
+if [ -n "${CASES:-}" ]; then
+  for case in $CASES; do
+    [[ " $cases " == *" $case "* ]] || { echo "spacing_sweep.sh: no case $case among: $cases" >&2; exit 2; }
+  done
+  cases=$CASES
+fi
 
 one() {
   local case=$1 seed=$2 dir=$out/$1/sample_$2 status=0

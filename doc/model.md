@@ -166,7 +166,7 @@ The noise records are taken in the preset band of `benches/loop_presets.txt` at 
 | `pulse_comb` | direct | one set or one reset input high, `x` held at mid-rail | `x`; `clk_out` |
 | `clk_buf` | direct | the first stage at its switch, the buffer driving the 0.3 pF tree | `a1`; `clk_out` |
 
-Every transient is the IP's clock core in the open loop at the lock point, with the detector held, the combiner and the clock buffer on a 0.3 pF tree, launches 15 ns apart so that each starts from rest, a 50 ps largest step and `trtol=1`. One unkicked run gives the crossings at which the kicks are placed. Then three runs go side by side: the line's kicks, and the output path's kicks twice, once positive and once negative. The line's run kicks launches 3 to 7 and reads each edge against the same launch of the unkicked run (`noise_isf_floor_ps` is the largest shift of its unkicked launches 1, 2 and 8). The output path's runs kick launches 2 to 7, one node on each of the 20 `clk_out` edges of a launch, at an offset from that node's own crossing in the unkicked run. A shift is half the difference of the two signed runs, which have the same breakpoints. `noise_out_floor_ps` is that half difference at the unkicked launches 1 and 8. The last launch carries the current steps on `vbn` and on the trims' `vbt`, the latter with opposite signs in the two output-path runs. Without `trtol=1` the output path's floor was 10 ps, as large as a kick's shift (the note "Jitter bench: time-step floor of the kicks").
+Every transient is the IP's clock core in the open loop at the lock point, with the detector held, the combiner and the clock buffer on a 0.3 pF tree, launches 15 ns apart so that each starts from rest, a 50 ps largest step and `trtol=1`. One unkicked run gives the crossings at which the kicks are placed. Then three runs go side by side: the line's kicks, and the output path's kicks twice, once positive and once negative. The line's run kicks launches 3 to 7 and reads each edge against the same launch of the unkicked run (`noise_isf_floor_ps` is the largest shift of its unkicked launches 1, 2 and 8). The output path's runs are seven launches long, not nine: they kick launches 2 to 5, one node on each of the 20 `clk_out` edges of a launch, at an offset from that node's own crossing in the unkicked run, which gives every block and direction 5 to 15 kicks across its window (the note "Jitter bench: shorter output-path runs"). A shift is half the difference of the two signed runs, which have the same breakpoints. `noise_out_floor_ps` is that half difference at the unkicked launches 1 and 6. The line's last launch (9) carries a current step on `vbn`, and the output path's last launch (7) one on the trims' `vbt`, with opposite signs in its two runs. Without `trtol=1` the output path's floor was 10 ps, as large as a kick's shift (the note "Jitter bench: time-step floor of the kicks").
 
 | block | node | kick window around its crossing, ps | kick, fC | kicks, rising and falling `clk_out` edges |
 |---|---|---|---|---|
