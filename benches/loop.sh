@@ -77,9 +77,9 @@ echo "start_beta = $start_beta"
 echo "settle_cycles = $settle"
 echo "vctrl_lock_v = $vlock"
 
-# The full closed run is kept wherever it takes at most 30 minutes alone on one core at the
-# corner's recorded pace (benches/loop_pace.txt); beyond that the two-run form serves in its
-# place (doc/loop.md). LOOP_FORM names a form for a design run.
+# The full closed run is kept wherever it takes at most 30 minutes in its slot at the corner's
+# pace in CI (benches/loop_pace.txt); beyond that the two-run form serves in its place
+# (doc/loop.md). LOOP_FORM names a form for a design run.
 first=6
 full_ns=$(calc "2 + ($first + $settle + $hold + $response - 1) * $period + 4")
 pace=$(awk -v c="$corner" '$1 == c { print $2; found = 1 } END { exit !found }' "$root/benches/loop_pace.txt") ||

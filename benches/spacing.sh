@@ -22,10 +22,11 @@ corner_temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
 
 # The third launch is measured: in ten launches without mismatch it was within 2 ps of the tenth
 # in every stage gap and 16 ps in loop delay, which the interpolation to the lock point takes up.
-# The reference runs 300 ps slower than its rate so that each launch's last trimmed edge comes
-# before the next launch's first, whatever the codes, and the measured cycle holds exactly its own
-# twenty edges.
-period=$(calc "$target_ps / 1000 + 0.3")
+# The reference runs 2.4% slower than its rate (300 ps at 80 MHz, 600 ps at 40 MHz, as the trim's
+# step doubles) so that each launch's last trimmed edge comes before the next launch's first,
+# whatever the codes, and the measured cycle holds exactly its own twenty edges
+# (doc/notes/edge_trim-band-codes.md, 40 MHz).
+period=$(calc "$target_ps / 1000 * (1 + 0.024)")
 launches=3
 stop=$(calc "2 + $launches * $period + 3")
 measured_from=$(calc "2 + ($launches - 1) * $period")

@@ -430,8 +430,9 @@ the locked limits and the measured figures hunted faults in the change (W7 to W1
      - Every ngspice run of every bench takes one of as many slots as cores (``tools/slot``,
        ``flock``), the closed loop runs ahead of the rest; the noise runs left the model bench for
        the jitter bench.
-     - CI minutes per bench and corner in ``doc/ci_minutes.md``; open item ``ci_time`` while the
-       run is over 60 minutes.
+     - Bench minutes and core-minutes per corner from each run's slot times in
+       ``doc/ci_minutes.md``: the run of ``.ci/run`` on b0ef13c took 56.2 minutes, the spec check
+       48.8 with its eight slots busy from the first minute to the 47th.
    * - W7
      - A load switched by the band bits on the trim's node adds the same delay to every code and
        leaves the step as it was.
@@ -451,18 +452,23 @@ the locked limits and the measured figures hunted faults in the change (W7 to W1
      - A form chosen from CI's paces sent tt to the two-run form, because twenty runs shared 8
        cores.
      - serious
-     - The slot pool of W6; the loop bench keeps the full form wherever the pace of
-       ``benches/loop_pace.txt`` gives at most 30 minutes.
-     - Loop bench ``full_closed_estimate_minutes`` and ``closed_pace_s_per_ns`` per corner. The
-       paces measured with the pool (``doc/ci_minutes.md``) are not yet in
-       ``benches/loop_pace.txt`` (*pending*, ``loop_form``).
+     - The slot pool of W6, with every run of the loop bench ahead of the other benches' runs;
+       ``benches/loop_pace.txt`` holds the closed runs' paces measured with the pool in CI, and
+       the loop bench keeps the full form wherever they give at most 30 minutes.
+     - Loop bench ``full_closed_estimate_minutes``, ``loop_two_run`` and the printed paces per
+       corner: in the run of ``.ci/run`` on b0ef13c the full form at tt_25C_1v80, ss_125C_1v71 and
+       ss_m40C_1v71 (estimates 23.4, 24.2 and 19.5 minutes) and the two-run form at ff_m40C_1v89
+       (36.8), whose bench took 26.8 minutes (``doc/loop.md``).
    * - W10
      - Spacing at two conditions, the jitter bench and a supply run do not fit the bound.
      - serious
      - The spacing bench holds three runs at each condition (the search and two runs at the lock
        point); the other bands, 40 MHz and codes found at the corner are ``make spacing-sweep``.
-       Core-minutes are counted in ``doc/ci_minutes.md``.
-     - CI minutes; the sweep's records in ``doc/notes/edge_trim-band-codes.md``.
+       Core-minutes are counted in ``doc/ci_minutes.md``; the jitter bench's output-path runs
+       stop after seven launches (the note "Jitter bench: shorter output-path runs").
+     - Core-minutes per bench from the slot times of the run of ``.ci/run`` on b0ef13c (about
+       380 in its spec check, of which spacing 95 and jitter 78); the sweep's records in
+       ``doc/notes/edge_trim-band-codes.md``.
    * - W11
      - At the test condition there is no fit and no preset band, so a bench that defaults to a band
        hides the band change.

@@ -139,12 +139,20 @@ std::vector<std::vector<double>> line_cycles(const std::vector<std::vector<Edge>
                             ns_text(start));
             order.push_back(*first);
         }
+        // each wave in line order, and each phase's falling edge after its rising one; the falling
+        // wave may start before the rising one ends where a stage is slower than the launcher's
+        // clearing path (a 40 MHz reference)
+        const auto wrong = [&](std::size_t later, std::size_t earlier) {
+            return Error("phases: edge order wrong in the cycle at " + ns_text(start) + ": " +
+                         names[later % count] + (later < count ? " rising" : " falling") + " is not after " +
+                         names[earlier % count] + (earlier < count ? " rising" : " falling"));
+        };
         for (std::size_t k = 1; k < order.size(); ++k)
-            if (!(order[k] > order[k - 1]))
-                throw Error("phases: edge order wrong in the cycle at " + ns_text(start) + ": " +
-                            names[k % count] + (k < count ? " rising" : " falling") +
-                            " is not after " + names[(k - 1) % count] +
-                            (k - 1 < count ? " rising" : " falling"));
+            if (k != count && !(order[k] > order[k - 1]))
+                throw wrong(k, k - 1);
+        for (std::size_t k = 0; k < count; ++k)
+            if (!(order[count + k] > order[k]))
+                throw wrong(count + k, k);
         order.push_back(end);
         result.push_back(order);
     }

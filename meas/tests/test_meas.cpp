@@ -632,6 +632,13 @@ void test_phases_bad_order()
     edges = phase_edges({cycle_a, cycle_b});
     std::swap(edges[1], edges[9]);
     fails([&] { phase_spacing(edges, phase_names, 0, 1); }, "edge order wrong");
+
+    // waves that overlap, as at a 40 MHz reference: the first phase falls 300 ps before the last
+    // rises, and the stage gaps and the spacing read as without the overlap
+    const std::vector<double> overlap = gaps({{3, 610}, {9, -300}, {19, 1660}});
+    const Phases result = phase_spacing(phase_edges({overlap}), phase_names, 0, 1);
+    near(result.spacing_error_ps, 10 - 10.0 / 18, 0.01, "spacing of overlapping waves");
+    near(result.launch_gap_ps, 300 + 600 + 10.0 / 18, 0.01, "launch gap of overlapping waves");
 }
 
 // delay modulation

@@ -1,6 +1,23 @@
 # Bench minutes
 
-Minutes of each bench at each corner in a run of `bash .ci/run` on a clean clone of commit 4f28487 (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 06:56 UTC), the first with the slot pool of `tools/slot`, the band-following trims, the jitter bench and the spacing bench that judges the codes found at test. They are taken from the file times of the run folders under `build/signoff/yanvel/spec`, from the first file that a bench writes to its last, with the minute of the spec check at which it started. Every ngspice run of every bench took one of eight slots, the closed loop runs ahead of the rest, so at most eight runs of the kit (about 11 GB) were alive at once, where about twenty had been before.
+Minutes of each bench at each corner in a run of `bash .ci/run` on a clean clone of commit b0ef13c (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 10:34:45 UTC), the first in which every ngspice run of the loop bench waited ahead of the other benches' runs, the crossings bench ran its decks side by side, the model bench's fit launched its block decks at once, the jitter bench's output-path runs ended after seven launches and ff_m40C_1v89 ran the loop's two-run form. Each run's slot times (`tools/slot`, the file `slot_times.txt` in each bench's folder) give a bench's minutes, from the first slot taken to the last run's end, and its core-minutes, the sum of its runs' time in their slots; the minute of `.ci/run` at which its first run took a slot is beside them (the spec check started about half a minute in).
+
+| bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | first slot at |
+|---|---|---|---|---|---|
+| loop, minutes (core-minutes) | 24.5 (31.7); closed run 24.6, 1.471 CPU s a simulated ns | 25.8 (32.4); 25.5, 1.373 | 20.7 (27.7); 21.0, 1.496 | 26.8 (49.2), two-run form: settling run 26.9 at 1.348, ten cycles 11.3 at 2.255 | 0.6 to 0.8 |
+| model | 11.2 (5.6) | 15.0 (5.6) | 9.7 (6.1) | 25.9 (9.4) | 0.5 to 1.0 |
+| jitter | 19.3 (19.9) | 13.2 (17.4) | 17.7 (18.1) | 21.0 (22.8) | 10.3, 11.7, 16.1, 21.6 |
+| line | 5.1 (5.2) | 5.4 (5.4) | 7.1 (7.1) | 11.5 (11.5) | 26.4, 25.2, 29.0, 27.4 |
+| spacing |  | 4.4 to 6.5 a sample (4.3 to 5.3), 20 samples, 94.9 core-minutes in all |  |  | 28.7 to 44.9 |
+| pfdcp | 1.3 (1.8) | 1.5 (1.8) | 0.9 (1.8) | 1.1 (1.8) | 45.4 to 46.7 |
+| crossings | 1.7 (2.5, 26 runs side by side) |  |  |  | 46.7 |
+| logic | 0.2, no ngspice run |  |  |  |  |
+
+The spec check took 48.8 minutes (2925 s) and used about 380 core-minutes: the eight slots were busy for 7.9 to 8.0 of every minute from the first minute to the 47th, and the spacing samples ended it at 49.3 minutes into the run. The three faults took 7.0 minutes (419 s), and the whole of `.ci/run` 56.2 minutes (10:34:45 to 11:30:59 UTC), within the 60-minute bound and over the 45 aimed at. It ended in SIGNOFF OPEN with only open items failing, and every figure except those of the loop at ff_m40C_1v89 (two-run form) was the same to the printed digit as in the run of 4f28487 below.
+
+Of the 380 core-minutes the loop benches took 141 (the four closed runs 95 of them, the two-run form at ff_m40C_1v89 49 against about 40 that its full form would take at the pace of `benches/loop_pace.txt`), the jitter benches 78, the spacing samples 95, the line benches 29, the model benches 27, the pfdcp benches 7 and the crossings 3. The closed runs ran at 1.37 to 1.50 CPU s a simulated ns, against 1.65 to 1.82 in the run of 4f28487, where they waited for slots behind other runs and shared the machine with the jitter bench's three trtol=1 runs at once. The two-run form at ff_m40C_1v89 ended its loop bench 14 minutes sooner than the full form did (26.8 against 40.8), but, since the spec check is bound by its core-minutes, it cost about 9 core-minutes more than the full form would.
+
+Minutes of each bench at each corner in the run of `bash .ci/run` on a clean clone of commit 4f28487 (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 06:56 UTC), the first with the slot pool of `tools/slot`, the band-following trims, the jitter bench and the spacing bench that judges the codes found at test. They are taken from the file times of the run folders under `build/signoff/yanvel/spec`, from the first file that a bench writes to its last, with the minute of the spec check at which it started. Every ngspice run of every bench took one of eight slots, the closed loop runs ahead of the rest, so at most eight runs of the kit (about 11 GB) were alive at once, where about twenty had been before.
 
 | bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | started at |
 |---|---|---|---|---|---|

@@ -60,3 +60,16 @@ Tried: the noise runs started at once from the committed fit's lock point, besid
 ## Fifth round
 
 Every ngspice run of every bench now takes one of eight slots through `tools/slot`, with the closed loop runs first, so at most eight runs of the kit are alive at once. The noise runs left the model bench for a jitter bench of its own, and the spacing bench runs six whole-core runs a sample, three at the test condition and three at the corner. The run of `.ci/run` on a clean clone of 4f28487 took 70.4 minutes: the spec check 60.6, the faults 9.2 (doc/ci_minutes.md). The model bench fell from 10.6 to 19.8 minutes to 7.2 to 9.8 and the fault stage from 18.3 to 9.2. The closed runs kept their paces within 4 to 10% of the run of 3cd7a8c (1.65 to 2.34 CPU s a simulated ns), because with every core busy the runs share the caches and the memory bandwidth, and each took 31 to 40 minutes. The jitter bench, whose kicked runs need `trtol=1` (the note "Jitter bench: time-step floor of the kicks"), and the spacing bench's twenty samples, which sign-off starts only after the jitter and line benches, hold the spec check's second half.
+
+## Sixth round
+
+The run folders of 4f28487 showed the spec check bound by its core-minutes, with the loop benches' steady, held and gain runs waiting two to six minutes for slots behind other benches' runs, and the crossings bench's decks run one after the other at the very end. The changes:
+
+- Every ngspice run of the loop bench waits ahead of the other benches' runs (`slot_first` in `benches/loop.sh`), since each lies on the bench's longest path.
+- Each run's slot times go to `slot_times.txt` in its bench's folder (`tools/slot`), from which the bench's core-minutes are read.
+- The crossings bench runs its decks side by side, the control range first.
+- The model bench's fit launches its comparator, lock window and monitor decks at once and its six block decks together, and reads their results in turn.
+- The jitter bench's output-path runs stop after seven launches (the note "Jitter bench: shorter output-path runs").
+- `benches/loop_pace.txt` holds the closed runs' paces from the run of 4f28487, which sent ff_m40C_1v89 to the two-run form.
+
+The run of `.ci/run` on a clean clone of b0ef13c took 56.2 minutes: the spec check 48.8 and the faults 7.0 (doc/ci_minutes.md). The slot times give about 380 core-minutes for the spec check, with the eight slots busy for 7.9 to 8.0 of every minute from the first to the 47th, so its length is its core-minutes over eight and the order of the benches no longer adds to it. The closed runs ran at 1.37 to 1.50 CPU s a simulated ns, against 1.65 to 1.82 before. The two-run form shortened the loop bench at ff_m40C_1v89 from 40.8 to 26.8 minutes, but took about 9 core-minutes more than the full form, so under this bound it lengthens the spec check by about a minute. The 45 minutes aimed at would need the spec check near 37 minutes, about 300 core-minutes; the largest parts left are the four closed runs (95), the twenty spacing samples (95, six runs each, which the row's two conditions need) and the jitter bench's five transistor runs a corner (78).
