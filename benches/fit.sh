@@ -48,10 +48,8 @@ record delay_form log_spline
 # below; the table's records go ahead of theirs once it has ended.
 core_netlist=line_fit_netlist
 if [ "$mode" = loop ]; then delay_decks=("$fit_bands"); else delay_decks=("0 3 4 7" "1 2 5 6"); fi
-delay_jobs=()
 for deck in "${!delay_decks[@]}"; do
-  delay_table "${delay_decks[$deck]}" "" "delay$deck" &
-  delay_jobs+=($!)
+  background "delay$deck" delay_table "${delay_decks[$deck]}" "" "delay$deck"
 done
 fit_main=$fit
 fit=$run/fit_blocks.txt
@@ -105,8 +103,7 @@ wrdata window.txt v(vlow_in) v(vhigh_in) v(low) v(high)
 .end
 END
 } > window.sp
-spice window.sp &
-window_job=$!
+background window spice window.sp
 
 # The detector with a and b e apart, e stepped by 25 ps from 0 with a first (late) and then
 # with b first (early), one compare every 5 ns after an arming compare at 3 ns; a flag is read
@@ -154,8 +151,7 @@ wrdata lockwin.txt v(late) v(early)
 .end
 END
 } > lockwin.sp
-spice lockwin.sp &
-lockwin_job=$!
+background lockwin spice lockwin.sp
 
 
 # one monitor with the reference stopping high and one with it stopping low, after 40 MHz
@@ -188,8 +184,7 @@ wrdata monitor.txt v(refhi) v(reflo) v(losthi) v(lostlo)
 .end
 END
 } > monitor.sp
-spice monitor.sp &
-monitor_job=$!
+background monitor spice monitor.sp
 fi
 
 # The block decks below need nothing that another measures, so they all run at once beside the
@@ -248,8 +243,7 @@ END
   echo ".endc"
   echo ".end"
 } > pump.sp
-spice pump.sp &
-pump_job=$!
+background pump spice pump.sp
 
 # pump charge against phase error
 
@@ -301,8 +295,7 @@ wrdata offset.txt i(vvs) v(a) v(b)
 .end
 END
 } > offset.sp
-spice offset.sp &
-offset_job=$!
+background offset spice offset.sp
 
 # loop filter capacitors
 
@@ -330,8 +323,7 @@ END
   echo ".endc"
   echo ".end"
 } > caps.sp
-spice caps.sp &
-caps_job=$!
+background caps spice caps.sp
 
 # share pulse
 
@@ -369,8 +361,7 @@ END
   echo ".endc"
   echo ".end"
 } > share.sp
-spice share.sp &
-share_job=$!
+background share spice share.sp
 
 # preset settling
 
@@ -402,8 +393,7 @@ share_job=$!
   echo ".endc"
   echo ".end"
 } > preset.sp
-spice preset.sp &
-preset_job=$!
+background preset spice preset.sp
 
 # replica settling
 
@@ -432,11 +422,10 @@ wrdata replica.txt v(vbn) v(vctrl)
 .end
 END
 } > replica.sp
-spice replica.sp &
-replica_job=$!
+background replica spice replica.sp
 
 # pump currents: results
-wait "$pump_job" || die "the pump run failed, see pump.log"
+finished pump || die "the pump run failed, see pump.log"
 
 # up draws charge from vs (lowers vctrl) and dn delivers it; a swapped sign fails
 points=$(awk '$1 == "pump_point"' pump.log | wc -l)
@@ -449,7 +438,7 @@ echo "pump_mismatch_max_pct = $(awk '{ m = 200 * ($2 - $3) / ($2 + $3); if (m < 
   END { printf "%.3f", w }' pump.txt)"
 
 # pump charge against phase error: results
-wait "$offset_job" || die "the offset run failed, see offset.log"
+finished offset || die "the offset run failed, see offset.log"
 
 # charge (positive into vs) and pin error of the late, early and aligned cycles
 : > charge.txt
@@ -490,7 +479,7 @@ echo "pump_dn_gain_ratio = $dn_ratio"
 echo "pump_offset_ps = $(calc "$offset * 1e12")"
 
 # loop filter capacitors: results
-wait "$caps_job" || die "the caps run failed, see caps.log"
+finished caps || die "the caps run failed, see caps.log"
 [ "$(awk '$1 == "cap_point"' caps.log | wc -l)" = 8 ] || die "caps: not every band in caps.log"
 while read -r band cs cp; do
   awk -v s="$cs" -v p="$cp" 'BEGIN { exit !(s > 1e-13 && p > s) }' || die "implausible Cs $cs F, Cp $cp F in band $band"
@@ -500,7 +489,7 @@ while read -r band cs cp; do
 done <<< "$(awk '$1 == "cap_point" { print $2, $3, $4 }' caps.log)"
 
 # share pulse: results
-wait "$share_job" || die "the share run failed, see share.log"
+finished share || die "the share run failed, see share.log"
 t_ref=$("$meas" edges share.txt 'v(ref0)' --vdd "$vdd" | sed -n 1p)
 t_on=$("$meas" edges share.txt 'v(share0)' --vdd "$vdd" | sed -n 1p)
 t_off=$("$meas" edges share.txt 'v(share0)' --vdd "$vdd" --fall | sed -n 1p)
@@ -522,7 +511,7 @@ done
 echo "share_residual_pct = $worst_residual"
 
 # preset settling: results
-wait "$preset_job" || die "the preset run failed, see preset.log"
+finished preset || die "the preset run failed, see preset.log"
 for band in 0 1 2 3 4 5 6 7; do
   worst=0
   for node in vslo vclo vshi vchi; do
@@ -547,7 +536,7 @@ echo "preset_low_v = $("$meas" mean preset.txt 'v(vclo0)' --from 1.5u --to 1.6u)
 echo "preset_high_v = $("$meas" mean preset.txt 'v(vchi0)' --from 1.5u --to 1.6u)"
 
 # replica settling: results
-wait "$replica_job" || die "the replica run failed, see replica.log"
+finished replica || die "the replica run failed, see replica.log"
 before=$("$meas" mean replica.txt 'v(vbn)' --from 3n --to 5n)
 after=$("$meas" mean replica.txt 'v(vbn)' --from 50n --to 58n)
 awk -v a="$before" -v b="$after" 'BEGIN { d = b - a; exit !(d > 1e-4 || d < -1e-4) }' ||
@@ -560,8 +549,8 @@ record replica "$tau"
 echo "replica_tau_ns = $(calc "$tau * 1e9")"
 
 # delay records
-for job in "${delay_jobs[@]}"; do
-  wait "$job" || die "the delay table failed, see the logs of its decks ($run/delay*.log)"
+for deck in "${!delay_decks[@]}"; do
+  finished "delay$deck" || die "the delay table failed, see the logs of its decks ($run/delay*.log)"
 done
 blocks=$fit
 fit=$fit_main
@@ -634,7 +623,7 @@ for side in long:1.04:0 short:0.96:1; do
 done
 
 # window comparators
-wait "$window_job" || die "the window comparator run failed, see window.log"
+finished window || die "the window comparator run failed, see window.log"
 read -r tap_low tap_high <<< "$(awk '$1 == "tap_point" { print $2, $3 }' window.log)"
 [ -n "${tap_high:-}" ] || die "no comparator taps in window.log"
 turn=$(calc "(10 + $ramp_ns) * 1e-9")
@@ -660,7 +649,7 @@ echo "window_low_offset_mv = $(calc "1000 * ($window_low - $tap_low)")"
 echo "window_high_offset_mv = $(calc "1000 * ($window_high - $tap_high)")"
 
 # lock window
-wait "$lockwin_job" || die "the lock window run failed, see lockwin.log"
+finished lockwin || die "the lock window run failed, see lockwin.log"
 : > lockwin.flags
 for j in $(seq 0 $((2 * steps - 1))); do
   e=$((25 * (j % steps)))
@@ -692,7 +681,7 @@ else
 fi
 
 # reference monitor
-wait "$monitor_job" || die "the reference monitor run failed, see monitor.log"
+finished monitor || die "the reference monitor run failed, see monitor.log"
 stop_high=$("$meas" edges monitor.txt 'v(refhi)' --vdd "$vdd" | tail -1)
 stop_low=$("$meas" edges monitor.txt 'v(reflo)' --vdd "$vdd" --fall | tail -1)
 lost_high=$("$meas" edges monitor.txt 'v(losthi)' --vdd "$vdd" | tail -1)

@@ -68,6 +68,33 @@ launch_reset() { echo "vlaunch_rst launch_rst 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)";
 # digital input held at a code: name value(0 or 1)
 code() { echo "v$1 $1 0 $(awk -v v="$2" -v s="$vdd" 'BEGIN { print v * s }')"; }
 
+# Background jobs whose wait comes long after their end. A shell that forks many short children
+# can be given the pid of one of its finished background jobs again (pid_max is 32768 here, and
+# the pids wrap within a CI run), and bash then drops that job's status, so that `wait PID` fails
+# for a job that succeeded. A job started with `background NAME CMD...` keeps its exit status in
+# a file of the run folder instead, and `finished NAME` waits for that file and returns the status.
+background() {
+  local name=$1
+  shift
+  rm -f "$run/.job_$name" "$run/.job_$name.part"
+  (
+    set +e
+    (set -e; "$@")
+    echo $? > "$run/.job_$name.part"
+    mv "$run/.job_$name.part" "$run/.job_$name"
+  ) &
+  printf -v "job_pid_$name" %s "$!"
+}
+finished() {
+  local name=$1 pid_var=job_pid_$1
+  [ -n "${!pid_var:-}" ] || die "no background job $name"
+  until [ -e "$run/.job_$name" ]; do
+    kill -0 "${!pid_var}" 2> /dev/null || [ -e "$run/.job_$name" ] || die "background job $name ended without a status"
+    sleep 1
+  done
+  return "$(cat "$run/.job_$name")"
+}
+
 # run a deck in a slot of the machine's pool (tools/slot); any ngspice error voids the run. Each
 # run's slot times go to slot_times.txt in the bench's folder, from which its core-minutes are read.
 # usage: spice [--first] DECK, where --first puts the run ahead of every other waiting run; a bench

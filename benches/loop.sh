@@ -34,10 +34,11 @@ step_ps=200
 # priority.
 start_fit=$root/model/fits/$corner.fit
 [ -s "$start_fit" ] || die "no committed fit $start_fit"
-fit_job=""
+reduced_fit=0
+reduced_fit() { (cd "$root" && nice -n 5 bash benches/fit.sh loop) > fit.out 2>&1; }
 if [ -z "${fit:-}" ]; then
-  (cd "$root" && nice -n 5 bash benches/fit.sh loop) > fit.out 2>&1 &
-  fit_job=$!
+  background fit reduced_fit
+  reduced_fit=1
   fit=$run/fit.txt
 fi
 # Every transistor run of this bench lies on its longest path (the steady runs before the closed
@@ -545,7 +546,7 @@ hold_figures() {
   echo "held_vbn_offset_uv = $(calc "1e6 * ($vbn0 - $vbn_mean)")"
   "$meas" ripple "$1" --ref 'v(ref)' --vdd "$vdd" --wave "v(vbp):$kp" --wave "v(vbn):$kn" "${window[@]}" |
     sed 's/^ripple_pp_ps/bias_ripple_bound_ps/'
-  wait "$held_job" || die "the held run failed, see held.log"
+  finished held || die "the held run failed, see held.log"
   "$meas" modulation "$1" held.txt --vdd "$vdd" "${ph_args[@]}" "${window[@]}" "${held_window[@]}"
 }
 
@@ -555,16 +556,15 @@ start_held() {
   vbn0=$("$meas" mean "$1" 'v(vbn)' --from "$(calc "$2 - 0.3")e-9" --to "$(calc "$3 - 0.3")e-9")
   echo "vbp_held_v = $vbp0"
   echo "vbn_held_v = $vbn0"
-  held held $held_edges "$vbp0" "$vbn0" &
-  held_job=$!
+  background held held held $held_edges "$vbp0" "$vbn0"
 }
 
 # Reference phase step against the model of the fresh fit, each as its change from its own lock
 # error: the transistors' from the mean over the hold of FILE (LOCK_MEAN), which the step follows.
 # The step's deviations go to step_transistors.txt.
 step_figures() {
-  if [ -n "$fit_job" ]; then
-    wait "$fit_job" || die "benches/fit.sh loop failed, see $run/fit.out"
+  if [ "$reduced_fit" = 1 ]; then
+    finished fit || die "benches/fit.sh loop failed, see $run/fit.out"
     echo "# reduced fit of the preset band took $(figure fit_minutes fit.out) minutes, beside the transistor runs"
   fi
   [ -s "$fit" ] || die "no fit file $fit"
@@ -641,8 +641,8 @@ ten_job=$!
 read -r vbp_fit vbn_fit <<< "$(replica_point "$vlock")"
 echo "line_vbp0_v = $vbp_fit"
 echo "line_vbn0_v = $vbn_fit"
-bias_gains gain "$vbp_fit" "$vbn_fit" > gains.txt &
-gains_job=$!
+gain_launches() { bias_gains gain "$vbp_fit" "$vbn_fit" > gains.txt; }
+background gains gain_launches
 
 # The behavioural line at the transistor line's stage gap with no gain of its own gives the
 # running delay and the bias gains of the blocks that stay transistors, from which its first
@@ -673,7 +673,7 @@ line_core=clock_core_behavioural steady steady_guess "$vlock" "$guess"
 guess_ps=$(running_delay steady_guess)
 read -r kp_rest kn_rest <<< "$(line_core=clock_core_behavioural launch_lines=$guess bias_gains guess "$vbp_fit" "$vbn_fit")"
 [ -n "${kn_rest:-}" ] || die "the bias gain launches of the behavioural line failed"
-wait "$gains_job" || die "the bias gain launches failed"
+finished gains || die "the bias gain launches failed"
 read -r kp kn < gains.txt
 [ -n "${kn:-}" ] || die "no bias gains in gains.txt"
 echo "kd_vbp_ps_per_v = $kp"

@@ -74,8 +74,7 @@ echo "noise_delay_slope_ns_per_v = $(calc "$slope * 1e9")"
   trim_sources
   cat "$root/benches/blocks/noise_sources.sp"
 } > sources.sp
-spice sources.sp &
-sources_job=$!
+background sources spice sources.sp
 
 # output path
 
@@ -169,7 +168,7 @@ loop_delay=$(awk '$1 == "a" { a = $2 } $1 == "b" { b = $2 } END { printf "%.1f",
 echo "noise_open_delay_ps = $loop_delay"
 d=$(calc "$loop_delay / 20 * 1e-12")
 
-wait "$sources_job" || die "the noise-source deck failed, see sources.log"
+finished sources || die "the noise-source deck failed, see sources.log"
 for name in noise_vbn_v noise_pump_up_a noise_pump_dn_a noise_switch_v noise_rest_high_v \
   noise_rest_low_v noise_cap_s_f noise_cap_p_f; do
   printf -v "$name" '%s' "$(figure "$name" sources.log)"

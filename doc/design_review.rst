@@ -400,7 +400,9 @@ the locked limits and the measured figures hunted faults in the change (W7 to W1
        (``doc/notes/edge_trim-band-step.md``).
      - Trim testbench ``benches/blocks/trim_step.sh``: step over ``d`` in every band at both ends
        of the control range at three corners. The spacing bench at 40 MHz is a case of
-       ``make spacing-sweep``, not yet run over the twenty samples (*pending*, ``spacing_sweep``).
+       ``make spacing-sweep``, run over the twenty samples on edd0cad: the codes lie within 19 of
+       mid-code, none clipped, and leave 19.3 to 63.8 ps at 400 MHz on 19 samples; sample 8 failed
+       (*pending*, ``spacing_sweep``).
    * - W2
      - Codes set at test hold only in the band and temperature where they were found.
      - serious
@@ -447,7 +449,9 @@ the locked limits and the measured figures hunted faults in the change (W7 to W1
        (``doc/notes/edge_trim-band-codes.md``). The part stays in its test band through
        ``start_band``, with a band move only at the ends of the control range.
      - ``benches/blocks/spacing_bands.sh`` (outside CI); spacing bench ``test_band`` and
-       ``corner_band``; the other bands at the corner in ``make spacing-sweep`` (*pending*).
+       ``corner_band``; ``make spacing-sweep`` over the twenty samples on 31f25b1: codes carried
+       from test band 1 to band 0 keep 13.6 to 34.6 ps, three samples over 25 ps, while every
+       sample's search ends in band 1 at both conditions.
    * - W9
      - A form chosen from CI's paces sent tt to the two-run form, because twenty runs shared 8
        cores.

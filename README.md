@@ -79,7 +79,7 @@ The `crossings` bench runs once, at the crossings of the corners that it sets it
 
 Stage spacing is trimmed. The phase converter's input pair (4 by 0.3 um) and pull-ups (0.84 by 0.3 um) have four times their former areas for offset, the band loads' base plate gave up 6 fF to make room for their gate, and a gate load on the first phase stage with about 10 ps of RC on the launcher's outputs brings the first stage's gap in line (the note "First stage error and reset path after the converter sizing"). A 6-bit trim after each converter output that reaches an edge detector moves each of the twenty edges that set or clear the output, after the tap buffers' branch, so `r`, `a`, `b` and the harmonic flop see none of its delay. Each trim discharges a node loaded by its six code capacitors with a current from one shared block, `trim_bias`, that copies the tail current and divides it by the band loads' ratio, and a clamp from a copy of the stage's load ends the timed swing at a fixed fraction of the stage swing, so the step follows the band and the control voltage (the note "Trim step against the stage delay over bands, range and corners"). Its step over the stage delay still spreads -21 to +17% about its mean over the bands, the range ends and three corners, against the 5% aimed at (`trim_step_tracking` in `signoff/pending`), while every code's step lies within half a step of the mean and the step at the 800 MHz point is 5.1 to 6.6 ps.
 
-The codes are found at test. On every mismatch sample the spacing bench walks the logic's own search at 25 C and 1.80 V from the reset band, measures the twenty edges at mid-code in the band that the search ends in, computes the codes from them and the step of two probe trims, and then applies those codes at ss 125 C 1.71 V in the band that the search ends in there, starting from the test band as the register `start_band` holds it after test. Each condition takes three runs (the search and two runs at the lock point), and every run of a sample reads the same netlist once and changes the condition in its control block, which keeps the sample's draws (the note "Edge trim codes across bands and conditions"). Codes carried to another band keep 35 to 42 ps, so the test band is written to `start_band` with the codes and the part stays in it wherever its lock point lies between the window thresholds (`doc/logic.md`, Edge trims). The other band that holds 800 MHz at ss 125 C, a 40 MHz reference and codes found at the corner itself are the cases of `make spacing-sweep`, outside CI.
+The codes are found at test. On every mismatch sample the spacing bench walks the logic's own search at 25 C and 1.80 V from the reset band, measures the twenty edges at mid-code in the band that the search ends in, computes the codes from them and the step of two probe trims, and then applies those codes at ss 125 C 1.71 V in the band that the search ends in there, starting from the test band as the register `start_band` holds it after test. Each condition takes three runs (the search and two runs at the lock point), and every run of a sample reads the same netlist once and changes the condition in its control block, which keeps the sample's draws (the note "Edge trim codes across bands and conditions"). Codes carried from test band 1 to band 0 keep 13.6 to 34.6 ps over the twenty samples, three of them over 25 ps, so the test band is written to `start_band` with the codes and the part stays in it wherever its lock point lies between the window thresholds (`doc/logic.md`, Edge trims); at 800 MHz every sample's search ends in band 1 at both conditions. These are cases of `make spacing-sweep`, outside CI, run over the twenty samples on 31f25b1 and edd0cad (the note "Edge trim codes across bands and conditions"): codes found at the corner itself leave 4.2 to 14.8 ps, and at a 40 MHz reference (400 MHz, band 3 at both conditions, a stage of 1250 ps) the codes found at test leave 19.3 to 63.8 ps on 19 samples, the specification setting the row at 800 MHz only. The codes lie within 19 of mid-code at both references, none clipped. Sample 8 fails at 40 MHz, its first corner run holding phase converter 8 at an operating point outside the supplies on draws with a model parameter out of range (`spacing_sweep` in `signoff/pending`).
 
 The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 55, 33 and 46 cycles at the four corners, with a largest time step of 20 ps. From the paces of `benches/loop_pace.txt`, measured on the closed runs in CI with every slot of the machine busy, the bench estimated full closed runs of 23.4, 24.2, 19.5 and 36.8 minutes, so it ran the full form at tt, ss 125 C and ss -40 C (closed runs of 24.6, 25.5 and 21.0 minutes at 1.47, 1.37 and 1.50 CPU s a simulated ns) and the specification's two-run form at ff -40 C, whose settling run with a behavioural line fitted in the same bench run gives the lock rows and whose ten cycles on transistors, started in lock, give the ripple, seam, launch gap, power and model rows (26.8 minutes for the bench, against 40.8 for the full form in the run of 4f28487). Random jitter is an estimate from the simulated device noise of every block of the loop and of the output path (`.noise` at the cycle's bias points), weighted by the impulse sensitivity from charge kicks and shaped by the sampled loop, in a bench of its own (`benches/jitter.sh`) that makes its own reduced fit, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
 

@@ -86,7 +86,7 @@ Every phase has two 6-bit trim codes. The rising-edge code sets the trim cell af
 
 The codes are set at test and are not kept through a reset. With every code at 32 and the loop locked at the operating frequency, the twenty output edges of one reference cycle are measured. The rising edges and the falling edges each form a wave from the first edge of that wave. One stage gap for both waves is chosen so that the largest move of an edge onto an even spacing from its wave's first edge is least, and each code is 32 plus that edge's move divided by the step, rounded and clamped to 0 to 63. The codes must then be written after every reset, one register write each. The spacing bench computes its codes this way (`yanvel-meas trim`, `doc/measurement.md`).
 
-The codes hold only in the band in which they were found. An edge's deviation changes between bands, so codes found in band 0 and applied in band 1 at ss 125 C leave 35 to 42 ps where they leave 9 to 12 ps when the band stays (the note "Edge trim codes across bands and conditions"). The band in which the codes were found is therefore written to `start_band` with them, after every reset. Every calibration then starts in that band and ends there wherever its lock point lies between the `vc_window` thresholds at the running condition. A move to another band is taken only at the ends of the control range, by the search or by a window move in lock, and the spacing is then not trimmed for the new band. A part that runs at another frequency is trimmed at that frequency.
+The codes hold only in the band in which they were found. An edge's deviation changes between bands: on the first trim cell, codes found in band 0 and applied in band 1 at ss 125 C left 35 to 42 ps where they left 9 to 12 ps when the band stayed, and on the band-following trim codes found at test in band 1 and applied in band 0 at ss 125 C leave 13.6 to 34.6 ps over the twenty samples, against 6.3 to 23.7 ps in band 1 (the note "Edge trim codes across bands and conditions"). The band in which the codes were found is therefore written to `start_band` with them, after every reset. Every calibration then starts in that band and ends there wherever its lock point lies between the `vc_window` thresholds at the running condition. A move to another band is taken only at the ends of the control range, by the search or by a window move in lock, and the spacing is then not trimmed for the new band. A part that runs at another frequency is trimmed at that frequency.
 
 The transistor benches tie the trim cells to mid-code on the rails. Their Icarus top `yanvel_ctrl_cosim` has every port of `yanvel_ctrl` but the trims, because the d_cosim shim takes no port wider than 32 bits (the note "logic: trim outputs hang the d_cosim deck").
 

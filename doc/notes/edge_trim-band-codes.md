@@ -88,3 +88,33 @@ Earlier versions of the bench failed in their scans. With the running delay of a
 | 40 MHz reference | failed: the corner's first run at band 3 stopped on a time step too small at 77.9 ns (node `vb2#branch`) | failed: the measurement program found `qa` falling before `q10` rising in the test condition's cycle at 54.9 ns |
 
 With the new trim, codes carried from the test band to band 0 leave 14.9 ps in both samples, against the 35 to 42 ps that the arithmetic above gave for the first trim cell. The draws of these samples differ from those above, because the netlist changed. Both 40 MHz failures stand unresolved. The search ended in band 3 at both conditions at 40 MHz, so the range of the codes at 400 MHz is not yet recorded.
+
+### Twenty samples, each case
+
+`make spacing-sweep` was run over the twenty samples in two parts on a quiet machine: the cases `band0` and `codes_corner` with `JOBS=6` on a clean clone of 31f25b1 (11:50 to 12:21 UTC on 2026-12-23), and the case `fref40` with `JOBS=8` on a clean clone of edd0cad (12:21 to 12:44 UTC), after the two changes below. The commits differ in nothing that an 80 MHz case runs. The results file of each part names its commit. The row's own figures come from the spacing bench in the run of `.ci/run` on b0ef13c.
+
+| case, at ss_125C_1v71 | samples | trimmed, ps | over 25 ps | untrimmed, ps | largest code offset (of 31), clipped | bands (test; corner) |
+|---|---|---|---|---|---|---|
+| the row: codes found at test, in the corner's own band, 800 MHz | 20 | 6.3 to 23.7 | 0 | 40.7 to 87.4 | 19, none | 1; 1 |
+| codes found at test in band 1, applied in band 0, 800 MHz | 20 | 13.6 to 34.6 | 3 (28.3, 34.4, 34.6) | 40.7 to 87.4 | 19, none | 1; 0 |
+| codes found at the corner itself, band 1, 800 MHz | 20 | 4.2 to 14.8 | 0 | 41.8 to 87.1 | 19, none | 1; 1 |
+| codes found at test, in the corner's own band, 400 MHz | 19 of 20 | 19.3 to 63.8 | 14 | 86.4 to 171.7 | 19, none | 3; 3 |
+
+The untrimmed figure of the second case is that of the test condition, as in the row. At 400 MHz the trim's step read 9.1 to 12.1 ps from the probe trims at the test condition, against 4.8 to 6.1 ps at 800 MHz, so the step follows the band, and every sample's codes lay within 19 of mid-code, as at 800 MHz. The range holds the codes at both references.
+
+What the sweep shows:
+
+- Codes carried from the test band to band 0 keep up to 34.6 ps, over the 25 ps of the row on three samples. The part stays in its test band: at 800 MHz every sample's search ended in band 1 at both conditions, with the corner's lock point at 0.612 to 0.624 V, between the window's thresholds (about 0.45 and 0.82 to 0.86 V), so no band move takes it into band 0. A band move in lock at the range's ends would need codes of its own band, which the register block does not hold.
+- Codes found at the corner itself leave 4.2 to 14.8 ps. The row's 6.3 to 23.7 ps with codes from the test condition is the cost of the change of temperature and supply, about as estimated from samples 1 and 2.
+- At 400 MHz the codes from the test condition leave 19.3 to 63.8 ps, 1.5 to 5.1% of the 1250 ps stage, against 1.0 to 3.8% of the 617 ps stage at 800 MHz. The specification sets the row at 800 MHz only, so this is no failed row, but a user at 400 MHz gets about twice the spacing error in ps. The change of each edge's deviation from 25 C to 125 C grows with the stage delay, and a step that follows the stage cannot remove it; codes found at the operating temperature would.
+
+### Two 40 MHz failures and their fixes
+
+Both 40 MHz failures of the first two-sample sweep were reproduced on 31f25b1 (`CASES=fref40 SAMPLES=2`, 11:51 to 11:55 UTC).
+
+- Sample 2: the measurement program refused the test condition's cycle because `qa` fell before `q10` rose. At 40 MHz the line runs in band 3 with a stage of about 1250 ps, longer than the launcher's clearing path, so the falling wave starts at the input stage before the rising wave reaches the tenth phase. That is the line working as designed, and the gaps that the trim and the spacing read are those within each wave. The program now asks each wave to be in line order and each phase's falling edge to follow its rising one, not the falling wave to follow the whole rising wave (`meas/figures.cpp`, `line_cycles`; a unit test with overlapping waves). Every cycle that it took before it takes the same way.
+- Sample 1: the corner's first run stopped on a time step too small at 77.9 ns, the fourth reference edge, while the third launch's last edges were still in the line. The reference ran 300 ps slower than its rate at both references, while at 40 MHz the codes' reach doubles with the step. It now runs 2.4% slower than its rate, 300 ps at 80 MHz as before and 600 ps at 40 MHz. With that and the program's change both samples ran through (36.2 and 19.3 ps, in a run of the working tree at 12:12 UTC and again in the sweep above). Whether the later reference edge is what removed the time-step failure was not tested apart from the rest.
+
+### Sample 8 at 40 MHz
+
+Sample 8 failed at 40 MHz: `q8` and `q8b` stayed at 1.71 V through the whole of the corner's first run (`corner0`, vctrl 0.691 V), so the program found no rising edge of `q8` in the cycle. They switched in the corner's second run (vctrl 0.700 V) and in both runs at the test condition. The same deck run again with the phase converter's nodes written (12:38 UTC, with the bench's `.spiceinit`) showed converter 8 starting from an operating point far outside the supplies and holding it for the whole run: `da` and `db` at -2.83 and -2.84 V and the tail at -15.0 V, while its inputs `l8p` and `l8n` swung normally and the neighbouring converter's tail sat at 0.19 to 0.33 V. Run without the `.spiceinit`, whose `ng_nomodcheck` the benches share with sign-off's own decks, ngspice stopped in its model check on this sample's draws at 125 C: `Pclm = -1.38421 is not positive` for an lvt device of a probe trim (`xprobe63.xc5`), the first fatal parameter that it met, so this sample's mismatch gives at least one lvt device a parameter outside the model's range at that corner. The converter's own devices were not checked one by one. A converter whose tail can hold -15 V against its 57 kohm resistor to ground is not a state of the circuit; it is a solution of the operating point on those draws, and the transient never left it. The case stays failed in the sweep's records and open in `signoff/pending` (`spacing_sweep`); the row's sample 8 at 800 MHz ran through in CI (9.6 ps).
