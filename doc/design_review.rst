@@ -433,8 +433,10 @@ the locked limits and the measured figures hunted faults in the change (W7 to W1
        ``flock``), the closed loop runs ahead of the rest; the noise runs left the model bench for
        the jitter bench.
      - Bench minutes and core-minutes per corner from each run's slot times in
-       ``doc/ci_minutes.md``: the run of ``.ci/run`` on b0ef13c took 56.2 minutes, the spec check
-       48.8 with its eight slots busy from the first minute to the 47th.
+       ``doc/ci_minutes.md``: the runs of ``.ci/run`` on b0ef13c and bebea89 took 56.2 and 52.6
+       minutes, the spec checks 48.8 and 45.2 with their eight slots busy throughout; the run on
+       edd0cad failed at 60.5 minutes on a lost job status, since fixed (the note "Benches: a
+       finished job's status lost to a reused pid").
    * - W7
      - A load switched by the band bits on the trim's node adds the same delay to every code and
        leaves the step as it was.

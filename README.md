@@ -22,7 +22,7 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
 
 ## Results
 
-The figures below come from a run of `bash .ci/run` on a clean clone of commit b0ef13c (started 2026-12-23 at 10:34 UTC, with `CI=true` and an empty HOME, on the 8-core machine), which runs `signoff run signoff/yanvel.toml` at the four corners of each column. Its circuits are those of this release; since then the spacing bench's reference at 40 MHz (a case of `make spacing-sweep`, not of the row), the order check of the measurement program's line cycles and the loop bench's table of paces have changed, none of which moves a figure of this run's rows. The loop at ff_m40C_1v89 ran the two-run form (below), and every other figure is the same to the printed digit as in the run of 4f28487 before it. The loop's ripple and power are judged only at the corners that the row names, and the other corners' cells give the bench's printed figure. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
+The figures below come from a run of `bash .ci/run` on a clean clone of commit bebea89 (started 2026-12-23 at 13:50 UTC, with `CI=true` and an empty HOME, on the 8-core machine, 52.6 minutes), which runs `signoff run signoff/yanvel.toml` at the four corners of each column. Its benches and circuits are those of this release, which differs from it only in documents. The run of b0ef13c gave every figure the same to the printed digit, apart from the closed runs' paces. The loop at ff_m40C_1v89 ran the two-run form (below), and every other figure is the same as in the run of 4f28487 before them. The loop's ripple and power are judged only at the corners that the row names, and the other corners' cells give the bench's printed figure. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
 
 | row (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below come from a run of `bash .ci/run` on a clean clone of commit b
 | launch_gap (loop, stretch) | launch gap less the mean stage gap, ps | at most 150 | schematic | 122.1 | 295.4 | 357.3 | 16.0 (ten cycles) |
 | power (loop) | supply power at 800 MHz into 0.3 pF, mW | at most 12 at tt | schematic | 6.92 | 5.55 | 5.71 | 9.20 (ten cycles) |
 | model_agreement (loop) | model against transistors on a 200 ps reference step, % | at most 20 | model and schematic | 3.5 | 3.3 | 3.4 | 4.8 (ten cycles) |
-| (loop) | closed run's pace in this run, CPU s a simulated ns | printed | schematic | 1.47 | 1.37 | 1.50 | settling run 1.35, ten cycles 2.26 |
+| (loop) | closed run's pace in this run, CPU s a simulated ns | printed | schematic | 1.22 | 1.14 | 1.23 | settling run 1.17, ten cycles 2.05 |
 | (loop) | beta of the preset band at the lock point, and settling cycles | printed | model | 0.094, 47 | 0.081, 55 | 0.130, 33 | 0.097, 46 |
 | lock_time_400 (model) | lock from the preset band at 400 MHz, us | at most 20 | model | 3.59 | 3.67 | 3.29 | 3.67 |
 | lock_time_800 (model) | lock from the preset band at 800 MHz, us | at most 20 | model | 1.68 | 1.66 | 1.57 | 1.76 |
@@ -81,15 +81,15 @@ Stage spacing is trimmed. The phase converter's input pair (4 by 0.3 um) and pul
 
 The codes are found at test. On every mismatch sample the spacing bench walks the logic's own search at 25 C and 1.80 V from the reset band, measures the twenty edges at mid-code in the band that the search ends in, computes the codes from them and the step of two probe trims, and then applies those codes at ss 125 C 1.71 V in the band that the search ends in there, starting from the test band as the register `start_band` holds it after test. Each condition takes three runs (the search and two runs at the lock point), and every run of a sample reads the same netlist once and changes the condition in its control block, which keeps the sample's draws (the note "Edge trim codes across bands and conditions"). Codes carried from test band 1 to band 0 keep 13.6 to 34.6 ps over the twenty samples, three of them over 25 ps, so the test band is written to `start_band` with the codes and the part stays in it wherever its lock point lies between the window thresholds (`doc/logic.md`, Edge trims); at 800 MHz every sample's search ends in band 1 at both conditions. These are cases of `make spacing-sweep`, outside CI, run over the twenty samples on 31f25b1 and edd0cad (the note "Edge trim codes across bands and conditions"): codes found at the corner itself leave 4.2 to 14.8 ps, and at a 40 MHz reference (400 MHz, band 3 at both conditions, a stage of 1250 ps) the codes found at test leave 19.3 to 63.8 ps on 19 samples, the specification setting the row at 800 MHz only. The codes lie within 19 of mid-code at both references, none clipped. Sample 8 fails at 40 MHz, its first corner run holding phase converter 8 at an operating point outside the supplies on draws with a model parameter out of range (`spacing_sweep` in `signoff/pending`).
 
-The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 55, 33 and 46 cycles at the four corners, with a largest time step of 20 ps. From the paces of `benches/loop_pace.txt`, measured on the closed runs in CI with every slot of the machine busy, the bench estimated full closed runs of 23.4, 24.2, 19.5 and 36.8 minutes, so it ran the full form at tt, ss 125 C and ss -40 C (closed runs of 24.6, 25.5 and 21.0 minutes at 1.47, 1.37 and 1.50 CPU s a simulated ns) and the specification's two-run form at ff -40 C, whose settling run with a behavioural line fitted in the same bench run gives the lock rows and whose ten cycles on transistors, started in lock, give the ripple, seam, launch gap, power and model rows (26.8 minutes for the bench, against 40.8 for the full form in the run of 4f28487). Random jitter is an estimate from the simulated device noise of every block of the loop and of the output path (`.noise` at the cycle's bias points), weighted by the impulse sensitivity from charge kicks and shaped by the sampled loop, in a bench of its own (`benches/jitter.sh`) that makes its own reduced fit, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
+The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 55, 33 and 46 cycles at the four corners, with a largest time step of 20 ps. From the paces of `benches/loop_pace.txt`, measured on the closed runs in CI with every slot of the machine busy, the bench estimated full closed runs of 23.4, 24.2, 19.5 and 36.8 minutes, so it ran the full form at tt, ss 125 C and ss -40 C (closed runs of 20.8, 21.6 and 17.2 minutes at 1.22, 1.14 and 1.23 CPU s a simulated ns) and the specification's two-run form at ff -40 C, whose settling run with a behavioural line fitted in the same bench run gives the lock rows and whose ten cycles on transistors, started in lock, give the ripple, seam, launch gap, power and model rows (22.5 minutes for the bench, against 40.8 for the full form in the run of 4f28487). Random jitter is an estimate from the simulated device noise of every block of the loop and of the output path (`.noise` at the cycle's bias points), weighted by the impulse sensitivity from charge kicks and shaped by the sampled loop, in a bench of its own (`benches/jitter.sh`) that makes its own reduced fit, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
 
-The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the run of `.ci/run` on b0ef13c, whose fault stage took 7.0 minutes (9.2 in the run of 4f28487, 18.3 to 20.0 before the noise runs left the model bench): `pump_source_leg_length` (the pump's source leg given the sink leg's channel length) moved `static_phase` to 874.4 to 1277.2 ps over the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the three base `Cp` plates left out) moved `fit_change` to 31.3 to 31.5% over the four corners, its copy running the whole model bench at every corner.
+The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the run of `.ci/run` on bebea89, whose fault stage took 6.9 minutes (9.2 in the run of 4f28487, 18.3 to 20.0 before the noise runs left the model bench): `pump_source_leg_length` (the pump's source leg given the sink leg's channel length) moved `static_phase` to 874.4 to 1277.2 ps over the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the three base `Cp` plates left out) moved `fit_change` to 31.3 to 31.5% over the four corners, its copy running the whole model bench at every corner.
 
 Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, schematic, line bench) and the lock transient at tt, the 16 hold compares and the settling before them (`doc/plots/lock_tt_25C_1v80.png`, schematic, loop bench), both made by `doc/plots/plot.py` from the run of `.ci/run` on 4f28487 at tt_25C_1v80, and phase noise by source at tt with every source of the loop and the output path (`doc/plots/phase_noise_tt_25C_1v80.png`, model estimate, from the jitter bench's fit at tt in the run of `.ci/run` on b0ef13c, named in `doc/plots/phase_noise.py`). The tuning plot shows only the two ends of each band, which are what the line bench runs.
 
 ## Use
 
-Run the typical-corner loop (24.5 minutes in the run of `.ci/run` on b0ef13c, beside the other benches):
+Run the typical-corner loop (20.5 minutes in the run of `.ci/run` on bebea89, beside the other benches):
 
     make
     signoff sim signoff/yanvel.toml loop --corner tt_25C_1v80

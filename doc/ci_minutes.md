@@ -1,5 +1,19 @@
 # Bench minutes
 
+The latest run of `bash .ci/run` on a clean clone, of commit bebea89 (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 13:50:51 UTC), whose benches keep each background job's status in a file, took 52.6 minutes (3155 s): the spec check 45.2 (2710 s) and the faults 6.9 (416 s). It ended in SIGNOFF OPEN with only open items failing, and every figure was the same to the printed digit as in the run of b0ef13c below. Minutes (core-minutes) from the slot times, as below:
+
+| bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | first slot at |
+|---|---|---|---|---|---|
+| loop | 20.5 (26.4); closed run 20.8, 1.223 CPU s a simulated ns | 21.3 (26.8); 21.6, 1.141 | 17.1 (23.5); 17.2, 1.232 | 22.5 (42.2), two-run form: settling run 22.5 at 1.170, ten cycles 9.8 at 2.049 | 0.5 to 0.8 |
+| model | 11.5 (5.1) | 9.4 (5.2) | 14.4 (6.3) | 15.5 (9.3) | 0.5 |
+| jitter | 16.1 (17.1) | 12.8 (13.9) | 14.0 (16.2) | 20.8 (21.1) | 10.3, 12.7, 15.1, 16.5 |
+| line | 4.4 (4.5) | 4.6 (4.6) | 6.0 (5.9) | 10.1 (10.2) | 21.3, 24.2, 22.2, 25.1 |
+| spacing |  | 4 to 6 a sample (4.1 to 5.9), 20 samples, 100.9 core-minutes in all |  |  | 25.8 to 40.0 |
+| pfdcp | 2.3 (1.9) | 1.4 (2.0) | 1.4 (1.9) | 1.4 (1.9) | 40.8 to 42.5 |
+| crossings | 1.5 (2.6) |  |  |  | 43.1 |
+
+The spec check used about 350 core-minutes (loop 119, spacing 101, jitter 68, model 26, line 25, pfdcp 8, crossings 3), against about 380 for the same work in the run of b0ef13c: the closed runs ran at 1.14 to 1.23 CPU s a simulated ns, against 1.37 to 1.50 there. Over the three runs of this work (b0ef13c, edd0cad, bebea89) the whole of `.ci/run` took 56.2, 60.5 and 52.6 minutes, so it lies at about 50 to 60 minutes, not with a safe margin under the bound, and over the 45 aimed at.
+
 Minutes of each bench at each corner in a run of `bash .ci/run` on a clean clone of commit b0ef13c (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 10:34:45 UTC), the first in which every ngspice run of the loop bench waited ahead of the other benches' runs, the crossings bench ran its decks side by side, the model bench's fit launched its block decks at once, the jitter bench's output-path runs ended after seven launches and ff_m40C_1v89 ran the loop's two-run form. Each run's slot times (`tools/slot`, the file `slot_times.txt` in each bench's folder) give a bench's minutes, from the first slot taken to the last run's end, and its core-minutes, the sum of its runs' time in their slots; the minute of `.ci/run` at which its first run took a slot is beside them (the spec check started about half a minute in).
 
 | bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | first slot at |
@@ -16,6 +30,8 @@ Minutes of each bench at each corner in a run of `bash .ci/run` on a clean clone
 The spec check took 48.8 minutes (2925 s) and used about 380 core-minutes: the eight slots were busy for 7.9 to 8.0 of every minute from the first minute to the 47th, and the spacing samples ended it at 49.3 minutes into the run. The three faults took 7.0 minutes (419 s), and the whole of `.ci/run` 56.2 minutes (10:34:45 to 11:30:59 UTC), within the 60-minute bound and over the 45 aimed at. It ended in SIGNOFF OPEN with only open items failing, and every figure except those of the loop at ff_m40C_1v89 (two-run form) was the same to the printed digit as in the run of 4f28487 below.
 
 Of the 380 core-minutes the loop benches took 141 (the four closed runs 95 of them, the two-run form at ff_m40C_1v89 49 against about 40 that its full form would take at the pace of `benches/loop_pace.txt`), the jitter benches 78, the spacing samples 95, the line benches 29, the model benches 27, the pfdcp benches 7 and the crossings 3. The closed runs ran at 1.37 to 1.50 CPU s a simulated ns, against 1.65 to 1.82 in the run of 4f28487, where they waited for slots behind other runs and shared the machine with the jitter bench's three trtol=1 runs at once. The two-run form at ff_m40C_1v89 ended its loop bench 14 minutes sooner than the full form did (26.8 against 40.8), but, since the spec check is bound by its core-minutes, it cost about 9 core-minutes more than the full form would.
+
+The run of `.ci/run` on a clean clone of edd0cad (started 2026-12-23 at 12:44:54 UTC), whose benches differ from those of b0ef13c only in the spacing bench's reference at 40 MHz and the measurement program's order check, failed after 60.5 minutes (3632 s): the model bench at tt_25C_1v80 lost the status of its finished window deck to a reused pid (the note "Benches: a finished job's status lost to a reused pid"), so its four rows gave no value and the filter fault was refused, and it ended in SIGNOFF FAIL. Its spec check took 53.0 minutes (3180 s) against 48.8 for the same work in the run of b0ef13c, and its faults 7.0 (419 s). Its slot times gave the loop benches 33.9, 35.2, 29.4 and 55.0 core-minutes at tt_25C_1v80, ss_125C_1v71, ss_m40C_1v71 and ff_m40C_1v89 (31.7, 32.4, 27.7 and 49.2 before) and the spacing samples 94.5, and its crossings bench started 50.5 minutes into the run (46.7 before). The same benches thus took 4 minutes longer from one run to the next on the same machine: with the faults and the build, a spec check of about 380 to 400 core-minutes puts the whole run at 56 to 61 minutes, at the 60-minute bound and not under it with any margin.
 
 Minutes of each bench at each corner in the run of `bash .ci/run` on a clean clone of commit 4f28487 (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 06:56 UTC), the first with the slot pool of `tools/slot`, the band-following trims, the jitter bench and the spacing bench that judges the codes found at test. They are taken from the file times of the run folders under `build/signoff/yanvel/spec`, from the first file that a bench writes to its last, with the minute of the spec check at which it started. Every ngspice run of every bench took one of eight slots, the closed loop runs ahead of the rest, so at most eight runs of the kit (about 11 GB) were alive at once, where about twenty had been before.
 

@@ -117,4 +117,4 @@ Both 40 MHz failures of the first two-sample sweep were reproduced on 31f25b1 (`
 
 ### Sample 8 at 40 MHz
 
-Sample 8 failed at 40 MHz: `q8` and `q8b` stayed at 1.71 V through the whole of the corner's first run (`corner0`, vctrl 0.691 V), so the program found no rising edge of `q8` in the cycle. They switched in the corner's second run (vctrl 0.700 V) and in both runs at the test condition. The same deck run again with the phase converter's nodes written (12:38 UTC, with the bench's `.spiceinit`) showed converter 8 starting from an operating point far outside the supplies and holding it for the whole run: `da` and `db` at -2.83 and -2.84 V and the tail at -15.0 V, while its inputs `l8p` and `l8n` swung normally and the neighbouring converter's tail sat at 0.19 to 0.33 V. Run without the `.spiceinit`, whose `ng_nomodcheck` the benches share with sign-off's own decks, ngspice stopped in its model check on this sample's draws at 125 C: `Pclm = -1.38421 is not positive` for an lvt device of a probe trim (`xprobe63.xc5`), the first fatal parameter that it met, so this sample's mismatch gives at least one lvt device a parameter outside the model's range at that corner. The converter's own devices were not checked one by one. A converter whose tail can hold -15 V against its 57 kohm resistor to ground is not a state of the circuit; it is a solution of the operating point on those draws, and the transient never left it. The case stays failed in the sweep's records and open in `signoff/pending` (`spacing_sweep`); the row's sample 8 at 800 MHz ran through in CI (9.6 ps).
+Sample 8 failed at 40 MHz: `q8` and `q8b` stayed at 1.71 V through the whole of the corner's first run (`corner0`, vctrl 0.691 V), so the program found no rising edge of `q8` in the cycle. They switched in the corner's second run (vctrl 0.700 V) and in both runs at the test condition. The same deck run again with the phase converter's nodes written (12:38 UTC, with the bench's `.spiceinit`) showed converter 8 starting from an operating point far outside the supplies and holding it for the whole run: `da` and `db` at -2.83 and -2.84 V and the tail at -15.0 V, while its inputs `l8p` and `l8n` swung normally and the neighbouring converter's tail sat at 0.19 to 0.33 V. Run without the `.spiceinit`, whose `ng_nomodcheck` the benches share with sign-off's own decks, ngspice stopped in its model check on this sample's draws at 125 C: `Pclm = -1.38421 is not positive` for an lvt device of a probe trim (`xprobe63.xc5`), the first fatal parameter that it met, so this sample's mismatch gives at least one lvt device a parameter outside the model's range at that corner. The converter's own devices were not checked one by one. A converter whose tail can hold -15 V against its 57 kohm resistor to ground is not a state of the circuit; it is a solution of the operating point on those draws, and the transient never left it. The case stays failed in the sweep's records and open in `signoff/pending` (`spacing_sweep`); the row's sample 8 at 800 MHz ran through in CI (17.3 ps in the runs of b0ef13c and bebea89).
