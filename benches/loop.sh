@@ -35,9 +35,9 @@ step_ps=200
 start_fit=$root/model/fits/$corner.fit
 [ -s "$start_fit" ] || die "no committed fit $start_fit"
 reduced_fit=0
-reduced_fit() { (cd "$root" && nice -n 5 bash benches/fit.sh loop) > fit.out 2>&1; }
+run_reduced_fit() { (cd "$root" && nice -n 5 bash benches/fit.sh loop) > fit.out 2>&1; }
 if [ -z "${fit:-}" ]; then
-  background fit reduced_fit
+  background fit run_reduced_fit
   reduced_fit=1
   fit=$run/fit.txt
 fi
