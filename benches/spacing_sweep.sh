@@ -39,7 +39,7 @@ one() {
   local case=$1 seed=$2 dir=$out/$1/sample_$2 status=0
   mkdir -p "$dir"
   MISMATCH=1 SEED=$seed tools/header "$corner" > "$dir/header.spice"
-  for cell in $cells; do cat "circuits/$cell.spice"; done > "$dir/cells.spice"
+  tools/cells $cells > "$dir/cells.spice"
   (
     export SIGNOFF_DIR=$dir SIGNOFF_CORNER=$corner SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/cells.spice
     export SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.71 SIGNOFF_TEMP=125 SIGNOFF_SEED=$seed

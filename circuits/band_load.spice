@@ -14,6 +14,4 @@ xsw1 plate1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=1.16 p
 xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ four units
 xsw2 plate2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.45 as=1.74 pd=11.45 ps=13.74 $ four unit switches
 
-* estimated wire load
-cw_node node vss 2f
 .ends band_load

@@ -13,8 +13,4 @@ xbiasn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.
 * tail, mirrored by the charge pump from vbn
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ stays saturated at 0.4 v of vctrl with 250 ua
 
-* estimated wire load
-cw_outp outp vss 2f
-cw_outn outn vss 2f
-cw_tail tail vss 1f
 .ends delay_cell

@@ -89,7 +89,7 @@ First review
      - Both configurations and the faults are budgeted. Sign-off starts the benches in the order
        of the limits' rows, so the loop bench starts after the line, spacing and pfdcp runs.
      - Each bench's minutes per corner from the CI run are in ``doc/ci_minutes.md``, with the
-       faults. The drawn line's configuration is listed in ``signoff/pending``.
+       faults and the drawn cells' configuration ``yanvel_stage``.
    * - R11
      - The share lands while an edge is in the line, so the effective ``beta`` is 5 to 10% lower
        than a model that switches at the period's start.
@@ -171,9 +171,11 @@ Review after the first transistor loop
        could spend the margin that the schematic now has.
      - serious
      - The schematic budget of 390 ps at both ss corners is the floor of any gain change. The gain
-       was not lowered in this release.
-     - Line bench ``d_fast_ps``, row ``fast_band_margin``. The drawn stage's row waits for the
-       layout.
+       was not lowered. The line's two leaf cells are drawn, and the row is judged on their
+       extracted netlists.
+     - Line bench ``d_fast_ps``, row ``fast_band_margin``, on the extracted ``delay_cell`` and
+       ``band_load``. Stage bench ``d_fast_ps``, row ``stage_fast`` of ``yanvel_stage``, on one
+       extracted stage between extracted stages.
    * - T2
      - The loop bench cannot settle at ss 125 C from 200 ps, hold twice, step and refit within 20
        minutes a corner.
@@ -316,9 +318,10 @@ the faults found in it.
        schematic ``beta`` near 0.19 becomes 0.27 to 0.30 on the drawn line.
      - serious
      - The schematic ``beta`` is held to 0.17 at most at every band, range end and corner. The
-       plates are reweighted from the extracted gain when the line is drawn.
-     - Model bench ``bw_ratio_max`` and its printed ``beta`` range on the schematic at every corner.
-       The check on the extracted line is *pending* with the drawn line (``drawn_line``).
+       plates are reweighted from the extracted gain if the drawn line's ``beta`` passes 0.2
+       anywhere, which it does not.
+     - Model bench ``bw_ratio_max`` and its printed ``beta`` range at every corner, on the fit of
+       the line with the extracted ``delay_cell`` and ``band_load``.
    * - U11
      - A short excursion drops lock and forces a whole band search, a reference above the range
        makes the search alternate without end, a released override can leave the loop locked past

@@ -70,10 +70,10 @@ fits:
 	$(MAKE) -k -j2 $(foreach corner,$(fit_corners),model/fits/$(corner).fit)
 
 # the fit runs like the sign-off bench: corner header, cell netlist and the bench's environment
-model/fits/%.fit: FORCE build/bin/yanvel-meas
+model/fits/%.fit: FORCE build/bin/yanvel-meas extracted
 	@mkdir -p $(fit_run)/$* $(@D)
 	tools/header $* > $(fit_run)/$*/header.spice
-	cat $(foreach cell,$(fit_cells),circuits/$(cell).spice) > $(fit_run)/$*/cells.spice
+	tools/cells $(fit_cells) > $(fit_run)/$*/cells.spice
 	SIGNOFF_DIR=$(CURDIR)/$(fit_run)/$* SIGNOFF_CORNER=$* \
 	  SIGNOFF_VDD=$$(awk -F= '/^\.param vdd=/ { print $$2 }' $(fit_run)/$*/header.spice) \
 	  SIGNOFF_TEMP=$$(awk '/^\.temp / { print $$2 }' $(fit_run)/$*/header.spice) \

@@ -439,14 +439,19 @@ std::vector<Check> short_excursion(const Fit& fit)
     return checks;
 }
 
-// a step from 80 to 40 MHz in lock, which the preset band cannot reach, with that band forced or not
+// a step in lock from 80 MHz to 40 MHz, with the lock band forced or not. A forced band that
+// reaches 40 MHz (band 1 at ss -40 C on the drawn line) gets the highest reference below it in
+// 5 MHz steps that it misses, so that its error is sustained.
 Scenario out_of_reach(const Fit& fit, bool forced, double& at)
 {
     Scenario scenario = from_lock(fit, 80e6, at);
-    if (forced)
-        scenario.force_band = scenario.start_band;
     scenario.change_at = at;
     scenario.fref_after = 40e6;
+    if (forced) {
+        scenario.force_band = scenario.start_band;
+        while (scenario.fref_after > 10e6 && can_lock(fit, scenario.fref_after, scenario.force_band))
+            scenario.fref_after -= 5e6;
+    }
     scenario.end = at + 25 * us;
     return scenario;
 }
@@ -464,9 +469,12 @@ std::vector<Check> sustained_error(const Fit& fit)
     const double drop = first_drop_after(held, at);
     const double free_drop = first_drop_after(search, free_at);
     const int band = forced.force_band;
-    std::string reach = can_lock(fit, 40e6, band) ? "band " + std::to_string(band) + " reaches 40 MHz, " : "";
+    const double target = forced.fref_after;
+    std::string reach = can_lock(fit, target, band) ? "band " + std::to_string(band) + " reaches " +
+                                                          std::to_string(int(target / 1e6)) + " MHz, "
+                                                    : "";
     return {
-        {"forced_lock_clears", !can_lock(fit, 40e6, band) && drop < at + 10 * us,
+        {"forced_lock_clears", !can_lock(fit, target, band) && drop < at + 10 * us,
          reach + "lock fell at " + at_us(drop), "lock fell " + at_us(drop - at) + " after the step"},
         {"forced_loss_recorded", status_bit(held, at, loss_bit) && !status_bit(held, at, harmonic_bit),
          status_text(held.trace.back().status)},

@@ -1,7 +1,7 @@
 delay line: stage delay against band and control voltage
 .include header.spice
-.include $ROOT/circuits/delay_cell.spice
-.include $ROOT/circuits/band_load.spice
+.include $ROOT/build/extracted/delay_cell.spice
+.include $ROOT/build/extracted/band_load.spice
 .include $ROOT/circuits/replica_bias.spice
 .include $ROOT/benches/blocks/line_netlist.sp
 

@@ -1,7 +1,7 @@
 pfdcp static: one detector, pump and filter slice at a held vs, with the vs current split by block
 .include header.spice
 .include $ROOT/circuits/replica_bias.spice
-.include $ROOT/circuits/delay_cell.spice
+.include $ROOT/build/extracted/delay_cell.spice
 .include $ROOT/circuits/pfd.spice
 .include $ROOT/circuits/charge_pump.spice
 .include $ROOT/circuits/ugb.spice

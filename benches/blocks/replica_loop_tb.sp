@@ -1,7 +1,7 @@
 replica_loop: replica bias loop with the whole line on vbn and vbp, loop gain, step response and supply current
 .include header.spice
-.include $ROOT/circuits/delay_cell.spice
-.include $ROOT/circuits/band_load.spice
+.include $ROOT/build/extracted/delay_cell.spice
+.include $ROOT/build/extracted/band_load.spice
 .include $ROOT/circuits/phase_conv.spice
 .include $ROOT/circuits/replica_bias.spice
 .include $ROOT/circuits/delay_line.spice

@@ -1,6 +1,6 @@
 replica bias: swing, step settling, start-up and enable
 .include header.spice
-.include $ROOT/circuits/delay_cell.spice
+.include $ROOT/build/extracted/delay_cell.spice
 .include $ROOT/circuits/replica_bias.spice
 
 .subckt bench_inv y a vdd vss

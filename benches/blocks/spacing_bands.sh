@@ -138,7 +138,8 @@ END
     dir=$out/seed$seed
     mkdir -p "$dir"
     MISMATCH=1 SEED=$seed tools/header "$corner" > "$dir/header.spice"
-    for cell in "${cells[@]}"; do cat "$circuits/$cell.spice"; done > "$dir/cells.spice"
+    if [ "$circuits" = "$root/circuits" ]; then "$root/tools/cells" "${cells[@]}"
+    else for cell in "${cells[@]}"; do cat "$circuits/$cell.spice"; done; fi > "$dir/cells.spice"
     SIGNOFF_DIR=$dir SIGNOFF_CORNER=$corner SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/cells.spice \
       SIGNOFF_PROCESS=${corner%%_*} SIGNOFF_VDD=$(sed -n 's/^\.param vdd=//p' "$dir/header.spice") \
       SIGNOFF_TEMP=$(sed -n 's/^\.temp //p' "$dir/header.spice") BANDS_WINDOW=$out/window/figures.txt BANDS_CIRCUITS=$circuits \

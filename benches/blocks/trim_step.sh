@@ -152,7 +152,7 @@ one_corner() {
   mkdir -p "$dir"
   cd "$dir"
   "$root/tools/header" "$corner" > header.spice
-  cat "$root"/circuits/{delay_cell,band_load,replica_bias,phase_conv,trim_bias,edge_trim,edge_det}.spice > cells.spice
+  "$root/tools/cells" delay_cell band_load replica_bias phase_conv trim_bias edge_trim edge_det > cells.spice
   printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > .spiceinit
   vdd=$(sed -n 's/^\.param vdd=//p' header.spice)
   half=$(awk -v s="$vdd" 'BEGIN { print s / 2 }')

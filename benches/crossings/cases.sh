@@ -22,7 +22,7 @@ startup:$all
 outpath:ss_125C_1v71_rclow
 pfdcp:ss_125C_1v71_rclow"
 
-# cells: sign-off's netlist where it is given, the schematic of any cell that it lacks; sign-off
+# cells: sign-off's netlist where it is given, and tools/cells for any cell that it lacks; sign-off
 # writes its netlist into the same folder, so this copy takes another name
 cells=$run/deck_cells.spice
 : > "$cells"
@@ -33,7 +33,7 @@ if [ -n "${SIGNOFF_NETLIST:-}" ]; then
 fi
 for cell in ref_buf phase_conv edge_trim edge_det pulse_comb clk_buf pfd charge_pump ugb share_gen loop_filter \
   vc_window replica_bias delay_cell band_load; do
-  grep -Eqi "^\.subckt +$cell( |$)" "$cells" || echo ".include $root/circuits/$cell.spice" >> "$cells"
+  grep -Eqi "^\.subckt +$cell( |$)" "$cells" || "$root/tools/cells" "$cell" >> "$cells"
 done
 
 # one deck at one crossing in its own folder, through tools/sim, which writes the crossing's header;

@@ -94,9 +94,13 @@ Run the typical-corner loop (20.5 minutes in the run of `.ci/run` on bebea89, be
     make
     signoff sim signoff/yanvel.toml loop --corner tt_25C_1v80
 
-Run the tests, which are what CI runs (the unit tests of the measurement code, the model and the logic, then the whole sign-off at every corner):
+The line's two leaf cells are drawn with gdstk, which the layout scripts take from a virtual environment in `build/venv` (`.ci/run` makes it):
 
-    make test && signoff run signoff/yanvel.toml
+    python3 -m venv build/venv && build/venv/bin/pip install gdstk==1.0.3
+
+Run the tests, which are what CI runs (the unit tests of the measurement code, the model and the logic with the drawn cells' GDS, then the drawn cells' sign-off and the whole sign-off at every corner):
+
+    make test && signoff run signoff/yanvel_stage.toml && signoff run signoff/yanvel.toml
 
 The project needs the sign-off command `signoff`, ngspice 45 with its d_cosim code model, the SKY130 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, g++ and make. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
@@ -105,6 +109,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with its d_cosim co
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE; `delay_line.spice` and `yanvel.spice` are the levels above |
+| `layout/` | the gdstk scripts of the drawn cells `delay_cell` and `band_load` (`doc/layout.md`); `make layout` writes their GDS into `build/gds/` and `make extracted` their netlists into `build/extracted/` |
 | `benches/` | the sign-off benches (`line.sh`, `pfdcp.sh`, `model.sh` with `fit.sh`, `jitter.sh` with `fit.sh loop` and `noise.sh`, `loop.sh`, `spacing.sh`, `logic.sh`) and their shared `lib.sh`, and the spacing sweep `spacing_sweep.sh`; `blocks/` holds the block design benches, `cosim/` the logic's d_cosim wrapper |
 | `rtl/` | the control logic, synthesisable SystemVerilog (`doc/logic.md`) |
 | `model/` | the event-driven C++ loop model around the Verilated logic, its unit tests, and the committed fits of every corner in `model/fits/` (made by `make fits`) |
@@ -112,6 +117,6 @@ The project needs the sign-off command `signoff`, ngspice 45 with its d_cosim co
 | `tests/` | the logic's testbenches, test inputs in `cases/`, and the planted faults in `faults/` |
 | `meas/` | the C++ measurement program `yanvel-meas` and its unit tests |
 | `char/` | the scripts that make the gm/ID and delay tables in `doc/tables/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations (`yanvel.toml` for the loop, `yanvel_stage.toml` for the drawn cells), the locked limits and the open items |
 | `doc/` | the design review, measurement definitions, the model, the loop bench, the logic, the crossings, bench minutes, block notes and plots |
-| `tools/` | `header` and `sim`, for design runs of a block bench at one corner, and `slot`, through which every ngspice run takes one of as many slots as cores |
+| `tools/` | `header` and `sim`, for design runs of a block bench at one corner, `cells`, which gives runs outside sign-off the same cell netlist as its benches, and `slot`, through which every ngspice run takes one of as many slots as cores |

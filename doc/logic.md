@@ -223,7 +223,7 @@ The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilate
 | `force_change` | a new forced band written 1 us after lock | lock cleared within 0.1 us, relock in the forced band |
 | `lock_loss` | a step from 80 to 72 MHz 1 us after lock | no preset and no band move, lock held or regained, loss of lock in the status exactly when lock fell |
 | `short_excursion` | a missing edge, an edge late by 30% of a period and a 3% step lasting 0.5 us, each 1 us after lock at 80 and at 40 MHz | no preset, the band kept, lock at the end |
-| `sustained_error` | a step from 80 to 40 MHz in lock, which the band in use cannot reach, with that band forced and not | forced: lock cleared by the loss rule within 10 us, loss of lock alone in the status, no preset and no move; free: lock cleared within 10 us and recorded, relock at 40 MHz within 20 us |
+| `sustained_error` | a step from 80 to 40 MHz in lock, which the band in use cannot reach, with that band forced and not; a forced band that reaches 40 MHz (band 1 at ss -40 C on the drawn line) is stepped to the highest reference below 40 MHz, in 5 MHz steps, that it misses | forced: lock cleared by the loss rule within 10 us, loss of lock alone in the status, no preset and no move; free: lock cleared within 10 us and recorded, relock at 40 MHz within 20 us |
 | `above_range` | 90, 100, 110, 120, 130 and 150 MHz from cold | lock in a band that has a lock point, or calibration failure, within 20 us |
 | `window_in_lock` | the band nearest the preset band whose lock point lies past a window threshold, at the reference nearest 80 MHz (in steps of 0.5 MHz down to 40 MHz) where such a band exists, forced from reset, `force` cleared 1 us after lock, then a drift of 10% over 10 us that takes `vctrl` further out | the band moves towards the threshold's side, lock at the end with `vctrl` between the thresholds |
 | `status_bits` | an edge late by 30% in lock, the reference stopped in the first preset, the 40 to 80 MHz change, and the forced sustained error | the late edge raises `harmonic` and sets no sticky bit, the stop before lock sets bit 4 and not bit 1, the change sets bit 2, the sustained error sets bit 1 alone |
