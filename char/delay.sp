@@ -42,10 +42,15 @@ xd2 s0p s0n vdd 0 bench_inv
 
 xbias vdl 0 en vctrl vbp vbn replica_bias
 
+* copy of a stage tail on ph5's tail node, whose current stands for the stage's: the drawn cell's
+* devices are renumbered by extraction and cannot be probed by name
+xtcopy tcopy vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+etcopy tcopy 0 xph5.tail 0 1
+
 .option klu
 
 .control
-save all @m.xph5.xtail.msky130_fd_pr__nfet_01v8[id]
+save all
 op
 let vddv = v(vdd)
 set vdd = "$&vddv"
@@ -96,7 +101,7 @@ while $k < 8
         set tries = "$&next"
       end
     end
-    let itail = @m.xph5.xtail.msky130_fd_pr__nfet_01v8[id][0]*1e6
+    let itail = -i(etcopy)[0]*1e6
     let dns = $dd*1e9
     echo "table $k $vc $&dns $&itail"
   end

@@ -42,13 +42,18 @@ xd2 s0p s0n vdd 0 bench_inv
 
 xbias vdl 0 en vctrl vbp vbn replica_bias
 
+* copy of a stage tail on ph5's tail node, whose current stands for the stage's: the drawn cell's
+* devices are renumbered by extraction and cannot be probed by name
+xtcopy tcopy vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+etcopy tcopy 0 xph5.tail 0 1
+
 .option klu
 
 .control
 * launcher reset path r, at its budget until the launcher bench supplies it
 set launch = 0.3e-9
 
-save all @m.xph5.xtail.msky130_fd_pr__nfet_01v8[id]
+save all
 op
 let vddv = v(vdd)
 set vdd = "$&vddv"
@@ -67,7 +72,7 @@ let erep = abs(v(xbias.rep) - vcv)
 let elow = abs(v(ph5p) - vcv)
 let ehigh = abs(v(vdd) - v(ph5n))
 let iline = -i(vline)
-let itail = @m.xph5.xtail.msky130_fd_pr__nfet_01v8[id]
+let itail = -i(etcopy)
 let n = length(vcv)
 let i = 0
 let vlo = -1
@@ -266,7 +271,7 @@ while $iter < 10
   if $iter = 7
     set d800 = "$&dd"
     let pline = -mean(i(vline))*$vdd*1e3
-    let itail = mean(@m.xph5.xtail.msky130_fd_pr__nfet_01v8[id])*1e6
+    let itail = mean(-i(etcopy))*1e6
     set pline = "$&pline"
     set itail = "$&itail"
   end

@@ -36,18 +36,23 @@ xd2 s0p s0n vdd 0 bench_inv
 
 xbias vdl 0 en vctrl vbp vbn replica_bias
 
+* copy of a stage tail on ph5's tail node, whose current stands for the stage's: the drawn cell's
+* devices are renumbered by extraction and cannot be probed by name
+xtcopy tcopy vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+etcopy tcopy 0 xph5.tail 0 1
+
 .option klu
 
 .control
 * the rule of the line testbench: replica, stage low level and stage high level within 10 mV,
 * and at the slow end a tail current of at least a quarter of its fast-end value
-save all @m.xph5.xtail.msky130_fd_pr__nfet_01v8[id]
+save all
 dc vcset 0.3 1.3 0.025
 let vcv = v(vctrl)
 let erep = abs(v(xbias.rep) - vcv)
 let elow = abs(v(ph5p) - vcv)
 let ehigh = abs(v(vdd) - v(ph5n))
-let itail = @m.xph5.xtail.msky130_fd_pr__nfet_01v8[id]
+let itail = -i(etcopy)
 let n = length(vcv)
 let i = 0
 let vlo = -1
