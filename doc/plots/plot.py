@@ -43,7 +43,7 @@ if line is not None and (line / "points.txt").exists():
     axes.axhspan(400, 800, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("fout = 10 / (20 d + r) (MHz)")
-    axes.set_title(f"band ends of the line, {corner}, schematic")
+    axes.set_title(f"band ends of the line, {corner}, extracted line")
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(here / f"tuning_{corner}.png")

@@ -22,47 +22,57 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
 
 ## Results
 
-The figures below come from a run of `bash .ci/run` on a clean clone of commit bebea89 (started 2026-12-23 at 13:50 UTC, with `CI=true` and an empty HOME, on the 8-core machine, 52.6 minutes), which runs `signoff run signoff/yanvel.toml` at the four corners of each column. Its benches and circuits are those of this release, which differs from it only in documents. The run of b0ef13c gave every figure the same to the printed digit, apart from the closed runs' paces. The loop at ff_m40C_1v89 ran the two-run form (below), and every other figure is the same as in the run of 4f28487 before them. The loop's ripple and power are judged only at the corners that the row names, and the other corners' cells give the bench's printed figure. The source column says whether a figure comes from the schematic (the kit's transistor netlists with junction areas and estimated wire loads), from the model fitted at the same corner from block benches on the schematic, or from the logic. No figure comes from an extracted layout, because none exists yet. The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
+The figures below come from a run of `bash .ci/run` on a clean clone of commit 54edce5 (started 2026-12-23 at 18:54 UTC, with `CI=true` and an empty HOME, on the 8-core machine, 99.5 minutes), which runs `signoff run signoff/yanvel_stage.toml` and then `signoff run signoff/yanvel.toml` at the four corners of each column. Its benches and circuits are those of this release, which differs from it only in documents. The line's leaf cells `delay_cell` and `band_load` are drawn (`doc/layout.md`), and every bench that holds the line simulates their capacitance-only extraction, while every other block is its schematic (the kit's transistor netlists with junction areas) and the levels above the leaf cells keep their estimated wire loads. The source column says whether a figure comes from the extracted line, from the model fitted at the same corner from block benches on the extracted line, or from the logic. The loop ran its two-run form at tt_25C_1v80, ss_125C_1v71 and ff_m40C_1v89 (below) and the full form at ss_m40C_1v71, and every other figure is the same as in the run of fa595d4 before it, the first on the extracted cells. The loop's ripple and power are judged only at the corners that the row names, and the other corners' cells give the bench's printed figure. The schematic's figures before the drawing are in the note "The line on its extracted cells". The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
 
 | row (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
 |---|---|---|---|---|---|---|---|
-| range_low (line) | lowest fout, MHz | at most 400 | schematic | 192.7 | 135.9 | 125.2 | 308.2 |
-| range_high (line) | highest fout, MHz | at least 800 | schematic | 2167 | 1436 | 1786 | 3148 |
-| band_overlap (line) | least overlap of adjacent bands, % | at least 10 | schematic | 62.3 | 49.9 | 65.1 | 66.4 |
-| reset_path (line) | r at the bands' fast ends, ps | at most 300 | schematic | 152.9 | 89.2 | 260.9 | 148.1 |
-| fast_band_margin (line) | d of the fastest band, ps | at most 390 at ss | schematic | 223.1 | 343.8 | 266.9 | 151.4 |
-| static_phase (pfdcp) | static phase error, band 0 and band 7 over the control range, ps | at most 80 | schematic | 29.9 | 46.2 | 49.3 | 36.3 |
-| lock_tt, lock_corners (loop) | detector error over the 16 hold cycles, ps | at most 80 | schematic | 15.6 | 13.0 | 17.6 | 14.3 (settling run) |
-| lock_hold (loop) | change of that error over the hold, ps | at most 10 | schematic | 2.6 | 1.3 | 4.5 | 3.3 (settling run) |
-| lock_flag (loop) | logic's lock output at the end of the hold | 1 | schematic and logic | 1 | 1 | 1 | 1 (settling run) |
-| ripple (loop) | line delay modulation from control ripple, edge-timed, ps | at most 5 at ss | schematic | 1.53 | 1.73 | 2.82 | 1.06 (ten cycles) |
-| (loop, bound) | bias_ripple_bound_ps, the whole-line gain times the bias peak-to-peak | printed | schematic | 5.1 | 3.2 | 8.4 | 7.9 |
-| output_seam (loop) | seam gap less the mean stage gap, ps | at most 80 | schematic | 15.9 | 7.7 | 17.5 | 22.8 (ten cycles) |
-| launch_gap (loop, stretch) | launch gap less the mean stage gap, ps | at most 150 | schematic | 122.1 | 295.4 | 357.3 | 16.0 (ten cycles) |
-| power (loop) | supply power at 800 MHz into 0.3 pF, mW | at most 12 at tt | schematic | 6.92 | 5.55 | 5.71 | 9.20 (ten cycles) |
-| model_agreement (loop) | model against transistors on a 200 ps reference step, % | at most 20 | model and schematic | 3.5 | 3.3 | 3.4 | 4.8 (ten cycles) |
-| (loop) | closed run's pace in this run, CPU s a simulated ns | printed | schematic | 1.22 | 1.14 | 1.23 | settling run 1.17, ten cycles 2.05 |
-| (loop) | beta of the preset band at the lock point, and settling cycles | printed | model | 0.094, 47 | 0.081, 55 | 0.130, 33 | 0.097, 46 |
-| lock_time_400 (model) | lock from the preset band at 400 MHz, us | at most 20 | model | 3.59 | 3.67 | 3.29 | 3.67 |
-| lock_time_800 (model) | lock from the preset band at 800 MHz, us | at most 20 | model | 1.68 | 1.66 | 1.57 | 1.76 |
-| cold_start (model, stretch) | reset to lock, worst of 400 and 800 MHz, us | at most 20 | model | 3.62 | 3.67 | 3.29 | 6.04 |
-| loop_bandwidth (model) | bandwidth over reference, worst band and range end | at most 0.05 | model | 0.020 | 0.016 | 0.029 | 0.023 |
-| (model) | beta over the bands and both range ends | printed | model | 0.076 to 0.118 | 0.046 to 0.097 | 0.091 to 0.165 | 0.087 to 0.134 |
-| fit_change (model) | fresh fit against the committed fit, % | at most 2 | schematic fits | 0.20 | 0.11 | 0.34 | 0.23 |
-| random_jitter (jitter) | estimate, 10 kHz to 40 MHz at 800 MHz, every source, ps rms | at most 10 | model estimate | 3.51 | 3.38 | 3.73 | 3.03 |
-| (jitter) | of which the line | printed | model estimate | 2.90 | 2.91 | 2.99 | 2.28 |
-| (jitter) | of which the bias | printed | model estimate | 1.43 | 0.95 | 1.90 | 1.42 |
-| (jitter) | of which the edge trims | printed | model estimate | 1.25 | 1.19 | 1.02 | 1.32 |
-| (jitter) | of which the phase converters | printed | model estimate | 0.27 | 0.49 | 0.21 | 0.21 |
-| (jitter) | of which the pulse combiner | printed | model estimate | 0.16 | 0.21 | 0.19 | 0.15 |
-| spacing (spacing) | largest stage deviation over 20 mismatch samples with the codes found at 25 C and 1.80 V, ps | at most 25 at ss 125 C | schematic |  | 6.3 to 23.7 |  |  |
-| (spacing) | the same before the trim, at the test condition, ps | printed | schematic |  | 40.7 to 87.4 |  |  |
-| (spacing) | band of the search at test, and at the corner from the test band | printed | schematic |  | 1; 1 |  |  |
-| (spacing) | largest trim code offset from mid-code, of 31 up and 32 down, and codes clipped | printed | schematic |  | 6 to 19, clipped 0 |  |  |
-| (spacing) | trim step from the probe trims at the test condition, ps a code | printed | schematic |  | 4.76 to 6.08 |  |  |
+| range_low (line) | lowest fout, MHz | at most 400 | extracted line | 193.3 | 136.0 | 125.0 | 310.0 |
+| range_high (line) | highest fout, MHz | at least 800 | extracted line | 1986 | 1329 | 1633 | 2879 |
+| band_overlap (line) | least overlap of adjacent bands, % | at least 10 | extracted line | 68.0 | 57.4 | 70.5 | 71.6 |
+| reset_path (line) | r at the bands' fast ends, ps | at most 300 | extracted line | 172.9 | 115.6 | 270.8 | 152.9 |
+| fast_band_margin (line) | d of the fastest band, ps | at most 390 at ss | extracted line | 243.1 | 370.5 | 292.6 | 166.0 |
+| static_phase (pfdcp) | static phase error, band 0 and band 7 over the control range, ps | at most 80 | schematic, extracted stages as bias load | 29.9 | 46.2 | 49.3 | 36.3 |
+| lock_tt, lock_corners (loop) | detector error over the 16 hold cycles, ps | at most 80 | extracted line (settling run: its behavioural fit) | 16.8 (settling run) | 13.9 (settling run) | 21.6 | 21.6 (settling run) |
+| lock_hold (loop) | change of that error over the hold, ps | at most 10 | extracted line (settling run: its behavioural fit) | 1.2 (settling run) | 0.8 (settling run) | 7.1 | 6.2 (settling run) |
+| lock_flag (loop) | logic's lock output at the end of the hold | 1 | extracted line and logic (settling run: its behavioural fit) | 1 (settling run) | 1 (settling run) | 1 | 1 (settling run) |
+| ripple (loop) | line delay modulation from control ripple, edge-timed, ps | at most 5 at ss | extracted line | 1.00 (ten cycles) | 1.54 (ten cycles) | 2.23 | 1.11 (ten cycles) |
+| (loop, bound) | bias_ripple_bound_ps, the whole-line gain times the bias peak-to-peak | printed | extracted line | 4.8 | 2.7 | 8.4 | 7.8 |
+| output_seam (loop) | seam gap less the mean stage gap, ps | at most 80 | extracted line | 21.9 (ten cycles) | 8.7 (ten cycles) | 18.6 | 22.4 (ten cycles) |
+| launch_gap (loop, stretch) | launch gap less the mean stage gap, ps | at most 150 | extracted line | 136.5 (ten cycles) | 317.3 (ten cycles) | 374.2 | 7.9 (ten cycles) |
+| power (loop) | supply power at 800 MHz into 0.3 pF, mW | at most 12 at tt | extracted line | 7.15 (ten cycles) | 5.80 (ten cycles) | 5.96 | 9.31 (ten cycles) |
+| model_agreement (loop) | model against transistors on a 200 ps reference step, % | at most 20 | model and extracted line | 3.8 (ten cycles) | 2.9 (ten cycles) | 3.1 | 5.1 (ten cycles) |
+| (loop) | closed run's pace in this run, CPU s a simulated ns | printed | extracted line | settling run 1.95, ten cycles 1.89 | settling run 1.84, ten cycles 1.83 | 2.31 | settling run 2.31, ten cycles 2.87 |
+| (loop) | beta of the preset band at the lock point, and settling cycles | printed | model of the extracted line | 0.099, 45 | 0.086, 52 | 0.137, 32 | 0.098, 45 |
+| lock_time_400 (model) | lock from the preset band at 400 MHz, us | at most 20 | model of the extracted line | 3.59 | 3.62 | 3.27 | 3.69 |
+| lock_time_800 (model) | lock from the preset band at 800 MHz, us | at most 20 | model of the extracted line | 1.66 | 1.60 | 1.55 | 1.75 |
+| cold_start (model, stretch) | reset to lock, worst of 400 and 800 MHz, us | at most 20 | model of the extracted line | 3.59 | 3.62 | 3.27 | 6.04 |
+| loop_bandwidth (model) | bandwidth over reference, worst band and range end | at most 0.05 | model of the extracted line | 0.023 | 0.018 | 0.033 | 0.026 |
+| (model) | beta over the bands and both range ends | printed | model of the extracted line | 0.087 to 0.133 | 0.059 to 0.105 | 0.118 to 0.188 | 0.087 to 0.149 |
+| fit_change (model) | fresh fit against the committed fit, % | at most 2 | extracted line fits | 0.00 | 0.00 | 0.00 | 0.00 |
+| random_jitter (jitter) | estimate, 10 kHz to 40 MHz at 800 MHz, every source, ps rms | at most 10 | model estimate, extracted line | 3.37 | 3.10 | 3.52 | 3.01 |
+| (jitter) | of which the line | printed | model estimate, extracted line | 2.81 | 2.67 | 2.85 | 2.28 |
+| (jitter) | of which the bias | printed | model estimate, extracted line | 1.33 | 0.82 | 1.73 | 1.41 |
+| (jitter) | of which the edge trims | printed | model estimate, extracted line | 1.17 | 1.09 | 0.97 | 1.31 |
+| (jitter) | of which the phase converters | printed | model estimate, extracted line | 0.27 | 0.48 | 0.22 | 0.21 |
+| (jitter) | of which the pulse combiner | printed | model estimate, extracted line | 0.17 | 0.22 | 0.18 | 0.14 |
+| spacing (spacing) | largest stage deviation over 20 mismatch samples with the codes found at 25 C and 1.80 V, ps | at most 25 at ss 125 C | extracted line |  | 9.1 to 25.5, open (sample 13) |  |  |
+| (spacing) | the same before the trim, at the test condition, ps | printed | extracted line |  | 35.4 to 96.2 |  |  |
+| (spacing) | band of the search at test, and at the corner from the test band | printed | extracted line |  | 1; 1 |  |  |
+| (spacing) | largest trim code offset from mid-code, of 31 up and 32 down, and codes clipped | printed | extracted line |  | 7 to 20, clipped 0 |  |  |
+| (spacing) | trim step from the probe trims at the test condition, ps a code | printed | extracted line |  | 4.53 to 5.68 |  |  |
 | logic_bench (logic) | failed checks | 0 | logic and model | 0 | | | |
 | logic_cases (logic) | cases | at least 6 | logic and model | 15 | | | |
 | logic_reset (logic) | unknown outputs after reset | 0 | logic and model | 0 | | | |
+
+The drawn cells have a configuration of their own, `signoff/yanvel_stage.toml`, which passed (SIGNOFF PASS) in the same run: DRC with no violation in the kit's KLayout deck and Magic's full rules, LVS matching every device and port, and the planted layout fault (the input pair's gate contacts left out of `delay_cell`) caught by LVS.
+
+| row or figure (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
+|---|---|---|---|---|---|---|---|
+| stage_fast (stage) | one drawn stage between drawn stages, fastest band, minimum-delay end, ps | at most 610 | extracted cells | 165.8 | 237.3 | 205.7 | 113.5 |
+| (stage) | the same stage in band 7, ps | printed | extracted cells | 877.3 | 1257.0 | 1184.0 | 562.7 |
+| delay_cell.area_um2 | 3.84 by 14.46 um | printed | layout | 55.5 | | | |
+| band_load.area_um2 | 17.70 by 11.20 um | printed | layout | 198.2 | | | |
+| delay_cell.wiring_fF, band_load.wiring_fF | extracted wiring capacitance | printed | layout | 6.16, 19.11 | | | |
 
 The `crossings` bench runs once, at the crossings of the corners that it sets itself (slow and cold at 1.89 V, fast and hot at 1.71 V, passives against transistors), and each figure is the worst over the crossings named (`doc/crossings.md`).
 
@@ -75,23 +85,23 @@ The `crossings` bench runs once, at the crossings of the corners that it sets it
 | crossing_pulse_width | longest edge detector pulse, ps | at most 250 | all four | 224.2 |
 | crossing_preset_low | low preset above the range's low end, mV | at least 0 | all four | 57.8 |
 | crossing_vc_window | `low` threshold above the range's low end, mV | at least 0 | all four | 25.6 |
-| crossing_replica_startup | replica start-up, ns | at most 23 | all four | 9.21 |
+| crossing_replica_startup | replica start-up, ns | at most 23 | all four | 9.22 |
 
 Stage spacing is trimmed. The phase converter's input pair (4 by 0.3 um) and pull-ups (0.84 by 0.3 um) have four times their former areas for offset, the band loads' base plate gave up 6 fF to make room for their gate, and a gate load on the first phase stage with about 10 ps of RC on the launcher's outputs brings the first stage's gap in line (the note "First stage error and reset path after the converter sizing"). A 6-bit trim after each converter output that reaches an edge detector moves each of the twenty edges that set or clear the output, after the tap buffers' branch, so `r`, `a`, `b` and the harmonic flop see none of its delay. Each trim discharges a node loaded by its six code capacitors with a current from one shared block, `trim_bias`, that copies the tail current and divides it by the band loads' ratio, and a clamp from a copy of the stage's load ends the timed swing at a fixed fraction of the stage swing, so the step follows the band and the control voltage (the note "Trim step against the stage delay over bands, range and corners"). Its step over the stage delay still spreads -21 to +17% about its mean over the bands, the range ends and three corners, against the 5% aimed at (`trim_step_tracking` in `signoff/pending`), while every code's step lies within half a step of the mean and the step at the 800 MHz point is 5.1 to 6.6 ps.
 
-The codes are found at test. On every mismatch sample the spacing bench walks the logic's own search at 25 C and 1.80 V from the reset band, measures the twenty edges at mid-code in the band that the search ends in, computes the codes from them and the step of two probe trims, and then applies those codes at ss 125 C 1.71 V in the band that the search ends in there, starting from the test band as the register `start_band` holds it after test. Each condition takes three runs (the search and two runs at the lock point), and every run of a sample reads the same netlist once and changes the condition in its control block, which keeps the sample's draws (the note "Edge trim codes across bands and conditions"). Codes carried from test band 1 to band 0 keep 13.6 to 34.6 ps over the twenty samples, three of them over 25 ps, so the test band is written to `start_band` with the codes and the part stays in it wherever its lock point lies between the window thresholds (`doc/logic.md`, Edge trims); at 800 MHz every sample's search ends in band 1 at both conditions. These are cases of `make spacing-sweep`, outside CI, run over the twenty samples on 31f25b1 and edd0cad (the note "Edge trim codes across bands and conditions"): codes found at the corner itself leave 4.2 to 14.8 ps, and at a 40 MHz reference (400 MHz, band 3 at both conditions, a stage of 1250 ps) the codes found at test leave 19.3 to 63.8 ps on 19 samples, the specification setting the row at 800 MHz only. The codes lie within 19 of mid-code at both references, none clipped. Sample 8 fails at 40 MHz, its first corner run holding phase converter 8 at an operating point outside the supplies on draws with a model parameter out of range (`spacing_sweep` in `signoff/pending`).
+The codes are found at test. On every mismatch sample the spacing bench walks the logic's own search at 25 C and 1.80 V from the reset band, measures the twenty edges at mid-code in the band that the search ends in, computes the codes from them and the step of two probe trims, and then applies those codes at ss 125 C 1.71 V in the band that the search ends in there, starting from the test band as the register `start_band` holds it after test. Each condition takes three runs (the search and two runs at the lock point), and every run of a sample reads the same netlist once and changes the condition in its control block, which keeps the sample's draws (the note "Edge trim codes across bands and conditions"). On the schematic, codes carried from test band 1 to band 0 kept 13.6 to 34.6 ps over the twenty samples, three of them over 25 ps, so the test band is written to `start_band` with the codes and the part stays in it wherever its lock point lies between the window thresholds (`doc/logic.md`, Edge trims); at 800 MHz every sample's search ends in band 1 at both conditions. These are cases of `make spacing-sweep`, outside CI, run over the twenty samples on the schematic with its estimated wire loads on 31f25b1 and edd0cad, and not yet run on the extracted line (the note "Edge trim codes across bands and conditions"): codes found at the corner itself leave 4.2 to 14.8 ps, and at a 40 MHz reference (400 MHz, band 3 at both conditions, a stage of 1250 ps) the codes found at test leave 19.3 to 63.8 ps on 19 samples, the specification setting the row at 800 MHz only. The codes lie within 19 of mid-code at both references, none clipped. Sample 8 fails at 40 MHz, its first corner run holding phase converter 8 at an operating point outside the supplies on draws with a model parameter out of range (`spacing_sweep` in `signoff/pending`).
 
 The loop filter's capacitors follow the band: one pump leg of 10 units (29 uA at mid-range at tt) charges `Cs` in every band, and binary plates on the band bits, weighted 0.67, 1.33 and 2.67 of the base like the band loads, scale `Cs` and `Cp` together from 3.35 pF in band 0 to 19.1 pF in band 7 at tt, so the share ratio is 0.113 in every band and `beta` stays within 0.042 to 0.1696 over the bands, both range ends and the four corners (the note "Loop gain held flat by band-switched filter plates"). The logic moves the band only while it holds the filter in preset, so a plate's charge never lands on a locked loop (`doc/logic.md`, Band moves). The control range of vctrl is 0.425 to 0.900 V at tt and at ss 125 C, 0.300 to 0.700 V at ss -40 C and 0.450 to 0.925 V at ff (`benches/control_range.txt`), and both `vc_window` thresholds and both preset levels of the filter follow its ends through a copy of a line stage's low side. The loop runs at 800 MHz from the preset band of `benches/loop_presets.txt` (band 2 at tt, 1 at both ss corners, 4 at ff). It settles from 100 ps to 1 ps by the committed fit's `beta`, 47, 55, 33 and 46 cycles at the four corners, with a largest time step of 20 ps. From the paces of `benches/loop_pace.txt`, measured on the closed runs in CI with every slot of the machine busy, the bench estimated full closed runs of 23.4, 24.2, 19.5 and 36.8 minutes, so it ran the full form at tt, ss 125 C and ss -40 C (closed runs of 20.8, 21.6 and 17.2 minutes at 1.22, 1.14 and 1.23 CPU s a simulated ns) and the specification's two-run form at ff -40 C, whose settling run with a behavioural line fitted in the same bench run gives the lock rows and whose ten cycles on transistors, started in lock, give the ripple, seam, launch gap, power and model rows (22.5 minutes for the bench, against 40.8 for the full form in the run of 4f28487). Random jitter is an estimate from the simulated device noise of every block of the loop and of the output path (`.noise` at the cycle's bias points), weighted by the impulse sensitivity from charge kicks and shaped by the sampled loop, in a bench of its own (`benches/jitter.sh`) that makes its own reduced fit, not a transient noise run. The logic bench closes the logic around the model at the committed fit of every corner, so its figures cover all four corners in one run. The parts not yet built (the drawn line, the OpenROAD flow of the logic, the supply bench, the datasheet) are on the open list.
 
 The planted faults, each a patch that sign-off applies to a copy of the project, were all caught in the run of `.ci/run` on bebea89, whose fault stage took 6.9 minutes (9.2 in the run of 4f28487, 18.3 to 20.0 before the noise runs left the model bench): `pump_source_leg_length` (the pump's source leg given the sink leg's channel length) moved `static_phase` to 874.4 to 1277.2 ps over the four corners; `cal_fail_reset_missing` (`cal_fail` left out of the sequencer's reset branch) gave 12 unknown outputs in the logic's reset test; `filter_plate_missing` (one of the three base `Cp` plates left out) moved `fit_change` to 31.3 to 31.5% over the four corners, its copy running the whole model bench at every corner.
 
-Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, schematic, line bench) and the lock transient at tt, the 16 hold compares and the settling before them (`doc/plots/lock_tt_25C_1v80.png`, schematic, loop bench), both made by `doc/plots/plot.py` from the run of `.ci/run` on 4f28487 at tt_25C_1v80, and phase noise by source at tt with every source of the loop and the output path (`doc/plots/phase_noise_tt_25C_1v80.png`, model estimate, from the jitter bench's fit at tt in the run of `.ci/run` on b0ef13c, named in `doc/plots/phase_noise.py`). The tuning plot shows only the two ends of each band, which are what the line bench runs.
+Plots, each with its generator beside it: the line's band ends at tt (`doc/plots/tuning_tt_25C_1v80.png`, extracted line, line bench, from the run of `.ci/run` on 54edce5) and the lock transient at tt, the 16 hold compares and the settling before them (`doc/plots/lock_tt_25C_1v80.png`, schematic, loop bench in its full form, from the run of `.ci/run` on 4f28487), both made by `doc/plots/plot.py`, phase noise by source at tt with every source of the loop and the output path (`doc/plots/phase_noise_tt_25C_1v80.png`, model estimate, from the jitter bench's fit of the extracted line at tt in the run of `.ci/run` on 54edce5, named in `doc/plots/phase_noise.py`), and the two drawn cells (`doc/plots/delay_cell_layout.png`, `doc/plots/band_load_layout.png`, made by `doc/plots/layout.py`). The tuning plot shows only the two ends of each band, which are what the line bench runs.
 
 ## Use
 
-Run the typical-corner loop (20.5 minutes in the run of `.ci/run` on bebea89, beside the other benches):
+Run the typical-corner loop (34.4 minutes in the run of `.ci/run` on 54edce5, two-run form, beside the other benches):
 
-    make
+    make && make layout
     signoff sim signoff/yanvel.toml loop --corner tt_25C_1v80
 
 The line's two leaf cells are drawn with gdstk, which the layout scripts take from a virtual environment in `build/venv` (`.ci/run` makes it):
@@ -110,7 +120,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with its d_cosim co
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE; `delay_line.spice` and `yanvel.spice` are the levels above |
 | `layout/` | the gdstk scripts of the drawn cells `delay_cell` and `band_load` (`doc/layout.md`); `make layout` writes their GDS into `build/gds/` and `make extracted` their netlists into `build/extracted/` |
-| `benches/` | the sign-off benches (`line.sh`, `pfdcp.sh`, `model.sh` with `fit.sh`, `jitter.sh` with `fit.sh loop` and `noise.sh`, `loop.sh`, `spacing.sh`, `logic.sh`) and their shared `lib.sh`, and the spacing sweep `spacing_sweep.sh`; `blocks/` holds the block design benches, `cosim/` the logic's d_cosim wrapper |
+| `benches/` | the sign-off benches (`line.sh`, `pfdcp.sh`, `model.sh` with `fit.sh`, `jitter.sh` with `fit.sh loop` and `noise.sh`, `loop.sh`, `spacing.sh`, `logic.sh`, and `stage.sh` for the drawn stage) and their shared `lib.sh`, and the spacing sweep `spacing_sweep.sh`; `blocks/` holds the block design benches, `cosim/` the logic's d_cosim wrapper |
 | `rtl/` | the control logic, synthesisable SystemVerilog (`doc/logic.md`) |
 | `model/` | the event-driven C++ loop model around the Verilated logic, its unit tests, and the committed fits of every corner in `model/fits/` (made by `make fits`) |
 | `make/` | one Makefile fragment a part: logic tests, model, loop cases outside CI, crossings |

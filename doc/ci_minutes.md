@@ -1,6 +1,22 @@
 # Bench minutes
 
-The latest run of `bash .ci/run` on a clean clone, of commit bebea89 (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 13:50:51 UTC), whose benches keep each background job's status in a file, took 52.6 minutes (3155 s): the spec check 45.2 (2710 s) and the faults 6.9 (416 s). It ended in SIGNOFF OPEN with only open items failing, and every figure was the same to the printed digit as in the run of b0ef13c below. Minutes (core-minutes) from the slot times, as below:
+The latest run of `bash .ci/run` on a clean clone, of commit 54edce5 (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 18:54:03 UTC), the second with the drawn `delay_cell` and `band_load` extracted in every bench of the line, took 99.5 minutes (18:54:03 to 20:33:30 UTC): the drawn cells' configuration `yanvel_stage` under a minute (DRC, LVS, extraction, the stage bench at four corners and its layout fault), the spec check of `yanvel` 87.2 (5233 s) and its faults 11.2 (672 s, all three caught: static_phase 874.4 to 1277.2 ps, 12 unknown outputs, fit_change 31.3 to 31.5%). It ended in SIGNOFF OPEN with only open items failing, over the 60-minute bound (`ci_time` in `signoff/pending`). Minutes (core-minutes) from the slot times, with the minute of the run at which a bench's first run took a slot:
+
+| bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | first slot at |
+|---|---|---|---|---|---|
+| loop | 34.4 (54.0), two-run form: settling run 34.5 at 1.954 CPU s a simulated ns, ten cycles 10.2 at 1.893 | 36.1 (55.3), two-run: 36.2 at 1.837, 9.6 at 1.828 | 36.2 (44.8), full form: closed run 33.5 at 2.311 | 40.8 (75.5), two-run: 40.9 at 2.312, 14.5 at 2.866 | 1.0 to 1.3 |
+| model | 36.5 (8.6) | 32.0 (10.5) | 33.1 (11.8) | 32.6 (17.7) | 0.9 to 1.5 |
+| jitter | 28.0 (40.0) | 26.9 (34.1) | 26.4 (39.0) | 35.8 (46.6) | 33.3 to 35.4 |
+| line | 21.0 (12.0) | 20.0 (12.3) | 25.6 (18.1) | 25.9 (25.9) | 37.6 to 41.9 |
+| spacing |  | 7.4 to 10.3 a sample, 20 samples, 162.7 core-minutes in all |  |  | 58.4 to 80.0 |
+| pfdcp | 2.4 (2.3) | 2.5 (2.4) | 1.8 (2.5) | 1.1 (2.6) | 80.2 to 83.6 |
+| crossings | 1.3 (3.1, 26 runs side by side) |  |  |  | 84.9 |
+
+The spec check used about 682 core-minutes (loop 230, spacing 163, jitter 160, line 68, model 49, pfdcp 10, crossings 3), against about 350 for the schematic's work in the run of bebea89 that morning. The bench work grew little: the line's extraction adds 108 transistors (the switch and tail fingers drawn apart) and about 1000 small capacitors to a deck of about 1800 transistors, and the closed loop deck at tt on the extracted and on the schematic cells, run side by side on the same machine for 40 simulated ns, took 93 and 85 s with the spec check running and 65 and 67 s beside only the faults. The closed runs' pace in CI rose from 1.14 to 1.50 s a simulated ns in the morning's runs to 1.8 to 2.9 here, so the machine ran about 1.7 times slower than it did then. The three-corner change to the two-run form, which the paces of the run of fa595d4 set (`benches/loop_pace.txt`), added about 30 core-minutes to the loop benches.
+
+The run of `.ci/run` on a clean clone of fa595d4 (started 17:15:02 UTC), the first with the extracted cells, failed after 98.6 minutes (spec check 82.8, faults 13.5, all three caught): the crossings bench's control-range deck probed the stage tail by its schematic device name, which extraction renumbers (the note "Control-range deck on the extracted stage"), and the spacing row read 25.485 ps on sample 13. Its other figures are those of the table in the README, and its loop ran the full form at tt_25C_1v80, ss_125C_1v71 and ss_m40C_1v71 at 2.161, 2.049 and 2.118 CPU s a simulated ns, 34.8, 36.1 and 28.6 minutes a bench (46.2, 47.2 and 40.0 core-minutes). Its spec check used about 655 core-minutes (loop 201, spacing 186, jitter 144, line 59, model 42, pfdcp 11, crossings 3).
+
+The run of `bash .ci/run` on a clean clone of commit bebea89 (8 cores, `CI=true`, empty HOME, started 2026-12-23 at 13:50:51 UTC), whose benches keep each background job's status in a file, took 52.6 minutes (3155 s): the spec check 45.2 (2710 s) and the faults 6.9 (416 s). It ended in SIGNOFF OPEN with only open items failing, and every figure was the same to the printed digit as in the run of b0ef13c below. Minutes (core-minutes) from the slot times, as below:
 
 | bench | tt_25C_1v80 | ss_125C_1v71 | ss_m40C_1v71 | ff_m40C_1v89 | first slot at |
 |---|---|---|---|---|---|
