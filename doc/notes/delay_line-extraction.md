@@ -17,3 +17,14 @@ The fastest band slowed by 8 to 10%, well inside the 0.45 to 0.8 of schematic sp
 The loop gain follows the line. The model's `beta` over the bands and both range ends now reads 0.087 to 0.133 at tt, 0.059 to 0.105 at ss 125 C, 0.118 to 0.188 at ss -40 C and 0.087 to 0.149 at ff -40 C (model bench, design runs on fa595d4), against 0.165 at most on the schematic. It stays under 0.2 everywhere, so the filter's plates were not reweighted. The fits were made again (`make fits`, 9.8 minutes), and the logic bench's sustained-error case needed a lower reference at ss -40 C (the note "Sustained-error case on the drawn line").
 
 A band step per unit of band code is now 0.41 to 0.45 of band 0's delay at the fast end of the range at ss 125 C and 0.52 to 0.55 at the slow end, where the trims' band mirror assumes 0.67. The trim's step over the stage delay was measured on the schematic only (`trim_step_tracking`). At 800 MHz the test band and the corner band are both band 1, so the spacing bench does not see the band ratio, but band 1's lock point at ss 125 C moved to 0.54 to 0.59 V, nearer the fast end where the step follows the stage least, and the spacing row now reads 9.1 to 25.5 ps over the twenty samples, one sample over 25 ps (`spacing` in `signoff/pending`).
+
+The trim testbench (`benches/blocks/trim_step.sh`, the three corners side by side, 20 minutes on 88fb04d) gives the step over `d` on the extracted line:
+
+| corner | mean, % | spread about the corner's mean | 800 MHz point | step over `d` there, % | worst code step |
+|---|---|---|---|---|---|
+| tt_25C_1v80 | 0.946 | -16.3 to +5.2% | band 2, 0.633 V, `d` 629.4 ps | 0.907 | 0.31 of a step off (to 48) |
+| ss_125C_1v71 | 0.850 | -15.9 to +5.4% | band 1, 0.552 V, `d` 617.2 ps | 0.784 | 0.38 (to 32) |
+| ff_m40C_1v89 | 1.046 | -20.0 to +8.3% | band 4, 0.695 V, `d` 630.9 ps | 1.040 | 0.35 (to 48) |
+
+Over the three corners the spread is -24.6 to +19.7% about a mean of 0.947%, against -21.2 to +16.8% on the schematic. At the 800 MHz points the step over `d` at ss 125 C is 13.6% below that at tt (11.7% on the schematic), so a code offset found at test corrects 13.6% too little at the corner, about 8 ps for the 20-code offsets that the spacing samples reach.
+
