@@ -26,5 +26,5 @@ The trim testbench (`benches/blocks/trim_step.sh`, the three corners side by sid
 | ss_125C_1v71 | 0.850 | -15.9 to +5.4% | band 1, 0.552 V, `d` 617.2 ps | 0.784 | 0.38 (to 32) |
 | ff_m40C_1v89 | 1.046 | -20.0 to +8.3% | band 4, 0.695 V, `d` 630.9 ps | 1.040 | 0.35 (to 48) |
 
-Over the three corners the spread is -24.6 to +19.7% about a mean of 0.947%, against -21.2 to +16.8% on the schematic. At the 800 MHz points the step over `d` at ss 125 C is 13.6% below that at tt (11.7% on the schematic), so a code offset found at test corrects 13.6% too little at the corner, about 8 ps for the 20-code offsets that the spacing samples reach.
+Over the three corners the spread is -24.6 to +19.7% about a mean of 0.947%, against -21.2 to +16.8% on the schematic. At the 800 MHz points the step over `d` at ss 125 C is 13.6% below that at tt (11.7% on the schematic), so a code offset found at test corrects 13.6% too little at the corner, up to about 13 ps for the 20-code offsets (about 4.7 ps a code) that the spacing samples reach.
 
