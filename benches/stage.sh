@@ -63,9 +63,10 @@ END
 # the two bands run side by side
 for band in 0 7; do
   stage_deck $band > band$band.sp
-  spice band$band.sp &
+  background band$band spice band$band.sp
 done
-for job in $(jobs -p); do wait "$job" || die "a stage run failed"; done
+finished band0 || die "the band 0 run failed"
+finished band7 || die "the band 7 run failed"
 
 for band in 0 7; do
   rise=$(figure rise_ps band$band.txt)

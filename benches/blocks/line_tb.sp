@@ -4,6 +4,7 @@ delay line: stage delay against band and control voltage
 .include $ROOT/build/extracted/band_load.spice
 .include $ROOT/circuits/replica_bias.spice
 .include $ROOT/benches/blocks/line_netlist.sp
+.include $ROOT/benches/blocks/tail_copy.sp
 
 
 .subckt bench_inv y a vdd vss
@@ -41,11 +42,6 @@ xd1 s0n vinr vdd 0 bench_inv
 xd2 s0p s0n vdd 0 bench_inv
 
 xbias vdl 0 en vctrl vbp vbn replica_bias
-
-* copy of a stage tail on ph5's tail node, whose current stands for the stage's: the drawn cell's
-* devices are renumbered by extraction and cannot be probed by name
-xtcopy tcopy vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-etcopy tcopy 0 xph5.tail 0 1
 
 .option klu
 

@@ -2,6 +2,7 @@ control range: the static levels of the line's dc sweep, without its delay runs
 .include header.spice
 .include cells.spice
 .include $ROOT/benches/blocks/line_netlist.sp
+.include $ROOT/benches/blocks/tail_copy.sp
 
 .subckt bench_inv y a vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,11 +36,6 @@ xd1 s0n vinr vdd 0 bench_inv
 xd2 s0p s0n vdd 0 bench_inv
 
 xbias vdl 0 en vctrl vbp vbn replica_bias
-
-* copy of a stage tail on ph5's tail node, whose current stands for the stage's: the drawn cell's
-* devices are renumbered by extraction and cannot be probed by name
-xtcopy tcopy vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-etcopy tcopy 0 xph5.tail 0 1
 
 .option klu
 
