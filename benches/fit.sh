@@ -532,8 +532,11 @@ for band in 0 1 2 3 4 5 6 7; do
   record preset_settle "$band" "$worst"
   echo "preset_tau_band${band}_ns = $(calc "$worst * 1e9")"
 done
-echo "preset_low_v = $("$meas" mean preset.txt 'v(vclo0)' --from 1.5u --to 1.6u)"
-echo "preset_high_v = $("$meas" mean preset.txt 'v(vchi0)' --from 1.5u --to 1.6u)"
+preset_low=$("$meas" mean preset.txt 'v(vclo0)' --from 1.5u --to 1.6u)
+preset_high=$("$meas" mean preset.txt 'v(vchi0)' --from 1.5u --to 1.6u)
+record preset "$preset_low" "$preset_high"
+echo "preset_low_v = $preset_low"
+echo "preset_high_v = $preset_high"
 
 # replica settling: results
 finished replica || die "the replica run failed, see replica.log"

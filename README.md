@@ -2,7 +2,7 @@
 
 Yanvel is a multiplying delay-locked clock generator on SKY130 (sky130A, 1.8 V devices). It takes a 40 to 80 MHz reference and gives ten times that frequency, 400 to 800 MHz, into a 0.3 pF clock tree, at 1.8 V ±5% from -40 to 125 C. Because it is a delay-locked loop, the line's noise is reset by every reference edge and does not accumulate.
 
-A launcher starts a 50% clock into a ten-stage differential line on each reference edge and clears it when the ninth phase rises. A phase-frequency detector compares the input stage's next rising output (`a`) with the falling edge of the tenth phase (`b`), so in lock `20 d + r = T`, with `d` one stage delay and `r` the launcher's reset path. An edge combiner sets the output on both edges of the even phases and clears it on both edges of the odd phases, which gives ten output periods a reference period. The loop filter is sampled: the pump only charges a sampling capacitor `Cs`, and once a reference cycle, after both detector outputs have reset, a non-overlapping share pulse connects `Cs` to the main capacitor `Cp`. In lock the net pump charge is zero, so the line never sees the pump pulse. Every phase converter output drives one tap buffer and one edge trim and nothing else, so the detector, the launcher's reset and the harmonic flop load no phase more than another. Each of the twenty edges that set or clear the output passes a 6-bit trim before its edge detector, whose code is set at test to bring its gap to the mean and held in the register block (`doc/logic.md`, Edge trims). The control logic (`rtl/`, clocked by the reference) starts the loop at minimum delay, searches the bands on the window flags, guards against harmonic lock, declares lock and holds the registers (`doc/logic.md`).
+A launcher starts a 50% clock into a ten-stage differential line on each reference edge and clears it when the ninth phase rises. A launch whose reference edge finds the fifth phase still high waits for it to fall, so a line too slow for the reference keeps running at its own pace and is never left with a low pulse too short to pass it (the note "Line frozen by a short launch low pulse"). A phase-frequency detector compares the input stage's next rising output (`a`) with the falling edge of the tenth phase (`b`), so in lock `20 d + r = T`, with `d` one stage delay and `r` the launcher's reset path. An edge combiner sets the output on both edges of the even phases and clears it on both edges of the odd phases, which gives ten output periods a reference period. The loop filter is sampled: the pump only charges a sampling capacitor `Cs`, and once a reference cycle, after both detector outputs have reset, a non-overlapping share pulse connects `Cs` to the main capacitor `Cp`. In lock the net pump charge is zero, so the line never sees the pump pulse. Every phase converter output drives one tap buffer and one edge trim and nothing else, so the detector, the launcher's reset and the harmonic flop load no phase more than another. Each of the twenty edges that set or clear the output passes a 6-bit trim before its edge detector, whose code is set at test to bring its gap to the mean and held in the register block (`doc/logic.md`, Edge trims). The control logic (`rtl/`, clocked by the reference) starts the loop at minimum delay, searches the bands on the window flags, guards against harmonic lock, declares lock and holds the registers (`doc/logic.md`).
 
 ```
  ref_in ─► ref_buf ─ref─┬─► launcher ─x,xb─► in stage ─► ph1 … ph10 ─► dummy stage
