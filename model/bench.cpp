@@ -522,6 +522,69 @@ std::vector<Check> above_range(const Fit& fit)
     return checks;
 }
 
+// Every start band at 40 and 80 MHz, from a cold start: the search ends in lock or in a
+// calibration failure within search_edges reference edges, which leaves room for the stall count
+// and about twenty full presets, and a start band too slow for the reference at its shortest is
+// left.
+constexpr int search_edges = 3000;
+
+std::vector<Check> start_bands(const Fit& fit)
+{
+    std::vector<Check> checks;
+    std::vector<Run> runs;
+    for (double fref : {80e6, 40e6}) {
+        const std::string mhz = std::to_string(static_cast<int>(fref / 1e6)) + "mhz";
+        std::string slow, kept;
+        for (int start = 0; start < bands; ++start) {
+            Scenario scenario;
+            scenario.fref = fref;
+            scenario.start_band = start;
+            scenario.end = (search_edges + 0.5) / fref;
+            runs.push_back(run_closed(fit, scenario));
+            const Run& run = runs.back();
+
+            int ended = 0;
+            while (ended < static_cast<int>(run.trace.size()) && !run.trace[ended].lock && !run.trace[ended].cal_fail)
+                ++ended;
+            const std::string name = "from_band" + std::to_string(start) + "_" + mhz;
+            if (ended == static_cast<int>(run.trace.size())) {
+                const Sample& end = run.trace.back();
+                std::ostringstream why;
+                why << "neither lock nor calibration failure in " << run.trace.size() << " edges, band " << end.band
+                    << " at vctrl " << end.vctrl << " V at the end, harmonic " << end.harmonic << ", "
+                    << status_text(end.status);
+                checks.push_back({name, false, why.str()});
+            } else {
+                const Sample& end = run.trace[ended];
+                const std::string where = " in band " + std::to_string(end.band) + " at edge " + std::to_string(ended + 1);
+                if (end.lock)
+                    checks.push_back({name, can_lock(fit, fref, end.band), "lock" + where + ", which has no lock point",
+                                      "lock" + where});
+                else
+                    checks.push_back({name, true, "", "calibration failure" + where});
+            }
+
+            // a start band too slow at its shortest delay
+            if (fit.loop_delay(start, fit.vmin) > 1 / fref + fit.pump_offset) {
+                slow += (slow.empty() ? "" : ", ") + std::to_string(start);
+                double reached = never;
+                for (const Sample& sample : run.trace)
+                    if (sample.band == start && reached == never)
+                        reached = sample.time;
+                if (reached == never || !band_left(run, reached, start))
+                    kept += (kept.empty() ? "" : ", ") + std::to_string(start);
+            }
+        }
+        checks.push_back({"slow_start_left_" + mhz, kept.empty(), "start band " + kept + " kept",
+                          slow.empty() ? "no start band too slow" : "start band " + slow + " left"});
+    }
+    std::vector<const Run*> all;
+    for (const Run& run : runs)
+        all.push_back(&run);
+    checks.push_back(plates("search_in_preset", all));
+    return checks;
+}
+
 // A reference and a band whose lock point lies past a window threshold, the reference nearest
 // 80 MHz first. The thresholds sit just inside the ends of the control range, so at some corners
 // no band locks past them at 80 MHz itself, and the search walks down to 40 MHz.
@@ -743,6 +806,7 @@ int main(int argc, char** argv)
         {"short_excursion", short_excursion},
         {"sustained_error", sustained_error},
         {"above_range", above_range},
+        {"start_bands", start_bands},
         {"window_in_lock", window_in_lock},
         {"status_bits", status_bits},
         {"trim_codes", trim_codes},

@@ -5,6 +5,13 @@
 
 namespace model {
 
+namespace {
+
+// the window's sense node, 53 kohm and 1 pf in circuits/vc_window.spice
+constexpr double sense_tau = 53e3 * 1e-12;
+
+}
+
 Loop::Loop(const Fit& fit_in) : fit(fit_in)
 {
     step_limit = 50e-12;
@@ -14,7 +21,7 @@ Loop::Loop(const Fit& fit_in) : fit(fit_in)
 
 void Loop::start(double v)
 {
-    vs = vctrl = vline = v;
+    vs = vctrl = vline = vsense = v;
 }
 
 double Loop::line_delay() const
@@ -52,6 +59,7 @@ void Loop::step(double dt)
         vctrl = target + (vctrl - target) * keep;
     }
     const double drive = (before + vctrl) / 2;
+    vsense = drive + (vsense - drive) * std::exp(-dt / sense_tau);
 
     // replica settling
     double middle = drive;
@@ -63,8 +71,14 @@ void Loop::step(double dt)
         vline = vctrl;
     }
 
-    // launches in flight
+    // a launch armed while ph5 was high starts as it falls
     const double rate = 1 / (delay_scale(time + dt / 2) * fit.loop_delay(controls.band, middle));
+    const double fall = ph5_fall_share(middle);
+    double ta = -1;
+    if (armed && !flight.empty() && flight.back().progress < fall && flight.back().progress + rate * dt >= fall)
+        ta = time + (fall - flight.back().progress) / rate;
+
+    // launches in flight
     std::vector<std::pair<long, double>> landed;
     for (auto it = flight.begin(); it != flight.end();) {
         const double progress = it->progress + rate * dt;
@@ -77,26 +91,56 @@ void Loop::step(double dt)
         }
     }
     time += dt;
-    for (const auto& [launch, tb] : landed)
-        arrive(launch, tb);
+
+    // in time order
+    auto next = landed.begin();
+    for (; next != landed.end() && (ta < 0 || next->second <= ta); ++next)
+        arrive(next->first, next->second);
+    if (ta >= 0) {
+        launch(ta);
+        flight.back().progress = rate * (time - ta);
+    }
+    for (; next != landed.end(); ++next)
+        arrive(next->first, next->second);
 }
 
-void Loop::arrive(long launch, double tb)
+// A launch pairs its a with the b of the launch before it, when the detector was out of reset at
+// both launches; a launch with no compare still lets its edge's share happen.
+void Loop::launch(double ta)
 {
-    const long edge = launch + 1;
-    if (edge_time.count(edge)) {
-        if (open[edge])
-            resolve(edge, tb, tb - edge_time[edge]);
-        return;
+    armed = false;
+    const long index = launches++;
+    const bool detector = !controls.pfd_rst;
+    if (in_line && last_detector_on && detector) {
+        const auto b = arrived.find(index - 1);
+        if (b != arrived.end())
+            resolve(armed_edge, ta, b->second - ta);
+        else
+            waiting[index - 1] = {armed_edge, ta};
+    } else {
+        shares.push_back(ta + fit.share_delay);
     }
-    arrived[launch] = tb;
+    arrived.clear();
+    flight.push_back({index, 0.0});
+    in_line = true;
+    last_detector_on = detector;
+}
+
+void Loop::arrive(long index, double tb)
+{
+    const auto waits = waiting.find(index);
+    if (waits != waiting.end()) {
+        resolve(waits->second.edge, tb, tb - waits->second.ta);
+        waiting.erase(waits);
+    } else if (index == launches - 1) {
+        arrived[index] = tb;
+    }
 }
 
 // The pump's time in a cycle is limited to the part of the period before the share slot, since
 // the detector's range is one period and the share waits for both of its outputs to reset.
 void Loop::resolve(long edge, double tc, double error)
 {
-    open[edge] = false;
     const Compare compare{edge, tc, error};
     compares.push_back(compare);
     if (on_compare)
@@ -112,24 +156,53 @@ void Loop::resolve(long edge, double tc, double error)
     shares.push_back(tc + fit.share_delay);
 }
 
-Flags Loop::flags(double now) const
+void Loop::empty_line()
+{
+    flight.clear();
+    arrived.clear();
+    waiting.clear();
+    in_line = false;
+    armed = false;
+}
+
+// ph5 falls where the fit's harmonic record puts it, D / harmonic_share after its launch; a fit
+// without the record takes the stage count, 16 stage delays and the reset path
+double Loop::ph5_fall_share(double v) const
+{
+    if (fit.harmonic_share > 0)
+        return std::min(1.0, 1 / fit.harmonic_share);
+    const double delay = fit.loop_delay(controls.band, v);
+    const double reset = fit.reset_path[controls.band];
+    return (16 * (delay - reset) / 20 + reset) / delay;
+}
+
+// x stays high for about half the loop delay, from its launch to ph9's rise and the reset path,
+// so ph5 rises half a loop delay before it falls
+bool Loop::ph5_high() const
+{
+    const double fall = ph5_fall_share(vline);
+    return std::any_of(flight.begin(), flight.end(),
+                       [&](const Launch& l) { return l.progress >= fall - 0.5 && l.progress < fall; });
+}
+
+Flags Loop::flags(double) const
 {
     Flags flags;
-    if (!compares.empty() && compares.back().edge == edges - 1) {
+    if (!compares.empty() && !edge_time.empty() && compares.back().time >= edge_time.rbegin()->second) {
         flags.early = compares.back().error < -fit.lock_window;
         flags.late = compares.back().error > fit.lock_window;
     }
-    flags.low = vctrl < fit.window_low;
-    flags.high = vctrl > fit.window_high;
+    flags.low = vsense < fit.window_low;
+    flags.high = vsense > fit.window_high;
 
-    // ph5 is still high at the edge once the loop delay exceeds the fitted share of the period
-    if (edges > 0 && !controls.launch_rst && controls.en) {
-        const double period = now - edge_time.rbegin()->second;
-        flags.harmonic = line_delay() > fit.harmonic_share * period;
-    }
+    // ph5's level at the edge, as the launcher's flop samples it
+    if (edges > 0 && !controls.launch_rst && controls.en)
+        flags.harmonic = ph5_high();
     return flags;
 }
 
+// A rising edge arms the next launch, which starts at once if ph5 has fallen since the last
+// launch and waits for its fall if not; an edge that finds a launch armed adds nothing.
 void Loop::reference_edge(double now)
 {
     advance(now);
@@ -137,41 +210,22 @@ void Loop::reference_edge(double now)
     if (k > 0)
         last_period = now - edge_time[k - 1];
     edge_time[k] = now;
-    armed[k] = !controls.pfd_rst;
-
-    // a b more than a period late is taken as a full period of error and its launch dropped
-    if (open.count(k - 1) && open[k - 1]) {
-        resolve(k - 1, now, last_period);
-        flight.erase(std::remove_if(flight.begin(), flight.end(), [&](const Launch& l) { return l.index == k - 2; }),
-                     flight.end());
-    }
-
-    const bool launched = arrived.count(k - 1) ||
-                          std::any_of(flight.begin(), flight.end(), [&](const Launch& l) { return l.index == k - 1; });
-    open[k] = launched && armed.count(k - 1) && armed[k - 1] && armed[k];
-    if (open[k] && arrived.count(k - 1))
-        resolve(k, now, arrived[k - 1] - now);
-    else if (!open[k])
-        shares.push_back(now + fit.share_delay);
 
     if (controls.launch_rst || !controls.en) {
-        flight.clear();
-        arrived.clear();
-        for (auto& [edge, waiting] : open)
-            waiting = false;
+        empty_line();
+        shares.push_back(now + fit.share_delay);
+    } else if (armed) {
+        shares.push_back(now + fit.share_delay);
     } else {
-        flight.push_back({k, 0.0});
+        armed = true;
+        armed_edge = k;
+        if (flight.empty() || flight.back().progress >= ph5_fall_share(vline))
+            launch(now);
     }
 
     // keep a few cycles of history
     while (edge_time.size() > 4)
         edge_time.erase(edge_time.begin());
-    while (armed.size() > 4)
-        armed.erase(armed.begin());
-    while (open.size() > 4)
-        open.erase(open.begin());
-    while (!arrived.empty() && arrived.begin()->first < k - 2)
-        arrived.erase(arrived.begin());
 }
 
 }

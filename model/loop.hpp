@@ -30,7 +30,7 @@ struct Flags {
 };
 
 struct Compare {
-    long edge;    // index of the reference edge whose a was compared
+    long edge;    // index of the reference edge that armed the launch whose a was compared
     double time;  // end of the compare, s
     double error; // e = t_b - t_a, s
 };
@@ -54,26 +54,41 @@ public:
 
     double time = 0;
     double vs = 0, vctrl = 0, vline = 0;
+    double vsense = 0; // vc_window's sense node
     std::vector<Compare> compares;
 
 private:
     struct Launch {
         long index;
-        double progress;
+        double progress; // share of the loop delay travelled
+    };
+
+    // a launch waiting for the b of the launch before it
+    struct Waiting {
+        long edge;
+        double ta;
     };
 
     void step(double dt);
-    void arrive(long launch, double tb);
+    void launch(double ta);
+    void arrive(long index, double tb);
     void resolve(long edge, double tc, double error);
+    void empty_line();
+    bool ph5_high() const;
+    double ph5_fall_share(double v) const;
     void hold_range(double& v) const { v = std::clamp(v, fit.vmin, fit.vmax); }
 
     std::deque<Launch> flight;
     std::map<long, double> arrived;
+    std::map<long, Waiting> waiting;
     std::map<long, double> edge_time;
-    std::map<long, bool> armed;
-    std::map<long, bool> open;
-    std::vector<double> shares;
     long edges = 0;
+    long launches = 0;
+    bool in_line = false;          // the last launch is in flight or its b has arrived
+    bool last_detector_on = false; // the detector was out of reset at the last launch
+    bool armed = false;            // a reference edge has armed the next launch
+    long armed_edge = 0;
+    std::vector<double> shares;
     double last_period = 0;
     double step_limit;
 };

@@ -206,8 +206,10 @@ module yanvel_sequencer #(
           end else if (live) begin
             count_start = loss;
             if (harmonic_found) begin
-              // at the minimum-delay end out of lock a harmonic means the band is too slow
-              if (lock || force_band || !low) begin
+              // Out of lock a harmonic with low, or after a preset to the minimum-delay end, means
+              // the band is too slow at its shortest. After a preset to the maximum-delay end
+              // without low the band is preset once more to its minimum-delay end.
+              if (lock || force_band || (!low && maximum_delay)) begin
                 restart = 1'b1;
                 calibration_start = lock;
               end else if (band == fastest)

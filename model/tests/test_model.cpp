@@ -129,6 +129,51 @@ void share_keeps_charge()
     near(loop.vctrl, (0.5e-12 * 0.7 + 4e-12 * 0.5) / 4.5e-12, 1e-12, "vctrl after the share");
 }
 
+// a line too slow for the reference runs at its own pace, one launch at each fall of ph5, each a
+// ahead of the b of the launch before, and ph5 high at some edges only
+void slow_line_runs_free()
+{
+    const Fit fit = read_fit(cases + "model_linear.fit");
+    Loop loop(fit);
+    loop.controls.band = 2;
+    loop.controls.pump_en = false;
+    loop.start(0.9);
+
+    const double period = 12.5e-9, delay = 20e-9, fall = delay / 1.24;
+    const int edges = 40;
+    int harmonic = 0, late = 0;
+    for (int n = 0; n < edges; ++n) {
+        loop.advance(n * period);
+        const Flags flags = loop.flags(n * period);
+        harmonic += flags.harmonic;
+        late += flags.late;
+        loop.reference_edge(n * period);
+    }
+    expect(loop.compares.size() >= 28, "a compare for each launch, " + std::to_string(loop.compares.size()) + " in all");
+    for (std::size_t n = 0; n < loop.compares.size(); ++n) {
+        near(loop.compares[n].error, delay - fall, 1e-3 * ps, "error of compare " + std::to_string(n));
+        near(loop.compares[n].time, delay + n * fall, 1e-3 * ps, "end of compare " + std::to_string(n));
+    }
+    expect(harmonic > 0 && harmonic < edges, "ph5 high at " + std::to_string(harmonic) + " of the edges");
+    expect(late > edges / 2, "late at " + std::to_string(late) + " of the edges");
+}
+
+// the window reads vctrl through its sense node, about 53 ns
+void window_sense_lag()
+{
+    const Fit fit = read_fit(cases + "model_linear.fit");
+    Loop loop(fit);
+    loop.controls.launch_rst = true;
+    loop.controls.pump_en = false;
+    loop.start(0.5);
+    loop.vs = loop.vctrl = 0.44;
+    loop.advance(20e-9);
+    near(loop.vsense, 0.44 + 0.06 * std::exp(-20e-9 / 53e-9), 1e-9, "sense node after 20 ns");
+    expect(!loop.flags(20e-9).low, "low waits for the sense node");
+    loop.advance(200e-9);
+    expect(loop.flags(200e-9).low, "low once the sense node has followed");
+}
+
 void white_jitter_direct()
 {
     const Noise white{"white", Noise::Shape::direct, 1e-30, 0};
@@ -366,6 +411,8 @@ int main()
         {"loop_spread_of_linear_fit", loop_spread_of_linear_fit},
         {"filter_follows_band", filter_follows_band},
         {"share_keeps_charge", share_keeps_charge},
+        {"slow_line_runs_free", slow_line_runs_free},
+        {"window_sense_lag", window_sense_lag},
         {"white_jitter_direct", white_jitter_direct},
         {"loop_shapes", loop_shapes},
         {"reader_missing_file", reader_missing_file},

@@ -531,11 +531,41 @@ module yanvel_ctrl_tb;
     check(status[2], "harmonic seen");
     flags(0, 0, 0, 0, 0);
 
+    // without low after the start's minimum-delay preset
     start_at(3'd3);
     flags(1, 0, 0, 0, 1);
-    tick(HARMONIC_CYCLES + 2);
-    check(band == 3'd3 && restarting(1'b0), "harmonic elsewhere restarts in the same band");
+    tick(HARMONIC_CYCLES + 1);
+    check(band == 3'd3 && tracking(), "no move before the harmonic has lasted, without low");
+    tick();
+    check(band == 3'd3 && restarting(1'b0), "preset raised before the band moves, without low");
+    tick();
+    check(band == 3'd1 && restarting(1'b0), "harmonic at the minimum-delay end without low moves faster");
     check(!cal_fail, "no failure");
+    flags(0, 0, 0, 0, 0);
+
+    // without low after a maximum-delay preset: the same band from its minimum-delay end, once
+    start_at(3'd5);
+    flags(0, 1, 1, 0, 0);
+    tick(4);
+    check(band == 3'd2 && restarting(1'b1), "low with late presets band 2 to the maximum-delay end");
+    flags(0, 0, 0, 0, 0);
+    tick(RESTART_TO_LIVE - 1);
+    flags(0, 0, 0, 0, 1);
+    tick(HARMONIC_CYCLES + 1);
+    check(band == 3'd2 && tracking(), "no restart before the harmonic has lasted");
+    tick();
+    check(band == 3'd2 && restarting(1'b0), "harmonic after a maximum-delay preset presets the band to its minimum-delay end");
+    flags(0, 0, 0, 0, 0);
+    tick(RESTART_TO_LIVE - 1);
+    flags(0, 0, 0, 0, 1);
+    tick(HARMONIC_CYCLES + 1);
+    check(band == 3'd2 && tracking(), "no move before the harmonic has lasted, at the minimum-delay end");
+    tick();
+    check(band == 3'd2 && restarting(1'b0), "preset raised before the band moves, at the minimum-delay end");
+    tick();
+    check(band == 3'd0 && restarting(1'b0), "the next lasting harmonic moves faster");
+    check(!cal_fail, "no failure");
+    flags(0, 0, 0, 0, 0);
 
     start_at(3'd0);
     flags(1, 0, 1, 0, 1);
