@@ -3,6 +3,7 @@
 set -euo pipefail
 cd "${root:-$PWD}"
 . benches/lib.sh
+. benches/closed.sh
 cd "$run"
 started=$(date +%s)
 
@@ -149,49 +150,8 @@ geometry() {
   t_step=$(edge_ns $step_at)
   t_mid=$(edge_ns $hold_mid)
 }
-edge_ns() { calc "2 + $1 * $period"; }
 geometry "$settle" $hold_cycles $response_cycles
 
-ref_pwl() {
-  awk -v n="$1" -v t="$period" -v at="${2:-1000000}" -v s="$step_ps" -v v="$vdd" 'BEGIN {
-    printf "vref refsrc 0 pwl(0 0"
-    for (k = 0; k < n; k++) {
-      e = 2 + k * t + (k >= at ? s / 1000 : 0)
-      printf " %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", e, e + 0.2, v, e + t / 2, v, e + t / 2 + 0.2
-    }
-    print ")"
-  }'
-}
-
-# the top level with vbp and vbn brought out as ports, so that a bench can hold them; the
-# circuit is the yanvel subcircuit line for line, with the clock core named in core_cell
-bias_top() {
-  awk -v core="${core_cell:-clock_core}" '
-    $NF == "clock_core" { $NF = core }
-    /^\.subckt yanvel / { on = 1; head = 1; sub(/^\.subckt yanvel /, ".subckt yanvel_bias "); line = $0; next }
-    on && head && /^\+/ { print line; line = $0; next }
-    on && head { print line " vbp vbn"; head = 0 }
-    on && /^\.ends yanvel/ { print ".ends yanvel_bias"; on = 0; found = 1; next }
-    on { print }
-    END { exit !found }' "$root/circuits/yanvel.spice" || die "no yanvel subcircuit in circuits/yanvel.spice"
-}
-
-# the IP, its reference through about 50 ohm of poly and the clock-tree load, with the trims at
-# mid-code: the logic's trim outputs are not bridged into the deck, and at reset they are mid-code;
-# trim_hi stands for the registers' high level on the trims' bits
-ip() {
-  cat <<END
-vdd vdd 0 {vdd}
-vtrim trim_hi 0 {vdd}
-xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=1 l=1
-xtop vdd 0 ref_in en b0 b1 b2 pump_en pfd_rst launch_rst preset presethi
-+ clk_out ref lost harmonic low high early late vctrl $(trim_rails) vbp vbn yanvel_bias
-cload clk_out 0 0.3p
-END
-}
-
-phases=$(phase_columns xtop.xcore.)
-complements=$(for k in 1 2 3 4 5 6 7 8 9 10; do printf 'v(xtop.xcore.p%db) ' $k; done)
 ph_args=(--ph "$(as_list "$phases")" --phb "$(as_list "$complements")")
 
 # a run with vbp and vbn held by the bench and every control at its manual-mode level
@@ -348,33 +308,7 @@ fi
 # logic's own levels of these. The logic presets in reset, the replica takes about 7 ns to bring vbn up from en and
 # kicks vctrl by about 4 mV as it starts, and the pump raises vs by about 14 mV as it is
 # enabled (both at tt_25C_1v80), so any of them would spoil the start error of the run.
-iverilog -g2012 -o ctrl.vvp -s yanvel_ctrl_cosim "$root"/rtl/*.sv "$root"/benches/cosim/yanvel_ctrl_cosim.sv \
-  2> iverilog.log || die "iverilog failed, see iverilog.log"
-
-# bench register writes, one an edge from edge 0: band_override, ctrl (run, force, manual) and
-# lock_count, so that lock can be declared within the hold
-bus_pwl() {
-  awk -v t="$period" -v v="$vdd" -v name="$1" -v w0="$2" -v w1="$3" -v w2="$4" -v after="$5" 'BEGIN {
-    split(w0 " " w1 " " w2 " " after, level, " ")
-    printf "v%s %s 0 pwl(0 %s", name, name, level[1] * v
-    for (k = 1; k <= 3; k++) {
-      s = 2 + (k - 1) * t + t / 2
-      printf " %.4fn %s %.4fn %s", s, level[k] * v, s + 0.1, level[k + 1] * v
-    }
-    print ")"
-  }'
-}
-bits() { awk -v x="$1" -v b="$2" 'BEGIN { print int(x / 2 ^ b) % 2 }'; }
-registers() {
-  local b
-  bus_pwl reg_we 1 1 1 0
-  for b in 4 3 2 1 0; do bus_pwl reg_addr$b "$(bits 2 $b)" "$(bits 0 $b)" "$(bits 3 $b)" 0; done
-  for b in 7 6 5 4 3 2 1 0; do bus_pwl reg_wdata$b "$(bits "$band" $b)" "$(bits 7 $b)" "$(bits $lock_count $b)" 0; done
-  # reset is asserted by an edge, since a level held from time zero gives Icarus no event and
-  # leaves every flop unknown
-  echo "vrst_n rst_n 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 1n 0 1.1n {vdd})"
-  echo "vreg_re reg_re 0 0"
-}
+compile_logic
 
 closed_vectors="v(ref) v(clk_out) v(xtop.a) v(xtop.b) v(vbp) v(vbn) v(vctrl) v(xtop.vs) v(harmonic) v(early) v(late)
 + v(lock) v(cal_fail) v(logic_en) v(logic_pump_en) v(logic_preset) v(logic_presethi) v(logic_pfd_rst) v(launch_rst) i(vdd) $phases $complements"
@@ -400,15 +334,11 @@ closed_deck() {
   ref_pwl "$2" "$4"
   code en 1; code pump_en 1; code preset 0; code presethi 0
   echo "vpfd_rst pfd_rst 0 pwl(0 {vdd} $(calc "$(edge_ns 5) - 2")n {vdd} $(calc "$(edge_ns 5) - 1.9")n 0)"
-  echo "vlogic vlogic 0 {vdd}"
-  cat <<END
-xlogic vlogic 0 ref rst_n early late low high harmonic lost reg_we reg_re
-+ reg_addr4 reg_addr3 reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5
-+ reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
-+ rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
-+ $driven logic_en logic_pump_en logic_preset logic_presethi logic_pfd_rst $launch lock cal_fail yanvel_ctrl_logic
-END
-  registers
+  logic_instance $driven logic_en logic_pump_en logic_preset logic_presethi logic_pfd_rst $launch
+
+  # bench register writes, one an edge from edge 0: band_override, ctrl (run, force, manual) and
+  # lock_count, so that lock can be declared within the hold
+  registers 2:"$band" 0:7 3:"$lock_count"
   if [ -n "${bench_line:-}" ]; then
     band_codes "$band"
     launch_reset
@@ -417,15 +347,7 @@ END
   # the bridges give no level before the logic's first event, so the operating point takes the
   # launcher and detector in reset, as the logic's reset holds them from 0.5 ns
   echo ".ic v(vctrl)=$vstart v(xtop.vs)=$vstart v($launch)=$vdd v(pfd_rst)=$vdd"
-  # ngspice drops trtol to 1 wherever there are XSPICE devices, which doubles the run; the
-  # logic's flops take their inputs at reference edges, so the default of 7 is kept.
-  cat <<END
-.option klu noopiter xtrtol=7
-.control
-set wr_singlescale
-set wr_vecnames
-save $vectors
-END
+  closed_control "$vectors"
   if [ -n "${5:-}" ]; then
     cat <<END
 stop when time > ${5}n
@@ -438,21 +360,10 @@ END
   else
     echo "tran 20p ${3}n"
   fi
-  cat <<END
-rusage time
-wrdata $1.txt $vectors
-.endc
-.end
-END
+  closed_end "$1" "$vectors"
 }
 
 # used by both forms
-
-# CPU seconds a simulated ns of a closed run, from its own accounting: usage pace_of NAME STOP_NS
-pace_of() {
-  awk -v t="$2" '/^Total analysis time/ { s = $NF } END { if (s == "") exit 1; printf "%.3f", s / t }' "$1.log" ||
-    die "no analysis time in $1.log"
-}
 
 # a closed run in the background; it returns once the run has written its mid-run bias, or at
 # once where it writes none (MID_NS empty)
@@ -486,7 +397,6 @@ bias_gains() {
 }
 
 # the logic's levels in manual mode at the end of a run's hold, and the launcher's release
-level_at() { "$meas" level "$1" "$2" --vdd "$vdd" --at "$3"; }
 logic_checks() {
   local at launch='v(launch_rst)' bit
   at=$(calc "$t_end - 0.3")e-9

@@ -45,8 +45,8 @@ The logic is clocked once on each rising reference edge. Its inputs are computed
 | input | computed from |
 |---|---|
 | `early`, `late` | the compare of the previous cycle, `e < -W` or `e > W` with `W` the fitted lock window; both 0 when that cycle had no compare |
-| `low`, `high` | `vctrl` below the window's low level or above its high level |
-| `harmonic` | the ten phase stages, `(D - r) / 2`, longer than the fitted share of the period that has just ended |
+| `low`, `high` | `vctrl` through the window's sense node (about 53 kohm and 1 pF in `vc_window`, a first-order lag of 53 ns) below the window's low level or above its high level |
+| `harmonic` | `ph5` high at the edge. `ph5` of a launch falls `D / SHARE` after it, with `SHARE` the fitted `harmonic` record (16 d + r in a reduced fit without it), and is taken as high for `D / 2` before that |
 | `lost` | set asynchronously once the time since the last reference edge of either polarity exceeds the fitted monitor time, cleared by the next edge |
 
 | output | effect in the model |
@@ -56,9 +56,9 @@ The logic is clocked once on each rising reference edge. Its inputs are computed
 | `launch_rst` | no launch starts and the line is emptied |
 | `pfd_rst` | no compare; after release the first compare is of the first launch that starts with the detector out of reset, which is how the detector's arming behaves |
 | `pump_en` | with `pump_en` low the compare moves no charge |
-| `preset`, `presethi` | `vs` and `vctrl` relax toward `VMIN` (or `VMAX`) with the band's fitted time constant (`preset_settle`); `preset` wins when both are set |
+| `preset`, `presethi` | `vs` and `vctrl` relax toward the fit's `preset` levels (`VMIN` and `VMAX` where the fit has none) with the band's fitted time constant (`preset_settle`); `preset` wins when both are set |
 
-The reference is a 50% clock, so a 5 MHz reference gives the monitor 100 ns between edges. A stopped reference stops after its falling edge. A `b` that has not arrived one period after its `a` is taken as a full period of error, and its launch is dropped. The share still happens in a cycle without a compare, so `vs` and `vctrl` stay equal while the detector is held.
+The reference is a 50% clock, so a 5 MHz reference gives the monitor 100 ns between edges. A stopped reference stops after its falling edge. Each reference edge arms one launch, and at most one launch waits. It starts at the edge, or, where `ph5` of the launch before is still high, when that `ph5` falls, as the launcher does. A compare pairs the `a` of a launch with the `b` of the launch before it, so a line too slow for the reference runs at its own pace and every compare asks for less delay. The share still happens in a cycle without a compare, so `vs` and `vctrl` stay equal while the detector is held.
 
 At power-up both filter nodes start at 0 V. Reset is held over two reference edges and released a quarter period after the second, which is time zero of every lock time. Register writes go in on the edges that follow, one an edge; the logic takes a start band written during its first preset.
 
@@ -83,7 +83,8 @@ A fit is plain text, one record a line, fields separated by spaces, in SI units.
 | `replica` | TAU | time constant from `vctrl` to the line's delay, s; 0 for none |
 | `window` | LOW HIGH | `vc_window` trip levels, V |
 | `lock_window` | W | `lock_window` threshold on `abs(e)`, s |
-| `harmonic` | SHARE | share of the period above which the ten stages set `harmonic` |
+| `harmonic` | SHARE | loop delay over the time from a launch to the fall of its `ph5` |
+| `preset` | LOW HIGH | filter levels under preset at the minimum-delay and the maximum-delay end, V |
 | `monitor` | LOST | time from the last reference edge to `lost`, s |
 | `noise` | NAME SHAPE WHITE FLICKER | one-sided timing PSD `S(f) = WHITE + FLICKER / f` of the output edges that the source reaches (Jitter bench), in s^2/Hz and s^2; SHAPE is `direct`, `line` or `control`; names unique |
 
@@ -104,6 +105,7 @@ A fit with `loop_band B` holds the delay, reset path and pump rows of band `B` o
 | `cap` | the small-signal current at 1 MHz into `vs` and `vctrl` of one filter a band, with the share switch open |
 | `share` | share generator and filter of every band, each from its own buffered reference; start after the reference edge and width at half supply in band 0, and the share left undone at the pulse's end in every band (`share_residual_band*_pct`) |
 | `preset_settle` | one filter a band under preset low from the top of the control range and one under preset high from the bottom; the time to 63% of the move to the level held at 1.6 us, the slower of `vs` and `vctrl` and of the two directions |
+| `preset` | the same runs in band 0, the mean of `vctrl` from 1.5 to 1.6 us under each preset |
 | `replica` | a 10 mV step on `vctrl` through about 300 ohm of poly into the replica and the whole line at rest; the time to 63% of the `vbn` move |
 | `window` | each `vc_window` comparator on a slow ramp up and down across its own tap; the mean of the two trips |
 | `lock_window` | detector and lock window with `e` stepped by 25 ps from 0 to 600 ps each way, one compare every 5 ns. Both flags must be clear at zero error. The record is the smaller of the two switching points. |
@@ -243,6 +245,7 @@ After a phase step the stepped compare sees the whole step (`e0 - S`). The cycle
 | `cold_800` | 80 MHz from reset, default start band, 30 us | `locks_in_band` (within 20 us, in a band with a lock point), `holds` (no loss of lock after it), `no_cal_fail` |
 | `cold_400` | the same at 40 MHz | the same |
 | `frequency_change` | lock at 40 MHz from its preset band, 80 MHz from 2 us later | `harmonic_seen` (status bit 2), `lock_clears` (within 1 us), `relocks_at_80mhz` (within 20 us of the loss, in a band with a lock point), `faster_band`, `no_cal_fail` |
+| `start_bands` | 40 and 80 MHz from reset with `start_band` written to each band 0 to 7, 3000 edges each | `from_bandB_40mhz`, `from_bandB_80mhz` (lock or calibration failure), `slow_start_left_40mhz`, `slow_start_left_80mhz` (every start band too slow at its minimum-delay preset left), `search_in_preset` |
 | `reach` | 5 and 10 MHz, both below every corner's reach, and 35 and 85 MHz, from reset | `fails_at_5mhz`, `fails_at_10mhz` (calibration failed and no lock), `locks_at_35mhz`, `locks_at_85mhz` |
 | `stopped_reference` | lock at 80 MHz, reference stopped for 1 us from 1 us later | `lock_clears_at_once` (by the monitor's time after the last edge), `lost_in_status` (status bit 4 at the return), `relocks` (within 20 us), `no_cal_fail` |
 | `drift` | lock at 80 MHz, the line 20% slower over the next 20 us, then 20 us more | `vctrl_moves` (down by 20 mV or a band change), `locked_at_end`, `band_reaches` (the final band locks the slowed line), `no_cal_fail` |
@@ -269,6 +272,8 @@ A 5 MHz reference has 100 ns between its edges, and the monitor trips 69 to 133 
 | `fit_change` | 10% for a main capacitance 10% larger, 9.09% the other way round, fits of two corners refused |
 | `log_spline_known_values` | with `ln D` a cubic in `vctrl`, the spline through 4 and through 5 of its points gives `D` to 1e-12 and its slope to 1e-9 relative; held values outside the table; 3 points refused |
 | `log_spline_must_grow` | a straight table read as a spline stays within 0.05 ns of straight; a table that bends back between its points and an unknown form are refused |
+| `slow_line_runs_free` | a 20 ns line against a 12.5 ns reference with the pump off: a launch at each fall of `ph5` (`D / 1.24` apart), every compare `D - D / 1.24` late, `harmonic` at some edges and not all, `late` at more than half of them |
+| `window_sense_lag` | `vctrl` stepped from 0.5 to 0.44 V: the sense node at `0.44 + 0.06 exp(-20 / 53)` V after 20 ns, `low` not yet set, set by 200 ns |
 | `loop_fit` | band 2 alone without the logic and noise records: lock point 0.525 V, `beta` 0.25, preset band 2, a step response; another band, the loop spread and a comparison are refused, as is a row of a second band, and the same file without `loop_band` |
 | `jitter_of_reduced_fit` | band 2 alone with the linear fit's three noise records: lock point 0.525 V, the white source `sqrt(1e-30 (40e6 - 1e4))` s, the root sum of squares, and the same total as the full fit; the same reduced fit without noise records refused |
 
