@@ -485,3 +485,8 @@ the locked limits and the measured figures hunted faults in the change (W7 to W1
      - The spacing bench walks the logic's own search on the sample at each condition, the window
        thresholds read from the sample's own ``vc_window`` there.
      - Spacing bench prints ``test_band``, ``corner_band`` and the search paths for every sample.
+   * - W12
+     - A band too slow at its minimum-delay preset froze the line, and the search preset it for ever.
+     - serious
+     - A launch waits for ``ph5`` to fall; such a harmonic moves faster.
+     - Rows ``line_running``, ``slow_band_start``; logic case ``start_bands``.

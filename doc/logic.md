@@ -19,9 +19,9 @@ The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, w
 | `rst_n` | in | 1 | asynchronous reset, active low |
 | `early` | in | 1 | `dn` outlasted the window after `b` in `lock_window`, so the line is short and the detector asks for more delay |
 | `late` | in | 1 | `up` outlasted the window after `a` in `lock_window`, so the line is long and the detector asks for less delay |
-| `low` | in | 1 | `vctrl` below 0.25 `vdd` in `vc_window`, near the minimum-delay end |
+| `low` | in | 1 | `vctrl`, seen through `vc_window`'s sense filter of about 50 ns, below a threshold that follows the low end of the control range just inside it (27 to 72 mV above it over the sign-off corners and crossings in the window's testbench) |
 | `high` | in | 1 | `vctrl` above the gate of a diode-connected copy of the line's load in `vc_window`, which follows the top of the control range (0.66 to 0.87 V over the corners), near the maximum-delay end |
-| `harmonic` | in | 1 | `ph5` high at the reference edge in the launcher, the line longer than about two thirds of a period |
+| `harmonic` | in | 1 | `ph5` high at the reference edge in the launcher, which holds that edge's launch until `ph5` falls |
 | `lost` | in | 1 | no reference edge for 60 to 150 ns in `ref_monitor`, acts asynchronously |
 | `reg_we` | in | 1 | register write on the rising `clk` edge |
 | `reg_re` | in | 1 | read strobe, clears the sticky status bits when the status is read |
@@ -45,8 +45,10 @@ The loop filter decodes its two preset inputs as below, so `presethi` acts only 
 | `preset` | `presethi` | `vctrl` and `vs` |
 |---|---|---|
 | 0 | either | not preset |
-| 1 | 0 | 0.2 `vdd`, minimum delay |
-| 1 | 1 | 0.4 `vdd`, maximum delay |
+| 1 | 0 | just above the `low` threshold, minimum delay |
+| 1 | 1 | just under the `high` threshold, maximum delay |
+
+Both levels follow the control range. In the filter's testbench over the sign-off corners and crossings the minimum-delay level is 0.408 to 0.622 V, 24 to 93 mV above the `low` threshold, and the maximum-delay level 0.640 to 0.927 V, 27 to 73 mV under the `high` threshold (the note "loop_filter: preset levels that follow the control range"), so a preset never sets `low` or `high` by itself.
 
 ## Registers
 
@@ -128,8 +130,8 @@ The band bits also switch the loop filter's plates, and a plate switched on a ru
 |---|---|
 | calibration start (reset or `run` set) | the edge that enters `PRESET`, to `start_band` |
 | `start_band` written in the first preset | the next edge, and the preset time starts again |
-| search up or down, harmonic at the minimum-delay end, window in lock | the edge after the one that decides the move |
-| harmonic elsewhere, reference return, a relock that stalls | no move, the search restarts in the band in use |
+| search up or down, harmonic with `low` or after a preset to the minimum-delay end, window in lock | the edge after the one that decides the move |
+| harmonic without `low` after a preset to the maximum-delay end, reference return, a relock that stalls | no move, the search restarts in the band in use |
 | loss of lock | no move and no preset |
 | `force` set or `band_override` written in `ARM` or `TRACK`, in lock or not | the edge after the restart that it causes |
 | the same in `HOLD`, `PRESET`, `LAUNCH` or `FAIL` | the next edge, with the preset time started again in `PRESET` and `LAUNCH` |
@@ -141,14 +143,14 @@ Manual mode has no preset and is entered at once, also on the edge after a move 
 
 ## Band search and harmonic protection
 
-Delay grows with the band at every `vctrl`, so a band whose lock point lies above the `vc_window` high threshold (or which has none, being too fast) tells that every faster band is too fast as well, and a band that is too slow tells the same of every slower band. The search therefore keeps the range of bands that can still lock, from `fastest` to `slowest`, which is 0 to 7 at the start of every search, and each move goes to the middle of the bands left on the side it is told to go. A move to slower bands goes from band `b` to `(b + 1 + slowest + 1) / 2` and the range starts at `b + 1`. A move to faster bands goes to `(fastest + b - 1) / 2` and the range ends at `b - 1`, both rounded down. From any start band a search needs three moves at most, and with `start_band` at its reset value of 3 the paths are 3, 6, 7 or 3, 6, 4, 5 towards slower bands and 3, 1, 0 or 3, 1, 2 towards faster ones. The range opens to 0 to 7 again at every calibration start, in lock, in `HOLD` and while `force` is set.
+Delay grows with the band at every `vctrl`, so a band whose lock point lies above the `vc_window` high threshold (or which has none, being too fast) tells that every faster band is too fast as well, and a band that is too slow tells the same of every slower band. The search therefore keeps the range of bands that can still lock, from `fastest` to `slowest`, which is 0 to 7 at the start of every search, and each move goes to the middle of the bands left on the side it is told to go. A move to slower bands goes from band `b` to `(b + 1 + slowest + 1) / 2` and the range starts at `b + 1`. A move to faster bands goes to `(fastest + b - 1) / 2` and the range ends at `b - 1`, both rounded down. The halving allows three band moves at most from any start band, and with `start_band` at its reset value of 3 the paths are 3, 6, 7 or 3, 6, 4, 5 towards slower bands and 3, 1, 0 or 3, 1, 2 towards faster ones. The range opens to 0 to 7 again at every calibration start, in lock, in `HOLD` and while `force` is set.
 
 In `TRACK`, before lock and after the 8 ignored cycles, the synchronised flags are examined in the order of the table, and the first that applies acts on that edge.
 
 | condition | action |
 |---|---|
-| `harmonic` for 4 consecutive cycles, with `low` | to the middle of the faster bands left, preset to the minimum-delay end, or calibration failure if the band is the fastest left |
-| `harmonic` for 4 consecutive cycles, without `low` | preset to the minimum-delay end in the same band |
+| `harmonic` for 4 consecutive cycles, with `low` or after a preset to the minimum-delay end | to the middle of the faster bands left, preset to the minimum-delay end, or calibration failure if the band is the fastest left |
+| `harmonic` for 4 consecutive cycles, without `low` after a preset to the maximum-delay end | preset to the minimum-delay end in the same band |
 | 1024 cycles in `TRACK` without lock or restart | calibration failure, or a new calibration in the same band after a loss of lock |
 | `harmonic` in fewer than 4 consecutive cycles | nothing, the window flags are held back |
 | `high` and not `late` | to the middle of the slower bands left, preset to the minimum-delay end, or calibration failure if the band is the slowest left |
@@ -157,9 +159,11 @@ In `TRACK`, before lock and after the 8 ignored cycles, the synchronised flags a
 
 `high` while the detector asks for more delay (`early`) is the basic band move. The move is also taken with a quiet detector, because a loop that settles past a window threshold has no room left for drift, and the band must change before lock is declared there. `high` while the detector asks for less delay (`late`) is the normal state just after a preset to the maximum-delay end and is left alone, and `low` with `early` likewise after a preset to the minimum-delay end.
 
-The start at the minimum-delay end keeps the loop off harmonics, because a band that is too slow for the reference is then seen either as `harmonic` with `low` (the line at its shortest is already longer than about 1.18 periods) or as `low` with `late`. The first moves towards faster bands, the second too, and neither lets the loop reach a harmonic lock. A move to a faster band on `low` presets to the maximum-delay end, where the new band's lock point is expected. If that end is itself a harmonic, `harmonic` without `low` presets again to the minimum-delay end of the same band. `harmonic` must last 4 cycles before it acts, since one late reference edge shortens the next period and raises it for that edge alone, and a harmonic lock raises it in every cycle.
+The start at the minimum-delay end keeps the loop off harmonics, because the line only grows longer from there. The preset never sets `low`, so a band that is too slow for the reference at its shortest is seen in one of two ways. Where the line is longer than a period but `ph5` still falls before the next reference edge, every compare finds `b` late and the pump pulls `vctrl` under the `low` threshold, which gives `low` with `late`. Where `ph5` is still high at the edge (the loop delay over 1.14 to 1.16 periods by the fits' `harmonic` records), the launcher holds each launch until `ph5` falls, so the line keeps running at its own pace with every `a` ahead of the `b` before it, and `harmonic` lasts. A lasting `harmonic` after a preset to the minimum-delay end is taken as a band too slow at its shortest. Both cases move to faster bands, and neither lets the loop reach a harmonic lock. A move to a faster band on `low` presets to the maximum-delay end, where the new band's lock point is expected. If that end is itself a harmonic, `harmonic` without `low` presets again to the minimum-delay end of the same band, and a `harmonic` that lasts there moves on to the faster bands left. `harmonic` must last 4 cycles before it acts, since one late reference edge shortens the next period and raises it for that edge alone, and a harmonic lock raises it in every cycle.
 
-The search ends in lock or in a calibration failure for every reference. When two adjacent bands are too fast and too slow in turn, as for a reference above the range where no band's lock point lies between the window thresholds, the range left closes and the search fails. A reference so fast that the pump gets no time in the period (the detector's range ends at the share slot) leaves `vctrl` at the preset with neither a window move nor lock, and the stall count of 1024 cycles fails the search. After a calibration failure the sequencer parks in `FAIL` with the band at the end reached and raises `cal_fail`, which stays set until the next calibration starts. A lost reference does not leave `FAIL`.
+The search was run on the model from every start band 0 to 7 at 40 and 80 MHz at the committed fit of every corner (logic-bench case `start_bands`), and every run ended in lock. On transistors it was run from band 6 at 80 MHz at tt_25C_1v80 only (the slow-band bench, row `slow_band_start`), where the line keeps running, `low` rises and the search leaves band 6 for band 2 on edge 89 (the note "Whole loop from reset in band 6"). The launch bench (row `line_running`) shows the line running with the filter at its minimum-delay preset in every band at 40 and 80 MHz at every corner. No other start band, reference or corner has been run on the whole transistor loop.
+
+When two adjacent bands are too fast and too slow in turn, as for a reference above the range where no band's lock point lies between the window thresholds, the range left closes and the search fails. A reference so fast that the pump gets no time in the period (the detector's range ends at the share slot) leaves `vctrl` at the preset with neither a window move nor lock, and the stall count of 1024 cycles fails the search. Both are cases of the directed testbench, which drives the flags by hand. After a calibration failure the sequencer parks in `FAIL` with the band at the end reached and raises `cal_fail`, which stays set until the next calibration starts. A lost reference does not leave `FAIL`.
 
 With `force` set the band follows `band_override` through a preset, the window flags and the stall count cause no band move and no failure, and a lasting `harmonic` presets and restarts in the forced band.
 
@@ -195,22 +199,22 @@ Each flop has one asynchronous control, because the synthesis front end does not
 
 ## Verification
 
-`make logic-test` runs the checks below, and `make test` includes it. The directed testbench `tests/logic/yanvel_ctrl_tb.sv` drives the flags by hand at 80 MHz and checks start-up order and edge counts, lock after the count, a loss only after a sustained error with runs of 100 bad cycles tolerated, no preset at a loss and the relock in the same band, a new calibration when the relock stalls, band moves on `high` and on `low` in both detector directions to the middle of the bands left, the window flags with a quiet detector before lock, short excursions ignored in lock and lasting ones moving one band, a search that closes between two adjacent bands and fails, a search that stalls and fails, calibration failure at both ends, a search from band 0 to failure through bands 4, 6 and 7, harmonic at the minimum-delay end, elsewhere, in the fastest band, for fewer than 4 cycles in lock and for 4 in lock, `lost` with the clock stopped and its return, `lost` before lock without a loss of lock, `lost` in every cycle during the search and from reset, force and manual modes, a forced band changed in lock, in the launch and in manual mode, a `start_band` written late in the first preset, the loop bench's start with `force` and `manual` written in the hold, the registers, one trim code of each edge written and read with the other codes and `ctrl` unchanged, and the count's saturation. Every clock edge of every case also counts the band moves without `preset` before and after the edge, and the last check requires none. The reset test `tests/logic/yanvel_ctrl_reset_tb.sv`, run by `benches/logic_reset.sh`, asserts and releases reset with the clock never toggling, with `lost` low and with `lost` high, and counts the unknown bits of every output, `trim_rise` and `trim_fall` included, and of `reg_rdata` at all 32 addresses.
+`make logic-test` runs the checks below, and `make test` includes it. The directed testbench `tests/logic/yanvel_ctrl_tb.sv` drives the flags by hand at 80 MHz and checks start-up order and edge counts, lock after the count, a loss only after a sustained error with runs of 100 bad cycles tolerated, no preset at a loss and the relock in the same band, a new calibration when the relock stalls, band moves on `high` and on `low` in both detector directions to the middle of the bands left, the window flags with a quiet detector before lock, short excursions ignored in lock and lasting ones moving one band, a search that closes between two adjacent bands and fails, a search that stalls and fails, calibration failure at both ends, a search from band 0 to failure through bands 4, 6 and 7, harmonic with `low`, after a preset to the minimum-delay end without `low` (a move to faster bands), after a preset to the maximum-delay end without `low` (a preset of the same band to the minimum-delay end, and a move to faster bands on the next), in the fastest band, for fewer than 4 cycles in lock and for 4 in lock, `lost` with the clock stopped and its return, `lost` before lock without a loss of lock, `lost` in every cycle during the search and from reset, force and manual modes, a forced band changed in lock, in the launch and in manual mode, a `start_band` written late in the first preset, the loop bench's start with `force` and `manual` written in the hold, the registers, one trim code of each edge written and read with the other codes and `ctrl` unchanged, and the count's saturation. Every clock edge of every case also counts the band moves without `preset` before and after the edge, and the last check requires none. The reset test `tests/logic/yanvel_ctrl_reset_tb.sv`, run by `benches/logic_reset.sh`, asserts and releases reset with the clock never toggling, with `lost` low and with `lost` high, and counts the unknown bits of every output, `trim_rise` and `trim_fall` included, and of `reg_rdata` at all 32 addresses.
 
-The results below are from `make logic-test` on commit 6cf0aa8.
+The results below are from `make logic-test` on commit 3605ae1.
 
 | check | command | result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall --top-module yanvel_ctrl rtl/*.sv` | clean, no waivers |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top yanvel_ctrl; stat"`, the `$_DFF*` cells summed | 247 flops (120 of them the trim codes), no latches |
-| directed testbench | `make logic-directed` | 21 cases, 171 passed, 0 failed |
+| directed testbench | `make logic-directed` | 21 cases, 180 passed, 0 failed |
 | reset test | `bash benches/logic_reset.sh` | `unknown_outputs = 0` |
 
 The closed loop of the model takes the preset time for its plate checks from `PRESET_CYCLES` of the Verilated sequencer, which the parameter's `verilator public` comment makes visible, so the two cannot differ.
 
 ## Logic bench
 
-The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilated logic around the event-driven model at the committed fit of every corner (`model/fits/`) and runs the fifteen cases below at each. It prints every check, `failures`, `cases` and the reset test's `unknown_outputs`. A failing check stays in the bench and is listed in `signoff/pending`.
+The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilated logic around the event-driven model at the committed fit of every corner (`model/fits/`) and runs the sixteen cases below at each. It prints every check, `failures`, `cases` and the reset test's `unknown_outputs`. A failing check stays in the bench and is listed in `signoff/pending`.
 
 | case | run | expected |
 |---|---|---|
@@ -227,21 +231,22 @@ The logic bench (`benches/logic.sh`, sign-off bench `logic`) closes the Verilate
 | `above_range` | 90, 100, 110, 120, 130 and 150 MHz from cold | lock in a band that has a lock point, or calibration failure, within 20 us |
 | `window_in_lock` | the band nearest the preset band whose lock point lies past a window threshold, at the reference nearest 80 MHz (in steps of 0.5 MHz down to 40 MHz) where such a band exists, forced from reset, `force` cleared 1 us after lock, then a drift of 10% over 10 us that takes `vctrl` further out | the band moves towards the threshold's side, lock at the end with `vctrl` between the thresholds |
 | `status_bits` | an edge late by 30% in lock, the reference stopped in the first preset, the 40 to 80 MHz change, and the forced sustained error | the late edge raises `harmonic` and sets no sticky bit, the stop before lock sets bit 4 and not bit 1, the change sets bit 2, the sustained error sets bit 1 alone |
+| `start_bands` | 40 and 80 MHz from reset with `start_band` written to each band 0 to 7 | lock or calibration failure within 3000 edges, every start band too slow for the reference left, every band move under preset |
 | `trim_codes` | the logic alone after reset, a distinct code other than 32 written to each of the twenty trim registers with bits 7:6 set, rising edges of phases 1 to 10 first | every code reads 0x20 and drives 32 from reset, every code reads back with bits 7:6 clear and drives its output, and after every write each other trim register and `ctrl`, `start_band`, `band_override`, `lock_count` and the unused addresses read as before |
 
 `lock_loss` expected a loss of lock and a restart through a preset before the loss rule followed a sustained error. The loop pulls the 10% step in within its band in a few tens of cycles, so lock is now held there.
 
 The closed loop records every change of the band output with the logic's `preset` just before and just after its edge, and the edges that `preset` stays asserted after it. Each case has one check on its runs (`search_up_in_preset`, `search_down_in_preset`, `search_in_preset`, `restart_in_preset`, `moves_in_preset` or `override_in_preset`), which fails on any move without `preset` on both sides of its edge and on any move that `preset` does not outlast by 64 cycles. The cold starts must also make at least one move up (the first is the one from the reset band 0 to `start_band`), the frequency change one down, the reach runs and the sustained error one up, the window case its move, and the two forced cases the move to the forced band, so that the check cannot pass on a case that never moved the band.
 
-On the committed fits every check passes. The 35 MHz reference at ff -40 C, whose lock point in band 7 lay above the `vc_window` high threshold on the fits of commit 19279df (the note "vc_window: no 400 MHz lock inside the window at ff -40 C"), now locks in band 7 after 9.59 us. The 5 MHz reference, which keeps `lost` rising at tt and ff, and the 10 MHz reference end in calibration failure at every corner (the note "ref_monitor: a 5 MHz reference reads as lost"). These figures are from a design run of `signoff sim signoff/yanvel.toml logic --corner tt_25C_1v80` on commit 6cf0aa8 (`failures` 0, `cases` 15, `unknown_outputs` 0). Every check line of the other fourteen cases, notes included, was the same as from `bash benches/logic.sh` on commit 1f84405, before the trim codes (outside CI).
+On the committed fits every check passes. The 35 MHz reference at ff -40 C, whose lock point in band 7 lay above the `vc_window` high threshold on the fits of commit 19279df (the note "vc_window: no 400 MHz lock inside the window at ff -40 C"), now locks in band 7 after 9.62 us. The 5 MHz reference, which keeps `lost` rising at tt and ff, and the 10 MHz reference end in calibration failure at every corner (the note "ref_monitor: a 5 MHz reference reads as lost"). These figures are from `bash benches/logic.sh` on commit 3605ae1 (`failures` 0, `cases` 16, `unknown_outputs` 0, outside CI). `start_bands` locks from every start band at both references and every corner, within 110 to 421 edges, and leaves every start band that is too slow at its minimum-delay preset: bands 4 to 7 at tt_25C_1v80, 2 to 7 at ss_125C_1v71 and 3 to 7 at ss_m40C_1v71 at 80 MHz, and bands 6 and 7 at ss_125C_1v71 and 7 at ss_m40C_1v71 at 40 MHz (the note "logic: a band too slow at its shortest, preset again for ever").
 
 The cold start from the default band, in the model's lock time (`cold_lock_us` of the model bench is the larger of the two) and the logic bench's `cold_800` and `cold_400`, on the committed fits:
 
 | corner | 400 MHz, us | band | 800 MHz, us | band |
 |---|---|---|---|---|
-| tt_25C_1v80 | 5.77 | 6 | 1.62 | 3 |
-| ss_125C_1v71 | 3.72 | 3 | 2.70 | 1 |
-| ss_m40C_1v71 | 3.32 | 3 | 3.55 | 1 |
-| ff_m40C_1v89 | 8.42 | 7 | 1.78 | 3 |
+| tt_25C_1v80 | 3.54 | 3 | 1.46 | 3 |
+| ss_125C_1v71 | 3.47 | 3 | 3.72 | 1 |
+| ss_m40C_1v71 | 3.19 | 3 | 2.47 | 1 |
+| ff_m40C_1v89 | 6.02 | 6 | 1.71 | 3 |
 
 The sequencer of commit 8c8ed90, which walked one band at a time from band 0, took 12.09, 9.87, 7.84 and 19.54 us at 400 MHz and 4.03, 2.75, 2.81 and 5.20 us at 800 MHz in the same order, in the same model runs around that commit's logic (design runs on the committed fits). Most of the time is the 64-cycle preset that every band move needs, so the number of moves sets it, and the slowest case, ff -40 C at 400 MHz, goes through bands 3, 6 and 7. The disturbance cases' figures (bad cycles of each excursion, lock times after a loss, the end of each search above the range) are printed as notes of the passing checks.

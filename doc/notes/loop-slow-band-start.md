@@ -7,3 +7,5 @@ On the circuit of commit 857fb8f the band never leaves 6 (`band_left` = 0, `band
 At edge 69 `p5` is already high, so `harmonic` reads 1 on every edge from 69 to 82. When the preset lets go on edge 69 and the pump is enabled, `vctrl` drops by 12 mV to 0.5075 V and stays near 0.509 V, while the sense node follows it slowly to 0.5143 V by edge 81. `low` never rises. Once the harmonic has lasted four live cycles, the sequencer restarts in the same band, since `low` is not set, and `preset` and `launch_rst` rise again 0.35 ns after edge 82. The next launch would come on edge 146, past the end of the run, and would start from the same preset.
 
 The run takes a largest step of 100 ps. The same deck at the loop bench's 20 ps gave every edge of the launch within 20 ps of the 100 ps run, the pulse widths within 21 ps and the same flags at every edge up to edge 76. It then stopped at 970.75 ns, on a falling reference edge during tracking, with "Timestep too small" on `vlogic#branch`, after 1588.8 CPU s (1.64 s a simulated ns). The sign-off run of the bench at 100 ps (`signoff sim signoff/yanvel.toml slow_band --corner tt_25C_1v80`) took 661.7 and 708.4 CPU s for 1493.5 ns (0.443 and 0.474 s a ns) and 11.4 and 12.0 minutes in two runs, and a design run beside other runs took 769 s (0.515 s a ns).
+
+With the launcher that holds a launch until `p5` falls and the sequencer that moves to faster bands on a harmonic after a minimum-delay preset (design run of the bench at tt_25C_1v80 on commit ec41c30), `x` is low for 6.90 ns after the first launch and the pulse reaches `p10`. The line runs at its own pace, `p9` rises 16 times after the launch, every compare asks for less delay (`late` from edge 71), and the pump pulls `vctrl` from 0.5195 V to 0.429 V by edge 87. `harmonic` reads 1 on two edges of every four until a run of four from edge 82, `low` rises on edge 85, and the sequencer presets on edge 88 and moves to band 2 on edge 89 (`band_left` = 1, `band_reached` = 2). The run stopped at 1117.9 ns after 832.4 CPU s (0.745 s a simulated ns) and took 14.1 minutes.
