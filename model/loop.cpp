@@ -177,12 +177,11 @@ double Loop::ph5_fall_share(double v) const
 }
 
 // x stays high for about half the loop delay, from its launch to ph9's rise and the reset path,
-// so ph5 rises half a loop delay before it falls
-bool Loop::ph5_high() const
+// and ph5 rises half a loop delay before it falls, so ph5 or x is high from a launch to its ph5 fall
+bool Loop::line_busy() const
 {
     const double fall = ph5_fall_share(vline);
-    return std::any_of(flight.begin(), flight.end(),
-                       [&](const Launch& l) { return l.progress >= fall - 0.5 && l.progress < fall; });
+    return std::any_of(flight.begin(), flight.end(), [&](const Launch& l) { return l.progress < fall; });
 }
 
 Flags Loop::flags(double) const
@@ -195,9 +194,9 @@ Flags Loop::flags(double) const
     flags.low = vsense < fit.window_low;
     flags.high = vsense > fit.window_high;
 
-    // ph5's level at the edge, as the launcher's flop samples it
+    // ph5 or x at the edge, as the launcher's flop samples it
     if (edges > 0 && !controls.launch_rst && controls.en)
-        flags.harmonic = ph5_high();
+        flags.harmonic = line_busy();
     return flags;
 }
 

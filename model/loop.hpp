@@ -74,7 +74,7 @@ private:
     void arrive(long index, double tb);
     void resolve(long edge, double tc, double error);
     void empty_line();
-    bool ph5_high() const;
+    bool line_busy() const;
     double ph5_fall_share(double v) const;
     void hold_range(double& v) const { v = std::clamp(v, fit.vmin, fit.vmax); }
 

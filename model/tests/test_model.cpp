@@ -154,7 +154,7 @@ void slow_line_runs_free()
         near(loop.compares[n].error, delay - fall, 1e-3 * ps, "error of compare " + std::to_string(n));
         near(loop.compares[n].time, delay + n * fall, 1e-3 * ps, "end of compare " + std::to_string(n));
     }
-    expect(harmonic > 0 && harmonic < edges, "ph5 high at " + std::to_string(harmonic) + " of the edges");
+    expect(harmonic == edges - 1, "ph5 or x high at " + std::to_string(harmonic) + " of the edges, all but the first");
     expect(late > edges / 2, "late at " + std::to_string(late) + " of the edges");
 }
 

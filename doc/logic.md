@@ -21,7 +21,7 @@ The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, w
 | `late` | in | 1 | `up` outlasted the window after `a` in `lock_window`, so the line is long and the detector asks for less delay |
 | `low` | in | 1 | `vctrl`, seen through `vc_window`'s sense filter of about 50 ns, below a threshold that follows the low end of the control range just inside it (27 to 72 mV above it over the sign-off corners and crossings in the window's testbench) |
 | `high` | in | 1 | `vctrl` above the gate of a diode-connected copy of the line's load in `vc_window`, which follows the top of the control range (0.66 to 0.87 V over the corners), near the maximum-delay end |
-| `harmonic` | in | 1 | `ph5` high at the reference edge in the launcher, which holds that edge's launch until `ph5` falls |
+| `harmonic` | in | 1 | `ph5` or `x` high at the reference edge in the launcher, which holds that edge's launch until `ph5` falls |
 | `lost` | in | 1 | no reference edge for 60 to 150 ns in `ref_monitor`, acts asynchronously |
 | `reg_we` | in | 1 | register write on the rising `clk` edge |
 | `reg_re` | in | 1 | read strobe, clears the sticky status bits when the status is read |
@@ -159,7 +159,7 @@ In `TRACK`, before lock and after the 8 ignored cycles, the synchronised flags a
 
 `high` while the detector asks for more delay (`early`) is the basic band move. The move is also taken with a quiet detector, because a loop that settles past a window threshold has no room left for drift, and the band must change before lock is declared there. `high` while the detector asks for less delay (`late`) is the normal state just after a preset to the maximum-delay end and is left alone, and `low` with `early` likewise after a preset to the minimum-delay end.
 
-The start at the minimum-delay end keeps the loop off harmonics, because the line only grows longer from there. The preset never sets `low`, so a band that is too slow for the reference at its shortest is seen in one of two ways. Where the line is longer than a period but `ph5` still falls before the next reference edge, every compare finds `b` late and the pump pulls `vctrl` under the `low` threshold, which gives `low` with `late`. Where `ph5` is still high at the edge (the loop delay over 1.14 to 1.16 periods by the fits' `harmonic` records), the launcher holds each launch until `ph5` falls, so the line keeps running at its own pace with every `a` ahead of the `b` before it, and `harmonic` lasts. A lasting `harmonic` after a preset to the minimum-delay end is taken as a band too slow at its shortest. Both cases move to faster bands, and neither lets the loop reach a harmonic lock. A move to a faster band on `low` presets to the maximum-delay end, where the new band's lock point is expected. If that end is itself a harmonic, `harmonic` without `low` presets again to the minimum-delay end of the same band, and a `harmonic` that lasts there moves on to the faster bands left. `harmonic` must last 4 cycles before it acts, since one late reference edge shortens the next period and raises it for that edge alone, and a harmonic lock raises it in every cycle.
+The start at the minimum-delay end keeps the loop off harmonics, because the line only grows longer from there. The preset never sets `low`, so a band that is too slow for the reference at its shortest is seen in one of two ways. Where the line is longer than a period but `ph5` still falls before the next reference edge, every compare finds `b` late and the pump pulls `vctrl` under the `low` threshold, which gives `low` with `late`. Where `ph5` is still high at the edge (the loop delay over 1.14 to 1.16 periods by the fits' `harmonic` records), the launcher holds each launch until `ph5` falls, so the line keeps running at its own pace with every `a` ahead of the `b` before it, and `harmonic`, which samples `ph5` or `x`, reads 1 at every edge. A lasting `harmonic` after a preset to the minimum-delay end is taken as a band too slow at its shortest. Both cases move to faster bands, and neither lets the loop reach a harmonic lock. A move to a faster band on `low` presets to the maximum-delay end, where the new band's lock point is expected. If that end is itself a harmonic, `harmonic` without `low` presets again to the minimum-delay end of the same band, and a `harmonic` that lasts there moves on to the faster bands left. `harmonic` must last 4 cycles before it acts, since one late reference edge shortens the next period and raises it for that edge alone, and a harmonic lock raises it in every cycle.
 
 The search was run on the model from every start band 0 to 7 at 40 and 80 MHz at the committed fit of every corner (logic-bench case `start_bands`), and every run ended in lock. On transistors it was run from band 6 at 80 MHz at tt_25C_1v80 only (the slow-band bench, row `slow_band_start`), where the line keeps running, `low` rises and the search leaves band 6 for band 2 on edge 89 (the note "Whole loop from reset in band 6"). The launch bench (row `line_running`) shows the line running with the filter at its minimum-delay preset in every band at 40 and 80 MHz at every corner. No other start band, reference or corner has been run on the whole transistor loop.
 

@@ -46,7 +46,7 @@ The logic is clocked once on each rising reference edge. Its inputs are computed
 |---|---|
 | `early`, `late` | the compare of the previous cycle, `e < -W` or `e > W` with `W` the fitted lock window; both 0 when that cycle had no compare |
 | `low`, `high` | `vctrl` through the window's sense node (about 53 kohm and 1 pF in `vc_window`, a first-order lag of 53 ns) below the window's low level or above its high level |
-| `harmonic` | `ph5` high at the edge. `ph5` of a launch falls `D / SHARE` after it, with `SHARE` the fitted `harmonic` record (16 d + r in a reduced fit without it), and is taken as high for `D / 2` before that |
+| `harmonic` | `ph5` or `x` high at the edge, which is a launch in the line that has not yet reached the fall of its `ph5`, `D / SHARE` after it, with `SHARE` the fitted `harmonic` record (16 d + r in a reduced fit without it) |
 | `lost` | set asynchronously once the time since the last reference edge of either polarity exceeds the fitted monitor time, cleared by the next edge |
 
 | output | effect in the model |
@@ -272,7 +272,7 @@ A 5 MHz reference has 100 ns between its edges, and the monitor trips 69 to 133 
 | `fit_change` | 10% for a main capacitance 10% larger, 9.09% the other way round, fits of two corners refused |
 | `log_spline_known_values` | with `ln D` a cubic in `vctrl`, the spline through 4 and through 5 of its points gives `D` to 1e-12 and its slope to 1e-9 relative; held values outside the table; 3 points refused |
 | `log_spline_must_grow` | a straight table read as a spline stays within 0.05 ns of straight; a table that bends back between its points and an unknown form are refused |
-| `slow_line_runs_free` | a 20 ns line against a 12.5 ns reference with the pump off: a launch at each fall of `ph5` (`D / 1.24` apart), every compare `D - D / 1.24` late, `harmonic` at some edges and not all, `late` at more than half of them |
+| `slow_line_runs_free` | a 20 ns line against a 12.5 ns reference with the pump off: a launch at each fall of `ph5` (`D / 1.24` apart), every compare `D - D / 1.24` late, `harmonic` at every edge but the first, `late` at more than half of them |
 | `window_sense_lag` | `vctrl` stepped from 0.5 to 0.44 V: the sense node at `0.44 + 0.06 exp(-20 / 53)` V after 20 ns, `low` not yet set, set by 200 ns |
 | `loop_fit` | band 2 alone without the logic and noise records: lock point 0.525 V, `beta` 0.25, preset band 2, a step response; another band, the loop spread and a comparison are refused, as is a row of a second band, and the same file without `loop_band` |
 | `jitter_of_reduced_fit` | band 2 alone with the linear fit's three noise records: lock point 0.525 V, the white source `sqrt(1e-30 (40e6 - 1e4))` s, the root sum of squares, and the same total as the full fit; the same reduced fit without noise records refused |
