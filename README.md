@@ -64,6 +64,8 @@ The figures below come from a run of `bash .ci/run` on a clean clone of commit 5
 | logic_cases (logic) | cases | at least 6 | logic and model | 15 | | | |
 | logic_reset (logic) | unknown outputs after reset | 0 | logic and model | 0 | | | |
 
+Three checks of a band too slow for the reference ran first in the run of `bash .ci/run` on a clean clone of 3f8c849 (2026-12-24 at 16:02 UTC, 116.4 minutes), on the launcher that holds a launch until `ph5` falls: the launch bench (`line_running`, 0 of 16 cases stopped at every corner, at least 2, 1, 1 and 3 rises of `ph9` over the last three cycles at tt, ss 125 C, ss -40 C and ff -40 C), the slow-band bench at tt (`slow_band_start`, band 6 left for band 2 on edge 89) and the logic-bench case `start_bands` (lock from every start band at 40 and 80 MHz at every corner's fit, 16 cases, 0 failures). That run missed `harmonic_set` at ss_m40C_1v71, because the line then ran at its own pace and the flag read `ph5` alone; the flag now samples `ph5` or `x` (the note "Line frozen by a short launch low pulse"), checked in design runs on the line bench's decks at the four corners and in a slow-band run at tt (band 6 left for band 2 on edge 83), and `.ci/run` has not been run on that commit. In the same run spacing read 8.7 to 18.3 ps over the twenty samples and the reset path 157.3, 89.8, 243.3 and 144.9 ps. The other figures of the table are from the run of 54edce5.
+
 The drawn cells have a configuration of their own, `signoff/yanvel_stage.toml`, which passed (SIGNOFF PASS) in the same run: DRC with no violation in the kit's KLayout deck and Magic's full rules, LVS matching every device and port, and the planted layout fault (the input pair's gate contacts left out of `delay_cell`) caught by LVS.
 
 | row or figure (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
