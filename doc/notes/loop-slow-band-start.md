@@ -9,3 +9,5 @@ At edge 69 `p5` is already high, so `harmonic` reads 1 on every edge from 69 to 
 The run takes a largest step of 100 ps. The same deck at the loop bench's 20 ps gave every edge of the launch within 20 ps of the 100 ps run, the pulse widths within 21 ps and the same flags at every edge up to edge 76. It then stopped at 970.75 ns, on a falling reference edge during tracking, with "Timestep too small" on `vlogic#branch`, after 1588.8 CPU s (1.64 s a simulated ns). The sign-off run of the bench at 100 ps (`signoff sim signoff/yanvel.toml slow_band --corner tt_25C_1v80`) took 661.7 and 708.4 CPU s for 1493.5 ns (0.443 and 0.474 s a ns) and 11.4 and 12.0 minutes in two runs, and a design run beside other runs took 769 s (0.515 s a ns).
 
 With the launcher that holds a launch until `p5` falls and the sequencer that moves to faster bands on a harmonic after a minimum-delay preset (design run of the bench at tt_25C_1v80 on commit ec41c30), `x` is low for 6.90 ns after the first launch and the pulse reaches `p10`. The line runs at its own pace, `p9` rises 16 times after the launch, every compare asks for less delay (`late` from edge 71), and the pump pulls `vctrl` from 0.5195 V to 0.429 V by edge 87. `harmonic` reads 1 on two edges of every four until a run of four from edge 82, `low` rises on edge 85, and the sequencer presets on edge 88 and moves to band 2 on edge 89 (`band_left` = 1, `band_reached` = 2). The run stopped at 1117.9 ns after 832.4 CPU s (0.745 s a simulated ns) and took 14.1 minutes.
+
+With the harmonic flop sampling `ph5` or `x` (design run of the bench at tt_25C_1v80 on the launcher of 586e552), `harmonic` reads 1 on 14 of the 15 tracking edges, the sequencer presets on edge 82 without waiting for `low`, and the band moves to 2 on edge 83. That run stopped at 1042.9 ns after 676 CPU s (0.648 s a simulated ns) and took 11.4 minutes.
