@@ -513,6 +513,17 @@ module yanvel_ctrl_tb;
           $sformatf("count runs across band moves (%0d)", count));
   endtask
 
+  // a lasting harmonic: no move while it lasts, the preset edge, then the move
+  task automatic harmonic_move(input logic [2:0] from, input logic [2:0] to, input string where,
+                               input string moved);
+    tick(HARMONIC_CYCLES + 1);
+    check(band == from && tracking(), {"no move before the harmonic has lasted", where});
+    tick();
+    check(band == from && restarting(1'b0), {"preset raised before the band moves", where});
+    tick();
+    check(band == to && restarting(1'b0), moved);
+  endtask
+
   // harmonic protection
   task automatic case_harmonic();
     int at;
@@ -521,12 +532,7 @@ module yanvel_ctrl_tb;
     begin_case("harmonic");
     start_at(3'd3);
     flags(1, 0, 1, 0, 1);
-    tick(HARMONIC_CYCLES + 1);
-    check(band == 3'd3 && tracking(), "no move before the harmonic has lasted");
-    tick();
-    check(band == 3'd3 && restarting(1'b0), "preset raised before the band moves");
-    tick();
-    check(band == 3'd1 && restarting(1'b0), "harmonic at the minimum-delay end moves faster");
+    harmonic_move(3'd3, 3'd1, "", "harmonic at the minimum-delay end moves faster");
     read(3'd4, status);
     check(status[2], "harmonic seen");
     flags(0, 0, 0, 0, 0);
@@ -534,12 +540,7 @@ module yanvel_ctrl_tb;
     // without low after the start's minimum-delay preset
     start_at(3'd3);
     flags(1, 0, 0, 0, 1);
-    tick(HARMONIC_CYCLES + 1);
-    check(band == 3'd3 && tracking(), "no move before the harmonic has lasted, without low");
-    tick();
-    check(band == 3'd3 && restarting(1'b0), "preset raised before the band moves, without low");
-    tick();
-    check(band == 3'd1 && restarting(1'b0), "harmonic at the minimum-delay end without low moves faster");
+    harmonic_move(3'd3, 3'd1, ", without low", "harmonic at the minimum-delay end without low moves faster");
     check(!cal_fail, "no failure");
     flags(0, 0, 0, 0, 0);
 
@@ -558,12 +559,7 @@ module yanvel_ctrl_tb;
     flags(0, 0, 0, 0, 0);
     tick(RESTART_TO_LIVE - 1);
     flags(0, 0, 0, 0, 1);
-    tick(HARMONIC_CYCLES + 1);
-    check(band == 3'd2 && tracking(), "no move before the harmonic has lasted, at the minimum-delay end");
-    tick();
-    check(band == 3'd2 && restarting(1'b0), "preset raised before the band moves, at the minimum-delay end");
-    tick();
-    check(band == 3'd0 && restarting(1'b0), "the next lasting harmonic moves faster");
+    harmonic_move(3'd2, 3'd0, ", at the minimum-delay end", "the next lasting harmonic moves faster");
     check(!cal_fail, "no failure");
     flags(0, 0, 0, 0, 0);
 
