@@ -55,12 +55,17 @@ END
 }
 
 : > cases.txt
-background fast launch_deck launch_80 12.5 "0 1 2 3 4 5 6 7"
-background slow_low launch_deck launch_40_low 25 "0 1 2 3"
-background slow_high launch_deck launch_40_high 25 "4 5 6 7"
-finished fast || die "the 80 MHz deck failed"
-finished slow_low || die "the 40 MHz deck of bands 0 to 3 failed"
-finished slow_high || die "the 40 MHz deck of bands 4 to 7 failed"
+# Six decks of about 300 simulated ns each (four bands at 80 MHz, two at 40 MHz) run side by
+# side, so the bench ends about when its longest deck does.
+decks=("launch_80_low 12.5 0 1 2 3" "launch_80_high 12.5 4 5 6 7" "launch_40_b01 25 0 1"
+  "launch_40_b23 25 2 3" "launch_40_b45 25 4 5" "launch_40_b67 25 6 7")
+for k in "${!decks[@]}"; do
+  read -r name period bands <<< "${decks[$k]}"
+  background "deck$k" launch_deck "$name" "$period" "$bands"
+done
+for k in "${!decks[@]}"; do
+  finished "deck$k" || die "the deck ${decks[$k]%% *} failed"
+done
 
 echo "# deck band vctrl_v ph9_edges (rising edges of ph9 over the last $counted reference cycles)"
 sort -k1,1 -k2,2n cases.txt
