@@ -169,6 +169,12 @@ held() {
     band_codes "$band"
     echo "vpfd_rst pfd_rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)"
     echo ".ic v(vctrl)=$vlock v(xtop.vs)=$vlock"
+    # The operating point of this deck has twice put a phase converter's tail some 13 V under vss,
+    # a solution of the kit's models that no part has, with p9 and ret high from the start and the
+    # line stopped after one launch (the note "Phase converter: an operating point under vss"). Each
+    # tail is held at its level with the line at rest at tt and let go when the transient starts;
+    # it settles within a few nanoseconds, long before the window of the eighth launch.
+    echo ".ic$(for k in $(seq 0 10); do printf ' v(xtop.xcore.xline.xc%d.tail)=0.12' "$k"; done)"
     cat <<END
 .option klu noopiter
 .control

@@ -9,10 +9,6 @@ xnb db inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.5
 * about 57 kohm: a lower value lets the low-level device pull its side down at 1.3 V
 xrt tail vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xct tail vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* The kit's models also admit an operating point with the tail some 13 V under vss and both drains
-* under it, a solution of no part, which the transient then holds; the guess starts the operating
-* point's search where the tail settles (0.12 V at tt, line at rest).
-.nodeset v(tail)=0.12
 
 * cross-coupled load
 * the strength of a minimum device at four times its area, for offset; at 1.26 um the input

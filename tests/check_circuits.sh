@@ -1,9 +1,8 @@
 #!/usr/bin/env bash
 # every leaf block is one subcircuit of kit devices: no source, behavioural or XSPICE element,
 # resistors only of the kit's models, plain capacitors only as estimated wire loads (cw*), and no
-# m= on an instance; a .nodeset line, a guess for the operating point, is no element. With no
-# arguments it checks the cells of signoff/yanvel.toml, else the files named, each holding the
-# subcircuit of its own base name.
+# m= on an instance. With no arguments it checks the cells of signoff/yanvel.toml, else the files
+# named, each holding the subcircuit of its own base name.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -31,7 +30,7 @@ for file in "${files_given[@]}"; do
     /^[*$]/ || /^[ \t]*$/ || /^\+/ { next }
     { name = tolower($1) }
     name == ".subckt" { subckts++; if (!level && $2 != cell) print "subcircuit " $2 " is not " cell; next }
-    name == ".ends" || name == ".param" || name == ".nodeset" { next }
+    name == ".ends" || name == ".param" { next }
     name ~ /^x/ { if (tolower($0) ~ /[ \t]m[ \t]*=/) print "m= on " $1; next }
     name ~ /^cw/ { next }
     name ~ /^r/ && tolower($4) ~ /^sky130_fd_pr__res_/ { next }

@@ -22,7 +22,7 @@ A launcher starts a 50% clock into a ten-stage differential line on each referen
 
 ## Results
 
-The figures below come from a run of `bash .ci/run` on a clean clone of commit 54edce5 (started 2026-12-23 at 18:54 UTC, with `CI=true` and an empty HOME, on the 8-core machine, 99.5 minutes), which runs `signoff run signoff/yanvel_stage.toml` and then `signoff run signoff/yanvel.toml` at the four corners of each column. Its benches and circuits are those of this release, which differs from it only in documents. The line's leaf cells `delay_cell` and `band_load` are drawn (`doc/layout.md`), and every bench that holds the line simulates their capacitance-only extraction, while every other block is its schematic (the kit's transistor netlists with junction areas) and the levels above the leaf cells keep their estimated wire loads. The source column says whether a figure comes from the extracted line, from the model fitted at the same corner from block benches on the extracted line, or from the logic. The loop ran its two-run form at tt_25C_1v80, ss_125C_1v71 and ff_m40C_1v89 (below) and the full form at ss_m40C_1v71, and every other figure is the same as in the run of fa595d4 before it, the first on the extracted cells. The loop's ripple and power are judged only at the corners that the row names, and the other corners' cells give the bench's printed figure. The schematic's figures before the drawing are in the note "The line on its extracted cells". The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
+The figures below come from a run of `bash .ci/run` on a clean clone of commit 54edce5 (started 2026-12-23 at 18:54 UTC, with `CI=true` and an empty HOME, on the 8-core machine, 99.5 minutes), which runs `signoff run signoff/yanvel_stage.toml` and then `signoff run signoff/yanvel.toml` at the four corners of each column. Its circuits differ from this release's in the launcher (the launch arming and the harmonic flop that samples `ph5` or `x`), and its benches in the launch and slow-band benches and the held deck's operating point, all added since; the paragraph under the table gives the later runs. The line's leaf cells `delay_cell` and `band_load` are drawn (`doc/layout.md`), and every bench that holds the line simulates their capacitance-only extraction, while every other block is its schematic (the kit's transistor netlists with junction areas) and the levels above the leaf cells keep their estimated wire loads. The source column says whether a figure comes from the extracted line, from the model fitted at the same corner from block benches on the extracted line, or from the logic. The loop ran its two-run form at tt_25C_1v80, ss_125C_1v71 and ff_m40C_1v89 (below) and the full form at ss_m40C_1v71, and every other figure is the same as in the run of fa595d4 before it, the first on the extracted cells. The loop's ripple and power are judged only at the corners that the row names, and the other corners' cells give the bench's printed figure. The schematic's figures before the drawing are in the note "The line on its extracted cells". The rows that are still open are listed with their reasons in `signoff/pending`, and the minutes of every bench are in `doc/ci_minutes.md`.
 
 | row (bench) | figure | limit | source | tt 25 C 1.80 V | ss 125 C 1.71 V | ss -40 C 1.71 V | ff -40 C 1.89 V |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The figures below come from a run of `bash .ci/run` on a clean clone of commit 5
 | logic_cases (logic) | cases | at least 6 | logic and model | 15 | | | |
 | logic_reset (logic) | unknown outputs after reset | 0 | logic and model | 0 | | | |
 
-Three checks of a band too slow for the reference ran first in the run of `bash .ci/run` on a clean clone of 3f8c849 (2026-12-24 at 16:02 UTC, 116.4 minutes), on the launcher that holds a launch until `ph5` falls: the launch bench (`line_running`, 0 of 16 cases stopped at every corner, at least 2, 1, 1 and 3 rises of `ph9` over the last three cycles at tt, ss 125 C, ss -40 C and ff -40 C), the slow-band bench at tt (`slow_band_start`, band 6 left for band 2 on edge 89) and the logic-bench case `start_bands` (lock from every start band at 40 and 80 MHz at every corner's fit, 16 cases, 0 failures). That run missed `harmonic_set` at ss_m40C_1v71, because the line then ran at its own pace and the flag read `ph5` alone; the flag now samples `ph5` or `x` (the note "Line frozen by a short launch low pulse"), checked in design runs on the line bench's decks at the four corners and in a slow-band run at tt (band 6 left for band 2 on edge 83), and `.ci/run` has not been run on that commit. In the same run spacing read 8.7 to 18.3 ps over the twenty samples and the reset path 157.3, 89.8, 243.3 and 144.9 ps. The other figures of the table are from the run of 54edce5.
+Three checks of a band too slow for the reference ran first in the run of `bash .ci/run` on a clean clone of 3f8c849 (2026-12-24 at 16:02 UTC, 116.4 minutes), on the launcher that holds a launch until `ph5` falls. In the run on a clean clone of 9129329 (2026-12-24 at 22:50 UTC), on the launcher whose harmonic flop samples `ph5` or `x`, they read: the launch bench (`line_running`) 0 of 16 cases stopped at every corner, with at least 2, 1, 1 and 3 rises of `ph9` over the last three cycles at tt, ss 125 C, ss -40 C and ff -40 C; the slow-band bench at tt (`slow_band_start`) left band 6 for band 2 on edge 83; the logic-bench case `start_bands` locked from every start band at 40 and 80 MHz at every corner's fit (16 cases, 0 failures); `harmonic_set` read 1 and `harmonic_clear` 0 at every corner; and the reset path read 161.5, 96.6, 252.0 and 147.6 ps. That run did not pass: its loop bench stopped at tt, where the held run started from an operating point that no part has (the note "Phase converter: an operating point under vss", since mended in the bench), and the converter guess that it carried, since taken out, upset the loop bench's correction check at ff -40 C and the spacing bench's sample 20. In the run of d08e98a before it, which had the converter as it is now, `lock_hold` read 12.1 ps at ss -40 C against the 10 ps it allows (9.3 in the run of 3f8c849 and 9.6 in that of 9129329), where the detector error of the transistor line moves by up to 12 ps from one hold cycle to the next while `vctrl` moves by tens of microvolts. No run of `.ci/run` has yet passed on the present commit. The other figures of the table are from the run of 54edce5.
 
 The drawn cells have a configuration of their own, `signoff/yanvel_stage.toml`, which passed (SIGNOFF PASS) in the same run: DRC with no violation in the kit's KLayout deck and Magic's full rules, LVS matching every device and port, and the planted layout fault (the input pair's gate contacts left out of `delay_cell`) caught by LVS.
 

@@ -1,5 +1,7 @@
 # Bench minutes
 
+The run of `bash .ci/run` on a clean clone of 9129329 (started 2026-12-24 at 22:50 UTC, 8 cores, `CI=true`, empty HOME, with design runs of about 80 core-minutes beside it, the loop bench at tt among them) took 105.2 minutes: spec check 93.2 (5593 s) and faults 11.0 (657 s, all three caught). It ended in SIGNOFF FAIL, on the loop bench at tt_25C_1v80 (the held run's operating point again), the loop bench's correction check at ff_m40C_1v89 and an ngspice error in the spacing bench's sample 20. The loop bench at tt stopped after its ten-cycle run, so its settling run, about 30 core-minutes, was not simulated. With six decks a corner the launch bench took 60.7 core-minutes and ended 93.2 minutes into the spec check (98.0 in the run of d08e98a); the slow-band bench took its slot first, at 74.8 minutes, and ended at 85.8 (11.0 minutes). The model bench took 28.7 to 33.3 minutes a corner.
+
 The run of `bash .ci/run` on a clean clone of d08e98a (started 2026-12-24 at 20:43 UTC, 8 cores, `CI=true`, empty HOME, with design runs of about 50 core-minutes beside it) took 112.3 minutes: spec check 98.1 (5885 s) and faults 13.1 (783 s, all three caught). It ended in SIGNOFF FAIL: the loop bench at tt_25C_1v80 stopped after 17.5 minutes, its held run started from an operating point that no part has (the note "Phase converter: an operating point under vss"), so that corner's long settling run was not simulated. The model bench took 29.3, 29.5, 37.3 and 49.8 minutes at tt, ss 125 C, ss -40 C and ff -40 C for about 13 core-minutes each, the rest waiting for slots of the pool, against a bound of 60 that a bench's minutes then set; the bounds now leave room for those waits. The launch bench took 71.7 core-minutes in three decks a corner, its 80 MHz deck the longest run of the end of the spec check; it now runs six decks of about equal length (at tt 15.7 core-minutes, the longest deck 3.2 minutes, the same sixteen cases as the three decks). The project's own CI run of d08e98a ended after 116.2 minutes (6972 s) in SIGNOFF FAIL, its printed part naming the model's `fit_change` as failing without the fault; the run above gave `fit_change` under 2e-13 % at every corner.
 
 The run of `bash .ci/run` on a clean clone of 3f8c849 (started 2026-12-24 at 16:02 UTC, 8 cores, `CI=true`, empty HOME) took 116.4 minutes: spec check 101.5 (6089 s) and faults 13.7 (820 s, all three caught). It added the launch bench, 10.1, 10.7, 15.9 and 19.3 minutes at tt, ss 125 C, ss -40 C and ff -40 C, and the slow-band bench, 17 minutes at tt, both started late in the spec check behind the locked rows. It ended in SIGNOFF FAIL on `harmonic_set` at ss_m40C_1v71 and on the pending row of the spacing, which nothing failed under any more. The table below is from the run of 54edce5.
