@@ -8,7 +8,7 @@ In the full-form closed run of d08e98a at ss_m40C_1v71, the error `b - a` over c
 - `vctrl` moves by tens of microvolts.
 - `vbp` and `vbn` at the reference edge change by under 40 uV from one cycle to the next. Through the line's gains (6.0 and -28.1 ns/V) that gives well under 2 ps.
 
-In that run's held run at the same corner, with `vbp` and `vbn` held by the bench, `p10` comes 7150.9, 7153.6, 7151.6, 7150.8, 7149.9, 7149.1, 7149.2, 7148.3 and 7149.5 ps after the reference over launches 2 to 10. That is a repeat of about 1 ps with the same simulator settings.
+In that run's held run at the same corner, with `vbp` and `vbn` held by the bench, `p10` comes 7150.9, 7153.6, 7151.6, 7150.8, 7149.9, 7149.1, 7149.2, 7148.3 and 7149.5 ps after the reference over launches 2 to 10. From the fourth launch on, with the same simulator settings, no two neighbouring launches differ by more than 1.2 ps.
 
 So the scatter comes with the loop's own activity within a cycle, not with the line alone, nor with a numerical floor of the line's run. Two candidates:
 
