@@ -64,7 +64,7 @@ The figures below come from a run of `bash .ci/run` on a clean clone of commit 5
 | logic_cases (logic) | cases | at least 6 | logic and model | 15 | | | |
 | logic_reset (logic) | unknown outputs after reset | 0 | logic and model | 0 | | | |
 
-Three checks of a band too slow for the reference ran first in the run of `bash .ci/run` on a clean clone of 3f8c849 (2026-12-24 at 16:02 UTC, 116.4 minutes), on the launcher that holds a launch until `ph5` falls. In the run on a clean clone of 9129329 (2026-12-24 at 22:50 UTC), on the launcher whose harmonic flop samples `ph5` or `x`, they read: the launch bench (`line_running`) 0 of 16 cases stopped at every corner, with at least 2, 1, 1 and 3 rises of `ph9` over the last three cycles at tt, ss 125 C, ss -40 C and ff -40 C; the slow-band bench at tt (`slow_band_start`) left band 6 for band 2 on edge 83; the logic-bench case `start_bands` locked from every start band at 40 and 80 MHz at every corner's fit (16 cases, 0 failures); `harmonic_set` read 1 and `harmonic_clear` 0 at every corner; and the reset path read 161.5, 96.6, 252.0 and 147.6 ps. That run did not pass: its loop bench stopped at tt, where the held run started from an operating point that no part has (the note "Phase converter: an operating point under vss", since mended in the bench), and the converter guess that it carried, since taken out, upset the loop bench's correction check at ff -40 C and the spacing bench's sample 20. In the run of d08e98a before it, which had the converter as it is now, `lock_hold` read 12.1 ps at ss -40 C against the 10 ps it allows (9.3 in the run of 3f8c849 and 9.6 in that of 9129329), where the detector error of the transistor line moves by up to 12 ps from one hold cycle to the next while `vctrl` moves by tens of microvolts. No run of `.ci/run` has yet passed on the present commit. The other figures of the table are from the run of 54edce5.
+Three checks of a band too slow for the reference ran first in the run of `bash .ci/run` on a clean clone of 3f8c849 (2026-12-24 at 16:02 UTC, 116.4 minutes), on the launcher that holds a launch until `ph5` falls. In the run on a clean clone of 9129329 (2026-12-24 at 22:50 UTC), on the launcher whose harmonic flop samples `ph5` or `x`, they read (the line extracted in every transistor bench, the logic case on the model): the launch bench (`line_running`) 0 of 16 cases stopped at every corner, with at least 2, 1, 1 and 3 rises of `ph9` over the last three cycles at tt, ss 125 C, ss -40 C and ff -40 C; the slow-band bench at tt (`slow_band_start`) left band 6 for band 2 on edge 83; the logic-bench case `start_bands` locked from every start band at 40 and 80 MHz at every corner's fit (16 cases, 0 failures); `harmonic_set` read 1 and `harmonic_clear` 0 at every corner; and the reset path read 161.5, 96.6, 252.0 and 147.6 ps. That run did not pass: its loop bench stopped at tt, where the held run started from an operating point that no part has (the note "Phase converter: an operating point under vss", since mended in the bench), and the converter guess that it carried, since taken out, upset the loop bench's correction check at ff -40 C and the spacing bench's sample 20. In the run of d08e98a before it, which had the converter as it is now, `lock_hold` read 12.1 ps at ss -40 C against the 10 ps it allows (9.3 in the run of 3f8c849 and 9.6 in that of 9129329), where the detector error of the transistor line moves by up to 12 ps from one hold cycle to the next while `vctrl` moves by tens of microvolts. No run of `.ci/run` has yet passed on the present commit. The other figures of the table are from the run of 54edce5.
 
 The drawn cells have a configuration of their own, `signoff/yanvel_stage.toml`, which passed (SIGNOFF PASS) in the same run: DRC with no violation in the kit's KLayout deck and Magic's full rules, LVS matching every device and port, and the planted layout fault (the input pair's gate contacts left out of `delay_cell`) caught by LVS.
 
