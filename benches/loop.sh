@@ -28,6 +28,16 @@ response=$response_cycles
 lock_count=$hold_cycles
 step_ps=200
 
+# Largest time steps of the closed runs and of the held runs beside them. At 20 ps, with the
+# default trtol, each cycle took its own few steps across the edges of the reference buffer and
+# of the launch path, and the detector error scattered by up to 12 ps from cycle to cycle in a
+# loop that moved by under 2 ps over its hold (the note "Loop bench: hold error scattering from
+# cycle to cycle at ss -40 C"). The settling run, on the longest path, takes 14 ps; the ten
+# cycles on transistors, beside it, and the held run that their figures are taken against take 10.
+settling_step=14p
+ten_step=10p
+largest_step=$settling_step
+
 # The start (lock point, gain, pump offset and settling count) comes from the committed fit of
 # this corner, so that the transistor runs need not wait for the fresh fit, which the model bench
 # holds to the committed one (fit_change) and which the step comparison below reads. Where the
@@ -181,7 +191,7 @@ held() {
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(vbp) v(vbn) $phases $complements
-tran 20p $(calc "$(edge_ns $(($2 - 1))) + 3")n
+tran 20p $(calc "$(edge_ns $(($2 - 1))) + 3")n 0 $largest_step
 wrdata $1.txt v(ref) v(vbp) v(vbn) $phases $complements
 .endc
 .end
@@ -357,14 +367,14 @@ closed_deck() {
   if [ -n "${5:-}" ]; then
     cat <<END
 stop when time > ${5}n
-tran 20p ${3}n
+tran 20p ${3}n 0 $largest_step
 wrdata $1_mid_part.txt v(vbp) v(vbn)
 shell mv -f $1_mid_part.txt $1_mid.txt
 delete all
 resume
 END
   else
-    echo "tran 20p ${3}n"
+    echo "tran 20p ${3}n 0 $largest_step"
   fi
   closed_end "$1" "$vectors"
 }
@@ -548,7 +558,7 @@ vten=$(calc "$vlock - $running_error * 1e-12 / $kd")
   geometry 0 $ten_hold $ten_response
   ten_stop=$(calc "$(edge_ns $step_last) + 4")
   echo "ten_stop_ns = $ten_stop"
-  bench_line=1 vstart=$vten start_closed ten $((step_last + 1)) "$ten_stop" $step_at "$t_end"
+  bench_line=1 vstart=$vten largest_step=$ten_step start_closed ten $((step_last + 1)) "$ten_stop" $step_at "$t_end"
   wait "$closed_job" || die "the ten-cycle run failed, see ten.log"
 } > ten.out 2> ten.err &
 ten_job=$!
@@ -640,7 +650,7 @@ wait_mid() {
 }
 wait_mid
 geometry 0 $ten_hold $ten_response
-start_held ten_mid.txt "$(edge_ns $hold_at)" "$t_end"
+largest_step=$ten_step start_held ten_mid.txt "$(edge_ns $hold_at)" "$t_end"
 wait "$ten_job" || die "the ten-cycle run failed, see ten.err and ten.log"
 cat ten.out
 echo "ten_minutes = $(calc "($(date +%s) - $started) / 60")"

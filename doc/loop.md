@@ -21,11 +21,11 @@ The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generat
 
 The hold and the step response are one run. From the CI run of 5a3018b to that of c2aef0b the step response was a second run of the same deck with its step 4 cycles into the hold, beside the closed run at a lower priority, so that a corner's critical path was the settling and the hold and then the held run. That second run repeated the closed run's first 18 + n cycles, and in CI, where every bench shares the 8 cores, it took as much of the machine as the closed run it was meant to shorten (the note "CI: bench minutes over the budget", third round). Now the held run starts halfway through the hold and runs beside the rest of it and the step, so the critical path is the one closed run, 8 cycles longer than before.
 
-Both transients run with a largest step of 20 ps (the note "Closed-run time step") and save only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
+The closed runs take a largest step of 14 ps in the settling run and of 10 ps in the ten cycles and their held run (the note "Loop bench: hold error scattering from cycle to cycle at ss -40 C"; before, 20 ps, the note "Closed-run time step"). The transients save only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
 
 ## Two-run form
 
-The bench estimates the full closed run's length from the settling count and the corner's pace in `benches/loop_pace.txt`, the CPU seconds a simulated nanosecond of the whole transistor loop on one core, and prints the estimate as `full_closed_estimate_minutes`. Over 30 minutes it runs the two-run form and prints `loop_two_run = 1`, else the full form and `loop_two_run = 0`; the variable `LOOP_FORM` (`full` or `two_run`) sets the form for a design run. Every ngspice run of every bench takes one of as many slots as the machine has cores (`tools/slot`, a lock file held by `flock` for the run's life), and the closed runs wait ahead of every other run, so a closed run in CI has a core to itself once it starts and its pace is that of one busy core among eight. Each closed run prints its own pace from ngspice's analysis time (`closed_pace_s_per_ns`, `settling_pace_s_per_ns`, `ten_pace_s_per_ns`), from which the table can be kept. The paces in the table are those of the closed runs in the run of `.ci/run` on fa595d4, the first with the extracted `delay_cell` and `band_load`, each in its slot with every other slot busy: 2.161, 2.049 and 2.118 s/ns at tt_25C_1v80, ss_125C_1v71 and ss_m40C_1v71 from the full form, and 2.135 at ff_m40C_1v89 from the settling run of its two-run form. With the committed fits' settling counts (45, 52, 32 and 45) they give full runs of 33.5, 34.8, 27.1 and 33.1 minutes, so ss_m40C_1v71 runs the full form and the other three corners the two-run form. The same closed runs took 1.14 to 1.50 s/ns on the schematic in the CI runs of b0ef13c and bebea89 earlier that day, while the closed deck on the extracted cells and on the schematic, run side by side on the same machine, differed by under 10%, so the slower pace is mostly the machine's. In the run of b0ef13c the two-run form at ff_m40C_1v89 ended its bench in 26.8 minutes, against 40.8 for the full form in the run of 4f28487, with its settling run at 1.348 s/ns and its ten cycles at 2.255. It saves minutes of the bench, not core-minutes: the settling run with the behavioural line ran at 1.348 s/ns against the full run's 2.340 in the run of 4f28487, but the form adds the line's fit, its checks and the ten cycles, 49 core-minutes in all against about 40 for the full form (doc/ci_minutes.md).
+The bench estimates the full closed run's length from the settling count and the corner's pace in `benches/loop_pace.txt`, the CPU seconds a simulated nanosecond of the whole transistor loop on one core, and prints the estimate as `full_closed_estimate_minutes`. Over 30 minutes it runs the two-run form and prints `loop_two_run = 1`, else the full form and `loop_two_run = 0`; the variable `LOOP_FORM` (`full` or `two_run`) sets the form for a design run. Every ngspice run of every bench takes one of as many slots as the machine has cores (`tools/slot`, a lock file held by `flock` for the run's life), and the closed runs wait ahead of every other run, so a closed run in CI has a core to itself once it starts and its pace is that of one busy core among eight. Each closed run prints its own pace from ngspice's analysis time (`closed_pace_s_per_ns`, `settling_pace_s_per_ns`, `ten_pace_s_per_ns`), from which the table can be kept. The paces in the table are those of the closed runs in the run of `.ci/run` on fa595d4, the first with the extracted `delay_cell` and `band_load`, each in its slot with every other slot busy: 2.161, 2.049 and 2.118 s/ns at tt_25C_1v80, ss_125C_1v71 and ss_m40C_1v71 from the full form, and 2.135 at ff_m40C_1v89 from the settling run of its two-run form. With the committed fits' settling counts (45, 52, 32 and 45) they give full runs of 33.5, 34.8, 27.1 and 33.1 minutes, so ss_m40C_1v71 runs the full form and the other three corners the two-run form. The pace at ss_m40C_1v71 is now that of the CI run of d08e98a, 2.410 s/ns, whose full run took 31.0 minutes in its slot, and the table's paces are at a largest step of 20 ps, which the closed runs no longer take, so every corner now runs the two-run form (30.9 minutes estimated at ss_m40C_1v71). The same closed runs took 1.14 to 1.50 s/ns on the schematic in the CI runs of b0ef13c and bebea89 earlier that day, while the closed deck on the extracted cells and on the schematic, run side by side on the same machine, differed by under 10%, so the slower pace is mostly the machine's. In the run of b0ef13c the two-run form at ff_m40C_1v89 ended its bench in 26.8 minutes, against 40.8 for the full form in the run of 4f28487, with its settling run at 1.348 s/ns and its ten cycles at 2.255. It saves minutes of the bench, not core-minutes: the settling run with the behavioural line ran at 1.348 s/ns against the full run's 2.340 in the run of 4f28487, but the form adds the line's fit, its checks and the ten cycles, 49 core-minutes in all against about 40 for the full form (doc/ci_minutes.md).
 
 ### Behavioural line
 
