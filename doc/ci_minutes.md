@@ -1,5 +1,17 @@
 # Bench minutes
 
+The run of `bash .ci/run` on a clean clone of 8364abf (started 2026-12-25 at 04:46 UTC, 8 cores, `CI=true`, empty HOME, nothing else on the machine) took 99.4 minutes: spec check 87.8 (5267 s) and faults 10.7 (643 s, all three caught). It ended in SIGNOFF OPEN, with only the rows of `signoff/pending` failing, and `yanvel_stage` in SIGNOFF PASS. Its closed runs take a largest step of 14 ps in the settling run and 10 ps in the ten cycles and their held run (the note "Loop bench: hold error scattering from cycle to cycle at ss -40 C"), so the loop ran its two-run form at all four corners. From the file times of the run folders, in minutes at tt, ss 125 C, ss -40 C and ff -40 C (first file after the start of `.ci/run` in brackets):
+
+- loop: 37.0, 40.4, 31.6 and 41.9 (0.9). The settling runs ran at 2.09, 2.05, 2.04 and 2.23 CPU s a simulated ns, and the ten cycles at 3.06, 2.92, 3.18 and 3.38.
+- model: 35.2, 35.4, 32.7 and 38.7 (0.9).
+- jitter: 20.5, 28.0, 21.0 and 30.8 (32.5 to 36.4).
+- line: 8.9, 9.6, 15.5 and 18.9 (38.3 to 42.8).
+- pfdcp: 9.6, 1.7, 7.8 and 1.1 (73.3 to 73.8).
+- launch: 8.0, 6.5, 9.4 and 10.6 (74.8 to 78.1).
+- slow_band at tt: 10.5 (74.1).
+- crossings: 5.0 (79.2).
+- spacing: 20 samples at ss_125C_1v71, 5.9 to 15.6 minutes a sample and 147.4 core-minutes in all, from 47.2 to 79.2.
+
 The run of `bash .ci/run` on a clean clone of 9129329 (started 2026-12-24 at 22:50 UTC, 8 cores, `CI=true`, empty HOME, with design runs of about 80 core-minutes beside it, the loop bench at tt among them) took 105.2 minutes: spec check 93.2 (5593 s) and faults 11.0 (657 s, all three caught). It ended in SIGNOFF FAIL, on the loop bench at tt_25C_1v80 (the held run's operating point again), the loop bench's correction check at ff_m40C_1v89 and an ngspice error in the spacing bench's sample 20. The loop bench at tt stopped after its ten-cycle run, so its settling run, about 30 core-minutes, was not simulated. With six decks a corner the launch bench took 60.7 core-minutes and ended 93.2 minutes into the spec check (98.0 in the run of d08e98a); the slow-band bench took its slot first, at 74.8 minutes, and ended at 85.8 (11.0 minutes). The model bench took 28.7 to 33.3 minutes a corner.
 
 The run of `bash .ci/run` on a clean clone of d08e98a (started 2026-12-24 at 20:43 UTC, 8 cores, `CI=true`, empty HOME, with design runs of about 50 core-minutes beside it) took 112.3 minutes: spec check 98.1 (5885 s) and faults 13.1 (783 s, all three caught). It ended in SIGNOFF FAIL: the loop bench at tt_25C_1v80 stopped after 17.5 minutes, its held run started from an operating point that no part has (the note "Phase converter: an operating point under vss"), so that corner's long settling run was not simulated. The model bench took 29.3, 29.5, 37.3 and 49.8 minutes at tt, ss 125 C, ss -40 C and ff -40 C for about 13 core-minutes each, the rest waiting for slots of the pool, against a bound of 60 that a bench's minutes then set; the bounds now leave room for those waits. The launch bench took 71.7 core-minutes in three decks a corner, its 80 MHz deck the longest run of the end of the spec check; it now runs six decks of about equal length (at tt 15.7 core-minutes, the longest deck 3.2 minutes, the same sixteen cases as the three decks). The project's own CI run of d08e98a ended after 116.2 minutes (6972 s) in SIGNOFF FAIL, its printed part naming the model's `fit_change` as failing without the fault; the run above gave `fit_change` under 2e-13 % at every corner.
