@@ -32,8 +32,9 @@ step_ps=200
 # default trtol, each cycle took its own few steps across the edges of the reference buffer and
 # of the launch path, and the detector error scattered by up to 12 ps from cycle to cycle in a
 # loop that moved by under 2 ps over its hold (the note "Loop bench: hold error scattering from
-# cycle to cycle at ss -40 C"). The settling run, on the longest path, takes 14 ps; the ten
-# cycles on transistors, beside it, and the held run that their figures are taken against take 10.
+# cycle to cycle at ss -40 C"). The settling run, on the longest path, and the full form's closed
+# run and held run take 14 ps; the ten cycles on transistors, beside the settling run, and the
+# held run that their figures are taken against take 10.
 settling_step=14p
 ten_step=10p
 largest_step=$settling_step

@@ -21,7 +21,7 @@ The loop bench (`benches/loop.sh`, sign-off bench `loop`) runs the clock generat
 
 The hold and the step response are one run. From the CI run of 5a3018b to that of c2aef0b the step response was a second run of the same deck with its step 4 cycles into the hold, beside the closed run at a lower priority, so that a corner's critical path was the settling and the hold and then the held run. That second run repeated the closed run's first 18 + n cycles, and in CI, where every bench shares the 8 cores, it took as much of the machine as the closed run it was meant to shorten (the note "CI: bench minutes over the budget", third round). Now the held run starts halfway through the hold and runs beside the rest of it and the step, so the critical path is the one closed run, 8 cycles longer than before.
 
-The closed runs take a largest step of 14 ps in the settling run and of 10 ps in the ten cycles and their held run (the note "Loop bench: hold error scattering from cycle to cycle at ss -40 C"; before, 20 ps, the note "Closed-run time step"). The transients save only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
+The closed runs take a largest step of 14 ps in the settling run and in the full form's closed and held runs, and of 10 ps in the ten cycles and their held run (the note "Loop bench: hold error scattering from cycle to cycle at ss -40 C"; before, 20 ps, the note "Closed-run time step"). The transients save only the vectors that the figures read: the ten converter outputs and their complements, `a`, `b`, the reference, `vbp`, `vbn`, `vctrl`, `vs`, the supply current and the logic's pins.
 
 ## Two-run form
 

@@ -47,7 +47,7 @@ The ten cycles of that design run read a drift of 10.7 ps over their four compar
 
 ## Fix
 
-- The settling run takes a largest step of 14 ps. The ten cycles on transistors, and the held run that their figures are taken against, take 10 ps, since they run beside the settling run, off its path.
+- The settling run, and the full form's closed and held runs, take a largest step of 14 ps. The ten cycles on transistors, and the held run that their figures are taken against, take 10 ps, since they run beside the settling run, off its path.
 - The source keeps its four corners a cycle.
 - At 14 ps the settling run costs about a third more, and at 10 ps the ten cycles cost about 40% more.
 - The paces of `benches/loop_pace.txt` were measured at 20 ps, and only bound the closed runs from below. The pace at ss_m40C_1v71 is now the one of the CI run of d08e98a, 2.410 s a ns, which is 30.9 minutes for the full run. So every corner runs the two-run form.
